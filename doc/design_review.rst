@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed. Reviewers who had no part in it received the specification and the plan only, worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported only faults they could show with a failing case. The plan was fixed for each finding. A second reading of the plan and the specification, with nothing simulated, added the cases R2-1 to R2-3.
+
+Each row names the test or run that covers it. "Open" means that run does not exist yet, and the row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - DR1
+     - A 60 pF filter at 3.5 MHz crossover gives 6.4 to 6.6 MHz at ss even with a perfect trim, because R1 moves by 0.83 to 1.21 times and no trim input sees it. Peaking reaches 1.7 dB at ff.
+     - serious
+     - Pump gm set by a constant-gm reference of ``res_high_po`` matched to R1. Crossover 3.1 MHz with C1 120 pF and C2 2 pF. Trim residual held to 20%.
+     - Model sweep of trim ends by res and cap corners at both temperature ends. Open (model not built).
+   * - DR2
+     - One varactor bias spreads Kvco 1.8 to 2.6 times over the lock range, and with linear trim steps the gain product spreads about 47%, so bandwidth reaches 8 MHz.
+     - serious
+     - Staggered varactor groups, geometric 8% trim steps, and a trim code summed from swing, band and lock position terms.
+     - Model sweep of the gain product after trim at ss, tt and ff. Open (model not built). The ``vco`` bench prints the band ends at every corner.
+   * - DR3
+     - ``fired`` pulses every 8 ns while the helper slews, and sampled at 62.5 MHz it reads quiet after 256 ns with 30 MHz of error left.
+     - serious
+     - Sticky flags for ``fired`` and ``slip`` behind two-flop synchronisers, cleared once seen.
+     - cocotb case with ``fired`` on every reference edge. Open (logic not built).
+   * - DR4
+     - 16 quiet cycles bound the helper residual only to 9 to 19 MHz, which gives 9 to 148 cycle slips after handoff.
+     - serious
+     - 64 quiet cycles with the dead zone at 200 to 400 ps bound the residual to 3.1 MHz.
+     - Model lock-time run at ss released at the residual bound. Open (model not built).
+   * - DR5
+     - The in-lock watch used the dead zone, and the helper parks at the zone's edge, so the sub-sampling loop's further settling starts a relock that returns to the same point.
+     - serious
+     - A separate flag ``slip`` beyond 1.0 to 1.7 ns alone watches lock.
+     - ``helpcp`` bench prints the ``slip`` threshold at tt. The model and cocotb sweep of divider delay and the temperature ramp are open.
+   * - DR6
+     - An 80 mV offset on a single-ended 0.30 V swing is 10.6 ps before the pump's net charge is added, against 10 ps with no trim.
+     - serious
+     - Differential sampler (16 mV/ps at 0.32 V), offset at most 35 mV at 3 sigma, net charge at most 1 fC a cycle.
+     - ``offset`` bench with 20 samples at ss and ff. Open (extracted detector not drawn). The ``sspd`` bench prints the net charge at zero input at tt.
+   * - DR7
+     - A 2% band step with one count of error at each bracket keeps a band 1.78% off target, where a 4.6% band has too little headroom at ss and ff.
+     - serious
+     - Bands span at least 6% at a 2% step. The counter counts both edges of fdiv.
+     - ``vco`` bench prints band ends and the least overlap at every corner and both temperature ends. The model and cocotb cases with counter quantisation are open.
+   * - DR8
+     - A relock timeout went back to the band search with vtune at a rail, and an upper-mode start was never left.
+     - serious
+     - Timeout and ``cal_fail`` retry return to the start, which pulses ``en`` low and presets vtune. A count outside the band union also returns there.
+     - Two cocotb cases that must end in lock. Open (logic not built).
+   * - DR9
+     - With fixed bias the swing runs 0.27 to 0.49 V, and at 1.89 V the drain peak puts 2.04 V across the pair.
+     - moderate
+     - 3-bit tail trim set from the swing comparator holds the swing at 0.32 to 0.40 V. Row ``device_stress``.
+     - ``vco`` bench prints the largest terminal voltage of every oscillator device and the swing at both temperature ends of every corner.
+   * - DR10
+     - The swing was read before the band search, so a first lock and a relock read codes up to two steps apart.
+     - moderate
+     - The swing is read after the band search, in the final band.
+     - cocotb case comparing the trim code after first lock and after a relock. Open (logic not built).
+   * - DR11
+     - A spur bench with a behavioural oscillator absorbs the sampler's tank kick, so the spur budget would go unmeasured.
+     - moderate
+     - The ``spur`` bench runs the transistor tank and reference buffer with the detector, pump and filter closed.
+     - ``spur`` bench with reference duty 45 to 55%. Open (extracted detector not drawn).
+   * - DR12
+     - The CI budget left out fault reruns and the drawn block, and the transistor loop settles in about 1.3 us, over 30 minutes a corner.
+     - moderate
+     - Lock at every corner rests on the ``compare`` settling run and ``ten_cycles``. The full loop runs at tt in CI and at every corner as a make target.
+     - CI log prints the time of each bench and corner.
+   * - R2-1
+     - The trim is set once at handoff. Warming from -40 to 125 C in lock drops the swing from 0.38 to 0.33 V and the gain by 13%, so a loop calibrated at the low end of the residual falls to about 2.9 MHz.
+     - serious
+     - In lock the logic rereads the swing at each 1024-cycle check and moves the trim one step at a time towards the new code.
+     - Model case ramping temperature and swing after lock. Open (logic and model not built).
+   * - R2-2
+     - A pump pulse timed by delay cells from the reference phases varies by 20% over corners, and the reference duty moves a half period by 10%, against 2% in the trim budget.
+     - serious
+     - ``sspd`` takes the 2 GHz output of the first divider and makes the pulse exactly two of its periods, 1 ns in lock at every corner.
+     - ``sspd`` bench prints the pulse width at tt. The pulse is counted, not delayed, so no corner moves it while the loop is locked.
+   * - R2-3
+     - The overdamped helper settles onto the edge of its dead zone from outside, where ``fired`` (same threshold as the pump) does not go quiet, and the 4 us timeout restarts calibration with the frequency already right.
+     - serious
+     - ``fired`` trips at least 100 ps beyond the pump's dead zone, both taken from one delay line so they track.
+     - ``helpcp`` bench prints the dead zone and the ``fired`` threshold at tt. The model sweep of start phase and frequency is open.
