@@ -28,8 +28,8 @@ test: check signoff
 # TRANSISTOR LOOP AT TYPICAL, WITH PLOTS
 loop: deps
 	signoff sim $(CONFIG) loop --corner tt
-	signoff sim $(CONFIG) tuning --corner tt
-	$(PYTHON) tools/plots.py build/signoff/rastank.sim.loop build/signoff/rastank.sim.tuning doc/img
+	signoff sim $(CONFIG) vco --corner tt
+	$(PYTHON) tools/plots.py build/signoff/rastank.sim.loop build/signoff/rastank.sim.vco doc/img
 
 # BLOCK BENCHES AT TYPICAL
 blocks: deps $(addprefix build/blocks/,$(addsuffix /log.txt,$(BLOCK_BENCHES)))

@@ -18,7 +18,7 @@ from rastank.spice import run_ngspice
 
 # PRESETS
 BAND = 3
-TAIL = 4
+TAIL = 5
 TRIM = 8
 AMP_SEL = 7
 VTUNE = 0.9
@@ -83,7 +83,7 @@ cw_clkn clkn 0 40f
 * PRESETS
 .ic v(xchip.vtune)=%(vtune)g v(xchip.xlpf.nz)=%(vtune)g v(xchip.vcop)=%(vp)g v(xchip.vcon)=%(vn)g
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 save v(xchip.refclk) v(xchip.vcop) v(xchip.vcon) v(xchip.vtune) i(vdd) v(fdiv) v(clkp) v(clkn)
@@ -105,6 +105,8 @@ write loop.raw
 
 def lock_figures(plot, vdd):
     t = plot["time"]
+    if t[-1] < STOP * (1 - 1e-6):
+        raise BenchError("transient stopped at %.3g s of %.3g s" % (t[-1], STOP))
     ref_edges = measure.crossings(t, plot["v(xchip.refclk)"], vdd / 2, "rise")
     tank = plot["v(xchip.vcop)"] - plot["v(xchip.vcon)"]
     period = 1.0 / (F_REF * RATIO)

@@ -18,10 +18,10 @@ from rastank.spice import run_ngspice
 BANDS = range(8)
 TAILS = range(8)
 SEARCH_BAND = 3
-VTUNE_ENDS = (0.5, 1.3)
+VTUNE_POINTS = (0.5, 0.7, 0.9, 1.1, 1.3)
 SWING_WINDOW = (0.32, 0.40)
-STOP = 30e-9
-MEASURE_FROM = 20e-9
+STOP = 16e-9
+MEASURE_FROM = 10e-9
 MAX_STEP = 5e-12
 
 LOADS = """
@@ -76,7 +76,7 @@ def write_deck(corner, runs, tail, devices, name):
              "xvco vcop vcon vtune b0 b1 b2 a0 a1 a2 ivco vdd 0 vco",
              LOADS,
              ".ic v(vcop)=%g v(vcon)=%g" % (corner.vdd + 0.05, corner.vdd - 0.05),
-             ".options method=trap",
+             ".options method=trap klu",
              ".control", "set num_threads=1", "save %s" % " ".join(saved)]
     for label, settings in runs:
         for source, volts in settings.items():
@@ -103,6 +103,8 @@ def tail_settings(tail, vdd):
 
 def analyse(plot, devices):
     t = plot["time"]
+    if t[-1] < STOP * (1 - 1e-6):
+        raise BenchError("transient stopped at %.3g s of %.3g s" % (t[-1], STOP))
     window = t >= MEASURE_FROM
     vp, vn = plot["v(vcop)"], plot["v(vcon)"]
     frequency = measure.frequency(t, vp - vn, 0.0, MEASURE_FROM, t[-1])
@@ -133,18 +135,24 @@ def main():
     centre = sum(SWING_WINDOW) / 2
     tail = min(inside or TAILS, key=lambda code: abs(swings[code] - centre))
 
-    # bands at the vtune ends
-    runs = [("b%d_%s" % (band, "lo" if vtune < 0.9 else "hi"), band_settings(band, vtune, corner.vdd))
-            for band in BANDS for vtune in VTUNE_ENDS]
+    # bands over the vtune range
+    runs = [("b%d_v%02d" % (band, round(vtune * 10)), band_settings(band, vtune, corner.vdd))
+            for band in BANDS for vtune in VTUNE_POINTS]
     log = run_ngspice(write_deck(corner, runs, tail, devices, "bands"), corner.run_dir, timeout_s=3600)
     (corner.run_dir / "bands.log").write_text(log)
-    low, high = {}, {}
+    curves = {}
     for band in BANDS:
-        for vtune, table in zip(VTUNE_ENDS, (low, high)):
-            label = "b%d_%s" % (band, "lo" if vtune < 0.9 else "hi")
-            table[band], _, device_stress = analyse(read_raw(corner.run_dir / ("%s.raw" % label))[0], devices)
+        for vtune in VTUNE_POINTS:
+            plot = read_raw(corner.run_dir / ("b%d_v%02d.raw" % (band, round(vtune * 10))))[0]
+            curves[band, vtune], _, device_stress = analyse(plot, devices)
             stress = max(stress, device_stress)
+    with open(corner.run_dir / "tuning.csv", "w") as table:
+        table.write("band,vtune,f_hz\n")
+        for (band, vtune), frequency in sorted(curves.items()):
+            table.write("%d,%g,%.6e\n" % (band, vtune, frequency))
 
+    low = {band: curves[band, VTUNE_POINTS[0]] for band in BANDS}
+    high = {band: curves[band, VTUNE_POINTS[-1]] for band in BANDS}
     overlaps = []
     for band in BANDS[:-1]:
         lower = (low[band], high[band])
@@ -155,6 +163,12 @@ def main():
             raise BenchError("band %d or %d does not tune upwards" % (band, band + 1))
         overlaps.append(100.0 * overlap / narrower)
 
+    spreads = []
+    for band in BANDS:
+        frequencies = [curves[band, vtune] for vtune in VTUNE_POINTS]
+        slopes = np.diff(frequencies) / np.diff(VTUNE_POINTS)
+        spreads.append(100.0 * float(np.max(np.abs(slopes / np.mean(slopes) - 1))))
+
     figures = {
         "f_low_ghz": min(low.values()) / 1e9,
         "f_high_ghz": max(high.values()) / 1e9,
@@ -163,10 +177,11 @@ def main():
         "tail_code": tail,
         "swing_v": swings[tail],
         "swing_in_window": int(bool(inside)),
+        "kvco_spread_pct": max(spreads),
+        "span_min_pct": min(100.0 * (high[band] - low[band]) / low[band] for band in BANDS),
     }
     for band in BANDS:
-        figures["f_b%d_lo_ghz" % band] = low[band] / 1e9
-        figures["f_b%d_hi_ghz" % band] = high[band] / 1e9
+        figures["kvco_b%d_mhz_per_v" % band] = (high[band] - low[band]) / (VTUNE_POINTS[-1] - VTUNE_POINTS[0]) / 1e6
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
 

@@ -19,9 +19,15 @@ FAILURE = re.compile(
 MEASURE_FAILURE = re.compile(r"^\s*error:\s*measure\b", re.IGNORECASE)
 
 
+# The varactor model's charge equation overflows cosh on a rejected Newton step.
+# ngspice prints this, cuts the step and goes on; the bench still checks that the
+# transient reached its stop time.
+NEWTON_RANGE = re.compile(r"^\s*error:\s*\S+ out of range for (cosh|exp)\s*$", re.IGNORECASE)
+
+
 def _failure(text):
     for line in text.splitlines():
-        if FIGURE.match(line) or MEASURE_FAILURE.match(line):
+        if FIGURE.match(line) or MEASURE_FAILURE.match(line) or NEWTON_RANGE.match(line):
             continue
         if FAILURE.search(line):
             return line.strip()

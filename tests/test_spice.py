@@ -1,5 +1,6 @@
 import pytest
 
+from rastank import spice
 from rastank.spice import SpiceError, figures, run_ngspice
 
 SAMPLE = """
@@ -47,3 +48,9 @@ def test_run_fails_on_exit_code(tmp_path):
                     ".control\nset num_threads=1\nop\n.endc\n.end\n")
     with pytest.raises(SpiceError, match="exited with 1"):
         run_ngspice(deck, tmp_path, timeout_s=60)
+
+
+def test_newton_range_line_is_not_a_failure():
+    text = "Error: 1.12155e+13 out of range for cosh\nx = 1\n"
+    assert spice._failure(text) is None
+    assert spice._failure(text + "Error: unknown subckt: xbad\n") is not None

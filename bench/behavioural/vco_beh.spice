@@ -1,12 +1,13 @@
 .subckt vco_beh outp outn vtune b0 b1 b2 a0 a1 a2 ibias vdd vss f0=4e9 v0=0.9 kvco=300e6 amp=0.36 phase0=0
 * PHASE INTEGRATOR
-bphase vss theta i = -2*pi*(f0 + kvco*(v(vtune, vss) - v0))
-cphase theta vss 1 ic={phase0}
+* The source is held off at time zero so the operating point has no runaway integrator.
+bphase vss theta i = -2*pi*(f0 + kvco*(v(vtune, vss) - v0))*(time > 0 ? 1 : 0)
+cphase theta vss 1
 rphase theta vss 1e15
 
 * TANK OUTPUTS
-bp tp vss v = v(vdd, vss) + amp*sin(v(theta))
-bn tn vss v = v(vdd, vss) - amp*sin(v(theta))
+bp tp vss v = v(vdd, vss) + amp*sin(v(theta) + phase0)
+bn tn vss v = v(vdd, vss) - amp*sin(v(theta) + phase0)
 rp tp outp 50
 rn tn outn 50
 

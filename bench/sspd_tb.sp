@@ -1,0 +1,155 @@
+Sub-sampling detector and pump: pulse width, detector gain, net charge, trim and supply current
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/sspd.spice
+.temp 27
+.param vdd=1.8
+.options method=trap
+
+* SUPPLY AND FILTER NODE
+vdd vdd 0 {vdd}
+vtune vtune 0 0.9
+
+* TANK
+* The falling zero crossing of v(vcop)-v(vcon) sits on the 50% point of the refclk edge at 1.02 ns
+* for a phase of 151.2 degrees. Each ps of tank delay takes 1.44 degrees off.
+vtank_p tank_p 0 sin({vdd} 0.36 4e9 0 0 151.2)
+vtank_n tank_n 0 sin({vdd} 0.36 4e9 0 0 331.2)
+rtank_p tank_p vcop 50
+rtank_n tank_n vcon 50
+
+* CLOCKS
+vref ref 0 pulse(0 {vdd} 1n 40p 40p 3.96n 8n)
+vrefb refb 0 pulse({vdd} 0 1n 40p 40p 3.96n 8n)
+rref ref refclk 100
+rrefb refb refclkb 100
+* clk2g rises 250 ps after each refclk edge
+vclk2g clk 0 pulse(0 {vdd} 0.25n 40p 40p 0.21n 0.5n)
+rclk2g clk clk2g 100
+
+* CONTROLS
+ven en 0 {vdd}
+vt0 trim0 0 0
+vt1 trim1 0 0
+vt2 trim2 0 0
+vt3 trim3 0 {vdd}
+ren en ss_en 1k
+rt0 trim0 t0 1k
+rt1 trim1 t1 1k
+rt2 trim2 t2 1k
+rt3 trim3 t3 1k
+
+xsspd vcop vcon refclk refclkb clk2g ss_en t0 t1 t2 t3 vtune vdd 0 sspd
+
+* Start the floating hold nodes and the common-mode reference near their running levels,
+* to avoid a start-up transient of about 200 ns.
+.ic v(xsspd.holdp)=0.9 v(xsspd.holdn)=0.9 v(xsspd.holdp_dummy)=0.9 v(xsspd.holdn_dummy)=0.9 v(xsspd.vcm)=0.95
+
+.control
+set num_threads=1
+save i(vtune) i(vdd) v(xsspd.pulse) v(xsspd.holdp) v(xsspd.holdn)
+set failed = 0
+
+* RUN LIST
+* name, offset in ps, trim code, ss_en, tank amplitude
+set names   = ( m20 m10 z00 p10 p20 c0m c0p c7m c7p c15m c15p off zin )
+set offsets = ( -20 -10 0 10 20 -10 10 -10 10 -10 10 20 0 )
+set codes   = ( 8 8 8 8 8 0 0 7 7 15 15 8 8 )
+set enables = ( 1 1 1 1 1 1 1 1 1 1 1 0 1 )
+set amps    = ( 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0 )
+
+let index = 0
+foreach name $names
+  let item = index + 1
+  let offset = $offsets[$&item]
+  let code = $codes[$&item]
+  let enable = $enables[$&item]
+  let amp = $amps[$&item]
+  let phase_p = 151.2 - 1.44*offset
+  let phase_n = phase_p + 180
+  alter @vtank_p[sin] = [ 1.8 $&amp 4e9 0 0 $&phase_p ]
+  alter @vtank_n[sin] = [ 1.8 $&amp 4e9 0 0 $&phase_n ]
+  let bit0 = 1.8*(code % 2 >= 1)
+  let bit1 = 1.8*(floor(code/2) % 2 >= 1)
+  let bit2 = 1.8*(floor(code/4) % 2 >= 1)
+  let bit3 = 1.8*(floor(code/8) % 2 >= 1)
+  alter vt0 dc = $&bit0
+  alter vt1 dc = $&bit1
+  alter vt2 dc = $&bit2
+  alter vt3 dc = $&bit3
+  let enable_v = 1.8*enable
+  alter ven dc = $&enable_v
+  tran 5p 32.1n 0 5p
+  * the fourth reference cycle, from 1 ns before its edge
+  let charge = 1e30
+  meas tran charge integ i(vtune) from=24.02n to=32.02n
+  if charge > 1e29
+    set failed = 1
+  end
+  let charge_fc = charge*1e15
+  set q_$name = $&charge_fc
+  if index = 2
+    let width = 1e30
+    meas tran width trig v(xsspd.pulse) val=0.9 rise=3 targ v(xsspd.pulse) val=0.9 fall=3
+    let supply = 1e30
+    meas tran supply avg i(vdd) from=24.02n to=32.02n
+    let previous = 1e30
+    meas tran previous integ i(vtune) from=16.02n to=24.02n
+    if width > 1e29 or supply > 1e29 or previous > 1e29
+      set failed = 1
+    end
+    let width_ps = width*1e12
+    let supply_ua = -supply*1e6
+    let settle_fc = (charge - previous)*1e15
+    set pulse_width = $&width_ps
+    set supply_current = $&supply_ua
+    set settle = $&settle_fc
+  end
+  destroy all
+  let index = index + 1
+end
+
+if $failed = 1
+  echo "a measure failed, no figures printed"
+  quit 1
+end
+
+* RESULTS
+let q = vector(5)
+let q[0] = $q_m20
+let q[1] = $q_m10
+let q[2] = $q_z00
+let q[3] = $q_p10
+let q[4] = $q_p20
+let offsets_ps = vector(5)*10 - 20
+let slope = mean(offsets_ps*q)/mean(offsets_ps*offsets_ps)
+let gain0 = ($q_c0p - $q_c0m)/20
+let gain7 = ($q_c7p - $q_c7m)/20
+let gain8 = ($q_p10 - $q_m10)/20
+let gain15 = ($q_c15p - $q_c15m)/20
+let lock_offset = -$q_z00/slope
+let ratio0 = gain0/gain8
+let ratio7 = gain7/gain8
+let ratio15 = gain15/gain8
+let power = $supply_current*1.8e-3
+echo "pulse_width_ps = $pulse_width"
+echo "charge_fc_offset_m20ps = $q_m20"
+echo "charge_fc_offset_m10ps = $q_m10"
+echo "charge_fc_offset_0ps = $q_z00"
+echo "charge_fc_offset_p10ps = $q_p10"
+echo "charge_fc_offset_p20ps = $q_p20"
+echo "detector_gain_fc_per_ps = $&slope"
+echo "lock_offset_ps = $&lock_offset"
+echo "net_charge_fc_zero_input = $q_zin"
+echo "charge_fc_ss_en_low_offset_p20ps = $q_off"
+echo "gain_fc_per_ps_code0 = $&gain0"
+echo "gain_fc_per_ps_code7 = $&gain7"
+echo "gain_fc_per_ps_code8 = $&gain8"
+echo "gain_fc_per_ps_code15 = $&gain15"
+echo "gain_ratio_code0_to_8 = $&ratio0"
+echo "gain_ratio_code7_to_8 = $&ratio7"
+echo "gain_ratio_code15_to_8 = $&ratio15"
+echo "settling_fc_cycle3_to_4 = $settle"
+echo "supply_current_ua = $supply_current"
+echo "supply_power_mw = $&power"
+.endc
+.end

@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Lock transient and tuning curves from the run folders of `make loop`."""
+
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from rastank import measure
+from rastank.raw import read_raw
+
+F_REF = 125e6
+RATIO = 32
+
+
+def lock_transient(run_dir, out):
+    plot = read_raw(run_dir / "loop.raw")[0]
+    t = plot["time"]
+    ref_edges = measure.crossings(t, plot["v(xchip.refclk)"], 0.9, "rise")
+    ref_edges = ref_edges[ref_edges > 20e-9]
+    tank = plot["v(xchip.vcop)"] - plot["v(xchip.vcon)"]
+    period = 1.0 / (F_REF * RATIO)
+    best = None
+    for edge in ("rise", "fall"):
+        error = measure.phase_error(ref_edges, measure.crossings(t, tank, 0.0, edge), period)
+        spread = np.std(error[-50:])
+        if best is None or spread < best[0]:
+            best = (spread, error)
+    error = best[1]
+    deviation = (error - np.mean(error[-10:])) * 1e12
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+    top.plot(ref_edges * 1e6, deviation, ".-", markersize=3)
+    top.axhspan(-2, 2, color="0.9")
+    top.set_ylabel("phase error (ps)")
+    top.set_title("Transistor loop at tt, from preset codes (schematic)")
+    bottom.plot(t * 1e6, plot["v(xchip.vtune)"])
+    bottom.set_ylabel("vtune (V)")
+    bottom.set_xlabel("time (us)")
+    for axis in (top, bottom):
+        axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+def tuning_curves(run_dirs, out):
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for run_dir, style in zip(run_dirs, ("-", "--")):
+        rows = list(csv.DictReader(open(run_dir / "tuning.csv")))
+        label = run_dir.name.replace("_temp_", " at ") + " C"
+        for band in sorted({int(row["band"]) for row in rows}):
+            points = sorted((float(row["vtune"]), float(row["f_hz"])) for row in rows if int(row["band"]) == band)
+            vtune, frequency = zip(*points)
+            axis.plot(vtune, np.array(frequency) / 1e9, style, color="C%d" % band,
+                      label="band %d, %s" % (band, label) if band in (0, 7) else None)
+    axis.axhspan(3.90, 4.10, color="0.92")
+    axis.set_xlabel("vtune (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title("Oscillator bands at tt (schematic)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+def main():
+    if len(sys.argv) != 4:
+        sys.exit("usage: plots.py LOOP_SIM_FOLDER VCO_SIM_FOLDER IMAGE_FOLDER")
+    loop_dir, vco_dir, images = (Path(arg) for arg in sys.argv[1:])
+    images.mkdir(parents=True, exist_ok=True)
+    lock_transient(loop_dir / "spec" / "loop" / "tt", images / "lock_transient.png")
+    vco_runs = sorted((vco_dir / "spec" / "vco").glob("tt*"))
+    if not vco_runs:
+        sys.exit("no oscillator runs under %s" % vco_dir)
+    tuning_curves(vco_runs, images / "tuning.png")
+
+
+if __name__ == "__main__":
+    main()
