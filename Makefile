@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/rastank.toml
 BLOCK_BENCHES := $(patsubst bench/%_tb.sp,%,$(wildcard bench/*_tb.sp))
 
-.PHONY: all deps check signoff test loop tuning blocks clean
+.PHONY: all deps check signoff test loop stages loop-corners blocks clean
 
 all: test
 
@@ -29,7 +29,24 @@ test: check signoff
 loop: deps
 	signoff sim $(CONFIG) loop --corner tt
 	signoff sim $(CONFIG) vco --corner tt
-	$(PYTHON) tools/plots.py build/signoff/rastank.sim.loop build/signoff/rastank.sim.vco doc/img
+	$(PYTHON) tools/plots.py doc/img build/signoff/rastank.sim.loop/spec/loop/tt build/signoff/rastank.sim.vco/spec/vco/tt_*
+
+# BRING-UP STAGES AT TYPICAL, BEHAVIOURAL BLOCKS SWAPPED IN
+LOOP_RUN := build/signoff/rastank.sim.loop/spec/loop/tt
+stages: deps
+	test -f $(LOOP_RUN)/cells.spice || signoff sim $(CONFIG) loop --corner tt
+	for stage in behavioural detector oscillator; do \
+	    mkdir -p build/stages/$$stage; \
+	    SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 SIGNOFF_HEADER=$(CURDIR)/$(LOOP_RUN)/header.spice \
+	    SIGNOFF_NETLIST=$(CURDIR)/$(LOOP_RUN)/cells.spice SIGNOFF_DIR=$(CURDIR)/build/stages/$$stage \
+	    $(PYTHON) bench/loop.py --stage $$stage > build/stages/$$stage/figures.txt || exit 1; \
+	    cat build/stages/$$stage/figures.txt; \
+	done
+
+# TRANSISTOR LOOP AT THE SLOW AND FAST CORNERS (over an hour each)
+loop-corners: deps
+	signoff sim $(CONFIG) loop --corner ss
+	signoff sim $(CONFIG) loop --corner ff
 
 # BLOCK BENCHES AT TYPICAL
 blocks: deps $(addprefix build/blocks/,$(addsuffix /log.txt,$(BLOCK_BENCHES)))

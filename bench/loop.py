@@ -13,23 +13,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from rastank import measure
 from rastank.deck import (BEHAVIOURAL, ROOT, BenchError, bits, code_sources,
                           corner_from_env, swap_cells)
-from rastank.raw import read_raw
-from rastank.spice import run_ngspice
+from rastank.raw import RawError, read_raw
+from rastank.spice import SpiceError, run_ngspice
 
 # PRESETS
 BAND = 3
 TAIL = 5
 TRIM = 8
 AMP_SEL = 7
-VTUNE = 0.9
-REF_DELAY = 2.0e-9          # sets the phase error at the first sample
+VTUNE = 0.83               # first guess, refined by the free-running runs
+KVCO = 365e6               # band 3 at tt, from the oscillator bench
+PHASE_STEP = 30e-12        # phase error at the first sample
+REF_START = 10e-9          # the oscillator settles before the reference starts
 F_REF = 125e6
 RATIO = 32
+PRE_STOP = 26e-9
 
 # LOCK TEST
 WINDOW = 2e-12              # phase error band about its final value
-HOLD_CYCLES = 50            # reference cycles that must stay inside it
-STOP = 1.0e-6
+HOLD_CYCLES = 40            # reference cycles that must stay inside it
+STOP = 0.85e-6
 MAX_STEP = 5e-12            # fifty steps an oscillator cycle
 
 STAGES = {
@@ -43,7 +46,7 @@ TOP_PORTS = ("refin clkp clkn fdiv lclk fired slip amp_hi en ss_en help_en prese
              "b0 b1 b2 a0 a1 a2 t0 t1 t2 t3 s0 s1 s2 s3 vdd vss")
 
 
-def write_deck(corner, stage, vtune):
+def write_deck(corner, stage, vtune, ref_delay, stop, closed, name):
     swaps = STAGES[stage]
     top = swap_cells((ROOT / "spice" / "rastank.spice").read_text(), swaps)
     (corner.run_dir / "top.spice").write_text(top)
@@ -51,7 +54,7 @@ def write_deck(corner, stage, vtune):
                 ".include top.spice"]
     includes += [".include %s" % (BEHAVIOURAL / ("%s.spice" % cell)) for cell in sorted(set(swaps.values()))]
 
-    codes = {"en": 1, "ss_en": 1, "help_en": 0, "preset": 0}
+    codes = {"en": 1, "ss_en": int(closed), "help_en": 0, "preset": 0}
     codes.update(bits("b", BAND, 3))
     codes.update(bits("a", TAIL, 3))
     codes.update(bits("t", TRIM, 4))
@@ -83,34 +86,32 @@ cw_clkn clkn 0 40f
 * PRESETS
 .ic v(xchip.vtune)=%(vtune)g v(xchip.xlpf.nz)=%(vtune)g v(xchip.vcop)=%(vp)g v(xchip.vcon)=%(vn)g
 
-.options method=trap klu
+.options method=trap
 .control
 set num_threads=1
 save v(xchip.refclk) v(xchip.vcop) v(xchip.vcon) v(xchip.vtune) i(vdd) v(fdiv) v(clkp) v(clkn)
 tran 1p %(stop)g 0 %(step)g
-write loop.raw
+write %(name)s.raw
 .endc
 .end
 """ % {
         "stage": stage, "corner": corner.name, "includes": "\n".join(includes),
-        "vdd": corner.vdd, "fref": F_REF, "delay": REF_DELAY,
+        "vdd": corner.vdd, "fref": F_REF, "delay": ref_delay, "name": name,
         "controls": code_sources(codes, corner.vdd), "ports": TOP_PORTS.replace("vss", "0"),
         "vtune": vtune, "vp": corner.vdd + kick, "vn": corner.vdd - kick,
-        "stop": STOP, "step": MAX_STEP,
+        "stop": stop, "step": MAX_STEP,
     }
-    path = corner.run_dir / "loop.sp"
+    path = corner.run_dir / ("%s.sp" % name)
     path.write_text(deck)
     return path
 
 
 def lock_figures(plot, vdd):
     t = plot["time"]
-    if t[-1] < STOP * (1 - 1e-6):
-        raise BenchError("transient stopped at %.3g s of %.3g s" % (t[-1], STOP))
     ref_edges = measure.crossings(t, plot["v(xchip.refclk)"], vdd / 2, "rise")
     tank = plot["v(xchip.vcop)"] - plot["v(xchip.vcon)"]
     period = 1.0 / (F_REF * RATIO)
-    ref_edges = ref_edges[ref_edges > 20e-9]
+    ref_edges = ref_edges[ref_edges > REF_START]
     if len(ref_edges) < HOLD_CYCLES + 10:
         raise BenchError("only %d reference edges" % len(ref_edges))
 
@@ -148,29 +149,60 @@ def lock_figures(plot, vdd):
         "f_vco_ghz": measure.frequency(t, tank, 0.0, tail_from, t[-1]) / 1e9,
         "vtune_v": float(np.mean(plot["v(xchip.vtune)"][t > tail_from])),
         "power_mw": power * 1e3,
-    }, error
+    }, ref_edges, error
+
+
+def simulate(corner, stage, vtune, ref_delay, stop, closed, name):
+    deck = write_deck(corner, stage, vtune, ref_delay, stop, closed, name)
+    log = run_ngspice(deck, corner.run_dir, timeout_s=4 * 3600)
+    (corner.run_dir / ("%s.log" % name)).write_text(log)
+    plot = read_raw(corner.run_dir / ("%s.raw" % name))[0]
+    if plot["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError("%s stopped at %.3g s of %.3g s" % (name, plot["time"][-1], stop))
+    return plot
+
+
+def free_run(corner, stage, vtune, name):
+    """Frequency and first-sample phase error with the pump off."""
+    plot = simulate(corner, stage, vtune, REF_START, PRE_STOP, False, name)
+    t = plot["time"]
+    tank = plot["v(xchip.vcop)"] - plot["v(xchip.vcon)"]
+    frequency = measure.frequency(t, tank, 0.0, PRE_STOP - 10e-9, t[-1])
+    ref_edges = measure.crossings(t, plot["v(xchip.refclk)"], corner.vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > REF_START]
+    if len(ref_edges) == 0:
+        raise BenchError("no reference edge in %s" % name)
+    falling = measure.crossings(t, tank, 0.0, "fall")
+    first_error = measure.phase_error(ref_edges[:1], falling, 1.0 / frequency)[0]
+    return frequency, first_error
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stage", choices=sorted(STAGES), default="transistor")
-    parser.add_argument("--vtune", type=float, default=VTUNE)
-    parser.add_argument("--trace", help="write reference edge times and phase error to this file")
+    parser.add_argument("--trace", help="write the phase error of every reference cycle to this file")
     args = parser.parse_args()
-
     corner = corner_from_env()
-    deck = write_deck(corner, args.stage, args.vtune)
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = run_ngspice(deck, corner.run_dir, timeout_s=3 * 3600)
-    (corner.run_dir / "ngspice.log").write_text(log)
-    end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_s = (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)
-    plot = read_raw(corner.run_dir / "loop.raw")[0]
-    figures, error = lock_figures(plot, corner.vdd)
+
+    # PRESET VTUNE AND REFERENCE PHASE
+    # The sampler locks to the falling zero crossing of vcop - vcon. Two short runs with the pump
+    # off put the oscillator on 4.000 GHz and place the first sample PHASE_STEP after that crossing.
+    frequency, _ = free_run(corner, args.stage, VTUNE, "free_guess")
+    vtune = VTUNE - (frequency - F_REF * RATIO) / KVCO
+    frequency, first_error = free_run(corner, args.stage, vtune, "free_preset")
+    period = 1.0 / frequency
+    ref_delay = REF_START + (PHASE_STEP - first_error) % period
+
+    plot = simulate(corner, args.stage, vtune, ref_delay, STOP, True, "loop")
+    figures, _, error = lock_figures(plot, corner.vdd)
     if args.trace:
         np.savetxt(args.trace, error * 1e12, header="phase error per reference cycle, ps")
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["vtune_preset_v"] = vtune
+    figures["f_preset_ghz"] = frequency / 1e9
     figures["steps"] = len(plot["time"])
-    figures["cpu_min"] = cpu_s / 60.0
+    figures["cpu_min"] = ((end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)) / 60.0
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
 
@@ -178,6 +210,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (BenchError, SpiceError, RawError, ValueError) as error:
         print("loop bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -1,7 +1,6 @@
 Sub-sampling detector and pump: pulse width, detector gain, net charge, trim and supply current
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/sspd.spice
-.temp 27
 .param vdd=1.8
 .options method=trap
 
@@ -49,6 +48,10 @@ set num_threads=1
 save i(vtune) i(vdd) v(xsspd.pulse) v(xsspd.holdp) v(xsspd.holdn)
 set failed = 0
 
+* Control levels follow the corner's supply.
+let rail = @vdd[dc]
+let half = rail/2
+
 * RUN LIST
 * name, offset in ps, trim code, ss_en, tank amplitude
 set names   = ( m20 m10 z00 p10 p20 c0m c0p c7m c7p c15m c15p off zin )
@@ -66,17 +69,17 @@ foreach name $names
   let amp = $amps[$&item]
   let phase_p = 151.2 - 1.44*offset
   let phase_n = phase_p + 180
-  alter @vtank_p[sin] = [ 1.8 $&amp 4e9 0 0 $&phase_p ]
-  alter @vtank_n[sin] = [ 1.8 $&amp 4e9 0 0 $&phase_n ]
-  let bit0 = 1.8*(code % 2 >= 1)
-  let bit1 = 1.8*(floor(code/2) % 2 >= 1)
-  let bit2 = 1.8*(floor(code/4) % 2 >= 1)
-  let bit3 = 1.8*(floor(code/8) % 2 >= 1)
+  alter @vtank_p[sin] = [ $&rail $&amp 4e9 0 0 $&phase_p ]
+  alter @vtank_n[sin] = [ $&rail $&amp 4e9 0 0 $&phase_n ]
+  let bit0 = rail*(code % 2 >= 1)
+  let bit1 = rail*(floor(code/2) % 2 >= 1)
+  let bit2 = rail*(floor(code/4) % 2 >= 1)
+  let bit3 = rail*(floor(code/8) % 2 >= 1)
   alter vt0 dc = $&bit0
   alter vt1 dc = $&bit1
   alter vt2 dc = $&bit2
   alter vt3 dc = $&bit3
-  let enable_v = 1.8*enable
+  let enable_v = rail*enable
   alter ven dc = $&enable_v
   tran 5p 32.1n 0 5p
   * the fourth reference cycle, from 1 ns before its edge
@@ -89,7 +92,7 @@ foreach name $names
   set q_$name = $&charge_fc
   if index = 2
     let width = 1e30
-    meas tran width trig v(xsspd.pulse) val=0.9 rise=3 targ v(xsspd.pulse) val=0.9 fall=3
+    meas tran width trig v(xsspd.pulse) val=$&half rise=3 targ v(xsspd.pulse) val=$&half fall=3
     let supply = 1e30
     meas tran supply avg i(vdd) from=24.02n to=32.02n
     let previous = 1e30
@@ -130,7 +133,7 @@ let lock_offset = -$q_z00/slope
 let ratio0 = gain0/gain8
 let ratio7 = gain7/gain8
 let ratio15 = gain15/gain8
-let power = $supply_current*1.8e-3
+let power = $supply_current*rail*1e-3
 echo "pulse_width_ps = $pulse_width"
 echo "charge_fc_offset_m20ps = $q_m20"
 echo "charge_fc_offset_m10ps = $q_m10"

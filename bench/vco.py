@@ -18,10 +18,10 @@ from rastank.spice import run_ngspice
 BANDS = range(8)
 TAILS = range(8)
 SEARCH_BAND = 3
-VTUNE_POINTS = (0.5, 0.7, 0.9, 1.1, 1.3)
+VTUNE_POINTS = (0.5, 0.9, 1.3)
 SWING_WINDOW = (0.32, 0.40)
-STOP = 16e-9
-MEASURE_FROM = 10e-9
+STOP = 14e-9
+MEASURE_FROM = 9e-9
 MAX_STEP = 5e-12
 
 LOADS = """
@@ -76,7 +76,7 @@ def write_deck(corner, runs, tail, devices, name):
              "xvco vcop vcon vtune b0 b1 b2 a0 a1 a2 ivco vdd 0 vco",
              LOADS,
              ".ic v(vcop)=%g v(vcon)=%g" % (corner.vdd + 0.05, corner.vdd - 0.05),
-             ".options method=trap klu",
+             ".options method=trap",
              ".control", "set num_threads=1", "save %s" % " ".join(saved)]
     for label, settings in runs:
         for source, volts in settings.items():

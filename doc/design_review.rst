@@ -38,7 +38,7 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - The in-lock watch used the dead zone, and the helper parks at the zone's edge, so the sub-sampling loop's further settling starts a relock that returns to the same point.
      - serious
      - A separate flag ``slip`` beyond 1.0 to 1.7 ns alone watches lock.
-     - ``helpcp`` bench prints the ``slip`` threshold at tt. The model and cocotb sweep of divider delay and the temperature ramp are open.
+     - The ``helpcp`` bench prints the ``slip`` threshold at tt, ss and ff. The model and cocotb sweep of divider delay and the temperature ramp are open.
    * - DR6
      - An 80 mV offset on a single-ended 0.30 V swing is 10.6 ps before the pump's net charge is added, against 10 ps with no trim.
      - serious
@@ -83,9 +83,9 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - A pump pulse timed by delay cells from the reference phases varies by 20% over corners, and the reference duty moves a half period by 10%, against 2% in the trim budget.
      - serious
      - ``sspd`` takes the 2 GHz output of the first divider and makes the pulse exactly two of its periods, 1 ns in lock at every corner.
-     - ``sspd`` bench prints the pulse width at tt. The pulse is counted, not delayed, so no corner moves it while the loop is locked.
+     - Row ``sspd_pulse_width`` (980 to 1020 ps) of the project's configuration, from the ``sspd`` bench at tt, ss and ff.
    * - R2-3
      - The overdamped helper settles onto the edge of its dead zone from outside, where ``fired`` (same threshold as the pump) does not go quiet, and the 4 us timeout restarts calibration with the frequency already right.
      - serious
      - ``fired`` trips at least 100 ps beyond the pump's dead zone, both taken from one delay line so they track.
-     - ``helpcp`` bench prints the dead zone and the ``fired`` threshold at tt. The model sweep of start phase and frequency is open.
+     - Row ``helpcp_fired_margin`` (at least 100 ps) of the project's configuration, from the ``helpcp`` bench at tt, ss and ff. The model sweep of start phase and frequency is open.

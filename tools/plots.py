@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lock transient and tuning curves from the run folders of `make loop`."""
+"""Lock transient and tuning curves from the run folders of the loop and oscillator benches."""
 
 import csv
 import sys
@@ -11,28 +11,16 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
-from rastank import measure
+import loop
 from rastank.raw import read_raw
-
-F_REF = 125e6
-RATIO = 32
 
 
 def lock_transient(run_dir, out):
     plot = read_raw(run_dir / "loop.raw")[0]
     t = plot["time"]
-    ref_edges = measure.crossings(t, plot["v(xchip.refclk)"], 0.9, "rise")
-    ref_edges = ref_edges[ref_edges > 20e-9]
-    tank = plot["v(xchip.vcop)"] - plot["v(xchip.vcon)"]
-    period = 1.0 / (F_REF * RATIO)
-    best = None
-    for edge in ("rise", "fall"):
-        error = measure.phase_error(ref_edges, measure.crossings(t, tank, 0.0, edge), period)
-        spread = np.std(error[-50:])
-        if best is None or spread < best[0]:
-            best = (spread, error)
-    error = best[1]
+    _, ref_edges, error = loop.lock_figures(plot, 1.8)
     deviation = (error - np.mean(error[-10:])) * 1e12
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
@@ -72,15 +60,12 @@ def tuning_curves(run_dirs, out):
 
 
 def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: plots.py LOOP_SIM_FOLDER VCO_SIM_FOLDER IMAGE_FOLDER")
-    loop_dir, vco_dir, images = (Path(arg) for arg in sys.argv[1:])
+    if len(sys.argv) < 4:
+        sys.exit("usage: plots.py IMAGE_FOLDER LOOP_RUN_FOLDER VCO_RUN_FOLDER...")
+    images, loop_run, *vco_runs = (Path(arg) for arg in sys.argv[1:])
     images.mkdir(parents=True, exist_ok=True)
-    lock_transient(loop_dir / "spec" / "loop" / "tt", images / "lock_transient.png")
-    vco_runs = sorted((vco_dir / "spec" / "vco").glob("tt*"))
-    if not vco_runs:
-        sys.exit("no oscillator runs under %s" % vco_dir)
-    tuning_curves(vco_runs, images / "tuning.png")
+    lock_transient(loop_run, images / "lock_transient.png")
+    tuning_curves(sorted(vco_runs), images / "tuning.png")
 
 
 if __name__ == "__main__":

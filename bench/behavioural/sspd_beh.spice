@@ -1,4 +1,4 @@
-.subckt sspd_beh vcop vcon refclk refclkb clk2g ss_en t0 t1 t2 t3 vtune vdd vss gm=29e-6 tp=1n tdel=1n
+.subckt sspd_beh vcop vcon refclk refclkb clk2g ss_en t0 t1 t2 t3 vtune vdd vss gm=30e-6 tp=1n tdel=1n
 * SAMPLE AND HOLD
 * A smooth conductance keeps the solver away from the hard edge of an ideal switch.
 btp vcop hp i = v(vcop, hp)*1e-2/(1 + exp(-(v(refclkb, vss) - 0.9)/0.03))

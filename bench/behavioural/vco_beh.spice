@@ -1,4 +1,6 @@
-.subckt vco_beh outp outn vtune b0 b1 b2 a0 a1 a2 ibias vdd vss f0=4e9 v0=0.9 kvco=300e6 amp=0.36 phase0=0
+.subckt vco_beh outp outn vtune b0 b1 b2 a0 a1 a2 ibias vdd vss f0=4e9 v0=0.835 kvco=365e6 amp=0.36 phase0=0
+* The defaults are fitted to the oscillator bench at tt in band 3.
+
 * PHASE INTEGRATOR
 * The source is held off at time zero so the operating point has no runaway integrator.
 bphase vss theta i = -2*pi*(f0 + kvco*(v(vtune, vss) - v0))*(time > 0 ? 1 : 0)
