@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. Reviewers who had no part in it received the specification and the plan only, worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported only faults they could show with a failing case. The plan was fixed for each finding. A second reading of the plan and the specification, with nothing simulated, added the cases R2-1 to R2-3.
+The plan was reviewed before any circuit was designed, from the specification and the plan alone. Concrete cases were worked through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run), and only faults shown with a failing case were kept. The plan was fixed for each finding. A second reading of the plan and the specification, with nothing simulated, added the cases R2-1 to R2-3.
 
 Each row names the test or run that covers it. "Open" means that run does not exist yet, and the row stands in ``signoff/pending``.
 

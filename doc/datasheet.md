@@ -27,7 +27,7 @@ Each figure comes from the block's own testbench in `bench/` at tt, 1.8 V and 27
 
 | block | key figures | supply |
 |---|---|---|
-| `vco` | band 3 gives 4.000 GHz near vtune 0.835 V with the real loads, Kvco 356 to 370 MHz/V in band 3, swing 0.36 V at tail code 5 | 5.3 mW |
+| `vco` | band 3 gives 4.000 GHz near vtune 0.83 V with the real loads, Kvco 356 to 370 MHz/V in band 3, swing 0.36 V at tail code 5 | 5.3 mW |
 | `sspd` | pulse 1000.2 ps, detector gain 0.54 fC/ps at code 8, net charge -0.63 fC a cycle at zero input | 0.56 mW |
 | `lpf` | R1 4.0 kOhm `res_high_po`, C1 120 pF and C2 2 pF MIM | 0 |
 | `cml2cmos` | 30 ps edges into the ADC load, duty 50.6%, 8.8 fF tank load a side | 5.7 mW (ADC), 4.4 mW (divider) |
@@ -41,14 +41,31 @@ Each figure comes from the block's own testbench in `bench/` at tt, 1.8 V and 27
 
 ## Loop
 
-RESULTS_LOOP
+The `loop` bench starts every block on transistors from preset codes (band 3, tail 5, trim 8, threshold 7), with `help_en` low and `ss_en` high. Two pump-off runs of 26 ns set vtune for 4.000 GHz and place the first sample 30 ps after the falling zero crossing of the tank, to which the detector locks. The closed run lasts 0.85 us.
+
+| figure | value | run |
+|---|---|---|
+| oscillator cycles in each of the last 40 reference cycles | 32 | `loop` bench at tt, CI run |
+| frequency over the last 200 ns | 3.99995 GHz | same |
+| phase step at the first sample | 33 ps | same |
+| phase error inside 2 ps | from 0.69 us, for 19 of the 40 cycles required (not locked by the bench's rule) | same |
+| mean vtune in lock, and its preset | 0.8267 V, 0.8300 V | same |
+| vtune ripple in lock | 18 mV peak to peak | same |
+| power of the whole IP in lock | 18.3 mW | same |
 
 ## Bring-up stages
 
 The loop was closed first on behavioural stand-ins (`bench/behavioural/`), which were then swapped for their transistor blocks one at a time. Each stage is the `loop` bench at tt with the listed blocks behavioural and every other block on transistors.
 
-STAGES_TABLE
+| stage | behavioural blocks | phase step | inside 2 ps | cycles held (40 needed) | locked vtune, preset | locked |
+|---|---|---|---|---|---|---|
+| behavioural | oscillator, detector, dividers | -16 ps | from 0.44 us | 49 | 0.8350, 0.8350 V | 1 |
+| detector | oscillator, dividers | 32 ps | from 0.30 us | 68 | 0.8350, 0.8343 V | 1 |
+| oscillator | dividers | 32 ps | from 0.67 us | 21 | 0.8269, 0.8299 V | 0 |
+| transistor | none | 33 ps | from 0.69 us | 19 | 0.8267, 0.8300 V | 0 |
+
+Every stage held 32 oscillator cycles a reference cycle. The behavioural sampler samples about 40 ps after the reference edge, so its phase step reads smaller than the 30 ps aimed at. The strict lock test is lost at the oscillator swap, where the locked vtune moves 3 mV away from the pump-off preset (the sampler's kick on the transistor tank). The first three rows are direct runs of `bench/loop.py --stage` at tt, and the last is the CI run.
 
 ## Not yet measured
 
-The pending list in `signoff/pending` holds every row not met or not built: the model rows (lock time, bandwidth, peaking, jitter), the spur and static phase error of the extracted detector, the settling comparison at every corner, ten cycles on transistors, the logic and its flow, the layout, and the four planted faults. The detector's input offset is estimated at about 140 mV at 3 sigma from the kit's mismatch figures against a budget of 35 mV; it has not been simulated.
+The pending list in `signoff/pending` holds every row not met or not built: lock on transistors at tt (above), the model rows (lock time, bandwidth, peaking, jitter), the spur and static phase error of the extracted detector, the settling comparison at every corner, ten cycles on transistors, the logic and its flow, the layout, and the four planted faults. The detector's input offset is estimated at about 140 mV at 3 sigma from the kit's mismatch figures against a budget of 35 mV; it has not been simulated.

@@ -44,7 +44,7 @@ The testbench drives the tank with 0.36 V peak at 4.000 GHz through 50 Ohm. refc
 
 The sign was checked in the bench. A late tank gives a positive sample and sources current into vtune, which raises the frequency, so the loop locks to the falling zero crossing of v(vcop)-v(vcon) at the sample.
 
-## Deviations from the plan
+## Deviations from the architecture
 
 - The transconductor's own differential gm is about 130 uS at code 8. Because the coupling divider passes 0.245 of the swing, this is about 33 uS referred to the tank, close to the 29 uS of the plan.
 - The tank load was not measured on a bench. From the capacitor values it is about 43 fF per side while tracking plus about 9 fF from the holding sampler, against the 25 fF in the interface table.
