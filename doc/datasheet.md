@@ -49,22 +49,22 @@ The `loop` bench starts every block on transistors from preset codes (band 3, ta
 | frequency over the last 200 ns | 3.99995 GHz | same |
 | phase step at the first sample | 33 ps | same |
 | phase error inside 2 ps | from 0.69 us, for 19 of the 40 cycles required (not locked by the bench's rule) | same |
-| mean vtune in lock, and its preset | 0.8267 V, 0.8300 V | same |
-| vtune ripple in lock | 18 mV peak to peak | same |
+| vtune averaged over oscillator periods, in lock and at the start | 0.8269 V, 0.8296 V | same |
+| vtune ripple in lock, at the oscillator frequency | 16 mV peak to peak | same |
 | power of the whole IP in lock | 18.3 mW | same |
 
 ## Bring-up stages
 
 The loop was closed first on behavioural stand-ins (`bench/behavioural/`), which were then swapped for their transistor blocks one at a time. Each stage is the `loop` bench at tt with the listed blocks behavioural and every other block on transistors.
 
-| stage | behavioural blocks | phase step | inside 2 ps | cycles held (40 needed) | locked vtune, preset | locked |
+| stage | behavioural blocks | phase step | inside 2 ps | cycles held (40 needed) | mean vtune in lock, preset | locked |
 |---|---|---|---|---|---|---|
 | behavioural | oscillator, detector, dividers | -16 ps | from 0.44 us | 49 | 0.8350, 0.8350 V | 1 |
 | detector | oscillator, dividers | 32 ps | from 0.30 us | 68 | 0.8350, 0.8343 V | 1 |
 | oscillator | dividers | 32 ps | from 0.67 us | 21 | 0.8269, 0.8299 V | 0 |
 | transistor | none | 33 ps | from 0.69 us | 19 | 0.8267, 0.8300 V | 0 |
 
-Every stage held 32 oscillator cycles a reference cycle. The behavioural sampler samples about 40 ps after the reference edge, so its phase step reads smaller than the 30 ps aimed at. The strict lock test is lost at the oscillator swap, where the locked vtune moves 3 mV away from the pump-off preset (the sampler's kick on the transistor tank). The first three rows are direct runs of `bench/loop.py --stage` at tt, and the last is the CI run.
+Every stage held 32 oscillator cycles a reference cycle. The behavioural sampler samples about 40 ps after the reference edge, so its phase step reads smaller than the 30 ps aimed at. The strict lock test is lost at the oscillator swap, where the mean vtune in lock moves about 3 mV away from the pump-off preset. The transistor tank puts a 16 mV ripple at 4 GHz on vtune, which the means include. The first three rows are direct runs of `bench/loop.py --stage` at tt, and the last is the CI run.
 
 ## Not yet measured
 

@@ -63,5 +63,5 @@ Each attempt is the `loop` bench at tt with every block on transistors. Lock is 
 | 2 (CI run) | vtune preset for 4.000 GHz from a pump-off run, 33 ps phase step, 40-cycle hold | 32 cycles a reference cycle at 3.99995 GHz, inside 2 ps for the last 19 cycles (inside from 0.69 us), spread 7.5 ps over the last 40 |
 
 - The bring-up stages narrow it down. With the transistor detector and a behavioural oscillator the same bench locks (inside 2 ps from 0.30 us, spread 0.37 ps), and its locked vtune equals the preset. With the transistor oscillator the locked vtune is 3 mV below the pump-off preset in both the oscillator stage and the full loop. The sampler's kick on the transistor tank therefore moves the oscillator frequency with the sampling phase, which the pump-off runs cannot see.
-- Cause, so far: after the first correction the phase error makes a second excursion of 13 ps that decays with the filter zero (about 0.3 us). In attempt 2 the mean vtune in lock is 0.8267 V against the 0.8300 V preset, about 1.2 MHz of start error, because the preset is taken with the pump off and the sampler kicking the tank at a free-running phase. vtune also carries 18 mV of ripple a reference cycle in lock and a 75 mV step in the first 100 ps of the run; neither is explained yet.
-- Next attempt: take the preset from a short closed-loop run (or the mean vtune of a locked run) so the start has no frequency error, find the source of the ripple, and only then lengthen the run if the tail remains.
+- Cause, so far: after the first correction the phase error makes a second excursion of 13 ps that decays with the filter zero (about 0.3 us). In attempt 2, vtune averaged over oscillator periods is 0.8269 V in lock against 0.8296 V at the start, about 1 MHz of start error, because the preset is taken with the pump off and the sampler kicking the tank at a free-running phase. vtune also carries 16 mV peak to peak at the oscillator frequency (the tank coupled through the varactors), and steps by 75 mV in the first 100 ps of the run. Neither has been traced to its effect on the tail yet.
+- Next attempt: take the preset from a short closed-loop run (or the mean vtune of a locked run) so the start has no frequency error, look at the tank ripple on vtune, and only then lengthen the run if the tail remains.
