@@ -1,7 +1,9 @@
 .subckt refbuf refin refclk refclkb vdd vss
 * INPUT COUPLING
 xcin refin a sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, 7% loss into the first stage at 125 MHz
-xrfb a x vss sky130_fd_pr__res_high_po w=0.35 l=50 $ about 50 kOhm, coupling corner far below 125 MHz
+* The input settles to its running bias with R times the coupling cap. At 50 kOhm that took
+* about 80 ns a time constant and moved the reference edges by 90 ps after the sine started.
+xrfb a x vss sky130_fd_pr__res_high_po w=0.35 l=9.3 $ about 10 kOhm, settles in about 20 ns, corner near 4 MHz
 
 * SELF-BIASED STAGE
 xn1 x a vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=7.395 as=7.395 pd=55.93 ps=55.93 $ gm 13 mS at the trip point, sized for added jitter under 0.3 ps

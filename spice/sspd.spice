@@ -6,8 +6,10 @@ xinv_dummyn track_dummy refclkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.
 xinv_dummyp track_dummy refclkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * COMMON-MODE REFERENCE
-xrcm_top vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=85 $ vcm near 0.95 V
-xrcm_bot vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=95
+* The samplers move vcm by tens of mV when the tank and the reference start. A divider of
+* about 10 kOhm lets it recover in about 10 ns, where 90 kOhm took about 0.3 us and pulled the tank.
+xrcm_top vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=8.5 $ vcm near 0.95 V, 93 uA
+xrcm_bot vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=9.5
 xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ holds vcm against the sampler kick
 
 * MAIN SAMPLER

@@ -52,53 +52,60 @@ xmseg2 tail ibias seg2 vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=20 ad=6.09 as=6.0
 xmsw2 seg2 a2 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=20 ad=24.36 as=24.36 pd=174.1 ps=174.1
 
 * BIAS LADDER
-* Eighteen equal steps of 10 kOhm, so tapN sits at N/18 of vdd (0.1 V a step at 1.8 V)
-xrlad0 tap1 vss vss sky130_fd_pr__res_high_po w=0.35 l=9.09 $ 10 kOhm
-xrlad1 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.35 l=9.09
-xrlad2 tap3 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=9.09
-xrlad3 tap4 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=9.09
-xrlad4 tap5 tap4 vss sky130_fd_pr__res_high_po w=0.35 l=9.09
-xrlad5 tap6 tap5 vss sky130_fd_pr__res_high_po w=0.35 l=9.09
-xrlad6 tap7 tap6 vss sky130_fd_pr__res_high_po w=0.35 l=9.09
-xrlad7 tap8 tap7 vss sky130_fd_pr__res_high_po w=0.35 l=9.09
-xrlad8 tap9 tap8 vss sky130_fd_pr__res_high_po w=0.35 l=9.09
-xrlad9 tap10 tap9 vss sky130_fd_pr__res_high_po w=0.35 l=9.09
-xrlad10 tap11 tap10 vss sky130_fd_pr__res_high_po w=0.35 l=9.09
-xrlad11 tap12 tap11 vss sky130_fd_pr__res_high_po w=0.35 l=9.09
-xrlad12 tap13 tap12 vss sky130_fd_pr__res_high_po w=0.35 l=9.09
-xrlad13 tap14 tap13 vss sky130_fd_pr__res_high_po w=0.35 l=9.09
-xrlad14 tap15 tap14 vss sky130_fd_pr__res_high_po w=0.35 l=9.09
-xrlad15 tap16 tap15 vss sky130_fd_pr__res_high_po w=0.35 l=9.09
-xrlad16 tap17 tap16 vss sky130_fd_pr__res_high_po w=0.35 l=9.09
-xrlad17 vdd tap17 vss sky130_fd_pr__res_high_po w=0.35 l=9.09
+* Eighteen equal steps, so tapN sits at N/18 of vdd (0.1 V a step at 1.8 V). The varactor gates
+* lose a few mV of bias to rectification whenever the swing changes, and recover through this
+* ladder. Low steps and decoupled taps make that recovery take tens of ns instead of about 1 us.
+xrlad0 tap1 vss vss sky130_fd_pr__res_high_po w=2.85 l=2 $ about 370 Ohm, 0.27 mA in the ladder
+xrlad1 tap2 tap1 vss sky130_fd_pr__res_high_po w=2.85 l=2
+xrlad2 tap3 tap2 vss sky130_fd_pr__res_high_po w=2.85 l=2
+xrlad3 tap4 tap3 vss sky130_fd_pr__res_high_po w=2.85 l=2
+xrlad4 tap5 tap4 vss sky130_fd_pr__res_high_po w=2.85 l=2
+xrlad5 tap6 tap5 vss sky130_fd_pr__res_high_po w=2.85 l=2
+xrlad6 tap7 tap6 vss sky130_fd_pr__res_high_po w=2.85 l=2
+xrlad7 tap8 tap7 vss sky130_fd_pr__res_high_po w=2.85 l=2
+xrlad8 tap9 tap8 vss sky130_fd_pr__res_high_po w=2.85 l=2
+xrlad9 tap10 tap9 vss sky130_fd_pr__res_high_po w=2.85 l=2
+xrlad10 tap11 tap10 vss sky130_fd_pr__res_high_po w=2.85 l=2
+xrlad11 tap12 tap11 vss sky130_fd_pr__res_high_po w=2.85 l=2
+xrlad12 tap13 tap12 vss sky130_fd_pr__res_high_po w=2.85 l=2
+xrlad13 tap14 tap13 vss sky130_fd_pr__res_high_po w=2.85 l=2
+xrlad14 tap15 tap14 vss sky130_fd_pr__res_high_po w=2.85 l=2
+xrlad15 tap16 tap15 vss sky130_fd_pr__res_high_po w=2.85 l=2
+xrlad16 tap17 tap16 vss sky130_fd_pr__res_high_po w=2.85 l=2
+xrlad17 vdd tap17 vss sky130_fd_pr__res_high_po w=2.85 l=2
+xcdec4 tap4 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, several times the gates it feeds
+xcdec8 tap8 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcdec10 tap10 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcdec12 tap12 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcdec15 tap15 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * VARACTOR GROUPS
 * Gates are AC-coupled to the tank and biased from the ladder, wells sit on vtune, so capacitance falls as vtune rises.
 * The four biases are staggered and the group sizes weighted so that Kvco stays flat from 0.5 to 1.3 V.
 xcc_p0 outp vg_p0 sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6 $ 1.1 pF, several times the varactor
 xvar_p0 vg_p0 vtune vss sky130_fd_pr__cap_var_lvt w=3 l=0.15 vm=147 $ tuning near 0.55 V
-xrvb_p0 vg_p0 tap8 vss sky130_fd_pr__res_high_po w=0.35 l=49 $ 50 kOhm
+xrvb_p0 vg_p0 tap8 vss sky130_fd_pr__res_high_po w=0.35 l=9.3 $ 10 kOhm, gate bias settles in about 30 ns for 4% of tank Q
 xcc_n0 outn vg_n0 sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6
 xvar_n0 vg_n0 vtune vss sky130_fd_pr__cap_var_lvt w=3 l=0.15 vm=147
-xrvb_n0 vg_n0 tap8 vss sky130_fd_pr__res_high_po w=0.35 l=49
+xrvb_n0 vg_n0 tap8 vss sky130_fd_pr__res_high_po w=0.35 l=9.3
 xcc_p1 outp vg_p1 sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6
 xvar_p1 vg_p1 vtune vss sky130_fd_pr__cap_var_lvt w=3 l=0.15 vm=57 $ tuning near 0.75 V
-xrvb_p1 vg_p1 tap10 vss sky130_fd_pr__res_high_po w=0.35 l=49
+xrvb_p1 vg_p1 tap10 vss sky130_fd_pr__res_high_po w=0.35 l=9.3
 xcc_n1 outn vg_n1 sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6
 xvar_n1 vg_n1 vtune vss sky130_fd_pr__cap_var_lvt w=3 l=0.15 vm=57
-xrvb_n1 vg_n1 tap10 vss sky130_fd_pr__res_high_po w=0.35 l=49
+xrvb_n1 vg_n1 tap10 vss sky130_fd_pr__res_high_po w=0.35 l=9.3
 xcc_p2 outp vg_p2 sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6
 xvar_p2 vg_p2 vtune vss sky130_fd_pr__cap_var_lvt w=3 l=0.15 vm=80 $ tuning near 0.95 V
-xrvb_p2 vg_p2 tap12 vss sky130_fd_pr__res_high_po w=0.35 l=49
+xrvb_p2 vg_p2 tap12 vss sky130_fd_pr__res_high_po w=0.35 l=9.3
 xcc_n2 outn vg_n2 sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6
 xvar_n2 vg_n2 vtune vss sky130_fd_pr__cap_var_lvt w=3 l=0.15 vm=80
-xrvb_n2 vg_n2 tap12 vss sky130_fd_pr__res_high_po w=0.35 l=49
+xrvb_n2 vg_n2 tap12 vss sky130_fd_pr__res_high_po w=0.35 l=9.3
 xcc_p3 outp vg_p3 sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6
 xvar_p3 vg_p3 vtune vss sky130_fd_pr__cap_var_lvt w=3 l=0.15 vm=215 $ tuning near 1.25 V
-xrvb_p3 vg_p3 tap15 vss sky130_fd_pr__res_high_po w=0.35 l=49
+xrvb_p3 vg_p3 tap15 vss sky130_fd_pr__res_high_po w=0.35 l=9.3
 xcc_n3 outn vg_n3 sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6
 xvar_n3 vg_n3 vtune vss sky130_fd_pr__cap_var_lvt w=3 l=0.15 vm=215
-xrvb_n3 vg_n3 tap15 vss sky130_fd_pr__res_high_po w=0.35 l=49
+xrvb_n3 vg_n3 tap15 vss sky130_fd_pr__res_high_po w=0.35 l=9.3
 
 * BAND BANK
 * One series switch per bit between the two plates, drains held at 0.4 V so the MIM stays under 1.98 V with the switch on.

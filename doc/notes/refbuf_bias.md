@@ -2,7 +2,7 @@
 
 ## Reference buffer
 
-The 125 MHz sine from the pad is AC-coupled through a 4 pF MIM capacitor into a self-biased inverter. A res_high_po of about 50 kOhm from output to input holds the stage at its own trip point, so the sine crosses exactly where the gain is highest. A restoring inverter follows. The phase split drives `refclk` through one inverter and `refclkb` through an always-on pass gate, which matches the inverter delay. Two small cross-coupled inverters between the split nodes pull the two crossings together, and each output has its own driver scaled to its load.
+The 125 MHz sine from the pad is AC-coupled through a 4 pF MIM capacitor into a self-biased inverter. A res_high_po of about 10 kOhm from output to input holds the stage at its own trip point, so the sine crosses exactly where the gain is highest. When the sine starts, the input settles to its running bias with that resistor and the coupling capacitor. With 50 kOhm this took about 80 ns a time constant and moved the reference edges by about 90 ps over the first 300 ns, which the loop then had to track. With 10 kOhm the edges are within 0.5 ps of their final place about 100 ns after the sine starts, for 8% less slope at the first stage. A restoring inverter follows. The phase split drives `refclk` through one inverter and `refclkb` through an always-on pass gate, which matches the inverter delay. Two small cross-coupled inverters between the split nodes pull the two crossings together, and each output has its own driver scaled to its load.
 
 | port | direction | function |
 |---|---|---|
@@ -19,17 +19,17 @@ Results at tt, 1.8 V, 27 °C (schematic, `mkdir -p /tmp/run_refbuf && cd /tmp/ru
 
 | figure | refclk | refclkb | target |
 |---|---|---|---|
-| rise 20 to 80% | 59.3 ps | 63.5 ps | ≤80 ps |
-| fall 80 to 20% | 45.6 ps | 44.2 ps | ≤80 ps |
+| rise 20 to 80% | 59.4 ps | 64.1 ps | ≤80 ps |
+| fall 80 to 20% | 45.6 ps | 44.4 ps | ≤80 ps |
 | duty | 51.3% | 49.1% | 50 ± 5% |
 
 | figure | value | target |
 |---|---|---|
-| skew, refclk rising to refclkb falling | 1.5 ps | low |
-| first stage slope at the crossing | 3.36 V/ns | |
-| added jitter, first stage (estimate) | 0.29 ps rms | ≤0.35 ps |
-| supply current | 0.54 mA | |
-| power | 0.97 mW | about 1.5 mW |
+| skew, refclk rising to refclkb falling | 1 ps | low |
+| first stage slope at the crossing | 3.09 V/ns | |
+| added jitter, first stage (estimate) | 0.31 ps rms | ≤0.35 ps |
+| supply current | 0.59 mA | |
+| power | 1.06 mW | about 1.5 mW |
 
 Note that without a reference every inverter settles at its trip point. The supply current then rises to 1.8 mA (operating point, schematic) and both outputs sit near 1.6 V. The PLL never runs in that state, but the start-up sequence should not rely on the clocks before the reference is present.
 

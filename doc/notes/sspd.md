@@ -2,7 +2,7 @@
 
 ## Design
 
-Each tank side is coupled through a 60 fF MIM onto a node that a 5 kOhm `res_high_po` holds at vcm. vcm is 0.95 V from a `res_high_po` divider with 1 pF of MIM. An `nfet_01v8_lvt` switch (6/0.15) copies that node onto a 100 fF MIM hold cap. One inverter drives the switch from refclk, so the switch tracks while refclk is low and holds from the rising edge. Because the 5 kOhm resistor resets the coupled node within the 4 ns track phase, no memory of the previous sample is left. The capacitive divider passes 0.245 of the tank swing to the hold nodes, so the sampled slope is 4.4 mV/ps at 0.36 V peak. A dummy sampler of the same devices runs on refclkb, and its hold nodes are left unused.
+Each tank side is coupled through a 60 fF MIM onto a node that a 5 kOhm `res_high_po` holds at vcm. vcm is 0.95 V from a `res_high_po` divider of about 10 kOhm with 1 pF of MIM. The samplers pull vcm tens of mV low when the tank and the reference start, and a 90 kOhm divider took about 0.3 us to recover while the tank frequency moved with it, so the divider is kept this low. An `nfet_01v8_lvt` switch (6/0.15) copies that node onto a 100 fF MIM hold cap. One inverter drives the switch from refclk, so the switch tracks while refclk is low and holds from the rising edge. Because the 5 kOhm resistor resets the coupled node within the 4 ns track phase, no memory of the previous sample is left. The capacitive divider passes 0.245 of the tank swing to the hold nodes, so the sampled slope is 4.4 mV/ps at 0.36 V peak. A dummy sampler of the same devices runs on refclkb, and its hold nodes are left unused.
 
 The pulser ANDs refclk with ss_en and shifts the result through four TSPC flip-flops clocked by clk2g through two inverters. The pump pulse is the NOR of qb2 and q4. It rises on the second clk2g edge after the refclk edge and falls on the fourth, so its width is two clk2g periods. The last flip-flop takes qb3 as its data, so q4 is taken straight from its output stage and both pulse edges pass through the same number of gates. Because ss_en gates the data input, a disabled block never makes a pulse, and a change of ss_en cannot shorten a pulse.
 

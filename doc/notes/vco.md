@@ -6,11 +6,13 @@ The oscillator is an NMOS cross-coupled pair (`xm1`, `xm2`, 150/0.15 um, 30 fing
 
 Tuning is done on the primary only:
 
-- four varactor groups (`cap_var_lvt`, w 3 l 0.15) with gates AC-coupled through 1.1 pF MIM and biased from an 18-step `res_high_po` ladder at 0.8, 1.0, 1.2 and 1.5 V (at 1.8 V), wells on vtune, so capacitance falls as vtune rises and Kvco is positive
+- four varactor groups (`cap_var_lvt`, w 3 l 0.15) with gates AC-coupled through 1.1 pF MIM and biased through 10 kOhm from an 18-step `res_high_po` ladder at 0.8, 1.0, 1.2 and 1.5 V (at 1.8 V), wells on vtune, so capacitance falls as vtune rises and Kvco is positive
 - a 3-bit binary MIM bank, one series NMOS switch per bit between the two plates, drains held at 0.4 V from the ladder
 - a 0.22 pF fixed MIM across the tank that centres the band union.
 
-The group sizes were weighted until Kvco was flat over 0.5 to 1.3 V. A set band bit adds capacitance, so a higher band code gives a lower frequency.
+The group sizes were weighted until Kvco was flat over 0.5 to 1.3 V.
+
+When the swing grows or changes, the varactor gates lose a few mV of bias to rectification and must recover through their resistors and the ladder. With 50 kOhm gate resistors and 10 kOhm ladder steps that took about 1 us and moved the frequency by about 2 MHz. The ladder now has steps of about 370 Ohm (0.27 mA) with 2 pF of MIM on each used tap, and the gate resistors are 10 kOhm, so the bias settles in tens of ns. The lower gate resistors cost about 4% of tank Q and raise the varactor load that vtune sees at loop frequencies (3.3 pF at 3 MHz and 2.7 pF at 10 MHz, small-signal at vtune 0.83 V, against about 2.35 pF before). A set band bit adds capacitance, so a higher band code gives a lower frequency.
 
 The tail is a mirror of the 50 uA `ibias` input at about 53 uA a unit: a fixed base of 35 units plus switched segments of 5, 10 and 20 units (a0, a1, a2). The reference diode has its own always-on switch to match the drop of the trim switches. The nominal tail code is 4 (a2 only).
 
@@ -44,7 +46,7 @@ Tank devices and their terminals:
 
 ## Results
 
-All figures come from the schematic at tt and 27 C, from `mkdir -p /tmp/run_vco && cd /tmp/run_vco && ngspice -b /work/main/bench/vco_tb.sp > log.txt`. The testbench takes about 90 s of CPU. Nothing was run at ss or ff.
+These figures were taken before the varactor bias change above and were not rerun since. The `vco` bench figures in the datasheet are from the current design. All figures in this section come from the schematic at tt and 27 C, from `mkdir -p /tmp/run_vco && cd /tmp/run_vco && ngspice -b /work/main/bench/vco_tb.sp > log.txt`. The testbench takes about 90 s of CPU. Nothing was run at ss or ff.
 
 Frequency in GHz at the nominal tail code with k 0.79 and q 11:
 
