@@ -21,19 +21,32 @@ BAND = 3
 TAIL = 5
 TRIM = 8
 AMP_SEL = 7
-VTUNE = 0.83               # first guess, refined by the free-running runs
+VTUNE = 0.83               # first guess, refined by the pump-off runs
 KVCO = 365e6               # band 3 at tt, from the oscillator bench
-PHASE_STEP = 30e-12        # phase error at the first sample
-REF_START = 10e-9          # the oscillator settles before the reference starts
+KICK = 1e-3                # tank start, each side
+LOCK_PHASE = -5.5e-12      # where the loop settles at tt, from the tank's falling zero crossing
+PHASE_STEP = 10e-12        # first closed sample after LOCK_PHASE
 F_REF = 125e6
 RATIO = 32
-PRE_STOP = 26e-9
+F_TARGET = F_REF * RATIO
+
+# TIMING
+# The oscillator and the reference start at zero, and every run is the same until ss_en rises
+# in a low phase of refclk. The pump-off runs read the frequency over their last 50 ns. The
+# closed loop runs 0.5 us from ss_en, because its slow tail still drifts about 1 ps across the
+# last 25 cycles of a 0.35 us run.
+REF_DELAY = 2e-9
+CLOSE_AT = 95.5e-9
+PRESET_STOP = 200e-9
+PRESET_FROM = 150e-9
+LOOP_TIME = 0.5e-6
+MAX_STEP = 5e-12           # fifty steps an oscillator cycle, the same in every run
 
 # LOCK TEST
-WINDOW = 2e-12              # phase error band about its final value
-HOLD_CYCLES = 40            # reference cycles that must stay inside it
-STOP = 0.85e-6
-MAX_STEP = 5e-12            # fifty steps an oscillator cycle
+WINDOW = 2e-12             # about the final phase
+HOLD_CYCLES = 25
+MAX_DRIFT = 1e-12          # across the hold
+MIN_CORRECTION = 0.5       # share of the starting step
 
 STAGES = {
     "behavioural": {"vco": "vco_beh", "sspd": "sspd_beh", "tspc2": "tspc2_beh", "div16": "div16_beh"},
@@ -54,12 +67,11 @@ def write_deck(corner, stage, vtune, ref_delay, stop, closed, name):
                 ".include top.spice"]
     includes += [".include %s" % (BEHAVIOURAL / ("%s.spice" % cell)) for cell in sorted(set(swaps.values()))]
 
-    codes = {"en": 1, "ss_en": int(closed), "help_en": 0, "preset": 0}
+    codes = {"en": 1, "help_en": 0, "preset": 0}
     codes.update(bits("b", BAND, 3))
     codes.update(bits("a", TAIL, 3))
     codes.update(bits("t", TRIM, 4))
     codes.update(bits("s", AMP_SEL, 4))
-    kick = 0.05
     deck = """Rastank loop, stage %(stage)s, corner %(corner)s
 %(includes)s
 
@@ -73,6 +85,8 @@ cpad refin 0 2p
 
 * CONTROLS
 %(controls)s
+v_ss_en ss_en_src 0 pwl(0 0 %(close)g 0 %(close_end)g %(ss_en)g)
+r_ss_en ss_en_src ss_en 1000
 
 * IP
 xchip %(ports)s rastank
@@ -84,6 +98,8 @@ cw_clkp clkp 0 40f
 cw_clkn clkn 0 40f
 
 * PRESETS
+* The kick is the smallest that starts the tank. A larger one drives the coil far beyond
+* its running current, and the tank then takes tens of ns to recover.
 .ic v(xchip.vtune)=%(vtune)g v(xchip.xlpf.nz)=%(vtune)g v(xchip.vcop)=%(vp)g v(xchip.vcon)=%(vn)g
 
 .options method=trap
@@ -98,58 +114,13 @@ write %(name)s.raw
         "stage": stage, "corner": corner.name, "includes": "\n".join(includes),
         "vdd": corner.vdd, "fref": F_REF, "delay": ref_delay, "name": name,
         "controls": code_sources(codes, corner.vdd), "ports": TOP_PORTS.replace("vss", "0"),
-        "vtune": vtune, "vp": corner.vdd + kick, "vn": corner.vdd - kick,
+        "vtune": vtune, "vp": corner.vdd + KICK, "vn": corner.vdd - KICK,
         "stop": stop, "step": MAX_STEP,
+        "close": CLOSE_AT, "close_end": CLOSE_AT + 100e-12, "ss_en": corner.vdd if closed else 0.0,
     }
     path = corner.run_dir / ("%s.sp" % name)
     path.write_text(deck)
     return path
-
-
-def lock_figures(plot, vdd):
-    t = plot["time"]
-    ref_edges = measure.crossings(t, plot["v(xchip.refclk)"], vdd / 2, "rise")
-    tank = plot["v(xchip.vcop)"] - plot["v(xchip.vcon)"]
-    period = 1.0 / (F_REF * RATIO)
-    ref_edges = ref_edges[ref_edges > REF_START]
-    if len(ref_edges) < HOLD_CYCLES + 10:
-        raise BenchError("only %d reference edges" % len(ref_edges))
-
-    # the loop settles on one crossing polarity; pick it from the end
-    candidates = {}
-    for edge in ("rise", "fall"):
-        crossings = measure.crossings(t, tank, 0.0, edge)
-        error = measure.phase_error(ref_edges, crossings, period)
-        candidates[edge] = (np.std(error[-HOLD_CYCLES:]), error, crossings)
-    edge = min(candidates, key=lambda key: candidates[key][0])
-    _, error, crossings = candidates[edge]
-
-    final = float(np.mean(error[-10:]))
-    deviation = error - final
-    outside = np.nonzero(np.abs(deviation) > WINDOW)[0]
-    first_inside = outside[-1] + 1 if len(outside) else 0
-    held = len(error) - first_inside
-
-    rising = measure.crossings(t, tank, 0.0, "rise")
-    counts = [np.count_nonzero((rising >= a) & (rising < b))
-              for a, b in zip(ref_edges[-HOLD_CYCLES - 1:-1], ref_edges[-HOLD_CYCLES:])]
-    count_ok = all(count == RATIO for count in counts)
-
-    tail_from = t[-1] - 200e-9
-    power = measure.average_power(t, -plot["i(vdd)"], np.full_like(t, vdd), tail_from, t[-1])
-    return {
-        "locked": int(held >= HOLD_CYCLES and count_ok),
-        "settle_us": (ref_edges[first_inside] - ref_edges[0]) * 1e6 if held else float("nan"),
-        "phase_step_ps": deviation[0] * 1e12,
-        "hold_cycles": held,
-        "final_spread_ps": float(np.ptp(error[-HOLD_CYCLES:])) * 1e12,
-        "sample_offset_ps": final * 1e12,
-        "lock_edge_rising": int(edge == "rise"),
-        "cycles_per_ref": float(np.mean(counts)),
-        "f_vco_ghz": measure.frequency(t, tank, 0.0, tail_from, t[-1]) / 1e9,
-        "vtune_v": float(np.mean(plot["v(xchip.vtune)"][t > tail_from])),
-        "power_mw": power * 1e3,
-    }, ref_edges, error
 
 
 def simulate(corner, stage, vtune, ref_delay, stop, closed, name):
@@ -162,19 +133,77 @@ def simulate(corner, stage, vtune, ref_delay, stop, closed, name):
     return plot
 
 
-def free_run(corner, stage, vtune, name):
-    """Frequency and first-sample phase error with the pump off."""
-    plot = simulate(corner, stage, vtune, REF_START, PRE_STOP, False, name)
+def edges(plot, vdd):
+    """Reference edges after CLOSE_AT, and the falling (lock) and rising zero crossings of vcop - vcon."""
+    t = plot["time"]
+    reference = measure.crossings(t, plot["v(xchip.refclk)"], vdd / 2, "rise")
+    reference = reference[reference > CLOSE_AT]
+    tank = plot["v(xchip.vcop)"] - plot["v(xchip.vcon)"]
+    return reference, measure.crossings(t, tank, 0.0, "fall"), measure.crossings(t, tank, 0.0, "rise")
+
+
+def pump_off(corner, stage, vtune, ref_delay, name):
+    """Free-running frequency late in the run, and the error of the first edge after CLOSE_AT."""
+    plot = simulate(corner, stage, vtune, ref_delay, PRESET_STOP, False, name)
+    reference, falling, _ = edges(plot, corner.vdd)
+    if reference.size == 0:
+        raise BenchError("no reference edge in %s" % name)
     t = plot["time"]
     tank = plot["v(xchip.vcop)"] - plot["v(xchip.vcon)"]
-    frequency = measure.frequency(t, tank, 0.0, PRE_STOP - 10e-9, t[-1])
-    ref_edges = measure.crossings(t, plot["v(xchip.refclk)"], corner.vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges > REF_START]
-    if len(ref_edges) == 0:
-        raise BenchError("no reference edge in %s" % name)
-    falling = measure.crossings(t, tank, 0.0, "fall")
-    first_error = measure.phase_error(ref_edges[:1], falling, 1.0 / frequency)[0]
+    frequency = measure.frequency(t, tank, 0.0, PRESET_FROM, t[-1])
+    first_error = measure.phase_error(reference[:1], falling, 1.0 / frequency)[0]
     return frequency, first_error
+
+
+def place_reference(delay, first_error, frequency, frequency_next, target):
+    """Reference delay that puts the next run's first closed sample `target` after a falling crossing.
+
+    The next run starts from the same state at another vtune, so by CLOSE_AT its tank has
+    gained (frequency_next - frequency) * CLOSE_AT cycles and its crossings come that much earlier.
+    """
+    period = 1.0 / F_TARGET
+    advance = CLOSE_AT * (frequency_next - frequency) / frequency
+    return delay + (target - first_error - advance) % period
+
+
+def lock_figures(plot, vdd):
+    t = plot["time"]
+    reference, falling, rising = edges(plot, vdd)
+    if reference.size < HOLD_CYCLES + 5:
+        raise BenchError("only %d reference edges" % reference.size)
+    errors = measure.phase_error(reference, falling, 1.0 / F_TARGET)
+    state = measure.lock_state(errors, PHASE_STEP, WINDOW, HOLD_CYCLES, MAX_DRIFT, MIN_CORRECTION)
+
+    # hold window: the last HOLD_CYCLES reference cycles
+    hold_from = reference[-HOLD_CYCLES - 1]
+    counts = measure.cycle_counts(reference[-HOLD_CYCLES - 1:], rising)
+    count_ok = bool(np.all(counts == RATIO))
+    locked = state["locked"] and count_ok
+
+    vtune = plot["v(xchip.vtune)"]
+    inside = t >= hold_from
+    cycle = 1.0 / F_TARGET
+    figures = {
+        "locked": int(locked),
+        "start_error_ps": (errors[0] - state["final"]) * 1e12,
+        "correction": state["correction"],
+        "final_phase_ps": state["final"] * 1e12,
+        "hold_spread_ps": state["spread"] * 1e12,
+        "hold_drift_ps": state["drift"] * 1e12,
+        "held_cycles": state["held"],
+        "settle_us": (reference[state["settled_from"]] - reference[0]) * 1e6 if state["held"] else float("nan"),
+        "cycles_per_ref": float(np.mean(counts)),
+        "count_ok": int(count_ok),
+        "f_vco_ghz": measure.frequency(t, plot["v(xchip.vcop)"] - plot["v(xchip.vcon)"], 0.0, hold_from, t[-1]) / 1e9,
+        "vtune_start_v": measure.time_average(t, vtune, reference[0] - cycle, reference[0] + cycle),
+        "vtune_lock_v": measure.time_average(t, vtune, hold_from, t[-1]),
+        "vtune_ripple_mv": float(np.ptp(vtune[inside])) * 1e3,
+    }
+
+    # Power is read in the hold window, and only from a locked run
+    if locked:
+        figures["power_mw"] = measure.average_power(t, -plot["i(vdd)"], np.full_like(t, vdd), hold_from, t[-1]) * 1e3
+    return figures, reference, errors
 
 
 def main():
@@ -186,21 +215,23 @@ def main():
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # PRESET VTUNE AND REFERENCE PHASE
-    # The sampler locks to the falling zero crossing of vcop - vcon. Two short runs with the pump
-    # off put the oscillator on 4.000 GHz and place the first sample PHASE_STEP after that crossing.
-    frequency, _ = free_run(corner, args.stage, VTUNE, "free_guess")
-    vtune = VTUNE - (frequency - F_REF * RATIO) / KVCO
-    frequency, first_error = free_run(corner, args.stage, vtune, "free_preset")
-    period = 1.0 / frequency
-    ref_delay = REF_START + (PHASE_STEP - first_error) % period
+    # Two pump-off runs put the oscillator on 4.000 GHz. The second samples at the lock phase,
+    # so the sampler's kick on the tank is the one it gives in lock.
+    frequency, first_error = pump_off(corner, args.stage, VTUNE, REF_DELAY, "preset_guess")
+    vtune = VTUNE - (frequency - F_TARGET) / KVCO
+    delay = place_reference(REF_DELAY, first_error, frequency, F_TARGET, LOCK_PHASE)
+    frequency_set, first_error = pump_off(corner, args.stage, vtune, delay, "preset")
+    vtune_loop = vtune - (frequency_set - F_TARGET) / KVCO
+    delay = place_reference(delay, first_error, frequency_set, F_TARGET, LOCK_PHASE + PHASE_STEP)
 
-    plot = simulate(corner, args.stage, vtune, ref_delay, STOP, True, "loop")
-    figures, _, error = lock_figures(plot, corner.vdd)
+    plot = simulate(corner, args.stage, vtune_loop, delay, CLOSE_AT + LOOP_TIME, True, "loop")
+    figures, _, errors = lock_figures(plot, corner.vdd)
     if args.trace:
-        np.savetxt(args.trace, error * 1e12, header="phase error per reference cycle, ps")
+        np.savetxt(args.trace, errors * 1e12, header="phase error per reference cycle, ps")
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["vtune_preset_v"] = vtune
-    figures["f_preset_ghz"] = frequency / 1e9
+    figures["vtune_preset_v"] = vtune_loop
+    figures["f_preset_ghz"] = frequency_set / 1e9
+    figures["f_guess_ghz"] = frequency / 1e9
     figures["steps"] = len(plot["time"])
     figures["cpu_min"] = ((end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)) / 60.0
     for name, value in figures.items():

@@ -131,6 +131,7 @@ def main():
     stress = 0.0
     for tail in TAILS:
         _, swings[tail], device_stress = analyse(read_raw(corner.run_dir / ("tail%d.raw" % tail))[0], devices)
+        stress = max(stress, device_stress)
     inside = [tail for tail in TAILS if SWING_WINDOW[0] <= swings[tail] <= SWING_WINDOW[1]]
     centre = sum(SWING_WINDOW) / 2
     tail = min(inside or TAILS, key=lambda code: abs(swings[code] - centre))

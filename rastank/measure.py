@@ -136,22 +136,81 @@ def overshoot_pct(x, initial, final):
     return float(max(0.0, excursion) / abs(step) * 100)
 
 
+# LOCK
+
+def cycle_counts(ref_edges, osc_edges):
+    """Oscillator edges between each pair of successive reference edges."""
+    reference = _edges(ref_edges)
+    oscillator = np.sort(_edges(osc_edges))
+    if reference.size < 2:
+        raise ValueError("at least two reference edges are needed")
+    if np.any(np.diff(reference) <= 0):
+        raise ValueError("reference edges must rise in time")
+    return np.diff(np.searchsorted(oscillator, reference))
+
+
+def lock_state(errors, step, window, hold, max_drift, min_correction=0.5):
+    """Lock test on the phase error of each reference cycle, in seconds.
+
+    The final phase is the mean of the last `hold` cycles. The loop is locked when the
+    first error lies at least `min_correction` of the applied `step` away from that
+    mean, every one of the last `hold` errors lies within `window` of it, and the mean
+    of their last fifth differs from the mean of their first fifth by less than `max_drift`.
+    """
+    errors = _edges(errors)
+    if hold < 5:
+        raise ValueError("hold must be at least five cycles")
+    if errors.size < hold + 1:
+        raise ValueError(f"{errors.size} cycles are too few for a hold of {hold}")
+    if step == 0 or not math.isfinite(step):
+        raise ValueError("the applied step must be finite and not zero")
+    if not (window > 0 and max_drift > 0):
+        raise ValueError("window and drift bound must be positive")
+
+    tail = errors[-hold:]
+    final = float(np.mean(tail))
+    deviation = errors - final
+
+    # A free-running tank keeps its starting phase, so the start must have been corrected
+    correction = abs(errors[0] - final) / abs(step)
+    fifth = hold // 5
+    drift = float(np.mean(tail[-fifth:]) - np.mean(tail[:fifth]))
+    spread = float(np.max(np.abs(deviation[-hold:])))
+
+    outside = np.flatnonzero(np.abs(deviation) > window)
+    settled_from = int(outside[-1] + 1) if outside.size else 0
+    locked = correction >= min_correction and spread <= window and abs(drift) < max_drift
+    return {
+        "locked": bool(locked),
+        "final": final,
+        "correction": float(correction),
+        "spread": spread,
+        "drift": drift,
+        "settled_from": settled_from,
+        "held": int(errors.size - settled_from),
+    }
+
+
 # POWER
+
+def time_average(t, x, t_from, t_to):
+    """Mean of x over [t_from, t_to], weighted by time, for uneven solver steps."""
+    t, x = _series(t, x)
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise ValueError("window must lie inside the record")
+    inside = (t > t_from) & (t < t_to)
+    times = np.concatenate(([t_from], t[inside], [t_to]))
+    values = np.concatenate(([np.interp(t_from, t, x)], x[inside], [np.interp(t_to, t, x)]))
+    area = np.sum(np.diff(times) * (values[1:] + values[:-1])) / 2
+    return float(area / (t_to - t_from))
+
 
 def average_power(t, i, v, t_from, t_to):
     t, i = _series(t, i)
     v = np.asarray(v, dtype=float)
     if v.shape != t.shape or not np.all(np.isfinite(v)):
         raise ValueError("voltage must match time and be finite")
-    if not t[0] <= t_from < t_to <= t[-1]:
-        raise ValueError("window must lie inside the record")
-
-    power = v * i
-    inside = (t > t_from) & (t < t_to)
-    times = np.concatenate(([t_from], t[inside], [t_to]))
-    values = np.concatenate(([np.interp(t_from, t, power)], power[inside], [np.interp(t_to, t, power)]))
-    energy = np.sum(np.diff(times) * (values[1:] + values[:-1])) / 2
-    return float(energy / (t_to - t_from))
+    return time_average(t, v * i, t_from, t_to)
 
 
 # SPECTRUM

@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from rastank.measure import (average_power, crossings, frequency, overshoot_pct, phase_error,
-                             settling_time, spur_dbc, tie_rms, worst)
+from rastank.measure import (average_power, crossings, cycle_counts, frequency, lock_state,
+                             overshoot_pct, phase_error, settling_time, spur_dbc, tie_rms,
+                             time_average, worst)
 
 F_CARRIER = 4e9
 F_REFERENCE = 125e6
@@ -101,6 +102,91 @@ def test_phase_error_sign_and_swapped_edges():
     assert np.all(np.abs(swapped - offsets) > PERIOD / 4)
 
 
+# LOCK
+
+REF_PERIOD = 1 / F_REFERENCE
+LOCK_RULE = {"window": 2e-12, "hold": 25, "max_drift": 1e-12}
+
+
+def settled_loop(step, cycles=44, offset=1.5e-12):
+    # Fast part with 58 ns, a 16% tail with 0.42 us, as the filter zero leaves it
+    time = REF_PERIOD * np.arange(cycles)
+    return offset + step * (0.84 * np.exp(-time / 58e-9) + 0.16 * np.exp(-time / 0.42e-6))
+
+
+def test_lock_of_settled_loop():
+    state = lock_state(settled_loop(10e-12), 10e-12, **LOCK_RULE)
+    assert state["locked"]
+    assert state["correction"] == pytest.approx(0.88, abs=0.05)
+    assert state["final"] == pytest.approx(1.5e-12 + 1.2e-12, abs=0.3e-12)
+    assert state["held"] >= 25
+
+
+def test_free_running_tank_is_not_locked():
+    # A tank on exactly 4.000 GHz keeps its starting offset for ever
+    errors = np.full(36, 30e-12)
+    state = lock_state(errors, 30e-12, **LOCK_RULE)
+    assert not state["locked"]
+    assert state["correction"] == 0
+    assert state["spread"] == 0
+
+
+def test_drifting_tank_is_not_locked():
+    # 16 kHz off moves the sample 32 fs a reference cycle
+    errors = 10e-12 + 16e3 / F_CARRIER * REF_PERIOD * np.arange(40)
+    state = lock_state(errors, 10e-12, **LOCK_RULE)
+    assert not state["locked"]
+    assert state["drift"] == pytest.approx(20 * 16e3 / F_CARRIER * REF_PERIOD, rel=1e-6)
+
+
+def test_lock_drift_and_window_scale():
+    # After the correction, a ramp of 0.04 ps a cycle moves 0.8 ps across the hold, and 0.08 ps moves 1.6 ps
+    base = np.concatenate(([10e-12], np.zeros(49)))
+    ramp = np.concatenate((np.zeros(25), np.arange(25, dtype=float)))
+    slow = lock_state(base + 0.04e-12 * ramp, 10e-12, **LOCK_RULE)
+    fast = lock_state(base + 0.08e-12 * ramp, 10e-12, **LOCK_RULE)
+    assert slow["locked"] and not fast["locked"]
+    assert slow["drift"] == pytest.approx(0.8e-12, rel=1e-6)
+    assert fast["drift"] == pytest.approx(1.6e-12, rel=1e-6)
+
+    # A ring of 1.5 ps sits inside 2 ps, one of 3 ps does not
+    ring = np.concatenate((np.zeros(25), np.cos(np.pi * np.arange(25))))
+    assert lock_state(base + 1.5e-12 * ring, 10e-12, **LOCK_RULE)["locked"]
+    wide = lock_state(base + 3e-12 * ring, 10e-12, **LOCK_RULE)
+    assert not wide["locked"]
+    assert wide["spread"] == pytest.approx(3e-12, rel=0.05)
+
+
+def test_lock_needs_half_the_step_corrected():
+    # Half of the step is the bound: 40% corrected is not lock, 60% is
+    tail = np.zeros(30)
+    assert not lock_state(np.concatenate(([4e-12], tail)), 10e-12, **LOCK_RULE)["locked"]
+    assert lock_state(np.concatenate(([6e-12], tail)), 10e-12, **LOCK_RULE)["locked"]
+    assert lock_state(np.concatenate(([-6e-12], tail)), 10e-12, **LOCK_RULE)["locked"]
+
+
+def test_lock_rejects_bad_input():
+    with pytest.raises(ValueError):
+        lock_state(np.zeros(20), 10e-12, **LOCK_RULE)
+    with pytest.raises(ValueError):
+        lock_state(settled_loop(10e-12), 0.0, **LOCK_RULE)
+    errors = settled_loop(10e-12)
+    errors[30] = math.nan
+    with pytest.raises(ValueError):
+        lock_state(errors, 10e-12, **LOCK_RULE)
+
+
+def test_cycle_counts_of_ratio():
+    time = uneven_time(12 * REF_PERIOD, 50, seed=7)
+    reference = REF_PERIOD * (np.arange(1, 12) + 0.3)
+    tank = np.sin(2 * np.pi * F_CARRIER * time)
+    assert np.all(cycle_counts(reference, crossings(time, tank, edge="fall")) == 32)
+    half = np.sin(np.pi * F_CARRIER * time)
+    assert np.all(cycle_counts(reference, crossings(time, half, edge="fall")) == 16)
+    with pytest.raises(ValueError):
+        cycle_counts(reference[::-1], crossings(time, tank))
+
+
 # TRANSIENT RESPONSE
 
 def test_settling_time_of_exponential():
@@ -119,6 +205,16 @@ def test_overshoot():
     assert overshoot_pct([0, 0.5, 1.2, 0.9, 1.0], 0, 1) == pytest.approx(20)
     assert overshoot_pct([1.0, 0.4, -0.1, 0.0], 1, 0) == pytest.approx(10)
     assert overshoot_pct([0, 0.5, 0.9, 1.0], 0, 1) == 0
+
+
+def test_time_average_on_uneven_steps():
+    # Dense samples on the low half of a square wave must not pull the mean down
+    time = np.concatenate((np.linspace(0, 0.5, 401), np.linspace(0.5001, 1.0, 5)))
+    wave = np.where(time < 0.5, 0.0, 2.0)
+    assert time_average(time, wave, 0.0, 1.0) == pytest.approx(1.0, abs=0.01)
+    assert time_average(time, wave, 0.6, 0.9) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        time_average(time, wave, 0.5, 1.5)
 
 
 def test_average_power():

@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 import loop
+from rastank.measure import time_average
 from rastank.raw import read_raw
 
 
@@ -21,15 +22,20 @@ def lock_transient(run_dir, out):
     plot = read_raw(run_dir / "loop.raw")[0]
     t = plot["time"]
     _, ref_edges, error = loop.lock_figures(plot, 1.8)
-    deviation = (error - np.mean(error[-10:])) * 1e12
+    final = np.mean(error[-loop.HOLD_CYCLES:])
+    window = loop.WINDOW * 1e12
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
-    top.plot(ref_edges * 1e6, deviation, ".-", markersize=3)
-    top.axhspan(-2, 2, color="0.9")
+    top.plot(ref_edges * 1e6, error * 1e12, ".-", markersize=3)
+    top.axhspan(final * 1e12 - window, final * 1e12 + window, xmin=0, xmax=1, color="0.9")
+    top.axvline(ref_edges[-loop.HOLD_CYCLES - 1] * 1e6, color="0.5", linestyle=":")
     top.set_ylabel("phase error (ps)")
     top.set_title("Transistor loop at tt, from preset codes (schematic)")
-    bottom.plot(t * 1e6, plot["v(xchip.vtune)"])
-    bottom.set_ylabel("vtune (V)")
+    # vtune carries the tank at 4 GHz, so it is shown as its mean over each reference cycle
+    vtune = plot["v(xchip.vtune)"]
+    means = [time_average(t, vtune, a, b) for a, b in zip(ref_edges[:-1], ref_edges[1:])]
+    bottom.plot((ref_edges[:-1] + ref_edges[1:]) * 0.5e6, means, ".-", markersize=3)
+    bottom.set_ylabel("vtune, cycle mean (V)")
     bottom.set_xlabel("time (us)")
     for axis in (top, bottom):
         axis.grid(True, alpha=0.3)
