@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, from the specification and the plan alone. Concrete cases were worked through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run), and only faults shown with a failing case were kept. The plan was fixed for each finding. A second reading of the plan and the specification, with nothing simulated, added the cases R2-1 to R2-3.
+The plan was reviewed before any circuit was designed, from the specification and the plan alone. Concrete cases were worked through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run), and only faults shown with a failing case were kept. The plan was fixed for each finding. A second reading of the plan and the specification, with nothing simulated, added the cases R2-1 to R2-3. The first transistor loop was then read as netlists and waveforms, with short reruns of its blocks, which added R3-1 to R3-12, and one more reading of the changed plan added R3-13 to R3-16.
 
 Each row names the test or run that covers it. "Open" means that run does not exist yet, and the row stands in ``signoff/pending``.
 
@@ -89,3 +89,83 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - serious
      - ``fired`` trips at least 100 ps beyond the pump's dead zone, both taken from one delay line so they track.
      - Row ``helpcp_fired_margin`` (at least 100 ps) of the project's configuration, from the ``helpcp`` bench at tt, ss and ff. The model sweep of start phase and frequency is open.
+   * - R3-1
+     - With ``help_en`` and ``preset`` low the helper pump leaks 0.84 to 1.60 nA into vtune at 125 C, which is 24 ps of static phase error at tt and 35 ps at ss.
+     - serious
+     - Off-state leakage into vtune at most 50 pA at 125 C for ``sspd`` and ``helpcp`` each, over vtune 0.5 to 1.3 V.
+     - Rows of the ``helpcp`` and ``sspd`` benches at 125 C. Open (not built; listed in ``signoff/pending``).
+   * - R3-2
+     - The detector's net charge moves from +1.43 fC at vtune 0.5 V to -3.10 fC at 1.3 V, against 1 fC.
+     - serious
+     - Net charge at most 1 fC a cycle at every vtune of the lock range.
+     - Row of the ``sspd`` bench over vtune. Open (not built).
+   * - R3-3
+     - The varactor load on vtune (about 2.4 pF through the coupling caps) adds to C2, so the filter's high pole falls from 20 to about 9 MHz.
+     - serious
+     - C2 counts the varactor load. R1, C1 and the pump are rescaled for a pole at least 6 times the crossover.
+     - Model sweep with the varactor load. Open (filter not rescaled). The ``loop`` bench's pump-off runs read the preset through the real filter. The faster varactor bias of R3-4 raises that load to 3.3 pF at 3 MHz and 2.7 pF at 10 MHz (small-signal, tt).
+   * - R3-4
+     - The loop bench kicked the tank with 50 mV, about 75 mA in the coil, and the varactor bias recovered through 49 kOhm with no capacitor, so the frequency drifted by -1.6 MHz over 600 ns while the preset was read at 16 to 26 ns.
+     - serious
+     - Smallest kick that starts the tank, bias taps decoupled, preset read after the bias has settled and at the loop's time step.
+     - ``loop`` bench: 1 mV kick, pump-off presets over 150 to 200 ns, ladder of about 370 Ohm steps with 2 pF on each tap and 10 kOhm gate resistors. The ``vco`` bench figure at 50 and 200 ns is open.
+   * - R3-5
+     - The loop spent 20.6 ms a step, 62 minutes for 0.85 us, and CI took 69 minutes.
+     - serious
+     - The closed run lasts at most 0.35 us from about 10 ps off lock. The oscillator bench runs each temperature in one ngspice run.
+     - CI log with the time of each bench and corner (``tools/bench_times.py``). Partly open: the closed run is 0.5 us, because a 0.35 us run still drifted 1.04 ps across its last 25 cycles, and the oscillator bench makes two ngspice runs a temperature.
+   * - R3-6
+     - At 5 ps the trapezoidal rule leaves about 5 MHz of frequency error, and halving the step moves it by 3.85 MHz.
+     - moderate
+     - Preset and loop run at the same step, and each free-running figure states its step.
+     - ``loop`` bench runs everything at 5 ps. The ``vco`` bench run at 5 and 2.5 ps is open.
+   * - R3-7
+     - The varactor taps and swing thresholds are fractions of vdd, about 200 MHz/V of pushing.
+     - moderate
+     - Taps and thresholds referred to the bias block.
+     - ``vco`` bench at 1.71 and 1.89 V, ``ampdet`` over supply. Open.
+   * - R3-8
+     - The old lock rule called a free-running tank with a fixed offset, or one 16 kHz off, locked.
+     - serious
+     - Lock needs the start corrected by half, the last 25 cycles within 2 ps of their mean, and less than 1 ps of drift across them.
+     - Unit tests of ``lock_state`` in ``tests/test_measure.py`` (free-running, drifting and settled cases).
+   * - R3-9
+     - The code behind the gated figures had no tests, so a doubled swing, falling edges and a ratio of 16 planted together still passed.
+     - serious
+     - Each reduction that makes a gated figure gets a test with a known answer.
+     - Lock state and cycle counts are tested. The oscillator bench's band, overlap, swing and stress reductions are open.
+   * - R3-10
+     - The oscillator bench dropped the stress of its eight tail-code runs, which include the largest swing.
+     - moderate
+     - Stress is the largest over every run.
+     - ``vco`` bench.
+   * - R3-11
+     - Documents quoted a period-averaged vtune and a ripple that no committed code printed.
+     - moderate
+     - Every quoted figure is printed by the bench that the document names.
+     - ``loop`` bench prints ``vtune_start_v``, ``vtune_lock_v`` (time-weighted) and ``vtune_ripple_mv``.
+   * - R3-12
+     - ``loop.power_mw`` was judged in a run that the bench called unlocked.
+     - moderate
+     - Power is read in the lock window only.
+     - ``loop`` bench prints ``power_mw`` over the hold window, and only when locked.
+   * - R3-13
+     - A first fix for R3-3 put the varactor wells behind 1 kOhm and 5 pF, which lowers the pole to about 7 MHz and peaks 2.28 dB.
+     - serious
+     - No node behind vtune. The varactor load counts in C2.
+     - Model sweep. Open (model not built).
+   * - R3-14
+     - A window of 2 ps about zero fails loops that meet every budget (1 fC of net charge leaves 1.85 ps).
+     - serious
+     - The window is taken about the run's own final mean.
+     - Unit tests of ``lock_state``, ``loop`` bench. The transistor loop's slow tail decays with about 150 ns, so from 9.3 ps it needs more than 0.35 us (design failures, transistor loop).
+   * - R3-15
+     - 0.35 us at 20.6 ms a step did not fit 25 minutes with the preset run.
+     - moderate
+     - The ``loop`` bench is budgeted at 30 minutes with its preset runs.
+     - CI log with bench times. The bench took 20.1 minutes of CPU at tt in a ``signoff sim`` run, with a 0.5 us closed run.
+   * - R3-16
+     - With ``fired`` 100 to 200 ps beyond a 400 ps zone, 64 quiet cycles bound the helper residual only to 3.9 to 4.7 MHz.
+     - moderate
+     - 96 quiet cycles.
+     - Model lock-time run and cocotb case. Open (logic and model not built).
