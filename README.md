@@ -22,15 +22,15 @@ Every figure below is from the schematic (kit devices with junction areas and es
 
 | figure | value | source and run |
 |---|---|---|
-| lock from preset codes, transistor loop at tt | met: started 8.9 ps from its final phase, inside 2 ps of it from 0.08 us, last 25 reference cycles within 0.70 ps with 0.21 ps of drift, 32 oscillator cycles in each | schematic, `loop` bench at tt (`signoff sim`) |
-| power of the whole IP in lock | 19.0 mW (limit 36, met) | schematic, `loop` bench at tt, last 25 reference cycles |
-| band union at -40 / 125 C, tt | 3.587 to 4.507 / 3.577 to 4.480 GHz | schematic, `vco` bench at tt (`signoff sim`) |
-| band union at -40 / 125 C, ss | 3.537 to 4.454 / 3.528 to 4.424 GHz | schematic, `vco` bench at ss (`signoff sim`) |
-| band union at -40 / 125 C, ff | 3.659 to 4.523 / 3.644 to 4.496 GHz | schematic, `vco` bench at ff (`signoff sim`) |
-| least band overlap (tt, ss, ff) | 70.1, 58.3, 73.7 % (limit 30) | schematic, `vco` bench |
-| largest voltage across a tank device (tt, ss, ff) | 1.854, 1.794, 1.912 V (limit 1.98) | schematic, `vco` bench, every run of the bench |
+| lock from preset codes, transistor loop at tt | met: started 8.9 ps from its final phase, inside 2 ps of it from 0.08 us, last 25 reference cycles within 0.70 ps with 0.21 ps of drift, 32 oscillator cycles in each | schematic, `loop` bench at tt, CI run |
+| power of the whole IP in lock | 19.0 mW (limit 36, met) | schematic, `loop` bench at tt, last 25 reference cycles, CI run |
+| band union at -40 / 125 C, tt | 3.587 to 4.507 / 3.577 to 4.480 GHz | schematic, `vco` bench at tt, CI run |
+| band union at -40 / 125 C, ss | 3.539 to 4.445 / 3.527 to 4.423 GHz | schematic, `vco` bench at ss, CI run |
+| band union at -40 / 125 C, ff | 3.659 to 4.522 / 3.644 to 4.496 GHz | schematic, `vco` bench at ff, CI run |
+| least band overlap (tt, ss, ff) | 70.1, 58.2, 73.7 % (limit 30) | schematic, `vco` bench, CI run |
+| largest voltage across a tank device (tt, ss, ff) | 1.854, 1.811, 1.912 V (limit 1.98) | schematic, `vco` bench over all its runs, CI run |
 
-The `loop` bench at tt took 20 minutes of CPU: two pump-off runs of 200 ns that set the vtune preset and the reference phase, then the closed run of 0.5 us (119,120 time steps of 5 ps at most). Its `minutes` is 90, to leave room for the slower steps seen when CI runs every bench side by side. The ss run of the `vco` bench came before the detector's common-mode change, and the tt and ff runs after it. The bring-up stages with behavioural stand-ins are in `doc/datasheet.md`.
+The `loop` bench at tt took 20.1 minutes of CPU alone (`signoff sim`) and 25.3 minutes in the CI run beside the other benches: two pump-off runs of 200 ns that set the vtune preset and the reference phase, then the closed run of 0.5 us (119,120 time steps of 5 ps at most). Its `minutes` is 90, to leave room for the slower steps seen when CI runs every bench side by side. The whole CI run on a clean clone took 25.4 minutes and ended SIGNOFF OPEN. The bring-up stages with behavioural stand-ins are in `doc/datasheet.md`.
 
 ## Tools
 

@@ -56,9 +56,9 @@ The loop is locked when the first error lies at least half the applied step from
 | vtune preset, at the first closed edge, in lock (time-weighted) | 0.8267, 0.8272, 0.8272 V |
 | vtune ripple in lock, at the oscillator frequency | 16.4 mV peak to peak |
 | power of the whole IP in lock | 19.0 mW |
-| CPU for the bench, closed-run steps | 20.1 minutes, 119,120 |
+| CPU for the bench, closed-run steps | 20.1 minutes alone, 25.3 in CI beside the other benches; 119,120 |
 
-Every figure in this table is from one `signoff sim` run of the `loop` bench at tt on the schematic. The path to this run is in the design failures (transistor loop at tt). The final phase sits 4.6 ps before the falling zero crossing, where the detector's own bench puts its zero-charge phase at -0.9 ps with an ideal tank and ideal clock edges.
+Every figure in this table is from the `loop` bench at tt on the schematic, and a `signoff sim` run and the CI run printed the same values. The path to this run is in the design failures (transistor loop at tt). The final phase sits 4.6 ps before the falling zero crossing, where the detector's own bench puts its zero-charge phase at -0.9 ps with an ideal tank and ideal clock edges.
 
 ## Bring-up stages
 
