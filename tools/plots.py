@@ -21,13 +21,13 @@ from rastank.raw import read_raw
 def lock_transient(run_dir, out):
     plot = read_raw(run_dir / "loop.raw")[0]
     t = plot["time"]
-    _, ref_edges, error = loop.lock_figures(plot, 1.8)
-    final = np.mean(error[-loop.HOLD_CYCLES:])
+    figures, ref_edges, error = loop.lock_figures(plot, 1.8)
+    final = figures["final_phase_ps"]
     window = loop.WINDOW * 1e12
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
     top.plot(ref_edges * 1e6, error * 1e12, ".-", markersize=3)
-    top.axhspan(final * 1e12 - window, final * 1e12 + window, xmin=0, xmax=1, color="0.9")
+    top.axhspan(final - window, final + window, color="0.9")
     top.axvline(ref_edges[-loop.HOLD_CYCLES - 1] * 1e6, color="0.5", linestyle=":")
     top.set_ylabel("phase error (ps)")
     top.set_title("Transistor loop at tt, from preset codes (schematic)")
