@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/rastank.toml
 BLOCK_BENCHES := $(patsubst bench/%_tb.sp,%,$(wildcard bench/*_tb.sp))
 
-.PHONY: all deps check signoff test loop stages loop-corners blocks clean
+.PHONY: all deps check signoff test loop stages loop-corners blocks model-sweeps clean
 
 all: test
 
@@ -47,6 +47,15 @@ stages: deps
 loop-corners: deps
 	signoff sim $(CONFIG) loop --corner ss
 	signoff sim $(CONFIG) loop --corner ff
+
+# DESIGN REVIEW SWEEPS ON THE SAMPLED MODEL
+MODEL_SWEEPS := dr1 dr2 dr4 dr5 dr7 helper ramp
+model-sweeps: deps
+	mkdir -p build/model
+	status=0; for sweep in $(MODEL_SWEEPS); do \
+	    OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m model.sweeps $$sweep > build/model/$$sweep.txt || status=1; \
+	    cat build/model/$$sweep.txt; \
+	done; exit $$status
 
 # BLOCK BENCHES AT TYPICAL
 blocks: deps $(addprefix build/blocks/,$(addsuffix /log.txt,$(BLOCK_BENCHES)))

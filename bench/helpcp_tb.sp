@@ -59,16 +59,20 @@ cload vtune_cap 0 120p
 .control
 set num_threads=1
 
+* Pulse levels and the flag threshold follow the supply source.
+let supply = @vdd[dc]
+let half = supply / 2
+
 * CHARGE PER EVENT
 foreach dir 1 -1
   foreach net 0 200 300 400 500 1000 1500
     let width = 200e-12 + $net * 1e-12
     if $dir > 0
-      alter @vup[pulse] = [ 0 1.8 1n 40p 40p $&width 8n ]
-      alter @vdn[pulse] = [ 0 1.8 1n 40p 40p 200p 8n ]
+      alter @vup[pulse] = [ 0 $&supply 1n 40p 40p $&width 8n ]
+      alter @vdn[pulse] = [ 0 $&supply 1n 40p 40p 200p 8n ]
     else
-      alter @vdn[pulse] = [ 0 1.8 1n 40p 40p $&width 8n ]
-      alter @vup[pulse] = [ 0 1.8 1n 40p 40p 200p 8n ]
+      alter @vdn[pulse] = [ 0 $&supply 1n 40p 40p $&width 8n ]
+      alter @vup[pulse] = [ 0 $&supply 1n 40p 40p 200p 8n ]
     end
     tran 5p 3.6n
     let q = 1e99
@@ -94,11 +98,11 @@ foreach level 0.5 0.9 1.3
     foreach net 1000 1500
       let width = 200e-12 + $net * 1e-12
       if $dir > 0
-        alter @vup[pulse] = [ 0 1.8 1n 40p 40p $&width 8n ]
-        alter @vdn[pulse] = [ 0 1.8 1n 40p 40p 200p 8n ]
+        alter @vup[pulse] = [ 0 $&supply 1n 40p 40p $&width 8n ]
+        alter @vdn[pulse] = [ 0 $&supply 1n 40p 40p 200p 8n ]
       else
-        alter @vdn[pulse] = [ 0 1.8 1n 40p 40p $&width 8n ]
-        alter @vup[pulse] = [ 0 1.8 1n 40p 40p 200p 8n ]
+        alter @vdn[pulse] = [ 0 $&supply 1n 40p 40p $&width 8n ]
+        alter @vup[pulse] = [ 0 $&supply 1n 40p 40p 200p 8n ]
       end
       tran 5p 3.6n
       let q = 1e99
@@ -144,11 +148,11 @@ foreach kind 1 2 3 4 5 6 7 8
     let width = 200e-12 + mid * 1e-12
     let odd = $kind - 2 * floor($kind / 2)
     if odd > 0
-      alter @vup[pulse] = [ 0 1.8 1n 40p 40p $&width 8n ]
-      alter @vdn[pulse] = [ 0 1.8 1n 40p 40p 200p 8n ]
+      alter @vup[pulse] = [ 0 $&supply 1n 40p 40p $&width 8n ]
+      alter @vdn[pulse] = [ 0 $&supply 1n 40p 40p 200p 8n ]
     else
-      alter @vdn[pulse] = [ 0 1.8 1n 40p 40p $&width 8n ]
-      alter @vup[pulse] = [ 0 1.8 1n 40p 40p 200p 8n ]
+      alter @vdn[pulse] = [ 0 $&supply 1n 40p 40p $&width 8n ]
+      alter @vup[pulse] = [ 0 $&supply 1n 40p 40p 200p 8n ]
     end
     let stop = 1.5e-9 + width
     tran 5p $&stop
@@ -168,12 +172,12 @@ foreach kind 1 2 3 4 5 6 7 8
       end
     end
     if $kind = 3 | $kind = 4 | $kind = 7
-      if fired_peak > 0.9
+      if fired_peak > half
         let hit = 1
       end
     end
     if $kind = 5 | $kind = 6 | $kind = 8
-      if slip_peak > 0.9
+      if slip_peak > half
         let hit = 1
       end
     end
@@ -218,18 +222,18 @@ foreach kind 1 2 3 4 5 6 7 8
       echo "slip_threshold_dn_pump_off = $&threshold ps"
     end
   end
-  alter vhelp dc=1.8
+  alter vhelp dc=$&supply
 end
 
 * SUPPLY CURRENT WITH ZERO NET PULSES
-alter @vup[pulse] = [ 0 1.8 1n 40p 40p 200p 8n ]
-alter @vdn[pulse] = [ 0 1.8 1n 40p 40p 200p 8n ]
+alter @vup[pulse] = [ 0 $&supply 1n 40p 40p 200p 8n ]
+alter @vdn[pulse] = [ 0 $&supply 1n 40p 40p 200p 8n ]
 tran 5p 17n
-let supply = 1e99
-meas tran supply avg i(vdd) from=9n to=17n
-if supply < 1e98
-  let supply_ua = -supply * 1e6
-  let power_uw = supply_ua * 1.8
+let drawn = 1e99
+meas tran drawn avg i(vdd) from=9n to=17n
+if drawn < 1e98
+  let supply_ua = -drawn * 1e6
+  let power_uw = supply_ua * supply
   echo "supply_current = $&supply_ua uA"
   echo "power = $&power_uw uW"
 end

@@ -46,6 +46,8 @@ let half = supply / 2
 * Every vector the loop keeps is created here, before the first transient, because one first made
 * while a transient plot is current is lost with destroy all.
 let zone_up = 0
+let zone_max = 0
+let zone_min = 0
 let zone_dn = 0
 let fired_up = 0
 let fired_dn = 0
@@ -162,8 +164,16 @@ let margin = fired_up - zone_up
 if fired_dn - zone_dn < margin
   let margin = fired_dn - zone_dn
 end
+let zone_max = zone_up
+let zone_min = zone_dn
+if zone_dn > zone_up
+  let zone_max = zone_dn
+  let zone_min = zone_up
+end
 echo "dead_zone_up_ps = $&zone_up"
 echo "dead_zone_dn_ps = $&zone_dn"
+echo "dead_zone_max_ps = $&zone_max"
+echo "dead_zone_min_ps = $&zone_min"
 echo "fired_up_ps = $&fired_up"
 echo "fired_dn_ps = $&fired_dn"
 echo "fired_margin_ps = $&margin"

@@ -1,4 +1,4 @@
-Sub-sampling detector and pump: pulse width, detector gain, net charge, trim and supply current
+Sub-sampling detector and pump: pulse width, detector gain, net charge over vtune, trim and supply current
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/sspd.spice
 .param vdd=1.8
@@ -53,12 +53,15 @@ let rail = @vdd[dc]
 let half = rail/2
 
 * RUN LIST
-* name, offset in ps, trim code, ss_en, tank amplitude
-set names   = ( m20 m10 z00 p10 p20 c0m c0p c7m c7p c15m c15p off zin )
-set offsets = ( -20 -10 0 10 20 -10 10 -10 10 -10 10 20 0 )
-set codes   = ( 8 8 8 8 8 0 0 7 7 15 15 8 8 )
-set enables = ( 1 1 1 1 1 1 1 1 1 1 1 0 1 )
-set amps    = ( 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0 )
+* name, offset in ps, trim code, ss_en, tank amplitude, vtune
+* The zin runs hold the tank at rest, so both hold nodes sit at vcm and only the pump's own
+* net charge is left.
+set names   = ( m20 m10 z00 p10 p20 c0m c0p c7m c7p c15m c15p off zin05 zin07 zin09 zin11 zin13 )
+set offsets = ( -20 -10 0 10 20 -10 10 -10 10 -10 10 20 0 0 0 0 0 )
+set codes   = ( 8 8 8 8 8 0 0 7 7 15 15 8 8 8 8 8 8 )
+set enables = ( 1 1 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 )
+set amps    = ( 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0 0 0 0 0 )
+set vtunes  = ( 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.5 0.7 0.9 1.1 1.3 )
 
 let index = 0
 foreach name $names
@@ -67,6 +70,8 @@ foreach name $names
   let code = $codes[$&item]
   let enable = $enables[$&item]
   let amp = $amps[$&item]
+  let level = $vtunes[$&item]
+  alter vtune dc = $&level
   let phase_p = 151.2 - 1.44*offset
   let phase_n = phase_p + 180
   alter @vtank_p[sin] = [ $&rail $&amp 4e9 0 0 $&phase_p ]
@@ -81,10 +86,11 @@ foreach name $names
   alter vt3 dc = $&bit3
   let enable_v = rail*enable
   alter ven dc = $&enable_v
-  tran 5p 32.1n 0 5p
-  * the fourth reference cycle, from 1 ns before its edge
+  * The dump follower settles in about six reference cycles, so the ninth is measured,
+  * from 1 ns before its edge.
+  tran 5p 72.1n 0 5p
   let charge = 1e30
-  meas tran charge integ i(vtune) from=24.02n to=32.02n
+  meas tran charge integ i(vtune) from=64.02n to=72.02n
   if charge > 1e29
     set failed = 1
   end
@@ -92,11 +98,11 @@ foreach name $names
   set q_$name = $&charge_fc
   if index = 2
     let width = 1e30
-    meas tran width trig v(xsspd.pulse) val=$&half rise=3 targ v(xsspd.pulse) val=$&half fall=3
+    meas tran width trig v(xsspd.pulse) val=$&half rise=8 targ v(xsspd.pulse) val=$&half fall=8
     let supply = 1e30
-    meas tran supply avg i(vdd) from=24.02n to=32.02n
+    meas tran supply avg i(vdd) from=64.02n to=72.02n
     let previous = 1e30
-    meas tran previous integ i(vtune) from=16.02n to=24.02n
+    meas tran previous integ i(vtune) from=56.02n to=64.02n
     if width > 1e29 or supply > 1e29 or previous > 1e29
       set failed = 1
     end
@@ -134,6 +140,13 @@ let ratio0 = gain0/gain8
 let ratio7 = gain7/gain8
 let ratio15 = gain15/gain8
 let power = $supply_current*rail*1e-3
+let net = vector(5)
+let net[0] = $q_zin05
+let net[1] = $q_zin07
+let net[2] = $q_zin09
+let net[3] = $q_zin11
+let net[4] = $q_zin13
+let net_worst = vecmax(abs(net))
 echo "pulse_width_ps = $pulse_width"
 echo "charge_fc_offset_m20ps = $q_m20"
 echo "charge_fc_offset_m10ps = $q_m10"
@@ -142,7 +155,12 @@ echo "charge_fc_offset_p10ps = $q_p10"
 echo "charge_fc_offset_p20ps = $q_p20"
 echo "detector_gain_fc_per_ps = $&slope"
 echo "lock_offset_ps = $&lock_offset"
-echo "net_charge_fc_zero_input = $q_zin"
+echo "net_charge_fc_vtune_0p5 = $q_zin05"
+echo "net_charge_fc_vtune_0p7 = $q_zin07"
+echo "net_charge_fc_vtune_0p9 = $q_zin09"
+echo "net_charge_fc_vtune_1p1 = $q_zin11"
+echo "net_charge_fc_vtune_1p3 = $q_zin13"
+echo "net_charge_fc = $&net_worst"
 echo "charge_fc_ss_en_low_offset_p20ps = $q_off"
 echo "gain_fc_per_ps_code0 = $&gain0"
 echo "gain_fc_per_ps_code7 = $&gain7"
@@ -151,7 +169,7 @@ echo "gain_fc_per_ps_code15 = $&gain15"
 echo "gain_ratio_code0_to_8 = $&ratio0"
 echo "gain_ratio_code7_to_8 = $&ratio7"
 echo "gain_ratio_code15_to_8 = $&ratio15"
-echo "settling_fc_cycle3_to_4 = $settle"
+echo "settling_fc_cycle8_to_9 = $settle"
 echo "supply_current_ua = $supply_current"
 echo "supply_power_mw = $&power"
 .endc

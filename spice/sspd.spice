@@ -104,19 +104,25 @@ xinv_pulsep pulse_b pulse vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 
 * CONSTANT-GM BIAS
 xmb1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmb2 pg ng nr vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=4.35 as=4.35 pd=31.45 ps=31.45 $ four times mb1 for gm = 1/R
-xrbias nr vss vss sky130_fd_pr__res_high_po w=1.41 l=32 $ same type and width as R1 in the filter
+* Four segments of exactly the geometry of R1 in the filter, heads included, so gm*R1 holds over
+* the resistor corner and temperature.
+xrbias1 nr nr1 vss sky130_fd_pr__res_high_po w=1.41 l=6.5 $ 1.78 kOhm each, 7.1 kOhm in all
+xrbias2 nr1 nr2 vss sky130_fd_pr__res_high_po w=1.41 l=6.5
+xrbias3 nr2 nr3 vss sky130_fd_pr__res_high_po w=1.41 l=6.5
+xrbias4 nr3 vss vss sky130_fd_pr__res_high_po w=1.41 l=6.5
 xmb3 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 xmb4 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 
 * START-UP
-xmsu1 su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up
+xmsu1 su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up, l=20 has no valid ss model bin
 xmsu2 su ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsu3 pg su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * INPUT PAIR
-xmtail tail ng vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=2 ad=3.915 as=3.915 pd=27.87 ps=27.87
-xminp dp holdp tail vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same current density as mb1, so gm tracks 1/R
-xminn dn holdn tail vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmtail tail ng tailsw vss sky130_fd_pr__nfet_01v8 w=22 l=1 nf=2 ad=4.785 as=4.785 pd=33.87 ps=33.87 $ 3.67 times mb1, sets the detector gain
+xmtail_en tailsw ss_en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pump current off with ss_en low, so nothing is steered into dump while the detector is idle
+xminp dp holdp tail vss sky130_fd_pr__nfet_01v8 w=11 l=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ same current density as mb1, so gm tracks 1/R
+xminn dn holdn tail vss sky130_fd_pr__nfet_01v8 w=11 l=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * TRIM INVERTERS
 xinv_t2n t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -150,23 +156,34 @@ xm1n_out1 mn g1n_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.24
 xm1n_s1a g1n_1 t1 dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm1n_s1b g1n_1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* CASCODE BIAS
+xmcb_nsrc vcn pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA, a quarter of mb3
+xmcb_n vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak diode, leaves 0.15 to 0.3 V across the NMOS mirror outputs
+xmcb_psnk vcp ng vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2 uA, a quarter of mb1
+xmcb_p vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak diode, leaves 0.18 to 0.25 V across the PMOS mirror outputs
+
 * SECOND MIRROR, HOLDP SIDE
-xm2p_in mp mp vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.35 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xm2p_out p3 mp vss vss sky130_fd_pr__nfet_01v8 w=2.94 l=0.35 ad=0.853 as=0.853 pd=6.46 ps=6.46 $ base ratio 7/10
-xm2p_out3 p3 g2p_3 vss vss sky130_fd_pr__nfet_01v8 w=2.814 l=0.35 ad=0.816 as=0.816 pd=6.208 ps=6.208 $ t3 gain 1.85, set on the testbench
+xm2p_in mp mp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ short, so mp settles within the 1 ns before the pulse with t3 on
+xm2p_out p3s mp vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.25 ad=1.247 as=1.247 pd=9.18 ps=9.18 $ base ratio 1.43, for the detector gain that keeps the crossover with R1 of 1.78 kOhm
+xm2p_out3 p3s g2p_3 vss vss sky130_fd_pr__nfet_01v8 w=4.12 l=0.25 ad=1.195 as=1.195 pd=8.82 ps=8.82 $ t3 adds 0.96 of the base ratio
 xm2p_s3a g2p_3 t3 mp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm2p_s3b g2p_3 t3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm2p_cas p3 vcn p3s vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as mn_cas, so both mirror outputs see the same drain voltage
 
 * SECOND MIRROR, HOLDN SIDE
-xm2n_in mn mn vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.35 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xm2n_out out mn vss vss sky130_fd_pr__nfet_01v8 w=2.94 l=0.35 ad=0.853 as=0.853 pd=6.46 ps=6.46
-xm2n_out3 out g2n_3 vss vss sky130_fd_pr__nfet_01v8 w=2.814 l=0.35 ad=0.816 as=0.816 pd=6.208 ps=6.208
+xm2n_in mn mn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm2n_out nsink mn vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.25 ad=1.247 as=1.247 pd=9.18 ps=9.18
+xm2n_out3 nsink g2n_3 vss vss sky130_fd_pr__nfet_01v8 w=4.12 l=0.25 ad=1.195 as=1.195 pd=8.82 ps=8.82
 xm2n_s3a g2n_3 t3 mn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm2n_s3b g2n_3 t3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm2n_cas out vcn nsink vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ holds the sink current flat over vtune
 
 * OUTPUT SOURCE
-xm3_in p3 p3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3_out out p3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Wide-swing cascode. The mirror gate is taken from the top of the input stack, so both lower devices sit at the same drain voltage.
+xm3_in p3m p3 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ wide, so the stack leaves vtune room up to 1.3 V at 1.71 V
+xm3_inc p3 vcp p3m vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide, little Vdsat on top of the mirror
+xm3_out p3o p3 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xm3_outc out vcp p3o vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ holds the source current flat over vtune
 
 * STEERING
 xmon_n out pulse vtune vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -175,9 +192,16 @@ xmoff_n out pulse_b dump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xmoff_p out pulse dump vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DUMP FOLLOWER
-xmf_tail ftail ng vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87 $ twice mb1
-xmf_in fa vtune ftail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ low Vt for vtune down to 0.5 V
-xmf_fb dump dump ftail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
-xmf_l1 fa fa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt keeps mf_in saturated
-xmf_l2 dump fa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Two stages, so dump sits within a few mV of vtune from 0.5 to 1.3 V. The off switch then has
+* almost no voltage across it, which sets both the charge at the start of each pulse and the leakage.
+xmf_tail ftail ng vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 8 uA, same as mb1
+xmf_in fo vtune ftail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ low Vt for vtune down to 0.5 V
+xmf_fb fa dump ftail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xmf_l1 fa fa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmf_l2 fo fa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmf_cs dump fo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low Vt keeps fo above the input pair's tail at vtune 1.3 V
+xmf_sink dump ng vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=7.83 as=7.83 pd=57.9 ps=57.9 $ 64 uA, more than the pump can steer into dump
+xrf_zero fo fz vss sky130_fd_pr__res_high_po w=1.41 l=4 $ about 1.1 kOhm, cancels the right-half-plane zero
+xcf_comp fz dump sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, about 60 degrees with dump's 2 pF
+xcf_dump dump vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, takes up the 4 GHz pump current while the sampler tracks
 .ends sspd

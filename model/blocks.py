@@ -1,0 +1,414 @@
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from model.params import BANDS, TAILS, LoopParams
+from model.trim import choose_tail, lock_point
+from rastank import measure as waves
+from rastank.deck import BenchError, bits, code_sources
+from rastank.raw import read_raw
+from rastank.spice import figures as parse_figures
+from rastank.spice import run_ngspice
+
+# OSCILLATOR RUNS
+KICK = 1e-3
+MAX_STEP = 5e-12
+BAND_STOP = 13e-9
+BAND_FROM = 9e-9
+KVCO_STOP = 16e-9
+KVCO_FROM = 8e-9
+TAIL_STOP = 13e-9
+TAIL_FROM = 9e-9
+KVCO_POINTS = (0.4, 0.65, 1.15, 1.4)   # source levels; vtune itself is read from each run
+DEFAULT_TAIL = 5
+
+# DETECTOR RUNS
+SSPD_OFFSET_PS = 10.0
+SSPD_STOP = 32.1e-9
+SSPD_WINDOW = (24.02e-9, 32.02e-9)
+TANK_PHASE = 151.2          # degrees at zero offset, from the detector bench
+DEGREES_PER_PS = 1.44
+
+# FILTER AC RUN
+LOAD_FIT_TO = 100e6         # the load fit spans the loop's band and its high pole
+WIRING_VTUNE = 30e-15       # estimated wiring on vtune in the analog top
+
+# HELPER PATH, FROM THE PLAN
+PLAN_HELPER = {"dead_zone_s": 300e-12, "fired_margin_s": 150e-12, "slip_s": 1.3e-9, "helper_icp": 0.5e-3}
+
+OSCILLATOR = """
+* OSCILLATOR AND ITS NEXT STAGES
+xvco vcop vcon vtune b0 b1 b2 a0 a1 a2 ivco vdd 0 vco
+xlpf vtune 0 lpf
+xadc vcop vcon clkp clkn icml1 vdd 0 cml2cmos
+xdbuf vcop vcon dclk dclkb icml2 vdd 0 cml2cmos
+xdiv2 dclk clk2g clk2gb vdd 0 tspc2
+xsspd vcop vcon refclk refclkb clk2g ss_en t0 t1 t2 t3 vtune vdd 0 sspd
+xamp vcop vcon lclk s0 s1 s2 s3 amp_hi vdd 0 ampdet
+xadcp 0 clkp 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
+xadcn 0 clkn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
+cw_clkp clkp 0 40f
+cw_clkn clkn 0 40f
+cw_vcop vcop 0 20f
+cw_vcon vcon 0 20f
+cw_vtune vtune 0 30f
+i_cml1 vdd icml1 50u
+i_cml2 vdd icml2 50u
+i_vco vdd ivco 50u
+"""
+
+
+# REDUCTIONS
+
+def tank_figures(t, vp, vn, t_from, t_to):
+    """Frequency of vp - vn and single-ended peak swing over [t_from, t_to]."""
+    t = np.asarray(t, dtype=float)
+    window = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(window) < 10:
+        raise BenchError("too few samples between %.3g and %.3g s" % (t_from, t_to))
+    frequency = waves.frequency(t, np.asarray(vp) - np.asarray(vn), 0.0, t_from, t_to)
+    swing = 0.25 * (np.ptp(np.asarray(vp)[window]) + np.ptp(np.asarray(vn)[window]))
+    return frequency, float(swing)
+
+
+def kvco_curve(vtunes, frequencies, preset=0.9):
+    """Kvco at the preset and its shape [(vtune, Kvco / Kvco at preset)] from tuning points.
+
+    Slopes are taken between neighbouring points and placed at their midpoints; the value at
+    the preset is interpolated between the two midpoints around it.
+    """
+    order = np.argsort(vtunes)
+    v = np.asarray(vtunes, dtype=float)[order]
+    f = np.asarray(frequencies, dtype=float)[order]
+    if v.size < 3 or np.any(np.diff(v) <= 0):
+        raise ValueError("at least three distinct vtune points are needed")
+    if not v[0] < preset < v[-1]:
+        raise ValueError("the points must straddle the preset")
+    slopes = np.diff(f) / np.diff(v)
+    if np.any(slopes <= 0):
+        raise ValueError("frequency does not rise with vtune")
+    middles = 0.5 * (v[1:] + v[:-1])
+    at_preset = float(np.interp(preset, middles, slopes))
+    shape = [(float(m), float(s / at_preset)) for m, s in zip(middles, slopes)]
+    return at_preset, shape
+
+
+def detector_gain(charge_plus, charge_minus, offset_ps):
+    """Charge per ps of tank lag and the zero-charge offset, from +-offset_ps runs (fC, ps)."""
+    if not offset_ps > 0:
+        raise ValueError("offset must be positive")
+    gain = (charge_plus - charge_minus) / (2 * offset_ps)
+    if not gain > 0:
+        raise ValueError("detector gain %.3g fC/ps has the wrong sign" % gain)
+    offset = -0.5 * (charge_plus + charge_minus) / gain
+    return gain, offset
+
+
+def admittance(frequencies, r1, c1, c2):
+    s = 2j * np.pi * np.asarray(frequencies, dtype=float)
+    return s * c2 + s * c1 / (1 + s * r1 * c1)
+
+
+def fit_filter(frequencies, y):
+    """R1, C1, C2 of the series R1-C1 with C2 shunt from its admittance at the given frequencies."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    y = np.asarray(y, dtype=complex)
+    if frequencies.size < 4 or frequencies.shape != y.shape or not np.all(np.isfinite(y)):
+        raise ValueError("need at least four finite admittance points")
+    omega = 2 * np.pi * frequencies
+    c_total = y[0].imag / omega[0]
+    c2 = y[-1].imag / omega[-1]
+    r1 = 1.0 / y[-1].real if y[-1].real > 0 else -1.0
+    if not (c_total > c2 > 0 and r1 > 0):
+        raise ValueError("admittance does not look like R1 with C1 and a C2 shunt")
+    start = np.log([r1, c_total - c2, c2])
+
+    def residual(logs):
+        model = admittance(frequencies, *np.exp(logs))
+        error = (model - y) / np.abs(y)
+        return np.concatenate([error.real, error.imag])
+
+    result = least_squares(residual, start, xtol=1e-12, ftol=1e-12)
+    r1, c1, c2 = np.exp(result.x)
+    if np.max(np.abs(residual(result.x))) > 0.02:
+        raise ValueError("filter fit misses the admittance by more than 2%")
+    return float(r1), float(c1), float(c2)
+
+
+def load_admittance(frequencies, c_high, r_branch, c_branch):
+    s = 2j * np.pi * np.asarray(frequencies, dtype=float)
+    return s * c_high + s * c_branch / (1 + s * r_branch * c_branch)
+
+
+def fit_load(frequencies, y):
+    """Shunt capacitance and one series R-C branch that match a load whose capacitance falls with frequency."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    y = np.asarray(y, dtype=complex)
+    if frequencies.size < 6 or frequencies.shape != y.shape or not np.all(np.isfinite(y)):
+        raise ValueError("need at least six finite admittance points")
+    capacitance = y.imag / (2 * np.pi * frequencies)
+    c_low, c_high = capacitance[0], capacitance[-1]
+    if not (c_low > c_high > 0):
+        raise ValueError("load capacitance must fall with frequency and stay positive")
+    c_branch = c_low - c_high
+    middle = np.argmin(np.abs(capacitance - (c_high + 0.5 * c_branch)))
+    start = np.log([c_high, 1.0 / (2 * np.pi * frequencies[middle] * c_branch), c_branch])
+
+    def residual(logs):
+        error = (load_admittance(frequencies, *np.exp(logs)) - y) / np.abs(y)
+        return np.concatenate([error.real, error.imag])
+
+    result = least_squares(residual, start, xtol=1e-12, ftol=1e-12)
+    if np.max(np.abs(residual(result.x))) > 0.05:
+        raise ValueError("load fit misses the admittance by more than 5%")
+    c_high, r_branch, c_branch = np.exp(result.x)
+    return float(c_high), float(r_branch), float(c_branch)
+
+
+# DECKS
+
+def _oscillator_deck(corner, name, runs, saves="v(vcop) v(vcon) v(vtune)"):
+    codes = {"ss_en": 0, "refclk": 0, "refclkb": 1, "lclk": 0}
+    codes.update(bits("t", 8, 4))
+    codes.update(bits("s", 7, 4))
+    lines = ["Rastank oscillator for the model at %s" % corner.name,
+             ".include %s" % corner.header, ".include %s" % corner.netlist,
+             "vdd vdd 0 %g" % corner.vdd,
+             "v_vtune vtune_src 0 0.9", "r_vtune vtune_src vtune 1000",
+             code_sources(codes, corner.vdd)]
+    for net in ("b0", "b1", "b2", "a0", "a1", "a2"):
+        lines.append("v_%s %s_src 0 0" % (net, net))
+        lines.append("r_%s %s_src %s 1000" % (net, net, net))
+    lines += [OSCILLATOR,
+              "* The kick is the smallest that starts the tank.",
+              ".ic v(vcop)=%g v(vcon)=%g v(vtune)=0.9 v(xlpf.nz)=0.9" % (corner.vdd + KICK, corner.vdd - KICK),
+              ".options method=trap", ".control", "set num_threads=1", "save %s" % saves]
+    for label, settings, stop in runs:
+        for source, value in settings.items():
+            lines.append("alter %s %s" % (source, value))
+        lines.append("tran 1p %g 0 %g" % (stop, MAX_STEP))
+        lines.append("write %s.raw" % label)
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    path = Path(corner.run_dir) / ("%s.sp" % name)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def _levels(prefix, code, width, vdd):
+    return {"v_%s" % net: "dc = %g" % (vdd * level) for net, level in bits(prefix, code, width).items()}
+
+
+def _run(corner, deck, name):
+    log = run_ngspice(deck, corner.run_dir, timeout_s=1800)
+    (Path(corner.run_dir) / ("%s.log" % name)).write_text(log)
+
+
+def _plot(corner, label, stop):
+    plot = read_raw(Path(corner.run_dir) / ("%s.raw" % label))[0]
+    if plot["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError("%s stopped at %.3g s of %.3g s" % (label, plot["time"][-1], stop))
+    return plot
+
+
+def _band_settings(band, tail, vtune, vdd):
+    settings = {"v_vtune": "dc = %g" % vtune}
+    settings.update(_levels("b", band, 3, vdd))
+    settings.update(_levels("a", tail, 3, vdd))
+    return settings
+
+
+def _sspd_deck(corner, swing, runs):
+    lines = ["Rastank detector gain for the model at %s" % corner.name,
+             ".include %s" % corner.header, ".include %s" % corner.netlist,
+             "vdd vdd 0 %g" % corner.vdd, "vtune vtune 0 0.9",
+             "* tank through 50 Ohm, reference and clk2g through 100 Ohm",
+             "vtank_p tank_p 0 sin(%g %g 4e9 0 0 %g)" % (corner.vdd, swing, TANK_PHASE),
+             "vtank_n tank_n 0 sin(%g %g 4e9 0 0 %g)" % (corner.vdd, swing, TANK_PHASE + 180),
+             "rtank_p tank_p vcop 50", "rtank_n tank_n vcon 50",
+             "vref ref 0 pulse(0 %g 1n 40p 40p 3.96n 8n)" % corner.vdd,
+             "vrefb refb 0 pulse(%g 0 1n 40p 40p 3.96n 8n)" % corner.vdd,
+             "rref ref refclk 100", "rrefb refb refclkb 100",
+             "vclk2g clk 0 pulse(0 %g 0.25n 40p 40p 0.21n 0.5n)" % corner.vdd,
+             "rclk2g clk clk2g 100",
+             "ven en 0 %g" % corner.vdd, "ren en ss_en 1k"]
+    for bit in range(4):
+        lines.append("vt%d trim%d 0 0" % (bit, bit))
+        lines.append("rt%d trim%d t%d 1k" % (bit, bit, bit))
+    lines += ["xsspd vcop vcon refclk refclkb clk2g ss_en t0 t1 t2 t3 vtune vdd 0 sspd",
+              "* hold nodes and vcm start near their running levels",
+              ".ic v(xsspd.holdp)=0.9 v(xsspd.holdn)=0.9 v(xsspd.holdp_dummy)=0.9 "
+              "v(xsspd.holdn_dummy)=0.9 v(xsspd.vcm)=0.95",
+              ".options method=trap", ".control", "set num_threads=1", "save i(vtune)"]
+    for label, code, offset in runs:
+        phase = TANK_PHASE - DEGREES_PER_PS * offset
+        lines.append("alter @vtank_p[sin] = [ %g %g 4e9 0 0 %g ]" % (corner.vdd, swing, phase))
+        lines.append("alter @vtank_n[sin] = [ %g %g 4e9 0 0 %g ]" % (corner.vdd, swing, phase + 180))
+        for bit in range(4):
+            lines.append("alter vt%d dc = %g" % (bit, corner.vdd * ((code >> bit) & 1)))
+        lines.append("tran 5p %g 0 5p" % SSPD_STOP)
+        lines.append("let q_%s = 1e30" % label)
+        lines.append("meas tran q_%s integ i(vtune) from=%g to=%g" % ((label,) + SSPD_WINDOW))
+        lines.append("let fc_%s = q_%s * 1e15" % (label, label))
+        lines.append("echo \"charge_%s = $&fc_%s\"" % (label, label))
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    path = Path(corner.run_dir) / "sspd.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def _ac_deck(corner, band, tail, vtune):
+    codes = {"ss_en": 0, "refclk": 0, "refclkb": 1, "up": 0, "dn": 0, "help_en": 0, "preset": 0}
+    codes.update(bits("t", 8, 4))
+    codes.update(bits("b", band, 3))
+    codes.update(bits("a", tail, 3))
+    lines = ["Rastank filter and vtune load for the model at %s" % corner.name,
+             ".include %s" % corner.header, ".include %s" % corner.netlist,
+             "vdd vdd 0 %g" % corner.vdd, code_sources(codes, corner.vdd),
+             "* filter alone",
+             "xlpf_alone va 0 lpf",
+             "rdc_a va_dc va 1e12", "vdc_a va_dc 0 %g" % vtune, "iac_a 0 va dc 0 ac 1",
+             "* filter with every block on vtune",
+             "xlpf vb 0 lpf",
+             "xvco vcop vcon vb b0 b1 b2 a0 a1 a2 ivco vdd 0 vco",
+             "xsspd vcop vcon refclk refclkb clk2g ss_en t0 t1 t2 t3 vb vdd 0 sspd",
+             "xhelp up dn help_en preset vb fired slip ihelp vdd 0 helpcp",
+             "cw_vtune vb 0 %g" % WIRING_VTUNE,
+             "vclk clk2g 0 0",
+             "i_vco vdd ivco 50u", "i_help vdd ihelp 50u",
+             "rdc_b vb_dc vb 1e12", "vdc_b vb_dc 0 %g" % vtune, "iac_b 0 vb dc 0 ac 1",
+             ".nodeset v(va)={0} v(vb)={0} v(xlpf_alone.nz)={0} v(xlpf.nz)={0}".format(vtune),
+             ".control", "set num_threads=1", "save v(va) v(vb)",
+             "ac dec 4 1e4 1e9", "write ac.raw", ".endc", ".end"]
+    path = Path(corner.run_dir) / "ac.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# MEASUREMENT
+
+def measure(corner, run_dir=None):
+    """LoopParams at the corner from block simulations, and the figures that set them."""
+    if run_dir is not None:
+        corner.run_dir = Path(run_dir)
+    vdd = corner.vdd
+    figures = {}
+
+    # bands at the preset
+    runs = [("band%d" % band, _band_settings(band, DEFAULT_TAIL, 0.9, vdd), BAND_STOP) for band in range(BANDS)]
+    _run(corner, _oscillator_deck(corner, "bands", runs), "bands")
+    band_f0 = []
+    for band in range(BANDS):
+        plot = _plot(corner, "band%d" % band, BAND_STOP)
+        frequency, _ = tank_figures(plot["time"], plot["v(vcop)"], plot["v(vcon)"], BAND_FROM, BAND_STOP)
+        band_f0.append(frequency)
+        figures["f_b%d_mhz" % band] = frequency / 1e6
+    preset_vtune = [waves.time_average(plot["time"], plot["v(vtune)"], BAND_FROM, plot["time"][-1])]
+    lock_band = int(np.argmin([abs(f - 4e9) for f in band_f0]))
+    if not 0.5 <= band_f0[lock_band] / 4e9 <= 2:
+        raise BenchError("no band near 4 GHz (closest %.4g Hz)" % band_f0[lock_band])
+
+    # swing by tail code in the locking band
+    # Each code starts from the kick: after a code step the tail mirror's bias line takes tens
+    # of ns to recover, while a fresh start settles in about 8 ns.
+    runs = [("tail%d" % code, _band_settings(lock_band, code, 0.9, vdd), TAIL_STOP) for code in range(TAILS)]
+    _run(corner, _oscillator_deck(corner, "tails", runs), "tails")
+    swings = []
+    for code in range(TAILS):
+        plot = _plot(corner, "tail%d" % code, TAIL_STOP)
+        _, swing = tank_figures(plot["time"], plot["v(vcop)"], plot["v(vcon)"], TAIL_FROM, TAIL_STOP)
+        swings.append(swing)
+        figures["swing_a%d_v" % code] = swing
+
+    probe = LoopParams(band_f0=band_f0, kvco=[1.0] * BANDS, swing_v=swings)
+    tail = choose_tail(probe)
+
+    # Kvco about the lock point, at the chosen tail code
+    runs = [("kvco%03d" % round(v * 100), _band_settings(lock_band, tail, v, vdd), KVCO_STOP) for v in KVCO_POINTS]
+    runs.append(("kvco090", _band_settings(lock_band, tail, 0.9, vdd), KVCO_STOP))
+    _run(corner, _oscillator_deck(corner, "kvco", runs), "kvco")
+    vtunes, frequencies, lock_swings = [], [], []
+    for label, _, _ in runs:
+        plot = _plot(corner, label, KVCO_STOP)
+        frequency, swing = tank_figures(plot["time"], plot["v(vcop)"], plot["v(vcon)"], KVCO_FROM, KVCO_STOP)
+        vtunes.append(waves.time_average(plot["time"], plot["v(vtune)"], KVCO_FROM, plot["time"][-1]))
+        frequencies.append(frequency)
+        lock_swings.append(swing)
+        figures["f_lock_band_%s_mhz" % label] = frequency / 1e6
+        figures["swing_lock_band_%s_v" % label] = swing
+        figures["vtune_lock_band_%s_v" % label] = vtunes[-1]
+    kvco_lock, shape = kvco_curve(vtunes, frequencies)
+    swing_shape = [(float(v), float(a / lock_swings[-1])) for v, a in sorted(zip(vtunes, lock_swings))]
+    # The band runs used tail 5; shift every band by the chosen tail's offset in the locking band.
+    tail_shift = frequencies[-1] - band_f0[lock_band]
+    band_f0 = [f + tail_shift for f in band_f0]
+    kvco = [kvco_lock * (f / band_f0[lock_band]) ** 3 for f in band_f0]
+
+    # detector gain at the chosen swing: code 8, the lock code and code 15
+    swing = swings[tail]
+    probe = LoopParams(band_f0=band_f0, kvco=kvco, kvco_shape=shape, swing_v=swings, swing_shape=swing_shape)
+    lock_code = lock_point(probe).trim
+    codes = sorted({8, lock_code, 15})
+    runs = [("c%dp" % code, code, SSPD_OFFSET_PS) for code in codes]
+    runs += [("c%dm" % code, code, -SSPD_OFFSET_PS) for code in codes]
+    text = run_ngspice(_sspd_deck(corner, swing, runs), corner.run_dir, timeout_s=1800)
+    (Path(corner.run_dir) / "sspd.log").write_text(text)
+    charges = parse_figures(text)
+    for label, _, _ in runs:
+        value = charges.get("charge_%s" % label)
+        if value is None or abs(value) > 1e20:
+            raise BenchError("detector charge %s not measured" % label)
+    kd_codes, offsets = {}, {}
+    for code in codes:
+        kd_codes[code], offsets[code] = detector_gain(charges["charge_c%dp" % code], charges["charge_c%dm" % code],
+                                                      SSPD_OFFSET_PS)
+    kd = kd_codes[8]
+    lock_offset = offsets[lock_code]
+    trim_ratio = (kd_codes[15] / kd) ** (1.0 / 7)
+
+    # filter and vtune load at the lock point, since the varactor load falls as vtune rises
+    lock_vtune = LoopParams(band_f0=band_f0, kvco=kvco, kvco_shape=shape).vtune_for(lock_band, 4e9)
+    lock_vtune = min(max(lock_vtune, 0.5), 1.3)
+    _run(corner, _ac_deck(corner, lock_band, tail, lock_vtune), "ac")
+    plot = read_raw(Path(corner.run_dir) / "ac.raw")[0]
+    frequency = np.real(plot["frequency"])
+    y_alone = 1.0 / plot["v(va)"]
+    y_all = 1.0 / plot["v(vb)"]
+    r1, c1, c2_alone = fit_filter(frequency, y_alone)
+    span = frequency <= LOAD_FIT_TO
+    c_load, load_r, load_c = fit_load(frequency[span], (y_all - y_alone)[span])
+    c2 = c2_alone + c_load
+
+    params = LoopParams(
+        band_f0=band_f0, kvco=kvco, kvco_shape=shape, swing_v=swings, swing_shape=swing_shape,
+        kd_fc_per_ps=kd, kd_swing_v=swing, kd_codes={code: kd_codes[code] for code in codes},
+        trim_ratio=trim_ratio, lock_offset_ps=lock_offset,
+        r1=r1, c1=c1, c2=c2, load_r=load_r, load_c=load_c, temp=corner.temp, vdd=vdd, corner=corner.name,
+        **PLAN_HELPER).check()
+
+    figures.update({
+        "lock_band": lock_band,
+        "tail_code": tail,
+        "kvco_lock_band_mhz_per_v": kvco_lock / 1e6,
+        "kvco_shape_min": min(k for _, k in shape),
+        "kvco_shape_max": max(k for _, k in shape),
+        "swing_v": swing,
+        "vtune_preset_check_v": preset_vtune[0],
+        "kd_fc_per_ps": kd,
+        "kd_lock_code": lock_code,
+        "kd_lock_code_fc_per_ps": kd_codes[lock_code],
+        "kd_code15_fc_per_ps": kd_codes[15],
+        "trim_ratio": trim_ratio,
+        "lock_offset_ps": lock_offset,
+        "r1_kohm": r1 / 1e3,
+        "c1_pf": c1 * 1e12,
+        "load_vtune_v": lock_vtune,
+        "c2_filter_pf": c2_alone * 1e12,
+        "c2_load_pf": c_load * 1e12,
+        "c2_pf": c2 * 1e12,
+        "load_branch_kohm": load_r / 1e3,
+        "load_branch_pf": load_c * 1e12,
+    })
+    return params, figures

@@ -1,0 +1,44 @@
+import numpy as np
+
+from model.plant import Plant
+from model.trim import lock_point
+
+
+def locked_plant(params, point=None, seed=1):
+    """A plant in lock at the locked point, with the sub-sampling loop alone closed."""
+    if point is None:
+        point = lock_point(params)
+    plant = Plant(params, seed=seed)
+    plant.vtune = point.vtune
+    plant.running = True
+    plant.theta = 1000.0 * params.n + params.lock_offset_ps * 1e-12 * params.f_target
+    # divider edges on the reference edge, as the helper leaves them
+    plant.divider_phase = (params.divider_delay_s * params.f_target) % params.n
+    plant.prime_divider(point.band)
+    controls = {"en": 1, "band": point.band, "tail": point.tail, "preset": 0, "help_en": 0,
+                "ss_en": 1, "trim": point.trim, "amp_sel": point.amp_code}
+    return plant, controls
+
+
+def _run(plant, controls, cycles):
+    errors = [plant.phase_s * 1e12]
+    for _ in range(cycles):
+        errors.append(plant.step(controls)["phase_ps"])
+    return np.array(errors)
+
+
+def phase_step(params, step_ps, cycles, point=None):
+    """Tank phase error in ps at each reference sample after the tank is put step_ps ahead.
+
+    Element 0 is the first sample after the step, so it equals step_ps.
+    """
+    plant, controls = locked_plant(params, point)
+    plant.theta += step_ps * 1e-12 * params.f_target
+    return _run(plant, controls, cycles)
+
+
+def frequency_step(params, step_hz, cycles, point=None):
+    """Tank phase error in ps at each reference sample after its frequency steps by step_hz."""
+    plant, controls = locked_plant(params, point)
+    plant.frequency_offset = step_hz
+    return _run(plant, controls, cycles)

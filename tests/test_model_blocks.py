@@ -1,0 +1,133 @@
+import numpy as np
+import pytest
+
+from model.blocks import (admittance, detector_gain, fit_filter, fit_load, kvco_curve, load_admittance,
+                          tank_figures)
+from model.trim import SWING_TERMS, amp_reading, count_of, swing_terms
+from model.params import LoopParams
+
+
+# TANK
+
+def test_tank_figures_of_known_sine():
+    t = np.linspace(0, 16e-9, 16001)
+    swing, frequency = 0.35, 4.02e9
+    vp = 1.8 + swing * np.sin(2 * np.pi * frequency * t)
+    vn = 1.8 - swing * np.sin(2 * np.pi * frequency * t)
+    found_frequency, found_swing = tank_figures(t, vp, vn, 8e-9, 16e-9)
+    assert found_frequency == pytest.approx(frequency, rel=1e-5)
+    assert found_swing == pytest.approx(swing, rel=1e-3)
+    swapped_frequency, swapped_swing = tank_figures(t, vn, vp, 8e-9, 16e-9)
+    assert swapped_frequency == pytest.approx(frequency, rel=1e-5)
+    assert swapped_swing == pytest.approx(swing, rel=1e-3)
+
+
+def test_tank_figures_need_samples_in_the_window():
+    t = np.linspace(0, 4e-9, 100)
+    with pytest.raises(Exception):
+        tank_figures(t, np.sin(t), -np.sin(t), 8e-9, 16e-9)
+
+
+# TUNING CURVE
+
+def test_kvco_curve_of_a_known_curve():
+    vtunes = [0.5, 0.7, 0.9, 1.1, 1.3]
+    frequencies = [3.9e9 + 300e6 * v - 50e6 * (v - 0.9) ** 2 for v in vtunes]
+    at_preset, shape = kvco_curve(vtunes, frequencies)
+    assert at_preset == pytest.approx(300e6, rel=1e-6)
+    middles = [v for v, _ in shape]
+    assert middles == pytest.approx([0.6, 0.8, 1.0, 1.2])
+    assert [k for _, k in shape] == pytest.approx([(300e6 - 100e6 * (m - 0.9)) / 300e6 for m in middles])
+
+
+def test_kvco_curve_in_either_order():
+    vtunes = [0.5, 0.7, 0.9, 1.1, 1.3]
+    frequencies = [3.9e9 + 300e6 * v + 20e6 * v ** 2 for v in vtunes]
+    forward = kvco_curve(vtunes, frequencies)
+    backward = kvco_curve(vtunes[::-1], frequencies[::-1])
+    assert forward[0] == pytest.approx(backward[0])
+    assert np.allclose(forward[1], backward[1])
+
+
+def test_kvco_curve_rejects_falling_or_short_curves():
+    with pytest.raises(ValueError):
+        kvco_curve([0.5, 0.9, 1.3], [4.1e9, 4.0e9, 3.9e9])
+    with pytest.raises(ValueError):
+        kvco_curve([0.5, 1.3], [3.9e9, 4.1e9])
+    with pytest.raises(ValueError):
+        kvco_curve([1.0, 1.1, 1.3], [3.9e9, 4.0e9, 4.1e9])
+
+
+# DETECTOR
+
+def test_detector_gain_known_answer():
+    gain, offset = detector_gain(6.0 + 0.5, -6.0 + 0.5, 10.0)
+    assert gain == pytest.approx(0.6)
+    assert offset == pytest.approx(-0.5 / 0.6)
+
+
+def test_detector_gain_rejects_a_swapped_sign():
+    with pytest.raises(ValueError):
+        detector_gain(-6.0, 6.0, 10.0)
+    with pytest.raises(ValueError):
+        detector_gain(6.0, -6.0, 0.0)
+
+
+# FILTER FIT
+
+def test_fit_filter_recovers_known_values():
+    frequencies = np.geomspace(1e4, 1e9, 41)
+    y = admittance(frequencies, 4.2e3, 96e-12, 3.1e-12)
+    r1, c1, c2 = fit_filter(frequencies, y)
+    assert r1 == pytest.approx(4.2e3, rel=1e-4)
+    assert c1 == pytest.approx(96e-12, rel=1e-4)
+    assert c2 == pytest.approx(3.1e-12, rel=1e-4)
+
+
+def test_fit_filter_rejects_garbled_admittance():
+    frequencies = np.geomspace(1e4, 1e9, 41)
+    y = admittance(frequencies, 4.2e3, 96e-12, 3.1e-12)
+    y[5] = np.nan
+    with pytest.raises(ValueError):
+        fit_filter(frequencies, y)
+    with pytest.raises(ValueError):
+        fit_filter(frequencies, 1.0 / (2j * np.pi * frequencies * 1e-12) + 1e3)
+    with pytest.raises(ValueError):
+        fit_filter(frequencies[:3], admittance(frequencies[:3], 4e3, 1e-10, 1e-12))
+
+
+# TRIM TERMS AND READINGS
+
+def test_register_swing_terms_follow_the_thresholds():
+    assert swing_terms(LoopParams().amp_thresholds_v) == SWING_TERMS
+
+
+def test_amp_reading_and_count():
+    thresholds = LoopParams().amp_thresholds_v
+    assert amp_reading(thresholds, 0.27) == 0
+    assert amp_reading(thresholds, 0.36) == 7
+    assert amp_reading(thresholds, 0.50) == 15
+    assert count_of(4.0e9) == 128
+    assert count_of(4.0e9 * 1.0078) == 129
+    assert count_of(4.0e9 / 1.0078) == 127
+
+
+# VTUNE LOAD FIT
+
+def test_fit_load_recovers_known_branch():
+    frequencies = np.geomspace(1e4, 1e8, 30)
+    y = load_admittance(frequencies, 3.2e-12, 17e3, 1.7e-12)
+    c_high, r_branch, c_branch = fit_load(frequencies, y)
+    assert c_high == pytest.approx(3.2e-12, rel=1e-4)
+    assert r_branch == pytest.approx(17e3, rel=1e-4)
+    assert c_branch == pytest.approx(1.7e-12, rel=1e-4)
+
+
+def test_fit_load_rejects_a_rising_or_garbled_load():
+    frequencies = np.geomspace(1e4, 1e8, 30)
+    with pytest.raises(ValueError):
+        fit_load(frequencies, 2j * np.pi * frequencies * np.linspace(3e-12, 5e-12, 30))
+    y = load_admittance(frequencies, 3.2e-12, 17e3, 1.7e-12)
+    y[3] = np.inf
+    with pytest.raises(ValueError):
+        fit_load(frequencies, y)

@@ -44,7 +44,54 @@ Tank devices and their terminals:
 | xmbk0..2 | bk_p (drain), b0..b2 (gate), bk_n (source), vss (body) |
 | xrbk_p0..2, xrbk_n0..2 | bk drain, tap4, body vss |
 
-## Results
+## Oscillator bench
+
+`bench/vco.py` runs the oscillator with its real next stages (both `cml2cmos`, the `tspc2` after the divider buffer, `sspd` with `ss_en` low, `ampdet` with its clock held) and the loop filter `lpf` on vtune, at one corner and temperature in one ngspice process. The vtune level is set through 1 MOhm, so the filter and not the source carries the tank's RF current on vtune, and the operating point charges the filter's capacitors to the level. No initial condition is put on the tank. A charge of 10 fC (100 uA for 100 ps across outp and outn, about 6 mV) starts it from its balanced operating point; smaller kicks were not tried. Every transient is preceded by `reset`, because an operating point solved from the end of the previous transient landed on a false solution with the tank near -3.3 V.
+
+The bench makes seven transients, and codes step on the fly through 1 kOhm with 50 ps edges:
+
+| run | vtune | step | what it holds |
+|---|---|---|---|
+| low, high | 0.5 V, 1.3 V | 5 ps | band 0 at tail code 7 for 10 ns, bands 0 to 7 at code 5 for 2 ns each, band 7 at code 7 for 4 ns |
+| mid | 0.9 V | 5 ps | band 3 at code 5 for 10 ns, codes 7 and 0 for 4 ns each, bands 0 to 7 at code 5 for 2 ns each |
+| fine | 0.9 V | 2.5 ps | band 3 at code 5 for 7 ns |
+| push171, push189 | 0.9 V | 5 ps | band 3 at code 5 for 10 ns at 1.71 and 1.89 V; the one at the corner's own supply is the mid run |
+| settle | 0.9 V | 10 ps | band 3 at code 5 for 202 ns |
+
+Each frequency is the mean over the rising zero crossings of outp - outn in the last 1.5 ns of its segment, and each swing is half the peak-to-peak of each side over the same window, averaged over both sides. Band figures (`f_low_ghz`, `f_high_ghz`, `overlap_min_pct`, `span_min_pct`, `kvco_spread_pct`, `kvco_bN_mhz_per_v`) and pushing come from the 5 ps step (`step_ps`). The settling figures `f_50ns_ghz` and `f_200ns_ghz` are read over 4 ns about each instant at the 10 ps step (`settle_step_ps`), which reads about 16 MHz lower than 5 ps but gives the same change: 0.449 MHz at 10 ps against 0.447 MHz at 5 ps (tt, 125 C, first filter). `stress_v` is the largest voltage between any two terminals of any oscillator device over the whole of every transient, band switches and the 1.89 V run included. `stress_corner_vdd_v` leaves out the runs at another supply. `rerun_b3_mhz` compares band 3 after the sweeps with band 3 at the start of the mid run, and shows that a segment figure sits within about 4 MHz of a settled one.
+
+Each band segment is short because the frequency follows a band code within a cycle. The swing follows a tail code much more slowly, and is still moving 4 ns after the step to code 0, so `swing_t0_v` is an upper bound.
+
+### Results
+
+Schematic, `signoff sim build/dev/vcobench.toml vco_dev --corner C -j 1`, where `vco_dev` runs `bench/vco.py`. Every run used the filter with R1 1.78 kOhm, C1 270 pF and C2 0.4 pF. The ss and tt runs had the swing detector with its ladder referred to `xmref`, and the tt run also the reworked detector (`sspd`). A corner takes 3.6 to 4.9 minutes of CPU for both temperatures, about 45% of it in the settle run, so there is little room under 5 minutes.
+
+| figure | tt -40 / 125 C | ss -40 / 125 C | ff -40 / 125 C |
+|---|---|---|---|
+| band union (GHz) | 3.585 to 4.490 / 3.570 to 4.480 | 3.534 to 4.438 / 3.522 to 4.424 | 3.658 to 4.507 / 3.639 to 4.497 |
+| least overlap (%) | 68.8 / 69.7 | 57.4 / 58.2 | 72.4 / 72.8 |
+| least span (%) | 6.80 / 6.88 | 5.62 / 5.63 | 6.66 / 6.73 |
+| Kvco spread, 0.4 V segments (%) | 2.8 / 3.8 | 10.7 / 6.8 | 8.0 / 11.5 |
+| stress, every run (V) | 1.917 / 1.891 | 1.892 / 1.891 | 1.993 / 1.921 |
+| stress at the corner supply (V) | 1.917 / 1.846 | 1.807 / 1.777 | 1.993 / 1.921 |
+| swing at code 0 / 5 / 7 (V) | 0.339, 0.364, 0.370 / 0.277, 0.298, 0.301 | 0.323, 0.346, 0.350 / 0.262, 0.284, 0.287 | 0.351, 0.375, 0.382 / 0.285, 0.306, 0.309 |
+| frequency at 50 and 200 ns, 10 ps (GHz) | 4.0186, 4.0183 / 4.0020, 4.0017 | 3.9775, 3.9772 / 3.9605, 3.9603 | 4.0559, 4.0555 / 4.0345, 4.0341 |
+| settling from 50 to 200 ns (MHz) | 0.33 / 0.28 | 0.35 / 0.26 | 0.44 / 0.33 |
+| 5 ps against 2.5 ps, band 3 (MHz) | -4.06 / -3.99 | -3.98 / -3.91 | -4.12 / -4.10 |
+| pushing, 1.71 against 1.89 V (MHz/V) | -245 / -243 | -248 / -236 | -265 / -263 |
+| CPU (s) | 139 / 150 | 107 / 111 | 143 / 125 |
+
+The settling row misses 0.1 MHz everywhere. Over the settle run vtune first rises by about 4 mV as the swing grows (rectification in the varactor wells charges the shunt capacitance on vtune) and decays through R1 into C1, and the varactor gates recover their bias over the same time. At tt and 125 C with the first filter (R1 4.0 kOhm, C2 2 pF), vtune fell 0.58 mV and the gates rose 0.64 mV between 50 and 200 ns, which accounts for the 0.45 MHz seen.
+
+The stress row misses 1.98 V at ff and -40 C: 1.993 V across the bank capacitor `xcb_n1` 0.6 ns after the mid run switches from band 3 at code 0 to band 0 at code 5. A bank drain held at tap4 through its 49 um `res_high_po` keeps the level it had when its switch opened, and the tank swings about that level until the resistor restores it. The largest figures at ff and -40 C in the other runs are also taken just after band switches (1.909 V in the low run, 1.911 V in the high run), while the settle run, which never switches, gives 1.892 V.
+
+With real loads the tail trim does not reach 0.32 V at 125 C at any corner: code 7 gives 0.287 to 0.309 V at band 3. At band 0 and ff, 125 C, codes 5 and 7 give 0.380 and 0.382 V, so the swing there is set by the tank and not by the tail current.
+
+### Start-up gain at ss
+
+`bench/vco_tb.sp` with the ss header of `signoff` (ss devices, high resistor and capacitor corners), 125 C and vdd 1.71 V, run once with ngspice and the `signoff` `.spiceinit` (42 s of CPU). The code sources of the testbench stay at 1.8 V. With q 10 the small-signal loop gain is 2.22 in band 3 and 1.90 in band 7 (gm 17.1 mS a device), against 2.5. The tank still starts in band 7 with q 10 and reaches 0.223 V. With 0.2 V segments the same run gives a Kvco spread of 42% (band 0) and a least span of 5.34% (band 7), with ideal loads and vtune through 1 kOhm.
+
+## Testbench figures before the varactor bias change
 
 These figures were taken before the varactor bias change above and were not rerun since. The `vco` bench figures in the datasheet are from the current design. All figures in this section come from the schematic at tt and 27 C, from `mkdir -p /tmp/run_vco && cd /tmp/run_vco && ngspice -b /work/main/bench/vco_tb.sp > log.txt`. The testbench takes about 90 s of CPU. Nothing was run at ss or ff.
 
@@ -86,9 +133,13 @@ The loop gain is the pair's negative conductance gm/2 over the rest of the diffe
 
 ## Open points
 
-- The start-up gain is 2.61 at tt with q 10 in the 4 GHz band and 2.30 in band 7. The target of 2.5 at ss and 125 C is therefore not met with margin, and was not simulated. A wider pair or a larger tail current is needed, and either moves the band plan and the swing.
-- The band union ends 0.9% below 3.60 GHz and 1.1% above 4.40 GHz at tt. The coil has no corner, so the margin for a 3% inductance error is not there yet.
-- At the nominal tail code bands 0 and 1 exceed 0.40 V and bands 6 and 7 fall below 0.32 V. The tail trim brings every band into the window (about 8% of swing a code).
+- The start-up gain with q 10 at ss, 125 C and 1.71 V is 2.22 in band 3 and 1.90 in band 7, against 2.5. A wider pair or a larger tail current is needed, and either moves the band plan and the swing.
+- The frequency changes by 0.26 to 0.44 MHz from 50 to 200 ns after start (oscillator bench), against 0.1 MHz. Both the vtune tail through the filter and the varactor gate bias contribute.
+- A band switch at ff and -40 C puts 1.993 V across a bank capacitor, against 1.98 V.
+- The tail trim does not reach a swing of 0.32 V at 125 C with the real loads, and codes 5 to 7 raise the swing by only 1 to 2%.
+- The varactor taps are fractions of vdd, and pushing is -236 to -265 MHz/V. The taps are not referred to the bias block yet.
+- The narrowest band spans 5.62% at ss and -40 C (0.4 V segments, oscillator bench), against 6%.
+- The band union ends below 3.60 GHz and above 4.40 GHz at every corner. The coil has no corner, so the margin for a 3% inductance error is not there yet.
 - The pair body on the tail requires a deep n-well, which is not modelled.
 - The coil model, its shunt capacitances (25 fF a primary end, 20 fF a secondary end, 10 fF between windings, 8 fF across each coil) and the 0.6 coupling of the primary halves are estimates.
 
@@ -98,3 +149,6 @@ The loop gain is the pair's negative conductance gm/2 over the rest of the diffe
 - The varactor Q in the kit model is 3 to 8 in its transition region for long or wide devices. Short, narrow cells (w 3, l 0.15) were used with the kit multiplier `vm`.
 - With a 60 um pair the loop gain at q 10 was 2.1. The pair was widened to 150 um.
 - An initial condition of 1.82/1.78 V on the tank at a 1.89 V supply kicked the tank to 3.8 V in the stress run. The initial condition now follows vdd, and the stress is taken over the settled window only.
+- The oscillator bench put an initial condition on the tank. Solved as an operating point, 50 mV across the tank drove about 75 mA into the coil, and the tank took tens of ns to recover. The tank now starts from its balanced operating point with a 10 fC charge pulse.
+- Several transients in one ngspice process, each after `alter` only, gave a false operating point for the second and later ones (tank nodes near -3.3 V, vtune above 3 V). A `reset` before each transient fixed it.
+- With KLU the 1.3 V transient at ff and 125 C stopped at 10 fs (time step too small at vtune). The bench uses the default sparse solver.
