@@ -1,7 +1,6 @@
-ampdet testbench: trip amplitude against the selected threshold at tt
+ampdet testbench: trip amplitude against the selected threshold, over supply
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/ampdet.spice
-.temp 27
 .param vdd=1.8
 .options method=trap
 
@@ -37,6 +36,7 @@ cw_amp_hi amp_hi 0 10f $ estimated wiring
 
 .control
 set num_threads=1
+let rail = @vdd[dc]
 
 * TANK LOAD AT 4 GHZ
 ac lin 1 4g 4g
@@ -45,75 +45,118 @@ echo "tank_load = $&load fF"
 destroy all
 
 * TRIP AMPLITUDE BY BISECTION
+* Supplies are the corner's own, then 1.71, 1.8 and 1.89 V, each with codes 0, 7 and 15.
+* The supply shift of a code is the spread of its three trips, because the trip need not be monotonic in vdd.
+* The bracket is 0.8 to 1.2 times the ideal trip, and a trip that never leaves it voids the run.
 * The second decision (clk edge at 24 ns) is read, so the hold capacitor has settled from the operating point.
-let worst = 0
+let trip = vector(12) * 0
+let row = 0
 set valid_all = 1
-foreach code 0 7 15
-  let bits = $code
-  let b3 = floor(bits / 8)
-  let b2 = floor((bits - 8 * b3) / 4)
-  let b1 = floor((bits - 8 * b3 - 4 * b2) / 2)
-  let b0 = bits - 8 * b3 - 4 * b2 - 2 * b1
-  let level = 1.8 * b0
-  alter vs0 dc=$&level
-  let level = 1.8 * b1
-  alter vs1 dc=$&level
-  let level = 1.8 * b2
-  alter vs2 dc=$&level
-  let level = 1.8 * b3
-  alter vs3 dc=$&level
-  let lo = 0.2
-  let hi = 0.55
-  set valid = 1
-  let step = 0
-  while step < 10
-    let mid = (lo + hi) / 2
-    alter @vtank_p[sin] = [ 1.8 $&mid 4g 0 0 0 ]
-    alter @vtank_n[sin] = [ 1.8 $&mid 4g 0 0 180 ]
-    tran 5p 30n
-    let decision = 1e99
-    meas tran decision find v(amp_hi) at=30n
-    if decision > 1e98
-      set valid = 0
+foreach supply $&rail 1.71 1.8 1.89
+  alter vdd dc=$supply
+  alter @vclk[pulse] = [ 0 $supply 8n 40p 40p 7.96n 16n ]
+  foreach code 0 7 15
+    let bits = $code
+    let b3 = floor(bits / 8)
+    let b2 = floor((bits - 8 * b3) / 4)
+    let b1 = floor((bits - 8 * b3 - 4 * b2) / 2)
+    let b0 = bits - 8 * b3 - 4 * b2 - 2 * b1
+    let level = $supply * b0
+    alter vs0 dc=$&level
+    let level = $supply * b1
+    alter vs1 dc=$&level
+    let level = $supply * b2
+    alter vs2 dc=$&level
+    let level = $supply * b3
+    alter vs3 dc=$&level
+    let ideal = 0.28 + 0.012 * $code
+    let lo = 0.8 * ideal
+    let hi = 1.2 * ideal
+    let went_low = 0
+    let went_high = 0
+    let step = 0
+    while step < 8
+      let mid = (lo + hi) / 2
+      alter @vtank_p[sin] = [ $supply $&mid 4g 0 0 0 ]
+      alter @vtank_n[sin] = [ $supply $&mid 4g 0 0 180 ]
+      tran 5p 30n
+      let decision = 1e99
+      meas tran decision find v(amp_hi) at=30n
+      if decision > 1e98
+        set valid_all = 0
+      end
+      if decision > $supply / 2
+        let hi = mid
+        let went_low = 1
+      else
+        let lo = mid
+        let went_high = 1
+      end
+      destroy all
+      let step = step + 1
     end
-    if decision > 0.9
-      let hi = mid
-    else
-      let lo = mid
+    if went_low * went_high < 1
+      set valid_all = 0
     end
-    destroy all
-    let step = step + 1
+    let trip[row] = (lo + hi) / 2
+    let row = row + 1
   end
-  let trip = (lo + hi) / 2
-  let ideal = 0.28 + 0.012 * $code
-  let error = (trip - ideal) / ideal * 100
-  if $valid > 0
-    echo "trip_code_$code = $&trip V"
+end
+
+* FIGURES
+if $valid_all > 0
+  let worst = 0
+  let moved = 0
+  let index = 0
+  foreach code 0 7 15
+    let here = trip[index]
+    let ideal = 0.28 + 0.012 * $code
+    let error = (here - ideal) / ideal * 100
+    echo "trip_code_$code = $&here V"
     echo "error_code_$code = $&error %"
     if abs(error) > worst
       let worst = abs(error)
     end
-  else
-    set valid_all = 0
+    let nominal = trip[index + 6]
+    let low = nominal
+    let high = nominal
+    foreach offset 3 9
+      let other = trip[index + $offset]
+      if other < low
+        let low = other
+      end
+      if other > high
+        let high = other
+      end
+    end
+    let shift = (high - low) / nominal * 100
+    echo "supply_shift_code_$code = $&shift %"
+    if shift > moved
+      let moved = shift
+    end
+    let index = index + 1
   end
-end
-if $valid_all > 0
+  let span = trip[2] - trip[0]
   echo "error_worst = $&worst %"
+  echo "threshold_span = $&span V"
+  echo "threshold_supply_pct = $&moved %"
 end
 
 * SUPPLY CURRENT AT MID SWING
-alter vs0 dc=1.8
-alter vs1 dc=1.8
-alter vs2 dc=1.8
+alter vdd dc=$&rail
+alter @vclk[pulse] = [ 0 $&rail 8n 40p 40p 7.96n 16n ]
+alter vs0 dc=$&rail
+alter vs1 dc=$&rail
+alter vs2 dc=$&rail
 alter vs3 dc=0
-alter @vtank_p[sin] = [ 1.8 0.37 4g 0 0 0 ]
-alter @vtank_n[sin] = [ 1.8 0.37 4g 0 0 180 ]
+alter @vtank_p[sin] = [ $&rail 0.37 4g 0 0 0 ]
+alter @vtank_n[sin] = [ $&rail 0.37 4g 0 0 180 ]
 tran 5p 40n
 let supply = 1e99
 meas tran supply avg i(vdd) from=24n to=40n
 if supply < 1e98
   let supply_ua = -supply * 1e6
-  let power_uw = supply_ua * 1.8
+  let power_uw = supply_ua * rail
   echo "supply_current = $&supply_ua uA"
   echo "power = $&power_uw uW"
 end

@@ -15,7 +15,7 @@ for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import linear, sequencer
-from model.blocks import PLAN_HELPER
+from model.blocks import PLAN_DIVIDER_DELAY_S
 from model.params import measure_params
 from model.trim import lock_point
 from rastank.deck import BenchError, corner_from_env
@@ -49,9 +49,7 @@ def main():
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     params, measured = measure_params(corner, corner.run_dir)
     figures = dict(measured)
-    for name, value in PLAN_HELPER.items():
-        scale, unit = (1e6, "ua") if name == "helper_icp" else (1e12, "ps")
-        figures["plan_%s_%s" % (name.replace("_s", ""), unit)] = value * scale
+    figures["plan_divider_delay_ps"] = PLAN_DIVIDER_DELAY_S * 1e12
 
     # locked point and the linear loop
     point = lock_point(params)

@@ -18,42 +18,42 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - A 60 pF filter at 3.5 MHz crossover gives 6.4 to 6.6 MHz at ss even with a perfect trim, because R1 moves by 0.83 to 1.21 times and no trim input sees it. Peaking reaches 1.7 dB at ff.
      - serious
      - Pump gm set by a constant-gm reference of ``res_high_po`` matched to R1. Crossover 3.1 MHz with C1 120 pF and C2 2 pF. Trim residual held to 20%.
-     - Model sweep of trim ends by res and cap corners at both temperature ends. Open (model not built).
+     - Model sweep ``dr1`` (trim window ends by res and cap corners at both temperature ends, varactor load counted): 3.77 to 5.93 MHz, at most 0.92 dB. Met. Rows ``bandwidth`` and ``peaking`` of the ``model`` bench at tt, ss and ff.
    * - DR2
      - One varactor bias spreads Kvco 1.8 to 2.6 times over the lock range, and with linear trim steps the gain product spreads about 47%, so bandwidth reaches 8 MHz.
      - serious
      - Staggered varactor groups, geometric 8% trim steps, and a trim code summed from swing, band and lock position terms.
-     - Model sweep of the gain product after trim at ss, tt and ff. Open (model not built). The ``vco`` bench prints the band ends at every corner.
+     - Model sweep ``dr2`` over swing code, band and lock position at ss, tt and ff with the band choice off by one count: gain product after trim 0.83 to 1.19 of the design with position terms +2, +1, +1, 0, -1, -1, -1 for count errors -3 to +3 (which follow the falling Kvco), bandwidth 3.67 to 5.51 MHz. Met.
    * - DR3
      - ``fired`` pulses every 8 ns while the helper slews, and sampled at 62.5 MHz it reads quiet after 256 ns with 30 MHz of error left.
      - serious
      - Sticky flags for ``fired`` and ``slip`` behind two-flop synchronisers, cleared once seen.
-     - cocotb case with ``fired`` on every reference edge. Open (logic not built).
+     - cocotb case ``dr3_fired_every_edge`` of the ``logic`` bench (``fired`` on every edge for 64 cycles, then every other edge: no helper lock; ``slip`` on every other edge in lock: lock dropped). Met.
    * - DR4
      - 16 quiet cycles bound the helper residual only to 9 to 19 MHz, which gives 9 to 148 cycle slips after handoff.
      - serious
      - 64 quiet cycles with the dead zone at 200 to 400 ps bound the residual to 3.1 MHz.
-     - Model lock-time run at ss released at the residual bound. Open (model not built).
+     - Rows ``helpcp_dead_zone_high`` and ``helpcp_dead_zone_low`` of the ``helpcp`` bench: 217.5 to 387.5 ps at tt, ss and ff, met. Model sweep ``dr4`` at ss: at most one slip, but settling after handoff takes 2.00 us against 1.3 us (listed as ``budget_handoff_settling``), lock from reset 7.85 us.
    * - DR5
      - The in-lock watch used the dead zone, and the helper parks at the zone's edge, so the sub-sampling loop's further settling starts a relock that returns to the same point.
      - serious
      - A separate flag ``slip`` beyond 1.0 to 1.7 ns alone watches lock.
-     - The ``helpcp`` bench prints the ``slip`` threshold at tt, ss and ff. The model and cocotb sweep of divider delay and the temperature ramp are open.
+     - Row ``helpcp_slip`` (1.0 to 1.7 ns): 1037.5 to 1522.5 ps at tt, ss and ff, met, but 1717.5 ps at ss and -40 C (listed as ``budget_helpcp_crossing``). cocotb cases ``dr5_divider_delay`` and ``dr5_temperature_ramp`` and the model sweeps ``dr5`` and ``ramp``: no relock, met.
    * - DR6
      - An 80 mV offset on a single-ended 0.30 V swing is 10.6 ps before the pump's net charge is added, against 10 ps with no trim.
      - serious
      - Differential sampler (16 mV/ps at 0.32 V), offset at most 35 mV at 3 sigma, net charge at most 1 fC a cycle.
-     - ``offset`` bench with 20 samples at ss and ff. Open (extracted detector not drawn). The ``sspd`` bench prints the net charge at zero input at tt.
+     - ``offset`` bench, 20 samples at the lowest swing and trim code 7, at 125 C for tt, ss and ff, with the helper pump off (its leakage counts). Missed on the schematic (mean less 3 sigma -11.6 ps at tt, -15.3 ps at ss, -13.8 ps at ff). Open for the extracted detector.
    * - DR7
      - A 2% band step with one count of error at each bracket keeps a band 1.78% off target, where a 4.6% band has too little headroom at ss and ff.
      - serious
      - Bands span at least 6% at a 2% step. The counter counts both edges of fdiv.
-     - ``vco`` bench prints band ends and the least overlap at every corner and both temperature ends. The model and cocotb cases with counter quantisation are open.
+     - ``vco`` bench prints band ends and the least overlap at every corner. cocotb case ``dr7_count_error_at_bracket`` (one count either way, lock in both): met. Model sweep ``dr7``: the kept band locks at vtune up to 1.40 V at ss and 1.32 V at ff against 1.3 V, missed (``budget_band_headroom``).
    * - DR8
      - A relock timeout went back to the band search with vtune at a rail, and an upper-mode start was never left.
      - serious
      - Timeout and ``cal_fail`` retry return to the start, which pulses ``en`` low and presets vtune. A count outside the band union also returns there.
-     - Two cocotb cases that must end in lock. Open (logic not built).
+     - cocotb cases ``dr8_rail_and_timeout`` and ``dr8_upper_mode`` of the ``logic`` bench, both end in lock. Met.
    * - DR9
      - With fixed bias the swing runs 0.27 to 0.49 V, and at 1.89 V the drain peak puts 2.04 V across the pair.
      - moderate
@@ -63,22 +63,22 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - The swing was read before the band search, so a first lock and a relock read codes up to two steps apart.
      - moderate
      - The swing is read after the band search, in the final band.
-     - cocotb case comparing the trim code after first lock and after a relock. Open (logic not built).
+     - cocotb case ``dr10_relock_trim`` (same band and trim after a relock). Met, though at the typical point both trims are 8, so the case cannot show a difference there.
    * - DR11
      - A spur bench with a behavioural oscillator absorbs the sampler's tank kick, so the spur budget would go unmeasured.
      - moderate
      - The ``spur`` bench runs the transistor tank and reference buffer with the detector, pump and filter closed.
-     - ``spur`` bench with reference duty 45 to 55%. Open (extracted detector not drawn).
+     - ``spur`` bench with the transistor tank, closed at its lock point, refclk duty 45, 50 and 55%. On the schematic -40.6 dBc at tt, -45.8 dBc at ss and -38.8 dBc at ff, worst at 45%, with the loop still pulling in at tt and ff; -49.4 dBc at tt with the pump off against the -60 dBc budget. Open for the extracted detector.
    * - DR12
      - The CI budget left out fault reruns and the drawn block, and the transistor loop settles in about 1.3 us, over 30 minutes a corner.
      - moderate
      - Lock at every corner rests on the ``compare`` settling run and ``ten_cycles``. The full loop runs at tt in CI and at every corner as a make target.
-     - CI log prints the time of each bench and corner.
+     - ``compare`` settling run (row ``lock_corners``) and ``ten_cycles`` (rows ``correction_count`` and ``correction_sign``) at tt, ss and ff. CI log prints the time of each bench and corner (``tools/bench_times.py``).
    * - R2-1
      - The trim is set once at handoff. Warming from -40 to 125 C in lock drops the swing from 0.38 to 0.33 V and the gain by 13%, so a loop calibrated at the low end of the residual falls to about 2.9 MHz.
      - serious
      - In lock the logic rereads the swing at each 1024-cycle check and moves the trim one step at a time towards the new code.
-     - Model case ramping temperature and swing after lock. Open (logic and model not built).
+     - cocotb case ``dr5_temperature_ramp`` (trim 8 to 11, one code a check, no relock) and model sweep ``ramp`` (trim follows 8 to 11 and 8 to 7, no relock). Met.
    * - R2-2
      - A pump pulse timed by delay cells from the reference phases varies by 20% over corners, and the reference duty moves a half period by 10%, against 2% in the trim budget.
      - serious
@@ -88,42 +88,42 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - The overdamped helper settles onto the edge of its dead zone from outside, where ``fired`` (same threshold as the pump) does not go quiet, and the 4 us timeout restarts calibration with the frequency already right.
      - serious
      - ``fired`` trips at least 100 ps beyond the pump's dead zone, both taken from one delay line so they track.
-     - Row ``helpcp_fired_margin`` (at least 100 ps) of the project's configuration, from the ``helpcp`` bench at tt, ss and ff. The model sweep of start phase and frequency is open.
+     - Row ``helpcp_fired_margin`` (at least 100 ps): 150, 175 and 135 ps at tt, ss and ff. Model sweep ``helper`` of start phase and frequency: lock in 7.50 to 9.76 us, no relock. Met.
    * - R3-1
      - With ``help_en`` and ``preset`` low the helper pump leaks 0.84 to 1.60 nA into vtune at 125 C, which is 24 ps of static phase error at tt and 35 ps at ss.
      - serious
      - Off-state leakage into vtune at most 50 pA at 125 C for ``sspd`` and ``helpcp`` each, over vtune 0.5 to 1.3 V.
-     - Rows of the ``helpcp`` and ``sspd`` benches at 125 C. Open (not built; listed in ``signoff/pending``).
+     - Rows ``sspd_leakage`` (``sspd_leak`` bench) and ``helpcp_leakage`` (``helpcp_leak`` bench), at most 50 pA at 125 C: 6.48 / 6.38 / 6.60 pA and 7.6 / 6.8 / 17.0 pA at tt / ss / ff (schematic). Met.
    * - R3-2
      - The detector's net charge moves from +1.43 fC at vtune 0.5 V to -3.10 fC at 1.3 V, against 1 fC.
      - serious
-     - Net charge at most 1 fC a cycle at every vtune of the lock range.
-     - Row of the ``sspd`` bench over vtune. Open (not built).
+     - Net charge at most 1 fC a cycle at every vtune of the lock range. Cascoded output mirrors and a two-stage dump follower.
+     - Row ``sspd_net_charge`` of the ``sspd`` bench over vtune 0.5 to 1.3 V, tank at rest: 0.522 / 0.587 / 0.571 fC at tt / ss / ff (schematic). Met.
    * - R3-3
      - The varactor load on vtune (about 2.4 pF through the coupling caps) adds to C2, so the filter's high pole falls from 20 to about 9 MHz.
      - serious
-     - C2 counts the varactor load. R1, C1 and the pump are rescaled for a pole at least 6 times the crossover.
-     - Model sweep with the varactor load. Open (filter not rescaled). The ``loop`` bench's pump-off runs read the preset through the real filter. The faster varactor bias of R3-4 raises that load to 3.3 pF at 3 MHz and 2.7 pF at 10 MHz (small-signal, tt).
+     - C2 counts the varactor load. R1 1775 Ohm, C1 269.7 pF and C2 0.406 pF at tt, pump gain raised 2.25 times with a bias resistor of R1's own geometry.
+     - High pole 25.9 / 25.1 / 28.2 MHz at tt / ss / ff, worked from measured R1, C1, C2 and the varactor load (19.1 MHz at the worst mix of corners, against 18.6 MHz). The ``model`` bench fits C2 with the varactor load at each corner, and model sweep ``dr1`` gives 3.77 to 5.93 MHz and at most 0.92 dB. The ``vco`` bench drives vtune through ``lpf``.
    * - R3-4
      - The loop bench kicked the tank with 50 mV, about 75 mA in the coil, and the varactor bias recovered through 49 kOhm with no capacitor, so the frequency drifted by -1.6 MHz over 600 ns while the preset was read at 16 to 26 ns.
      - serious
      - Smallest kick that starts the tank, bias taps decoupled, preset read after the bias has settled and at the loop's time step.
-     - ``loop`` bench: 1 mV kick, pump-off presets over 150 to 200 ns, ladder of about 370 Ohm steps with 2 pF on each tap and 10 kOhm gate resistors. The ``vco`` bench figure at 50 and 200 ns is open.
+     - ``loop`` bench: 1 mV kick, pump-off presets over 150 to 200 ns. ``vco`` bench: 10 fC kick from the operating point and row ``vco_settling`` (at most 0.1 MHz from 50 to 200 ns). Open: 0.26 to 0.44 MHz, listed.
    * - R3-5
      - The loop spent 20.6 ms a step, 62 minutes for 0.85 us, and CI took 69 minutes.
      - serious
      - The closed run lasts at most 0.35 us from about 10 ps off lock. The oscillator bench runs each temperature in one ngspice run.
-     - CI log with the time of each bench and corner (``tools/bench_times.py``). Partly open: the closed run is 0.5 us, because a 0.35 us run still drifted 1.04 ps across its last 25 cycles, and the oscillator bench makes two ngspice runs a temperature.
+     - CI log with the time of each bench and corner (``tools/bench_times.py``). The oscillator bench runs each temperature in one ngspice run, 3.6 to 4.9 CPU minutes a corner. Partly open: the closed loop run is 0.5 us (``loop_run_length``).
    * - R3-6
      - At 5 ps the trapezoidal rule leaves about 5 MHz of frequency error, and halving the step moves it by 3.85 MHz.
      - moderate
      - Preset and loop run at the same step, and each free-running figure states its step.
-     - ``loop`` bench runs everything at 5 ps. The ``vco`` bench run at 5 and 2.5 ps is open.
+     - ``vco`` bench prints band 3 at 5 and 2.5 ps (-3.9 to -4.1 MHz apart) and the step of every figure. ``loop`` bench runs everything at 5 ps.
    * - R3-7
      - The varactor taps and swing thresholds are fractions of vdd, about 200 MHz/V of pushing.
      - moderate
-     - Taps and thresholds referred to the bias block.
-     - ``vco`` bench at 1.71 and 1.89 V, ``ampdet`` over supply. Open.
+     - Swing thresholds referred to the Vgs of a diode inside the detector, with supply compensation from the follower sink resistor (no current is taken from the bias block, which holds only 20%). Varactor taps still a fraction of vdd.
+     - ``ampdet`` bench at 1.71, 1.8 and 1.89 V, rows ``ampdet_supply`` and ``ampdet_threshold_error``: met at tt and ss, missed at ff (4.04 and 4.77%, listed). ``vco`` bench prints ``pushing_mhz_per_v`` (-236 to -265 MHz/V); the taps are open (``vco_pushing``).
    * - R3-8
      - The old lock rule called a free-running tank with a fixed offset, or one 16 kHz off, locked.
      - serious
@@ -133,12 +133,12 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - The code behind the gated figures had no tests, so a doubled swing, falling edges and a ratio of 16 planted together still passed.
      - serious
      - Each reduction that makes a gated figure gets a test with a known answer.
-     - Lock state and cycle counts are tested. The oscillator bench's band, overlap, swing and stress reductions are open.
+     - Lock state and cycle counts in ``tests/test_measure.py``, the oscillator bench's reductions in ``tests/test_vco_bench.py``, and each new reduction in its own test file.
    * - R3-10
      - The oscillator bench dropped the stress of its eight tail-code runs, which include the largest swing.
      - moderate
      - Stress is the largest over every run.
-     - ``vco`` bench.
+     - ``vco`` bench takes stress over the whole of every run, band switches and tail code 7 included. Open at ff and -40 C: 1.993 V across a bank capacitor just after a band switch (row ``device_stress`` listed).
    * - R3-11
      - Documents quoted a period-averaged vtune and a ripple that no committed code printed.
      - moderate
@@ -153,7 +153,7 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - A first fix for R3-3 put the varactor wells behind 1 kOhm and 5 pF, which lowers the pole to about 7 MHz and peaks 2.28 dB.
      - serious
      - No node behind vtune. The varactor load counts in C2.
-     - Model sweep. Open (model not built).
+     - Model sweep ``dr1`` with the varactor load over the trim window, res and cap corners and both temperature ends: 3.77 to 5.93 MHz, at most 0.92 dB. The helper loop with the rescaled filter and a 1 mA pump gives 3.18 MHz and 77 degrees (linear calculation).
    * - R3-14
      - A window of 2 ps about zero fails loops that meet every budget (1 fC of net charge leaves 1.85 ps).
      - serious
@@ -168,4 +168,4 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - With ``fired`` 100 to 200 ps beyond a 400 ps zone, 64 quiet cycles bound the helper residual only to 3.9 to 4.7 MHz.
      - moderate
      - 96 quiet cycles.
-     - Model lock-time run and cocotb case. Open (logic and model not built).
+     - cocotb case ``r3_16_quiet_count`` (handoff 102 cycles after the last pulse, none after an 80-cycle gap) and model sweeps ``dr4`` and ``helper`` (lock from reset 7.50 to 9.76 us). Met.

@@ -16,8 +16,8 @@ KICK = 1e-3
 MAX_STEP = 5e-12
 BAND_STOP = 13e-9
 BAND_FROM = 9e-9
-KVCO_STOP = 16e-9
-KVCO_FROM = 8e-9
+KVCO_STOP = 40e-9
+KVCO_FROM = 30e-9
 TAIL_STOP = 13e-9
 TAIL_FROM = 9e-9
 KVCO_POINTS = (0.4, 0.65, 1.15, 1.4)   # source levels; vtune itself is read from each run
@@ -34,8 +34,14 @@ DEGREES_PER_PS = 1.44
 LOAD_FIT_TO = 100e6         # the load fit spans the loop's band and its high pole
 WIRING_VTUNE = 30e-15       # estimated wiring on vtune in the analog top
 
+# HELPER PUMP RUN
+HELPER_VTUNE = 0.9
+HELPER_WIDTHS_PS = (1000, 1500)     # net widths for the pump current, well past the dead zone
+HELPER_NAMES = ["charge_up_1000", "charge_up_1500", "charge_dn_1000", "charge_dn_1500",
+                "zone_up_ps", "zone_dn_ps", "fired_up_ps", "fired_dn_ps", "slip_ps"]
+
 # HELPER PATH, FROM THE PLAN
-PLAN_HELPER = {"dead_zone_s": 300e-12, "fired_margin_s": 150e-12, "slip_s": 1.3e-9, "helper_icp": 0.5e-3}
+PLAN_DIVIDER_DELAY_S = 0.6e-9
 
 OSCILLATOR = """
 * OSCILLATOR AND ITS NEXT STAGES
@@ -166,6 +172,40 @@ def fit_load(frequencies, y):
     return float(c_high), float(r_branch), float(c_branch)
 
 
+def helper_figures(values):
+    """Helper pump current, dead zone, fired margin and slip threshold from the helper run.
+
+    Charges are in fC into vtune at the net widths of HELPER_WIDTHS_PS, thresholds in ps of
+    net width. The model's pump is symmetric, so it takes the mean of up and dn.
+    """
+    missing = [name for name in HELPER_NAMES if name not in values]
+    if missing:
+        raise ValueError("helper run did not give %s" % ", ".join(missing))
+    if not all(np.isfinite(float(values[name])) for name in HELPER_NAMES):
+        raise ValueError("helper run gave a value that is not finite")
+    short, long = HELPER_WIDTHS_PS
+    span = (long - short) * 1e-12
+    up = (values["charge_up_%d" % long] - values["charge_up_%d" % short]) * 1e-15 / span
+    dn = (values["charge_dn_%d" % short] - values["charge_dn_%d" % long]) * 1e-15 / span
+    if not (up > 0 and dn > 0):
+        raise ValueError("helper pump current up %.3g A, dn %.3g A: up must charge vtune and dn discharge it"
+                         % (up, dn))
+    zone = 0.5 * (values["zone_up_ps"] + values["zone_dn_ps"])
+    fired = 0.5 * (values["fired_up_ps"] + values["fired_dn_ps"])
+    slip = values["slip_ps"]
+    if not 0 < zone < fired < slip:
+        raise ValueError("helper thresholds out of order: dead zone %.4g, fired %.4g, slip %.4g ps"
+                         % (zone, fired, slip))
+    return {
+        "helper_icp": 0.5 * (up + dn),
+        "helper_icp_up": up,
+        "helper_icp_dn": dn,
+        "dead_zone_s": zone * 1e-12,
+        "fired_margin_s": (fired - zone) * 1e-12,
+        "slip_s": slip * 1e-12,
+    }
+
+
 # DECKS
 
 def _oscillator_deck(corner, name, runs, saves="v(vcop) v(vcon) v(vtune)"):
@@ -287,6 +327,179 @@ def _ac_deck(corner, band, tail, vtune):
     return path
 
 
+HELPER_CONTROL = """
+* PUMP CURRENT
+* Taken from the charge difference between two long net pulses, so the turn-on charge drops out.
+foreach dir 1 -1
+  foreach net {widths}
+    let width = 200e-12 + $net * 1e-12
+    if $dir > 0
+      alter @vup[pulse] = [ 0 $&supply 1n 40p 40p $&width 8n ]
+      alter @vdn[pulse] = [ 0 $&supply 1n 40p 40p 200p 8n ]
+    else
+      alter @vdn[pulse] = [ 0 $&supply 1n 40p 40p $&width 8n ]
+      alter @vup[pulse] = [ 0 $&supply 1n 40p 40p 200p 8n ]
+    end
+    tran 5p 3.6n
+    let q = 1e99
+    meas tran q integ i(vhold) from=0.5n to=3.6n
+    if q > 1e98
+      echo "pump charge not measured at net width $net ps"
+      quit 1
+    end
+    let fc = q * 1e15
+    if $dir > 0
+      echo "charge_up_$net = $&fc"
+    else
+      echo "charge_dn_$net = $&fc"
+    end
+    destroy all
+  end
+end
+
+* THRESHOLDS BY BISECTION
+* Zone and fired share one window, and each transient narrows every window that holds its net
+* width. A window is done at 5 ps. Vectors kept across runs exist before the first transient
+* of the search, because one made while a transient plot is current goes with destroy all.
+let zone_up = 0
+let zone_dn = 0
+let fired_up = 0
+let fired_dn = 0
+let slip_up = 0
+let zone_low = 0
+let zone_high = 0
+let fired_low = 0
+let fired_high = 0
+let slip_low = 0
+let slip_high = 0
+let span = 0
+let net = 0
+let width = 0
+let stop = 0
+foreach dir 1 -1
+  let zone_low = 100
+  let zone_high = 740
+  let fired_low = 100
+  let fired_high = 740
+  let slip_low = 720
+  let slip_high = 2000
+  if $dir < 0
+    let slip_low = 0
+    let slip_high = 0
+  end
+  while 1
+    let span = zone_high - zone_low
+    let net = (zone_low + zone_high) / 2
+    if fired_high - fired_low > span
+      let span = fired_high - fired_low
+      let net = (fired_low + fired_high) / 2
+    end
+    if slip_high - slip_low > span
+      let span = slip_high - slip_low
+      let net = (slip_low + slip_high) / 2
+    end
+    if span <= 5
+      break
+    end
+    let width = 200e-12 + net * 1e-12
+    if $dir > 0
+      alter @vup[pulse] = [ 0 $&supply 1n 40p 40p $&width 8n ]
+      alter @vdn[pulse] = [ 0 $&supply 1n 40p 40p 200p 8n ]
+    else
+      alter @vdn[pulse] = [ 0 $&supply 1n 40p 40p $&width 8n ]
+      alter @vup[pulse] = [ 0 $&supply 1n 40p 40p 200p 8n ]
+    end
+    let stop = 1.5e-9 + width
+    tran 5p $&stop
+    let charge = 1e99
+    let fired_peak = 1e99
+    let slip_peak = 1e99
+    meas tran charge integ i(vhold) from=0.5n to=$&stop
+    meas tran fired_peak max v(fired) from=0.5n to=$&stop
+    meas tran slip_peak max v(slip) from=0.5n to=$&stop
+    if charge > 1e98 | fired_peak > 1e98 | slip_peak > 1e98
+      echo "measure failed at net width $&net ps"
+      quit 1
+    end
+    if net > zone_low & net < zone_high
+      if abs(charge) > 10e-15
+        let zone_high = net
+      else
+        let zone_low = net
+      end
+    end
+    if net > fired_low & net < fired_high
+      if fired_peak > half
+        let fired_high = net
+      else
+        let fired_low = net
+      end
+    end
+    if net > slip_low & net < slip_high
+      if slip_peak > half
+        let slip_high = net
+      else
+        let slip_low = net
+      end
+    end
+    destroy all
+  end
+  * A search that never left an end of its window has its threshold outside it.
+  if zone_low = 100 | zone_high = 740 | fired_low = 100 | fired_high = 740
+    echo "helper threshold outside its search window"
+    quit 1
+  end
+  if $dir > 0
+    if slip_low = 720 | slip_high = 2000
+      echo "slip threshold outside its search window"
+      quit 1
+    end
+    let zone_up = (zone_low + zone_high) / 2
+    let fired_up = (fired_low + fired_high) / 2
+    let slip_up = (slip_low + slip_high) / 2
+  else
+    let zone_dn = (zone_low + zone_high) / 2
+    let fired_dn = (fired_low + fired_high) / 2
+  end
+end
+echo "zone_up_ps = $&zone_up"
+echo "zone_dn_ps = $&zone_dn"
+echo "fired_up_ps = $&fired_up"
+echo "fired_dn_ps = $&fired_dn"
+echo "slip_ps = $&slip_up"
+"""
+
+
+def _helper_deck(corner):
+    vdd = corner.vdd
+    lines = ["Rastank helper pump for the model at %s" % corner.name,
+             ".include %s" % corner.header, ".include %s" % corner.netlist,
+             "vdd vdd 0 %g" % vdd,
+             "vbias bias_supply 0 %g" % vdd, "ibias bias_supply ibias 50u",
+             "* PFD pulses through 100 Ohm; the shorter ends after a 200 ps reset overlap",
+             "vup up_src 0 pulse(0 %g 1n 40p 40p 200p 8n)" % vdd,
+             "vdn dn_src 0 pulse(0 %g 1n 40p 40p 200p 8n)" % vdd,
+             "rup up_src up 100", "rdn dn_src dn 100",
+             "vhelp help_src 0 %g" % vdd, "rhelp help_src help_en 1k",
+             "vpreset preset_src 0 0", "rpreset preset_src preset 1k",
+             "vhold vtune 0 %g" % HELPER_VTUNE,
+             "xhelp up dn help_en preset vtune fired slip ibias vdd 0 helpcp",
+             "* flags into the logic's input inverters",
+             "xfired_n fired_load fired 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88",
+             "xfired_p fired_load fired vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+             "xslip_n slip_load slip 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88",
+             "xslip_p slip_load slip vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+             "cw_fired fired 0 10f", "cw_slip slip 0 10f",
+             ".options method=trap", ".control", "set num_threads=1",
+             "save i(vhold) v(fired) v(slip)",
+             "let supply = %g" % vdd, "let half = supply / 2",
+             HELPER_CONTROL.strip("\n").replace("{widths}", " ".join(str(w) for w in HELPER_WIDTHS_PS)),
+             ".endc", ".end"]
+    path = Path(corner.run_dir) / "helper.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 # MEASUREMENT
 
 def measure(corner, run_dir=None):
@@ -381,12 +594,20 @@ def measure(corner, run_dir=None):
     c_load, load_r, load_c = fit_load(frequency[span], (y_all - y_alone)[span])
     c2 = c2_alone + c_load
 
+    # helper pump, dead zone and flag thresholds
+    text = run_ngspice(_helper_deck(corner), corner.run_dir, timeout_s=600)
+    (Path(corner.run_dir) / "helper.log").write_text(text)
+    helper_values = parse_figures(text)
+    helper = helper_figures(helper_values)
+
     params = LoopParams(
         band_f0=band_f0, kvco=kvco, kvco_shape=shape, swing_v=swings, swing_shape=swing_shape,
         kd_fc_per_ps=kd, kd_swing_v=swing, kd_codes={code: kd_codes[code] for code in codes},
         trim_ratio=trim_ratio, lock_offset_ps=lock_offset,
         r1=r1, c1=c1, c2=c2, load_r=load_r, load_c=load_c, temp=corner.temp, vdd=vdd, corner=corner.name,
-        **PLAN_HELPER).check()
+        helper_icp=helper["helper_icp"], dead_zone_s=helper["dead_zone_s"],
+        fired_margin_s=helper["fired_margin_s"], slip_s=helper["slip_s"],
+        divider_delay_s=PLAN_DIVIDER_DELAY_S).check()
 
     figures.update({
         "lock_band": lock_band,
@@ -410,5 +631,15 @@ def measure(corner, run_dir=None):
         "c2_pf": c2 * 1e12,
         "load_branch_kohm": load_r / 1e3,
         "load_branch_pf": load_c * 1e12,
+        "helper_icp_ua": helper["helper_icp"] * 1e6,
+        "helper_icp_up_ua": helper["helper_icp_up"] * 1e6,
+        "helper_icp_dn_ua": helper["helper_icp_dn"] * 1e6,
+        "helper_dead_zone_ps": helper["dead_zone_s"] * 1e12,
+        "helper_dead_zone_up_ps": helper_values["zone_up_ps"],
+        "helper_dead_zone_dn_ps": helper_values["zone_dn_ps"],
+        "helper_fired_up_ps": helper_values["fired_up_ps"],
+        "helper_fired_dn_ps": helper_values["fired_dn_ps"],
+        "helper_fired_margin_ps": helper["fired_margin_s"] * 1e12,
+        "helper_slip_ps": helper["slip_s"] * 1e12,
     })
     return params, figures

@@ -47,7 +47,7 @@ class LoopParams:
     load_r: float = 17.7e3                            # vtune load branch, series R and C (0: none)
     load_c: float = 1.7e-12
 
-    # helper path
+    # helper path, plan values until the helper run replaces them
     helper_icp: float = 0.5e-3
     dead_zone_s: float = 300e-12
     fired_margin_s: float = 150e-12
@@ -87,6 +87,7 @@ class LoopParams:
             swing_shape=[(0.587, 0.912), (0.743, 0.952), (0.900, 1.0), (1.058, 1.038), (1.217, 1.073)],
             kd_fc_per_ps=1.347, kd_swing_v=0.363, trim_ratio=1.0756, lock_offset_ps=-2.3,
             r1=1.775e3, c1=269.7e-12, c2=2.556e-12, load_r=28.14e3, load_c=0.954e-12,
+            helper_icp=1.0e-3, dead_zone_s=290e-12, fired_margin_s=165e-12, slip_s=1.2575e-9,
         )
 
     def check(self):

@@ -13,7 +13,9 @@ TRIM_RATIO = 1.08
 # position term by the band search's last count minus 128.
 SWING_TERMS = [3, 3, 2, 2, 1, 1, 0, 0, 0, -1, -1, -2, -2, -3, -3, -3]
 BAND_TERMS = [0, 0, 0, 0, 0, 0, 0, 0]
-POSITION_TERMS = {-3: -1, -2: -1, -1: 0, 0: 0, 1: 0, 2: -1, 3: -1}
+# Kvco falls as vtune rises, so a count below target locks high in the band at low Kvco and
+# takes a positive position term.
+POSITION_TERMS = {-3: 2, -2: 1, -1: 1, 0: 0, 1: -1, 2: -1, 3: -1}
 
 
 def swing_terms(thresholds, ratio=TRIM_RATIO, target=SWING_TARGET):

@@ -114,12 +114,11 @@ module rastank_ctrl (
     function automatic logic [3:0] term_reset(input int index);
         case (index)
             0, 1:               term_reset = 4'd3;
-            2, 3:               term_reset = 4'd2;
-            4, 5:               term_reset = 4'd1;
-            9, 10:              term_reset = 4'hF;
+            2, 3, 24:           term_reset = 4'd2;
+            4, 5, 25, 26:       term_reset = 4'd1;
+            9, 10, 28, 29, 30:  term_reset = 4'hF;
             11, 12:             term_reset = 4'hE;
             13, 14, 15:         term_reset = 4'hD;
-            24, 25, 29, 30:     term_reset = 4'hF;
             default:            term_reset = 4'd0;
         endcase
     endfunction

@@ -19,11 +19,18 @@ xchr replica vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcth threshold vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ holds the replica gate against comparator kickback through the mux
 
 * SINK BIAS
-xrref vdd sink_bias vss sky130_fd_pr__res_high_po w=0.35 l=55 $ about 17 uA, each sink takes a fifth
+* xrref hangs from tap15 so that its current, which rises with vdd, drops across xrlt and offsets the rise of xmref's voltage.
+xrref tap15 sink_bias vss sky130_fd_pr__res_high_po w=0.35 l=39.5 $ about 17 uA, each sink takes a fifth
 xmsb sink_bias sink_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
 
+* LADDER REFERENCE
+* The ladder spans the gate-source voltage of xmref instead of vdd, so the tap steps do not follow the supply.
+* xmref sits in its own p-well on deep n-well with the bulk on its source, so vdd does not reach it through body effect.
+xmref vdd vdd reference reference sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.91 V at 24 uA, near its zero temperature coefficient
+xrref_sink reference vss vss sky130_fd_pr__res_high_po w=0.69 l=52 $ about 33 uA, of which the ladder takes 9.5
+
 * THRESHOLD LADDER
-xrlt vdd tap15 vss sky130_fd_pr__res_high_po w=0.69 l=27.98
+xrlt vdd tap15 vss sky130_fd_pr__res_high_po w=0.69 l=15 $ sets the supply compensation with xrref
 xrl15 tap15 tap14 vss sky130_fd_pr__res_high_po w=0.69 l=0.831 $ one step of 12 mV at the tank
 xrl14 tap14 tap13 vss sky130_fd_pr__res_high_po w=0.69 l=0.831
 xrl13 tap13 tap12 vss sky130_fd_pr__res_high_po w=0.69 l=0.831
@@ -40,7 +47,7 @@ xrl3 tap3 tap2 vss sky130_fd_pr__res_high_po w=0.69 l=0.831
 xrl2 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.69 l=0.831
 xrl1 tap1 tap0 vss sky130_fd_pr__res_high_po w=0.69 l=0.831
 xrlb tap0 bias_detector vss sky130_fd_pr__res_high_po w=0.69 l=30.69 $ lowest threshold, 0.28 V at the tank
-xrlg bias_detector vss vss sky130_fd_pr__res_high_po w=0.69 l=292.2 $ detector gates near 1.38 V, so the comparator inputs sit at 0.8 to 0.92 V at trip
+xrlg bias_detector reference vss sky130_fd_pr__res_high_po w=0.69 l=81.5 $ ladder current about 9.5 uA, detector gates near 1.28 V
 
 * SELECT DECODE
 xis0n s0_b s0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88

@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from model.blocks import (admittance, detector_gain, fit_filter, fit_load, kvco_curve, load_admittance,
-                          tank_figures)
-from model.trim import SWING_TERMS, amp_reading, count_of, swing_terms
+from model.blocks import (admittance, detector_gain, fit_filter, fit_load, helper_figures, kvco_curve,
+                          load_admittance, tank_figures)
+from model.trim import POSITION_TERMS, SWING_TERMS, amp_reading, count_of, swing_terms
 from model.params import LoopParams
 
 
@@ -131,3 +131,50 @@ def test_fit_load_rejects_a_rising_or_garbled_load():
     y[3] = np.inf
     with pytest.raises(ValueError):
         fit_load(frequencies, y)
+
+
+# HELPER PUMP
+
+HELPER_RUN = {"charge_up_1000": 862.0, "charge_up_1500": 1368.0, "charge_dn_1000": -848.0, "charge_dn_1500": -1343.0,
+              "zone_up_ps": 307.5, "zone_dn_ps": 272.5, "fired_up_ps": 457.5, "fired_dn_ps": 452.5, "slip_ps": 1257.5}
+
+
+def test_helper_figures_of_known_charges():
+    helper = helper_figures(HELPER_RUN)
+    assert helper["helper_icp_up"] == pytest.approx(1.012e-3, rel=1e-6)
+    assert helper["helper_icp_dn"] == pytest.approx(0.990e-3, rel=1e-6)
+    assert helper["helper_icp"] == pytest.approx(1.001e-3, rel=1e-6)
+    assert helper["dead_zone_s"] == pytest.approx(290e-12)
+    assert helper["fired_margin_s"] == pytest.approx(165e-12)
+    assert helper["slip_s"] == pytest.approx(1257.5e-12)
+
+
+def test_helper_figures_reject_swapped_pump():
+    swapped = dict(HELPER_RUN)
+    for width in (1000, 1500):
+        swapped["charge_up_%d" % width], swapped["charge_dn_%d" % width] = \
+            HELPER_RUN["charge_dn_%d" % width], HELPER_RUN["charge_up_%d" % width]
+    with pytest.raises(ValueError):
+        helper_figures(swapped)
+
+
+def test_helper_figures_reject_missing_or_garbled_values():
+    for name in HELPER_RUN:
+        partial = {key: value for key, value in HELPER_RUN.items() if key != name}
+        with pytest.raises(ValueError):
+            helper_figures(partial)
+    with pytest.raises(ValueError):
+        helper_figures(dict(HELPER_RUN, slip_ps=float("nan")))
+    with pytest.raises(ValueError):
+        helper_figures(dict(HELPER_RUN, fired_up_ps=200.0, fired_dn_ps=200.0))
+
+
+# POSITION TERMS
+
+def test_position_terms_follow_a_falling_kvco():
+    params = LoopParams.typical()
+    assert params.kvco_at(3, 1.2) < params.kvco_at(3, 0.6)
+    # a count below target locks higher in the band, where Kvco is lower, so its term is larger
+    errors = sorted(POSITION_TERMS)
+    assert all(POSITION_TERMS[low] >= POSITION_TERMS[high] for low, high in zip(errors, errors[1:]))
+    assert POSITION_TERMS[-3] > 0 > POSITION_TERMS[3]

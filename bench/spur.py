@@ -1,0 +1,373 @@
+#!/usr/bin/env python3
+"""Reference spur of the closed sub-sampling loop on the transistor tank, at one corner."""
+
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BENCH = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCH.parent))
+sys.path.insert(0, str(BENCH))
+
+import loop
+from rastank import measure, spectrum
+from rastank.deck import BenchError, bits, code_sources, corner_from_env
+from rastank.raw import RawError, read_raw
+from rastank.spice import SpiceError, run_ngspice
+
+# PRESETS
+FREE_OFFSET = 0.015        # first pump-off run sits this far above the loop bench's vtune guess
+HARMONICS = 3              # reference harmonics printed as vtune ripple parts
+
+# TIMING
+# The pump-off runs and the closed runs are identical until ss_en rises, as in the loop bench.
+# The closed runs are measured two cycles after ss_en rises to hold the CPU time, although the
+# tank is still settling its frequency then and the loop is still pulling in.
+CLOSE_AT = 47.5e-9         # in a low phase of refclk for every duty
+FREE_FROM = 45e-9
+FREE_STOP = 75e-9
+SETTLE_CYCLES = 2          # after ss_en rises
+WINDOW_CYCLES = 3          # measured cycles
+DUTIES = (0.50, 0.45, 0.55)
+INPUT_DUTIES = (0.38, 0.44, 0.50, 0.56, 0.62)
+PERIOD_REF = 1.0 / loop.F_REF
+
+# REFERENCE WAVEFORM
+# A trapezoid of 0.8 V peak to peak through 50 Ohm and the pad. Its levels move with the duty so
+# that its mean stays at 0.9 V, and its rising edge is shifted so that it crosses 0.9 V at the
+# same instant for every duty. The AC-coupled refbuf then keeps its bias and its rising edges.
+REF_SWING = 0.8
+REF_MEAN = 0.9
+REF_EDGE = 1e-9
+
+TOP_PORTS = "refin clkp clkn lclk amp_hi ss_en b0 b1 b2 a0 a1 a2 t0 t1 t2 t3 s0 s1 s2 s3 vdd vss"
+
+# The IP's analog top without the helper's PFD and pump, which are idle in lock.
+TOP = """.subckt spurtop %s
+xbias vdd ivco icml1 icml2 ihelp vdd vss bias
+xref refin refclk refclkb vdd vss refbuf
+xlclk refclk lclk lclkb vdd vss tspc2
+xvco vcop vcon vtune b0 b1 b2 a0 a1 a2 ivco vdd vss vco
+xadc vcop vcon clkp clkn icml1 vdd vss cml2cmos
+xdbuf vcop vcon dclk dclkb icml2 vdd vss cml2cmos
+xamp vcop vcon lclk s0 s1 s2 s3 amp_hi vdd vss ampdet
+xsspd vcop vcon refclk refclkb clk2g ss_en t0 t1 t2 t3 vtune vdd vss sspd
+xlpf vtune vss lpf
+xdiv2 dclk clk2g clk2gb vdd vss tspc2
+xdiv16 clk2g pdiv vdd vss div16
+xihelp ihelp ihelp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ helper pump's bias diode
+xpdiv_n pdiv_load pdiv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pfd and fdiv inputs
+xpdiv_p pdiv_load pdiv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_vcop vcop vss 20f $ estimated wiring
+cw_vcon vcon vss 20f $ estimated wiring
+cw_refclk refclk vss 50f $ estimated wiring
+cw_refclkb refclkb vss 30f $ estimated wiring
+cw_clk2g clk2g vss 15f $ estimated wiring
+cw_dclk dclk vss 10f $ estimated wiring
+cw_pdiv pdiv vss 15f $ estimated wiring
+cw_vtune vtune vss 30f $ estimated wiring
+cw_pfd refclk vss 2f $ pfd clock pin
+.ends spurtop
+""" % TOP_PORTS
+
+
+def reference_pwl(delay, stop, duty):
+    """PWL points of the trapezoid reference, crossing its mean on the rise at delay plus whole periods."""
+    slope = REF_SWING / REF_EDGE
+    low = REF_MEAN - duty * REF_SWING
+    high = low + REF_SWING
+    points = [(0.0, REF_MEAN)]
+    crossing = delay
+    while crossing - REF_EDGE < stop:
+        rise_start = crossing - (REF_MEAN - low) / slope
+        fall_start = crossing + duty * PERIOD_REF - (high - REF_MEAN) / slope
+        if rise_start > points[-1][0]:
+            points += [(rise_start, low), (rise_start + REF_EDGE, high),
+                       (fall_start, high), (fall_start + REF_EDGE, low)]
+        crossing += PERIOD_REF
+    return " ".join("%.6g %.6g" % point for point in points)
+
+
+def control_lines(corner):
+    levels = {}
+    levels.update(bits("b", loop.BAND, 3))
+    levels.update(bits("a", loop.TAIL, 3))
+    levels.update(bits("t", loop.TRIM, 4))
+    levels.update(bits("s", loop.AMP_SEL, 4))
+    return code_sources(levels, corner.vdd)
+
+
+def run_deck(corner, name, text, stop):
+    path = corner.run_dir / ("%s.sp" % name)
+    path.write_text(text)
+    log = run_ngspice(path, corner.run_dir, timeout_s=3600)
+    (corner.run_dir / ("%s.log" % name)).write_text(log)
+    plot = read_raw(corner.run_dir / ("%s.raw" % name))[0]
+    if plot["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError("%s stopped at %.3g s of %.3g s" % (name, plot["time"][-1], stop))
+    return plot
+
+
+# REFERENCE DUTY
+# The refbuf biases itself through a resistor from its first output, so the duty of refin
+# moves both the duty and the rising edge of refclk. A short run of the buffer alone, loaded
+# as in the IP, finds the refin duty for each refclk duty and the shift of the rising edge.
+
+def calibrate_reference(corner, delay):
+    stop = CLOSE_AT + (SETTLE_CYCLES + WINDOW_CYCLES + 1) * PERIOD_REF
+    lines = []
+    for index, duty in enumerate(INPUT_DUTIES):
+        lines += [
+            "vref%d src%d 0 pwl(%s)" % (index, index, reference_pwl(delay, stop, duty)),
+            "rref%d src%d in%d 50" % (index, index, index),
+            "cpad%d in%d 0 2p" % (index, index),
+            "xref%d in%d clk%d clkb%d vdd 0 refbuf" % (index, index, index, index),
+            "xlclk%d clk%d lclk%d lclkb%d vdd 0 tspc2" % (index, index, index, index),
+            "xtrack%d track%d clk%d clkb%d vdd sspd_clock_load" % (index, index, index, index),
+            "cw%d clk%d 0 52f" % (index, index),
+            "cwb%d clkb%d 0 30f" % (index, index),
+        ]
+    text = """Rastank reference buffer duty, corner %(corner)s
+.include %(header)s
+.include %(netlist)s
+
+* SAMPLER CLOCK INVERTERS AND PULSER GATE
+.subckt sspd_clock_load track clk clkb vdd
+xtn track clk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtp track clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdn dummy clkb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp dummy clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgn gate clk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgp gate clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends sspd_clock_load
+
+vdd vdd 0 %(vdd)g
+%(lines)s
+
+.options method=trap
+.control
+set num_threads=1
+tran 1p %(stop)g 0 10p
+write duty.raw %(saves)s
+.endc
+.end
+""" % {"corner": corner.name, "header": corner.header, "netlist": corner.netlist, "vdd": corner.vdd,
+       "lines": "\n".join(lines), "stop": stop,
+       "saves": " ".join("v(clk%d)" % index for index in range(len(INPUT_DUTIES)))}
+    plot = run_deck(corner, "duty", text, stop)
+
+    t = plot["time"]
+    t_from = CLOSE_AT + SETTLE_CYCLES * PERIOD_REF
+    duties, shifts = [], []
+    for index in range(len(INPUT_DUTIES)):
+        clock = plot["v(clk%d)" % index]
+        rising = measure.crossings(t, clock, corner.vdd / 2, "rise")
+        falling = measure.crossings(t, clock, corner.vdd / 2, "fall")
+        rising = rising[rising >= t_from - 0.5 * PERIOD_REF]
+        if rising.size < WINDOW_CYCLES + 1:
+            raise BenchError("refbuf with refin duty %.2f gave %d edges" % (INPUT_DUTIES[index], rising.size))
+        rising = rising[:WINDOW_CYCLES + 1]
+        falls = np.array([falling[falling > edge][0] for edge in rising[:-1]])
+        duties.append(float(np.mean(falls - rising[:-1])) / PERIOD_REF)
+        shifts.append(float(np.mean(rising - delay) % PERIOD_REF))
+    duties, shifts = np.array(duties), np.array(shifts)
+    if np.any(np.diff(duties) <= 0):
+        raise BenchError("refclk duty does not rise with refin duty: %s" % duties)
+    if not (duties[0] <= min(DUTIES) and max(DUTIES) <= duties[-1]):
+        raise BenchError("refclk duty spans only %.3f to %.3f" % (duties[0], duties[-1]))
+    settings = {}
+    for duty in DUTIES:
+        refin_duty = float(np.interp(duty, duties, INPUT_DUTIES))
+        shift = float(np.interp(duty, duties, shifts)) - float(np.interp(DUTIES[0], duties, shifts))
+        settings[duty] = (refin_duty, shift)
+    return settings
+
+
+# IP RUNS
+
+def ip_deck(corner, vtune, delay, stop, closed, refin_duty, name):
+    (corner.run_dir / "top.spice").write_text(TOP)
+    return """Rastank reference spur, corner %(corner)s
+.include %(header)s
+.include %(netlist)s
+.include top.spice
+
+* SUPPLY
+vdd vdd 0 %(vdd)g
+
+* REFERENCE THROUGH 50 OHM AND PAD
+vref ref_src 0 pwl(%(pwl)s)
+rref ref_src refin 50
+cpad refin 0 2p
+
+* CONTROLS
+%(controls)s
+v_ss_en ss_en_src 0 pwl(0 0 %(close)g 0 %(close_end)g %(ss_en)g)
+r_ss_en ss_en_src ss_en 1000
+
+* IP WITHOUT THE HELPER PUMP
+xchip %(ports)s spurtop
+
+* ADC SAMPLER LOAD
+xadcp 0 clkp 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
+xadcn 0 clkn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
+cw_clkp clkp 0 40f
+cw_clkn clkn 0 40f
+camp amp_hi 0 5f
+
+* PRESETS
+* The kick is the smallest that starts the tank, as in the loop bench.
+.ic v(xchip.vtune)=%(vtune)g v(xchip.xlpf.nz)=%(vtune)g v(xchip.vcop)=%(vp)g v(xchip.vcon)=%(vn)g
+
+.options method=trap
+.control
+set num_threads=1
+save v(xchip.refclk) v(xchip.vcop) v(xchip.vcon) v(xchip.vtune)
+tran 1p %(stop)g 0 %(step)g
+write %(name)s.raw
+.endc
+.end
+""" % {
+        "corner": corner.name, "header": corner.header, "netlist": corner.netlist,
+        "vdd": corner.vdd, "pwl": reference_pwl(delay, stop, refin_duty),
+        "controls": control_lines(corner), "ports": TOP_PORTS.replace("vss", "0"),
+        "close": CLOSE_AT, "close_end": CLOSE_AT + 100e-12, "ss_en": corner.vdd if closed else 0.0,
+        "vtune": vtune, "vp": corner.vdd + loop.KICK, "vn": corner.vdd - loop.KICK,
+        "stop": stop, "step": loop.MAX_STEP, "name": name,
+    }
+
+
+def tank(plot):
+    return plot["v(xchip.vcop)"] - plot["v(xchip.vcon)"]
+
+
+def free_run(corner, vtune, delay, refin_duty, name):
+    """Frequency late in a pump-off run, the error of the first reference edge after CLOSE_AT,
+    and the sidebands over the last whole reference cycles."""
+    plot = run_deck(corner, name, ip_deck(corner, vtune, delay, FREE_STOP, False, refin_duty, name), FREE_STOP)
+    t = plot["time"]
+    reference = measure.crossings(t, plot["v(xchip.refclk)"], corner.vdd / 2, "rise")
+    late = reference[reference > FREE_FROM]
+    reference = reference[reference > CLOSE_AT]
+    if reference.size == 0 or late.size < 3:
+        raise BenchError("too few reference edges in %s" % name)
+    frequency = measure.frequency(t, tank(plot), 0.0, FREE_FROM, t[-1])
+    falling = measure.crossings(t, tank(plot), 0.0, "fall")
+    first_error = measure.phase_error(reference[:1], falling, 1.0 / frequency)[0]
+    sidebands = spectrum.tank_sidebands(t, tank(plot), loop.F_REF, late[0], late[-1], harmonics=HARMONICS)
+    return frequency, first_error, sidebands
+
+
+def place_reference(delay, first_error, frequency, frequency_next, target):
+    """Reference delay that puts the next run's first closed sample `target` after a falling crossing."""
+    advance = CLOSE_AT * (frequency_next - frequency) / frequency
+    return delay + (target - first_error - advance) % (1.0 / loop.F_TARGET)
+
+
+def closed_run(corner, vtune, delay, refin_duty, name):
+    """Sidebands, ripple and lock figures over WINDOW_CYCLES after SETTLE_CYCLES of a closed run."""
+    first_edge = delay + np.ceil((CLOSE_AT - delay) / PERIOD_REF) * PERIOD_REF
+    stop = first_edge + (SETTLE_CYCLES + WINDOW_CYCLES + 0.2) * PERIOD_REF
+    plot = run_deck(corner, name, ip_deck(corner, vtune, delay, stop, True, refin_duty, name), stop)
+
+    t = plot["time"]
+    reference = measure.crossings(t, plot["v(xchip.refclk)"], corner.vdd / 2, "rise")
+    falling_ref = measure.crossings(t, plot["v(xchip.refclk)"], corner.vdd / 2, "fall")
+    edges = reference[reference > CLOSE_AT][SETTLE_CYCLES:]
+    if edges.size != WINDOW_CYCLES + 1:
+        raise BenchError("%d reference edges in the window of %s" % (edges.size, name))
+    t_from, t_to = edges[0], edges[-1]
+    falls = falling_ref[(falling_ref > t_from) & (falling_ref < t_to)]
+    if falls.size != WINDOW_CYCLES:
+        raise BenchError("%d falling reference edges in the window of %s" % (falls.size, name))
+
+    sidebands = spectrum.tank_sidebands(t, tank(plot), loop.F_REF, t_from, t_to, harmonics=HARMONICS)
+    ripple = spectrum.harmonic_amplitudes(t, plot["v(xchip.vtune)"], loop.F_REF, t_from, t_to, HARMONICS)
+    errors = measure.phase_error(edges, measure.crossings(t, tank(plot), 0.0, "fall"), 1.0 / loop.F_TARGET)
+    return {
+        "sidebands": sidebands,
+        "ripple": ripple,
+        "duty": float(np.mean((falls - edges[:-1]) / np.diff(edges))),
+        "frequency": measure.frequency(t, tank(plot), 0.0, t_from, t_to),
+        "vtune": measure.time_average(t, plot["v(xchip.vtune)"], t_from, t_to),
+        "phase": float(np.mean(errors)),
+        "steps": len(t),
+    }
+
+
+def main():
+    corner = corner_from_env()
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    settings = calibrate_reference(corner, loop.REF_DELAY)
+    refin_nominal = settings[DUTIES[0]][0]
+
+    # LOCK POINT AND OSCILLATOR GAIN
+    # Two pump-off runs, the first a known step above the predicted lock vtune, give the gain
+    # as their secant. The second samples at the lock phase, so its kick on the tank is the one
+    # it gives in lock, and it places the closed runs' first sample on that phase.
+    v_first = loop.VTUNE + FREE_OFFSET
+    f_first, error_first, _ = free_run(corner, v_first, loop.REF_DELAY, refin_nominal, "free_offset")
+    v_second = v_first - (f_first - loop.F_TARGET) / loop.KVCO
+    delay = place_reference(loop.REF_DELAY, error_first, f_first, loop.F_TARGET, loop.LOCK_PHASE)
+    f_second, error_second, pump_off = free_run(corner, v_second, delay, refin_nominal, "free_lock")
+    if abs(v_first - v_second) < 5e-3:
+        raise BenchError("pump-off runs too close in vtune for a gain")
+    kvco = (f_first - f_second) / (v_first - v_second)
+    if not 0.3 * loop.KVCO < kvco < 3 * loop.KVCO:
+        raise BenchError("oscillator gain %.3g Hz/V is far from its bench value" % kvco)
+    v_lock = v_second - (f_second - loop.F_TARGET) / kvco
+    delay = place_reference(delay, error_second, f_second, loop.F_TARGET, loop.LOCK_PHASE)
+
+    # CLOSED LOOP AT EACH DUTY
+    results, spurs = {}, {}
+    for duty in DUTIES:
+        refin_duty, shift = settings[duty]
+        label = "d%d" % round(duty * 100)
+        results[label] = closed_run(corner, v_lock, delay - shift, refin_duty, "closed_%s" % label)
+        spurs[label] = results[label]["sidebands"]["spur_dbc"]
+
+    # FIGURES
+    worst_label, worst_spur = measure.worst(spurs, "max")
+    figures = {
+        "ref_spur_dbc": worst_spur,
+        "worst_duty_pct": results[worst_label]["duty"] * 100,
+        "kvco_mhz_per_v": kvco / 1e6,
+        "vtune_preset_v": v_lock,
+        "f_free_offset_ghz": f_first / 1e9,
+        "f_free_lock_ghz": f_second / 1e9,
+        "vtune_free_offset_v": v_first,
+        "spur_pump_off_dbc": pump_off["spur_dbc"],
+        "pm_pump_off_dbc": pump_off["pm_dbc"],
+        "am_pump_off_dbc": pump_off["am_dbc"],
+    }
+    steps = 0
+    for label, result in results.items():
+        sidebands = result["sidebands"]
+        figures["spur_%s_dbc" % label] = sidebands["spur_dbc"]
+        figures["pm_%s_dbc" % label] = sidebands["pm_dbc"]
+        figures["am_%s_dbc" % label] = sidebands["am_dbc"]
+        for k in range(1, HARMONICS + 1):
+            amplitude = result["ripple"][k - 1]
+            figures["ripple_%s_h%d_uv" % (label, k)] = amplitude * 1e6
+            figures["ripple_spur_%s_h%d_dbc" % (label, k)] = spectrum.ripple_spur_dbc(kvco, amplitude, k * loop.F_REF)
+        figures["refclk_duty_%s_pct" % label] = result["duty"] * 100
+        figures["refin_duty_%s_pct" % label] = settings[float(label[1:]) / 100][0] * 100
+        figures["f_vco_%s_ghz" % label] = result["frequency"] / 1e9
+        figures["vtune_%s_v" % label] = result["vtune"]
+        figures["phase_%s_ps" % label] = result["phase"] * 1e12
+        steps += result["steps"]
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["closed_steps"] = steps
+    figures["cpu_min"] = ((end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)) / 60.0
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, SpiceError, RawError, ValueError) as error:
+        print("spur bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

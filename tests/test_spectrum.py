@@ -1,0 +1,266 @@
+import math
+
+import numpy as np
+import pytest
+
+from rastank.raw import RawError, read_raw
+from rastank.spice import run_ngspice
+from rastank.spectrum import (cycle_charge, harmonic_amplitudes, ripple_spur_dbc, sampling_phase,
+                              tank_sidebands, zero_charge_phase)
+
+F_CARRIER = 4e9
+F_REFERENCE = 125e6
+PERIOD = 1 / F_CARRIER
+PERIOD_REF = 1 / F_REFERENCE
+
+
+def uneven_time(stop, points_per_period, seed):
+    # Spread the steps like a transient solver does
+    rng = np.random.default_rng(seed)
+    step = PERIOD / points_per_period
+    steps = step * rng.uniform(0.5, 1.5, int(stop / step * 1.1))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time < stop]
+    return np.append(time, stop)
+
+
+def modulated(time, beta=0.0, depth=0.0, amplitude=0.35, drift=0.0, phase_offset=0.0):
+    """Tank with phase modulation of peak beta and amplitude modulation of depth at the reference rate."""
+    omega = 2 * np.pi * F_REFERENCE
+    phase = beta * np.sin(omega * time + 0.4) + drift * (time / time[-1]) ** 2
+    envelope = amplitude * (1 + depth * np.cos(omega * time + 1.1))
+    return envelope * np.sin(2 * np.pi * F_CARRIER * time + phase + phase_offset)
+
+
+# TANK SIDEBANDS
+
+def test_phase_modulation_spur():
+    time = uneven_time(5 * PERIOD_REF, 50, seed=1)
+    beta = 2 * 10 ** (-50 / 20)    # sidebands at -50 dBc
+    result = tank_sidebands(time, modulated(time, beta=beta), F_REFERENCE, 0.5 * PERIOD_REF, 4.5 * PERIOD_REF)
+    assert result["spur_dbc"] == pytest.approx(-50, abs=0.3)
+    assert result["pm_dbc"] == pytest.approx(-50, abs=0.3)
+    assert result["am_dbc"] < -70
+    assert result["carrier_hz"] == pytest.approx(F_CARRIER, rel=1e-5)
+
+
+def test_phase_modulation_doubled():
+    time = uneven_time(5 * PERIOD_REF, 50, seed=2)
+    beta = 2 * 10 ** (-50 / 20)
+    single = tank_sidebands(time, modulated(time, beta=beta), F_REFERENCE, 0.5 * PERIOD_REF, 4.5 * PERIOD_REF)
+    double = tank_sidebands(time, modulated(time, beta=2 * beta), F_REFERENCE, 0.5 * PERIOD_REF, 4.5 * PERIOD_REF)
+    assert double["spur_dbc"] - single["spur_dbc"] == pytest.approx(20 * math.log10(2), abs=0.2)
+
+
+def test_jitter_of_phase_modulation():
+    # 1 ps of peak timing deviation at the reference rate is 25.1 mrad at 4 GHz, -38.0 dBc
+    time = uneven_time(5 * PERIOD_REF, 50, seed=3)
+    beta = 2 * np.pi * F_CARRIER * 1e-12
+    result = tank_sidebands(time, modulated(time, beta=beta), F_REFERENCE, 0.5 * PERIOD_REF, 4.5 * PERIOD_REF)
+    assert result["spur_dbc"] == pytest.approx(20 * math.log10(beta / 2), abs=0.2)
+    assert result["spur_dbc"] == pytest.approx(-38.0, abs=0.2)
+
+
+def test_amplitude_modulation_spur():
+    time = uneven_time(5 * PERIOD_REF, 50, seed=4)
+    depth = 2 * 10 ** (-45 / 20)
+    result = tank_sidebands(time, modulated(time, depth=depth), F_REFERENCE, 0.5 * PERIOD_REF, 4.5 * PERIOD_REF)
+    assert result["am_dbc"] == pytest.approx(-45, abs=0.5)
+    assert result["spur_dbc"] == pytest.approx(-45, abs=0.5)
+    assert result["pm_dbc"] < -65
+
+
+def test_slow_settling_is_fitted_out():
+    # a phase that drifts by 0.05 rad across the window, as a loop still settling, and a -60 dBc spur
+    time = uneven_time(5 * PERIOD_REF, 50, seed=5)
+    beta = 2 * 10 ** (-60 / 20)
+    wave = modulated(time, beta=beta, drift=0.05)
+    result = tank_sidebands(time, wave, F_REFERENCE, 0.5 * PERIOD_REF, 4.5 * PERIOD_REF)
+    assert result["spur_dbc"] == pytest.approx(-60, abs=1.0)
+
+
+def test_sidebands_need_a_window_in_the_record():
+    time = uneven_time(3 * PERIOD_REF, 50, seed=6)
+    wave = modulated(time, beta=0.01)
+    with pytest.raises(ValueError):
+        tank_sidebands(time, wave, F_REFERENCE, 0.5 * PERIOD_REF, 4.5 * PERIOD_REF)
+    with pytest.raises(ValueError):
+        tank_sidebands(time, wave, F_REFERENCE, 0.5 * PERIOD_REF, 1.5 * PERIOD_REF)
+
+
+def test_sidebands_reject_garbled_samples():
+    time = uneven_time(5 * PERIOD_REF, 50, seed=7)
+    wave = modulated(time, beta=0.01)
+    wave[len(wave) // 2] = np.nan
+    with pytest.raises(ValueError):
+        tank_sidebands(time, wave, F_REFERENCE, 0.5 * PERIOD_REF, 4.5 * PERIOD_REF)
+    with pytest.raises(ValueError):
+        tank_sidebands(time[::-1], modulated(time, beta=0.01), F_REFERENCE, 0.5 * PERIOD_REF, 4.5 * PERIOD_REF)
+
+
+def test_sidebands_reject_a_flat_tank():
+    time = uneven_time(5 * PERIOD_REF, 50, seed=8)
+    with pytest.raises(ValueError):
+        tank_sidebands(time, np.full_like(time, 0.2), F_REFERENCE, 0.5 * PERIOD_REF, 4.5 * PERIOD_REF)
+
+
+# VTUNE RIPPLE
+
+def test_ripple_harmonics_on_a_ramp():
+    time = uneven_time(6 * PERIOD_REF, 8, seed=9)
+    omega = 2 * np.pi * F_REFERENCE
+    vtune = 0.83 + 2e-3 * time / time[-1] + 150e-6 * np.cos(omega * time + 0.3) + 40e-6 * np.sin(2 * omega * time)
+    amplitudes = harmonic_amplitudes(time, vtune, F_REFERENCE, PERIOD_REF, 5 * PERIOD_REF, 3)
+    assert amplitudes[0] == pytest.approx(150e-6, rel=0.02)
+    assert amplitudes[1] == pytest.approx(40e-6, rel=0.02)
+    assert amplitudes[2] < 2e-6
+
+
+def test_ripple_of_charge_pulses():
+    # 1 ns rectangular pulses of 1 mV every reference cycle: the fundamental is 2/pi sin(pi/8) mV
+    time = np.linspace(0, 6 * PERIOD_REF, 60001)
+    vtune = 1e-3 * ((time % PERIOD_REF) < 1e-9)
+    amplitudes = harmonic_amplitudes(time, vtune, F_REFERENCE, PERIOD_REF, 5 * PERIOD_REF, 2)
+    assert amplitudes[0] == pytest.approx(2e-3 / np.pi * np.sin(np.pi / 8), rel=0.01)
+    assert amplitudes[1] == pytest.approx(1e-3 / np.pi * np.sin(np.pi / 4), rel=0.01)
+
+
+def test_ripple_spur_formula():
+    # 365 MHz/V and 100 uV at 125 MHz: index 0.292 mrad, sidebands at -76.7 dBc
+    assert ripple_spur_dbc(365e6, 100e-6, 125e6) == pytest.approx(20 * math.log10(365e6 * 100e-6 / 250e6), abs=1e-9)
+    assert ripple_spur_dbc(365e6, 100e-6, 125e6) == pytest.approx(-76.71, abs=0.01)
+    assert ripple_spur_dbc(365e6, 200e-6, 125e6) - ripple_spur_dbc(365e6, 100e-6, 125e6) == pytest.approx(6.02, abs=0.01)
+    assert ripple_spur_dbc(-365e6, 100e-6, 125e6) == ripple_spur_dbc(365e6, 100e-6, 125e6)
+
+
+def test_ripple_spur_rejects_bad_input():
+    with pytest.raises(ValueError):
+        ripple_spur_dbc(365e6, 0.0, 125e6)
+    with pytest.raises(ValueError):
+        ripple_spur_dbc(365e6, float("nan"), 125e6)
+    with pytest.raises(ValueError):
+        ripple_spur_dbc(365e6, 1e-4, 0.0)
+
+
+# SAMPLING PHASE
+
+def reference_clock(time, first_edge, duty, vdd=1.8, edge=40e-12):
+    """Clock whose rising edges cross vdd/2 at first_edge plus whole reference periods."""
+    points, levels = [time[0]], [0.0]
+    for cycle in range(int(time[-1] / PERIOD_REF) + 1):
+        rise = first_edge + cycle * PERIOD_REF
+        fall = rise + duty * PERIOD_REF
+        points += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        levels += [0.0, vdd, vdd, 0.0]
+    return np.interp(time, points, levels)
+
+
+def test_sampling_phase_of_a_known_offset():
+    # the tank's falling crossing sits 6 ps after each reference rising edge
+    time = uneven_time(4 * PERIOD_REF, 100, seed=10)
+    first_edge = 1.0e-9
+    tank = 0.32 * np.sin(2 * np.pi * F_CARRIER * (time - first_edge - 6e-12) + np.pi)
+    reference = reference_clock(time, first_edge, 0.45)
+    phases = sampling_phase(time, reference, tank, 0.9, 0, time[-1], PERIOD)
+    assert phases.size == 4
+    assert np.allclose(phases, -6e-12, atol=0.1e-12)
+
+
+def test_sampling_phase_swapped_edges():
+    # the falling reference edge at 45% duty and the rising tank crossing both lie elsewhere
+    time = uneven_time(4 * PERIOD_REF, 100, seed=11)
+    first_edge = 1.0e-9
+    tank = 0.32 * np.sin(2 * np.pi * F_CARRIER * (time - first_edge - 6e-12) + np.pi)
+    phases = sampling_phase(time, reference_clock(time, first_edge, 0.45), tank, 0.9, 0, time[-1], PERIOD)
+    inverted = sampling_phase(time, 1.8 - reference_clock(time, first_edge, 0.45), tank, 0.9, 0, time[-1], PERIOD)
+    flipped = sampling_phase(time, reference_clock(time, first_edge, 0.45), -tank, 0.9, 0, time[-1], PERIOD)
+    assert np.all(np.abs(inverted - phases) > 40e-12)
+    assert np.all(np.abs(np.abs(flipped - phases) - PERIOD / 2) < 0.2e-12)
+
+
+def test_sampling_phase_sign():
+    time = uneven_time(3 * PERIOD_REF, 100, seed=12)
+    reference = reference_clock(time, 1.0e-9, 0.5)
+    late = 0.32 * np.sin(2 * np.pi * F_CARRIER * (time - 1.0e-9 - 6e-12) + np.pi)
+    early = 0.32 * np.sin(2 * np.pi * F_CARRIER * (time - 1.0e-9 + 6e-12) + np.pi)
+    assert np.all(sampling_phase(time, reference, late, 0.9, 0, time[-1], PERIOD) < 0)
+    assert np.all(sampling_phase(time, reference, early, 0.9, 0, time[-1], PERIOD) > 0)
+
+
+def test_sampling_phase_without_an_edge():
+    time = uneven_time(PERIOD_REF, 100, seed=13)
+    tank = 0.32 * np.sin(2 * np.pi * F_CARRIER * time)
+    with pytest.raises(ValueError):
+        sampling_phase(time, np.zeros_like(time), tank, 0.9, 0, time[-1], PERIOD)
+
+
+# CHARGE AND ZERO PHASE
+
+def test_cycle_charge_of_a_pulse():
+    time = uneven_time(PERIOD_REF, 50, seed=14)
+    current = 10e-6 * ((time > 2e-9) & (time < 3e-9))
+    assert cycle_charge(time, current, 0, PERIOD_REF) == pytest.approx(10e-15, rel=0.02)
+    assert cycle_charge(time, -current, 0, PERIOD_REF) == pytest.approx(-10e-15, rel=0.02)
+    with pytest.raises(ValueError):
+        cycle_charge(time, current, 0, 2 * PERIOD_REF)
+
+
+def test_zero_charge_phase_either_order():
+    phases = [-10e-12, 0.0, 10e-12]
+    charges = [-4.9e-15, 0.6e-15, 5.9e-15]
+    forward = zero_charge_phase(phases, charges)
+    backward = zero_charge_phase(phases[::-1], charges[::-1])
+    assert forward == backward
+    assert forward[0] == pytest.approx(-0.6e-15 / 0.55e-3, rel=1e-9)
+    assert forward[1] == pytest.approx(0.55e-3, rel=1e-9)
+
+
+def test_zero_charge_phase_sign_of_the_slope():
+    phases = [-10e-12, 0.0, 10e-12]
+    rising = zero_charge_phase(phases, [-5e-15, 1e-15, 7e-15])
+    falling = zero_charge_phase(phases, [5e-15, -1e-15, -7e-15])
+    assert rising[0] == pytest.approx(falling[0])
+    assert rising[1] > 0 > falling[1]
+    assert rising[0] == pytest.approx(-1e-15 / 0.6e-3)
+
+
+def test_zero_charge_phase_must_bracket():
+    with pytest.raises(ValueError):
+        zero_charge_phase([-10e-12, 0.0, 10e-12], [1e-15, 2e-15, 3e-15])
+    with pytest.raises(ValueError):
+        zero_charge_phase([-10e-12, 0.0, 10e-12], [-1e-15, 2e-15, 1e-15])
+    with pytest.raises(ValueError):
+        zero_charge_phase([0.0, 0.0], [-1e-15, 1e-15])
+    with pytest.raises(ValueError):
+        zero_charge_phase([0.0, 1e-12], [-1e-15, float("nan")])
+
+
+# RAW FILES
+
+@pytest.fixture(scope="module")
+def tank_raw(cases, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("spur_tank")
+    run_ngspice(cases / "spur_tank.sp", folder, timeout_s=120)
+    return folder / "spur_tank.raw"
+
+
+def test_simulated_tank_spur(tank_raw):
+    plot = read_raw(tank_raw)[0]
+    result = tank_sidebands(plot["time"], plot["v(tank)"], F_REFERENCE, 0.5 * PERIOD_REF, 4.5 * PERIOD_REF)
+    assert result["spur_dbc"] == pytest.approx(-50, abs=0.5)
+
+
+def test_truncated_raw_fails(tank_raw, tmp_path):
+    blob = tank_raw.read_bytes()
+    short = tmp_path / "short.raw"
+    short.write_bytes(blob[: len(blob) * 2 // 3])
+    with pytest.raises(RawError):
+        read_raw(short)
+
+
+def test_garbled_raw_fails(tank_raw, tmp_path):
+    blob = tank_raw.read_bytes()
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(blob.replace(b"No. Points:", b"No. Pts:", 1))
+    with pytest.raises(RawError):
+        read_raw(garbled)

@@ -9,7 +9,11 @@ Each entry is a failure met while the blocks and benches were brought up, with i
 - A 60 um pair gave a start-up gain of 2.1 with q 10. The pair was widened to 150 um.
 - A fixed initial condition of 1.82/1.78 V at a 1.89 V supply kicked the tank to 3.8 V and gave a false stress figure. The initial condition now follows vdd, and stress is taken over the settled window only.
 - With the pair body on vss, drain to body reached about 2.3 V at the swing peak. The body is tied to the tail, which needs an isolated p-well in layout.
-- After start the varactor gates sat a few mV below their ladder taps (rectification as the swing grew) and recovered through 50 kOhm gate resistors from a ladder of 10 kOhm steps. That took about 1 us, and the free-running frequency fell by about 2 MHz over the first 300 ns, so any preset read early was wrong. The ladder steps are now about 370 Ohm with 2 pF on each used tap, and the gate resistors 10 kOhm. With its loads and the filter the oscillator then settles to within about 0.1 MHz by 100 ns (tt).
+- After start the varactor gates sat a few mV below their ladder taps (rectification as the swing grew) and recovered through 50 kOhm gate resistors from a ladder of 10 kOhm steps. That took about 1 us, and the free-running frequency fell by about 2 MHz over the first 300 ns, so any preset read early was wrong. The ladder steps are now about 370 Ohm with 2 pF on each used tap, and the gate resistors 10 kOhm. With its loads and the filter on vtune the frequency still changes by 0.26 to 0.44 MHz from 50 to 200 ns after start (vco bench, tt/ss/ff). Start-up rectification in the varactor wells lifts vtune by about 4 mV, which decays through R1 into C1 while the gates recover their bias. Not fixed yet.
+- A band switch at ff and -40 C put 1.993 V across a bank capacitor. The bank drains are held at tap4 through high-value resistors, so an opened switch leaves its drain at the level it had, and the tank swings about that level until the resistor restores it. Not fixed yet. A lower-value drain bias, or switching bands only with the tank stopped, are the candidates.
+- The oscillator bench put 50 mV across the tank as an initial condition, about 75 mA in the coil from the operating point. The tank now starts from its balanced operating point with a 10 fC charge pulse.
+- Several transients in one ngspice process, with only `alter` between them, gave a false operating point (tank near -3.3 V). A `reset` before each transient fixed it.
+- With KLU the 1.3 V transient at ff and 125 C stopped at 10 fs. The oscillator bench uses the default sparse solver.
 
 ## Output buffer
 
@@ -31,9 +35,17 @@ Each entry is a failure met while the blocks and benches were brought up, with i
 
 - Switching the pump's mirror sources kicked the PMOS bias line and gave only 0.25 mA. The drains are switched instead.
 - The dn pump kicked the shared bias line and moved the `slip` threshold by 90 ps. The sink mirror's gate is fed through an RC filter.
-- Minimum-length PMOS switches leaked 2.4 nA with the pump off. L is now 0.3 um for the PMOS and 0.18 um for the NMOS switches (11 pA).
+- The disabled pump leaked 0.84 to 1.60 nA into vtune at 125 C, from the junctions of large switches on vtune and behind the preset legs and from the channels of switches held at zero gate drive. The mirrors are now switched off at their sources, each switch's inner node goes to the opposite rail so that every device on vtune sees at least 0.4 V of reverse gate drive, the preset end switches are split with their middle node pulled to the opposite rail, and the vtune diffusions are inner drains balanced by a small p+ device. Leakage is 7.6, 6.8 and 17.0 pA at tt, ss and ff at 125 C.
+- Gating the mirror gates through pass switches let the switch kick raise the pump current by 12 to 20% (tt). The mirror sources are switched instead.
+- A pfet switch from a 0.9 V tap to vtune, with its well at vdd, passed only 23 uA at vtune 0 V. The divider stays on vtune with split end switches.
+- The up dead zone was 402.5 ps at ss against 400 ps. The first delay stage now runs at 83 uA, which gives 387.5 ps.
+- With the rescaled filter (R1 1775 Ohm) the 0.5 mA pump put the helper crossover at 1.62 MHz. The pump is now 1 mA, which gives 3.18 MHz and 77 degrees in a linear calculation.
 - The swing comparator never decided at low codes because its inputs sat near 0.55 V. The detector bias was raised to 1.38 V.
 - Comparator kickback moved the threshold node by up to 5.7 mV. A 100 fF capacitor holds the node, so the logic must wait two clock cycles after changing the threshold code.
+- The swing thresholds were fractions of vdd, so they moved with the supply by construction. The ladder now spans the Vgs of a diode-connected NMOS run near its zero-temperature-coefficient current.
+- Fed from a resistor, that diode still moved the trips by 2.2 to 4.1% over supply at tt. The follower sink resistor now hangs from the top tap, so its supply-dependent current drops across the top ladder resistor and cancels most of the rise. At ff codes 7 and 15 still rise about 3.6% from 1.8 to 1.89 V (4.04% spread against 4), and the cause is not found.
+- The detector testbench set its own temperature, which overrode the corner's. The line was removed.
+- Taking the supply shift as the trip at 1.89 V less the trip at 1.71 V hid a 1.8 V trip 3% above both ends at ss. The shift is now the spread over the three supplies.
 
 ## Reference buffer and bias
 
@@ -48,6 +60,11 @@ Each entry is a failure met while the blocks and benches were brought up, with i
 - Mirrors 2 um long took about 2 ns to settle, which left the gain a third low inside the 1 ns pulse. They are 0.25 to 0.35 um long, which costs input offset (see the pending list).
 - The pulse was 1.7% short because its falling edge passed one more inverter. The last flip-flop takes qb3 as its data, so both edges pass the same gates.
 - The sampler common mode came from a 90 kOhm divider with 1 pF. The samplers pulled it about 45 mV low when the tank and the reference started, it recovered with about 73 ns, and the tank frequency rose by 0.9 MHz over 160 ns with it. The divider is now about 10 kOhm (93 uA).
+- Scaling the second mirror by 2.25 at l=0.35 for the rescaled filter slowed its diode node, and the t3 path lost gain within the 1 ns before the pulse (code 7 / code 8 read 0.997 against 0.926). The second mirror is now l=0.25.
+- The first two-stage dump follower had no capacitance on dump. The pump's 4 GHz current while tracking swung dump from -123 to +389 mV against vtune, and the PMOS steering switch conducted with ss_en low (4.6 fC a cycle). With 2 pF on dump and Miller capacitance alone it rang by 17 mV for about 64 ns. The pump tail is now switched off by ss_en, dump has 2 pF, and the 1 pF Miller capacitor has a 1.1 kOhm nulling resistor.
+- After the gain increase the output devices sat at the edge of saturation at high codes (code 15 / code 8 was 1.27 at tt and 1.11 at ss). A higher NMOS cascode bias and wider cascodes brought it to 1.67 and 1.38, still short (`budget_sspd_trim`).
+- `pfet_01v8` w=0.42 l=20 (the start-up pull-up) stopped ngspice with a parameter error at ss and 125 C. It is now l=15.
+- A bias resistor far longer than R1 would not track it over corners, because each head adds about 221 Ohm. The bias resistor is four segments of R1's own geometry.
 - Some fingered geometries stop ngspice with a fatal model-parameter error at -40 C (for example `pfet_01v8` w 5.04 l 1 nf 12, where each finger is 0.42 um). The mirrors use single-finger devices.
 
 ## Benches
@@ -77,3 +94,34 @@ Each attempt is the `loop` bench at tt with every block on transistors, run by `
 - In attempt 3 the detector's common mode was still recovering from the start (see Detector and pump), which moved the free-running frequency by 0.9 MHz over 160 ns.
 - In attempt 4 the reference edges were still moving by 2.6 ps a cycle when the loop closed (see Reference buffer), so the loop tracked a moving reference.
 - With those fixed, the loop settles with a slow tail. From a start 9 to 16 ps off, the last 25 cycles of a 0.35 us run still drift by 1.0 to 1.6 ps, mostly from the tail, which decays with about 150 ns. A direct run of the same bench with a 0.6 us closed run, outside `signoff` and so without the simulator settings that it adds (its free-running frequency differed by 0.9 MHz), gave a drift of 0.33 ps over cycles 31 to 55 and 0.20 ps over cycles 38 to 62. The closed run is therefore 0.5 us, against the 0.35 us that the plan set to save CPU time.
+
+## Control logic
+
+- The first band table in the model rose with the band code, while the oscillator's frequency falls as the code rises (band 0 at 4.338 GHz, band 7 at 3.709 GHz, `vco` bench at tt, -40 C, vtune 0.9 V). The model and the logic now follow the oscillator, and the bisection moves to a higher code while the count is at or above the target.
+- Every cocotb case after the first never saw the helper enabled, because cocotb ends a case's tasks, the clock included, when the case ends. Each case now starts its own clock.
+- The DR7 case first required the true bracketing band. One count of error can move the bracket by one code, and the overlapping bands exist so that such a band still locks, so the case now requires lock in a band within one code of the bracket.
+- The temperature-ramp case first predicted the swing without the model's vtune dependence and expected a trim of 10 where the logic set 11. The expectation now uses the plant's vtune.
+
+## Model
+
+- Stepping the tail code every 5 ns in one run read the swing about 7% low, because the tail mirror's bias line takes tens of ns to recover after a code step. Each tail code now gets its own run from the start kick.
+- A single C2 read at 4 MHz did not describe the varactor load, which falls from about 3.1 to 2.1 pF between 1 and 50 MHz at tt, around the loop's high pole. The load is a shunt capacitance plus a series R-C branch fitted to the AC admittance at the lock vtune.
+- scipy's `expm` for every helper pulse took 27 ms a call on the loaded machine, so one acquisition took 17 s. The filter is advanced mode by mode from the RC network's eigenvalues, with the block `expm` kept as a test reference.
+- A plant started in mid-run lost the divider edge before its first step, so the PFD read an 8 ns pulse every cycle. The plant now queues that edge.
+
+## Spur and static phase error benches
+
+- The first spur bench stepped the reference duty inside one closed run. The reference buffer biases itself from its first output, so each duty step moved the refclk rising edge by about 50 ps and kept it moving for tens of ns. Each duty now has its own closed run, and a short run of the buffer alone finds the refin duty for 45, 50 and 55% at refclk and the edge shift, which the closed run cancels.
+- A reference trapezoid that started at its low level charged the buffer's coupling capacitor away from its running point, and the refclk edges drifted by about 100 ps over 50 ns. The waveform now starts at its mean.
+- With one pump-off run and the oscillator bench's gain, the closed runs started about 1 MHz off and 25 ps from lock. A second pump-off run at the predicted lock vtune now gives the gain and the lock point, as in the loop bench.
+- The offset bench counted reference edges, and a mismatch sample whose buffer left its DC point without an edge failed. Edges are now picked by time.
+- The offset bench first aimed its runs with the typical buffer delay. At ss the refclk edge is about 75 ps later, and the first points fell beyond the crest of the sampled sine. The search now aims at zero phase until two points lie within 40 ps.
+- The static phase error misses on the schematic: mean less 3 sigma is -11.6 ps at tt, -15.3 ps at ss and -13.8 ps at ff against 10 ps (20 samples at 125 C, 0.32 V, trim code 7). At ss the detector gain at code 7 is 0.63 fC/ps against 1.13 fC/ps at tt, so the same mismatch charge costs about twice the phase. Not fixed yet.
+- The reference spur with the pump off is -49.4 dBc at tt (-48.1 dBc at ff), against the plan's -60 dBc budget, so the kick of the samplers, buffers and swing detector on the tank is over budget before the pump adds to it. Not fixed yet.
+
+## Comparison and ten-cycle benches
+
+- The first closed run of the compare bench closed the loop at 47.5 ns, while the reference buffer's input coupling still moved the refclk edges by 4 to 9 ps a cycle. The loop followed that ramp, and the phase step read 88% overshoot. The loop now closes at 95.5 ns, as in the loop bench.
+- refclk alternates by about 1 ps from one cycle to the next, because the logic clock's divider loads the buffer differently in its two states. Read cycle by cycle, this gave 7% overshoot on a response with less than 1%. Phase records are averaged over neighbouring cycles and frequency is taken over two cycles, for the transistors and the model alike.
+- In the ten-cycle bench at ff the operating point put vtune at 0.53 V against an initial condition of 0.83 V. The gain estimate read 1033 MHz/V, the closed runs started 3.7 MHz off and one cycle counted 33. Each preset step now starts from the vtune the run read.
+- The model read Kvco at ss as 281.7 MHz/V against 334.2 MHz/V from the oscillator settled for 50 ns, so its phase step settled 44% late. Its gain runs stopped at 16 ns, inside the varactor bias settling of about 30 ns. They now run to 40 ns and read the frequency from 30 ns.

@@ -55,7 +55,9 @@ The result is limited to 0 to 15. The position is the count of the kept band at 
 |---|---|---|
 | swing, by reading 0 to 15 | 0 to 15 | 3, 3, 2, 2, 1, 1, 0, 0, 0, −1, −1, −2, −2, −3, −3, −3 |
 | band, by band 0 to 7 | 16 to 23 | 0 for every band |
-| position, count error −3 to +3 | 24 to 30 | −1, −1, 0, 0, 0, −1, −1 |
+| position, count error −3 to +3 | 24 to 30 | +2, +1, +1, 0, −1, −1, −1 |
+
+The position term is positive for a count below the target because the measured Kvco falls as vtune rises. Such a band locks high on its tuning curve, where Kvco is low, and needs more detector gain.
 
 Entry 31 is not used and reads 0.
 
@@ -119,7 +121,7 @@ The cocotb bench (`tests/logic/ctrl_cases.py`) closes the RTL around the model's
 | count_watch | target register moved to 124 in lock, then back to 128 | relock within one check; lock regained and held |
 | forced_controls | with the sequence parked on `cal_fail`, each control forced to two values, then all eight at once | each output follows its force and returns to the sequencer's value on release; force registers, a trim term and the status registers read back |
 
-We ran the bench through the sign-off command (`signoff sim build/dev/logic.toml logic --corner tt`) on the RTL with the model at its typical point. It printed `failures = 0` and `reset_unknowns = 0` in 39 s. In that run the first lock came 7.41 µs after reset, the handoff 102 logic cycles after the last `fired` pulse, and the trim moved from 8 at −40 °C to 11 at 125 °C, as the model's trim law gives for the swing reading at 125 °C. Both DR7 runs kept band 3, the band nearest the target.
+We ran the bench through the sign-off command (`signoff sim` of the `logic` bench at tt) on the RTL with the model at its typical point. It printed `failures = 0` and `reset_unknowns = 0` in 34 s. In that run the first lock came 7.25 µs after reset, the handoff 102 logic cycles after the last `fired` pulse, and the trim moved from 7 at −40 °C to 10 at 125 °C, as the model's trim law gives. The DR7 run with one count high kept band 4, and the one with one count low kept band 3.
 
 The DR7 case first asked for a band of the true bracket. On an earlier typical point of the model the run with counts read one low kept band 2, one code outside the bracket, and locked there. One count of error can move the bracket by a code, and the overlapping bands are there so that such a band still locks, so the case now asks for lock in a band within one code of the bracket.
 

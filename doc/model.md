@@ -2,7 +2,7 @@
 
 The model (`model/`) steps the loop once a reference cycle (8 ns). At the reference edge the sampler takes the differential tank voltage 2A sin(φ). The pump turns it into a charge, delivered as a current pulse of 1 ns that starts 2 ns after the sample. The filter is advanced exactly over the pulse and over the rest of the cycle, and the oscillator integrates Kvco(band, vtune) over the cycle. The same step runs the helper path: the divider edges, the PFD with its dead zone, the `fired` and `slip` flags and the helper pump. The control logic's sequence runs beside it at the logic rate (`model/sequencer.py`), so one model gives lock from reset, and the linearised loop at the locked point gives bandwidth and peaking.
 
-Every parameter comes from block simulations at the corner, made by the model bench in the same run. Nothing is carried from one corner or one run to another.
+Every parameter but the few plan values named below comes from block simulations at the corner, made by the model bench in the same run. Nothing is carried from one corner or one run to another.
 
 ## Plant
 
@@ -13,10 +13,12 @@ Every parameter comes from block simulations at the corner, made by the model be
 | detector and pump | charge −kd(trim)·(A/A₀)·sin(2πf₀τ)/(2πf₀) for a tank lead τ, with kd measured at trim code 8, the lock code and code 15 at swing A₀; other codes use the geometric step between codes 8 and 15 |
 | filter | R1 with C1, and C2 on vtune, plus one series R-C branch for the varactor gates behind their bias resistors; advanced by the matrix exponential of the RC network, taken mode by mode |
 | phase | Kvco is taken at the vtune of the cycle's start, and the tank phase advances by f·T + Kvco·∫(vtune − vtune₀)dt, with the integral carried as a filter state |
-| divider and helper | divider edges where the tank phase crosses multiples of 32, delayed by the divider chain; a three-state PFD; pump current ±0.5 mA once a pulse is longer than the dead zone; `fired` beyond dead zone plus margin, `slip` beyond 1.3 ns |
+| divider and helper | divider edges where the tank phase crosses multiples of 32, delayed by the divider chain; a three-state PFD; the helper pump current once a net pulse is longer than the dead zone; `fired` beyond dead zone plus margin, `slip` beyond its threshold, all four from the helper run |
 | preset | the preset divider, about 300 Ω to 0.9 V on vtune |
 
-The helper's dead zone (300 ps), `fired` margin (150 ps), `slip` threshold (1.3 ns), pump current (0.5 mA), divider delay (0.6 ns, 1.06 ps/K) and the temperature drift of frequency (−40 ppm/K) and swing (−0.1%/K) are the plan's values, not simulated here. The bench prints the first four as `plan_*` figures.
+The helper run gives one pump current, dead zone and `fired` threshold for both directions, the mean of up and dn, because the model's pump is symmetric. The bench prints the up and dn figures as well. Note that the model's helper charge, current × (net width − dead zone), is smaller than the transistor pump's. The dead zone is the first net width that moves 10 fC, while the charge at long pulses extrapolates to zero near half that width, so the model's pump delivers about 150 fC less per event at tt.
+
+The divider delay (0.6 ns, 1.06 ps/K) and the temperature drift of frequency (−40 ppm/K) and swing (−0.1%/K) are the plan's values, not simulated here. The bench prints the divider delay as `plan_divider_delay_ps`.
 
 The vtune load is not a single capacitance. At tt it falls from about 3 pF below 1 MHz to about 2 pF above 50 MHz, because each varactor gate sits behind a 10 kΩ bias resistor. The bench fits a shunt capacitance and one series R-C branch to the load's admittance from 10 kHz to 100 MHz, and the fit must hold within 5%.
 
@@ -31,8 +33,9 @@ The model bench (`bench/model.py`) runs these at its corner, one ngspice at a ti
 | five oscillator runs in the locking band at the chosen tail code, 16 ns each, vtune from 0.59 to 1.22 V | Kvco and its shape, swing shape, and the band offset of the chosen tail code |
 | four to six detector runs (the detector bench's tank and clocks, tank at the measured swing) at ±10 ps, trim codes 8, 15 and the lock code | kd by code, trim step and the zero-charge offset |
 | one AC run of the filter alone and of the filter with the oscillator, detector, helper pump and wiring on vtune | R1, C1, C2 and the vtune load |
+| one helper pump run (`helpcp` with its 50 µA bias, vtune held at 0.9 V, PFD pulses through 100 Ω, flags into the logic's inverters): four transients at 1000 and 1500 ps net width, then bisection to 5 ps on the net width, up and dn | pump current up and dn, dead zone (first net width that moves 10 fC), `fired` and `slip` thresholds (flag above half supply) |
 
-Every oscillator run has the oscillator's real loads (both CML buffers, the divider, the detector, the swing detector and the ADC sampler). The runs cost 3.7 CPU minutes at ss and 4.9 at ff. At tt the bench also calls the jitter estimate (`model/noise.py`), and the whole bench took 5.8 CPU minutes.
+Every oscillator run has the oscillator's real loads (both CML buffers, the divider, the detector, the swing detector and the ADC sampler). At tt the bench also calls the jitter estimate (`model/noise.py`). The helper run takes about 15 s, and the detector runs grow from four to six when the lock code is not 8.
 
 Note that the swing must be read from a fresh start for each tail code. A run that stepped the code every 5 ns read it about 7% low, because after a code step the tail mirror's bias line takes tens of ns to recover.
 
@@ -42,7 +45,7 @@ The lock point is the one the sequence reaches: the band whose frequency at the 
 
 trim = 8 + swing term(reading) + band term(band) + position term(count − 128),
 
-with the reset values in `model/trim.py`, which the logic's registers share. Bandwidth and peaking are those of the closed loop from a phase disturbance at the detector input to the tank phase, evaluated at the sample instants.
+with the reset values in `model/trim.py`, which the logic's registers share. The position terms are +2, +1, +1, 0, −1, −1, −1 for count errors −3 to +3. The measured Kvco falls as vtune rises (at tt from 1.12 of its preset value at 0.67 V to 0.90 at 1.14 V), so a band whose count is below the target locks high on its curve at low Kvco and gets more detector gain, and one above the target gets less. Bandwidth and peaking are those of the closed loop from a phase disturbance at the detector input to the tank phase, evaluated at the sample instants.
 
 ## Lock time
 
@@ -50,16 +53,16 @@ Lock time is the time from reset until the sequence has declared lock and the ta
 
 ## Results
 
-The figures below come from the model with parameters from the schematic blocks (`signoff sim build/dev/model.toml model --corner C`, with `spice/sspd.spice` and `spice/lpf.spice` as of 22:03 and 21:10 UTC). Jitter is an estimate.
+The figures below come from the model with parameters from the schematic blocks (`signoff sim signoff/rastank.toml model --corner C`, with the present position terms and the helper run, on `spice/sspd.spice`, `spice/lpf.spice` and `spice/helpcp.spice` as of 22:03, 21:10 and 21:44 UTC). Jitter is an estimate and is run at tt only.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| bandwidth (MHz) | 4.80 | 3.69 | 5.03 | 3 to 6 |
-| peaking (dB) | 0.60 | 0.55 | 0.76 | 1.5 |
-| lock from reset, longest of 8 starts (µs) | 9.74 | 9.21 | 8.65 | 12 |
-| lock from reset, shortest of 8 starts (µs) | 7.12 | 7.11 | 7.18 | |
+| bandwidth (MHz) | 4.28 | 3.93 | 5.03 | 3 to 6 |
+| peaking (dB) | 0.65 | 0.53 | 0.76 | 1.5 |
+| lock from reset, longest of 8 starts (µs) | 8.13 | 9.27 | 8.40 | 12 |
+| lock from reset, shortest of 8 starts (µs) | 6.96 | 7.81 | 6.97 | |
 | relocks and restarts in those runs | 0 | 0 | 0 | |
-| integrated jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.180 | | | 1.5 |
+| integrated jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.171 | | | 1.5 |
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
@@ -68,35 +71,45 @@ The figures below come from the model with parameters from the schematic blocks 
 | Kvco shape over the lock band's runs (min, max) | 0.90, 1.12 | 0.79, 1.06 | 0.86, 1.01 |
 | tail code, swing at 0.9 V (V) | 6, 0.363 | 7, 0.335 | 4, 0.336 |
 | kd at trim 8 (fC/ps at that swing) | 1.347 | 0.983 | 1.370 |
+| kd at the lock code (fC/ps) | 1.210 (code 7) | 1.043 (code 9) | 1.526 (code 9) |
 | kd code 15 / code 8 | 1.67 | 1.38 | 1.84 |
-| zero-charge offset (ps) | −2.3 | −8.0 | +2.5 |
+| zero-charge offset at the lock code (ps) | −2.1 | −8.0 | +2.5 |
 | R1 (kΩ), C1 (pF), C2 MIM (pF) | 1.775, 269.7, 0.407 | 2.110, 301.3, 0.460 | 1.491, 239.5, 0.357 |
 | vtune load: shunt (pF), branch (kΩ, pF), read at vtune (V) | 2.15; 28.1, 0.95; 0.81 | 1.69; 87.1, 0.33; 0.97 | 2.37; 16.5, 1.45; 0.93 |
-| lock point: trim code, vtune (V), swing (V) | 8, 0.807, 0.352 | 8, 0.968, 0.344 | 9, 0.927, 0.339 |
+| lock point: count error, trim code, vtune (V), swing (V) | +1, 7, 0.807, 0.352 | −1, 9, 0.968, 0.344 | 0, 9, 0.927, 0.339 |
+| helper pump current up, dn at vtune 0.9 V (µA) | 1011, 989 | 985, 929 | 1031, 1061 |
+| helper dead zone up, dn (ps) | 307.5, 272.5 | 387.5, 342.5 | 242.5, 217.5 |
+| `fired` threshold up, dn (ps) | 457.5, 452.5 | 562.5, 552.5 | 377.5, 377.5 |
+| `slip` threshold, up (ps) | 1257.5 | 1522.5 | 1037.5 |
+| in the model: pump (µA), dead zone (ps), `fired` margin (ps), `slip` (ps) | 1000, 290, 165, 1257.5 | 957, 365, 192.5, 1522.5 | 1046, 230, 147.5, 1037.5 |
+| CPU time of the bench (min) | 6.4 | 4.7 | 5.2 |
 
-The jitter estimate by source at tt is 0.128 ps for the reference buffer, 0.107 ps for the detector and pump, 0.047 ps for the filter resistor, 0.037 ps for the oscillator and 0.034 ps for the output buffer.
+The jitter estimate by source at tt, from the earlier run with the first position terms (total 0.180 ps), was 0.128 ps for the reference buffer, 0.107 ps for the detector and pump, 0.047 ps for the filter resistor, 0.037 ps for the oscillator and 0.034 ps for the output buffer.
 
 At ss the tail search ends at its highest code (7) with a swing of 0.335 V, inside the 0.32 to 0.40 V window but with no code left above it.
 
 ## Sweeps
 
-`python3 -m model.sweeps NAME` runs one design review sweep (`all` runs every one). The sweeps run on `LoopParams.typical()`, a hand-set copy of the tt bench figures, and on ss and ff points made from it with the ratios that the bench runs at ss and ff showed. They do not simulate anything themselves.
+`python3 -m model.sweeps NAME` runs one design review sweep (`all` runs every one). They do not simulate anything themselves.
 
-The ss and ff points are now built from the bench figures of the runs above (hand copies in `model/sweeps.py`, rebuilt with the bench's own reductions), and the tt point likewise. They reproduce the bench's bandwidth and peaking at each corner.
+The ss, tt and ff points are built from hand copies of the bench figures (in `model/sweeps.py`, rebuilt with the bench's own reductions). The copies come from the earlier bench runs with the first position terms. Their block figures are those of the runs above, but they hold the kd of the earlier lock codes, so at tt and ss the present lock code (7 and 9) takes the geometric step. The points then give 4.44, 3.88 and 5.03 MHz with 0.64, 0.53 and 0.76 dB of peaking, against the bench's 4.28, 3.93 and 5.03 MHz.
 
 | sweep | what it varies | result |
 |---|---|---|
-| `dr1` | gain at the trim window ends (±20%), R1 ×0.9 and ×1.1 for process with ×0.92 at −40 °C and ×1.10 at 125 °C, MIM ±11.5% on C1 and on the MIM part of C2, at the tt point | bandwidth 3.77 to 5.93 MHz, peaking at most 0.92 dB (met) |
-| `dr2` | swing at the lock position, threshold error ±4%, band, lock vtune 0.5 to 1.3 V, band choice off by ±1 count, at ss, tt and ff | kd·R1·Kvco after trim is 0.79 to 0.94 (ss), 0.77 to 1.19 (tt) and 0.71 to 1.09 (ff) of the tt design product, so the ±20% residual budget is missed at the low end at every corner. Bandwidth stays 3.30 to 5.51 MHz and peaking at most 1.05 dB (rows met) |
-| `dr4` | helper released with −3.1 to +3.1 MHz residual and −120 to +120 ps phase, ss point, sub-sampling loop alone | at most one cycle slip and no `slip` flag; settling within ±2 ps takes up to 2.00 µs against the 1.3 µs handoff budget (missed); lock from reset at ss 7.85 µs (met) |
-| `dr5` | divider delay over one oscillator period in 25 ps steps, dead zone 200 and 400 ps, ss and ff; then the temperature ramp | no relock or restart in 40 acquisitions, lock 6.98 to 9.24 µs (met) |
-| `ramp` | −40 to 125 °C and back over 300 µs in lock, tt point, with the plan's drifts of frequency (−40 ppm/K), swing (−0.1%/K) and divider delay (1.06 ps/K) | no relock and no slip; the trim follows the swing reread from code 8 to 11 going hot and 8 to 7 going cold (met) |
+| `dr1` | gain at the trim window ends (±20%), R1 ×0.9 and ×1.1 for process with ×0.92 at −40 °C and ×1.10 at 125 °C, MIM ±11.5% on C1 and on the MIM part of C2, at the tt point | bandwidth 3.50 to 5.47 MHz, peaking at most 0.98 dB (met) |
+| `dr2` | swing at the lock position, threshold error ±4%, band, lock vtune 0.5 to 1.3 V, band choice off by ±1 count, at ss, tt and ff | kd·R1·Kvco after trim is 0.83 to 0.94 (ss), 0.89 to 1.19 (tt) and 0.85 to 1.18 (ff) of the tt design product, inside the ±20% residual budget. Bandwidth stays 3.67 to 5.51 MHz and peaking at most 0.92 dB (met) |
+| `dr4` | helper released with −3.1 to +3.1 MHz residual and −120 to +120 ps phase, ss point, sub-sampling loop alone | at most one cycle slip and no `slip` flag; settling within ±2 ps takes up to 1.98 µs against the 1.3 µs handoff budget (missed); lock from reset at ss 7.85 µs (met) |
+| `dr5` | divider delay over one oscillator period in 25 ps steps, dead zone 200 and 400 ps, ss and ff; then the temperature ramp | no relock or restart in 40 acquisitions, lock 6.98 to 9.22 µs (met) |
+| `ramp` | −40 to 125 °C and back over 300 µs in lock, tt point, with the plan's drifts of frequency (−40 ppm/K), swing (−0.1%/K) and divider delay (1.06 ps/K) | no relock and no slip; the trim follows the swing reread from code 7 to 10 going hot and 7 to 6 going cold (met) |
 | `dr7` | band curves shifted by −60 to +60 MHz, four window phases and ±1 count at the bracket, ss and ff | the kept band locks at vtune 0.63 to 1.40 V at ss and 0.64 to 1.32 V at ff, beyond the 1.3 V top of the lock range in some cases (missed) |
-| `helper` | divider state at power-up (8 phases) and vtune at power-up (0, 0.9 and 1.6 V), ss, tt and ff | lock 7.50 to 9.76 µs, no relock or restart (met) |
+| `helper` | divider state at power-up (8 phases) and vtune at power-up (0, 0.9 and 1.6 V), ss, tt and ff | lock 7.47 to 9.80 µs, no relock or restart (met) |
 
-The sweeps ran with `python3 -m model.sweeps all` after the corner runs above. The misses are these:
-- DR2: the residual of the trim reaches −29% at ff and −23% at tt. The low end is a lock high in the band (vtune 1.1 to 1.2 V, count 3 or 4 below the target), where Kvco has fallen to about 0.9 of its value at the preset. The position term's reset values (−1 for a count 2 or 3 away on either side) were set for a Kvco that peaks mid-range, while the measured Kvco falls as vtune rises, so the term lowers the gain where it should raise it. With position terms of +2, +1, +1, 0, −1, −1, −1 for count errors −3 to +3, the same sweep gives 0.83 to 0.94 (ss), 0.89 to 1.19 (tt) and 0.85 to 1.18 (ff), inside ±20%, and bandwidth 3.67 to 5.51 MHz. The reset values have not been changed yet, because the logic's registers share them, and the bench figures above were made with the present ones.
-- DR4: a 3.1 MHz residual leaves a tail that takes about 2 µs to come within ±2 ps, 0.7 µs over the plan's handoff line. Lock from reset still holds 12 µs at every corner.
+The sweeps ran with `python3 -m model.sweeps all` and the present position terms. The corner points carry no helper figures, so every sweep uses the plan's helper values (0.5 mA, dead zone 300 ps, `fired` margin 150 ps, `slip` 1.3 ns) rather than the helper run's.
+
+DR2 was missed at the low end (0.71 of the design product at ff) with the first position terms, which were set for a Kvco that peaks mid-range. The present terms bring it inside ±20%, with the tt high end at 1.19 close to the limit. The tt point still uses the geometric step for trim code 7, while the tt bench run above measured code 7 at 1.210 fC/ps, 3.4% below that step.
+
+The misses are these:
+- DR4: a 3.1 MHz residual leaves a tail that takes about 2 µs (1.98 µs) to come within ±2 ps, 0.7 µs over the plan's handoff line. Lock from reset still holds 12 µs at every corner.
 - DR7: at ss the kept band can need up to 1.40 V of vtune when the target lies near a band edge and the count is off by one, where the plan expects the lock to stay within 0.5 to 1.3 V.
 
 Codes other than 8, 15 and the lock code use the geometric step fitted between 8 and 15. The detector bench shows the low codes further down (code 0 at 0.445 of code 8 at tt, against 0.56 on a geometric step), so the sweeps overstate the gain at trim codes below 8.

@@ -27,7 +27,7 @@ The replica pfet `mb3` sits in series with the diode `mb2`, so the source switch
 
 ## helpcp results
 
-Every figure below is from the schematic with estimated wiring. The rows come from `signoff sim build/dev/helpcp.toml BENCH --corner C` with the benches `helpcp` (`bench/helpcp_zone.sp`) and `helpcp_leak` (`bench/helpcp_leak.sp`). Thresholds are bisected to a 5 ps window and given at its centre.
+Every figure below is from the schematic with estimated wiring. The rows come from `signoff sim signoff/rastank.toml BENCH --corner C` with the benches `helpcp` (`bench/helpcp_zone.sp`) and `helpcp_leak` (`bench/helpcp_leak.sp`). Thresholds are bisected to a 5 ps window and given at its centre.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -85,7 +85,7 @@ C2 here includes 80 fF of wiring and diffusion. The first filter's R1 is taken f
 - The leakage balance rests on the kit's junction model, in which a p+ gate edge leaks far less than an n+ drain area. On silicon the two sides will not track exactly. Without `mbal` the worst case at tt and 125 C was 35 pA.
 - Preset into the rescaled filter is limited by R1 C1 (0.48 us). Vtune is within 10 mV after 1.54 us, and C1 had not reached 10 mV of its final value at the end of the 2.5 us run. The preset source resistance went up from about 300 to about 400 Ohm with the split switches (estimated from the supply current during preset).
 - Every bench uses an ideal 50 uA `ibias`. The bias block's own tolerance will move all three thresholds together.
-- Over the temperature crossings the thresholds spread further than at the three sign-off corners. The `helpcp` bench gave the figures below (`signoff sim build/dev/helpcp.toml helpcp --corner C --at temp=T --at vdd=V`). At ss and -40 C `slip` misses its 1.7 ns limit by 17.5 ps and `fired` is 12.5 ps beyond the 600 ps that the helper-lock count assumes. At ff, 125 C and 1.89 V, which is not one of the specification's crossings, `slip` falls 27.5 ps short of 1.0 ns. The spread of `slip` from ss and -40 C to ff and 125 C at 1.89 V is 1.77 to 1, wider than the 1.7 to 1 of its window, so no trim of stages 4 to 9 alone can hold both.
+- Over the temperature crossings the thresholds spread further than at the three sign-off corners. The `helpcp` bench gave the figures below (`signoff sim signoff/rastank.toml helpcp --corner C --at temp=T --at vdd=V`). At ss and -40 C `slip` misses its 1.7 ns limit by 17.5 ps and `fired` is 12.5 ps beyond the 600 ps that the helper-lock count assumes. At ff, 125 C and 1.89 V, which is not one of the specification's crossings, `slip` falls 27.5 ps short of 1.0 ns. The spread of `slip` from ss and -40 C to ff and 125 C at 1.89 V is 1.77 to 1, wider than the 1.7 to 1 of its window, so no trim of stages 4 to 9 alone can hold both.
 
 | case | dead zone up / dn (ps) | `fired` margin (ps) | `fired` up (ps) | `slip` (ps) |
 |---|---|---|---|---|

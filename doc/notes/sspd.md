@@ -52,7 +52,7 @@ R1, C1 and C2 come from an operating point and a 1 MHz AC run of the kit devices
 
 The testbench (`bench/sspd_tb.sp`) drives the tank with 0.36 V peak at 4.000 GHz through 50 Ohm. refclk, refclkb and clk2g are PULSE sources with 40 ps edges through 100 Ohm, and the controls are driven through 1 kOhm. vtune is held by a source, and the charge of the ninth reference cycle is the integral of its current. A positive offset means the falling zero crossing of v(vcop)-v(vcon) arrives later than the 50% point of the refclk edge. Trim code 8 and vtune 0.9 V are used unless another is given. The net charge runs hold the tank at rest (amplitude 0), so both hold nodes sit at vcm and only the pump's own net charge is left. This is how the first transistor loop's review measured it (+1.43 fC at 0.5 V, -3.10 fC at 1.3 V on the first cut). The leakage testbench (`bench/sspd_leak.sp`) holds the clocks in the track phase with ss_en low and sweeps vtune in a DC analysis at 125 C.
 
-All figures are from the schematic, run with `signoff sim build/dev/sspd.toml BENCH --corner C`.
+All figures are from the schematic, run with `signoff sim signoff/rastank.toml BENCH --corner C`.
 
 | figure | tt | ss | ff | target |
 |---|---|---|---|---|

@@ -64,7 +64,7 @@ Each band segment is short because the frequency follows a band code within a cy
 
 ### Results
 
-Schematic, `signoff sim build/dev/vcobench.toml vco_dev --corner C -j 1`, where `vco_dev` runs `bench/vco.py`. Every run used the filter with R1 1.78 kOhm, C1 270 pF and C2 0.4 pF. The ss and tt runs had the swing detector with its ladder referred to `xmref`, and the tt run also the reworked detector (`sspd`). A corner takes 3.6 to 4.9 minutes of CPU for both temperatures, about 45% of it in the settle run, so there is little room under 5 minutes.
+Schematic, `signoff sim signoff/rastank.toml vco --corner C -j 1`. Every run used the filter with R1 1.78 kOhm, C1 270 pF and C2 0.4 pF. The ss and tt runs had the swing detector with its ladder referred to `xmref`, and the tt run also the reworked detector (`sspd`). A corner takes 3.6 to 4.9 minutes of CPU for both temperatures, about 45% of it in the settle run, so there is little room under 5 minutes.
 
 | figure | tt -40 / 125 C | ss -40 / 125 C | ff -40 / 125 C |
 |---|---|---|---|

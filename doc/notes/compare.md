@@ -1,0 +1,98 @@
+# Model against transistors, and ten cycles in lock
+
+The full transistor loop costs about 20 CPU-minutes a microsecond, so lock at ss and ff rests on two shorter runs. The `compare` bench closes the sub-sampling loop on the transistor reference buffer, detector, pump and filter around a behavioural oscillator and dividers fitted at the corner, and holds its phase and frequency steps against the sampled model. The `ten_cycles` bench runs every analog block on transistors for ten reference cycles from lock and checks the cycle count and the sign of the correction.
+
+## compare
+
+### Fitted oscillator and dividers
+
+`bench/behavioural/vco_fit_beh.spice` stands in for the whole `vco`, the divider buffer and the dividers. It is a phase integrator (a B-source current into 1 F) that integrates Kvco times the vtune deviation, so the tank runs at exactly 4.000 GHz at the fitted lock vtune. Two B-sources give vdd ± A sin(phase), each through 50 Ohm onto `vcop` and `vcon`. The divide-by-two output (`clk2g`) and the divide-by-32 output (`pdiv`) are tanh-shaped squares of half and a 32nd of the same phase, delayed by the fitted divider delay, each through 1 kOhm. The varactor load on vtune is a shunt capacitance and one series R-C branch. Each parameter is measured by the bench at its corner:
+
+| parameter | source in the bench |
+|---|---|
+| band | the model's band search on its band runs |
+| lock vtune, Kvco | quadratic through three vtune levels of the transistor oscillator with its real loads (cml2cmos twice, tspc2, sspd, ampdet, bias), 50 ns a level, read over the last 30 ns |
+| swing A | mean single-ended peak over the same windows |
+| divider delay | rising tank crossing to the next `clk2g` edge of the transistor tspc2 in the same run |
+| vtune load | shunt C and R-C branch from the model's AC run of the oscillator on vtune, cross-checked by the charge into vtune after a 60 mV step of the fit run |
+
+The tail and trim codes are the loop bench's presets (tail 5, trim 8), and the model is evaluated at the same codes and band.
+
+Note that the 50 Ohm source is stiffer than the tank, so the sampler's kick on the tank is understated. It changes the lock phase (about -8 ps here against -4.6 ps on the transistor tank at tt) and the spur, but not the loop's step response, which is what the bench compares.
+
+### Blocks on transistors
+
+The reference (0.8 V peak to peak sine through 50 Ohm and 2 pF of pad) drives the transistor `refbuf`. `refclk` is loaded with `sspd`, the transistor `tspc2` that makes the logic clock and the `pfd` with the estimated wiring of the analog top. The transistor `sspd` drives the transistor `lpf`. The helper pump is left out, so its off-state leakage is not in this run.
+
+### Runs
+
+1. The model's block simulations at the corner (`model/blocks.py`), and the fit run above.
+2. A placement run with the pump off, which reads the error of the first sample after closing. The oscillator phase is then shifted to put that sample 10 ps after the loop bench's lock phase.
+3. One closed run. `ss_en` rises at 95.5 ns, after refbuf's input coupling has settled. The loop then settles from the phase step for 62 reference cycles (0.5 us), and the oscillator's free-running frequency steps by +0.8 MHz 0.2 ns after the next sample. The run goes on for 64 more cycles (0.51 us).
+
+`locked` applies the loop bench's lock rule (`rastank.measure.lock_state`: correction of at least half the step, every error of the last 25 cycles within 2 ps of their mean, drift below 1 ps) to the 63 samples before the frequency step.
+
+### Reductions
+
+The reductions are in `rastank/steps.py`, with tests in `tests/test_steps.py`.
+
+- Phase step: the phase error of each reference cycle, averaged over neighbouring pairs of cycles, against the mean of the last 25 values of the record. refclk alternates by about 1 ps from one cycle to the next with the state of the logic clock divider that loads it, and without the pair average that alternation reads as several percent of overshoot.
+- Frequency step: the tank frequency against 4.000 GHz, from the phase error two cycles apart, for the same reason (a one-cycle difference would show the alternation as 0.5 MHz).
+- Settling time is the time from the first sample until the record stays within 20% of its largest deviation, with at least five samples inside. A record that does not settle raises an error.
+- Overshoot is the largest swing past the final value after the largest deviation, on the far side, as a share of that deviation.
+- The settling agreement is |model - transistors| / transistors in percent. The overshoot agreement is the same ratio of the two overshoots, each a share of its step. Both are often below 2%, so the difference in points of the step is printed as well (`*_overshoot_points`) and gates nothing. A transistor run with no overshoot prints no agreement figure, and its row fails.
+
+The model (`model.steps.phase_step` and `frequency_step`) gets the same step, the same number of cycles and the same reductions. Its phase step is the measured step of the transistor run.
+
+## ten_cycles
+
+The deck is the loop bench's (`bench/loop.py`, every analog block on transistors, same presets and 5 ps step), with the node between R1 and C1 saved as well. Two pump-off runs of 104.5 ns set vtune and the reference phase. The first starts at the loop bench's vtune guess, and the second at the vtune that Kvco predicts. The lock vtune then comes from the secant of the two runs (or the loop bench's Kvco when they lie less than 20 mV apart), and the reference delay puts the first closed sample 5 ps either side of the loop bench's lock phase. Each closed run lasts 11.5 reference cycles from closing and is read over its first ten.
+
+| figure | meaning |
+|---|---|
+| `count` | the count farthest from 32 over both runs' twenty reference cycles (rising crossings of `vcop - vcon`) |
+| `sign_ok` | 1 when vtune (mean over the last cycle against the cycle before closing), the charge on C1 and the phase error all move lower in the run with the later reference |
+
+Note that the sign test compares the two runs with each other, so a static phase offset or a slow drift shared by both runs cancels. The static phase error has its own row in the offset bench.
+
+## Results
+
+Every figure below comes from the schematic, in a run of `signoff sim signoff/rastank.toml BENCH --corner CORNER` with the netlist of the time given. CPU time is the bench's own `cpu_min`.
+
+### compare
+
+| figure | tt (21:37 netlist, first sspd) | ss (21:50 sspd) | ff (21:50 sspd) |
+|---|---|---|---|
+| `locked` | 1 | 1 | 1 |
+| lock phase, ps | -4.73 | -1.87 | -7.55 |
+| phase step, ps | 9.16 | 6.00 | 11.75 |
+| band | 3 | 3 | 4 |
+| fitted Kvco / model Kvco, MHz/V | 312.9 / 325.9 | 334.2 / 281.7 | 369.9 / 341.0 |
+| phase step settling, transistors / model, ns | 177.5 / 162.1 | 65.2 / 93.7 | 57.2 / 57.6 |
+| `phase_settle_err_pct` | 8.7 | 43.7 (missed) | 0.7 |
+| phase step overshoot, transistors / model, % | 6.95 / 0.55 | 0.68 / 0.60 | 3.43 / 4.04 |
+| `phase_overshoot_err_pct` | 92.1 (before the pair average) | 12.6 (0.09 points) | 17.9 (0.61 points) |
+| frequency step settling, transistors / model, ns | 160.6 / 130.8 | 71.8 / 82.4 | 43.7 / 52.3 |
+| `freq_settle_err_pct` | 18.5 | 14.8 | 19.6 |
+| frequency step overshoot, transistors / model, % | 6.79 / 10.94 | 7.25 / 7.84 | 8.90 / 9.81 |
+| `freq_overshoot_err_pct` | 61.2 (40-cycle record) | 8.1 (0.59 points) | 10.3 (0.91 points) |
+| CPU, min | 10.4 | 12.0 | 13.9 |
+
+The tt run predates two changes: the pair average and the 64-cycle frequency record. It also used the first sspd (0.53 fC/ps at code 8 against 1.22 fC/ps after the rescale), so its loop was slow. It is not a figure of the present design. Both benches cost more than their plan budgets (8 and 3 CPU minutes). About 4 minutes of compare are the model's own block runs.
+
+At ss the model's Kvco is 16% below the fitted one, and its phase step settles 44% later than the transistors'. The model reads Kvco from runs of 16 ns, inside the 30 ns that the varactor gate bias takes to settle. The fitted value (50 ns levels) agrees with the 342 MHz/V that the ten_cycles pump-off runs give at ss.
+
+### ten_cycles
+
+| figure | tt (21:22 netlist, first sspd) | ss (21:50 sspd) | ff (21:50 sspd) |
+|---|---|---|---|
+| `count` | 32 | 32 | 33 (missed) |
+| `sign_ok` | 1 | 1 | 1 |
+| start phase, +5 / -5 run, ps | -0.55 / -10.33 | 5.26 / -4.67 | 2.39 / -7.51 |
+| phase move over ten cycles, ps | -4.03 / +2.21 | -5.97 / +1.84 | +73.8 / +74.8 |
+| vtune move, mV | -0.14 / +0.49 | -0.17 / +0.64 | +1.65 / +1.70 |
+| C1 node move, uV | -29 / +100 | -36 / +99 | -150 / -119 |
+| preset frequency, GHz | 3.9999 | 3.9972 | 4.1129 |
+| CPU, min | 13.4 | 16.0 | 18.8 |
+
+At tt and ss each run also moves the right way on its own. At ff the preset was wrong: the operating point put vtune at 0.53 V against an initial condition of 0.83 V in the first pump-off run, the secant then read 1033 MHz/V, and the closed runs started 3.7 MHz above 4 GHz. The phase ran 74 ps in ten cycles and one cycle counted 33. The preset now starts each step from the vtune that the run read. That version has not been run.
