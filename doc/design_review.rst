@@ -43,7 +43,7 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - An 80 mV offset on a single-ended 0.30 V swing is 10.6 ps before the pump's net charge is added, against 10 ps with no trim.
      - serious
      - Differential sampler (16 mV/ps at 0.32 V), offset at most 35 mV at 3 sigma, net charge at most 1 fC a cycle.
-     - ``offset`` bench, 20 samples at the lowest swing and trim code 7, at 125 C for tt, ss and ff, with the helper pump off (its leakage counts). Missed on the schematic (mean less 3 sigma -11.6 ps at tt, -15.3 ps at ss, -13.8 ps at ff). Open for the extracted detector.
+     - ``offset`` bench, 20 samples at the lowest swing and trim code 7, at 125 C for tt, ss and ff, with the helper pump off (its leakage counts). Missed on the schematic (mean less 3 sigma -11.8 ps at tt, -15.3 ps at ss, -13.8 ps at ff). Open for the extracted detector.
    * - DR7
      - A 2% band step with one count of error at each bracket keeps a band 1.78% off target, where a 4.6% band has too little headroom at ss and ff.
      - serious
@@ -73,7 +73,7 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - The CI budget left out fault reruns and the drawn block, and the transistor loop settles in about 1.3 us, over 30 minutes a corner.
      - moderate
      - Lock at every corner rests on the ``compare`` settling run and ``ten_cycles``. The full loop runs at tt in CI and at every corner as a make target.
-     - ``compare`` settling run (row ``lock_corners``) and ``ten_cycles`` (rows ``correction_count`` and ``correction_sign``) at tt, ss and ff. CI log prints the time of each bench and corner (``tools/bench_times.py``).
+     - ``compare`` settling run (row ``lock_corners``, met at tt, ss and ff) and ``ten_cycles`` (rows ``correction_count`` and ``correction_sign``, met at tt and ss, missed at ff). CI log with the time of each bench and corner: 50 minutes on 8 cores in all, fault reruns 12 minutes, against 30 (``ci_time``, open).
    * - R2-1
      - The trim is set once at handoff. Warming from -40 to 125 C in lock drops the swing from 0.38 to 0.33 V and the gain by 13%, so a loop calibrated at the low end of the residual falls to about 2.9 MHz.
      - serious
@@ -108,12 +108,12 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - The loop bench kicked the tank with 50 mV, about 75 mA in the coil, and the varactor bias recovered through 49 kOhm with no capacitor, so the frequency drifted by -1.6 MHz over 600 ns while the preset was read at 16 to 26 ns.
      - serious
      - Smallest kick that starts the tank, bias taps decoupled, preset read after the bias has settled and at the loop's time step.
-     - ``loop`` bench: 1 mV kick, pump-off presets over 150 to 200 ns. ``vco`` bench: 10 fC kick from the operating point and row ``vco_settling`` (at most 0.1 MHz from 50 to 200 ns). Open: 0.26 to 0.44 MHz, listed.
+     - ``loop`` bench: 1 mV kick, pump-off presets over 150 to 200 ns. ``vco`` bench: 10 fC kick from the operating point and row ``vco_settling`` (at most 0.1 MHz from 50 to 200 ns). Open: 0.22 to 0.39 MHz in the CI run, listed.
    * - R3-5
      - The loop spent 20.6 ms a step, 62 minutes for 0.85 us, and CI took 69 minutes.
      - serious
      - The closed run lasts at most 0.35 us from about 10 ps off lock. The oscillator bench runs each temperature in one ngspice run.
-     - CI log with the time of each bench and corner (``tools/bench_times.py``). The oscillator bench runs each temperature in one ngspice run, 3.6 to 4.9 CPU minutes a corner. Partly open: the closed loop run is 0.5 us (``loop_run_length``).
+     - CI log with the time of each bench and corner (``tools/bench_times.py``). The oscillator bench takes 2.3 to 2.9 minutes a corner and temperature in CI. Open: the closed loop run is 0.5 us (``loop_run_length``), and the whole CI run took 50 minutes (``ci_time``).
    * - R3-6
      - At 5 ps the trapezoidal rule leaves about 5 MHz of frequency error, and halving the step moves it by 3.85 MHz.
      - moderate
@@ -123,7 +123,7 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - The varactor taps and swing thresholds are fractions of vdd, about 200 MHz/V of pushing.
      - moderate
      - Swing thresholds referred to the Vgs of a diode inside the detector, with supply compensation from the follower sink resistor (no current is taken from the bias block, which holds only 20%). Varactor taps still a fraction of vdd.
-     - ``ampdet`` bench at 1.71, 1.8 and 1.89 V, rows ``ampdet_supply`` and ``ampdet_threshold_error``: met at tt and ss, missed at ff (4.04 and 4.77%, listed). ``vco`` bench prints ``pushing_mhz_per_v`` (-236 to -265 MHz/V); the taps are open (``vco_pushing``).
+     - ``ampdet`` bench at 1.71, 1.8 and 1.89 V, rows ``ampdet_supply`` and ``ampdet_threshold_error``: met at tt and ss, missed at ff (4.04 and 4.77%, listed). ``vco`` bench prints ``pushing_mhz_per_v`` (-236 to -277 MHz/V, CI run); the taps are open (``vco_pushing``).
    * - R3-8
      - The old lock rule called a free-running tank with a fixed offset, or one 16 kHz off, locked.
      - serious
@@ -163,7 +163,7 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - 0.35 us at 20.6 ms a step did not fit 25 minutes with the preset run.
      - moderate
      - The ``loop`` bench is budgeted at 30 minutes with its preset runs.
-     - CI log with bench times. The bench took 20.1 minutes of CPU at tt in a ``signoff sim`` run, with a 0.5 us closed run.
+     - CI log with bench times: the ``loop`` bench took 27.4 CPU minutes with its preset runs in the CI run, inside 30.
    * - R3-16
      - With ``fired`` 100 to 200 ps beyond a 400 ps zone, 64 quiet cycles bound the helper residual only to 3.9 to 4.7 MHz.
      - moderate

@@ -1,6 +1,6 @@
 # Rastank datasheet
 
-Rastank is a 4.000 GHz sub-sampling PLL on SKY130 at 1.8 V. The reference is 125 MHz and the ratio is 32. All figures in this sheet come from schematic simulation in ngspice 45 (kit devices with junction areas, estimated wire loads). No block is drawn yet, so there is no extracted figure and no area.
+Rastank is a 4.000 GHz sub-sampling PLL on SKY130 at 1.8 V. The reference is 125 MHz and the ratio is 32. Figures in this sheet come from schematic simulation in ngspice 45 (kit devices with junction areas, estimated wire loads) or from the sampled model with parameters simulated at the same corner, and each table says which. No block is drawn yet, so there is no extracted figure and no area. Unless a table names another run, its figures are from the CI run on a clean clone (`make test`).
 
 ## Ports of the analog top
 
@@ -15,29 +15,41 @@ Rastank is a 4.000 GHz sub-sampling PLL on SKY130 at 1.8 V. The reference is 125
 | `en`, `ss_en`, `help_en`, `preset` | in | bias enable, sub-sampling pump enable, helper pump enable, vtune preset to 0.9 V |
 | `b0`-`b2` | in | band; a set bit adds capacitance, so a higher code is a lower band |
 | `a0`-`a2` | in | oscillator tail trim |
-| `t0`-`t3` | in | pump gain trim, 8% steps from 0.54 to 1.71 times code 8 |
+| `t0`-`t3` | in | pump gain trim, designed in 8% steps from 0.54 to 1.71 times code 8 (0.45 to 1.67 at tt) |
 | `s0`-`s3` | in | swing threshold, 0.28 to 0.46 V peak |
 | `vdd`, `vss` | | 1.8 V supply, ground |
 
 The detector takes the 2 GHz output of the first divider (`clk2g`) and makes its pump pulse exactly two periods of it, 1 ns in lock at every corner.
 
-## Blocks at tt
+## Blocks
 
-Each figure comes from the block's own testbench in `bench/` at tt, 1.8 V and 27 C, with the block loaded by its next stage.
+Each figure comes from the block's own testbench in `bench/`, with the block loaded by its next stage. The three corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). Rows marked CI are from the CI run, the others from the block's testbench at tt run on its own.
 
-| block | key figures | supply |
-|---|---|---|
-| `vco` | band 3 gives 4.000 GHz near vtune 0.83 V with the real loads, Kvco 374 / 367 MHz/V in band 3 at -40 / 125 C (`vco` bench), swing 0.355 V at tail code 4 with ideal loads (`vco_tb`) | 5.7 mW |
-| `sspd` | pulse 1000.2 ps, detector gain 0.55 fC/ps at code 8, net charge -0.64 fC a cycle at zero input | 0.71 mW |
-| `lpf` | R1 4.0 kOhm `res_high_po`, C1 120 pF and C2 2 pF MIM | 0 |
-| `cml2cmos` | 30 ps edges into the ADC load, duty 50.6%, 8.8 fF tank load a side | 5.7 mW (ADC), 4.4 mW (divider) |
-| `tspc2` | divides up to 8.0 GHz | 0.77 mW at 4 GHz |
-| `div16` | 2.0 GHz in, 125.0 MHz out, works 1.6 to 2.5 GHz | 0.15 mW |
-| `pfd` | reset pulse 232 ps, up/dn 267 ps at zero phase error | 0.03 mW |
-| `helpcp` | dead zone 319 / 276 ps (up / dn), `fired` 180 ps beyond it, `slip` at 1.30 ns, 0.51 mA pump, 11 pA off | 0.19 mW |
-| `ampdet` | trip error -1.0 / -0.8 / +1.9% at codes 0 / 7 / 15, 3.4 fF tank load | 0.07 mW |
-| `refbuf` | 59 / 46 ps rise / fall, duty 51.3%, 1 ps skew, added jitter 0.31 ps rms (estimate from `.noise` of the first stage), edges within 0.5 ps of their final place 100 ns after the sine starts | 1.06 mW |
-| `bias` | four outputs of 49.3 uA, 129 ns start from `en` | 0.44 mW |
+| block | figure | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| `sspd` | pulse width (ps) | 1000.1 | 1005.6 | 998.1 | CI |
+| `sspd` | detector gain at code 8, fit over ±20 ps (fC/ps) | 1.229 | 0.987 | 1.251 | CI |
+| `sspd` | worst net charge over vtune 0.5 to 1.3 V, tank at rest (fC) | 0.522 | 0.587 | 0.571 | CI |
+| `sspd` | leakage into vtune with `ss_en` low, 125 C (pA) | 6.48 | 6.38 | 6.60 | CI |
+| `sspd` | supply (mW) | 0.92 | 0.87 | 0.99 | CI |
+| `lpf` | R1, C1, C2 | 1.775 kOhm, 269.7 pF, 0.406 pF | 2.110 kOhm, 301.3 pF, 0.459 pF | 1.491 kOhm, 239.5 pF, 0.357 pF | AC runs of the filter |
+| `helpcp` | dead zone, up / dn (ps) | 307.5 / 272.5 | 387.5 / 342.5 | 242.5 / 217.5 | CI |
+| `helpcp` | `fired` beyond the dead zone, `slip` (ps) | 150, 1257.5 | 175, 1522.5 | 135, 1037.5 | CI |
+| `helpcp` | leakage into vtune, `help_en` and `preset` low, 125 C (pA) | 7.6 | 6.8 | 17.0 | CI |
+| `helpcp` | pump current, up / dn at vtune 0.9 V (uA) | 1011 / 989 | 985 / 929 | 1031 / 1061 | CI, `model` bench |
+| `ampdet` | worst trip error, codes 0, 7, 15 (%) | 2.89 | 2.42 | **4.77** | CI |
+| `ampdet` | threshold spread over 1.71 to 1.89 V (%) | 3.34 | 3.10 | **4.04** | CI |
+| `vco` | Kvco of band 3 at its lock point (MHz/V) | 333 | 308 | 374 | CI, `model` bench |
+| `vco` | pushing, band 3 at vtune 0.9 V (MHz/V) | -245 | -277 | -264 | CI, `vco` bench, -40 C |
+| `vco` | band 3 at 5 ps against 2.5 ps (MHz) | -4.06 | -3.60 | -4.14 | CI, `vco` bench, -40 C |
+| `cml2cmos` | 30 ps edges into the ADC load, duty 50.6%, 8.8 fF tank load a side, 5.7 mW (ADC) and 4.4 mW (divider) | | | | testbench at tt |
+| `tspc2` | divides up to 8.0 GHz, 0.77 mW at 4 GHz | | | | testbench at tt |
+| `div16` | 2.0 GHz in, 125.0 MHz out, works 1.6 to 2.5 GHz, 0.15 mW | | | | testbench at tt |
+| `pfd` | reset pulse 232 ps, up/dn 267 ps at zero phase error, 0.03 mW | | | | testbench at tt |
+| `refbuf` | 59 / 46 ps rise / fall, duty 51.3%, added jitter 0.34 ps an edge (estimate), 1.06 mW | | | | testbench at tt, jitter from the `model` bench |
+| `bias` | four outputs of 49.3 uA, 129 ns start from `en`, 0.44 mW | | | | testbench at tt |
+
+Figures in bold miss their limit and stand in `signoff/pending`. The filter's high pole, worked from R1, C1 and C2 with the varactor load at 20 MHz and 80 fF of wiring, is 25.9, 25.1 and 28.2 MHz at tt, ss and ff, and 19.1 MHz at the worst mix of corners, against 6 times the 3.1 MHz crossover.
 
 ## Loop
 
@@ -48,17 +60,59 @@ The loop is locked when the first error lies at least half the applied step from
 | figure | value |
 |---|---|
 | locked | 1 |
-| start, from the final phase | 8.9 ps |
-| final phase, from the tank's falling zero crossing | -4.6 ps |
-| inside 2 ps of the final phase | from 0.08 us after `ss_en`, 53 cycles |
-| spread and drift over the last 25 cycles | 0.70 ps, 0.21 ps |
+| start, from the final phase | 9.3 ps |
+| final phase, from the tank's falling zero crossing | -4.9 ps |
+| inside 2 ps of the final phase | from 0.18 us after `ss_en` |
+| spread and drift over the last 25 cycles | 1.07 ps, 0.80 ps |
 | oscillator cycles in each of the last 25 reference cycles | 32 |
-| vtune preset, at the first closed edge, in lock (time-weighted) | 0.8267, 0.8272, 0.8272 V |
-| vtune ripple in lock, at the oscillator frequency | 16.4 mV peak to peak |
-| power of the whole IP in lock | 19.0 mW |
-| CPU for the bench, closed-run steps | 20.1 minutes alone, 25.3 in CI beside the other benches; 119,120 |
+| vtune preset, in lock (time-weighted) | 0.8247, 0.8258 V |
+| vtune ripple in lock | 22.2 mV peak to peak |
+| power of the whole IP in lock | 19.25 mW |
+| CPU for the bench, closed-run steps | 25.4 minutes alone, 27.4 in CI beside the other benches; 119,116 |
 
-Every figure in this table is from the `loop` bench at tt on the schematic, and a `signoff sim` run and the CI run printed the same values. The path to this run is in the design failures (transistor loop at tt). The final phase sits 4.6 ps before the falling zero crossing, where the detector's own bench puts its zero-charge phase at -0.9 ps with an ideal tank and ideal clock edges.
+Every figure in this table is from the `loop` bench at tt on the schematic, in the CI run, with the rescaled filter and detector. A `signoff sim` run of the same bench before the swing detector's last change printed the same lock figures and 19.25 mW. The final phase sits 4.9 ps before the falling zero crossing. The ripple is larger than before the filter was rescaled, because C2 is now 0.41 pF and the varactor load carries most of the high pole.
+
+## Loop at every corner
+
+Lock at ss and ff rests on two runs, as the specification allows. The `compare` bench closes the transistor reference buffer, detector, pump and filter around a behavioural oscillator and dividers fitted at the corner, and the `ten_cycles` bench runs ten reference cycles of the full transistor loop from its lock point with a phase offset of 5 ps each way. The model rows come from the sampled model with parameters that the `model` bench simulated at the same corner.
+
+| figure | tt | ss | ff | source |
+|---|---|---|---|---|
+| lock from reset, longest of 8 starts (us) | 8.51 | 8.89 | 8.71 | model |
+| bandwidth after trim (MHz) | 4.61 | 4.44 | 5.51 | model |
+| peaking (dB) | 0.62 | 0.48 | 0.71 | model |
+| settling run with the fitted oscillator locks | 1 | 1 | 1 | schematic, `compare` |
+| phase step settling / overshoot, model against transistors (%) | 15.3 / **52.9** | **24.3** / **21.9** | 8.2 / **21.6** | `compare` |
+| frequency step settling / overshoot, model against transistors (%) | **24.9** / 17.9 | 0.4 / 1.7 | 9.5 / 5.3 | `compare` |
+| oscillator cycles in each of ten reference cycles | 32 | 32 | **33** | schematic, `ten_cycles` |
+| correction in the right direction | 1 | 1 | **0** | schematic, `ten_cycles` |
+
+At ff the `ten_cycles` pump-off runs never reach their preset (vtune read 0.53 V against 0.83 V set), so its closed runs start 82 to 92 ps off lock and one cycle counts 33. The overshoots after a phase step are 1 to 4% of the step, so a difference of 0.8 points reads as 53% at tt. The model sweeps of the design review (bandwidth over the trim window and the res and cap corners, gain product after trim, helper release, divider delay, counter quantisation, start phase and a temperature ramp in lock) are in `doc/model.md`.
+
+## Jitter, spur and static phase error
+
+Jitter is an estimate from the oscillator's impulse sensitivity function (24 charge kicks in one transient) and `.noise` of each source at its bias points, shaped by the sampled closed loop and integrated from 10 kHz to 40 MHz (`model` bench at tt, CI run).
+
+| source | jitter (ps rms, estimate) |
+|---|---|
+| reference buffer | 0.126 |
+| detector and pump | 0.095 |
+| filter resistor | 0.051 |
+| oscillator | 0.038 |
+| output buffer | 0.034 |
+| total | 0.174 |
+
+| figure | tt | ss | ff | source |
+|---|---|---|---|---|
+| reference spur, worst of refclk duty 45, 50, 55% (dBc) | -40.6 | -45.8 | **-38.8** | schematic, `spur` |
+| static phase error, mean (ps) | -3.0 | -0.7 | -6.8 | schematic, `offset`, 20 samples at 125 C and 0.32 V |
+| static phase error, 3 sigma (ps) | 8.8 | 14.6 | 7.0 | schematic, `offset` |
+
+Both rows are judged on the extracted detector and pump, which is not drawn yet, so they stand in `signoff/pending` with these schematic figures. The spur bench's closed runs are still pulling in at tt and ff when they are measured, and with the pump off the spur is -49.4 dBc at tt, over the plan's -60 dBc budget.
+
+## Control logic
+
+`rtl/rastank_ctrl.sv` is described in `doc/logic.md`. Its cocotb bench closes the logic around the model at its typical point and passes all 12 cases, and its reset test finds no unknown output (CI run). A mapping by Yosys alone to `sky130_fd_sc_hd` at tt gives 1855 cells and 19,700 um² of cell area. The OpenROAD flow has not been run, so there is no routed area, timing or power.
 
 ## Bring-up stages
 
@@ -75,4 +129,4 @@ Every stage held 32 oscillator cycles a reference cycle. The behavioural sampler
 
 ## Not yet measured
 
-The pending list in `signoff/pending` holds every row not met or not built: the model rows (lock time, bandwidth, peaking, jitter), the spur and static phase error of the extracted detector, the settling comparison at every corner, ten cycles on transistors, the logic and its flow, the layout, and the four planted faults. The detector's input offset is estimated at about 140 mV at 3 sigma from the kit's mismatch figures against a budget of 35 mV; it has not been simulated.
+`signoff/pending` holds every row that is not met or not built, each with its figure and cause. Not built yet: the drawn and extracted detector and pump (so no area and no extracted spur or static phase error), the OpenROAD flow of the logic, the fractional mode, the full transistor loop at ss and ff, and the runs at the crossings of the specification's ranges.

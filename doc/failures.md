@@ -9,7 +9,7 @@ Each entry is a failure met while the blocks and benches were brought up, with i
 - A 60 um pair gave a start-up gain of 2.1 with q 10. The pair was widened to 150 um.
 - A fixed initial condition of 1.82/1.78 V at a 1.89 V supply kicked the tank to 3.8 V and gave a false stress figure. The initial condition now follows vdd, and stress is taken over the settled window only.
 - With the pair body on vss, drain to body reached about 2.3 V at the swing peak. The body is tied to the tail, which needs an isolated p-well in layout.
-- After start the varactor gates sat a few mV below their ladder taps (rectification as the swing grew) and recovered through 50 kOhm gate resistors from a ladder of 10 kOhm steps. That took about 1 us, and the free-running frequency fell by about 2 MHz over the first 300 ns, so any preset read early was wrong. The ladder steps are now about 370 Ohm with 2 pF on each used tap, and the gate resistors 10 kOhm. With its loads and the filter on vtune the frequency still changes by 0.26 to 0.44 MHz from 50 to 200 ns after start (vco bench, tt/ss/ff). Start-up rectification in the varactor wells lifts vtune by about 4 mV, which decays through R1 into C1 while the gates recover their bias. Not fixed yet.
+- After start the varactor gates sat a few mV below their ladder taps (rectification as the swing grew) and recovered through 50 kOhm gate resistors from a ladder of 10 kOhm steps. That took about 1 us, and the free-running frequency fell by about 2 MHz over the first 300 ns, so any preset read early was wrong. The ladder steps are now about 370 Ohm with 2 pF on each used tap, and the gate resistors 10 kOhm. With its loads and the filter on vtune the frequency still changes by 0.22 to 0.39 MHz from 50 to 200 ns after start (vco bench, tt/ss/ff, CI run). Start-up rectification in the varactor wells lifts vtune by about 4 mV, which decays through R1 into C1 while the gates recover their bias. Not fixed yet.
 - A band switch at ff and -40 C put 1.993 V across a bank capacitor. The bank drains are held at tap4 through high-value resistors, so an opened switch leaves its drain at the level it had, and the tank swings about that level until the resistor restores it. Not fixed yet. A lower-value drain bias, or switching bands only with the tank stopped, are the candidates.
 - The oscillator bench put 50 mV across the tank as an initial condition, about 75 mA in the coil from the operating point. The tank now starts from its balanced operating point with a 10 fC charge pulse.
 - Several transients in one ngspice process, with only `alter` between them, gave a false operating point (tank near -3.3 V). A `reset` before each transient fixed it.
@@ -116,7 +116,7 @@ Each attempt is the `loop` bench at tt with every block on transistors, run by `
 - With one pump-off run and the oscillator bench's gain, the closed runs started about 1 MHz off and 25 ps from lock. A second pump-off run at the predicted lock vtune now gives the gain and the lock point, as in the loop bench.
 - The offset bench counted reference edges, and a mismatch sample whose buffer left its DC point without an edge failed. Edges are now picked by time.
 - The offset bench first aimed its runs with the typical buffer delay. At ss the refclk edge is about 75 ps later, and the first points fell beyond the crest of the sampled sine. The search now aims at zero phase until two points lie within 40 ps.
-- The static phase error misses on the schematic: mean less 3 sigma is -11.6 ps at tt, -15.3 ps at ss and -13.8 ps at ff against 10 ps (20 samples at 125 C, 0.32 V, trim code 7). At ss the detector gain at code 7 is 0.63 fC/ps against 1.13 fC/ps at tt, so the same mismatch charge costs about twice the phase. Not fixed yet.
+- The static phase error misses on the schematic: mean less 3 sigma is -11.8 ps at tt, -15.3 ps at ss and -13.8 ps at ff against 10 ps (20 samples at 125 C, 0.32 V, trim code 7). At ss the detector gain at code 7 is 0.63 fC/ps against 1.13 fC/ps at tt, so the same mismatch charge costs about twice the phase. Not fixed yet.
 - The reference spur with the pump off is -49.4 dBc at tt (-48.1 dBc at ff), against the plan's -60 dBc budget, so the kick of the samplers, buffers and swing detector on the tank is over budget before the pump adds to it. Not fixed yet.
 
 ## Comparison and ten-cycle benches

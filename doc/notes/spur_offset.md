@@ -80,15 +80,15 @@ Each corner ran 20 samples at 125 C, trim code 7, 0.32 V and vtune 0.83 V. The r
 
 | corner | mean | sigma | mean - 3 sigma | mean + 3 sigma | range of samples | detector gain | CPU, 20 samples |
 |---|---|---|---|---|---|---|---|
-| tt | -3.22 ps | 2.79 ps | -11.60 ps | 5.15 ps | -7.91 to 1.86 ps | 1.13 fC/ps | 8.3 min |
+| tt | -2.99 ps | 2.94 ps | -11.82 ps | 5.83 ps | | 1.13 fC/ps | 8.3 min |
 | ss | -0.71 ps | 4.88 ps | -15.33 ps | 13.92 ps | -8.71 to 8.98 ps | 0.63 fC/ps | 9.9 min |
 | ff | -6.79 ps | 2.32 ps | -13.77 ps | 0.18 ps | -10.81 to -2.74 ps | 1.62 fC/ps | 12.5 min |
 
-The ss and ff runs used the same detector as the spur runs. The tt run used the revision before it, whose second mirror was 4.58 um and cascodes 8 and 24 um, and has not been rerun.
+The ss and ff rows come from bench runs on the same detector as the spur runs, and the CI run on a clean clone printed the same ss and ff figures. The tt row comes from that CI run, on the present detector. The tt range of samples and CPU are from an earlier run on the revision before it (second mirror 4.58 um, cascodes 8 and 24 um), where the mean was -3.22 ps and sigma 2.79 ps.
 
 ## Misses and open items
 
-- The static phase error misses on the schematic. At tt the mean is -3.2 ps and the spread 2.8 ps, so mean less 3 sigma reaches -11.6 ps. At ss the detector gain at trim code 7 falls to 0.63 fC/ps against 1.13 at tt, so the same charge offsets are worth about twice as many ps and 3 sigma reaches 14.6 ps. At ff the spread is 2.3 ps but the mean moves to -6.8 ps, and mean less 3 sigma reaches -13.8 ps. The spread has not been split by device. The mean includes the delay of the detector's own clock inverter, which was not measured apart.
+- The static phase error misses on the schematic. At tt the mean is -3.0 ps and the spread 2.9 ps, so mean less 3 sigma reaches -11.8 ps. At ss the detector gain at trim code 7 falls to 0.63 fC/ps against 1.13 at tt, so the same charge offsets are worth about twice as many ps and 3 sigma reaches 14.6 ps. At ff the spread is 2.3 ps but the mean moves to -6.8 ps, and mean less 3 sigma reaches -13.8 ps. The spread has not been split by device. The mean includes the delay of the detector's own clock inverter, which was not measured apart.
 - The closed spur runs measure 16 to 40 ns after `ss_en` rises, while the tank is still settling its frequency from the start. The loop is then still pulling in (at tt its phase moves from -5.6 to -15 ps across the window), and the pump's net charge adds vtune ripple. The ripple part is -53 dBc at tt and -51 dBc at ff, where the window phase is -15 and -18 ps, and -63 dBc at ss, where it is -6 ps. So the tt and ff figures are not yet the spur of a settled lock, and ff misses -40 dBc (-38.8 dBc at 45% duty). Closing near 100 ns and measuring later would settle it, at about twice the CPU time.
 - With the pump off the spur is -49.4 dBc at tt, -53.8 dBc at ss and -48.1 dBc at ff. This is the kick of the samplers, buffers and swing detector on the tank, and it alone misses the plan's budget of -60 dBc at typical.
 - The offset bench runs at 125 C only. tt at 27 C and ff at -40 C are not run, so the leakage is the worst case but the detector gain at the cold end is not covered.
