@@ -16,7 +16,7 @@ sys.path.insert(0, str(BENCH))
 
 import loop
 from rastank import measure, steps
-from rastank.deck import BEHAVIOURAL, BenchError, bits, code_sources, corner_from_env
+from rastank.deck import BEHAVIOURAL, TANK_NEXT_STAGES, BenchError, bits, code_sources, corner_from_env
 from rastank.raw import RawError, read_raw
 from rastank.spice import SpiceError, run_ngspice
 
@@ -52,20 +52,10 @@ FIT_LOADS = """
 xbias en ivco icml1 icml2 ihelp vdd 0 bias
 
 * NEXT STAGES OF THE TANK
-xadc vcop vcon clkp clkn icml1 vdd 0 cml2cmos
-xdbuf vcop vcon dclk dclkb icml2 vdd 0 cml2cmos
-xdiv2 dclk clk2g clk2gb vdd 0 tspc2
-xsspd vcop vcon refclk refclkb clk2g ss_en t0 t1 t2 t3 vtune vdd 0 sspd
-xamp vcop vcon lclk s0 s1 s2 s3 amp_hi vdd 0 ampdet
-xadcp 0 clkp 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
-xadcn 0 clkn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
-cw_clkp clkp 0 40f
-cw_clkn clkn 0 40f
-cw_vcop vcop 0 20f
-cw_vcon vcon 0 20f
+%s
 cw_dclk dclk 0 10f
 cw_clk2g clk2g 0 15f
-"""
+""" % TANK_NEXT_STAGES
 
 
 # OSCILLATOR AND DIVIDER FIT

@@ -6,7 +6,7 @@ from scipy.optimize import least_squares
 from model.params import BANDS, TAILS, LoopParams
 from model.trim import choose_tail, lock_point
 from rastank import measure as waves
-from rastank.deck import BenchError, bits, code_sources
+from rastank.deck import TANK_NEXT_STAGES, BenchError, bits, code_sources
 from rastank.raw import read_raw
 from rastank.spice import figures as parse_figures
 from rastank.spice import run_ngspice
@@ -47,22 +47,12 @@ OSCILLATOR = """
 * OSCILLATOR AND ITS NEXT STAGES
 xvco vcop vcon vtune b0 b1 b2 a0 a1 a2 ivco vdd 0 vco
 xlpf vtune 0 lpf
-xadc vcop vcon clkp clkn icml1 vdd 0 cml2cmos
-xdbuf vcop vcon dclk dclkb icml2 vdd 0 cml2cmos
-xdiv2 dclk clk2g clk2gb vdd 0 tspc2
-xsspd vcop vcon refclk refclkb clk2g ss_en t0 t1 t2 t3 vtune vdd 0 sspd
-xamp vcop vcon lclk s0 s1 s2 s3 amp_hi vdd 0 ampdet
-xadcp 0 clkp 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
-xadcn 0 clkn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
-cw_clkp clkp 0 40f
-cw_clkn clkn 0 40f
-cw_vcop vcop 0 20f
-cw_vcon vcon 0 20f
+%s
 cw_vtune vtune 0 30f
 i_cml1 vdd icml1 50u
 i_cml2 vdd icml2 50u
 i_vco vdd ivco 50u
-"""
+""" % TANK_NEXT_STAGES
 
 
 # REDUCTIONS

@@ -9,6 +9,21 @@ ROOT = Path(__file__).resolve().parent.parent
 BEHAVIOURAL = ROOT / "bench" / "behavioural"
 
 
+# The tank's next stages as the IP loads it: both buffers, the first divider, the detector, the
+# swing detector, the ADC sampler gates and the estimated wiring on the tank.
+TANK_NEXT_STAGES = """xadc vcop vcon clkp clkn icml1 vdd 0 cml2cmos
+xdbuf vcop vcon dclk dclkb icml2 vdd 0 cml2cmos
+xdiv2 dclk clk2g clk2gb vdd 0 tspc2
+xsspd vcop vcon refclk refclkb clk2g ss_en t0 t1 t2 t3 vtune vdd 0 sspd
+xamp vcop vcon lclk s0 s1 s2 s3 amp_hi vdd 0 ampdet
+xadcp 0 clkp 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
+xadcn 0 clkn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
+cw_clkp clkp 0 40f
+cw_clkn clkn 0 40f
+cw_vcop vcop 0 20f
+cw_vcon vcon 0 20f"""
+
+
 class BenchError(Exception):
     pass
 
