@@ -133,8 +133,7 @@ def fit_filter(frequencies, y):
 
 
 def load_admittance(frequencies, c_high, r_branch, c_branch):
-    s = 2j * np.pi * np.asarray(frequencies, dtype=float)
-    return s * c_high + s * c_branch / (1 + s * r_branch * c_branch)
+    return admittance(frequencies, r_branch, c_branch, c_high)
 
 
 def fit_load(frequencies, y):
