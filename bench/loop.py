@@ -32,14 +32,18 @@ F_TARGET = F_REF * RATIO
 
 # TIMING
 # The oscillator and the reference start at zero, and every run is the same until ss_en rises
-# in a low phase of refclk. The pump-off runs read the frequency over their last 50 ns. The
-# closed loop runs 0.5 us from ss_en, because its slow tail still drifts about 1 ps across the
-# last 25 cycles of a 0.35 us run.
+# in a low phase of refclk. The pump-off runs read the frequency over their last 40 or 50 ns.
+# The first only aims the second, so it ends one reference cycle after CLOSE_AT, while the
+# oscillator is still within about 0.15 MHz of its settled frequency. The closed loop runs 0.5 us
+# from ss_en, because its slow tail still drifts about 1 ps across the last 25 cycles of a 0.35 us run.
 REF_DELAY = 2e-9
 CLOSE_AT = 95.5e-9
-PRESET_STOP = 200e-9
-PRESET_FROM = 150e-9
+GUESS_STOP = 105e-9
+GUESS_FROM = 65e-9
+PRESET_STOP = 150e-9
+PRESET_FROM = 100e-9
 LOOP_TIME = 0.5e-6
+IC_TOLERANCE = 1e-3        # vtune at time zero against its .ic
 MAX_STEP = 5e-12           # fifty steps an oscillator cycle, the same in every run
 
 # LOCK TEST
@@ -55,16 +59,47 @@ STAGES = {
     "transistor": {},
 }
 
+# PUMP-OFF RUNS
+# The helper path (divider chain, PFD and helper pump) idles while the preset is read and is not
+# a load of the tank, so the pump-off runs cut it out at its bias input, its clock and its outputs.
+# This halves their cost a step. What stays is the pump's bias diode with its capacitor, and the
+# clock gates of the first divider stage (6 um at l=0.15) on clk2g.
+HELPER_PATH = ("xdiv16", "xfdiv", "xpfd", "xhelp", "cw_pdiv", "cw_up", "cw_dn")
+HELPER_STANDINS = """xhelpbias ihelp ihelp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
+xhelpcap ihelp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+cdivclk clk2g vss 10f
+rfired fired vss 1meg
+rslip slip vss 1meg
+rfdiv fdiv vss 1meg"""
+
 TOP_PORTS = ("refin clkp clkn fdiv lclk fired slip amp_hi en ss_en help_en preset "
              "b0 b1 b2 a0 a1 a2 t0 t1 t2 t3 s0 s1 s2 s3 vdd vss")
 
 
-def write_deck(corner, stage, vtune, ref_delay, stop, closed, name):
+def without_helper_path(top):
+    lines, found = [], set()
+    for line in top.splitlines():
+        fields = line.split()
+        if fields and fields[0] in HELPER_PATH:
+            found.add(fields[0])
+            continue
+        if fields and fields[0].lower() == ".ends":
+            lines.extend(HELPER_STANDINS.splitlines())
+        lines.append(line)
+    missing = set(HELPER_PATH) - found
+    if missing:
+        raise BenchError("the IP netlist has no %s" % ", ".join(sorted(missing)))
+    return "\n".join(lines) + "\n"
+
+
+def write_deck(corner, stage, vtune, ref_delay, stop, closed, name, helper=True):
     swaps = STAGES[stage]
     top = swap_cells((ROOT / "spice" / "rastank.spice").read_text(), swaps)
-    (corner.run_dir / "top.spice").write_text(top)
+    if not helper:
+        top = without_helper_path(top)
+    (corner.run_dir / ("%s_top.spice" % name)).write_text(top)
     includes = [".include %s" % corner.header, ".include %s" % corner.netlist,
-                ".include top.spice"]
+                ".include %s_top.spice" % name]
     includes += [".include %s" % (BEHAVIOURAL / ("%s.spice" % cell)) for cell in sorted(set(swaps.values()))]
 
     codes = {"en": 1, "help_en": 0, "preset": 0}
@@ -123,13 +158,18 @@ write %(name)s.raw
     return path
 
 
-def simulate(corner, stage, vtune, ref_delay, stop, closed, name):
-    deck = write_deck(corner, stage, vtune, ref_delay, stop, closed, name)
+def simulate(corner, stage, vtune, ref_delay, stop, closed, name, helper=True):
+    deck = write_deck(corner, stage, vtune, ref_delay, stop, closed, name, helper)
     log = run_ngspice(deck, corner.run_dir, timeout_s=4 * 3600)
     (corner.run_dir / ("%s.log" % name)).write_text(log)
     plot = read_raw(corner.run_dir / ("%s.raw" % name))[0]
     if plot["time"][-1] < stop * (1 - 1e-6):
         raise BenchError("%s stopped at %.3g s of %.3g s" % (name, plot["time"][-1], stop))
+
+    # When every operating-point method fails, ngspice falls back to a transient op that drops the .ic
+    start = plot["v(xchip.vtune)"][0]
+    if abs(start - vtune) > IC_TOLERANCE:
+        raise BenchError("%s started with vtune at %.4f V against its initial condition of %.4f V" % (name, start, vtune))
     return plot
 
 
@@ -142,15 +182,15 @@ def edges(plot, vdd):
     return reference, measure.crossings(t, tank, 0.0, "fall"), measure.crossings(t, tank, 0.0, "rise")
 
 
-def pump_off(corner, stage, vtune, ref_delay, name):
+def pump_off(corner, stage, vtune, ref_delay, name, stop=PRESET_STOP, read_from=PRESET_FROM):
     """Free-running frequency late in the run, and the error of the first edge after CLOSE_AT."""
-    plot = simulate(corner, stage, vtune, ref_delay, PRESET_STOP, False, name)
+    plot = simulate(corner, stage, vtune, ref_delay, stop, False, name, helper=False)
     reference, falling, _ = edges(plot, corner.vdd)
     if reference.size == 0:
         raise BenchError("no reference edge in %s" % name)
     t = plot["time"]
     tank = plot["v(xchip.vcop)"] - plot["v(xchip.vcon)"]
-    frequency = measure.frequency(t, tank, 0.0, PRESET_FROM, t[-1])
+    frequency = measure.frequency(t, tank, 0.0, read_from, t[-1])
     first_error = measure.phase_error(reference[:1], falling, 1.0 / frequency)[0]
     return frequency, first_error
 
@@ -217,7 +257,8 @@ def main():
     # PRESET VTUNE AND REFERENCE PHASE
     # Two pump-off runs put the oscillator on 4.000 GHz. The second samples at the lock phase,
     # so the sampler's kick on the tank is the one it gives in lock.
-    frequency, first_error = pump_off(corner, args.stage, VTUNE, REF_DELAY, "preset_guess")
+    frequency, first_error = pump_off(corner, args.stage, VTUNE, REF_DELAY, "preset_guess",
+                                       GUESS_STOP, GUESS_FROM)
     vtune = VTUNE - (frequency - F_TARGET) / KVCO
     delay = place_reference(REF_DELAY, first_error, frequency, F_TARGET, LOCK_PHASE)
     frequency_set, first_error = pump_off(corner, args.stage, vtune, delay, "preset")
