@@ -2,6 +2,7 @@
 """Ten reference cycles on transistors, started in lock with a small phase offset either way."""
 
 import argparse
+import math
 import resource
 import sys
 from pathlib import Path
@@ -23,32 +24,157 @@ OFFSETS = (5e-12, -5e-12)    # from the lock phase
 STAGE = "transistor"
 
 # TIMING
-# The pump-off runs end one reference cycle after CLOSE_AT, which is as late as the first
-# closed sample can fall, and read the frequency over their last 50 ns.
-PRESET_STOP = loop.CLOSE_AT + 1 / loop.F_REF + 1e-9
-PRESET_FROM = PRESET_STOP - 50e-9
-CLOSED_STOP = loop.CLOSE_AT + (CYCLES + 1.5) / loop.F_REF
+# ss_en rises 5.5 ns after the fifth reference edge, in a low phase of refclk. The tank's swing
+# has settled by then, and refbuf starts at its running bias (see buffer_bias), so the edges
+# drift by less than 2 ps. The tank frequency still falls by a few 0.1 MHz over the next
+# 100 ns, which both closed runs share. The pump-off runs end one reference cycle after
+# CLOSE_AT, as late as the first closed sample can fall.
+PERIOD = 1 / loop.F_REF
+CLOSE_AT = 39.5e-9
+PRESET_STOP = CLOSE_AT + PERIOD + 1e-9
+PRESET_FROM = CLOSE_AT - 20e-9
+CLOSED_STOP = CLOSE_AT + (CYCLES + 1.5) * PERIOD
+BIAS_STOP = 25 * PERIOD     # refbuf alone, whole periods
 SECANT_MIN = 0.02           # smallest vtune move that gives a usable Kvco
+IC_TOLERANCE = 1e-4         # first sample against the .ic, V
 
 
-def simulate(corner, vtune, ref_delay, stop, closed, name):
-    """The loop bench's deck, with the node between R1 and C1 saved as well."""
-    deck = loop.write_deck(corner, STAGE, vtune, ref_delay, stop, closed, name)
+def reference_source(delay):
+    """0.9 V +- 0.4 V sine, running from t = 0 so that refbuf can start at its running bias."""
+    return "vref ref_src 0 sin(0.9 0.4 %.9g %.9g)" % (loop.F_REF, delay - math.ceil(delay / PERIOD) * PERIOD)
+
+
+def replace_once(text, old, new):
+    if text.count(old) != 1:
+        raise BenchError("the loop deck does not hold exactly one %r" % old.strip())
+    return text.replace(old, new)
+
+
+def write_deck(corner, vtune, delay, stop, closed, name, bias):
+    """The loop bench's deck without the helper path, with its own reference, close time and start check.
+
+    The helper path idles in lock with help_en low and loads neither the tank nor the sampler.
+    """
+    deck = loop.write_deck(corner, STAGE, vtune, delay, stop, closed, name, helper=False)
     text = deck.read_text()
-    if "\nsave v(xchip.refclk)" not in text:
-        raise BenchError("the loop deck has no save line to extend")
-    deck.write_text(text.replace("\nsave v(xchip.refclk)", "\nsave v(xchip.xlpf.nz) v(xchip.refclk)"))
-    log = run_ngspice(deck, corner.run_dir, timeout_s=3600)
-    (corner.run_dir / ("%s.log" % name)).write_text(log)
+
+    old_source = "vref ref_src 0 sin(0.9 0.4 %g %g)" % (loop.F_REF, delay)
+    text = replace_once(text, old_source, reference_source(delay))
+    old_enable = "pwl(0 0 %g 0 %g " % (loop.CLOSE_AT, loop.CLOSE_AT + 100e-12)
+    text = replace_once(text, old_enable, "pwl(0 0 %g 0 %g " % (CLOSE_AT, CLOSE_AT + 100e-12))
+    text = replace_once(text, "\n.ic v(xchip.vtune)", "\n.ic v(xchip.xref.a)=%.6g v(xchip.vtune)" % bias)
+    text = replace_once(text, "\nsave v(xchip.refclk)", "\nsave v(xchip.xlpf.nz) v(xchip.refclk)")
+
+    # When the operating point fails, ngspice falls back to a transient op that drops every
+    # .ic. The run is paused after two steps, and ends there if vtune missed its preset.
+    old_run = "tran 1p %g 0 %g\n" % (stop, loop.MAX_STEP)
+    text = replace_once(text, old_run, """stop when time > %(check)g
+%(run)slet ic_miss = abs(v(xchip.vtune)[0] - %(vtune).6g)
+if ic_miss > %(tolerance)g
+  echo "initial condition missed"
+else
+  delete all
+  resume
+end
+""" % {"check": 2 * loop.MAX_STEP, "run": old_run, "vtune": vtune, "tolerance": IC_TOLERANCE})
+    deck.write_text(text)
+    return deck
+
+
+def simulate(corner, vtune, delay, stop, closed, name, bias):
+    """One run, retried from a vtune 0.3 mV higher while the operating point drops the .ic."""
+    for _ in range(3):
+        deck = write_deck(corner, vtune, delay, stop, closed, name, bias)
+        log = run_ngspice(deck, corner.run_dir, timeout_s=3600)
+        (corner.run_dir / ("%s.log" % name)).write_text(log)
+        if "initial condition missed" not in log:
+            break
+        print("%s: operating point dropped the .ic at vtune %.6g V" % (name, vtune), file=sys.stderr)
+        vtune += 3e-4
+    else:
+        raise BenchError("%s: the operating point dropped the .ic three times" % name)
     plot = read_raw(corner.run_dir / ("%s.raw" % name))[0]
     if plot["time"][-1] < stop * (1 - 1e-6):
         raise BenchError("%s stopped at %.3g s of %.3g s" % (name, plot["time"][-1], stop))
-    return plot
+    if abs(plot["v(xchip.vtune)"][0] - vtune) > IC_TOLERANCE:
+        raise BenchError("%s started at vtune %.6g V against %.6g V" % (name, plot["v(xchip.vtune)"][0], vtune))
+    return plot, vtune
 
 
-def pump_off(corner, vtune, ref_delay, name):
-    plot = simulate(corner, vtune, ref_delay, PRESET_STOP, False, name)
-    reference, falling, _ = loop.edges(plot, corner.vdd)
+def buffer_bias(corner):
+    """refbuf's input node over one period of its running state, from a run of refbuf alone.
+
+    The coupling node settles with about 17 ns, so a run from the operating point moves the
+    reference edges by 190 ps at first. Every later run starts that node where it runs instead.
+    """
+    deck = corner.run_dir / "refbuf_bias.sp"
+    deck.write_text("""Reference buffer running bias, corner %(corner)s
+.include %(header)s
+.include %(netlist)s
+vdd vdd 0 %(vdd)g
+%(source)s
+rref ref_src refin 50
+cpad refin 0 2p
+xref refin refclk refclkb vdd 0 refbuf
+* sspd, the logic clock divider and the wiring of the analog top
+cw_refclk refclk 0 80f
+cw_refclkb refclkb 0 40f
+.options method=trap
+.control
+set num_threads=1
+save v(xref.a)
+tran 1p %(stop)g 0 %(step)g
+write refbuf_bias.raw
+.endc
+.end
+""" % {"corner": corner.name, "header": corner.header, "netlist": corner.netlist, "vdd": corner.vdd,
+       "source": reference_source(0.0), "stop": BIAS_STOP, "step": loop.MAX_STEP})
+    log = run_ngspice(deck, corner.run_dir, timeout_s=600)
+    (corner.run_dir / "refbuf_bias.log").write_text(log)
+    plot = read_raw(corner.run_dir / "refbuf_bias.raw")[0]
+    if plot["time"][-1] < BIAS_STOP * (1 - 1e-6):
+        raise BenchError("refbuf_bias stopped at %.3g s" % plot["time"][-1])
+    return plot["time"], plot["v(xref.a)"]
+
+
+def bias_at(t, a, delay):
+    """The node's value at t = 0 of a run whose reference is delayed by `delay`.
+
+    The record's reference has no delay, and the record ends on a whole period, so a delay
+    moves the sample back into its last period by that much.
+    """
+    t = np.asarray(t, dtype=float)
+    a = np.asarray(a, dtype=float)
+    if t.size < 2 or t.shape != a.shape or not np.all(np.diff(t) > 0):
+        raise ValueError("the bias record is garbled")
+    if t[-1] < 2 * PERIOD:
+        raise ValueError("the bias record is shorter than two periods")
+    return float(np.interp(t[-1] - delay % PERIOD, t, a))
+
+
+def edges(plot, vdd):
+    """Reference edges after CLOSE_AT, and the falling and rising zero crossings of vcop - vcon."""
+    t = plot["time"]
+    reference = measure.crossings(t, plot["v(xchip.refclk)"], vdd / 2, "rise")
+    tank = plot["v(xchip.vcop)"] - plot["v(xchip.vcon)"]
+    return (reference[reference > CLOSE_AT], measure.crossings(t, tank, 0.0, "fall"),
+            measure.crossings(t, tank, 0.0, "rise"))
+
+
+def place_reference(delay, first_error, frequency, frequency_next, target):
+    """Reference delay that puts the next run's first closed sample `target` after a falling crossing.
+
+    The next run starts from the same state at another vtune, so by CLOSE_AT its tank has
+    gained (frequency_next - frequency) * CLOSE_AT cycles and its crossings come that much earlier.
+    """
+    period = 1.0 / loop.F_TARGET
+    advance = CLOSE_AT * (frequency_next - frequency) / frequency
+    return delay + (target - first_error - advance) % period
+
+
+def pump_off(corner, vtune, delay, name, bias):
+    plot, vtune = simulate(corner, vtune, delay, PRESET_STOP, False, name, bias)
+    reference, falling, _ = edges(plot, corner.vdd)
     if reference.size == 0:
         raise BenchError("no reference edge after closing in %s" % name)
     t = plot["time"]
@@ -56,32 +182,34 @@ def pump_off(corner, vtune, ref_delay, name):
     frequency = measure.frequency(t, tank, 0.0, PRESET_FROM, t[-1])
     first_error = measure.phase_error(reference[:1], falling, 1.0 / frequency)[0]
     vtune_read = measure.time_average(t, plot["v(xchip.vtune)"], PRESET_FROM, t[-1])
-    return frequency, first_error, vtune_read
+    return frequency, first_error, vtune, vtune_read
 
 
-def cycle_figures(plot, vdd):
-    """Counts, phase errors and filter moves over the first CYCLES closed reference cycles."""
-    t = plot["time"]
-    reference, falling, rising = loop.edges(plot, vdd)
-    if reference.size < CYCLES + 1:
-        raise BenchError("only %d reference edges after closing" % reference.size)
-    reference = reference[:CYCLES + 1]
-    counts = measure.cycle_counts(reference, rising)
+def segment_figures(t, vtune, zero, reference, falling, rising):
+    """Counts, phase errors and filter moves over the reference edges given, CYCLES + 1 of them."""
+    if reference.size != CYCLES + 1:
+        raise ValueError("a segment needs %d reference edges, not %d" % (CYCLES + 1, reference.size))
     errors = measure.phase_error(reference, falling, 1.0 / loop.F_TARGET)
 
     # vtune is averaged over a whole reference cycle so the pump pulse and the sampler kick drop out
-    cycle = 1.0 / loop.F_REF
-    vtune = plot["v(xchip.vtune)"]
-    zero = plot["v(xchip.xlpf.nz)"]
-    before = measure.time_average(t, vtune, reference[0] - cycle, reference[0])
+    before = measure.time_average(t, vtune, reference[0] - PERIOD, reference[0])
     after = measure.time_average(t, vtune, reference[-2], reference[-1])
     return {
-        "counts": counts,
+        "counts": measure.cycle_counts(reference, rising),
         "errors": errors,
+        "vtune_start": before,
         "vtune_move": after - before,
-        "zero_move": float(np.interp(reference[-1], t, zero) - np.interp(reference[0] - cycle / 2, t, zero)),
+        "zero_move": float(np.interp(reference[-1], t, zero) - np.interp(reference[0] - PERIOD / 2, t, zero)),
         "phase_move": errors[-1] - errors[0],
     }
+
+
+def cycle_figures(plot, vdd):
+    reference, falling, rising = edges(plot, vdd)
+    if reference.size < CYCLES + 1:
+        raise BenchError("only %d reference edges after closing" % reference.size)
+    return segment_figures(plot["time"], plot["v(xchip.vtune)"], plot["v(xchip.xlpf.nz)"],
+                           reference[:CYCLES + 1], falling, rising)
 
 
 def main():
@@ -90,32 +218,41 @@ def main():
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {}
 
+    # REFERENCE BUFFER BIAS
+    bias_t, bias_a = buffer_bias(corner)
+
     # PRESET VTUNE AND REFERENCE PHASE
-    # Each step starts from the vtune that the run read, not the one it was given, because at ff
-    # the operating point put vtune at 0.53 V against an initial condition of 0.83 V.
-    frequency, first_error, vtune_read = pump_off(corner, loop.VTUNE, loop.REF_DELAY, "preset_guess")
-    vtune = vtune_read - (frequency - loop.F_TARGET) / loop.KVCO
-    delay = loop.place_reference(loop.REF_DELAY, first_error, frequency, loop.F_TARGET, loop.LOCK_PHASE)
-    frequency_set, first_error, vtune_set = pump_off(corner, vtune, delay, "preset")
+    delay = loop.REF_DELAY
+    frequency, first_error, vtune_guess, vtune_read = pump_off(
+        corner, loop.VTUNE, delay, "preset_guess", bias_at(bias_t, bias_a, delay))
+    vtune = vtune_guess - (frequency - loop.F_TARGET) / loop.KVCO
+    delay = place_reference(delay, first_error, frequency, loop.F_TARGET, loop.LOCK_PHASE)
+    frequency_set, first_error, vtune_set, vtune_set_read = pump_off(
+        corner, vtune, delay, "preset", bias_at(bias_t, bias_a, delay))
     kvco = loop.KVCO
-    if abs(vtune_set - vtune_read) > SECANT_MIN:
-        kvco = (frequency_set - frequency) / (vtune_set - vtune_read)
-    vtune_lock = vtune_set - (frequency_set - loop.F_TARGET) / kvco
-    figures.update({"f_guess_ghz": frequency / 1e9, "vtune_guess_read_v": vtune_read,
-                    "f_preset_ghz": frequency_set / 1e9, "vtune_preset_read_v": vtune_set,
-                    "kvco_mhz_per_v": kvco / 1e6, "vtune_preset_v": vtune_lock})
+    if abs(vtune_set - vtune_guess) > SECANT_MIN:
+        kvco = (frequency_set - frequency) / (vtune_set - vtune_guess)
     if not 0 < kvco < 2e9:
         raise BenchError("the pump-off runs give a Kvco of %.3g Hz/V" % kvco)
+    vtune_lock = vtune_set - (frequency_set - loop.F_TARGET) / kvco
+    figures.update({"f_guess_ghz": frequency / 1e9, "vtune_guess_v": vtune_guess,
+                    "vtune_guess_read_v": vtune_read, "f_preset_ghz": frequency_set / 1e9,
+                    "vtune_set_v": vtune_set, "vtune_set_read_v": vtune_set_read,
+                    "kvco_mhz_per_v": kvco / 1e6})
+
+    figures["vtune_preset_v"] = vtune_lock
 
     # TEN CLOSED CYCLES EITHER WAY
     runs = []
     for offset in OFFSETS:
         name = "closed_%s" % ("late" if offset > 0 else "early")
-        delay_run = loop.place_reference(delay, first_error, frequency_set, loop.F_TARGET, loop.LOCK_PHASE + offset)
-        plot = simulate(corner, vtune_lock, delay_run, CLOSED_STOP, True, name)
+        delay_run = place_reference(delay, first_error, frequency_set, loop.F_TARGET, loop.LOCK_PHASE + offset)
+        plot, vtune_run = simulate(corner, vtune_lock, delay_run, CLOSED_STOP, True, name,
+                                   bias_at(bias_t, bias_a, delay_run))
         run = cycle_figures(plot, corner.vdd)
         runs.append(run)
         label = "plus" if offset > 0 else "minus"
+        figures["%s_vtune_preset_v" % label] = vtune_run
         figures["%s_start_phase_ps" % label] = run["errors"][0] * 1e12
         figures["%s_phase_move_ps" % label] = run["phase_move"] * 1e12
         figures["%s_vtune_move_mv" % label] = run["vtune_move"] * 1e3

@@ -1,0 +1,106 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+import ten_cycles as tc
+
+PERIOD = tc.PERIOD
+TANK = 1 / 4e9
+
+
+# REFERENCE BUFFER BIAS
+def test_bias_at_reads_back_by_the_delay():
+    t = np.linspace(0, 4 * PERIOD, 4001)
+    a = 0.9 + 0.1 * np.sin(2 * np.pi * t / PERIOD)
+    assert tc.bias_at(t, a, 0.0) == pytest.approx(0.9, abs=1e-6)
+    # a quarter period of delay reads the record a quarter period before its end
+    assert tc.bias_at(t, a, PERIOD / 4) == pytest.approx(0.8, abs=1e-6)
+    assert tc.bias_at(t, a, 3 * PERIOD / 4) == pytest.approx(1.0, abs=1e-6)
+    assert tc.bias_at(t, a, PERIOD + PERIOD / 4) == pytest.approx(0.8, abs=1e-6)
+
+
+@pytest.mark.parametrize("t, a", [
+    (np.array([]), np.array([])),
+    (np.linspace(0, PERIOD, 10), np.zeros(10)),
+    (np.linspace(0, 4 * PERIOD, 10)[::-1], np.zeros(10)),
+    (np.linspace(0, 4 * PERIOD, 10), np.zeros(9)),
+])
+def test_bias_at_refuses_a_garbled_record(t, a):
+    with pytest.raises(ValueError):
+        tc.bias_at(t, a, 0.0)
+
+
+# SEGMENTS
+def segment(first_error, error_step, extra_cycle_at=None):
+    """Reference edges and tank crossings with the error moving by error_step a cycle."""
+    reference = 100e-9 + PERIOD * np.arange(tc.CYCLES + 1)
+    errors = first_error + error_step * np.arange(tc.CYCLES + 1)
+    falling = list(np.concatenate([r - e + TANK * np.arange(-16, 16) for r, e in zip(reference, errors)]))
+    rising = [f + TANK / 2 for f in falling]
+    if extra_cycle_at is not None:
+        rising.append(reference[extra_cycle_at] + 1e-12)
+    t = np.linspace(90e-9, reference[-1] + 2e-9, 20001)
+    return t, reference, np.array(sorted(falling)), np.array(sorted(rising))
+
+
+def test_segment_figures_known_moves():
+    t, reference, falling, rising = segment(4e-12, -0.5e-12)
+    vtune = 0.8 - 1e3 * (t - t[0])      # falls 1 mV a microsecond
+    zero = 0.8 + 2e3 * (t - t[0])
+    run = tc.segment_figures(t, vtune, zero, reference, falling, rising)
+    assert np.all(run["counts"] == 32)
+    assert run["errors"][0] == pytest.approx(4e-12, abs=1e-15)
+    assert run["phase_move"] == pytest.approx(-5e-12, abs=1e-15)
+    # vtune from the cycle before the first edge to the last cycle, nine and a half cycles apart
+    assert run["vtune_move"] == pytest.approx(-1e-3 * 1e6 * 10 * PERIOD, rel=1e-3)
+    assert run["zero_move"] == pytest.approx(2e-3 * 1e6 * 10.5 * PERIOD, rel=1e-3)
+
+
+def test_segment_figures_see_an_extra_cycle():
+    t, reference, falling, rising = segment(0.0, 0.0, extra_cycle_at=3)
+    run = tc.segment_figures(t, np.zeros_like(t), np.zeros_like(t), reference, falling, rising)
+    assert run["counts"].tolist() == [32, 32, 32, 33] + [32] * 6
+
+
+def test_segment_figures_need_eleven_edges():
+    t, reference, falling, rising = segment(0.0, 0.0)
+    with pytest.raises(ValueError):
+        tc.segment_figures(t, np.zeros_like(t), np.zeros_like(t), reference[:-1], falling, rising)
+
+
+def closed_plot(first_error, cycles):
+    reference = tc.CLOSE_AT + 2e-9 + PERIOD * np.arange(cycles + 1)
+    falling = np.sort(np.concatenate([r - first_error + TANK * np.arange(-16, 16) for r in reference]))
+    t = np.linspace(0, reference[-1] + 2e-9, 100001)
+    ref_wave = np.zeros_like(t)
+    for r in reference:
+        ref_wave[(t >= r) & (t < r + PERIOD / 2)] = 1.8
+    phase = np.interp(t, falling, np.arange(falling.size))
+    return {"time": t, "v(xchip.refclk)": ref_wave,
+            "v(xchip.vcop)": 1.8 - 0.1 * np.sin(2 * np.pi * phase), "v(xchip.vcon)": np.full_like(t, 1.8),
+            "v(xchip.vtune)": np.full_like(t, 0.8), "v(xchip.xlpf.nz)": np.full_like(t, 0.8)}
+
+
+@pytest.mark.parametrize("first_error", [5e-12, -5e-12])
+def test_cycle_figures_from_a_plot(first_error):
+    run = tc.cycle_figures(closed_plot(first_error, tc.CYCLES), 1.8)
+    assert run["errors"][0] == pytest.approx(first_error, abs=1e-12)
+    assert np.all(run["counts"] == 32)
+    assert run["vtune_move"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_cycle_figures_refuse_a_short_run():
+    with pytest.raises(tc.BenchError):
+        tc.cycle_figures(closed_plot(0.0, tc.CYCLES - 1), 1.8)
+
+
+# REFERENCE
+def test_reference_source_runs_from_time_zero_with_the_phase_of_its_delay():
+    fields = tc.reference_source(2.1e-9).split("(")[1].rstrip(")").split()
+    assert [float(f) for f in fields[:3]] == [0.9, 0.4, 125e6]
+    assert float(fields[3]) == pytest.approx(2.1e-9 - PERIOD, abs=1e-15)
+    assert float(tc.reference_source(0.0).split()[-1].rstrip(")")) == 0.0

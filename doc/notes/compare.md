@@ -1,6 +1,6 @@
 # Model against transistors, and ten cycles in lock
 
-The full transistor loop costs about 20 CPU-minutes a microsecond, so lock at ss and ff rests on two shorter runs. The `compare` bench closes the sub-sampling loop on the transistor reference buffer, detector, pump and filter around a behavioural oscillator and dividers fitted at the corner, and holds its phase and frequency steps against the sampled model. The `ten_cycles` bench runs every analog block on transistors for ten reference cycles from lock and checks the cycle count and the sign of the correction.
+The full transistor loop costs about 20 CPU-minutes a microsecond, so lock at ss and ff rests on two shorter runs. The `compare` bench closes the sub-sampling loop on the transistor reference buffer, detector, pump and filter around a behavioural oscillator and dividers fitted at the corner, and holds its phase and frequency steps against the sampled model. The `ten_cycles` bench runs the oscillator, its loads and the sub-sampling loop on transistors for ten reference cycles from lock and checks the cycle count and the sign of the correction.
 
 ## compare
 
@@ -10,13 +10,21 @@ The full transistor loop costs about 20 CPU-minutes a microsecond, so lock at ss
 
 | parameter | source in the bench |
 |---|---|
-| band | the model's band search on its band runs |
-| lock vtune, Kvco | quadratic through three vtune levels of the transistor oscillator with its real loads (cml2cmos twice, tspc2, sspd, ampdet, bias), 50 ns a level, read over the last 30 ns |
+| band | the model's band search on its band runs (tail 5) |
+| lock vtune, Kvco | quadratic through three vtune levels of the transistor oscillator with its real loads (cml2cmos twice, tspc2, sspd, ampdet, bias), 50 ns a level, read over the last 30 ns, centred on the band's frequency at 0.9 V and 350 MHz/V |
 | swing A | mean single-ended peak over the same windows |
 | divider delay | rising tank crossing to the next `clk2g` edge of the transistor tspc2 in the same run |
 | vtune load | shunt C and R-C branch from the model's AC run of the oscillator on vtune, cross-checked by the charge into vtune after a 60 mV step of the fit run |
 
 The tail and trim codes are the loop bench's presets (tail 5, trim 8), and the model is evaluated at the same codes and band.
+
+### Model parameters
+
+The model's block runs (`model/blocks.py`) run with the tail and trim codes fixed at 5 and 8, and two of them are shared with this bench so that the model describes the loop that the bench closes:
+- The model's Kvco runs are the oscillator fit above. The model's Kvco and its shape come from the three levels, so the model and the fitted oscillator have the same gain at the same vtune, bias and loads.
+- The detector runs take the refclk ramp and the `clk2g` timing of the placement run. The ramp is the 20 to 80% rise of refclk over 0.6. `clk2g` follows the tank, so its timing against refclk is moved by the tank's move from the placement run to the lock phase. The detector runs are made at the lock swing and vtune.
+
+The detector's gain depends strongly on that timing. With the fitted divider at tt, `clk2g` crosses mid-swing about 2 ps before refclk, where the pulser's first flip-flop races the two, and the gain at code 8 is about 0.8 of the gain with `clk2g` 250 ps after refclk.
 
 Note that the 50 Ohm source is stiffer than the tank, so the sampler's kick on the tank is understated. It changes the lock phase (about -8 ps here against -4.6 ps on the transistor tank at tt) and the spur, but not the loop's step response, which is what the bench compares.
 
@@ -42,18 +50,30 @@ The reductions are in `rastank/steps.py`, with tests in `tests/test_steps.py`.
 - Overshoot is the largest swing past the final value after the largest deviation, on the far side, as a share of that deviation.
 - The settling agreement is |model - transistors| / transistors in percent. The overshoot agreement is the same ratio of the two overshoots, each a share of its step. Both are often below 2%, so the difference in points of the step is printed as well (`*_overshoot_points`) and gates nothing. A transistor run with no overshoot prints no agreement figure, and its row fails.
 
-The model (`model.steps.phase_step` and `frequency_step`) gets the same step, the same number of cycles and the same reductions. Its phase step is the measured step of the transistor run.
+The model (`model.steps.phase_step` and `frequency_step`) gets the same step, the same number of cycles and the same reductions. Its phase step is the measured step of the transistor run, and it starts as the transistor run does, with `ss_en` just risen, so its first four pulses follow the measured enable profile.
+
+The refclk edges are still settling when the loop closes at 95.5 ns, because of the reference buffer's input coupling: over the following 60 ns they move 0.6 ps at tt and 1.6 ps at ss (23:21 runs), against a 6 to 12 ps step. The model's sampler is given the same reference, as the lateness of each refclk edge against the source's own zero crossing, taken against its mean over the last 25 samples (`refclk_settling_ps` prints its first value). It moves the model's sample and its recorded error alike.
 
 ## ten_cycles
 
-The deck is the loop bench's (`bench/loop.py`, every analog block on transistors, same presets and 5 ps step), with the node between R1 and C1 saved as well. Two pump-off runs of 104.5 ns set vtune and the reference phase. The first starts at the loop bench's vtune guess, and the second at the vtune that Kvco predicts. The lock vtune then comes from the secant of the two runs (or the loop bench's Kvco when they lie less than 20 mV apart), and the reference delay puts the first closed sample 5 ps either side of the loop bench's lock phase. Each closed run lasts 11.5 reference cycles from closing and is read over its first ten.
+The deck is the loop bench's (`bench/loop.py`, same presets and 5 ps step) without the helper path. The divider chain behind `clk2g`, the PFD and the helper pump idle in lock with `help_en` low and load neither the tank nor the sampler, so they are replaced by the loop bench's stand-ins (the pump's bias diode and capacitor, 10 fF on `clk2g`, 1 MOhm on the flags). Every other block runs on transistors: `vco`, both `cml2cmos`, `refbuf`, the logic clock and 2 GHz `tspc2`, `sspd`, `lpf`, `ampdet` and `bias`. The node between R1 and C1 is saved as well.
+
+The runs are:
+
+1. `refbuf` alone for 25 reference periods, with the same source and estimated wiring on its outputs. Its coupling node settles with about 17 ns, and from the operating point the reference edges of the full deck start 190 ps late. Every later run starts that node (`.ic v(xchip.xref.a)`) at its value in the last period of this run, at the phase of that run's reference.
+2. Two pump-off runs that end 9 ns after `ss_en` would rise (48.5 ns) and read the frequency from 19.5 ns to their end. The first starts at the loop bench's vtune guess, and the second at the vtune that the loop bench's Kvco predicts. The lock vtune comes from the secant of the two runs (or the loop bench's Kvco when they lie less than 20 mV apart).
+3. Two closed runs. `ss_en` rises at 39.5 ns, and each run lasts 11.5 reference cycles from there and is read over its first ten. The reference delay puts the first closed sample 5 ps either side of the loop bench's lock phase.
+
+The reference source runs from time zero (its delay is moved back by whole periods), so `refbuf` can start at its running bias.
+
+Each run is paused after two steps, and vtune is compared with its `.ic`. When every operating-point method fails, ngspice falls back to a transient operating point that drops all initial conditions. At ff with every block on transistors that happened at 0.83 V (vtune came out at 0.532 V, the tank without its kick), while 0.82 and 0.84 V converged by source stepping. A run that misses stops there and is repeated from a vtune 0.3 mV higher, at most twice. Note that without the `.ic` the operating point does not converge at all, because vtune has no DC path.
 
 | figure | meaning |
 |---|---|
 | `count` | the count farthest from 32 over both runs' twenty reference cycles (rising crossings of `vcop - vcon`) |
 | `sign_ok` | 1 when vtune (mean over the last cycle against the cycle before closing), the charge on C1 and the phase error all move lower in the run with the later reference |
 
-Note that the sign test compares the two runs with each other, so a static phase offset or a slow drift shared by both runs cancels. The static phase error has its own row in the offset bench.
+Note that the sign test compares the two runs with each other, so a static phase offset, a preset error or a slow drift shared by both runs cancels. The tank frequency still falls by about 0.3 MHz over the first 100 ns after start, which both runs share. The static phase error has its own row in the offset bench.
 
 ## Results
 
@@ -84,15 +104,22 @@ At ss the model's Kvco is 16% below the fitted one, and its phase step settles 4
 
 ### ten_cycles
 
-| figure | tt (21:22 netlist, first sspd) | ss (21:50 sspd) | ff (21:50 sspd) |
-|---|---|---|---|
-| `count` | 32 | 32 | 33 (missed) |
-| `sign_ok` | 1 | 1 | 1 |
-| start phase, +5 / -5 run, ps | -0.55 / -10.33 | 5.26 / -4.67 | 2.39 / -7.51 |
-| phase move over ten cycles, ps | -4.03 / +2.21 | -5.97 / +1.84 | +73.8 / +74.8 |
-| vtune move, mV | -0.14 / +0.49 | -0.17 / +0.64 | +1.65 / +1.70 |
-| C1 node move, uV | -29 / +100 | -36 / +99 | -150 / -119 |
-| preset frequency, GHz | 3.9999 | 3.9972 | 4.1129 |
-| CPU, min | 13.4 | 16.0 | 18.8 |
+The bench as described above, run one corner at a time with `signoff sim` on a configuration that includes `signoff/rastank.toml` unchanged. The tt run used the netlist of 02:58, ss that of 03:02 and ff that of 02:51.
 
-At tt and ss each run also moves the right way on its own. At ff the preset was wrong: the operating point put vtune at 0.53 V against an initial condition of 0.83 V in the first pump-off run, the secant then read 1033 MHz/V, and the closed runs started 3.7 MHz above 4 GHz. The phase ran 74 ps in ten cycles and one cycle counted 33. The preset now starts each step from the vtune that the run read. That version has not been run.
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `count` | 32 | 32 | 32 |
+| `sign_ok` | 1 | 1 | 1 |
+| start phase, +5 / -5 run, ps | -0.85 / -12.46 | 0.30 / -9.07 | 0.46 / -9.23 |
+| phase move over ten cycles, ps | -7.72 / +3.11 | +4.13 / +11.06 | -18.72 / -9.66 |
+| vtune move, mV | +1.24 / +2.00 | -1.29 / -0.60 | +2.99 / +3.67 |
+| C1 node move, uV | +91 / +279 | -87 / +21 | +281 / +513 |
+| first guess, GHz at 0.83 V | 4.0022 | 3.9542 | 4.0423 |
+| second pump-off run, GHz at V | 3.9999 at 0.8240 | 3.9973 at 0.9554 | 3.9946 at 0.7141 |
+| Kvco used, MHz/V | 365 (loop bench's) | 343.1 | 411.2 |
+| lock vtune preset, V | 0.8243 | 0.9634 | 0.7271 |
+| CPU, min | 4.45 | 4.18 | 4.63 |
+
+Both runs of a corner move the same way in part. At ss both phase errors rise and at ff both fall, so the lock phase on transistors lies above both starts at ss and below both at ff, and the offsets are placed about the tt lock phase (-5.5 ps) only. The vtune moves share +1.6 mV at tt and +3.3 mV at ff. At tt the preset was within 0.1 MHz, so most of that is the tank's own frequency fall after start. At ff the secant spans 0.83 to 0.71 V, where Kvco falls with vtune, so the preset was about 1 MHz low as well. The sign test compares the two runs, and the difference between them (0.7 to 0.8 mV of vtune for 10 ps) is the loop's correction.
+
+Before this version the first pump-off run at ff lost its `.ic` (see the operating point note above), so the closed runs started 82 to 92 ps from the lock phase and one cycle counted 33. With every block on transistors, two pump-off runs of 104.5 ns and two closed runs of 187.5 ns, the bench cost 13.4 to 18.8 CPU minutes a corner.
