@@ -22,22 +22,24 @@ FREE_OFFSET = 0.015        # first pump-off run sits this far above the loop ben
 HARMONICS = 3              # reference harmonics printed as vtune ripple parts
 
 # TIMING
-# The pump-off runs and the closed runs are identical until ss_en rises, as in the loop bench.
-# The closed runs are measured two cycles after ss_en rises to hold the CPU time, although the
-# tank is still settling its frequency then and the loop is still pulling in.
-CLOSE_AT = 47.5e-9         # in a low phase of refclk for every duty
-FREE_FROM = 45e-9
-FREE_STOP = 75e-9
-SETTLE_CYCLES = 2          # after ss_en rises
-WINDOW_CYCLES = 3          # measured cycles
-DUTIES = (0.50, 0.45, 0.55)
-INPUT_DUTIES = (0.38, 0.44, 0.50, 0.56, 0.62)
+# The pump-off runs and the closed run are identical until ss_en rises, as in the loop bench,
+# and all of them run refclk at 45% duty, the worst at every corner so far. The closed run
+# then steps refclk to 55%, the other end of the sweep, and each duty gets its own settling
+# cycles and measured window.
+CLOSE_AT = 31.5e-9         # in a low phase of refclk for every duty
+FREE_CYCLES = 2            # read before CLOSE_AT
+DUTIES = (0.45, 0.55)
+SETTLE_CYCLES = (8, 5)     # before each window, the first counted from ss_en
+# The swing detector is clocked at half the reference rate, so even windows keep its
+# 62.5 MHz sideband out of the 125 MHz fit and out of the drift.
+WINDOW_CYCLES = 4
+INPUT_DUTIES = (0.38, 0.50, 0.62)
 PERIOD_REF = 1.0 / loop.F_REF
 
 # REFERENCE WAVEFORM
-# A trapezoid of 0.8 V peak to peak through 50 Ohm and the pad. Its levels move with the duty so
-# that its mean stays at 0.9 V, and its rising edge is shifted so that it crosses 0.9 V at the
-# same instant for every duty. The AC-coupled refbuf then keeps its bias and its rising edges.
+# A trapezoid of 0.8 V peak to peak with 1 ns edges through 50 Ohm and the pad. Its levels move
+# with the duty, so that it crosses 0.9 V on the rise at the scheduled instant and its mean stays
+# within 20 mV of 0.9 V from 40 to 60% duty.
 REF_SWING = 0.8
 REF_MEAN = 0.9
 REF_EDGE = 1e-9
@@ -45,7 +47,16 @@ REF_EDGE = 1e-9
 TOP_PORTS = "refin clkp clkn lclk amp_hi ss_en b0 b1 b2 a0 a1 a2 t0 t1 t2 t3 s0 s1 s2 s3 vdd vss"
 
 # The IP's analog top without the helper's PFD and pump, which are idle in lock.
-TOP = """.subckt spurtop %s
+# The divide-by-16 feeds only the helper PFD and the counter, so it is replaced by the clock
+# gates of its first stage, which are the load it puts on clk2g.
+TOP = """.subckt div16_load clk vdd vss
+xmp21 vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sizes of div16 stage 1
+xmp31 vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn31 vss clk vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmn41 vss clk vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends div16_load
+
+.subckt spurtop %s
 xbias vdd ivco icml1 icml2 ihelp vdd vss bias
 xref refin refclk refclkb vdd vss refbuf
 xlclk refclk lclk lclkb vdd vss tspc2
@@ -56,37 +67,42 @@ xamp vcop vcon lclk s0 s1 s2 s3 amp_hi vdd vss ampdet
 xsspd vcop vcon refclk refclkb clk2g ss_en t0 t1 t2 t3 vtune vdd vss sspd
 xlpf vtune vss lpf
 xdiv2 dclk clk2g clk2gb vdd vss tspc2
-xdiv16 clk2g pdiv vdd vss div16
+xdiv16 clk2g vdd vss div16_load
 xihelp ihelp ihelp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ helper pump's bias diode
-xpdiv_n pdiv_load pdiv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pfd and fdiv inputs
-xpdiv_p pdiv_load pdiv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_vcop vcop vss 20f $ estimated wiring
 cw_vcon vcon vss 20f $ estimated wiring
 cw_refclk refclk vss 50f $ estimated wiring
 cw_refclkb refclkb vss 30f $ estimated wiring
 cw_clk2g clk2g vss 15f $ estimated wiring
 cw_dclk dclk vss 10f $ estimated wiring
-cw_pdiv pdiv vss 15f $ estimated wiring
 cw_vtune vtune vss 30f $ estimated wiring
 cw_pfd refclk vss 2f $ pfd clock pin
 .ends spurtop
 """ % TOP_PORTS
 
 
-def reference_pwl(delay, stop, duty):
-    """PWL points of the trapezoid reference, crossing its mean on the rise at delay plus whole periods."""
+def reference_pwl(delay, stop, schedule=()):
+    """PWL points of the trapezoid reference.
+
+    Cycle k crosses the mean on its rise at delay + k periods + shift, with (duty, shift) taken
+    from schedule[k], else from schedule[-1], else (0.5, 0).
+    """
+    schedule = dict(schedule)
+    nominal = schedule.get(-1, (0.5, 0.0))
     slope = REF_SWING / REF_EDGE
-    low = REF_MEAN - duty * REF_SWING
-    high = low + REF_SWING
     points = [(0.0, REF_MEAN)]
-    crossing = delay
-    while crossing - REF_EDGE < stop:
+    cycle = 0
+    while delay + cycle * PERIOD_REF - REF_EDGE < stop:
+        duty, shift = schedule.get(cycle, nominal)
+        low = REF_MEAN - duty * REF_SWING
+        high = low + REF_SWING
+        crossing = delay + cycle * PERIOD_REF + shift
         rise_start = crossing - (REF_MEAN - low) / slope
         fall_start = crossing + duty * PERIOD_REF - (high - REF_MEAN) / slope
         if rise_start > points[-1][0]:
             points += [(rise_start, low), (rise_start + REF_EDGE, high),
                        (fall_start, high), (fall_start + REF_EDGE, low)]
-        crossing += PERIOD_REF
+        cycle += 1
     return " ".join("%.6g %.6g" % point for point in points)
 
 
@@ -110,17 +126,32 @@ def run_deck(corner, name, text, stop):
     return plot
 
 
-# REFERENCE DUTY
-# The refbuf biases itself through a resistor from its first output, so the duty of refin
-# moves both the duty and the rising edge of refclk. A short run of the buffer alone, loaded
-# as in the IP, finds the refin duty for each refclk duty and the shift of the rising edge.
+def first_closed_cycle(delay):
+    return int(np.ceil((CLOSE_AT - delay) / PERIOD_REF))
 
-def calibrate_reference(corner, delay):
-    stop = CLOSE_AT + (SETTLE_CYCLES + WINDOW_CYCLES + 1) * PERIOD_REF
+
+def segments(delay):
+    """First reference cycle of each duty's segment and of its window."""
+    cycle = first_closed_cycle(delay)
+    result = []
+    for duty, settle in zip(DUTIES, SETTLE_CYCLES):
+        result.append((duty, cycle, cycle + settle))
+        cycle += settle + WINDOW_CYCLES
+    return result, cycle
+
+
+# REFERENCE BUFFER ALONE
+# The refbuf biases itself through a resistor from its first output, so the duty of refin
+# moves both the duty and the rising edge of refclk, and a duty step moves that edge while
+# the bias settles. Short runs of the buffer alone, loaded as in the IP, find the refin duty
+# for each refclk duty and the shift of the rising edge, and then the shift of every edge
+# after each step of the closed run, so that refclk keeps its rising edges on one grid.
+
+def buffer_run(corner, pwls, stop, name):
     lines = []
-    for index, duty in enumerate(INPUT_DUTIES):
+    for index, pwl in enumerate(pwls):
         lines += [
-            "vref%d src%d 0 pwl(%s)" % (index, index, reference_pwl(delay, stop, duty)),
+            "vref%d src%d 0 pwl(%s)" % (index, index, pwl),
             "rref%d src%d in%d 50" % (index, index, index),
             "cpad%d in%d 0 2p" % (index, index),
             "xref%d in%d clk%d clkb%d vdd 0 refbuf" % (index, index, index, index),
@@ -149,25 +180,30 @@ vdd vdd 0 %(vdd)g
 .options method=trap
 .control
 set num_threads=1
-tran 1p %(stop)g 0 10p
-write duty.raw %(saves)s
+tran 1p %(stop).12g 0 10p
+write %(name)s.raw %(saves)s
 .endc
 .end
 """ % {"corner": corner.name, "header": corner.header, "netlist": corner.netlist, "vdd": corner.vdd,
-       "lines": "\n".join(lines), "stop": stop,
-       "saves": " ".join("v(clk%d)" % index for index in range(len(INPUT_DUTIES)))}
-    plot = run_deck(corner, "duty", text, stop)
+       "lines": "\n".join(lines), "stop": stop, "name": name,
+       "saves": " ".join("v(clk%d)" % index for index in range(len(pwls)))}
+    plot = run_deck(corner, name, text, stop)
+    return plot["time"], [plot["v(clk%d)" % index] for index in range(len(pwls))]
 
-    t = plot["time"]
-    t_from = CLOSE_AT + SETTLE_CYCLES * PERIOD_REF
+
+def calibrate_reference(corner, delay):
+    """refin duty and rising-edge shift for each refclk duty, from steady runs of the buffer."""
+    first = first_closed_cycle(delay)
+    stop = delay + (first + WINDOW_CYCLES + 1.5) * PERIOD_REF
+    pwls = [reference_pwl(delay, stop, {-1: (duty, 0.0)}) for duty in INPUT_DUTIES]
+    t, clocks = buffer_run(corner, pwls, stop, "duty")
     duties, shifts = [], []
-    for index in range(len(INPUT_DUTIES)):
-        clock = plot["v(clk%d)" % index]
+    for duty, clock in zip(INPUT_DUTIES, clocks):
         rising = measure.crossings(t, clock, corner.vdd / 2, "rise")
         falling = measure.crossings(t, clock, corner.vdd / 2, "fall")
-        rising = rising[rising >= t_from - 0.5 * PERIOD_REF]
+        rising = rising[rising >= delay + (first - 0.5) * PERIOD_REF]
         if rising.size < WINDOW_CYCLES + 1:
-            raise BenchError("refbuf with refin duty %.2f gave %d edges" % (INPUT_DUTIES[index], rising.size))
+            raise BenchError("refbuf with refin duty %.2f gave %d edges" % (duty, rising.size))
         rising = rising[:WINDOW_CYCLES + 1]
         falls = np.array([falling[falling > edge][0] for edge in rising[:-1]])
         duties.append(float(np.mean(falls - rising[:-1])) / PERIOD_REF)
@@ -185,9 +221,35 @@ write duty.raw %(saves)s
     return settings
 
 
+def closed_schedule(corner, delay, settings):
+    """Per-cycle refin duty and shift of the closed run, with every rising edge put back on its grid."""
+    plan, last = segments(delay)
+    schedule = {-1: (settings[DUTIES[0]][0], 0.0)}
+    # A step starts one cycle after the last window edge of the duty before it, so that edge
+    # keeps its own duty and shift.
+    for index, (duty, start, _) in enumerate(plan):
+        end = plan[index + 1][1] + 1 if index + 1 < len(plan) else last + 1
+        for cycle in range(start + (index > 0), end):
+            schedule[cycle] = (settings[duty][0], -settings[duty][1])
+    stop = delay + (last + 0.5) * PERIOD_REF
+    t, (clock,) = buffer_run(corner, [reference_pwl(delay, stop, schedule)], stop, "duty_steps")
+    rising = measure.crossings(t, clock, corner.vdd / 2, "rise")
+    first = first_closed_cycle(delay)
+    grid = delay + np.arange(first - 1, last + 1) * PERIOD_REF
+    edges = np.array([rising[np.argmin(np.abs(rising - point))] for point in grid])
+    offsets = edges - grid
+    if np.any(np.abs(offsets - offsets[0]) > 0.3 * PERIOD_REF):
+        raise BenchError("refclk edges of the duty steps do not follow refin")
+    for cycle, offset in zip(range(first - 1, last + 1), offsets):
+        if cycle >= first:
+            duty, shift = schedule[cycle]
+            schedule[cycle] = (duty, shift - (offset - offsets[0]))
+    return schedule
+
+
 # IP RUNS
 
-def ip_deck(corner, vtune, delay, stop, closed, refin_duty, name):
+def ip_deck(corner, vtune, delay, stop, closed, schedule, name):
     (corner.run_dir / "top.spice").write_text(TOP)
     return """Rastank reference spur, corner %(corner)s
 .include %(header)s
@@ -225,13 +287,13 @@ camp amp_hi 0 5f
 .control
 set num_threads=1
 save v(xchip.refclk) v(xchip.vcop) v(xchip.vcon) v(xchip.vtune)
-tran 1p %(stop)g 0 %(step)g
+tran 1p %(stop).12g 0 %(step)g
 write %(name)s.raw
 .endc
 .end
 """ % {
         "corner": corner.name, "header": corner.header, "netlist": corner.netlist,
-        "vdd": corner.vdd, "pwl": reference_pwl(delay, stop, refin_duty),
+        "vdd": corner.vdd, "pwl": reference_pwl(delay, stop, schedule),
         "controls": control_lines(corner), "ports": TOP_PORTS.replace("vss", "0"),
         "close": CLOSE_AT, "close_end": CLOSE_AT + 100e-12, "ss_en": corner.vdd if closed else 0.0,
         "vtune": vtune, "vp": corner.vdd + loop.KICK, "vn": corner.vdd - loop.KICK,
@@ -244,18 +306,19 @@ def tank(plot):
 
 
 def free_run(corner, vtune, delay, refin_duty, name):
-    """Frequency late in a pump-off run, the error of the first reference edge after CLOSE_AT,
-    and the sidebands over the last whole reference cycles."""
-    plot = run_deck(corner, name, ip_deck(corner, vtune, delay, FREE_STOP, False, refin_duty, name), FREE_STOP)
+    """Frequency over the cycles before CLOSE_AT of a pump-off run, the error of the first
+    reference edge after it, and the sidebands over those cycles."""
+    first = delay + first_closed_cycle(delay) * PERIOD_REF
+    stop = first + 0.3 * PERIOD_REF
+    plot = run_deck(corner, name, ip_deck(corner, vtune, delay, stop, False, {-1: (refin_duty, 0.0)}, name), stop)
     t = plot["time"]
     reference = measure.crossings(t, plot["v(xchip.refclk)"], corner.vdd / 2, "rise")
-    late = reference[reference > FREE_FROM]
-    reference = reference[reference > CLOSE_AT]
-    if reference.size == 0 or late.size < 3:
-        raise BenchError("too few reference edges in %s" % name)
-    frequency = measure.frequency(t, tank(plot), 0.0, FREE_FROM, t[-1])
+    late = reference[reference > CLOSE_AT - (FREE_CYCLES + 0.5) * PERIOD_REF]
+    if late.size != FREE_CYCLES + 1 or late[-1] < CLOSE_AT:
+        raise BenchError("%d reference edges at the end of %s" % (late.size, name))
+    frequency = measure.frequency(t, tank(plot), 0.0, late[0], late[-1])
     falling = measure.crossings(t, tank(plot), 0.0, "fall")
-    first_error = measure.phase_error(reference[:1], falling, 1.0 / frequency)[0]
+    first_error = measure.phase_error(late[-1:], falling, 1.0 / frequency)[0]
     sidebands = spectrum.tank_sidebands(t, tank(plot), loop.F_REF, late[0], late[-1], harmonics=HARMONICS)
     return frequency, first_error, sidebands
 
@@ -266,35 +329,41 @@ def place_reference(delay, first_error, frequency, frequency_next, target):
     return delay + (target - first_error - advance) % (1.0 / loop.F_TARGET)
 
 
-def closed_run(corner, vtune, delay, refin_duty, name):
-    """Sidebands, ripple and lock figures over WINDOW_CYCLES after SETTLE_CYCLES of a closed run."""
-    first_edge = delay + np.ceil((CLOSE_AT - delay) / PERIOD_REF) * PERIOD_REF
-    stop = first_edge + (SETTLE_CYCLES + WINDOW_CYCLES + 0.2) * PERIOD_REF
-    plot = run_deck(corner, name, ip_deck(corner, vtune, delay, stop, True, refin_duty, name), stop)
+def closed_run(corner, vtune, delay, schedule, name):
+    """Sidebands, ripple and lock figures over the window of each duty in one closed run."""
+    plan, last = segments(delay)
+    stop = delay + (last + 0.2) * PERIOD_REF
+    plot = run_deck(corner, name, ip_deck(corner, vtune, delay, stop, True, schedule, name), stop)
 
     t = plot["time"]
     reference = measure.crossings(t, plot["v(xchip.refclk)"], corner.vdd / 2, "rise")
     falling_ref = measure.crossings(t, plot["v(xchip.refclk)"], corner.vdd / 2, "fall")
-    edges = reference[reference > CLOSE_AT][SETTLE_CYCLES:]
-    if edges.size != WINDOW_CYCLES + 1:
-        raise BenchError("%d reference edges in the window of %s" % (edges.size, name))
-    t_from, t_to = edges[0], edges[-1]
-    falls = falling_ref[(falling_ref > t_from) & (falling_ref < t_to)]
-    if falls.size != WINDOW_CYCLES:
-        raise BenchError("%d falling reference edges in the window of %s" % (falls.size, name))
+    falling_tank = measure.crossings(t, tank(plot), 0.0, "fall")
+    first = first_closed_cycle(delay)
+    closed = reference[reference > CLOSE_AT]
+    if closed.size != last - first + 1:
+        raise BenchError("%d reference edges after ss_en in %s, %d expected" % (closed.size, name, last - first + 1))
+    grid = closed - (delay + np.arange(first, last + 1) * PERIOD_REF)
 
-    sidebands = spectrum.tank_sidebands(t, tank(plot), loop.F_REF, t_from, t_to, harmonics=HARMONICS)
-    ripple = spectrum.harmonic_amplitudes(t, plot["v(xchip.vtune)"], loop.F_REF, t_from, t_to, HARMONICS)
-    errors = measure.phase_error(edges, measure.crossings(t, tank(plot), 0.0, "fall"), 1.0 / loop.F_TARGET)
-    return {
-        "sidebands": sidebands,
-        "ripple": ripple,
-        "duty": float(np.mean((falls - edges[:-1]) / np.diff(edges))),
-        "frequency": measure.frequency(t, tank(plot), 0.0, t_from, t_to),
-        "vtune": measure.time_average(t, plot["v(xchip.vtune)"], t_from, t_to),
-        "phase": float(np.mean(errors)),
-        "steps": len(t),
-    }
+    results = {}
+    for duty, _, window in plan:
+        edges = closed[window - first:window - first + WINDOW_CYCLES + 1]
+        t_from, t_to = edges[0], edges[-1]
+        falls = falling_ref[(falling_ref > t_from) & (falling_ref < t_to)]
+        if falls.size != WINDOW_CYCLES:
+            raise BenchError("%d falling reference edges in the %.0f%% window of %s" % (falls.size, duty * 100, name))
+        errors = measure.phase_error(edges, falling_tank, 1.0 / loop.F_TARGET)
+        results[duty] = {
+            "sidebands": spectrum.tank_sidebands(t, tank(plot), loop.F_REF, t_from, t_to, harmonics=HARMONICS),
+            "ripple": spectrum.harmonic_amplitudes(t, plot["v(xchip.vtune)"], loop.F_REF, t_from, t_to, HARMONICS),
+            "duty": float(np.mean((falls - edges[:-1]) / np.diff(edges))),
+            "frequency": measure.frequency(t, tank(plot), 0.0, t_from, t_to),
+            "vtune": measure.time_average(t, plot["v(xchip.vtune)"], t_from, t_to),
+            "phase": float(np.mean(errors)),
+            "drift": spectrum.window_drift(errors),
+            "edge_shift": float(np.max(np.abs(grid[window - first:window - first + WINDOW_CYCLES + 1] - grid[0]))),
+        }
+    return results, len(t)
 
 
 def main():
@@ -306,7 +375,7 @@ def main():
     # LOCK POINT AND OSCILLATOR GAIN
     # Two pump-off runs, the first a known step above the predicted lock vtune, give the gain
     # as their secant. The second samples at the lock phase, so its kick on the tank is the one
-    # it gives in lock, and it places the closed runs' first sample on that phase.
+    # it gives in lock, and it places the closed run's first sample on that phase.
     v_first = loop.VTUNE + FREE_OFFSET
     f_first, error_first, _ = free_run(corner, v_first, loop.REF_DELAY, refin_nominal, "free_offset")
     v_second = v_first - (f_first - loop.F_TARGET) / loop.KVCO
@@ -320,19 +389,17 @@ def main():
     v_lock = v_second - (f_second - loop.F_TARGET) / kvco
     delay = place_reference(delay, error_second, f_second, loop.F_TARGET, loop.LOCK_PHASE)
 
-    # CLOSED LOOP AT EACH DUTY
-    results, spurs = {}, {}
-    for duty in DUTIES:
-        refin_duty, shift = settings[duty]
-        label = "d%d" % round(duty * 100)
-        results[label] = closed_run(corner, v_lock, delay - shift, refin_duty, "closed_%s" % label)
-        spurs[label] = results[label]["sidebands"]["spur_dbc"]
+    # CLOSED LOOP, ONE WINDOW A DUTY
+    schedule = closed_schedule(corner, delay, settings)
+    results, steps = closed_run(corner, v_lock, delay, schedule, "closed")
+    spurs = {duty: result["sidebands"]["spur_dbc"] for duty, result in results.items()}
 
     # FIGURES
-    worst_label, worst_spur = measure.worst(spurs, "max")
+    worst_duty, worst_spur = measure.worst(spurs, "max")
     figures = {
         "ref_spur_dbc": worst_spur,
-        "worst_duty_pct": results[worst_label]["duty"] * 100,
+        "worst_duty_pct": results[worst_duty]["duty"] * 100,
+        "window_drift_ps": max(abs(result["drift"]) for result in results.values()),
         "kvco_mhz_per_v": kvco / 1e6,
         "vtune_preset_v": v_lock,
         "f_free_offset_ghz": f_first / 1e9,
@@ -342,8 +409,8 @@ def main():
         "pm_pump_off_dbc": pump_off["pm_dbc"],
         "am_pump_off_dbc": pump_off["am_dbc"],
     }
-    steps = 0
-    for label, result in results.items():
+    for duty, result in results.items():
+        label = "d%d" % round(duty * 100)
         sidebands = result["sidebands"]
         figures["spur_%s_dbc" % label] = sidebands["spur_dbc"]
         figures["pm_%s_dbc" % label] = sidebands["pm_dbc"]
@@ -353,11 +420,12 @@ def main():
             figures["ripple_%s_h%d_uv" % (label, k)] = amplitude * 1e6
             figures["ripple_spur_%s_h%d_dbc" % (label, k)] = spectrum.ripple_spur_dbc(kvco, amplitude, k * loop.F_REF)
         figures["refclk_duty_%s_pct" % label] = result["duty"] * 100
-        figures["refin_duty_%s_pct" % label] = settings[float(label[1:]) / 100][0] * 100
+        figures["refin_duty_%s_pct" % label] = settings[duty][0] * 100
         figures["f_vco_%s_ghz" % label] = result["frequency"] / 1e9
         figures["vtune_%s_v" % label] = result["vtune"]
         figures["phase_%s_ps" % label] = result["phase"] * 1e12
-        steps += result["steps"]
+        figures["drift_%s_ps" % label] = result["drift"] * 1e12
+        figures["edge_shift_%s_ps" % label] = result["edge_shift"] * 1e12
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["closed_steps"] = steps
     figures["cpu_min"] = ((end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)) / 60.0

@@ -150,6 +150,22 @@ def tank_sidebands(t, v, f_offset, t_from, t_to, harmonics=1):
         }
 
 
+# LOCK WINDOW
+
+def window_drift(errors):
+    """Mean of the last two phase errors less the mean of the first two.
+
+    Pairs of neighbouring cycles cancel a sideband at half the reference rate, which a plain
+    end-to-end difference would take for drift.
+    """
+    errors = np.asarray(errors, dtype=float).ravel()
+    if errors.size < 4:
+        raise ValueError("at least four phase errors are needed")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("phase errors must be finite")
+    return float(np.mean(errors[-2:]) - np.mean(errors[:2]))
+
+
 # STATIC PHASE
 
 def sampling_phase(t, reference, tank, level, t_from, t_to, period):

@@ -3,10 +3,11 @@ import math
 import numpy as np
 import pytest
 
+from rastank.measure import crossings
 from rastank.raw import RawError, read_raw
 from rastank.spice import run_ngspice
 from rastank.spectrum import (cycle_charge, harmonic_amplitudes, ripple_spur_dbc, sampling_phase,
-                              tank_sidebands, zero_charge_phase)
+                              tank_sidebands, window_drift, zero_charge_phase)
 
 F_CARRIER = 4e9
 F_REFERENCE = 125e6
@@ -264,3 +265,88 @@ def test_garbled_raw_fails(tank_raw, tmp_path):
     garbled.write_bytes(blob.replace(b"No. Points:", b"No. Pts:", 1))
     with pytest.raises(RawError):
         read_raw(garbled)
+
+
+# SPUR BENCH REFERENCE
+
+def spur_bench():
+    import importlib.util
+    import sys
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[1]
+    sys.path.insert(0, str(root / "bench"))
+    spec = importlib.util.spec_from_file_location("spur_bench", root / "bench" / "spur.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def reference_edges(text, level=0.9):
+    values = np.array([float(field) for field in text.split()])
+    time, volts = values[0::2], values[1::2]
+    grid = np.linspace(0, time[-1], 400001)
+    wave = np.interp(grid, time, volts)
+    return wave, crossings(grid, wave, level, "rise"), crossings(grid, wave, level, "fall")
+
+
+def test_reference_schedule_duty_and_shift():
+    # cycle 3 at 40% refin duty with its rising crossing 30 ps early, the others at 50% on the grid
+    bench = spur_bench()
+    text = bench.reference_pwl(2e-9, 4.5 * PERIOD_REF, {-1: (0.5, 0.0), 3: (0.4, -30e-12)})
+    _, rising, falling = reference_edges(text)
+    assert rising.size == 5
+    assert np.allclose(rising[[0, 1, 2, 4]], 2e-9 + PERIOD_REF * np.array([0, 1, 2, 4]), atol=1e-12)
+    assert rising[3] == pytest.approx(2e-9 + 3 * PERIOD_REF - 30e-12, abs=1e-12)
+    high = np.array([falling[falling > edge][0] - edge for edge in rising[:4]])
+    assert high[1] == pytest.approx(0.5 * PERIOD_REF, abs=1e-12)
+    assert high[3] == pytest.approx(0.4 * PERIOD_REF, abs=1e-12)
+
+
+def test_reference_schedule_levels_keep_the_mean():
+    # the two 1 ns edges add (2 duty - 1) of an edge to the high time, 0.02 V at 40% duty
+    bench = spur_bench()
+    for duty in (0.4, 0.6):
+        text = bench.reference_pwl(2e-9, 6 * PERIOD_REF, {-1: (duty, 0.0)})
+        values = np.array([float(field) for field in text.split()])
+        time, volts = values[0::2], values[1::2]
+        inside = (time >= 2e-9 - duty * 1e-9) & (time <= 2e-9 + 5 * PERIOD_REF - duty * 1e-9)
+        cycle = np.linspace(2e-9 - duty * 1e-9, 2e-9 + 5 * PERIOD_REF - duty * 1e-9, 200001)
+        assert inside.sum() > 8
+        expected = 0.9 + 0.8 * (2 * duty - 1) * 1e-9 / PERIOD_REF
+        assert np.mean(np.interp(cycle, time, volts)) == pytest.approx(expected, abs=1e-4)
+        _, rising, falling = reference_edges(text)
+        assert (falling[falling > rising[1]][0] - rising[1]) / PERIOD_REF == pytest.approx(duty, abs=1e-6)
+
+
+def test_spur_segments_follow_the_close():
+    bench = spur_bench()
+    plan, last = bench.segments(bench.loop.REF_DELAY)
+    first = bench.first_closed_cycle(bench.loop.REF_DELAY)
+    assert bench.loop.REF_DELAY + first * PERIOD_REF > bench.CLOSE_AT
+    assert bench.loop.REF_DELAY + (first - 1) * PERIOD_REF < bench.CLOSE_AT
+    assert [duty for duty, _, _ in plan] == list(bench.DUTIES)
+    assert plan[0][1] == first
+    assert plan[-1][2] + bench.WINDOW_CYCLES == last
+
+
+# LOCK WINDOW
+
+def test_window_drift_of_a_ramp():
+    # -0.5 ps a cycle over five edges is -1.5 ps between the first and last pairs
+    errors = -6e-12 - 0.5e-12 * np.arange(5)
+    assert window_drift(errors) == pytest.approx(-1.5e-12, abs=1e-18)
+    assert window_drift(errors[::-1]) == pytest.approx(1.5e-12, abs=1e-18)
+    assert window_drift(2 * errors) == pytest.approx(-3e-12, abs=1e-18)
+
+
+def test_window_drift_ignores_half_rate_alternation():
+    alternation = 1.3e-12 * (-1.0) ** np.arange(5)
+    assert window_drift(-7e-12 + alternation) == pytest.approx(0.0, abs=1e-18)
+    assert window_drift(-7e-12 + alternation + 0.4e-12 * np.arange(5)) == pytest.approx(1.2e-12, abs=1e-18)
+
+
+def test_window_drift_rejects_bad_input():
+    with pytest.raises(ValueError):
+        window_drift([1e-12, 2e-12, 3e-12])
+    with pytest.raises(ValueError):
+        window_drift([1e-12, float("nan"), 3e-12, 4e-12])

@@ -10,24 +10,28 @@ The bench runs the IP's analog top without the helper's PFD and pump, which only
 - the transistor tank (`vco`, band 3, tail code 5) and its bias;
 - the reference buffer, loaded by the detector, the logic-clock TSPC and 2 fF for the PFD's clock pin;
 - the detector and pump (`sspd`, trim code 8) and the filter (`lpf`) as a closed sub-sampling loop;
-- both CML buffers, the ADC's one loaded with the sampler gate (20/0.15 um) and 40 fF a side, and the divider's one driving the ÷2 that makes `clk2g` and the ÷16;
+- both CML buffers, the ADC's one loaded with the sampler gate (20/0.15 um) and 40 fF a side, and the divider's one driving the ÷2 that makes `clk2g`;
 - the swing detector (`ampdet`) on the tank, clocked from the logic clock.
 
-The helper pump's bias output ends in a diode as in the pump, and the ÷16 output drives one inverter in place of the PFD and counter inputs. Wiring caps are the top's estimates. Leaving the helper pump out drops its switch drains and their capacitance from vtune.
+The ÷16 drives only the helper PFD and the counter, so it is replaced by the four clock gates of its first stage, which are its load on `clk2g`. The helper pump's bias output ends in a diode as in the pump. Wiring caps are the top's estimates. Leaving the helper pump out drops its switch drains and their capacitance from vtune.
 
 ### Sequence
 
-1. The reference buffer alone, with its loads, runs five refin duties (38 to 62%). The refin duty that gives 45, 50 and 55% at refclk is interpolated, with the shift of the refclk rising edge. The buffer biases itself from its first output, so a duty change moves the rising edge by about 110 ps, and the closed runs move refin to cancel it.
-2. Two pump-off runs of 75 ns at vtune 0.845 V and at the predicted lock vtune measure the frequency from 45 ns on. Their secant is the oscillator's gain, and the second run places the reference so that the first closed sample falls on the loop bench's lock phase (-5.5 ps).
-3. Three closed runs, one per refclk duty, start from that point, close `ss_en` at 47.5 ns and measure the three reference cycles after the first two.
+1. The reference buffer alone, with its loads, runs three refin duties (38, 50 and 62%). The refin duty that gives 45 and 55% at refclk is interpolated, with the shift of the refclk rising edge. The buffer biases itself from its first output, so a duty change moves the rising edge by about 110 ps.
+2. Two pump-off runs at vtune 0.845 V and at the predicted lock vtune run to the first reference edge after `ss_en` would rise (31.5 ns) and read the frequency over the two cycles before it. Their secant is the oscillator's gain, and the second run places the reference so that the first closed sample falls on the loop bench's lock phase (-5.5 ps).
+3. One closed run starts from that point at 45% refclk duty and closes `ss_en` at 31.5 ns. After 8 cycles it measures a window of 4 cycles, then steps refclk to 55%, settles 5 cycles and measures a second window of 4 cycles.
 
-The reference is a trapezoid of 0.8 V peak to peak with 1 ns edges through 50 Ohm and 2 pF, in place of the sine, so that its duty can be set. Its levels move with the duty so that its mean stays at 0.9 V.
+Every run uses refclk at 45% until `ss_en` rises, so the pump-off runs and the closed run are identical up to then. The duty step moves the buffer's bias, which would drag refclk's rising edge across the following cycles. A run of the buffer alone with the same steps measures that drag edge by edge, and the closed run's refin edges are moved to cancel it. `edge_shift_*` prints how far refclk's rising edges in each window still stand from their place at the close.
+
+The reference is a trapezoid of 0.8 V peak to peak with 1 ns edges through 50 Ohm and 2 pF, in place of the sine, so that its duty can be set. Its levels move with the duty, and its mean stays within 20 mV of 0.9 V from 40 to 60% duty.
 
 ### Reduction
 
-`rastank.spectrum.tank_sidebands` takes the phase of the tank from every zero crossing of v(vcop)-v(vcon) and its amplitude from every half-cycle crest. A least-squares fit of a quadratic trend and twelve reference harmonics gives the phase and amplitude modulation at 125 MHz (P and A), and the two sidebands are |A ± jP|/2 of the carrier. The trend takes out the loop's slow settling and a carrier that is not exactly 4.000 GHz. `ref_spur_dbc` is the larger sideband, worst over the three duties.
+`rastank.spectrum.tank_sidebands` takes the phase of the tank from every zero crossing of v(vcop)-v(vcon) and its amplitude from every half-cycle crest. A least-squares fit of a quadratic trend and twelve reference harmonics gives the phase and amplitude modulation at 125 MHz (P and A), and the two sidebands are |A ± jP|/2 of the carrier. The trend takes out the loop's slow settling and a carrier that is not exactly 4.000 GHz. `ref_spur_dbc` is the larger sideband, worst over the two duties.
 
-The vtune ripple at each reference harmonic comes from the same fit (`harmonic_amplitudes`), and `ripple_spur_*` is 20 log10(Kvco Vk / 2fk) with the gain measured in the same run. It is the share of the spur that passes through vtune. The pump-off run gives `spur_pump_off_dbc`, the spur of the samplers' and buffers' kicks alone.
+The swing detector is clocked at 62.5 MHz and moves the tank's phase by about a picosecond on alternate cycles. Every window therefore spans an even number of reference cycles, so that this sideband is orthogonal to the 125 MHz fit.
+
+The vtune ripple at each reference harmonic comes from the same fit (`harmonic_amplitudes`), and `ripple_spur_*` is 20 log10(Kvco Vk / 2fk) with the gain measured in the same run. It is the share of the spur that passes through vtune, and it grows with the pump's net charge a cycle, so it shows how far the window is from a settled lock. `drift_*` is the phase error of the last two reference edges of a window less that of its first two (`window_drift`), and `window_drift_ps` is the largest over the windows. The pump-off run gives `spur_pump_off_dbc`, the spur of the samplers' and buffers' kicks alone.
 
 ## Static phase error (`bench/offset.py`)
 
@@ -63,14 +67,18 @@ All figures are from the schematic, run one bench and one corner at a time with 
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| `ref_spur_dbc`, worst of three duties | -40.58 dBc (45%) | -45.83 dBc (45%) | -38.82 dBc (45%) |
-| spur at refclk duty 45 / 50 / 55% | -40.58 / -41.68 / -42.84 dBc | -45.83 / -48.04 / -49.69 dBc | -38.82 / -39.84 / -40.91 dBc |
-| phase and amplitude parts at 50% | -45.97 / -49.31 dBc | -55.99 / -52.47 dBc | -42.02 / -51.91 dBc |
-| spur with the pump off (`ss_en` low) | -49.44 dBc | -53.80 dBc | -48.12 dBc |
-| vtune ripple part at 125 MHz, 50% | -53.23 dBc | -63.48 dBc | -50.96 dBc |
-| oscillator gain, pump-off secant | 374.1 MHz/V | 346.6 MHz/V | 413.1 MHz/V |
-| phase in the window, 50% | -14.9 ps | -5.6 ps | -17.6 ps |
-| CPU | 7.3 min | 7.6 min | 8.0 min |
+| `ref_spur_dbc`, worst of the two duties | -42.32 dBc (45.8%) | -49.89 dBc (45.7%) | -39.43 dBc (45.7%) |
+| spur at refclk duty 45 / 55% | -42.32 / -44.47 dBc | -49.89 / -53.18 dBc | -39.43 / -40.21 dBc |
+| phase and amplitude parts at 45% | -46.95 / -49.37 dBc | -62.37 / -52.22 dBc | -41.54 / -51.81 dBc |
+| vtune ripple part at 125 MHz, 45 / 55% | -61.52 / -61.23 dBc | -59.72 / -76.91 dBc | -49.70 / -50.50 dBc |
+| phase in the window, 45 / 55% | -6.75 / -6.37 ps | 8.54 / 0.71 ps | -20.46 / -18.59 ps |
+| drift across the window, 45 / 55% | -2.76 / -0.77 ps | -4.98 / -1.04 ps | -4.23 / -1.93 ps |
+| refclk edges off their place at the close, 45 / 55% | 3.04 / 4.62 ps | 0.57 / 2.12 ps | 0.81 / 4.11 ps |
+| spur with the pump off (`ss_en` low, 45%) | -47.87 dBc | -49.96 dBc | -46.25 dBc |
+| oscillator gain, pump-off secant | 380.7 MHz/V | 347.0 MHz/V | 413.0 MHz/V |
+| CPU | 3.56 min | 3.75 min | 3.80 min |
+
+Each column comes from `signoff sim build/dev/spurfix.toml spur --corner C -j 1`, a private configuration that only includes `signoff/rastank.toml`, run one corner at a time.
 
 Every spur run used the reworked detector (gain about 1.2 fC/ps at code 8, second mirror 4.3 um, cascodes 12 and 40 um) and the rescaled filter (R1 1.78 kOhm, C1 270 pF, C2 0.4 pF).
 
@@ -89,8 +97,9 @@ The ss and ff rows come from bench runs on the same detector as the spur runs, a
 ## Misses and open items
 
 - The static phase error misses on the schematic. At tt the mean is -3.0 ps and the spread 2.9 ps, so mean less 3 sigma reaches -11.8 ps. At ss the detector gain at trim code 7 falls to 0.63 fC/ps against 1.13 at tt, so the same charge offsets are worth about twice as many ps and 3 sigma reaches 14.6 ps. At ff the spread is 2.3 ps but the mean moves to -6.8 ps, and mean less 3 sigma reaches -13.8 ps. The spread has not been split by device. The mean includes the delay of the detector's own clock inverter, which was not measured apart.
-- The closed spur runs measure 16 to 40 ns after `ss_en` rises, while the tank is still settling its frequency from the start. The loop is then still pulling in (at tt its phase moves from -5.6 to -15 ps across the window), and the pump's net charge adds vtune ripple. The ripple part is -53 dBc at tt and -51 dBc at ff, where the window phase is -15 and -18 ps, and -63 dBc at ss, where it is -6 ps. So the tt and ff figures are not yet the spur of a settled lock, and ff misses -40 dBc (-38.8 dBc at 45% duty). Closing near 100 ns and measuring later would settle it, at about twice the CPU time.
-- With the pump off the spur is -49.4 dBc at tt, -53.8 dBc at ss and -48.1 dBc at ff. This is the kick of the samplers, buffers and swing detector on the tank, and it alone misses the plan's budget of -60 dBc at typical.
+- The 45% window opens 8 cycles after `ss_en` rises. At ss and ff the loop is still moving there (drift -5.0 and -4.2 ps across the window). At ff the pump's net charge puts a vtune ripple part of -49.7 dBc under a spur of -39.4 dBc, because the window phase (-20.5 ps) is still 15 ps from the placed start and the loop is still pulling towards its own lock phase. The tank's own start-up drift (0.2 to 0.4 MHz from 50 to 200 ns, oscillator bench) is a frequency ramp for the loop. At 2 MHz/us it leaves about 10 ps of lag by an estimate from C1 and the detector gain, so a window this early can't be a settled lock. Closing later costs about 0.75 CPU-s a ns of run.
+- Refclk runs at 45% and 55% only. The 50% duty is not run, because it lay between the two ends at every corner in the earlier three-run bench.
+- With the pump off the spur is -47.9 dBc at tt, -50.0 dBc at ss and -46.3 dBc at ff at 45% duty. This is the kick of the samplers, buffers and swing detector on the tank, and it alone misses the plan's budget of -60 dBc at typical.
 - The offset bench runs at 125 C only. tt at 27 C and ff at -40 C are not run, so the leakage is the worst case but the detector gain at the cold end is not covered.
 - vtune is held at 0.83 V only. The net charge over 0.5 to 1.3 V (the detector review case on vtune) is not part of this bench.
 - The spur bench leaves out the helper pump and PFD, so their feedthrough and the helper's capacitance on vtune are not in the figure.
