@@ -27,8 +27,8 @@ cturn_s sec_p sec_n 8f
 
 * SECONDARY TANK
 xcs sec_p sec_n sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2 $ 0.46 pF, secondary alone near 7.7 GHz
-xrsec_p sec_p vss vss sky130_fd_pr__res_high_po w=0.35 l=49 $ 50 kOhm DC return, 1% of tank loss
-xrsec_n sec_n vss vss sky130_fd_pr__res_high_po w=0.35 l=49
+xrsec_p sec_p vss vss sky130_fd_pr__res_high_po w=0.35 l=196 $ 200 kOhm DC return, 0.25% of tank loss; wins back part of the Q the bank bias costs
+xrsec_n sec_n vss vss sky130_fd_pr__res_high_po w=0.35 l=196
 
 * FIXED CAPACITANCE
 xcf outp outn sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ 0.22 pF differential, centres the band union
@@ -52,28 +52,30 @@ xmseg2 tail ibias seg2 vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=20 ad=6.09 as=6.0
 xmsw2 seg2 a2 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=20 ad=24.36 as=24.36 pd=174.1 ps=174.1
 
 * BIAS LADDER
-* Eighteen equal steps, so tapN sits at N/18 of vdd (0.1 V a step at 1.8 V). The varactor gates
-* lose a few mV of bias to rectification whenever the swing changes, and recover through this
-* ladder. Low steps and decoupled taps make that recovery take tens of ns instead of about 1 us.
-xrlad0 tap1 vss vss sky130_fd_pr__res_high_po w=2.85 l=2 $ about 370 Ohm, 0.27 mA in the ladder
-xrlad1 tap2 tap1 vss sky130_fd_pr__res_high_po w=2.85 l=2
-xrlad2 tap3 tap2 vss sky130_fd_pr__res_high_po w=2.85 l=2
-xrlad3 tap4 tap3 vss sky130_fd_pr__res_high_po w=2.85 l=2
-xrlad4 tap5 tap4 vss sky130_fd_pr__res_high_po w=2.85 l=2
-xrlad5 tap6 tap5 vss sky130_fd_pr__res_high_po w=2.85 l=2
-xrlad6 tap7 tap6 vss sky130_fd_pr__res_high_po w=2.85 l=2
-xrlad7 tap8 tap7 vss sky130_fd_pr__res_high_po w=2.85 l=2
-xrlad8 tap9 tap8 vss sky130_fd_pr__res_high_po w=2.85 l=2
-xrlad9 tap10 tap9 vss sky130_fd_pr__res_high_po w=2.85 l=2
-xrlad10 tap11 tap10 vss sky130_fd_pr__res_high_po w=2.85 l=2
-xrlad11 tap12 tap11 vss sky130_fd_pr__res_high_po w=2.85 l=2
-xrlad12 tap13 tap12 vss sky130_fd_pr__res_high_po w=2.85 l=2
-xrlad13 tap14 tap13 vss sky130_fd_pr__res_high_po w=2.85 l=2
-xrlad14 tap15 tap14 vss sky130_fd_pr__res_high_po w=2.85 l=2
-xrlad15 tap16 tap15 vss sky130_fd_pr__res_high_po w=2.85 l=2
-xrlad16 tap17 tap16 vss sky130_fd_pr__res_high_po w=2.85 l=2
-xrlad17 vdd tap17 vss sky130_fd_pr__res_high_po w=2.85 l=2
-xcdec4 tap4 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, several times the gates it feeds
+* Eighteen equal steps, so tapN sits at N/18 of vdd (0.1 V a step at 1.8 V), with step 4 split in
+* two halves for tap4h. The varactor gates lose a few mV of bias to rectification whenever the swing
+* changes and recover through this ladder. At 370 Ohm a step the taps themselves sagged and set
+* about 40% of the 26 ns recovery, so the steps are a quarter of that.
+xrlad0 tap1 vss vss sky130_fd_pr__res_high_po w=11.4 l=2 $ about 92 Ohm, 1.08 mA in the ladder
+xrlad1 tap2 tap1 vss sky130_fd_pr__res_high_po w=11.4 l=2
+xrlad2 tap3 tap2 vss sky130_fd_pr__res_high_po w=11.4 l=2
+xrlad3 tap4 tap3 vss sky130_fd_pr__res_high_po w=11.4 l=2
+xrlad4a tap4h tap4 vss sky130_fd_pr__res_high_po w=22.8 l=2 $ half step, tap4h for the bank drains
+xrlad4b tap5 tap4h vss sky130_fd_pr__res_high_po w=22.8 l=2
+xrlad5 tap6 tap5 vss sky130_fd_pr__res_high_po w=11.4 l=2
+xrlad6 tap7 tap6 vss sky130_fd_pr__res_high_po w=11.4 l=2
+xrlad7 tap8 tap7 vss sky130_fd_pr__res_high_po w=11.4 l=2
+xrlad8 tap9 tap8 vss sky130_fd_pr__res_high_po w=11.4 l=2
+xrlad9 tap10 tap9 vss sky130_fd_pr__res_high_po w=11.4 l=2
+xrlad10 tap11 tap10 vss sky130_fd_pr__res_high_po w=11.4 l=2
+xrlad11 tap12 tap11 vss sky130_fd_pr__res_high_po w=11.4 l=2
+xrlad12 tap13 tap12 vss sky130_fd_pr__res_high_po w=11.4 l=2
+xrlad13 tap14 tap13 vss sky130_fd_pr__res_high_po w=11.4 l=2
+xrlad14 tap15 tap14 vss sky130_fd_pr__res_high_po w=11.4 l=2
+xrlad15 tap16 tap15 vss sky130_fd_pr__res_high_po w=11.4 l=2
+xrlad16 tap17 tap16 vss sky130_fd_pr__res_high_po w=11.4 l=2
+xrlad17 vdd tap17 vss sky130_fd_pr__res_high_po w=11.4 l=2
+xcdec4h tap4h vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, several times the gates it feeds
 xcdec8 tap8 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcdec10 tap10 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcdec12 tap12 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -108,20 +110,23 @@ xvar_n3 vg_n3 vtune vss sky130_fd_pr__cap_var_lvt w=3 l=0.15 vm=215
 xrvb_n3 vg_n3 tap15 vss sky130_fd_pr__res_high_po w=0.35 l=9.3
 
 * BAND BANK
-* One series switch per bit between the two plates, drains held at 0.4 V so the MIM stays under 1.98 V with the switch on.
+* One series switch per bit between the two plates, drains held at tap4h (0.45 V at 1.8 V). An opening
+* switch pushes its channel charge onto the drains, which drop about 0.4 V and recover only through
+* 50 kOhm, so the MIM sees that drop on top of the swing. At 0.4 V that reached 1.99 V at ff and -40 C.
+* A higher bias costs switch overdrive, so half a step was taken.
 xcb_p0 outp bk_p0 sky130_fd_pr__cap_mim_m3_1 w=9.75 l=9.75 $ 0.19 pF, about 2% a step
 xcb_n0 outn bk_n0 sky130_fd_pr__cap_mim_m3_1 w=9.75 l=9.75
 xmbk0 bk_p0 b0 bk_n0 vss sky130_fd_pr__nfet_01v8 w=77 l=0.15 nf=4 ad=13.96 as=13.96 pd=97.7 ps=97.7 $ switch Q near 25 at 4 GHz
-xrbk_p0 bk_p0 tap4 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xrbk_n0 bk_n0 tap4 vss sky130_fd_pr__res_high_po w=0.35 l=49
+xrbk_p0 bk_p0 tap4h vss sky130_fd_pr__res_high_po w=0.35 l=49
+xrbk_n0 bk_n0 tap4h vss sky130_fd_pr__res_high_po w=0.35 l=49
 xcb_p1 outp bk_p1 sky130_fd_pr__cap_mim_m3_1 w=13.79 l=13.79
 xcb_n1 outn bk_n1 sky130_fd_pr__cap_mim_m3_1 w=13.79 l=13.79
 xmbk1 bk_p1 b1 bk_n1 vss sky130_fd_pr__nfet_01v8 w=154 l=0.15 nf=8 ad=25.12 as=25.12 pd=175.9 ps=175.9
-xrbk_p1 bk_p1 tap4 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xrbk_n1 bk_n1 tap4 vss sky130_fd_pr__res_high_po w=0.35 l=49
+xrbk_p1 bk_p1 tap4h vss sky130_fd_pr__res_high_po w=0.35 l=49
+xrbk_n1 bk_n1 tap4h vss sky130_fd_pr__res_high_po w=0.35 l=49
 xcb_p2 outp bk_p2 sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
 xcb_n2 outn bk_n2 sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
 xmbk2 bk_p2 b2 bk_n2 vss sky130_fd_pr__nfet_01v8 w=308 l=0.15 nf=16 ad=47.45 as=47.45 pd=332.2 ps=332.2
-xrbk_p2 bk_p2 tap4 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xrbk_n2 bk_n2 tap4 vss sky130_fd_pr__res_high_po w=0.35 l=49
+xrbk_p2 bk_p2 tap4h vss sky130_fd_pr__res_high_po w=0.35 l=49
+xrbk_n2 bk_n2 tap4h vss sky130_fd_pr__res_high_po w=0.35 l=49
 .ends vco

@@ -2,17 +2,17 @@
 
 ## Design
 
-The oscillator is an NMOS cross-coupled pair (`xm1`, `xm2`, 150/0.15 um, 30 fingers) on the primary of a transformer-coupled dual tank. The primary is a centre-tapped coil at vdd, written as two 0.29 nH halves with 0.6 mutual coupling. The secondary is a 0.9 nH coil closed by a 0.46 pF MIM (`xcs`) and returned to vss through two 50 kOhm `res_high_po`. Both coils carry the series loss wL/q taken at 4 GHz, and the subcircuit parameters `k` and `q` set the coupling and the coil Q. The secondary alone resonates near 7.7 GHz, above the primary, so the lower mode is the primary-like one and carries most of the impedance at outp/outn.
+The oscillator is an NMOS cross-coupled pair (`xm1`, `xm2`, 150/0.15 um, 30 fingers) on the primary of a transformer-coupled dual tank. The primary is a centre-tapped coil at vdd, written as two 0.29 nH halves with 0.6 mutual coupling. The secondary is a 0.9 nH coil closed by a 0.46 pF MIM (`xcs`) and returned to vss through two 200 kOhm `res_high_po`. Both coils carry the series loss wL/q taken at 4 GHz, and the subcircuit parameters `k` and `q` set the coupling and the coil Q. The secondary alone resonates near 7.7 GHz, above the primary, so the lower mode is the primary-like one and carries most of the impedance at outp/outn.
 
 Tuning is done on the primary only:
 
 - four varactor groups (`cap_var_lvt`, w 3 l 0.15) with gates AC-coupled through 1.1 pF MIM and biased through 10 kOhm from an 18-step `res_high_po` ladder at 0.8, 1.0, 1.2 and 1.5 V (at 1.8 V), wells on vtune, so capacitance falls as vtune rises and Kvco is positive
-- a 3-bit binary MIM bank, one series NMOS switch per bit between the two plates, drains held at 0.4 V from the ladder
+- a 3-bit binary MIM bank, one series NMOS switch per bit between the two plates, drains held at 0.45 V (tap4h, half a ladder step above tap4) through 50 kOhm
 - a 0.22 pF fixed MIM across the tank that centres the band union.
 
 The group sizes were weighted until Kvco was flat over 0.5 to 1.3 V.
 
-When the swing grows or changes, the varactor gates lose a few mV of bias to rectification and must recover through their resistors and the ladder. With 50 kOhm gate resistors and 10 kOhm ladder steps that took about 1 us and moved the frequency by about 2 MHz. The ladder now has steps of about 370 Ohm (0.27 mA) with 2 pF of MIM on each used tap, and the gate resistors are 10 kOhm, so the bias settles in tens of ns. The lower gate resistors cost about 4% of tank Q and raise the varactor load that vtune sees at loop frequencies (3.3 pF at 3 MHz and 2.7 pF at 10 MHz, small-signal at vtune 0.83 V, against about 2.35 pF before). A set band bit adds capacitance, so a higher band code gives a lower frequency.
+When the swing grows or changes, the varactor gates lose a few mV of bias to rectification and must recover through their resistors and the ladder. With 50 kOhm gate resistors and 10 kOhm ladder steps that took about 1 us and moved the frequency by about 2 MHz. With 10 kOhm gate resistors and ladder steps of about 370 Ohm the slow part still took 26 ns, and the taps themselves sagged by half as much as the gates. The ladder now has steps of about 92 Ohm (1.08 mA, about 2 mW at 1.8 V) with 2 pF of MIM on each used tap. Groups 0 to 2 then recover with a time constant of 15 to 17 ns and group 3, whose gate node carries the most capacitance, with about 26 ns (ff, -40 C). The lower gate resistors cost about 4% of tank Q and raise the varactor load that vtune sees at loop frequencies (3.3 pF at 3 MHz and 2.7 pF at 10 MHz, small-signal at vtune 0.83 V, against about 2.35 pF before). A set band bit adds capacitance, so a higher band code gives a lower frequency.
 
 The tail is a mirror of the 50 uA `ibias` input at about 53 uA a unit: a fixed base of 35 units plus switched segments of 5, 10 and 20 units (a0, a1, a2). The reference diode has its own always-on switch to match the drop of the trim switches. The nominal tail code is 4 (a2 only).
 
@@ -26,6 +26,7 @@ The body of the pair is tied to the tail. This needs an isolated p-well (deep n-
 | seg0, seg1, seg2 | trim segment switch drains |
 | vg_p0..3, vg_n0..3 | varactor gate nodes of each group |
 | tap1..tap17 | bias ladder, tapN at N/18 of vdd |
+| tap4h | bank drain bias, 4.5/18 of vdd |
 | bk_p0..2, bk_n0..2 | bank switch drains |
 | sec_p, sec_n | secondary coil ends |
 
@@ -42,7 +43,7 @@ Tank devices and their terminals:
 | xrvb_p0..3, xrvb_n0..3 | vg, tap8/tap10/tap12/tap15, body vss |
 | xcb_p0..2, xcb_n0..2 | outp or outn, bk_p0..2 or bk_n0..2 |
 | xmbk0..2 | bk_p (drain), b0..b2 (gate), bk_n (source), vss (body) |
-| xrbk_p0..2, xrbk_n0..2 | bk drain, tap4, body vss |
+| xrbk_p0..2, xrbk_n0..2 | bk drain, tap4h, body vss |
 
 ## Oscillator bench
 
@@ -64,26 +65,29 @@ Each band segment is short because the frequency follows a band code within a cy
 
 ### Results
 
-Schematic, `signoff sim signoff/rastank.toml vco --corner C -j 1`. Every run used the filter with R1 1.78 kOhm, C1 270 pF and C2 0.4 pF. The ss and tt runs had the swing detector with its ladder referred to `xmref`, and the tt run also the reworked detector (`sspd`). A corner takes 3.6 to 4.9 minutes of CPU for both temperatures, about 45% of it in the settle run, so there is little room under 5 minutes.
+Schematic, `signoff sim CONFIG vco --corner C -j 1` with the sign-off configuration, after the ladder and bank bias change. Every run used the filter with R1 1.78 kOhm, C1 270 pF and C2 0.4 pF. A corner takes 4.0 to 5.0 minutes of CPU for both temperatures.
 
 | figure | tt -40 / 125 C | ss -40 / 125 C | ff -40 / 125 C |
 |---|---|---|---|
-| band union (GHz) | 3.585 to 4.490 / 3.570 to 4.480 | 3.534 to 4.438 / 3.522 to 4.424 | 3.658 to 4.507 / 3.639 to 4.497 |
-| least overlap (%) | 68.8 / 69.7 | 57.4 / 58.2 | 72.4 / 72.8 |
-| least span (%) | 6.80 / 6.88 | 5.62 / 5.63 | 6.66 / 6.73 |
-| Kvco spread, 0.4 V segments (%) | 2.8 / 3.8 | 10.7 / 6.8 | 8.0 / 11.5 |
-| stress, every run (V) | 1.917 / 1.891 | 1.892 / 1.891 | 1.993 / 1.921 |
-| stress at the corner supply (V) | 1.917 / 1.846 | 1.807 / 1.777 | 1.993 / 1.921 |
-| swing at code 0 / 5 / 7 (V) | 0.339, 0.364, 0.370 / 0.277, 0.298, 0.301 | 0.323, 0.346, 0.350 / 0.262, 0.284, 0.287 | 0.351, 0.375, 0.382 / 0.285, 0.306, 0.309 |
-| frequency at 50 and 200 ns, 10 ps (GHz) | 4.0186, 4.0183 / 4.0020, 4.0017 | 3.9775, 3.9772 / 3.9605, 3.9603 | 4.0559, 4.0555 / 4.0345, 4.0341 |
-| settling from 50 to 200 ns (MHz) | 0.33 / 0.28 | 0.35 / 0.26 | 0.44 / 0.33 |
-| 5 ps against 2.5 ps, band 3 (MHz) | -4.06 / -3.99 | -3.98 / -3.91 | -4.12 / -4.10 |
-| pushing, 1.71 against 1.89 V (MHz/V) | -245 / -243 | -248 / -236 | -265 / -263 |
-| CPU (s) | 139 / 150 | 107 / 111 | 143 / 125 |
+| band union (GHz) | 3.584 to 4.490 / 3.569 to 4.481 | 3.533 to 4.437 / 3.521 to 4.424 | 3.658 to 4.507 / 3.639 to 4.498 |
+| least overlap (%) | 68.7 / 69.6 | 57.5 / 58.1 | 72.2 / 72.7 |
+| least span (%) | 6.81 / 6.88 | 5.63 / 5.64 | 6.66 / 6.73 |
+| Kvco spread, 0.4 V segments (%) | 2.8 / 3.2 | 96.0 (see below) / 7.6 | 8.0 / 10.8 |
+| Kvco of band 3 (MHz/V) | 371.8 / 379.1 | 311.8 / 312.5 | 367.5 / 374.4 |
+| stress, every run (V) | 1.892 / 1.891 | 1.892 / 1.891 | 1.932 / 1.892 |
+| stress at the corner supply (V) | 1.854 / 1.802 | 1.810 / 1.780 | 1.932 / 1.892 |
+| swing at code 0 / 5 / 7 (V) | 0.338, 0.363, 0.369 / 0.276, 0.297, 0.300 | 0.292, 0.315, 0.321 (see below) / 0.261, 0.282, 0.285 | 0.354, 0.378, 0.384 / 0.287, 0.306, 0.310 |
+| band 3 at vtune 0.9 V, 5 ps (GHz) | 4.0380 / 4.0191 | 3.8818 (see below) / 3.9773 | 4.0749 / 4.0522 |
+| settling from 50 to 200 ns, 10 ps (MHz) | 0.18 / 0.17 | 0.16 (see below) / 0.21 | 0.02 / 0.17 |
+| 5 ps against 2.5 ps, band 3 (MHz) | -4.06 / -3.99 | -3.61 / -3.91 | -4.14 / -4.10 |
+| pushing, 1.71 against 1.89 V (MHz/V) | -245 / -243 | +391 (see below) / -235 | -264 / -262 |
+| CPU (s) | 133 / 134 | 120 / 117 | 161 / 140 |
 
-The settling row misses 0.1 MHz everywhere. Over the settle run vtune first rises by about 4 mV as the swing grows (rectification in the varactor wells charges the shunt capacitance on vtune) and decays through R1 into C1, and the varactor gates recover their bias over the same time. At tt and 125 C with the first filter (R1 4.0 kOhm, C2 2 pF), vtune fell 0.58 mV and the gates rose 0.64 mV between 50 and 200 ns, which accounts for the 0.45 MHz seen.
+The stress row is met at every corner. Before the change a band switch at ff and -40 C put 1.991 V across the bank capacitor `xcb_n1`. When a bank switch opens, its channel charge and the gate edge pull both drains down by about 0.3 V, and the last half cycle of conduction leaves the two drains about 0.3 V apart. The drains recover only through their 50 kOhm resistors (about 20 ns), so for that time the MIM on the low drain sees the drop on top of the swing. With the drains on tap4h (0.47 V at 1.89 V) the worst bank capacitor reads 1.932 V at ff and -40 C, and the largest figures elsewhere are the supply across a gate. Moving the drains a whole step to tap5 gave 1.871 V, but cost 1.0% of the peak tank impedance in band 7 against 0.5% for the half step. Widening the switches to win that back raised the injected charge and gave 1.974 V. Half-width dummy switches driven by the inverted bit gave 1.969 V and lowered band 0 by 4.5%.
 
-The stress row misses 1.98 V at ff and -40 C: 1.993 V across the bank capacitor `xcb_n1` 0.6 ns after the mid run switches from band 3 at code 0 to band 0 at code 5. A bank drain held at tap4 through its 49 um `res_high_po` keeps the level it had when its switch opened, and the tank swings about that level until the resistor restores it. The largest figures at ff and -40 C in the other runs are also taken just after band switches (1.909 V in the low run, 1.911 V in the high run), while the settle run, which never switches, gives 1.892 V.
+The settling row still misses 0.1 MHz. The gates and vtune are off by 0.13 to 0.34 mV at 50 ns after start and by under 0.05 mV at 100 ns (ff, -40 C), against 0.55 to 0.86 mV at 50 ns before. With the settle run at 5 ps instead of 10 ps (ff, -40 C, one run of the same deck), the frequency drifts 0.186 MHz from 50 to 200 ns, is within 0.1 MHz of its final value from about 62 ns and within 0.03 MHz from about 85 ns. At 10 ps the reading itself wanders by up to 0.45 MHz peak to peak from 80 to 200 ns while every bias is settled. The trapezoidal phase error at 10 ps is about 16 MHz and follows the local step sizes, which the step control shortens now and then. Runs at ff and -40 C with the same drift gave 0.024, 0.183 and 0.267 MHz for this reason, so the 10 ps figures in the table do not resolve the row. Lowering the gate resistors of groups 0 to 2 to about 6.5 kOhm gave 0.105 MHz at 5 ps but 2.1% less peak tank impedance in band 7, and was not kept.
+
+At ss and -40 C the mid, fine and settle runs started from a false operating point with vtune at 0.555 V instead of 0.9 V. The detector's flip-flops sat at mid-rail levels and its pump sank 0.345 uA from vtune through the 1 MOhm level resistor. The low, high and 1.89 V runs started correctly, so the band union, overlap and stress at ss and -40 C stand, but Kvco spread, swing, band 3, settling and pushing there were read at the wrong vtune. A plain operating point of the same deck at 0.9 V solves correctly.
 
 With real loads the tail trim does not reach 0.32 V at 125 C at any corner: code 7 gives 0.287 to 0.309 V at band 3. At band 0 and ff, 125 C, codes 5 and 7 give 0.380 and 0.382 V, so the swing there is set by the tank and not by the tail current.
 
@@ -134,8 +138,9 @@ The loop gain is the pair's negative conductance gm/2 over the rest of the diffe
 ## Open points
 
 - The start-up gain with q 10 at ss, 125 C and 1.71 V is 2.22 in band 3 and 1.90 in band 7, against 2.5. A wider pair or a larger tail current is needed, and either moves the band plan and the swing.
-- The frequency changes by 0.26 to 0.44 MHz from 50 to 200 ns after start (oscillator bench), against 0.1 MHz. Both the vtune tail through the filter and the varactor gate bias contribute.
-- A band switch at ff and -40 C puts 1.993 V across a bank capacitor, against 1.98 V.
+- The frequency changes by 0.02 to 0.21 MHz from 50 to 200 ns after start (oscillator bench, 10 ps, which cannot resolve 0.1 MHz), against 0.1 MHz, and by 0.186 MHz at 5 ps (ff, -40 C). The gate bias recovers with 15 to 26 ns through the gate resistors, which cost about 4% of peak tank impedance, so a faster recovery costs Q. The 10 ps step cannot resolve 0.1 MHz.
+- The bank bias lowers the peak tank impedance in band 7 by 0.2% (pair starved, AC, ff and -40 C), after the 0.25% won back by the secondary returns, and leaves bands 0 and 3 unchanged.
+- At ss and -40 C three runs of the oscillator bench start from a false operating point with vtune at 0.555 V.
 - The tail trim does not reach a swing of 0.32 V at 125 C with the real loads, and codes 5 to 7 raise the swing by only 1 to 2%.
 - The varactor taps are fractions of vdd, and pushing is -236 to -265 MHz/V. The taps are not referred to the bias block yet.
 - The narrowest band spans 5.62% at ss and -40 C (0.4 V segments, oscillator bench), against 6%.
@@ -152,3 +157,5 @@ The loop gain is the pair's negative conductance gm/2 over the rest of the diffe
 - The oscillator bench put an initial condition on the tank. Solved as an operating point, 50 mV across the tank drove about 75 mA into the coil, and the tank took tens of ns to recover. The tank now starts from its balanced operating point with a 10 fC charge pulse.
 - Several transients in one ngspice process, each after `alter` only, gave a false operating point for the second and later ones (tank nodes near -3.3 V, vtune above 3 V). A `reset` before each transient fixed it.
 - With KLU the 1.3 V transient at ff and 125 C stopped at 10 fs (time step too small at vtune). The bench uses the default sparse solver.
+- A band switch at ff and -40 C put 1.991 V across a bank capacitor. An opening switch leaves its channel charge on the drains, which then sit about 0.3 V low for about 20 ns behind their 50 kOhm resistors. The drains moved from tap4 to tap4h, half a ladder step higher, which gives 1.931 V.
+- With ladder steps of about 370 Ohm the taps sagged by half as much as the gates after start, and the gate bias recovered with 26 ns. The steps are now about 92 Ohm, which gives 15 to 17 ns for groups 0 to 2. The settling row still misses, and a faster recovery through lower gate resistors costs Q.
