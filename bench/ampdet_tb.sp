@@ -131,6 +131,12 @@ if $valid_all > 0
     end
     let shift = (high - low) / nominal * 100
     echo "supply_shift_code_$code = $&shift %"
+    let here = trip[index + 3]
+    echo "trip_1v71_code_$code = $&here V"
+    let here = trip[index + 6]
+    echo "trip_1v80_code_$code = $&here V"
+    let here = trip[index + 9]
+    echo "trip_1v89_code_$code = $&here V"
     if shift > moved
       let moved = shift
     end

@@ -6,14 +6,14 @@ xrbp bias_detector gate_p vss sky130_fd_pr__res_high_po w=0.35 l=50 $ high-pass 
 xrbn bias_detector gate_n vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * PEAK DETECTOR
-xmfp vdd gate_p peak vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower conducts only near the crest
-xmfn vdd gate_n peak vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfp vdd gate_p peak vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ follower conducts only near the crest, low Vt lifts the comparator inputs when slow and cold, 1.9 um holds the tank load
+xmfn vdd gate_n peak vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
 xmsd peak sink_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xchd peak vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ hold, droop of a few mV between crests
 
 * REPLICA
-xmrp vdd threshold replica vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrn vdd threshold replica vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrp vdd threshold replica vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+xmrn vdd threshold replica vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
 xmsr replica sink_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xchr replica vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcth threshold vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ holds the replica gate against comparator kickback through the mux
@@ -93,10 +93,10 @@ xmx3_01 threshold s3_b mux2_1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 
 
 * COMPARATOR
 xmct tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc1 x1 peak tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ wide and long for low offset
-xmc2 x2 replica tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
-xmc3 latch_n latch_p x1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmc4 latch_p latch_n x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc1 x1 peak tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ wide and long for low offset, low Vt for inputs near 0.6 V when cold at 1.71 V
+xmc2 x2 replica tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
+xmc3 latch_n latch_p x1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low Vt, its source starts near vdd and body effect delays it
+xmc4 latch_p latch_n x2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc5 latch_n latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc6 latch_p latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc7 latch_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -104,15 +104,22 @@ xmc8 latch_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xmc9 x1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmc10 x2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* OUTPUT BUFFER
+* Inverters on latch_n and latch_p give the comparator the same load whatever the held state.
+xbsn set latch_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xbsp set latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xbrn reset latch_p vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xbrp reset latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+
 * OUTPUT LATCH
-xnsn0 ns_0 state_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xnsn1 state latch_n ns_0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xnsp0 state latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xnsp1 state state_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xnrn0 nr_0 state vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xnrn1 state_b latch_p nr_0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xnrp0 state_b latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xnrp1 state_b state vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xnsn0 state reset vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xnsn1 state state_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xnsp0 ns_0 reset vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xnsp1 state state_b ns_0 vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xnrn0 state_b set vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xnrn1 state_b state vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xnrp0 nr_0 set vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xnrp1 state_b state nr_0 vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xion amp_hi state_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xiop amp_hi state_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -124,4 +131,6 @@ cw_replica replica vss 2f $ estimated wiring
 cw_threshold threshold vss 3f $ estimated wiring
 cw_latch_n latch_n vss 1f $ estimated wiring
 cw_latch_p latch_p vss 1f $ estimated wiring
+cw_set set vss 1f $ estimated wiring
+cw_reset reset vss 1f $ estimated wiring
 .ends ampdet

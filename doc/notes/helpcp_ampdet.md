@@ -95,35 +95,11 @@ C2 here includes 80 fF of wiring and diffusion. The first filter's R1 is taken f
 
 ## ampdet design
 
-Each tank side is coupled through an 18 fF MIM onto the gate of an NMOS follower. Both gates are biased from the ladder node `bias_detector` through 50 kOhm `res_high_po`. The two followers share the node `peak`, with a 100 fF hold MIM and a sink of about 3.5 uA, so `peak` follows the higher crest of the two sides. The replica is the same pair of followers, sink and hold capacitor with no input. Its gates sit on the selected ladder tap (`threshold`), so its source gives the level that `peak` must exceed. The follower Vgs, its body effect and the sink current appear on both sides and cancel.
+Each tank side is coupled through an 18 fF MIM onto the gate of a low-Vt NMOS follower, and both gates are biased from the ladder node `bias_detector` through 50 kOhm `res_high_po`. The two followers share the node `peak`, with a 100 fF hold MIM and a sink of about 3.5 uA, so `peak` follows the higher crest of the two sides. The replica is the same pair of followers, sink and hold capacitor with no input. Its gates sit on the selected ladder tap (`threshold`), so its source gives the level that `peak` must exceed. The follower Vgs, its body effect and the sink current appear on both sides and cancel.
 
-The ladder is one string of `res_high_po` (w 0.69) from vdd to vss at about 9 uA. `bias_detector` is at 1.38 V, tap 0 is 0.149 V above it and taps 0 to 15 are 9.1 mV apart. The tap steps and the base step were set from the tt bench so that tap N trips at 0.28 + 0.012 N V peak. A binary tree of 30 PMOS pass gates selects the tap from s3..s0.
+The ladder spans the Vgs of a diode-connected NMOS (`xmref`) instead of vdd, so the tap steps do not follow the supply, and the follower sink resistor hangs from the top tap to take back the rest of the supply dependence. A binary tree of 30 PMOS pass gates selects the tap from s3..s0. A StrongARM latch with low-Vt input and latch nfets compares `peak` with `replica` on the rising edge of `clk`. Two inverters buffer its outputs into a NOR latch, which holds `amp_hi` until the next rising edge, so the comparator's load does not depend on the held result.
 
-A StrongARM latch on `clk` compares `peak` with `replica`, and a NAND latch holds the result for the whole cycle. `amp_hi` is 1 when `peak` is above `replica`, so when the swing exceeds the selected threshold. The decision is taken on the rising edge of `clk` and held until the next one.
-
-## ampdet results
-
-Bench `bench/ampdet_tb.sp` at tt, schematic with estimated wiring, run as `mkdir -p /tmp/run_ampdet && cd /tmp/run_ampdet && ngspice -b /work/main/bench/ampdet_tb.sp > log.txt`. The tank is two complementary 4 GHz SIN sources about vdd through 50 Ohm, and the trip amplitude is found by bisection over the single-ended peak, reading the decision taken at 24 ns.
-
-| code | ideal trip (V) | measured trip (V) | error (%) |
-|---|---|---|---|
-| 0 | 0.280 | 0.2771 | -1.04 |
-| 7 | 0.364 | 0.3612 | -0.78 |
-| 15 | 0.460 | 0.4688 | +1.92 |
-
-| figure | value |
-|---|---|
-| tank load per side at 4 GHz, small signal (fF) | 3.4 |
-| supply current, code 7 at 0.37 V (uA) | 38.7 (70 uW) |
-
-## ampdet caveats
-
-- The threshold is a ratio of vdd, while the tank swing is set by the tail current. Over the 5% supply tolerance the threshold moves by 5%, which alone exceeds the 4% budget at the supply ends. A reference that does not follow vdd, or a swing that does, is needed before the corners can close.
-- The detector gain (peak over tank amplitude, about 0.67) depends on the coupling ratio and on the follower's conduction near the crest. The replica cancels the offset but not the gain, so the threshold error over corners still has to be run. Only tt was run.
-- The clock and tank in the bench are commensurate, so every decision sees the same phase of the 8 GHz ripple on `peak` (a few mV). Before lock the phase drifts, which spreads the trip by about the same amount.
-- Comparator kickback through the replica followers moved the `threshold` node by up to 5.7 mV and bent the trip curve by 2%. A 100 fF MIM on `threshold` cuts the kick below 0.5 mV. It also slows the tap change to a time constant of a few nanoseconds, so the logic should wait at least two `clk` cycles after changing s3..s0.
-- The trip points sit 3 mV below the ladder prediction at codes 0 and 7 and 9 mV above it at code 15. The ladder was set from the averaged `peak` and `replica` levels, and the residue comes from the comparator sampling. It stays within 2% at tt and was not trimmed further.
-- Mismatch was not run. The comparator input pair is 4/0.3 um.
+The ladder, the supply compensation, the figures over corners, supply and temperature, and the caveats are kept in the swing detector notes (ampdet: swing detector).
 
 ## Kit note
 
