@@ -100,8 +100,18 @@ write %(name)s.raw
     return path, stop
 
 
+RUN_CPU_MIN = {}
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_deck(corner, path, stop, name):
+    start = cpu_seconds()
     log = run_ngspice(path, corner.run_dir, timeout_s=3600)
+    RUN_CPU_MIN[name] = (cpu_seconds() - start) / 60.0
     (corner.run_dir / ("%s.log" % name)).write_text(log)
     plot = read_raw(corner.run_dir / ("%s.raw" % name))[0]
     if plot["time"][-1] < stop * (1 - 1e-6):
@@ -164,6 +174,7 @@ def fit_oscillator(corner, band, estimate):
         "v_lock": v_lock,
         "kvco": kvco,
         "swing": float(np.mean([s for _, s, _ in figures])),
+        "swings": np.array([s for _, s, _ in figures]),
         "delay": float(np.median([d for _, _, d in figures])),
         "cvtune": vtune_capacitance(plot, 2, levels[2] - levels[1]),
         "f_levels": hertz,
@@ -220,7 +231,7 @@ cw_vtune vtune 0 30f
 .options method=trap
 .control
 set num_threads=1
-save v(refclk) v(vcop) v(vcon) v(vtune) v(xlpf.nz)
+save v(refclk) v(vcop) v(vcon) v(vtune) v(xlpf.nz) v(clk2g)
 tran 1p %(stop)g 0 %(step)g
 write %(name)s.raw
 .endc
@@ -258,7 +269,30 @@ def place(corner, fit):
 
     # Advancing the tank by 2 pi f d moves its crossings d earlier and the error d up
     shift = LOCK_PHASE + PHASE_STEP - errors[0]
-    return 2 * math.pi * F_TARGET * shift, errors[0], reference[0]
+    return 2 * math.pi * F_TARGET * shift, errors[0], reference[0], detector_timing(plot, corner.vdd, errors[0])
+
+
+def detector_timing(plot, vdd, first_error):
+    """refclk ramp and clk2g timing for the model's detector runs, as this loop has them in lock.
+
+    The ramp is the 20 to 80% rise of refclk over 0.6. clk2g follows the tank, so in lock its
+    edges sit (first_error - LOCK_PHASE) later against refclk than in this pump-off run. The
+    detector runs centre their reference ramp at 1.02 ns and start a clk2g ramp of 40 ps at the
+    returned time, so the two cross mid-swing as far apart as here.
+    """
+    t = plot["time"]
+    low = measure.crossings(t, plot["v(refclk)"], 0.2 * vdd, "rise")
+    high = measure.crossings(t, plot["v(refclk)"], 0.8 * vdd, "rise")
+    reference = measure.crossings(t, plot["v(refclk)"], 0.5 * vdd, "rise")
+    divided = measure.crossings(t, plot["v(clk2g)"], 0.5 * vdd, "rise")
+    reference = reference[reference > CLOSE_AT - 40e-9]
+    if reference.size < 3 or divided.size < 10:
+        raise BenchError("too few refclk or clk2g edges in the placement run")
+    rise = float(np.median([high[high > r][0] - low[low < r][-1] for r in reference]))
+    after = [divided[divided > r][0] - r for r in reference]
+    lead = float(np.median(after)) + first_error - LOCK_PHASE
+    ramp = rise / 0.6
+    return {"ramp_s": ramp, "clk2g_s": (1.02e-9 + lead - 20e-12) % 0.5e-9, "rise_s": rise, "lead_s": lead}
 
 
 # MODEL
@@ -266,7 +300,7 @@ def place(corner, fit):
 try:
     import model.blocks  # noqa: F401
     from model import steps as model_steps
-    from model.params import measure_params
+    from model.blocks import measure as measure_params
     from model.trim import lock_point
 except ImportError as error:
     print("compare bench failed: the sampled model is missing: %s" % error, file=sys.stderr)
@@ -274,13 +308,37 @@ except ImportError as error:
 
 
 def model_params(corner):
-    """Block simulations for the model at the corner, in a folder of their own."""
+    """Block simulations for the model at the corner, in a folder of their own.
+
+    The model's Kvco runs are the oscillator fit, and its detector runs take the refclk ramp and
+    clk2g timing of the placement run, so the model describes the loop that this bench closes.
+    """
     run_dir = corner.run_dir / "model"
     run_dir.mkdir(exist_ok=True)
-    params, figures = measure_params(dataclasses.replace(corner, run_dir=run_dir), run_dir)
+    shared = {}
+
+    def tuning(band, tail, estimate):
+        fit = fit_oscillator(corner, band, estimate)
+        shared["fit"] = fit
+        return fit["levels"], fit["f_levels"], fit["swings"]
+
+    def detector(lock_vtune):
+        # The pump is off, so the vtune load of this run does not matter.
+        fit = dict(shared["fit"], cshunt=shared["fit"]["cvtune"], rbranch=18e3, cbranch=1e-12)
+        shared["place"] = place(corner, fit)
+        return shared["place"][3]
+
+    params, figures = measure_params(dataclasses.replace(corner, run_dir=run_dir), run_dir, tail=TAIL, trim=TRIM,
+                                     tuning=tuning, detector=detector)
     point = lock_point(params, tail=TAIL, trim=TRIM)
     load = {"cshunt": figures["c2_load_pf"] * 1e-12, "rbranch": params.load_r, "cbranch": params.load_c}
-    return params, point, load
+    return params, point, load, shared, figures
+
+
+def reference_lateness(reference):
+    """How late each refclk edge comes against the source's own zero crossings, in ps."""
+    cycles = np.round((reference - loop.REF_DELAY) * F_REF)
+    return (reference - loop.REF_DELAY - cycles / F_REF) * 1e12
 
 
 # REDUCTIONS
@@ -312,8 +370,8 @@ def main():
 
     # MODEL PARAMETERS AND OSCILLATOR FIT AT THE CORNER
     # The model's band search picks the band. The tail and trim codes are the loop bench's presets.
-    params, point, load = model_params(corner)
-    fit = fit_oscillator(corner, point.band, point.vtune)
+    params, point, load, shared, measured = model_params(corner)
+    fit = shared["fit"]
     fit.update(load)
     figures.update({
         "fit_band": fit["band"], "fit_vtune_lock_v": fit["v_lock"], "fit_kvco_mhz_per_v": fit["kvco"] / 1e6,
@@ -327,7 +385,10 @@ def main():
 
     # PHASE STEP, THEN FREQUENCY STEP, IN ONE CLOSED RUN
     # The frequency steps just after a sample, as it does in the model.
-    phase0, first_error, first_edge = place(corner, fit)
+    phase0, first_error, first_edge, timing = shared["place"]
+    figures.update({"refclk_rise_ps": timing["rise_s"] * 1e12, "clk2g_after_refclk_ps": timing["lead_s"] * 1e12})
+    for name in ("kd_enable_gain_0", "kd_enable_gain_1", "kd_enable_gain_2", "kd_enable_gain_3"):
+        figures["model_" + name] = measured[name]
     step_at = first_edge + PHASE_CYCLES / F_REF + FREQUENCY_STEP_DELAY
     stop = step_at + FREQUENCY_CYCLES / F_REF + 1e-9
     path = closed_deck(corner, fit, phase0, stop, True, step_at, "closed")
@@ -358,7 +419,12 @@ def main():
 
     # MODEL
     transistor_phase = settling * 1e12
-    model_phase = np.asarray(model_steps.phase_step(params, (settling[0] - final) * 1e12, PHASE_CYCLES, point))
+    # The model's sampler sees the same late refclk edges, taken against their settled value.
+    late = reference_lateness(reference[:PHASE_CYCLES + 1])
+    late -= np.mean(late[-loop.HOLD_CYCLES:])
+    figures["refclk_settling_ps"] = late[0]
+    model_phase = np.asarray(model_steps.phase_step(params, (settling[0] - final) * 1e12, PHASE_CYCLES, point,
+                                                    reference_ps=late, closing=True))
     model_frequency = np.asarray(model_steps.frequency_step(params, FREQUENCY_STEP, FREQUENCY_CYCLES, point))
 
     # Phase against the mean of the last cycles before the frequency step, frequency against the target.
@@ -383,6 +449,11 @@ def main():
 
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["steps"] = len(t)
+    for name, minutes in list(measured.items()):
+        if name.startswith("cpu_"):
+            figures["model_" + name] = minutes
+    for name, minutes in RUN_CPU_MIN.items():
+        figures["cpu_%s_min" % name] = minutes
     figures["cpu_min"] = ((end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)) / 60.0
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))

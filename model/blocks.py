@@ -1,3 +1,4 @@
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,7 @@ TAIL_STOP = 13e-9
 TAIL_FROM = 9e-9
 KVCO_POINTS = (0.4, 0.65, 1.15, 1.4)   # source levels; vtune itself is read from each run
 DEFAULT_TAIL = 5
+KVCO_GUESS = 350e6          # Hz/V, only to centre tuning runs that the caller makes
 
 # DETECTOR RUNS
 SSPD_OFFSET_PS = 10.0
@@ -29,6 +31,11 @@ SSPD_STOP = 32.1e-9
 SSPD_WINDOW = (24.02e-9, 32.02e-9)
 TANK_PHASE = 151.2          # degrees at zero offset, from the detector bench
 DEGREES_PER_PS = 1.44
+DETECTOR_TIMING = {"ramp_s": 40e-12, "clk2g_s": 0.25e-9}
+REF_MIDDLE = 1.02e-9        # refclk ramps are centred here, so TANK_PHASE keeps its meaning
+ENABLE_FIRST = 17e-9        # first reference edge after ss_en rises
+ENABLE_LEAD = 2.7e-9        # ss_en rises this long before it, as the compare bench closes
+ENABLE_CYCLES = 5
 
 # FILTER AC RUN
 LOAD_FIT_TO = 100e6         # the load fit spans the loop's band and its high pole
@@ -39,6 +46,8 @@ HELPER_VTUNE = 0.9
 HELPER_WIDTHS_PS = (1000, 1500)     # net widths for the pump current, well past the dead zone
 HELPER_NAMES = ["charge_up_1000", "charge_up_1500", "charge_dn_1000", "charge_dn_1500",
                 "zone_up_ps", "zone_dn_ps", "fired_up_ps", "fired_dn_ps", "slip_ps"]
+
+RUN_CPU_MIN = {}              # CPU minutes of each deck in this process
 
 # HELPER PATH, FROM THE PLAN
 PLAN_DIVIDER_DELAY_S = 0.6e-9
@@ -72,15 +81,14 @@ def kvco_curve(vtunes, frequencies, preset=0.9):
     """Kvco at the preset and its shape [(vtune, Kvco / Kvco at preset)] from tuning points.
 
     Slopes are taken between neighbouring points and placed at their midpoints; the value at
-    the preset is interpolated between the two midpoints around it.
+    the preset is interpolated between the two midpoints around it, or taken from the nearest
+    midpoint when every point lies on one side of it.
     """
     order = np.argsort(vtunes)
     v = np.asarray(vtunes, dtype=float)[order]
     f = np.asarray(frequencies, dtype=float)[order]
     if v.size < 3 or np.any(np.diff(v) <= 0):
         raise ValueError("at least three distinct vtune points are needed")
-    if not v[0] < preset < v[-1]:
-        raise ValueError("the points must straddle the preset")
     slopes = np.diff(f) / np.diff(v)
     if np.any(slopes <= 0):
         raise ValueError("frequency does not rise with vtune")
@@ -229,9 +237,22 @@ def _levels(prefix, code, width, vdd):
     return {"v_%s" % net: "dc = %g" % (vdd * level) for net, level in bits(prefix, code, width).items()}
 
 
-def _run(corner, deck, name):
-    log = run_ngspice(deck, corner.run_dir, timeout_s=1800)
+def _cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def _spice(corner, deck, name, timeout_s=1800):
+    """Run one deck, keep its log and add its CPU time to RUN_CPU_MIN."""
+    start = _cpu()
+    log = run_ngspice(deck, corner.run_dir, timeout_s=timeout_s)
+    RUN_CPU_MIN[name] = RUN_CPU_MIN.get(name, 0.0) + (_cpu() - start) / 60.0
     (Path(corner.run_dir) / ("%s.log" % name)).write_text(log)
+    return log
+
+
+def _run(corner, deck, name):
+    _spice(corner, deck, name)
 
 
 def _plot(corner, label, stop):
@@ -248,20 +269,27 @@ def _band_settings(band, tail, vtune, vdd):
     return settings
 
 
-def _sspd_deck(corner, swing, runs):
+def _sspd_deck(corner, swing, runs, timing=None, vtune=0.9, enable_at=None, name="sspd"):
+    """Detector charge runs. `timing` sets the refclk ramp and the start of a clk2g rise (s); with
+    `enable_at`, ss_en rises then and the charge of ENABLE_CYCLES cycles from the next edge is read."""
+    timing = dict(DETECTOR_TIMING, **(timing or {}))
+    ramp, clk = timing["ramp_s"], timing["clk2g_s"] % 0.5e-9
+    vdd = corner.vdd
+    enable = "%g" % vdd if enable_at is None else "pwl(0 0 %g 0 %g %g)" % (enable_at, enable_at + 100e-12, vdd)
+    stop = SSPD_STOP if enable_at is None else ENABLE_FIRST + ENABLE_CYCLES * 8e-9 + 0.1e-9
     lines = ["Rastank detector gain for the model at %s" % corner.name,
              ".include %s" % corner.header, ".include %s" % corner.netlist,
-             "vdd vdd 0 %g" % corner.vdd, "vtune vtune 0 0.9",
+             "vdd vdd 0 %g" % vdd, "vtune vtune 0 %g" % vtune,
              "* tank through 50 Ohm, reference and clk2g through 100 Ohm",
-             "vtank_p tank_p 0 sin(%g %g 4e9 0 0 %g)" % (corner.vdd, swing, TANK_PHASE),
-             "vtank_n tank_n 0 sin(%g %g 4e9 0 0 %g)" % (corner.vdd, swing, TANK_PHASE + 180),
+             "vtank_p tank_p 0 sin(%g %g 4e9 0 0 %g)" % (vdd, swing, TANK_PHASE),
+             "vtank_n tank_n 0 sin(%g %g 4e9 0 0 %g)" % (vdd, swing, TANK_PHASE + 180),
              "rtank_p tank_p vcop 50", "rtank_n tank_n vcon 50",
-             "vref ref 0 pulse(0 %g 1n 40p 40p 3.96n 8n)" % corner.vdd,
-             "vrefb refb 0 pulse(%g 0 1n 40p 40p 3.96n 8n)" % corner.vdd,
+             "vref ref 0 pulse(0 %g %g %g %g %g 8n)" % (vdd, REF_MIDDLE - ramp / 2, ramp, ramp, 4e-9 - ramp),
+             "vrefb refb 0 pulse(%g 0 %g %g %g %g 8n)" % (vdd, REF_MIDDLE - ramp / 2, ramp, ramp, 4e-9 - ramp),
              "rref ref refclk 100", "rrefb refb refclkb 100",
-             "vclk2g clk 0 pulse(0 %g 0.25n 40p 40p 0.21n 0.5n)" % corner.vdd,
+             "vclk2g clk 0 pulse(0 %g %g 40p 40p 0.21n 0.5n)" % (vdd, clk),
              "rclk2g clk clk2g 100",
-             "ven en 0 %g" % corner.vdd, "ren en ss_en 1k"]
+             "ven en 0 %s" % enable, "ren en ss_en 1k"]
     for bit in range(4):
         lines.append("vt%d trim%d 0 0" % (bit, bit))
         lines.append("rt%d trim%d t%d 1k" % (bit, bit, bit))
@@ -276,14 +304,18 @@ def _sspd_deck(corner, swing, runs):
         lines.append("alter @vtank_n[sin] = [ %g %g 4e9 0 0 %g ]" % (corner.vdd, swing, phase + 180))
         for bit in range(4):
             lines.append("alter vt%d dc = %g" % (bit, corner.vdd * ((code >> bit) & 1)))
-        lines.append("tran 5p %g 0 5p" % SSPD_STOP)
-        lines.append("let q_%s = 1e30" % label)
-        lines.append("meas tran q_%s integ i(vtune) from=%g to=%g" % ((label,) + SSPD_WINDOW))
-        lines.append("let fc_%s = q_%s * 1e15" % (label, label))
-        lines.append("echo \"charge_%s = $&fc_%s\"" % (label, label))
+        lines.append("tran 5p %g 0 5p" % stop)
+        windows = [SSPD_WINDOW] if enable_at is None else [
+            (ENABLE_FIRST - 0.98e-9 + 8e-9 * k, ENABLE_FIRST + 7.02e-9 + 8e-9 * k) for k in range(ENABLE_CYCLES)]
+        for index, window in enumerate(windows):
+            tag = label if enable_at is None else "%s_%d" % (label, index)
+            lines.append("let q_%s = 1e30" % tag)
+            lines.append("meas tran q_%s integ i(vtune) from=%g to=%g" % ((tag,) + window))
+            lines.append("let fc_%s = q_%s * 1e15" % (tag, tag))
+            lines.append("echo \"charge_%s = $&fc_%s\"" % (tag, tag))
         lines.append("destroy all")
     lines += [".endc", ".end"]
-    path = Path(corner.run_dir) / "sspd.sp"
+    path = Path(corner.run_dir) / ("%s.sp" % name)
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -491,8 +523,33 @@ def _helper_deck(corner):
 
 # MEASUREMENT
 
-def measure(corner, run_dir=None):
-    """LoopParams at the corner from block simulations, and the figures that set them."""
+def enable_profile(charges, steady_plus, steady_minus):
+    """(gain, extra charge in fC) for each cycle after ss_en rises, against the settled runs.
+
+    `charges` holds (charge at +offset, charge at -offset) for each cycle in order.
+    """
+    slope = steady_plus - steady_minus
+    middle = 0.5 * (steady_plus + steady_minus)
+    if not slope > 0:
+        raise ValueError("settled detector runs have no gain")
+    profile = []
+    for plus, minus in charges:
+        if not (np.isfinite(plus) and np.isfinite(minus)):
+            raise ValueError("enable run charge is not finite")
+        gain = (plus - minus) / slope
+        profile.append((float(gain), float(0.5 * (plus + minus) - gain * middle)))
+    if not profile:
+        raise ValueError("no enable cycles")
+    return profile
+
+
+def measure(corner, run_dir=None, tail=None, trim=None, tuning=None, detector=None):
+    """LoopParams at the corner from block simulations, and the figures that set them.
+
+    `tail` and `trim` fix the codes the lock point takes. `tuning(band, tail, estimate)` may
+    replace the Kvco runs and returns (vtunes, frequencies, swings) read in the locking band;
+    `detector(lock_vtune)` may give the refclk ramp and clk2g timing of the detector runs.
+    """
     if run_dir is not None:
         corner.run_dir = Path(run_dir)
     vdd = corner.vdd
@@ -525,38 +582,57 @@ def measure(corner, run_dir=None):
         figures["swing_a%d_v" % code] = swing
 
     probe = LoopParams(band_f0=band_f0, kvco=[1.0] * BANDS, swing_v=swings)
-    tail = choose_tail(probe)
+    if tail is None:
+        tail = choose_tail(probe)
 
     # Kvco about the lock point, at the chosen tail code
-    runs = [("kvco%03d" % round(v * 100), _band_settings(lock_band, tail, v, vdd), KVCO_STOP) for v in KVCO_POINTS]
-    runs.append(("kvco090", _band_settings(lock_band, tail, 0.9, vdd), KVCO_STOP))
-    _run(corner, _oscillator_deck(corner, "kvco", runs), "kvco")
-    vtunes, frequencies, lock_swings = [], [], []
-    for label, _, _ in runs:
-        plot = _plot(corner, label, KVCO_STOP)
-        frequency, swing = tank_figures(plot["time"], plot["v(vcop)"], plot["v(vcon)"], KVCO_FROM, KVCO_STOP)
-        vtunes.append(waves.time_average(plot["time"], plot["v(vtune)"], KVCO_FROM, plot["time"][-1]))
-        frequencies.append(frequency)
-        lock_swings.append(swing)
-        figures["f_lock_band_%s_mhz" % label] = frequency / 1e6
-        figures["swing_lock_band_%s_v" % label] = swing
-        figures["vtune_lock_band_%s_v" % label] = vtunes[-1]
+    if tuning is None:
+        runs = [("kvco%03d" % round(v * 100), _band_settings(lock_band, tail, v, vdd), KVCO_STOP)
+                for v in KVCO_POINTS]
+        runs.append(("kvco090", _band_settings(lock_band, tail, 0.9, vdd), KVCO_STOP))
+        _run(corner, _oscillator_deck(corner, "kvco", runs), "kvco")
+        vtunes, frequencies, lock_swings = [], [], []
+        for label, _, _ in runs:
+            plot = _plot(corner, label, KVCO_STOP)
+            frequency, swing = tank_figures(plot["time"], plot["v(vcop)"], plot["v(vcon)"], KVCO_FROM, KVCO_STOP)
+            vtunes.append(waves.time_average(plot["time"], plot["v(vtune)"], KVCO_FROM, plot["time"][-1]))
+            frequencies.append(frequency)
+            lock_swings.append(swing)
+            figures["f_lock_band_%s_mhz" % label] = frequency / 1e6
+            figures["swing_lock_band_%s_v" % label] = swing
+            figures["vtune_lock_band_%s_v" % label] = vtunes[-1]
+    else:
+        estimate = 0.9 + (4e9 - band_f0[lock_band]) / KVCO_GUESS
+        vtunes, frequencies, lock_swings = (list(map(float, x)) for x in tuning(lock_band, tail, estimate))
+        for index, (v, f, a) in enumerate(sorted(zip(vtunes, frequencies, lock_swings))):
+            figures["f_lock_band_level%d_mhz" % index] = f / 1e6
+            figures["swing_lock_band_level%d_v" % index] = a
+            figures["vtune_lock_band_level%d_v" % index] = v
     kvco_lock, shape = kvco_curve(vtunes, frequencies)
-    swing_shape = [(float(v), float(a / lock_swings[-1])) for v, a in sorted(zip(vtunes, lock_swings))]
-    # The band runs used tail 5; shift every band by the chosen tail's offset in the locking band.
-    tail_shift = frequencies[-1] - band_f0[lock_band]
+    order = np.argsort(vtunes)
+    at_preset = float(np.interp(0.9, np.asarray(vtunes)[order], np.asarray(lock_swings)[order]))
+    swing_shape = [(float(v), float(a / at_preset)) for v, a in sorted(zip(vtunes, lock_swings))]
+
+    # The band runs used tail 5. Every band moves by the offset of the tuning runs in the locking
+    # band at the preset, carried there along the measured Kvco from the nearest point.
+    nearest = int(np.argmin(np.abs(np.asarray(vtunes) - 0.9)))
+    probe = LoopParams(band_f0=[frequencies[nearest]] * BANDS, kvco=[kvco_lock] * BANDS, kvco_shape=shape,
+                       vtune_preset=0.9)
+    preset_frequency = 2 * frequencies[nearest] - probe.frequency_at(lock_band, vtunes[nearest])
+    tail_shift = preset_frequency - band_f0[lock_band]
     band_f0 = [f + tail_shift for f in band_f0]
     kvco = [kvco_lock * (f / band_f0[lock_band]) ** 3 for f in band_f0]
 
-    # detector gain at the chosen swing: code 8, the lock code and code 15
-    swing = swings[tail]
+    # detector gain at the lock swing and vtune: code 8, the lock code and code 15
     probe = LoopParams(band_f0=band_f0, kvco=kvco, kvco_shape=shape, swing_v=swings, swing_shape=swing_shape)
-    lock_code = lock_point(probe).trim
+    lock_vtune = min(max(probe.vtune_for(lock_band, 4e9), 0.5), 1.3)
+    swing = probe.swing_at(tail, None, lock_vtune)
+    lock_code = lock_point(probe, tail=tail).trim if trim is None else trim
+    timing = detector(lock_vtune) if detector is not None else None
     codes = sorted({8, lock_code, 15})
     runs = [("c%dp" % code, code, SSPD_OFFSET_PS) for code in codes]
     runs += [("c%dm" % code, code, -SSPD_OFFSET_PS) for code in codes]
-    text = run_ngspice(_sspd_deck(corner, swing, runs), corner.run_dir, timeout_s=1800)
-    (Path(corner.run_dir) / "sspd.log").write_text(text)
+    text = _spice(corner, _sspd_deck(corner, swing, runs, timing, lock_vtune), "sspd")
     charges = parse_figures(text)
     for label, _, _ in runs:
         value = charges.get("charge_%s" % label)
@@ -570,9 +646,28 @@ def measure(corner, run_dir=None):
     lock_offset = offsets[lock_code]
     trim_ratio = (kd_codes[15] / kd) ** (1.0 / 7)
 
+    # first cycles after ss_en rises, at the lock code and about its zero-charge phase
+    runs = [("e%s" % sign, lock_code, lock_offset + value) for sign, value in (("p", SSPD_OFFSET_PS), ("m", -SSPD_OFFSET_PS))]
+    text = _spice(corner, _sspd_deck(corner, swing, runs, timing, lock_vtune, ENABLE_FIRST - ENABLE_LEAD,
+                                     "sspd_enable"), "sspd_enable")
+    charges_enable = parse_figures(text)
+    pairs = []
+    for index in range(ENABLE_CYCLES):
+        pair = [charges_enable.get("charge_e%s_%d" % (sign, index)) for sign in "pm"]
+        if any(value is None or abs(value) > 1e20 for value in pair):
+            raise BenchError("detector charge of enable cycle %d not measured" % index)
+        pairs.append(pair)
+    settled = [charges_enable["charge_e%s_%d" % (sign, ENABLE_CYCLES - 1)] for sign in "pm"]
+    kd_enable = enable_profile(pairs[:-1], *settled)
+    for index, (gain, extra) in enumerate(kd_enable):
+        figures["kd_enable_gain_%d" % index] = gain
+        figures["kd_enable_extra_fc_%d" % index] = extra
+    figures["kd_enable_last_fc_per_ps"] = (settled[0] - settled[1]) / (2 * SSPD_OFFSET_PS)
+    if timing is not None:
+        figures["detector_ramp_ps"] = timing["ramp_s"] * 1e12
+        figures["detector_clk2g_ps"] = timing["clk2g_s"] * 1e12
+
     # filter and vtune load at the lock point, since the varactor load falls as vtune rises
-    lock_vtune = LoopParams(band_f0=band_f0, kvco=kvco, kvco_shape=shape).vtune_for(lock_band, 4e9)
-    lock_vtune = min(max(lock_vtune, 0.5), 1.3)
     _run(corner, _ac_deck(corner, lock_band, tail, lock_vtune), "ac")
     plot = read_raw(Path(corner.run_dir) / "ac.raw")[0]
     frequency = np.real(plot["frequency"])
@@ -584,14 +679,13 @@ def measure(corner, run_dir=None):
     c2 = c2_alone + c_load
 
     # helper pump, dead zone and flag thresholds
-    text = run_ngspice(_helper_deck(corner), corner.run_dir, timeout_s=600)
-    (Path(corner.run_dir) / "helper.log").write_text(text)
+    text = _spice(corner, _helper_deck(corner), "helper", timeout_s=600)
     helper_values = parse_figures(text)
     helper = helper_figures(helper_values)
 
     params = LoopParams(
         band_f0=band_f0, kvco=kvco, kvco_shape=shape, swing_v=swings, swing_shape=swing_shape,
-        kd_fc_per_ps=kd, kd_swing_v=swing, kd_codes={code: kd_codes[code] for code in codes},
+        kd_fc_per_ps=kd, kd_swing_v=swing, kd_codes={code: kd_codes[code] for code in codes}, kd_enable=kd_enable,
         trim_ratio=trim_ratio, lock_offset_ps=lock_offset,
         r1=r1, c1=c1, c2=c2, load_r=load_r, load_c=load_c, temp=corner.temp, vdd=vdd, corner=corner.name,
         helper_icp=helper["helper_icp"], dead_zone_s=helper["dead_zone_s"],
@@ -631,4 +725,6 @@ def measure(corner, run_dir=None):
         "helper_fired_margin_ps": helper["fired_margin_s"] * 1e12,
         "helper_slip_ps": helper["slip_s"] * 1e12,
     })
+    for name, minutes in RUN_CPU_MIN.items():
+        figures["cpu_%s_min" % name] = minutes
     return params, figures

@@ -35,6 +35,7 @@ class LoopParams:
     kd_fc_per_ps: float = 1.22                        # at trim code 8 and swing kd_swing_v
     kd_swing_v: float = 0.36
     kd_codes: dict = field(default_factory=dict)      # measured fC/ps by trim code at kd_swing_v
+    kd_enable: list = field(default_factory=list)     # (gain, extra fC) of each cycle after ss_en rises
     trim_ratio: float = 1.08
     pulse_s: float = 1e-9
     pulse_delay_s: float = 2e-9
@@ -122,6 +123,8 @@ class LoopParams:
                 problems.append("kvco_shape must be positive")
             if (self.load_r > 0) != (self.load_c > 0) or self.load_r < 0 or self.load_c < 0:
                 problems.append("load_r and load_c must both be positive or both zero")
+            if any(len(entry) != 2 or not all(math.isfinite(x) for x in entry) for entry in self.kd_enable):
+                problems.append("kd_enable needs finite (gain, charge) pairs")
             if len(self.swing_shape) < 1 or any(not k > 0 for _, k in self.swing_shape):
                 problems.append("swing_shape must be positive")
         if problems:

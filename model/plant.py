@@ -33,6 +33,8 @@ class Plant:
         self.count_error = 0
         self.divider_delay_s = params.divider_delay_s
         self.frequency_offset = 0.0
+        self.reference_delay_s = 0.0                # late reference edge at the coming sample
+        self.ss_cycles = 0                          # samples since ss_en rose
 
         self.running = False
         self._start_count = 0
@@ -175,8 +177,16 @@ class Plant:
         # sub-sampling pump
         charge = 0.0
         if c["ss_en"] and self.running:
-            fraction = self.theta - round(self.theta) - p.lock_offset_ps * 1e-12 * p.f_target
+            fraction = self.theta - round(self.theta) + (self.reference_delay_s - p.lock_offset_ps * 1e-12) * p.f_target
             charge = -p.kd_at(c["trim"], swing) * math.sin(2 * math.pi * fraction) / (2 * math.pi * p.f_target)
+
+            # The pump's bias starts with ss_en, so the first pulses differ from the settled ones
+            if self.ss_cycles < len(p.kd_enable):
+                gain, extra = p.kd_enable[self.ss_cycles]
+                charge = gain * charge + extra * 1e-15
+            self.ss_cycles += 1
+        else:
+            self.ss_cycles = 0
 
         # helper PFD and pump
         self._divider_edges(frequency, period)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.blocks import (admittance, detector_gain, fit_filter, fit_load, helper_figures, kvco_curve,
+from model.blocks import (admittance, detector_gain, enable_profile, fit_filter, fit_load, helper_figures, kvco_curve,
                           load_admittance, tank_figures)
 from model.trim import POSITION_TERMS, SWING_TERMS, amp_reading, count_of, swing_terms
 from model.params import LoopParams
@@ -55,7 +55,29 @@ def test_kvco_curve_rejects_falling_or_short_curves():
     with pytest.raises(ValueError):
         kvco_curve([0.5, 1.3], [3.9e9, 4.1e9])
     with pytest.raises(ValueError):
-        kvco_curve([1.0, 1.1, 1.3], [3.9e9, 4.0e9, 4.1e9])
+        kvco_curve([1.0, 1.0, 1.3], [3.9e9, 4.0e9, 4.1e9])
+
+
+def test_kvco_curve_takes_the_nearest_slope_when_points_lie_above_the_preset():
+    # slopes 300 and 600 MHz/V at 1.05 and 1.2 V
+    at_preset, shape = kvco_curve([1.0, 1.1, 1.3], [3.90e9, 3.93e9, 4.05e9])
+    assert at_preset == pytest.approx(300e6)
+    assert shape == [(pytest.approx(1.05), pytest.approx(1.0)), (pytest.approx(1.2), pytest.approx(2.0))]
+
+
+def test_enable_profile_against_the_settled_runs():
+    # settled +-10 ps gives 16 and -10 fC; the first cycle gives nothing, the second twice the charge
+    profile = enable_profile([(0.5, 0.5), (32.0, -20.0), (8.0, -5.0)], 16.0, -10.0)
+    assert profile[0] == (pytest.approx(0.0), pytest.approx(0.5))
+    assert profile[1] == (pytest.approx(2.0), pytest.approx(0.0))
+    assert profile[2] == (pytest.approx(0.5), pytest.approx(0.0))
+    # swapped settled runs have no gain
+    with pytest.raises(ValueError):
+        enable_profile([(1.0, 0.0)], -10.0, 16.0)
+    with pytest.raises(ValueError):
+        enable_profile([(float("nan"), 0.0)], 16.0, -10.0)
+    with pytest.raises(ValueError):
+        enable_profile([], 16.0, -10.0)
 
 
 # DETECTOR

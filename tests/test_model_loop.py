@@ -155,6 +155,37 @@ def test_phase_step_follows_linear_loop():
     assert abs(trace[-1]) < 0.5
 
 
+def test_constant_reference_delay_leaves_the_phase_step_unchanged():
+    params = LoopParams.typical()
+    base = steps.phase_step(params, 5.0, 30)
+    late = steps.phase_step(params, 5.0, 30, reference_ps=np.full(31, 3.0))
+    assert np.allclose(base, late, atol=1e-6)
+
+
+def test_late_reference_edge_reads_as_tank_lead():
+    params = LoopParams.typical()
+    base = steps.phase_step(params, 5.0, 30)
+    late = np.zeros(31)
+    late[1:] = 1.0
+    trace = steps.phase_step(params, 5.0, 30, reference_ps=late)
+    assert trace[0] == pytest.approx(base[0])
+    assert trace[1] - base[1] == pytest.approx(1.0, abs=1e-6)
+    assert abs(trace[-1] - base[-1]) < 0.2        # the loop takes the late edge up
+    with pytest.raises(ValueError):
+        steps.phase_step(params, 5.0, 30, reference_ps=late[:-1])
+
+
+def test_closing_follows_the_enable_profile():
+    params = LoopParams.typical()
+    settled = steps.phase_step(params, 5.0, 4)
+    lost = steps.phase_step(params.replace(kd_enable=[(0.0, 0.0)]), 5.0, 4, closing=True)
+    double = steps.phase_step(params.replace(kd_enable=[(2.0, 0.0)]), 5.0, 4, closing=True)
+    assert lost[1] == pytest.approx(5.0, abs=1e-6)            # no pulse from the first sample
+    assert (5.0 - double[1]) == pytest.approx(2 * (5.0 - settled[1]), rel=0.01)
+    # a locked plant has its pump settled, so the profile does not act without closing
+    assert np.allclose(steps.phase_step(params.replace(kd_enable=[(0.0, 0.0)]), 5.0, 4), settled)
+
+
 def test_frequency_step_is_corrected():
     params = LoopParams.typical()
     trace = steps.frequency_step(params, 1e6, 400)

@@ -217,3 +217,53 @@ def test_garbled_records_fail():
         settling_time([0.0, 1.0, 2.0], [4.0, 3.0], 0.0, 0.2)
     with pytest.raises(ValueError):
         settling_time(np.arange(10.0), np.arange(10.0), 0.0, 1.5)
+
+
+# COMPARE BENCH TIMING
+
+def _compare():
+    import importlib.util
+    from conftest import ROOT
+    spec = importlib.util.spec_from_file_location("compare_bench", ROOT / "bench" / "compare.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def _clock(t, edges, rise, period, vdd=1.8, high=None):
+    """Square wave with linear ramps of `rise` (0 to 100%) starting at each of `edges`."""
+    high = period / 2 if high is None else high
+    phase = (t[:, None] - edges[None, :])
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - high) / rise, 0, 1)
+    return vdd * np.clip(np.sum(up - down, axis=1), 0, 1)
+
+
+def test_detector_timing_reads_ramp_and_clk2g_lead():
+    compare = _compare()
+    t = np.arange(0, 120e-9, 1e-12)
+    reference = 2.2e-9 + np.arange(15) * 8e-9
+    clk2g = 0.1e-9 + np.arange(240) * 0.5e-9 + 30e-12          # 30 ps after ramp start, mod 0.5 ns
+    plot = {"time": t, "v(refclk)": _clock(t, reference, 60e-12, 8e-9),
+            "v(clk2g)": _clock(t, clk2g, 40e-12, 0.5e-9)}
+    timing = compare.detector_timing(plot, 1.8, compare.LOCK_PHASE + 4e-12)
+    assert timing["rise_s"] == pytest.approx(36e-12, abs=1e-12)    # 60% of a 60 ps ramp
+    # refclk crosses mid-swing 30 ps into its ramp and clk2g 20 ps into its own, 420 ps apart,
+    # and the lock phase moves the tank 4 ps later
+    assert timing["lead_s"] == pytest.approx(424e-12, abs=2e-12)
+    assert timing["ramp_s"] == pytest.approx(60e-12, abs=2e-12)
+
+
+def test_detector_timing_needs_edges():
+    compare = _compare()
+    t = np.arange(0, 120e-9, 1e-12)
+    plot = {"time": t, "v(refclk)": np.zeros_like(t), "v(clk2g)": np.zeros_like(t)}
+    with pytest.raises(compare.BenchError):
+        compare.detector_timing(plot, 1.8, 0.0)
+
+
+def test_reference_lateness_against_the_source():
+    compare = _compare()
+    edges = compare.loop.REF_DELAY + np.arange(12, 20) / compare.F_REF + np.array([3, 2, 1, 0.5, 0, 0, 0, 0]) * 1e-12 + 200e-12
+    late = compare.reference_lateness(edges)
+    assert np.allclose(late, 200 + np.array([3, 2, 1, 0.5, 0, 0, 0, 0]), atol=1e-6)

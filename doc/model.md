@@ -10,7 +10,8 @@ Every parameter but the few plan values named below comes from block simulations
 |---|---|
 | oscillator | frequency at the preset (0.9 V) for each band, Kvco at the preset in the locking band scaled to the other bands by f³, and a piecewise-linear Kvco shape over vtune from five runs in the locking band |
 | swing | single-ended peak for each tail code at the preset, times a swing shape over vtune from the same five runs |
-| detector and pump | charge −kd(trim)·(A/A₀)·sin(2πf₀τ)/(2πf₀) for a tank lead τ, with kd measured at trim code 8, the lock code and code 15 at swing A₀; other codes use the geometric step between codes 8 and 15 |
+| detector and pump | charge −kd(trim)·(A/A₀)·sin(2πf₀τ)/(2πf₀) for a tank lead τ, with kd measured at trim code 8, the lock code and code 15 at the lock swing A₀ and lock vtune; other codes use the geometric step between codes 8 and 15. For the first four samples after `ss_en` rises, the charge is g·Q + q with a gain g and an extra charge q measured for each of those samples |
+| reference | the sampler takes the tank at the reference edge; a late edge (`reference_delay_s`, used by the compare bench) moves the sample and the recorded error by the same time |
 | filter | R1 with C1, and C2 on vtune, plus one series R-C branch for the varactor gates behind their bias resistors; advanced by the matrix exponential of the RC network, taken mode by mode |
 | phase | Kvco is taken at the vtune of the cycle's start, and the tank phase advances by f·T + Kvco·∫(vtune − vtune₀)dt, with the integral carried as a filter state |
 | divider and helper | divider edges where the tank phase crosses multiples of 32, delayed by the divider chain; a three-state PFD; the helper pump current once a net pulse is longer than the dead zone; `fired` beyond dead zone plus margin, `slip` beyond its threshold, all four from the helper run |
@@ -31,11 +32,16 @@ The model bench (`bench/model.py`) runs these at its corner, one ngspice at a ti
 | eight oscillator runs, one a band, 13 ns from a 1 mV kick, tail code 5, vtune 0.9 V through 1 kΩ with the filter on vtune | frequency at the preset for each band |
 | eight oscillator runs in the locking band, one a tail code, 13 ns each | swing for each tail code |
 | five oscillator runs in the locking band at the chosen tail code, 16 ns each, vtune from 0.59 to 1.22 V | Kvco and its shape, swing shape, and the band offset of the chosen tail code |
-| four to six detector runs (the detector bench's tank and clocks, tank at the measured swing) at ±10 ps, trim codes 8, 15 and the lock code | kd by code, trim step and the zero-charge offset |
+| four to six detector runs (the detector bench's tank and clocks, tank at the lock swing, vtune held at the lock vtune) at ±10 ps, trim codes 8, 15 and the lock code | kd by code, trim step and the zero-charge offset |
+| two detector runs at the lock code, ±10 ps about its zero-charge phase, with `ss_en` rising 2.7 ns before a reference edge, read over the five cycles from that edge | gain and extra charge of the first four pulses against the fifth |
 | one AC run of the filter alone and of the filter with the oscillator, detector, helper pump and wiring on vtune | R1, C1, C2 and the vtune load |
 | one helper pump run (`helpcp` with its 50 µA bias, vtune held at 0.9 V, PFD pulses through 100 Ω, flags into the logic's inverters): four transients at 1000 and 1500 ps net width, then bisection to 5 ps on the net width, up and dn | pump current up and dn, dead zone (first net width that moves 10 fC), `fired` and `slip` thresholds (flag above half supply) |
 
-Every oscillator run has the oscillator's real loads (both CML buffers, the divider, the detector, the swing detector and the ADC sampler). At tt the bench also calls the jitter estimate (`model/noise.py`). The helper run takes about 15 s, and the detector runs grow from four to six when the lock code is not 8.
+Every oscillator run has the oscillator's real loads (both CML buffers, the divider, the detector, the swing detector and the ADC sampler). At tt the bench also calls the jitter estimate (`model/noise.py`). The helper run takes about 15 s, and the detector runs grow from four to six when the lock code is not 8. The bench prints the CPU time of each deck (`cpu_bands_min` and so on).
+
+The detector's gain depends on where `clk2g` lands against the refclk edge and on the refclk ramp. The model bench's detector runs keep the detector bench's clocks (40 ps ramps through 100 Ω, `clk2g` rising 250 ps after refclk). The compare bench gives them the ramp and `clk2g` timing of its own loop instead (see the compare notes). At tt, code 8, the tail-5 swing and vtune 0.825 V, a single detector run pair gave 1.23 fC/ps with `clk2g` 250 ps after refclk, 1.27 fC/ps at 307 ps and 0.98 fC/ps with `clk2g` 19 ps before refclk (direct ngspice runs of the model's detector deck with the sign-off `.spiceinit`). In a chip the divider's start state decides which of two such positions a tank at lock gives.
+
+The first pump pulse after `ss_en` rises is lost at every corner, because the pump's bias starts with `ss_en`. In the compare bench's detector runs at tt the gains of the first four pulses were 0.01, 0.86, 0.79 and 0.98 of the fifth, and the second pulse carried about −11 fC of extra charge.
 
 Note that the swing must be read from a fresh start for each tail code. A run that stepped the code every 5 ns read it about 7% low, because after a code step the tail mirror's bias line takes tens of ns to recover.
 
@@ -83,6 +89,8 @@ The figures below come from the model with parameters from the schematic blocks 
 | `slip` threshold, up (ps) | 1257.5 | 1522.5 | 1037.5 |
 | in the model: pump (µA), dead zone (ps), `fired` margin (ps), `slip` (ps) | 1000, 290, 165, 1257.5 | 957, 365, 192.5, 1522.5 | 1046, 230, 147.5, 1037.5 |
 | CPU time of the bench (min) | 6.4 | 4.7 | 5.2 |
+
+The table above predates the detector runs at the lock swing and vtune and the enable profile. With them, the model bench at tt (03:24 UTC, `signoff sim build/dev/agree.toml model --corner tt -j 1`, schematic) gave a bandwidth of 4.89 MHz, 0.59 dB of peaking, lock from reset in 8.26 µs (longest of 8 starts, shortest 6.95 µs) and 0.176 ps of jitter (estimate), with kd 1.331 fC/ps at code 8 and 1.199 fC/ps at the lock code 7. Its ngspice runs took 7.55 CPU minutes against the plan's 4: Kvco 2.11, bands 1.07, tails 1.09, detector 0.60 and 0.36 (enable), helper 0.22, filter 0.02, and the jitter runs the rest.
 
 The jitter estimate by source at tt, from the earlier run with the first position terms (total 0.180 ps), was 0.128 ps for the reference buffer, 0.107 ps for the detector and pump, 0.047 ps for the filter resistor, 0.037 ps for the oscillator and 0.034 ps for the output buffer.
 

@@ -34,8 +34,8 @@ The reference (0.8 V peak to peak sine through 50 Ohm and 2 pF of pad) drives th
 
 ### Runs
 
-1. The model's block simulations at the corner (`model/blocks.py`), and the fit run above.
-2. A placement run with the pump off, which reads the error of the first sample after closing. The oscillator phase is then shifted to put that sample 10 ps after the loop bench's lock phase.
+1. The model's band and tail runs, then the fit run above, which is also the model's Kvco run.
+2. A placement run with the pump off, which reads the error of the first sample after closing and the refclk and `clk2g` timing. The oscillator phase is then shifted to put that sample 10 ps after the loop bench's lock phase. The model's detector, filter and helper runs follow.
 3. One closed run. `ss_en` rises at 95.5 ns, after refbuf's input coupling has settled. The loop then settles from the phase step for 62 reference cycles (0.5 us), and the oscillator's free-running frequency steps by +0.8 MHz 0.2 ns after the next sample. The run goes on for 64 more cycles (0.51 us).
 
 `locked` applies the loop bench's lock rule (`rastank.measure.lock_state`: correction of at least half the step, every error of the last 25 cycles within 2 ps of their mean, drift below 1 ps) to the 63 samples before the frequency step.
@@ -80,6 +80,33 @@ Note that the sign test compares the two runs with each other, so a static phase
 Every figure below comes from the schematic, in a run of `signoff sim signoff/rastank.toml BENCH --corner CORNER` with the netlist of the time given. CPU time is the bench's own `cpu_min`.
 
 ### compare
+
+The runs below have the present model parameters (Kvco from the fit, detector runs with the loop's refclk ramp and `clk2g` timing, enable profile, refclk lateness), on the netlists of 02:38 to 03:23 UTC (`signoff sim build/dev/agree.toml compare --corner C -j 1`, schematic).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `locked` | 1 | 1 | 1 |
+| lock phase, ps | -3.17 | -1.69 | -7.53 |
+| phase step, ps | 7.50 | 5.82 | 11.72 |
+| fitted Kvco / model Kvco, MHz/V | 351.5 / 349.1 | 347.8 / 347.1 | 380.6 / 380.6 |
+| refclk 20 to 80% rise, ps | 45.0 | 54.4 | 38.1 |
+| `clk2g` after refclk in lock, ps | 498 (2 ps before) | 325 | 425 |
+| model kd at code 8, fC/ps | 1.002 | 0.880 | 1.481 |
+| first four pulse gains after `ss_en` | 0.01, 0.86, 0.79, 0.98 | 0.01, 0.56, 0.86, 0.96 | 0.01, 0.48, 0.65, 1.11 |
+| refclk lateness at the first sample, ps | 0.26 | 1.28 | -0.32 |
+| phase step settling, transistors / model, ns | 65.7 / 71.1 | 62.7 / 69.6 | 55.7 / 63.3 |
+| `phase_settle_err_pct` | 8.1 | 11.0 | 13.5 |
+| phase step overshoot, transistors / model, % | 1.60 / 1.63 | 0.71 / 0.69 | 3.36 / 3.53 |
+| `phase_overshoot_err_pct` | 2.3 | 2.7 | 5.0 |
+| frequency step settling, transistors / model, ns | 68.0 / 65.3 | 69.4 / 64.3 | 42.1 / 46.9 |
+| `freq_settle_err_pct` | 3.9 | 7.3 | 11.4 |
+| frequency step overshoot, transistors / model, % | 8.99 / 8.68 | 7.08 / 6.59 | 8.64 / 9.19 |
+| `freq_overshoot_err_pct` | 3.5 | 7.0 | 6.4 |
+| CPU, min (model blocks / fit / placement / closed) | 10.87 (3.06 / 1.62 / 0.58 / 5.61) | 10.62 (3.18 / 1.61 / 0.56 / 5.27) | 12.09 (3.82 / 1.75 / 0.60 / 5.92) |
+
+The bench still costs more than its 8 CPU minutes. The closed run alone takes 5.3 to 5.9 minutes (221 500 steps of 5 ps), and the band and tail runs of the model 2.0 to 2.6.
+
+The earlier runs below predate these changes.
 
 | figure | tt (21:37 netlist, first sspd) | ss (21:50 sspd) | ff (21:50 sspd) |
 |---|---|---|---|
