@@ -68,12 +68,12 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - A spur bench with a behavioural oscillator absorbs the sampler's tank kick, so the spur budget would go unmeasured.
      - moderate
      - The ``spur`` bench runs the transistor tank and reference buffer with the detector, pump and filter closed.
-     - ``spur`` bench with the transistor tank, closed at its lock point, refclk duty 45, 50 and 55%. On the schematic -40.6 dBc at tt, -45.8 dBc at ss and -38.8 dBc at ff, worst at 45%, with the loop still pulling in at tt and ff; -49.4 dBc at tt with the pump off against the -60 dBc budget. Open for the extracted detector.
+     - ``spur`` bench with the transistor tank in one closed run at refclk duty 45% then 55%, each window 8 and 5 cycles after its start, with the drift across it printed. On the schematic (``signoff sim``) -42.3 dBc at tt, -49.9 dBc at ss and -39.4 dBc at ff, worst at 45%, with the loop still moving 4 to 5 ps across the window at ss and ff; -47.9 dBc at tt with the pump off against the -60 dBc budget. Open for the extracted detector.
    * - DR12
      - The CI budget left out fault reruns and the drawn block, and the transistor loop settles in about 1.3 us, over 30 minutes a corner.
      - moderate
      - Lock at every corner rests on the ``compare`` settling run and ``ten_cycles``. The full loop runs at tt in CI and at every corner as a make target.
-     - ``compare`` settling run (row ``lock_corners``, met at tt, ss and ff) and ``ten_cycles`` (rows ``correction_count`` and ``correction_sign``, met at tt and ss, missed at ff). CI log with the time of each bench and corner: 50 minutes on 8 cores in all, fault reruns 12 minutes, against 30 (``ci_time``, open).
+     - ``compare`` settling run (row ``lock_corners``, met at tt, ss and ff) and ``ten_cycles`` (rows ``correction_count`` and ``correction_sign``, met at tt, ss and ff in ``signoff sim`` runs after the ten-cycle bench's operating-point fix). CI log with the time of each bench and corner: 50 minutes on 8 cores in all, fault reruns 12 minutes, against 30 (``ci_time``, open).
    * - R2-1
      - The trim is set once at handoff. Warming from -40 to 125 C in lock drops the swing from 0.38 to 0.33 V and the gain by 13%, so a loop calibrated at the low end of the residual falls to about 2.9 MHz.
      - serious
@@ -108,7 +108,7 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - The loop bench kicked the tank with 50 mV, about 75 mA in the coil, and the varactor bias recovered through 49 kOhm with no capacitor, so the frequency drifted by -1.6 MHz over 600 ns while the preset was read at 16 to 26 ns.
      - serious
      - Smallest kick that starts the tank, bias taps decoupled, preset read after the bias has settled and at the loop's time step.
-     - ``loop`` bench: 1 mV kick, pump-off presets over 150 to 200 ns. ``vco`` bench: 10 fC kick from the operating point and row ``vco_settling`` (at most 0.1 MHz from 50 to 200 ns). Open: 0.22 to 0.39 MHz in the CI run, listed.
+     - ``loop`` bench: 1 mV kick, pump-off presets read 100 to 150 ns after start (the oscillator is within 0.1 MHz of its final frequency from about 62 ns). ``vco`` bench: 10 fC kick from the operating point and row ``vco_settling`` (at most 0.1 MHz from 50 to 200 ns). Open: 0.02 to 0.21 MHz in ``signoff sim`` runs after the ladder was lowered fourfold, listed with three attempts.
    * - R3-5
      - The loop spent 20.6 ms a step, 62 minutes for 0.85 us, and CI took 69 minutes.
      - serious
@@ -123,7 +123,7 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - The varactor taps and swing thresholds are fractions of vdd, about 200 MHz/V of pushing.
      - moderate
      - Swing thresholds referred to the Vgs of a diode inside the detector, with supply compensation from the follower sink resistor (no current is taken from the bias block, which holds only 20%). Varactor taps still a fraction of vdd.
-     - ``ampdet`` bench at 1.71, 1.8 and 1.89 V, rows ``ampdet_supply`` and ``ampdet_threshold_error``: met at tt and ss, missed at ff (4.04 and 4.77%, listed). ``vco`` bench prints ``pushing_mhz_per_v`` (-236 to -277 MHz/V, CI run); the taps are open (``vco_pushing``).
+     - ``ampdet`` bench at 1.71, 1.8 and 1.89 V, rows ``ampdet_supply`` and ``ampdet_threshold_error``: met at tt, ss and ff (1.58 / 1.87 / 1.58% and 1.17 / 1.64 / 3.05%, ``signoff sim``, schematic) once the comparator drives its output latch through inverters. The temperature ends miss the threshold error (``ampdet_temperature``). ``vco`` bench prints ``pushing_mhz_per_v`` (-236 to -277 MHz/V, CI run); the taps are open (``vco_pushing``).
    * - R3-8
      - The old lock rule called a free-running tank with a fixed offset, or one 16 kHz off, locked.
      - serious
@@ -138,7 +138,7 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - The oscillator bench dropped the stress of its eight tail-code runs, which include the largest swing.
      - moderate
      - Stress is the largest over every run.
-     - ``vco`` bench takes stress over the whole of every run, band switches and tail code 7 included. Open at ff and -40 C: 1.993 V across a bank capacitor just after a band switch (row ``device_stress`` listed).
+     - ``vco`` bench takes stress over the whole of every run, band switches and tail code 7 included. A band switch at ff and -40 C put 1.993 V across a bank capacitor; with the bank drains at tap4h the worst is 1.932 V (``signoff sim``, schematic). Met.
    * - R3-11
      - Documents quoted a period-averaged vtune and a ripple that no committed code printed.
      - moderate

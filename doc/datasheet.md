@@ -53,7 +53,7 @@ Figures in bold miss their limit and stand in `signoff/pending`. The filter's hi
 
 ## Loop
 
-The `loop` bench starts every block on transistors from preset codes (band 3, tail 5, trim 8, threshold 7), with `help_en` low. The tank is started by a 1 mV imbalance, the smallest that starts it, and the reference sine starts at 2 ns. Two pump-off runs of 200 ns read the free-running frequency over their last 50 ns and set vtune for 4.000 GHz, and the second of them already samples at the lock phase. The closed run raises `ss_en` at 95.5 ns, places the first closed sample 10 ps after the lock phase, and runs 0.5 us. Every run uses the same 5 ps step, so the integration error of the step is the same in the preset and in the loop.
+The `loop` bench starts every block on transistors from preset codes (band 3, tail 5, trim 8, threshold 7), with `help_en` low. The tank is started by a 1 mV imbalance, the smallest that starts it, and the reference sine starts at 2 ns. Two pump-off runs set vtune for 4.000 GHz. They carry the oscillator with every load it has in the IP but leave out the idle helper path (divider chain, PFD and helper pump), which halves their cost a step and moved the read frequency by 34 kHz in a `signoff sim` run at tt. The first ends at 105 ns and reads 65 to 105 ns, only to aim the second, which reads 100 to 150 ns and already samples at the lock phase. The closed run raises `ss_en` at 95.5 ns, places the first closed sample 10 ps after the lock phase, and runs 0.5 us. Every run uses the same 5 ps step, so the integration error of the step is the same in the preset and in the loop.
 
 The loop is locked when the first error lies at least half the applied step from the final phase, the last 25 reference cycles stay within 2 ps of their mean, the means of their first and last five differ by less than 1 ps, and each holds 32 oscillator cycles. Power is read over the same 25 cycles and only from a locked run.
 

@@ -9,8 +9,9 @@ Each entry is a failure met while the blocks and benches were brought up, with i
 - A 60 um pair gave a start-up gain of 2.1 with q 10. The pair was widened to 150 um.
 - A fixed initial condition of 1.82/1.78 V at a 1.89 V supply kicked the tank to 3.8 V and gave a false stress figure. The initial condition now follows vdd, and stress is taken over the settled window only.
 - With the pair body on vss, drain to body reached about 2.3 V at the swing peak. The body is tied to the tail, which needs an isolated p-well in layout.
-- After start the varactor gates sat a few mV below their ladder taps (rectification as the swing grew) and recovered through 50 kOhm gate resistors from a ladder of 10 kOhm steps. That took about 1 us, and the free-running frequency fell by about 2 MHz over the first 300 ns, so any preset read early was wrong. The ladder steps are now about 370 Ohm with 2 pF on each used tap, and the gate resistors 10 kOhm. With its loads and the filter on vtune the frequency still changes by 0.22 to 0.39 MHz from 50 to 200 ns after start (vco bench, tt/ss/ff, CI run). Start-up rectification in the varactor wells lifts vtune by about 4 mV, which decays through R1 into C1 while the gates recover their bias. Not fixed yet.
-- A band switch at ff and -40 C put 1.993 V across a bank capacitor. The bank drains are held at tap4 through high-value resistors, so an opened switch leaves its drain at the level it had, and the tank swings about that level until the resistor restores it. Not fixed yet. A lower-value drain bias, or switching bands only with the tank stopped, are the candidates.
+- After start the varactor gates sat a few mV below their ladder taps (rectification as the swing grew) and recovered through 50 kOhm gate resistors from a ladder of 10 kOhm steps. That took about 1 us, and the free-running frequency fell by about 2 MHz over the first 300 ns, so any preset read early was wrong. The ladder steps are now about 370 Ohm with 2 pF on each used tap, and the gate resistors 10 kOhm. With its loads and the filter on vtune the frequency still changes by 0.22 to 0.39 MHz from 50 to 200 ns after start (vco bench, tt/ss/ff, CI run). Start-up rectification in the varactor wells lifts vtune by about 4 mV, which decays through R1 into C1 while the gates recover their bias. At 370 Ohm a step the taps themselves sagged and set about 40% of the 26 ns recovery. The steps are now about 92 Ohm (1.08 mA), which gives 15 to 17 ns for gate groups 0 to 2, and the frequency drifts 0.186 MHz from 50 to 200 ns at a 5 ps step (ff, -40 C). Gate resistors of about 6.5 kOhm gave 0.105 MHz but cost 2.1% of tank Q in band 7, so they were not kept. Not fixed yet.
+- At the oscillator bench's 10 ps step the 4 ns frequency reading wanders by up to 0.45 MHz between 80 and 200 ns with every bias settled, because the integration error at that step (about 16 MHz) moves as the step control shortens steps. Three runs at ff and -40 C with the same drift read 0.024, 0.183 and 0.267 MHz. At 5 ps the trace is smooth. The bench still reads the settling at 10 ps, so its figure carries that noise.
+- A band switch at ff and -40 C put 1.991 V across a bank capacitor. An opening switch leaves its channel charge on the drains, which sit about 0.3 V low for about 20 ns behind their 50 kOhm resistors, and the MIM on the low drain sees that drop on top of the swing. The drains moved from tap4 to tap4h, half a ladder step higher (0.47 V at 1.89 V), which gives 1.932 V. A whole step gave 1.871 V but cost 1% of peak tank impedance in band 7. Wider switches inject more charge (1.974 V), and dummy switches on the inverted bit lowered band 0 by 4.5% (1.969 V).
 - The oscillator bench put 50 mV across the tank as an initial condition, about 75 mA in the coil from the operating point. The tank now starts from its balanced operating point with a 10 fC charge pulse.
 - Several transients in one ngspice process, with only `alter` between them, gave a false operating point (tank near -3.3 V). A `reset` before each transient fixed it.
 - With KLU the 1.3 V transient at ff and 125 C stopped at 10 fs. The oscillator bench uses the default sparse solver.
@@ -43,7 +44,10 @@ Each entry is a failure met while the blocks and benches were brought up, with i
 - The swing comparator never decided at low codes because its inputs sat near 0.55 V. The detector bias was raised to 1.38 V.
 - Comparator kickback moved the threshold node by up to 5.7 mV. A 100 fF capacitor holds the node, so the logic must wait two clock cycles after changing the threshold code.
 - The swing thresholds were fractions of vdd, so they moved with the supply by construction. The ladder now spans the Vgs of a diode-connected NMOS run near its zero-temperature-coefficient current.
-- Fed from a resistor, that diode still moved the trips by 2.2 to 4.1% over supply at tt. The follower sink resistor now hangs from the top tap, so its supply-dependent current drops across the top ladder resistor and cancels most of the rise. At ff codes 7 and 15 still rise about 3.6% from 1.8 to 1.89 V (4.04% spread against 4), and the cause is not found.
+- Fed from a resistor, that diode still moved the trips by 2.2 to 4.1% over supply at tt. The follower sink resistor now hangs from the top tap, so its supply-dependent current drops across the top ladder resistor and cancels most of the rise.
+- At ff and -40 C codes 7 and 15 rose about 3.6% from 1.8 to 1.89 V (4.04% supply spread and 4.77% threshold error against 4). The comparator drove the NAND output latch directly, and that latch's input load depends on the state it holds, so each decision favoured the state left by the operating point, which changed with supply. Two inverters now buffer `latch_n` and `latch_p` into a NOR latch.
+- At -40 C and 1.71 V (tt, and ss at the slow and cold crossing) the comparator inputs sat at 0.58 to 0.61 V, the input pair stayed in weak inversion and the latch did not regenerate within the clock's high phase, so code 0 never tripped. The comparator's input pair and latch nfets and the four followers are now low-Vt, with the followers at 1.9 um so that the tank load does not rise.
+- Run at the temperature ends, the threshold error still misses 4% at tt -40 C (5.39%), tt 125 C (4.61%) and ss -40 C at 1.71 V (7.11%), because the trips rise about 10% from -40 to 125 C while the ladder has almost no temperature coefficient. Not fixed yet.
 - The detector testbench set its own temperature, which overrode the corner's. The line was removed.
 - Taking the supply shift as the trip at 1.89 V less the trip at 1.71 V hid a 1.8 V trip 3% above both ends at ss. The shift is now the spread over the three supplies.
 
@@ -95,6 +99,20 @@ Each attempt is the `loop` bench at tt with every block on transistors, run by `
 - In attempt 4 the reference edges were still moving by 2.6 ps a cycle when the loop closed (see Reference buffer), so the loop tracked a moving reference.
 - With those fixed, the loop settles with a slow tail. From a start 9 to 16 ps off, the last 25 cycles of a 0.35 us run still drift by 1.0 to 1.6 ps, mostly from the tail, which decays with about 150 ns. A direct run of the same bench with a 0.6 us closed run, outside `signoff` and so without the simulator settings that it adds (its free-running frequency differed by 0.9 MHz), gave a drift of 0.33 ps over cycles 31 to 55 and 0.20 ps over cycles 38 to 62. The closed run is therefore 0.5 us, against the 0.35 us that the plan set to save CPU time.
 
+## Oscillator settling (row `vco_settling`)
+
+Each attempt is one change to `spice/vco.spice` and a run of the `vco` bench (`signoff sim`, schematic) at ff and -40 C unless marked direct, which is one transient cut from that bench's deck and run with the same loads and simulator settings.
+
+| attempt | change | frequency change from 50 to 200 ns |
+|---|---|---|
+| 0 (CI run) | ladder steps of about 370 Ohm, 10 kOhm gate resistors | 0.39 MHz |
+| 1 (direct) | taps held by ideal sources, a diagnostic only | gates 0.13 to 0.25 mV off at 50 ns against 0.55 to 0.86 mV, so the ladder sets about 40% of the 26 ns slow mode |
+| 2 | ladder steps a quarter as large (about 92 Ohm, 1.08 mA), group 3 gate resistors 5 kOhm | 0.183 MHz (0.187 MHz at a 5 ps step, direct) |
+| 3 | gate resistors of groups 0 to 2 about 6.5 kOhm (direct) | 0.105 MHz, but tank Q 2.1% lower in band 7, not kept |
+| 4 (kept) | attempt 2 with the group 3 gate resistors back at 10 kOhm | 0.02 to 0.21 MHz over tt, ss and ff at both temperatures, 0.186 MHz at 5 ps (direct) |
+
+The gate bias now recovers through the 10 kOhm gate resistors with 15 to 17 ns (groups 0 to 2) and about 26 ns (group 3). Getting under 0.1 MHz needs gate resistors that cost about 2% more of tank Q, against a start-up gain that is already short at ss and 125 C (`budget_vco_startup`). A varactor network with less gate swing per unit of tuning, or a cheaper Q source to trade against, is the next candidate. The frequency is within 0.1 MHz of its final value from about 62 ns after start, which the loop's presets (read from 100 ns on) respect.
+
 ## Control logic
 
 - The first band table in the model rose with the band code, while the oscillator's frequency falls as the code rises (band 0 at 4.338 GHz, band 7 at 3.709 GHz, `vco` bench at tt, -40 C, vtune 0.9 V). The model and the logic now follow the oscillator, and the bisection moves to a higher code while the count is at or above the target.
@@ -118,10 +136,18 @@ Each attempt is the `loop` bench at tt with every block on transistors, run by `
 - The offset bench first aimed its runs with the typical buffer delay. At ss the refclk edge is about 75 ps later, and the first points fell beyond the crest of the sampled sine. The search now aims at zero phase until two points lie within 40 ps.
 - The static phase error misses on the schematic: mean less 3 sigma is -11.8 ps at tt, -15.3 ps at ss and -13.8 ps at ff against 10 ps (20 samples at 125 C, 0.32 V, trim code 7). At ss the detector gain at code 7 is 0.63 fC/ps against 1.13 fC/ps at tt, so the same mismatch charge costs about twice the phase. Not fixed yet.
 - The reference spur with the pump off is -49.4 dBc at tt (-48.1 dBc at ff), against the plan's -60 dBc budget, so the kick of the samplers, buffers and swing detector on the tank is over budget before the pump adds to it. Not fixed yet.
+- The spur was first measured two cycles after `ss_en` rose, while the tank was still settling its frequency and the loop was still pulling in, so the pump's net charge added a -51 to -53 dBc ripple part. The bench now measures 8 cycles after the close and prints the phase drift across each window. At ss and ff the loop still moves by 4 to 5 ps across the window (see the pending list).
+- Three-cycle windows let the swing detector's 62.5 MHz sideband (about 1.3 ps on alternate cycles) into the 125 MHz fit. Windows are four cycles long and drift is taken from pair means.
+- A duty step moves the refclk rising edge for several cycles, because the buffer biases itself from its output. The closed run's refin edges are shifted by what a run of the buffer alone with the same steps shows, and the residual is printed (`edge_shift_*`).
+- The spur decks wrote their stop time with six digits, so at ss ngspice stopped 0.3 ps short and the bench's stop check failed the run. The stop time now has 12 digits.
 
 ## Comparison and ten-cycle benches
 
 - The first closed run of the compare bench closed the loop at 47.5 ns, while the reference buffer's input coupling still moved the refclk edges by 4 to 9 ps a cycle. The loop followed that ramp, and the phase step read 88% overshoot. The loop now closes at 95.5 ns, as in the loop bench.
 - refclk alternates by about 1 ps from one cycle to the next, because the logic clock's divider loads the buffer differently in its two states. Read cycle by cycle, this gave 7% overshoot on a response with less than 1%. Phase records are averaged over neighbouring cycles and frequency is taken over two cycles, for the transistors and the model alike.
 - In the ten-cycle bench at ff the operating point put vtune at 0.53 V against an initial condition of 0.83 V. The gain estimate read 1033 MHz/V, the closed runs started 3.7 MHz off and one cycle counted 33. Each preset step now starts from the vtune the run read.
+- The cause at ff was the operating point, not leakage. With vtune held at 0.83 V every operating-point method failed (Newton, gmin stepping and source stepping, on a varactor node), and ngspice fell back to its transient operating point, which drops every initial condition. vtune started at 0.532 V and the tank without its kick, so the placement built on that run put the closed runs 82 to 92 ps off. Each ten-cycle run now pauses after two steps and checks vtune against its initial condition, retrying 0.3 mV higher on a miss, and the loop bench fails a run whose vtune did not start where it was set. Without the helper path the operating point at 0.83 V converges.
 - The model read Kvco at ss as 281.7 MHz/V against 334.2 MHz/V from the oscillator settled for 50 ns, so its phase step settled 44% late. Its gain runs stopped at 16 ns, inside the varactor bias settling of about 30 ns. They now run to 40 ns and read the frequency from 30 ns.
+- The compare bench's model read Kvco and detector gain at the model bench's own tail code (6, 7 and 4 at tt, ss and ff) while the loop ran tail 5. Its detector runs used ideal clocks with clk2g 250 ps after refclk, while the fitted divider put clk2g 2 ps before refclk at tt, where the pulser races the two and the gain is about 20% lower. The model's Kvco runs are now the bench's oscillator fit, and its detector runs take the loop's refclk ramp and clk2g timing at the lock swing and vtune.
+- The first pump pulse after ss_en rises is lost, and the next ones are off by up to half, because the pump's bias starts with ss_en. The model's phase step started from a settled pump. The model now measures the first four pulses after ss_en and applies them from closing.
+- The refclk edges still move by 0.1 to 1.6 ps after the compare loop closes at 95.5 ns, because of the reference buffer's input coupling, and the model did not see this. At ss it was about a quarter of the 6 ps step. The model's sampler now gets the same refclk lateness.
