@@ -21,7 +21,7 @@ BAND = 3
 TAIL = 5
 TRIM = 8
 AMP_SEL = 7
-VTUNE = 0.83               # first guess, refined by the pump-off runs
+VTUNE = 0.83               # first guess, refined by the open-loop runs
 KVCO = 365e6               # band 3 at tt, from the oscillator bench
 KICK = 1e-3                # tank start, each side
 LOCK_PHASE = -5.5e-12      # where the loop settles at tt, from the tank's falling zero crossing
@@ -32,17 +32,20 @@ F_TARGET = F_REF * RATIO
 
 # TIMING
 # The oscillator and the reference start at zero, and every run is the same until ss_en rises
-# in a low phase of refclk. The pump-off runs read the frequency over their last 40 or 50 ns.
-# The first only aims the second, so it ends one reference cycle after CLOSE_AT, while the
-# oscillator is still within about 0.15 MHz of its settled frequency. The closed loop runs 0.5 us
-# from ss_en, because its slow tail still drifts about 1 ps across the last 25 cycles of a 0.35 us run.
+# in a low phase of refclk. The guess run only aims the preset run, so it ends one reference
+# cycle after CLOSE_AT with the pump off, while the oscillator is still within about 0.15 MHz of
+# its settled frequency. The preset run raises ss_en at CLOSE_AT with the pump output held,
+# because the detector's tail, which ss_en switches on, slows the tank by about 0.3 MHz at tt.
+# Most of that step settles within 40 ns, so the preset is read after it.
 REF_DELAY = 2e-9
 CLOSE_AT = 95.5e-9
-GUESS_STOP = 105e-9
 GUESS_FROM = 65e-9
-PRESET_STOP = 150e-9
-PRESET_FROM = 100e-9
-LOOP_TIME = 0.5e-6
+GUESS_CYCLES = 4
+GUESS_STOP = 105e-9
+PRESET_FROM = CLOSE_AT + 40e-9
+PRESET_CYCLES = 6
+PRESET_STOP = PRESET_FROM + (PRESET_CYCLES + 1.5) / F_REF
+LOOP_TIME = 0.35e-6
 IC_TOLERANCE = 1e-3        # vtune at time zero against its .ic
 MAX_STEP = 5e-12           # fifty steps an oscillator cycle, the same in every run
 
@@ -59,9 +62,9 @@ STAGES = {
     "transistor": {},
 }
 
-# PUMP-OFF RUNS
+# OPEN-LOOP RUNS
 # The helper path (divider chain, PFD and helper pump) idles while the preset is read and is not
-# a load of the tank, so the pump-off runs cut it out at its bias input, its clock and its outputs.
+# a load of the tank, so the open-loop runs cut it out at its bias input, its clock and its outputs.
 # This halves their cost a step. What stays is the pump's bias diode with its capacitor, and the
 # clock gates of the first divider stage (6 um at l=0.15) on clk2g.
 HELPER_PATH = ("xdiv16", "xfdiv", "xpfd", "xhelp", "cw_pdiv", "cw_up", "cw_dn")
@@ -71,6 +74,9 @@ cdivclk clk2g vss 10f
 rfired fired vss 1meg
 rslip slip vss 1meg
 rfdiv fdiv vss 1meg"""
+
+PUMP = "xsspd"
+PUMP_OUTPUT = 11           # vtune, after the instance name and ten other ports
 
 TOP_PORTS = ("refin clkp clkn fdiv lclk fired slip amp_hi en ss_en help_en preset "
              "b0 b1 b2 a0 a1 a2 t0 t1 t2 t3 s0 s1 s2 s3 vdd vss")
@@ -92,11 +98,36 @@ def without_helper_path(top):
     return "\n".join(lines) + "\n"
 
 
-def write_deck(corner, stage, vtune, ref_delay, stop, closed, name, helper=True):
+def with_pump_held(top, vtune):
+    """The detector's pump output on a source at `vtune` instead of the filter.
+
+    Holding vtune itself is no stand-in: an ideal source on vtune shorts the varactor wells, which
+    moves the tank by about 2 MHz. The samplers, pulser and pump run as in the closed loop.
+    """
+    lines, found = [], 0
+    for line in top.splitlines():
+        fields = line.split()
+        if fields and fields[0] == PUMP:
+            if len(fields) <= PUMP_OUTPUT or fields[PUMP_OUTPUT] != "vtune":
+                raise BenchError("%s has no vtune port at position %d" % (PUMP, PUMP_OUTPUT))
+            fields[PUMP_OUTPUT] = "vtune_held"
+            line = " ".join(fields)
+            found += 1
+        if fields and fields[0].lower() == ".ends":
+            lines.append("vpump_held vtune_held vss %.9g" % vtune)
+        lines.append(line)
+    if found != 1:
+        raise BenchError("the IP netlist has %d instances %s" % (found, PUMP))
+    return "\n".join(lines) + "\n"
+
+
+def write_deck(corner, stage, vtune, ref_delay, stop, closed, name, helper=True, pump_held=False):
     swaps = STAGES[stage]
     top = swap_cells((ROOT / "spice" / "rastank.spice").read_text(), swaps)
     if not helper:
         top = without_helper_path(top)
+    if pump_held:
+        top = with_pump_held(top, vtune)
     (corner.run_dir / ("%s_top.spice" % name)).write_text(top)
     includes = [".include %s" % corner.header, ".include %s" % corner.netlist,
                 ".include %s_top.spice" % name]
@@ -158,8 +189,8 @@ write %(name)s.raw
     return path
 
 
-def simulate(corner, stage, vtune, ref_delay, stop, closed, name, helper=True):
-    deck = write_deck(corner, stage, vtune, ref_delay, stop, closed, name, helper)
+def simulate(corner, stage, vtune, ref_delay, stop, closed, name, helper=True, pump_held=False):
+    deck = write_deck(corner, stage, vtune, ref_delay, stop, closed, name, helper, pump_held)
     log = run_ngspice(deck, corner.run_dir, timeout_s=4 * 3600)
     (corner.run_dir / ("%s.log" % name)).write_text(log)
     plot = read_raw(corner.run_dir / ("%s.raw" % name))[0]
@@ -182,17 +213,44 @@ def edges(plot, vdd):
     return reference, measure.crossings(t, tank, 0.0, "fall"), measure.crossings(t, tank, 0.0, "rise")
 
 
-def pump_off(corner, stage, vtune, ref_delay, name, stop=PRESET_STOP, read_from=PRESET_FROM):
-    """Free-running frequency late in the run, and the error of the first edge after CLOSE_AT."""
-    plot = simulate(corner, stage, vtune, ref_delay, stop, False, name, helper=False)
+def read_window(reference, t_from, cycles):
+    """Whole pairs of reference cycles, from half a cycle after the first edge at or after t_from.
+
+    The samplers kick the tank at every reference edge and the swing detector at every second
+    one, so a window of whole pairs that starts and ends between kicks reads no part of a kick.
+    """
+    reference = np.asarray(reference, dtype=float)
+    if cycles < 2 or cycles % 2:
+        raise ValueError("a read window needs an even number of reference cycles, not %r" % cycles)
+    later = reference[reference >= t_from]
+    if later.size < cycles + 1:
+        raise ValueError("%d reference edges after %.4g s, %d needed" % (later.size, t_from, cycles + 1))
+    half = (later[cycles] - later[0]) / cycles / 2
+    return later[0] + half, later[cycles] + half
+
+
+def open_loop(corner, stage, vtune, ref_delay, name, stop, read_from, cycles, pump_held):
+    """Tank frequency over a read window, and the error of the first edge after CLOSE_AT.
+
+    With `pump_held` ss_en rises at CLOSE_AT and the pump drives a held source, otherwise the
+    pump stays off. The third value is the frequency over the last GUESS_CYCLES before CLOSE_AT.
+    """
+    plot = simulate(corner, stage, vtune, ref_delay, stop, pump_held, name, helper=False, pump_held=pump_held)
+    t = plot["time"]
     reference, falling, _ = edges(plot, corner.vdd)
     if reference.size == 0:
         raise BenchError("no reference edge in %s" % name)
-    t = plot["time"]
     tank = plot["v(xchip.vcop)"] - plot["v(xchip.vcon)"]
-    frequency = measure.frequency(t, tank, 0.0, read_from, t[-1])
+    every_edge = measure.crossings(t, plot["v(xchip.refclk)"], corner.vdd / 2, "rise")
+    start, end = read_window(every_edge, read_from, cycles)
+    if end > t[-1]:
+        raise BenchError("%s ends before its read window" % name)
+    frequency = measure.frequency(t, tank, 0.0, start, end)
+
+    open_edges = every_edge[every_edge < CLOSE_AT - 0.5 / F_REF][-(GUESS_CYCLES + 1):]
+    frequency_open = measure.frequency(t, tank, 0.0, *read_window(open_edges, 0.0, GUESS_CYCLES))
     first_error = measure.phase_error(reference[:1], falling, 1.0 / frequency)[0]
-    return frequency, first_error
+    return frequency, first_error, frequency_open
 
 
 def place_reference(delay, first_error, frequency, frequency_next, target):
@@ -255,13 +313,14 @@ def main():
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # PRESET VTUNE AND REFERENCE PHASE
-    # Two pump-off runs put the oscillator on 4.000 GHz. The second samples at the lock phase,
-    # so the sampler's kick on the tank is the one it gives in lock.
-    frequency, first_error = pump_off(corner, args.stage, VTUNE, REF_DELAY, "preset_guess",
-                                       GUESS_STOP, GUESS_FROM)
+    # Two open-loop runs put the oscillator on 4.000 GHz. The second samples from the lock phase
+    # with ss_en high, so the samplers, pulser and pump load and kick the tank as in lock.
+    frequency, first_error, _ = open_loop(corner, args.stage, VTUNE, REF_DELAY, "preset_guess",
+                                          GUESS_STOP, GUESS_FROM, GUESS_CYCLES, False)
     vtune = VTUNE - (frequency - F_TARGET) / KVCO
     delay = place_reference(REF_DELAY, first_error, frequency, F_TARGET, LOCK_PHASE)
-    frequency_set, first_error = pump_off(corner, args.stage, vtune, delay, "preset")
+    frequency_set, first_error, frequency_open = open_loop(corner, args.stage, vtune, delay, "preset",
+                                                           PRESET_STOP, PRESET_FROM, PRESET_CYCLES, True)
     vtune_loop = vtune - (frequency_set - F_TARGET) / KVCO
     delay = place_reference(delay, first_error, frequency_set, F_TARGET, LOCK_PHASE + PHASE_STEP)
 
@@ -272,6 +331,8 @@ def main():
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["vtune_preset_v"] = vtune_loop
     figures["f_preset_ghz"] = frequency_set / 1e9
+    figures["f_preset_open_ghz"] = frequency_open / 1e9
+    figures["close_step_mhz"] = (frequency_set - frequency_open) / 1e6
     figures["f_guess_ghz"] = frequency / 1e9
     figures["steps"] = len(plot["time"])
     figures["cpu_min"] = ((end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)) / 60.0

@@ -1,0 +1,117 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+import loop
+from rastank.deck import BenchError, Corner
+from rastank.measure import crossings, frequency
+
+PERIOD_REF = 1 / loop.F_REF
+
+
+def reference_edges(delay, count=40):
+    return delay + PERIOD_REF * np.arange(count)
+
+
+# READ WINDOW
+def test_read_window_starts_half_a_cycle_after_an_edge():
+    edges = reference_edges(2.3e-9)
+    start, end = loop.read_window(edges, 135.5e-9, 6)
+    assert start == pytest.approx(138.3e-9 + PERIOD_REF / 2, abs=1e-15)
+    assert end - start == pytest.approx(6 * PERIOD_REF, abs=1e-15)
+
+    # an edge exactly at t_from is the first one
+    start, _ = loop.read_window(edges, edges[3], 2)
+    assert start == pytest.approx(edges[3] + PERIOD_REF / 2, abs=1e-15)
+
+
+@pytest.mark.parametrize("cycles", [0, 3, 5])
+def test_read_window_needs_whole_pairs(cycles):
+    with pytest.raises(ValueError):
+        loop.read_window(reference_edges(2e-9), 10e-9, cycles)
+
+
+def test_read_window_needs_enough_edges():
+    edges = reference_edges(2e-9, count=10)
+    with pytest.raises(ValueError):
+        loop.read_window(edges, edges[4], 6)
+
+
+def test_whole_pairs_read_through_the_kicks():
+    # 4.0004 GHz tank with a phase kick at every reference edge and a larger one every second edge
+    f_tank = 4.0004e9
+    edges = reference_edges(2.3e-9, count=12)
+    t = np.arange(0.0, 95e-9, 0.5e-12)
+    since = (t - edges[0]) % PERIOD_REF
+    pair = ((t - edges[0]) // PERIOD_REF) % 2
+    kick = (0.5e-12 + 1.0e-12 * pair) * np.exp(-since / 6e-9) * (t >= edges[0])
+    tank = np.sin(2 * np.pi * f_tank * (t + kick))
+
+    start, end = loop.read_window(edges, 10e-9, 6)
+    assert frequency(t, tank, 0.0, start, end) == pytest.approx(f_tank, rel=1.5e-6)
+
+    # three cycles end on the other kick, and a window from edge to edge takes in one kick whole
+    odd = frequency(t, tank, 0.0, start, start + 3 * PERIOD_REF)
+    assert abs(odd - f_tank) > 0.05e6
+    on_edges = frequency(t, tank, 0.0, start - PERIOD_REF / 2, end - PERIOD_REF / 2)
+    assert abs(on_edges - f_tank) > 0.05e6
+
+
+def test_read_windows_fit_their_runs():
+    # refbuf delays the edges by a few 100 ps, and the reference delay moves by up to a tank period
+    for shift in (0.1e-9, 0.35e-9, 0.6e-9):
+        edges = reference_edges(loop.REF_DELAY + shift, count=40)
+        _, end = loop.read_window(edges, loop.GUESS_FROM, loop.GUESS_CYCLES)
+        assert end < loop.GUESS_STOP
+        start, end = loop.read_window(edges, loop.PRESET_FROM, loop.PRESET_CYCLES)
+        assert start >= loop.PRESET_FROM and end < loop.PRESET_STOP
+        early = edges[edges < loop.CLOSE_AT - PERIOD_REF / 2][-(loop.GUESS_CYCLES + 1):]
+        _, end = loop.read_window(early, 0.0, loop.GUESS_CYCLES)
+        assert end < loop.CLOSE_AT
+
+
+# HELD PUMP OUTPUT
+def top_netlist():
+    return (loop.ROOT / "spice" / "rastank.spice").read_text()
+
+
+def test_pump_held_moves_only_the_detector_output():
+    top = top_netlist()
+    held = loop.with_pump_held(top, 0.8249)
+    before = top.splitlines()
+    after = [line for line in held.splitlines() if not line.startswith("vpump_held")]
+    assert len(held.splitlines()) == len(after) + 1 == len(before) + 1
+    changed = [(old, new) for old, new in zip(before, after) if old.split() != new.split()]
+    assert len(changed) == 1
+    fields = changed[0][1].split()
+    assert fields[0] == "xsspd" and fields[loop.PUMP_OUTPUT] == "vtune_held"
+    assert changed[0][0].split()[loop.PUMP_OUTPUT] == "vtune"
+    assert "vpump_held vtune_held vss 0.8249" in held
+    assert held.index("vpump_held") < held.lower().index(".ends")
+
+    # the oscillator, filter and helper pump stay on vtune
+    for name in ("xvco", "xlpf", "xhelp"):
+        line = next(line for line in after if line.split() and line.split()[0] == name)
+        assert "vtune" in line.split()
+
+
+def test_pump_held_refuses_a_netlist_without_the_detector():
+    top = top_netlist()
+    with pytest.raises(BenchError):
+        loop.with_pump_held(top.replace("xsspd ", "xother "), 0.8)
+    with pytest.raises(BenchError):
+        loop.with_pump_held(top.replace("t3 vtune vdd vss sspd", "t3 vdd vdd vss sspd"), 0.8)
+
+
+def test_pump_held_deck_keeps_the_closed_deck(tmp_path):
+    corner = Corner("tt", 1.8, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    plain = loop.write_deck(corner, "transistor", 0.82, 2e-9, 150e-9, True, "first", helper=False).read_text()
+    held = loop.write_deck(corner, "transistor", 0.82, 2e-9, 150e-9, True, "second", helper=False,
+                           pump_held=True).read_text()
+    assert held.replace("second", "first") == plain
+    assert "vpump_held vtune_held vss 0.82" in (tmp_path / "second_top.spice").read_text()
+    assert "vtune_held" not in (tmp_path / "first_top.spice").read_text()
