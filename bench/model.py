@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Block simulations at one corner, then the sampled loop model: lock time, bandwidth, peaking and jitter."""
 
-import importlib.util
 import math
 import os
 import resource
@@ -16,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import linear, sequencer
 from model.blocks import PLAN_DIVIDER_DELAY_S
+from model.noise import jitter_by_source
 from model.params import measure_params
 from model.trim import lock_point
 from rastank.deck import BenchError, corner_from_env
@@ -27,11 +27,7 @@ JITTER_CORNERS = ("tt",)
 
 
 def jitter_figures(params, corner):
-    """Estimated jitter by source from model/noise.py, or None when that module is absent."""
-    if importlib.util.find_spec("model.noise") is None:
-        print("model bench: model/noise.py is absent, so no jitter figure is printed", file=sys.stderr)
-        return None
-    from model.noise import jitter_by_source
+    """Estimated jitter by source from model/noise.py."""
     result = jitter_by_source(params, corner.run_dir, corner)
     figures = {"jitter_ps": result["total_ps"]}
     for source, value in result["jitter_ps"].items():
@@ -84,10 +80,8 @@ def main():
     })
 
     if corner.name in JITTER_CORNERS:
-        jitter = jitter_figures(params, corner)
-        if jitter:
-            print("model bench: jitter figures are estimates from the model", file=sys.stderr)
-            figures.update(jitter)
+        figures.update(jitter_figures(params, corner))
+        print("model bench: jitter figures are estimates from the model", file=sys.stderr)
 
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["spice_cpu_min"] = ((end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)) / 60.0

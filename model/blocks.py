@@ -14,14 +14,12 @@ from rastank.spice import run_ngspice
 
 # OSCILLATOR RUNS
 KICK = 1e-3
+START_CHARGE = 0.6e-12      # C into vcop after the op, about half the tank's charge swing
+START_WIDTH = 20e-12
 MAX_STEP = 5e-12
-BAND_STOP = 13e-9
-BAND_FROM = 9e-9
-KVCO_STOP = 40e-9
-KVCO_FROM = 30e-9
-TAIL_STOP = 13e-9
-TAIL_FROM = 9e-9
-KVCO_POINTS = (0.4, 0.65, 1.15, 1.4)   # source levels; vtune itself is read from each run
+TANK_STOP = 6e-9
+TANK_FROM = 4e-9
+KVCO_POINTS = (("kvco040", 0.58), ("kvco065", 0.74), ("kvco115", 1.06), ("kvco140", 1.22))   # labels as the sweeps read them
 DEFAULT_TAIL = 5
 KVCO_GUESS = 350e6          # Hz/V, only to centre tuning runs that the caller makes
 
@@ -209,6 +207,7 @@ def _oscillator_deck(corner, name, runs, saves="v(vcop) v(vcon) v(vtune)"):
     codes = {"ss_en": 0, "refclk": 0, "refclkb": 1, "lclk": 0}
     codes.update(bits("t", 8, 4))
     codes.update(bits("s", 7, 4))
+    peak = 2 * START_CHARGE / START_WIDTH
     lines = ["Rastank oscillator for the model at %s" % corner.name,
              ".include %s" % corner.header, ".include %s" % corner.netlist,
              "vdd vdd 0 %g" % corner.vdd,
@@ -218,8 +217,10 @@ def _oscillator_deck(corner, name, runs, saves="v(vcop) v(vcon) v(vtune)"):
         lines.append("v_%s %s_src 0 0" % (net, net))
         lines.append("r_%s %s_src %s 1000" % (net, net, net))
     lines += [OSCILLATOR,
-              "* The kick is the smallest that starts the tank.",
-              ".ic v(vcop)=%g v(vcon)=%g v(vtune)=0.9 v(xlpf.nz)=0.9" % (corner.vdd + KICK, corner.vdd - KICK),
+              "* The .ic kick stays small, because a large one drives a large coil current at the op.",
+              "* The charge pulse that follows brings the tank near its swing within a few cycles.",
+              ".ic v(vcop)=%g v(vcon)=%g" % (corner.vdd + KICK, corner.vdd - KICK),
+              "i_start vcon vcop pwl(0 0 %g 0 %g %g %g 0)" % (START_WIDTH, 1.5 * START_WIDTH, peak, 2 * START_WIDTH),
               ".options method=trap", ".control", "set num_threads=1", "save %s" % saves]
     for label, settings, stop in runs:
         for source, value in settings.items():
@@ -260,6 +261,36 @@ def _plot(corner, label, stop):
     if plot["time"][-1] < stop * (1 - 1e-6):
         raise BenchError("%s stopped at %.3g s of %.3g s" % (label, plot["time"][-1], stop))
     return plot
+
+
+def _tank_runs(corner, name, points, done):
+    """Frequency, swing and mean vtune of each (band, tail, vtune) point, run once in a bench run.
+
+    Points already in `done` are taken from there, so a setting shared by the band, tail and
+    tuning runs is simulated once. Every run starts from the op at its own vtune.
+    """
+    todo = [point for point in dict.fromkeys(points) if point not in done]
+    labels = {point: "%s%d" % (name, index) for index, point in enumerate(todo)}
+    if todo:
+        runs = [(labels[point], _band_settings(point[0], point[1], point[2], corner.vdd), TANK_STOP)
+                for point in todo]
+        _run(corner, _oscillator_deck(corner, name, runs), name)
+    for point in todo:
+        plot = _plot(corner, labels[point], TANK_STOP)
+        check_start(plot, point[2], corner.vdd, labels[point])
+        frequency, swing = tank_figures(plot["time"], plot["v(vcop)"], plot["v(vcon)"], TANK_FROM, TANK_STOP)
+        vtune = waves.time_average(plot["time"], plot["v(vtune)"], TANK_FROM, plot["time"][-1])
+        done[point] = (frequency, swing, vtune)
+    return [done[point] for point in points]
+
+
+def check_start(plot, vtune, vdd, label):
+    """The run must start from its .ic kick and vtune, as an op that fell back to a transient op drops the .ic."""
+    kick = plot["v(vcop)"][0] - plot["v(vcon)"][0]
+    if abs(kick - 2 * KICK) > 0.1 * KICK or abs(plot["v(vcop)"][0] - vdd - KICK) > 0.1 * KICK:
+        raise BenchError("%s started from vcop - vcon = %.4g V, not the %.4g V kick" % (label, kick, 2 * KICK))
+    if abs(plot["v(vtune)"][0] - vtune) > 2e-3:
+        raise BenchError("%s started at vtune %.4g V, not %.4g V" % (label, plot["v(vtune)"][0], vtune))
 
 
 def _band_settings(band, tail, vtune, vdd):
@@ -556,29 +587,22 @@ def measure(corner, run_dir=None, tail=None, trim=None, tuning=None, detector=No
     figures = {}
 
     # bands at the preset
-    runs = [("band%d" % band, _band_settings(band, DEFAULT_TAIL, 0.9, vdd), BAND_STOP) for band in range(BANDS)]
-    _run(corner, _oscillator_deck(corner, "bands", runs), "bands")
-    band_f0 = []
-    for band in range(BANDS):
-        plot = _plot(corner, "band%d" % band, BAND_STOP)
-        frequency, _ = tank_figures(plot["time"], plot["v(vcop)"], plot["v(vcon)"], BAND_FROM, BAND_STOP)
-        band_f0.append(frequency)
+    tank = {}
+    results = _tank_runs(corner, "bands", [(band, DEFAULT_TAIL, 0.9) for band in range(BANDS)], tank)
+    band_f0 = [frequency for frequency, _, _ in results]
+    for band, frequency in enumerate(band_f0):
         figures["f_b%d_mhz" % band] = frequency / 1e6
-    preset_vtune = [waves.time_average(plot["time"], plot["v(vtune)"], BAND_FROM, plot["time"][-1])]
+    preset_vtune = [results[-1][2]]
     lock_band = int(np.argmin([abs(f - 4e9) for f in band_f0]))
     if not 0.5 <= band_f0[lock_band] / 4e9 <= 2:
         raise BenchError("no band near 4 GHz (closest %.4g Hz)" % band_f0[lock_band])
 
     # swing by tail code in the locking band
     # Each code starts from the kick: after a code step the tail mirror's bias line takes tens
-    # of ns to recover, while a fresh start settles in about 8 ns.
-    runs = [("tail%d" % code, _band_settings(lock_band, code, 0.9, vdd), TAIL_STOP) for code in range(TAILS)]
-    _run(corner, _oscillator_deck(corner, "tails", runs), "tails")
-    swings = []
-    for code in range(TAILS):
-        plot = _plot(corner, "tail%d" % code, TAIL_STOP)
-        _, swing = tank_figures(plot["time"], plot["v(vcop)"], plot["v(vcon)"], TAIL_FROM, TAIL_STOP)
-        swings.append(swing)
+    # of ns to recover, while a fresh start settles in a few ns.
+    results = _tank_runs(corner, "tails", [(lock_band, code, 0.9) for code in range(TAILS)], tank)
+    swings = [swing for _, swing, _ in results]
+    for code, swing in enumerate(swings):
         figures["swing_a%d_v" % code] = swing
 
     probe = LoopParams(band_f0=band_f0, kvco=[1.0] * BANDS, swing_v=swings)
@@ -586,21 +610,19 @@ def measure(corner, run_dir=None, tail=None, trim=None, tuning=None, detector=No
         tail = choose_tail(probe)
 
     # Kvco about the lock point, at the chosen tail code
+    # Each level is the op's own vtune. After a vtune step the varactor bias takes over 100 ns
+    # to follow, and a run read 30 ns after a step from 0.9 V to 1.22 V was 13 MHz low.
     if tuning is None:
-        runs = [("kvco%03d" % round(v * 100), _band_settings(lock_band, tail, v, vdd), KVCO_STOP)
-                for v in KVCO_POINTS]
-        runs.append(("kvco090", _band_settings(lock_band, tail, 0.9, vdd), KVCO_STOP))
-        _run(corner, _oscillator_deck(corner, "kvco", runs), "kvco")
-        vtunes, frequencies, lock_swings = [], [], []
-        for label, _, _ in runs:
-            plot = _plot(corner, label, KVCO_STOP)
-            frequency, swing = tank_figures(plot["time"], plot["v(vcop)"], plot["v(vcon)"], KVCO_FROM, KVCO_STOP)
-            vtunes.append(waves.time_average(plot["time"], plot["v(vtune)"], KVCO_FROM, plot["time"][-1]))
-            frequencies.append(frequency)
-            lock_swings.append(swing)
+        labels = [label for label, _ in KVCO_POINTS] + ["kvco090"]
+        levels = [level for _, level in KVCO_POINTS] + [0.9]
+        results = _tank_runs(corner, "kvco", [(lock_band, tail, level) for level in levels], tank)
+        frequencies = [frequency for frequency, _, _ in results]
+        lock_swings = [swing for _, swing, _ in results]
+        vtunes = [vtune for _, _, vtune in results]
+        for label, frequency, swing, vtune in zip(labels, frequencies, lock_swings, vtunes):
             figures["f_lock_band_%s_mhz" % label] = frequency / 1e6
             figures["swing_lock_band_%s_v" % label] = swing
-            figures["vtune_lock_band_%s_v" % label] = vtunes[-1]
+            figures["vtune_lock_band_%s_v" % label] = vtune
     else:
         estimate = 0.9 + (4e9 - band_f0[lock_band]) / KVCO_GUESS
         vtunes, frequencies, lock_swings = (list(map(float, x)) for x in tuning(lock_band, tail, estimate))

@@ -18,9 +18,9 @@ F_HIGH = 40e6
 GRID_POINTS = 400
 
 # IMPULSE SENSITIVITY RUN
-STEPS_PER_CYCLE = 200
+STEPS_PER_CYCLE = 100
 KICK_START = 5e-9          # the tank is within 1% of its swing after about 4 ns
-KICKS = 24
+KICKS = 16
 KICK_SPACING = 6           # cycles between kicks
 KICK_SETTLE = 3            # cycles left for the swing to recover before the phase is read
 KICK_CHARGE = 20e-15       # about 1.6% of the tank's differential charge swing
@@ -37,7 +37,7 @@ TANK_NOISE_SPAN = 0.01     # relative span about the carrier for the tank's nois
 
 # REFERENCE BUFFER RUN
 REF_STOP = 48e-9
-REF_STEP = 2e-12
+REF_STEP = 8e-12
 REF_SWING = 0.4
 
 # STAGES, AS (FORCED INPUTS, OUTPUT)

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from model.blocks import (admittance, detector_gain, enable_profile, fit_filter, fit_load, helper_figures, kvco_curve,
-                          load_admittance, tank_figures)
+from model.blocks import (KICK, admittance, check_start, detector_gain, enable_profile, fit_filter, fit_load,
+                          helper_figures, kvco_curve, load_admittance, tank_figures)
+from rastank.deck import BenchError
 from model.trim import POSITION_TERMS, SWING_TERMS, amp_reading, count_of, swing_terms
 from model.params import LoopParams
 
@@ -26,6 +27,17 @@ def test_tank_figures_need_samples_in_the_window():
     t = np.linspace(0, 4e-9, 100)
     with pytest.raises(Exception):
         tank_figures(t, np.sin(t), -np.sin(t), 8e-9, 16e-9)
+
+
+def test_check_start_needs_the_kick_and_vtune():
+    start = {"v(vcop)": np.array([1.8 + KICK, 1.9]), "v(vcon)": np.array([1.8 - KICK, 1.7]),
+             "v(vtune)": np.array([0.58, 0.58])}
+    check_start(start, 0.58, 1.8, "run")
+    dropped = dict(start, **{"v(vcop)": np.array([1.799, 1.9]), "v(vcon)": np.array([1.799, 1.7])})
+    with pytest.raises(BenchError):
+        check_start(dropped, 0.58, 1.8, "run")
+    with pytest.raises(BenchError):
+        check_start(start, 0.9, 1.8, "run")
 
 
 # TUNING CURVE

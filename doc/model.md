@@ -29,15 +29,15 @@ The model bench (`bench/model.py`) runs these at its corner, one ngspice at a ti
 
 | run | what it gives |
 |---|---|
-| eight oscillator runs, one a band, 13 ns from a 1 mV kick, tail code 5, vtune 0.9 V through 1 kΩ with the filter on vtune | frequency at the preset for each band |
-| eight oscillator runs in the locking band, one a tail code, 13 ns each | swing for each tail code |
-| five oscillator runs in the locking band at the chosen tail code, 16 ns each, vtune from 0.59 to 1.22 V | Kvco and its shape, swing shape, and the band offset of the chosen tail code |
+| eight oscillator runs, one a band, tail code 5, vtune 0.9 V through 1 kΩ with the filter on vtune | frequency at the preset for each band |
+| seven oscillator runs in the locking band, one for each other tail code (code 5 is the band run) | swing for each tail code |
+| four oscillator runs in the locking band at the chosen tail code, vtune 0.58, 0.74, 1.06 and 1.22 V, with the tail run at 0.9 V as the fifth point | Kvco and its shape, swing shape, and the band offset of the chosen tail code |
 | four to six detector runs (the detector bench's tank and clocks, tank at the lock swing, vtune held at the lock vtune) at ±10 ps, trim codes 8, 15 and the lock code | kd by code, trim step and the zero-charge offset |
 | two detector runs at the lock code, ±10 ps about its zero-charge phase, with `ss_en` rising 2.7 ns before a reference edge, read over the five cycles from that edge | gain and extra charge of the first four pulses against the fifth |
 | one AC run of the filter alone and of the filter with the oscillator, detector, helper pump and wiring on vtune | R1, C1, C2 and the vtune load |
 | one helper pump run (`helpcp` with its 50 µA bias, vtune held at 0.9 V, PFD pulses through 100 Ω, flags into the logic's inverters): four transients at 1000 and 1500 ps net width, then bisection to 5 ps on the net width, up and dn | pump current up and dn, dead zone (first net width that moves 10 fC), `fired` and `slip` thresholds (flag above half supply) |
 
-Every oscillator run has the oscillator's real loads (both CML buffers, the divider, the detector, the swing detector and the ADC sampler). At tt the bench also calls the jitter estimate (`model/noise.py`). The helper run takes about 15 s, and the detector runs grow from four to six when the lock code is not 8. The bench prints the CPU time of each deck (`cpu_bands_min` and so on).
+Every oscillator run has the oscillator's real loads (both CML buffers, the divider, the detector, the swing detector and the ADC sampler). It lasts 6 ns at the 5 ps step and is read from 4 to 6 ns. The tank starts from 1 mV each side in the operating point, and a 0.6 pC triangular charge pulse (20 ps) into `vcop` then brings it near its swing within a few cycles. A larger `.ic` kick is avoided because the operating point then drives a large current through the coil. Each run takes its own operating point at its own vtune, because a vtune step takes the varactor gate bias over 100 ns to follow. A run read 30 to 40 ns after a step from 0.9 V to 1.22 V was 13 MHz low and was still 4 MHz low after 116 ns (tt), so the earlier Kvco runs, which stepped vtune from 0.9 V, read Kvco about 6% low at tt and 7% low at ss. The bench stops if a run did not start from its kick and its vtune, since ngspice drops every `.ic` when it falls back to a transient operating point. A setting shared by two groups of runs is simulated once. At tt the bench also calls the jitter estimate (`model/noise.py`). The helper run takes about 15 s, and the detector runs grow from four to six when the lock code is not 8. The bench prints the CPU time of each deck (`cpu_bands_min` and so on).
 
 The detector's gain depends on where `clk2g` lands against the refclk edge and on the refclk ramp. The model bench's detector runs keep the detector bench's clocks (40 ps ramps through 100 Ω, `clk2g` rising 250 ps after refclk). The compare bench gives them the ramp and `clk2g` timing of its own loop instead (see the compare notes). At tt, code 8, the tail-5 swing and vtune 0.825 V, a single detector run pair gave 1.23 fC/ps with `clk2g` 250 ps after refclk, 1.27 fC/ps at 307 ps and 0.98 fC/ps with `clk2g` 19 ps before refclk (direct ngspice runs of the model's detector deck with the sign-off `.spiceinit`). In a chip the divider's start state decides which of two such positions a tank at lock gives.
 
@@ -91,6 +91,18 @@ The figures below come from the model with parameters from the schematic blocks 
 | CPU time of the bench (min) | 6.4 | 4.7 | 5.2 |
 
 The table above predates the detector runs at the lock swing and vtune and the enable profile. With them, the model bench at tt (03:24 UTC, `signoff sim build/dev/agree.toml model --corner tt -j 1`, schematic) gave a bandwidth of 4.89 MHz, 0.59 dB of peaking, lock from reset in 8.26 µs (longest of 8 starts, shortest 6.95 µs) and 0.176 ps of jitter (estimate), with kd 1.331 fC/ps at code 8 and 1.199 fC/ps at the lock code 7. Its ngspice runs took 7.55 CPU minutes against the plan's 4: Kvco 2.11, bands 1.07, tails 1.09, detector 0.60 and 0.36 (enable), helper 0.22, filter 0.02, and the jitter runs the rest.
+
+With the oscillator runs started as above, the model bench (`signoff sim build/dev/modelcpu.toml model --corner tt -j 1`, and the same at ss and ff, schematic) gave the figures below. At ss the lock swing (0.3413 V) fell 0.06% below the threshold of swing code 6, where the earlier run read 0.3421 V, so the swing term raised the lock trim from 9 to 10. That step and the higher Kvco together moved the ss bandwidth by 14%.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| Kvco of the locking band at the preset (MHz/V) | 365.4 | 339.9 | 401.3 |
+| lock trim code, kd at the lock code (fC/ps) | 7, 1.198 | 10, 1.125 | 9, 1.520 |
+| bandwidth (MHz) | 5.10 | 5.29 | 5.91 |
+| peaking (dB) | 0.58 | 0.42 | 0.68 |
+| lock from reset, longest of 8 starts (µs) | 8.35 | 8.99 | 8.69 |
+| jitter, estimate (ps) | 0.178 | | |
+| CPU time of the ngspice runs (min) | 3.78 | 2.47 | 2.97 |
 
 The jitter estimate by source at tt, from the earlier run with the first position terms (total 0.180 ps), was 0.128 ps for the reference buffer, 0.107 ps for the detector and pump, 0.047 ps for the filter resistor, 0.037 ps for the oscillator and 0.034 ps for the output buffer.
 

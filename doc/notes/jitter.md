@@ -18,7 +18,7 @@ h_ref takes a timing error at the detector input to the tank, and h_vco is one m
 
 ### Oscillator
 
-The `vco` cell runs alone with the loads it has in the IP: both `cml2cmos` buffers, the `tspc2` divider, the `sspd` samplers and `ampdet`, with the ADC sampler gates and the estimated wiring. vtune is held through 1 kOhm at the locked value. The tank starts from 10 mV across it and is within 1% of its swing after about 4 ns. From 5 ns on, 24 triangular kicks of 20 fC (2.5 ps wide) push charge into `vcop` and out of `vcon`, six cycles apart and each a 24th of a cycle later in phase than the one before. The run uses 200 steps a cycle.
+The `vco` cell runs alone with the loads it has in the IP: both `cml2cmos` buffers, the `tspc2` divider, the `sspd` samplers and `ampdet`, with the ADC sampler gates and the estimated wiring. vtune is held through 1 kOhm at the locked value. The tank starts from 10 mV across it and is within 1% of its swing after about 4 ns. From 5 ns on, 16 triangular kicks of 20 fC (2.5 ps wide) push charge into `vcop` and out of `vcon`, six cycles apart and each a 16th of a cycle later in phase than the one before. The run uses 100 steps a cycle. With the same loop parameters (`LoopParams.typical`, tt), 24 kicks at 200 steps a cycle gave 0.0387 ps for the oscillator and 0.1703 ps in all, and 16 kicks at 100 steps gave the same to 0.03%.
 
 The phase shift of each kick is read from the zero crossings of both directions. One straight line in the crossing count, with a step at the kick, is fitted to the three cycles before the kick and to the cycles from three cycles after it up to the next kick. The slow frequency drift of the tank thus drops out, and the swing has time to recover before the shift is read. The shifts against phase are fitted by a Fourier series up to the fourth harmonic, which gives the sensitivity Γ(φ)/q_max in rad/C.
 
@@ -26,7 +26,7 @@ For the noise, `vcop` and `vcon` are held by voltage sources at their values at 
 
 ### Buffers
 
-The reference buffer runs with its 0.8 V peak-to-peak sine through 50 Ohm and 2 pF of pad, and with the real `sspd`, `pfd` and `tspc2` on `refclk`. The output buffer is the ADC instance of `cml2cmos` in the oscillator run above. For the last rising output edge, the stages are walked back from the output, and for each stage we record its slope at its own crossing and the levels of its inputs at that instant. A copy of the cell with those inputs held at those levels then gives the stage's output noise from 1 kHz to 100 GHz. Holding the inputs keeps the noise of earlier stages, counted in their own term, out of the later ones. The 50 Ohm source noise belongs to the reference and is left out.
+The reference buffer runs with its 0.8 V peak-to-peak sine through 50 Ohm and 2 pF of pad, and with the real `sspd`, `pfd` and `tspc2` on `refclk`, for 48 ns with a longest step of 8 ps. At 2 ps its share came out the same to 0.01% (0.1249 ps, tt). The output buffer is the ADC instance of `cml2cmos` in the oscillator run above. For the last rising output edge, the stages are walked back from the output, and for each stage we record its slope at its own crossing and the levels of its inputs at that instant. A copy of the cell with those inputs held at those levels then gives the stage's output noise from 1 kHz to 100 GHz. Holding the inputs keeps the noise of earlier stages, counted in their own term, out of the later ones. The 50 Ohm source noise belongs to the reference and is left out.
 
 Each edge samples the stage noise once a cycle. Below half the edge rate the density is kept as it is, so flicker reaches the low offsets. Everything above folds into a white floor.
 
