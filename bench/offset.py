@@ -39,12 +39,21 @@ SWING_TOLERANCE = 0.03     # share of SWING that the loaded tank may miss
 
 # TIMING
 REF_DELAY = 2e-9           # refin crosses its mean on the rise
-REFBUF_DELAY = 0.30e-9     # refin to refclk and the tank's lag at 125 C, first aim only
-CYCLES = 4                 # the last two are measured
+REFBUF_DELAY = 0.30e-9     # times the divider clock, refin to refclk less the tank's lag (tt, 125 C)
+CYCLES = 4                 # the last is measured
 STEP = 10e-12              # the tank is a driven source here; 5 ps moved the zero by 0.16 ps at tt
 CHARGE_LEAD = 0.8e-9       # each cycle's charge is taken from this long before its edge
+
+# SEARCH
+# The first aim lands near the corner's typical zero, and the guessed gain aims the second run.
+# Both only set how many runs a sample takes.
+FIRST_AIM = {"tt": 0.301e-9, "ss": 0.380e-9, "ff": 0.225e-9}
+GAIN_GUESS = {"tt": -1.2e-3, "ss": -0.6e-3, "ff": -1.55e-3}   # C/s, about the smallest gain there
 LINEAR_RANGE = 40e-12      # the sampled sine turns over at 62.5 ps
-ATTEMPTS = 4
+BRACKET = 8e-12            # widest pair the zero is read from, up to 0.17 ps of bow error at ss
+OVERSHOOT = 0.15           # share of each step that a run aims past the predicted zero
+OVERSHOOT_MIN = 0.25e-12
+ATTEMPTS = 5
 
 PERIOD = 1.0 / loop.F_TARGET
 PERIOD_REF = 1.0 / loop.F_REF
@@ -124,7 +133,7 @@ vhold vtune 0 %(vtune)g
 
 .ic v(xsspd.holdp)=0.9 v(xsspd.holdn)=0.9 v(xsspd.holdp_dummy)=0.9 v(xsspd.holdn_dummy)=0.9 v(xsspd.vcm)=0.95
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 save v(refclk) v(vcop) v(vcon) i(vhold)
@@ -152,11 +161,12 @@ save v(refclk) v(vcop) v(vcon) i(vhold)
 
 
 def reduce(plot, vdd, stop):
-    """Sampling phase, net charge and swing of each of the last two whole reference cycles.
+    """Sampling phase, net charge and swing of the last whole reference cycle.
 
     The refbuf is still settling its bias, so its edge moves by some tens of ps from one
-    cycle to the next. Each cycle gives its own point, because the sampler holds nothing
-    from one reference cycle to the next.
+    cycle to the next, and the zero moves with it. At the fourth cycle the zero lies within
+    0.3 ps of its value after twelve cycles at tt, ss and ff, and at the second up to 2 ps
+    from it, so only the last cycle is measured.
     """
     t = plot["time"]
     if t[-1] < stop * (1 - 1e-6):
@@ -165,56 +175,72 @@ def reduce(plot, vdd, stop):
     reference = spectrum.crossings(t, plot["v(refclk)"], vdd / 2, "rise")
     # Mismatch decides whether the buffer leaves its DC point with an edge, so edges are
     # picked by time and not by count.
-    whole = reference[(reference > REF_DELAY + (CYCLES - 2.5) * PERIOD_REF)
-                      & (reference + PERIOD_REF - CHARGE_LEAD <= t[-1])]
-    if whole.size != 2:
-        raise BenchError("%d whole reference cycles at the end of the run, 2 expected" % whole.size)
-    points = []
-    for edge in whole[-2:]:
-        phase = spectrum.sampling_phase(t, plot["v(refclk)"], tank, vdd / 2, edge - 1e-10, edge + 1e-10, PERIOD)
-        # current into the held source's positive node is charge from the pumps into vtune
-        charge = spectrum.cycle_charge(t, plot["i(vhold)"], edge - CHARGE_LEAD, edge - CHARGE_LEAD + PERIOD_REF)
-        window = (t > edge - PERIOD_REF / 2) & (t < edge)
-        points.append({"phase": float(phase[0]), "charge": charge, "edge": edge,
-                       "swing": 0.25 * float(np.ptp(tank[window]))})
-    return points
+    last = reference[(reference > REF_DELAY + (CYCLES - 1.5) * PERIOD_REF)
+                     & (reference + PERIOD_REF - CHARGE_LEAD <= t[-1])]
+    if last.size != 1:
+        raise BenchError("%d whole reference cycles at the end of the run, 1 expected" % last.size)
+    edge = last[0]
+    phase = spectrum.sampling_phase(t, plot["v(refclk)"], tank, vdd / 2, edge - 1e-10, edge + 1e-10, PERIOD)
+    # current into the held source's positive node is charge from the pumps into vtune
+    charge = spectrum.cycle_charge(t, plot["i(vhold)"], edge - CHARGE_LEAD, edge - CHARGE_LEAD + PERIOD_REF)
+    window = (t > edge - PERIOD_REF / 2) & (t < edge)
+    return {"phase": float(phase[0]), "charge": charge, "edge": edge, "swing": 0.25 * float(np.ptp(tank[window]))}
+
+
+def bracket(points):
+    """The narrowest pair of points next to each other in phase whose charges differ in sign, or None."""
+    ordered = sorted(points, key=lambda point: point["phase"])
+    pairs = [(left, right) for left, right in zip(ordered, ordered[1:]) if left["charge"] * right["charge"] <= 0]
+    if not pairs:
+        return None
+    return min(pairs, key=lambda pair: pair[1]["phase"] - pair[0]["phase"])
+
+
+def next_target(points, gain):
+    """Phase to aim the next run at, past the zero that the points predict.
+
+    With two or more points, the line through the two of least charge; with one, a line of the
+    guessed gain; with none, zero phase. Each aim reaches a share of its step past the zero, so
+    that the run lands on the far side of it from the point of least charge.
+    """
+    if not points:
+        return 0.0
+    ordered = sorted(points, key=lambda point: abs(point["charge"]))
+    nearest = ordered[0]
+    slope = gain
+    if len(ordered) >= 2 and ordered[1]["phase"] != nearest["phase"]:
+        line = (ordered[1]["charge"] - nearest["charge"]) / (ordered[1]["phase"] - nearest["phase"])
+        if line * gain > 0:
+            slope = line
+    step = -nearest["charge"] / slope
+    return nearest["phase"] + step + math.copysign(max(OVERSHOOT * abs(step), OVERSHOOT_MIN), step)
 
 
 def zero_phase(corner, temp, name):
-    """Phase of zero net charge, from runs aimed at it until two points in the linear range bracket it.
+    """Phase of zero net charge, read between two measured points that bracket it within BRACKET.
 
-    The first run is aimed with the typical buffer delay. Each later run is aimed at the zero that
-    the points so far predict, or at zero phase while fewer than two of them are near enough.
+    Runs are aimed until such a pair exists, and the zero is then read from the straight line
+    between them. The refbuf edge and the tank's lag do not follow the aim, so a run aimed later
+    by some time lands that much lower in phase.
     """
-    points, aim, aim_error = [], REFBUF_DELAY, float("nan")
+    points, aim, aim_error = [], FIRST_AIM.get(corner.name, FIRST_AIM["tt"]), float("nan")
+    gain = GAIN_GUESS.get(corner.name, GAIN_GUESS["tt"])
     for attempt in range(ATTEMPTS):
-        run = deck(corner, [aim], temp, "%s_%d" % (name, attempt))[0]
-        for point in run:
-            if abs(point["swing"] - SWING) > SWING_TOLERANCE * SWING:
-                raise BenchError("tank swing %.4f V, %.2f V wanted" % (point["swing"], SWING))
+        point = deck(corner, [aim], temp, "%s_%d" % (name, attempt))[0]
+        if abs(point["swing"] - SWING) > SWING_TOLERANCE * SWING:
+            raise BenchError("tank swing %.4f V, %.2f V wanted" % (point["swing"], SWING))
         if attempt:
-            aim_error = run[-1]["phase"] - target
-        points += run
+            aim_error = point["phase"] - target
+        points.append(point)
         near = [point for point in points if abs(point["phase"]) < LINEAR_RANGE]
-        charges = [point["charge"] for point in near]
-        if near and min(charges) < 0 < max(charges):
-            zero, slope = spectrum.zero_charge_phase([p["phase"] for p in near], charges)
-            return zero, slope, float(np.mean([p["swing"] for p in near])), aim_error
+        pair = bracket(near)
+        if pair and pair[1]["phase"] - pair[0]["phase"] <= BRACKET:
+            zero, slope = spectrum.zero_charge_phase([p["phase"] for p in near], [p["charge"] for p in near])
+            return zero, slope, float(np.mean([p["swing"] for p in pair])), aim_error
 
-        # next aim: a tank aimed `aim` after refin falls at (edge - REF_DELAY) - aim, less its own lag
-        last = run[-1]
-        lead = (last["edge"] - REF_DELAY) % PERIOD_REF
-        lag = lead - aim - last["phase"]
-        target = 0.0
-        if len(near) >= 2:
-            near.sort(key=lambda point: abs(point["charge"]))
-            first, second = near[:2]
-            if first["phase"] != second["phase"]:
-                slope = (second["charge"] - first["charge"]) / (second["phase"] - first["phase"])
-                if slope != 0:
-                    target = first["phase"] - first["charge"] / slope
-        aim = lead - lag - target
-    raise BenchError("no zero of the net charge after %d runs" % ATTEMPTS)
+        target = next_target(near, gain)
+        aim = aim + point["phase"] - target
+    raise BenchError("no zero of the net charge within %.0f ps after %d runs" % (BRACKET * 1e12, ATTEMPTS))
 
 
 def main():
