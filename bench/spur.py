@@ -18,18 +18,28 @@ from rastank.raw import RawError, read_raw
 from rastank.spice import SpiceError, run_ngspice
 
 # PRESETS
-FREE_OFFSET = 0.015        # first pump-off run sits this far above the loop bench's vtune guess
+FREE_OFFSET = 0.015        # pump-off run sits this far above the loop bench's vtune guess
 HARMONICS = 3              # reference harmonics printed as vtune ripple parts
+PUMP_CURRENT = "i(v.xchip.vpump_held)"
 
 # TIMING
-# The pump-off runs and the closed run are identical until ss_en rises, as in the loop bench,
-# and all of them run refclk at 45% duty, the worst at every corner so far. The closed run
-# then steps refclk to 55%, the other end of the sweep, and each duty gets its own settling
-# cycles and measured window.
+# The three IP runs are identical until ss_en rises, as in the loop bench, and all of them run
+# refclk at 45% duty, the worst at every corner so far. The pump-off run aims the preset run.
+# The preset run raises ss_en at CLOSE_AT with the detector's pump output on a held source,
+# because the tail that ss_en switches on slows the tank by about 0.4 MHz at tt, most of it at
+# once and the rest within two cycles. From the third closed cycle on it reads the frequency and
+# the phase at which the pump's charge a cycle crosses zero. The closed run starts there, then
+# steps refclk to 55%, the other end of the sweep, and each duty gets its own settling cycles
+# and measured window.
 CLOSE_AT = 31.5e-9         # in a low phase of refclk for every duty
 FREE_CYCLES = 2            # read before CLOSE_AT
+PRESET_FROM = 2            # first closed cycle read in the preset run, after the pump's first pulses
+PRESET_CYCLES = 6          # whole pairs
+EDGE_MARGIN = 1.5e-9       # beyond refbuf's delay and the tank crossing nearest the edge
+LOCK_REACH = 15e-12        # farthest the lock phase may lie beyond the held run's phases
+AIM_LIMIT = 10e6           # pump-off error beyond which a second pump-off run aims the preset run
 DUTIES = (0.45, 0.55)
-SETTLE_CYCLES = (8, 5)     # before each window, the first counted from ss_en
+SETTLE_CYCLES = (3, 4)     # before each window, the first counted from ss_en
 # The swing detector is clocked at half the reference rate, so even windows keep its
 # 62.5 MHz sideband out of the 125 MHz fit and out of the drift.
 WINDOW_CYCLES = 4
@@ -49,14 +59,15 @@ TOP_PORTS = "refin clkp clkn lclk amp_hi ss_en b0 b1 b2 a0 a1 a2 t0 t1 t2 t3 s0 
 # The IP's analog top without the helper's PFD and pump, which are idle in lock.
 # The divide-by-16 feeds only the helper PFD and the counter, so it is replaced by the clock
 # gates of its first stage, which are the load it puts on clk2g.
-TOP = """.subckt div16_load clk vdd vss
+DIV16_LOAD = """.subckt div16_load clk vdd vss
 xmp21 vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sizes of div16 stage 1
 xmp31 vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn31 vss clk vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmn41 vss clk vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends div16_load
+"""
 
-.subckt spurtop %s
+SPURTOP = """.subckt spurtop %s
 xbias vdd ivco icml1 icml2 ihelp vdd vss bias
 xref refin refclk refclkb vdd vss refbuf
 xlclk refclk lclk lclkb vdd vss tspc2
@@ -221,6 +232,26 @@ def calibrate_reference(corner, delay):
     return settings
 
 
+def on_grid(corner, delay, schedule, last, name):
+    """The schedule with the shift of every closed cycle up to `last` corrected, so that refclk's
+    rising edges stay on one grid, from a run of the buffer alone."""
+    stop = delay + (last + 0.5) * PERIOD_REF
+    t, (clock,) = buffer_run(corner, [reference_pwl(delay, stop, schedule)], stop, name)
+    rising = measure.crossings(t, clock, corner.vdd / 2, "rise")
+    first = first_closed_cycle(delay)
+    grid = delay + np.arange(first - 1, last + 1) * PERIOD_REF
+    edges = np.array([rising[np.argmin(np.abs(rising - point))] for point in grid])
+    offsets = edges - grid
+    if np.any(np.abs(offsets - offsets[0]) > 0.3 * PERIOD_REF):
+        raise BenchError("refclk edges of the duty steps do not follow refin")
+    schedule = dict(schedule)
+    for cycle, offset in zip(range(first - 1, last + 1), offsets):
+        if cycle >= first:
+            duty, shift = schedule[cycle]
+            schedule[cycle] = (duty, shift - (offset - offsets[0]))
+    return schedule
+
+
 def closed_schedule(corner, delay, settings):
     """Per-cycle refin duty and shift of the closed run, with every rising edge put back on its grid."""
     plan, last = segments(delay)
@@ -231,30 +262,29 @@ def closed_schedule(corner, delay, settings):
         end = plan[index + 1][1] + 1 if index + 1 < len(plan) else last + 1
         for cycle in range(start + (index > 0), end):
             schedule[cycle] = (settings[duty][0], -settings[duty][1])
-    stop = delay + (last + 0.5) * PERIOD_REF
-    t, (clock,) = buffer_run(corner, [reference_pwl(delay, stop, schedule)], stop, "duty_steps")
-    rising = measure.crossings(t, clock, corner.vdd / 2, "rise")
+    return on_grid(corner, delay, schedule, last, "duty_steps")
+
+
+def held_schedule(corner, delay, settings):
+    """The preset run's refin at the first duty, on the same grid as the closed run."""
     first = first_closed_cycle(delay)
-    grid = delay + np.arange(first - 1, last + 1) * PERIOD_REF
-    edges = np.array([rising[np.argmin(np.abs(rising - point))] for point in grid])
-    offsets = edges - grid
-    if np.any(np.abs(offsets - offsets[0]) > 0.3 * PERIOD_REF):
-        raise BenchError("refclk edges of the duty steps do not follow refin")
-    for cycle, offset in zip(range(first - 1, last + 1), offsets):
-        if cycle >= first:
-            duty, shift = schedule[cycle]
-            schedule[cycle] = (duty, shift - (offset - offsets[0]))
-    return schedule
+    last = first + PRESET_FROM + PRESET_CYCLES + 1
+    setting = (settings[DUTIES[0]][0], -settings[DUTIES[0]][1])
+    schedule = {cycle: setting for cycle in range(first, last + 1)}
+    schedule[-1] = (settings[DUTIES[0]][0], 0.0)
+    return on_grid(corner, delay, schedule, last, "duty_held")
 
 
 # IP RUNS
 
-def ip_deck(corner, vtune, delay, stop, closed, schedule, name):
-    (corner.run_dir / "top.spice").write_text(TOP)
+def ip_deck(corner, vtune, delay, stop, closed, schedule, name, held=False):
+    """With `held` ss_en rises and the detector's pump output drives a source at `vtune`."""
+    top = loop.with_pump_held(SPURTOP, vtune) if held else SPURTOP
+    (corner.run_dir / ("%s_top.spice" % name)).write_text(DIV16_LOAD + "\n" + top)
     return """Rastank reference spur, corner %(corner)s
 .include %(header)s
 .include %(netlist)s
-.include top.spice
+.include %(name)s_top.spice
 
 * SUPPLY
 vdd vdd 0 %(vdd)g
@@ -283,10 +313,12 @@ camp amp_hi 0 5f
 * The kick is the smallest that starts the tank, as in the loop bench.
 .ic v(xchip.vtune)=%(vtune)g v(xchip.xlpf.nz)=%(vtune)g v(xchip.vcop)=%(vp)g v(xchip.vcon)=%(vn)g
 
-.options method=trap
+* KLU cuts the cost of a step by about 16%% with the same waveforms. It has stopped other decks
+* early, which the stop-time check after every run catches.
+.options method=trap klu
 .control
 set num_threads=1
-save v(xchip.refclk) v(xchip.vcop) v(xchip.vcon) v(xchip.vtune)
+save v(xchip.refclk) v(xchip.vcop) v(xchip.vcon) v(xchip.vtune)%(current)s
 tran 1p %(stop).12g 0 %(step)g
 write %(name)s.raw
 .endc
@@ -295,14 +327,22 @@ write %(name)s.raw
         "corner": corner.name, "header": corner.header, "netlist": corner.netlist,
         "vdd": corner.vdd, "pwl": reference_pwl(delay, stop, schedule),
         "controls": control_lines(corner), "ports": TOP_PORTS.replace("vss", "0"),
-        "close": CLOSE_AT, "close_end": CLOSE_AT + 100e-12, "ss_en": corner.vdd if closed else 0.0,
+        "close": CLOSE_AT, "close_end": CLOSE_AT + 100e-12, "ss_en": corner.vdd if closed or held else 0.0,
         "vtune": vtune, "vp": corner.vdd + loop.KICK, "vn": corner.vdd - loop.KICK,
-        "stop": stop, "step": loop.MAX_STEP, "name": name,
+        "stop": stop, "step": loop.MAX_STEP, "name": name, "current": " " + PUMP_CURRENT if held else "",
     }
 
 
 def tank(plot):
     return plot["v(xchip.vcop)"] - plot["v(xchip.vcon)"]
+
+
+def free_window(reference):
+    """The FREE_CYCLES reference cycles up to the first edge after CLOSE_AT."""
+    late = reference[reference > CLOSE_AT - (FREE_CYCLES + 0.5) * PERIOD_REF][:FREE_CYCLES + 1]
+    if late.size != FREE_CYCLES + 1 or late[-1] < CLOSE_AT or late[-2] > CLOSE_AT:
+        raise BenchError("%d reference edges about CLOSE_AT" % late.size)
+    return late
 
 
 def free_run(corner, vtune, delay, refin_duty, name):
@@ -313,9 +353,7 @@ def free_run(corner, vtune, delay, refin_duty, name):
     plot = run_deck(corner, name, ip_deck(corner, vtune, delay, stop, False, {-1: (refin_duty, 0.0)}, name), stop)
     t = plot["time"]
     reference = measure.crossings(t, plot["v(xchip.refclk)"], corner.vdd / 2, "rise")
-    late = reference[reference > CLOSE_AT - (FREE_CYCLES + 0.5) * PERIOD_REF]
-    if late.size != FREE_CYCLES + 1 or late[-1] < CLOSE_AT:
-        raise BenchError("%d reference edges at the end of %s" % (late.size, name))
+    late = free_window(reference)
     frequency = measure.frequency(t, tank(plot), 0.0, late[0], late[-1])
     falling = measure.crossings(t, tank(plot), 0.0, "fall")
     first_error = measure.phase_error(late[-1:], falling, 1.0 / frequency)[0]
@@ -323,10 +361,71 @@ def free_run(corner, vtune, delay, refin_duty, name):
     return frequency, first_error, sidebands
 
 
+def preset_run(corner, vtune, delay, schedule, name):
+    """Held-pump run: its frequency and lock phase after the close, and its cycles before it as in free_run."""
+    first = delay + first_closed_cycle(delay) * PERIOD_REF
+    stop = first + (PRESET_FROM + PRESET_CYCLES + 0.5) * PERIOD_REF + EDGE_MARGIN
+    deck = ip_deck(corner, vtune, delay, stop, False, schedule, name, held=True)
+    plot = run_deck(corner, name, deck, stop)
+    t = plot["time"]
+    reference = measure.crossings(t, plot["v(xchip.refclk)"], corner.vdd / 2, "rise")
+    falling = measure.crossings(t, tank(plot), 0.0, "fall")
+    late = free_window(reference)
+    frequency_open = measure.frequency(t, tank(plot), 0.0, late[0], late[-1])
+
+    closed = reference[reference > CLOSE_AT]
+    start, end = loop.read_window(closed[PRESET_FROM:], 0.0, PRESET_CYCLES)
+    if end > t[-1]:
+        raise BenchError("%s ends before its read window" % name)
+    lock_edges = closed[PRESET_FROM:PRESET_FROM + PRESET_CYCLES]
+    phases = measure.phase_error(lock_edges, falling, 1.0 / loop.F_TARGET)
+    lock_phase, slope = spectrum.lock_phase_fit(phases, spectrum.edge_charges(t, plot[PUMP_CURRENT], lock_edges))
+    check_lock_phase(lock_phase, slope, phases, name)
+    return {
+        "frequency": measure.frequency(t, tank(plot), 0.0, start, end),
+        "frequency_open": frequency_open,
+        "first_error": measure.phase_error(late[-1:], falling, 1.0 / frequency_open)[0],
+        "sidebands": spectrum.tank_sidebands(t, tank(plot), loop.F_REF, late[0], late[-1], harmonics=HARMONICS),
+        "lock_phase": lock_phase,
+        "slope": slope,
+        "phase_span": float(np.ptp(phases)),
+    }
+
+
+def check_lock_phase(lock_phase, slope, phases, name):
+    """Refuse a lock phase that the held run's charges do not support.
+
+    The pump must source charge into vtune, which speeds the tank, when the tank is late. The
+    detector saturates some 30 ps from lock, so a line through charges far from it says little.
+    """
+    if not slope < 0:
+        raise BenchError("the held pump's charge does not fall with the phase in %s" % name)
+    reach = spectrum.lock_phase_reach(lock_phase, phases)
+    if reach > LOCK_REACH:
+        raise BenchError("%s puts the lock phase %.1f ps beyond its phases" % (name, reach * 1e12))
+
+
+def gain(v_first, f_first, v_second, f_second):
+    """Oscillator gain as the secant of two pump-off readings."""
+    if abs(v_first - v_second) < 5e-3:
+        raise BenchError("pump-off readings too close in vtune for a gain")
+    kvco = (f_first - f_second) / (v_first - v_second)
+    if not 0.3 * loop.KVCO < kvco < 3 * loop.KVCO:
+        raise BenchError("oscillator gain %.3g Hz/V is far from its bench value" % kvco)
+    return kvco
+
+
 def place_reference(delay, first_error, frequency, frequency_next, target):
-    """Reference delay that puts the next run's first closed sample `target` after a falling crossing."""
+    """Reference delay that puts the next run's first closed sample `target` after a falling crossing.
+
+    The delay moves by less than half a tank period either way. Note that the tank's phase at the
+    close still follows the reference's timing during its start, when it is small and each kick
+    moves it far: at ss a 7 ps move of the reference moved the tank 17 ps, so a placed run can
+    start well away from its target.
+    """
+    period = 1.0 / loop.F_TARGET
     advance = CLOSE_AT * (frequency_next - frequency) / frequency
-    return delay + (target - first_error - advance) % (1.0 / loop.F_TARGET)
+    return delay + (target - first_error - advance + period / 2) % period - period / 2
 
 
 def closed_run(corner, vtune, delay, schedule, name):
@@ -373,21 +472,29 @@ def main():
     refin_nominal = settings[DUTIES[0]][0]
 
     # LOCK POINT AND OSCILLATOR GAIN
-    # Two pump-off runs, the first a known step above the predicted lock vtune, give the gain
-    # as their secant. The second samples at the lock phase, so its kick on the tank is the one
-    # it gives in lock, and it places the closed run's first sample on that phase.
+    # The pump-off run, a known step above the predicted lock vtune, and the pump-off cycles of
+    # the preset run give the gain as their secant. The preset run samples from the loop bench's
+    # lock phase, reads the frequency with the tail on and its own lock phase, and the closed
+    # run starts on that phase at the vtune for the target. A pump-off run far from the target
+    # is followed by a second one, because the loop bench's Kvco then leaves the preset run
+    # several MHz off, and its phase would slide through the detector's whole range.
+    figures = {}
     v_first = loop.VTUNE + FREE_OFFSET
     f_first, error_first, _ = free_run(corner, v_first, loop.REF_DELAY, refin_nominal, "free_offset")
     v_second = v_first - (f_first - loop.F_TARGET) / loop.KVCO
     delay = place_reference(loop.REF_DELAY, error_first, f_first, loop.F_TARGET, loop.LOCK_PHASE)
-    f_second, error_second, pump_off = free_run(corner, v_second, delay, refin_nominal, "free_lock")
-    if abs(v_first - v_second) < 5e-3:
-        raise BenchError("pump-off runs too close in vtune for a gain")
-    kvco = (f_first - f_second) / (v_first - v_second)
-    if not 0.3 * loop.KVCO < kvco < 3 * loop.KVCO:
-        raise BenchError("oscillator gain %.3g Hz/V is far from its bench value" % kvco)
-    v_lock = v_second - (f_second - loop.F_TARGET) / kvco
-    delay = place_reference(delay, error_second, f_second, loop.F_TARGET, loop.LOCK_PHASE)
+    if abs(f_first - loop.F_TARGET) > AIM_LIMIT:
+        f_aim, error_aim, _ = free_run(corner, v_second, delay, refin_nominal, "free_aim")
+        kvco_aim = gain(v_first, f_first, v_second, f_aim)
+        figures.update({"f_free_aim_ghz": f_aim / 1e9, "vtune_free_aim_v": v_second})
+        delay = place_reference(delay, error_aim, f_aim, loop.F_TARGET, loop.LOCK_PHASE)
+        v_second = v_second - (f_aim - loop.F_TARGET) / kvco_aim
+    schedule = held_schedule(corner, delay, settings)
+    preset = preset_run(corner, v_second, delay, schedule, "preset")
+    kvco = gain(v_first, f_first, v_second, preset["frequency_open"])
+    v_lock = v_second - (preset["frequency"] - loop.F_TARGET) / kvco
+    delay = place_reference(delay, preset["first_error"], preset["frequency"], loop.F_TARGET, preset["lock_phase"])
+    pump_off = preset["sidebands"]
 
     # CLOSED LOOP, ONE WINDOW A DUTY
     schedule = closed_schedule(corner, delay, settings)
@@ -396,19 +503,24 @@ def main():
 
     # FIGURES
     worst_duty, worst_spur = measure.worst(spurs, "max")
-    figures = {
+    figures.update({
         "ref_spur_dbc": worst_spur,
         "worst_duty_pct": results[worst_duty]["duty"] * 100,
         "window_drift_ps": max(abs(result["drift"]) for result in results.values()),
         "kvco_mhz_per_v": kvco / 1e6,
         "vtune_preset_v": v_lock,
         "f_free_offset_ghz": f_first / 1e9,
-        "f_free_lock_ghz": f_second / 1e9,
+        "f_preset_open_ghz": preset["frequency_open"] / 1e9,
+        "f_preset_ghz": preset["frequency"] / 1e9,
+        "close_step_mhz": (preset["frequency"] - preset["frequency_open"]) / 1e6,
+        "lock_phase_ps": preset["lock_phase"] * 1e12,
+        "lock_slope_fc_per_ps": preset["slope"] * 1e3,
+        "lock_phase_span_ps": preset["phase_span"] * 1e12,
         "vtune_free_offset_v": v_first,
         "spur_pump_off_dbc": pump_off["spur_dbc"],
         "pm_pump_off_dbc": pump_off["pm_dbc"],
         "am_pump_off_dbc": pump_off["am_dbc"],
-    }
+    })
     for duty, result in results.items():
         label = "d%d" % round(duty * 100)
         sidebands = result["sidebands"]

@@ -14,29 +14,38 @@ sys.path.insert(0, str(BENCH.parent))
 sys.path.insert(0, str(BENCH))
 
 import loop
-from rastank import measure, steps
+from rastank import measure, spectrum, steps
 from rastank.deck import BenchError, corner_from_env
 from rastank.raw import RawError, read_raw
 from rastank.spice import SpiceError, run_ngspice
 
 CYCLES = 10
-OFFSETS = (5e-12, -5e-12)    # from the lock phase
+OFFSETS = (5e-12, -5e-12)    # from the lock phase of the preset run
 STAGE = "transistor"
 
 # TIMING
-# ss_en rises 5.5 ns after the fifth reference edge, in a low phase of refclk. The tank's swing
-# has settled by then, and refbuf starts at its running bias (see buffer_bias), so the edges
-# drift by less than 2 ps. The tank frequency still falls by a few 0.1 MHz over the next
-# 100 ns, which both closed runs share. The pump-off runs end one reference cycle after
-# CLOSE_AT, as late as the first closed sample can fall.
+# ss_en rises 5.5 ns after the fourth reference edge, in a low phase of refclk, as in the spur
+# bench. refbuf starts at its running bias (see buffer_bias), so the edges drift by less than
+# 2 ps. The guess run keeps the pump off and ends just after the first closed sample. The
+# preset run raises ss_en at CLOSE_AT with the pump output held, because the detector's tail
+# slows the tank, most of it at once, and the tank still slows after its start. Over the first
+# eight closed cycles the two take 0.8 MHz off the pump-off frequency at tt. The run reads the
+# frequency over those cycles, so that the closed runs' mean frequency is the target, and the
+# lock phase from the pump's charge from the third cycle on, after its first pulses. Every run
+# stops EDGE_MARGIN after the source crosses for its last reference edge.
 PERIOD = 1 / loop.F_REF
-CLOSE_AT = 39.5e-9
-PRESET_STOP = CLOSE_AT + PERIOD + 1e-9
-PRESET_FROM = CLOSE_AT - 20e-9
-CLOSED_STOP = CLOSE_AT + (CYCLES + 1.5) * PERIOD
+CLOSE_AT = 31.5e-9
+GUESS_CYCLES = 2            # pump-off read window, the last whole pair before CLOSE_AT
+PRESET_CYCLES = 8           # whole pairs from the first closed edge
+LOCK_FROM = 2               # first closed cycle whose pump charge counts
+LOCK_CYCLES = 6             # cycles whose charge gives the lock phase
+EDGE_MARGIN = 1.5e-9        # beyond refbuf's delay and the tank crossing nearest the edge
+LOCK_REACH = 15e-12         # farthest the lock phase may lie beyond the preset run's phases
 BIAS_STOP = 25 * PERIOD     # refbuf alone, whole periods
 SECANT_MIN = 0.02           # smallest vtune move that gives a usable Kvco
+AIM_LIMIT = 10e6            # guess error beyond which a second pump-off run aims the preset run
 IC_TOLERANCE = 1e-4         # first sample against the .ic, V
+PUMP_CURRENT = "i(v.xchip.vpump_held)"
 
 
 def reference_source(delay):
@@ -50,12 +59,24 @@ def replace_once(text, old, new):
     return text.replace(old, new)
 
 
-def write_deck(corner, vtune, delay, stop, closed, name, bias):
+def first_closed_edge(delay):
+    """The source's rising crossing for the first reference edge after CLOSE_AT."""
+    return delay + math.ceil((CLOSE_AT - delay) / PERIOD) * PERIOD
+
+
+def stop_after(t):
+    """A stop time at or after t on a 0.1 ns grid, which the deck's %g keeps exactly."""
+    return math.ceil(round(t * 1e10, 6)) / 1e10
+
+
+def write_deck(corner, vtune, delay, stop, closed, name, bias, held=False):
     """The loop bench's deck without the helper path, with its own reference, close time and start check.
 
     The helper path idles in lock with help_en low and loads neither the tank nor the sampler.
+    With `held` ss_en rises and the detector's pump output drives a source at `vtune`.
     """
-    deck = loop.write_deck(corner, STAGE, vtune, delay, stop, closed, name, helper=False)
+    deck = loop.write_deck(corner, STAGE, vtune, delay, stop, closed or held, name, helper=False,
+                           pump_held=held)
     text = deck.read_text()
 
     old_source = "vref ref_src 0 sin(0.9 0.4 %g %g)" % (loop.F_REF, delay)
@@ -63,7 +84,12 @@ def write_deck(corner, vtune, delay, stop, closed, name, bias):
     old_enable = "pwl(0 0 %g 0 %g " % (loop.CLOSE_AT, loop.CLOSE_AT + 100e-12)
     text = replace_once(text, old_enable, "pwl(0 0 %g 0 %g " % (CLOSE_AT, CLOSE_AT + 100e-12))
     text = replace_once(text, "\n.ic v(xchip.vtune)", "\n.ic v(xchip.xref.a)=%.6g v(xchip.vtune)" % bias)
-    text = replace_once(text, "\nsave v(xchip.refclk)", "\nsave v(xchip.xlpf.nz) v(xchip.refclk)")
+    saves = "v(xchip.xlpf.nz) %s" % (PUMP_CURRENT if held else "")
+    text = replace_once(text, "\nsave v(xchip.refclk)", "\nsave %s v(xchip.refclk)" % saves.strip())
+
+    # KLU cuts the cost of a step by about 16% here with the same waveforms. It has stopped other
+    # decks early, which the stop-time check after every run catches.
+    text = replace_once(text, "\n.options method=trap\n", "\n.options method=trap klu\n")
 
     # When the operating point fails, ngspice falls back to a transient op that drops every
     # .ic. The run is paused after two steps, and ends there if vtune missed its preset.
@@ -81,10 +107,10 @@ end
     return deck
 
 
-def simulate(corner, vtune, delay, stop, closed, name, bias):
+def simulate(corner, vtune, delay, stop, closed, name, bias, held=False):
     """One run, retried from a vtune 0.3 mV higher while the operating point drops the .ic."""
     for _ in range(3):
-        deck = write_deck(corner, vtune, delay, stop, closed, name, bias)
+        deck = write_deck(corner, vtune, delay, stop, closed, name, bias, held)
         log = run_ngspice(deck, corner.run_dir, timeout_s=3600)
         (corner.run_dir / ("%s.log" % name)).write_text(log)
         if "initial condition missed" not in log:
@@ -166,23 +192,67 @@ def place_reference(delay, first_error, frequency, frequency_next, target):
 
     The next run starts from the same state at another vtune, so by CLOSE_AT its tank has
     gained (frequency_next - frequency) * CLOSE_AT cycles and its crossings come that much earlier.
+    The delay moves by less than half a tank period either way, as in the spur bench.
     """
     period = 1.0 / loop.F_TARGET
     advance = CLOSE_AT * (frequency_next - frequency) / frequency
-    return delay + (target - first_error - advance) % period
+    return delay + (target - first_error - advance + period / 2) % period - period / 2
 
 
-def pump_off(corner, vtune, delay, name, bias):
-    plot, vtune = simulate(corner, vtune, delay, PRESET_STOP, False, name, bias)
+def open_frequency(t, tank, every_edge):
+    """Tank frequency over the last GUESS_CYCLES whole reference cycles before CLOSE_AT."""
+    early = every_edge[every_edge < CLOSE_AT - PERIOD / 2][-(GUESS_CYCLES + 1):]
+    return measure.frequency(t, tank, 0.0, *loop.read_window(early, 0.0, GUESS_CYCLES))
+
+
+def guess_run(corner, vtune, delay, name, bias):
+    """Pump-off frequency before CLOSE_AT, and the error of the first edge after it."""
+    stop = stop_after(first_closed_edge(delay) + EDGE_MARGIN)
+    plot, vtune = simulate(corner, vtune, delay, stop, False, name, bias)
     reference, falling, _ = edges(plot, corner.vdd)
     if reference.size == 0:
         raise BenchError("no reference edge after closing in %s" % name)
     t = plot["time"]
     tank = plot["v(xchip.vcop)"] - plot["v(xchip.vcon)"]
-    frequency = measure.frequency(t, tank, 0.0, PRESET_FROM, t[-1])
+    every_edge = measure.crossings(t, plot["v(xchip.refclk)"], corner.vdd / 2, "rise")
+    frequency = open_frequency(t, tank, every_edge)
     first_error = measure.phase_error(reference[:1], falling, 1.0 / frequency)[0]
-    vtune_read = measure.time_average(t, plot["v(xchip.vtune)"], PRESET_FROM, t[-1])
-    return frequency, first_error, vtune, vtune_read
+    return frequency, first_error, vtune
+
+
+def preset_run(corner, vtune, delay, name, bias):
+    """Held-pump run over the closed cycles: frequency, lock phase and the first edge's error."""
+    stop = stop_after(first_closed_edge(delay) + (PRESET_CYCLES + 0.5) * PERIOD + EDGE_MARGIN)
+    plot, vtune = simulate(corner, vtune, delay, stop, True, name, bias, held=True)
+    reference, falling, _ = edges(plot, corner.vdd)
+    t = plot["time"]
+    tank = plot["v(xchip.vcop)"] - plot["v(xchip.vcon)"]
+    start, end = loop.read_window(reference, CLOSE_AT, PRESET_CYCLES)
+    if end > t[-1]:
+        raise BenchError("%s ends before its read window" % name)
+    frequency = measure.frequency(t, tank, 0.0, start, end)
+    every_edge = measure.crossings(t, plot["v(xchip.refclk)"], corner.vdd / 2, "rise")
+
+    lock_edges = reference[LOCK_FROM:LOCK_FROM + LOCK_CYCLES]
+    phases = measure.phase_error(lock_edges, falling, 1.0 / loop.F_TARGET)
+    charges = spectrum.edge_charges(t, plot[PUMP_CURRENT], lock_edges)
+    lock_phase, slope = spectrum.lock_phase_fit(phases, charges)
+    # The pump must source charge into vtune, which speeds the tank, when the tank is late. The
+    # detector saturates some 30 ps from lock, so a line through charges far from it says little.
+    if not slope < 0:
+        raise BenchError("the held pump's charge does not fall with the phase in %s" % name)
+    reach = spectrum.lock_phase_reach(lock_phase, phases)
+    if reach > LOCK_REACH:
+        raise BenchError("%s puts the lock phase %.1f ps beyond its phases" % (name, reach * 1e12))
+    return {
+        "vtune": vtune,
+        "frequency": frequency,
+        "frequency_open": open_frequency(t, tank, every_edge),
+        "first_error": measure.phase_error(reference[:1], falling, 1.0 / frequency)[0],
+        "lock_phase": lock_phase,
+        "slope": slope,
+        "phase_span": float(np.ptp(phases)),
+    }
 
 
 def segment_figures(t, vtune, zero, reference, falling, rising):
@@ -221,33 +291,54 @@ def main():
     # REFERENCE BUFFER BIAS
     bias_t, bias_a = buffer_bias(corner)
 
-    # PRESET VTUNE AND REFERENCE PHASE
+    # PRESET VTUNE, REFERENCE PHASE AND LOCK PHASE
+    # The guess run aims the preset run at the target frequency and at the loop bench's lock
+    # phase. The preset run finds this corner's own lock phase, and the closed runs start about it.
+    # A guess far from the target is followed by a second pump-off run, because the loop bench's
+    # Kvco then leaves the preset run several MHz off, and its phase would slide through the
+    # detector's whole range before the pump had settled.
     delay = loop.REF_DELAY
-    frequency, first_error, vtune_guess, vtune_read = pump_off(
+    frequency, first_error, vtune_guess = guess_run(
         corner, loop.VTUNE, delay, "preset_guess", bias_at(bias_t, bias_a, delay))
     vtune = vtune_guess - (frequency - loop.F_TARGET) / loop.KVCO
     delay = place_reference(delay, first_error, frequency, loop.F_TARGET, loop.LOCK_PHASE)
-    frequency_set, first_error, vtune_set, vtune_set_read = pump_off(
-        corner, vtune, delay, "preset", bias_at(bias_t, bias_a, delay))
+    if abs(frequency - loop.F_TARGET) > AIM_LIMIT:
+        frequency_aim, first_error, vtune_aim = guess_run(
+            corner, vtune, delay, "preset_aim", bias_at(bias_t, bias_a, delay))
+        kvco_aim = (frequency_aim - frequency) / (vtune_aim - vtune_guess)
+        if not 0 < kvco_aim < 2e9:
+            raise BenchError("the pump-off runs give a Kvco of %.3g Hz/V" % kvco_aim)
+        figures.update({"f_aim_ghz": frequency_aim / 1e9, "vtune_aim_v": vtune_aim})
+        vtune = vtune_aim - (frequency_aim - loop.F_TARGET) / kvco_aim
+        delay = place_reference(delay, first_error, frequency_aim, loop.F_TARGET, loop.LOCK_PHASE)
+    preset = preset_run(corner, vtune, delay, "preset", bias_at(bias_t, bias_a, delay))
+
+    # Kvco from the pump-off parts of the guess and preset runs, before the tail step
+    vtune_set = preset["vtune"]
     kvco = loop.KVCO
     if abs(vtune_set - vtune_guess) > SECANT_MIN:
-        kvco = (frequency_set - frequency) / (vtune_set - vtune_guess)
+        kvco = (preset["frequency_open"] - frequency) / (vtune_set - vtune_guess)
     if not 0 < kvco < 2e9:
-        raise BenchError("the pump-off runs give a Kvco of %.3g Hz/V" % kvco)
-    vtune_lock = vtune_set - (frequency_set - loop.F_TARGET) / kvco
-    figures.update({"f_guess_ghz": frequency / 1e9, "vtune_guess_v": vtune_guess,
-                    "vtune_guess_read_v": vtune_read, "f_preset_ghz": frequency_set / 1e9,
-                    "vtune_set_v": vtune_set, "vtune_set_read_v": vtune_set_read,
-                    "kvco_mhz_per_v": kvco / 1e6})
-
+        raise BenchError("the preset runs give a Kvco of %.3g Hz/V" % kvco)
+    vtune_lock = vtune_set - (preset["frequency"] - loop.F_TARGET) / kvco
+    figures.update({
+        "f_guess_ghz": frequency / 1e9, "vtune_guess_v": vtune_guess,
+        "f_preset_ghz": preset["frequency"] / 1e9, "f_preset_open_ghz": preset["frequency_open"] / 1e9,
+        "close_step_mhz": (preset["frequency"] - preset["frequency_open"]) / 1e6,
+        "vtune_set_v": vtune_set, "kvco_mhz_per_v": kvco / 1e6,
+        "lock_phase_ps": preset["lock_phase"] * 1e12, "lock_slope_fc_per_ps": preset["slope"] * 1e3,
+        "lock_phase_span_ps": preset["phase_span"] * 1e12,
+    })
     figures["vtune_preset_v"] = vtune_lock
 
     # TEN CLOSED CYCLES EITHER WAY
     runs = []
     for offset in OFFSETS:
         name = "closed_%s" % ("late" if offset > 0 else "early")
-        delay_run = place_reference(delay, first_error, frequency_set, loop.F_TARGET, loop.LOCK_PHASE + offset)
-        plot, vtune_run = simulate(corner, vtune_lock, delay_run, CLOSED_STOP, True, name,
+        delay_run = place_reference(delay, preset["first_error"], preset["frequency"], loop.F_TARGET,
+                                    preset["lock_phase"] + offset)
+        stop = stop_after(first_closed_edge(delay_run) + CYCLES * PERIOD + EDGE_MARGIN)
+        plot, vtune_run = simulate(corner, vtune_lock, delay_run, stop, True, name,
                                    bias_at(bias_t, bias_a, delay_run))
         run = cycle_figures(plot, corner.vdd)
         runs.append(run)
@@ -276,6 +367,8 @@ def main():
     figures["charge_sign_ok"] = int(charge_ok)
     figures["phase_sign_ok"] = int(phase_ok)
     figures["sign_ok"] = int(vtune_ok and charge_ok and phase_ok)
+    # both starts lie either side of lock when the two errors move towards each other
+    figures["opposite_moves"] = int(runs[0]["phase_move"] < 0 < runs[1]["phase_move"])
     figures["cpu_min"] = ((end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)) / 60.0
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))

@@ -218,3 +218,45 @@ def zero_charge_phase(phases, charges):
     if sign[-1] == 0:
         return float(phases[-1]), float(slopes[-1])
     raise ValueError("the phases do not bracket zero charge")
+
+
+def edge_charges(t, current, edges):
+    """Charge of a current over each reference cycle, from half a cycle before its edge to half a cycle after.
+
+    The pump pulse that an edge starts falls inside its own window.
+    """
+    edges = np.asarray(edges, dtype=float).ravel()
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise ValueError("at least two rising reference edges are needed")
+    half = float(np.mean(np.diff(edges))) / 2
+    return np.array([cycle_charge(t, current, edge - half, edge + half) for edge in edges])
+
+
+def lock_phase_fit(phases, charges):
+    """Phase of zero net charge a cycle and the slope, from a least-squares line through every cycle.
+
+    The swing detector kicks the tank at every second reference edge, which moves the sampled
+    phase by about 2 ps from one cycle to the next. Fitting single cycles uses that as a phase
+    step, so the slope holds even when the phase barely slides. Where the cycles do not bracket
+    zero charge, the line is extended to it.
+    """
+    phases = np.asarray(phases, dtype=float).ravel()
+    charges = np.asarray(charges, dtype=float).ravel()
+    if phases.size != charges.size or phases.size < 4:
+        raise ValueError("need at least four cycles, each with one charge")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(charges))):
+        raise ValueError("phases and charges must be finite")
+    if np.ptp(phases) == 0:
+        raise ValueError("the cycles share one phase")
+    if np.ptp(charges) == 0:
+        raise ValueError("charge does not change with phase")
+    slope, intercept = np.polyfit(phases, charges, 1)
+    return float(-intercept / slope), float(slope)
+
+
+def lock_phase_reach(lock_phase, phases):
+    """How far a lock phase lies beyond the range of the phases it was read from, zero inside it."""
+    phases = np.asarray(phases, dtype=float).ravel()
+    if phases.size == 0 or not (np.all(np.isfinite(phases)) and math.isfinite(lock_phase)):
+        raise ValueError("need finite phases and a finite lock phase")
+    return float(max(np.min(phases) - lock_phase, lock_phase - np.max(phases), 0.0))

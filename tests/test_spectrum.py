@@ -6,8 +6,8 @@ import pytest
 from rastank.measure import crossings
 from rastank.raw import RawError, read_raw
 from rastank.spice import run_ngspice
-from rastank.spectrum import (cycle_charge, harmonic_amplitudes, ripple_spur_dbc, sampling_phase,
-                              tank_sidebands, window_drift, zero_charge_phase)
+from rastank.spectrum import (cycle_charge, edge_charges, harmonic_amplitudes, lock_phase_fit, lock_phase_reach,
+                              ripple_spur_dbc, sampling_phase, tank_sidebands, window_drift, zero_charge_phase)
 
 F_CARRIER = 4e9
 F_REFERENCE = 125e6
@@ -234,6 +234,81 @@ def test_zero_charge_phase_must_bracket():
         zero_charge_phase([0.0, 0.0], [-1e-15, 1e-15])
     with pytest.raises(ValueError):
         zero_charge_phase([0.0, 1e-12], [-1e-15, float("nan")])
+
+
+def pump_pulses(time, edges, charges, width=1e-9, delay=0.2e-9):
+    current = np.zeros_like(time)
+    for edge, charge in zip(edges, charges):
+        current += charge / width * ((time > edge + delay) & (time < edge + delay + width))
+    return current
+
+
+def test_edge_charges_keep_each_pulse_with_its_edge():
+    edges = 5e-9 + PERIOD_REF * np.arange(6)
+    time = uneven_time(edges[-1] + PERIOD_REF, 50, seed=21)
+    charges = np.array([2e-15, -3e-15, 5e-15, 0.0, 1e-15, -8e-15])
+    found = edge_charges(time, pump_pulses(time, edges, charges), edges)
+    assert np.allclose(found, charges, atol=0.05e-15)
+    # a pulse late in its cycle still belongs to its own edge
+    late = pump_pulses(time, edges, charges, delay=3e-9)
+    assert np.allclose(edge_charges(time, late, edges), charges, atol=0.05e-15)
+
+
+def test_edge_charges_need_rising_edges():
+    time = uneven_time(5 * PERIOD_REF, 50, seed=22)
+    with pytest.raises(ValueError):
+        edge_charges(time, np.zeros_like(time), [PERIOD_REF])
+    with pytest.raises(ValueError):
+        edge_charges(time, np.zeros_like(time), [2 * PERIOD_REF, PERIOD_REF])
+    with pytest.raises(ValueError):
+        edge_charges(time, np.zeros_like(time), [0.0, PERIOD_REF])
+
+
+def test_lock_phase_fit_on_a_line():
+    # -1.2 fC/ps about -3 ps, the phase sliding 0.6 ps a cycle
+    phases = -1e-12 - 0.6e-12 * np.arange(6)
+    charges = -1.2e-3 * (phases + 3e-12)
+    phase, slope = lock_phase_fit(phases, charges)
+    assert phase == pytest.approx(-3e-12, abs=1e-18)
+    assert slope == pytest.approx(-1.2e-3, rel=1e-9)
+    # beyond the cycles the line is extended to zero charge
+    phase, _ = lock_phase_fit(phases - 10e-12, -1.2e-3 * (phases - 10e-12 + 3e-12))
+    assert phase == pytest.approx(-3e-12, abs=1e-18)
+
+
+def test_lock_phase_fit_reads_the_half_rate_kick_as_a_phase_step():
+    # no slide at all: the swing detector's kick alone moves the phase 2.8 ps on alternate cycles
+    alternation = (-1.0) ** np.arange(6)
+    phases = 7e-12 + 1.4e-12 * alternation
+    charges = -0.95e-3 * (phases - 0.5e-12)
+    phase, slope = lock_phase_fit(phases, charges)
+    assert phase == pytest.approx(0.5e-12, abs=1e-18)
+    assert slope == pytest.approx(-0.95e-3, rel=1e-9)
+    # a line through pair means would have no phase step to go on
+    assert np.ptp(phases.reshape(-1, 2).mean(axis=1)) == pytest.approx(0.0, abs=1e-24)
+
+
+@pytest.mark.parametrize("phases, charges", [
+    ([0.0, 1e-12, 2e-12], [0.0, 1e-15, 2e-15]),
+    ([0.0, 0.0, 0.0, 0.0], [1e-15, 2e-15, 3e-15, 4e-15]),
+    ([0.0, 1e-12, 2e-12, 3e-12], [1e-15, 1e-15, 1e-15, 1e-15]),
+    ([0.0, 1e-12, 2e-12, float("nan")], [1e-15, 2e-15, 3e-15, 4e-15]),
+    ([0.0, 1e-12, 2e-12, 3e-12], [1e-15, 2e-15, 3e-15]),
+])
+def test_lock_phase_fit_refuses_bad_records(phases, charges):
+    with pytest.raises(ValueError):
+        lock_phase_fit(phases, charges)
+
+
+def test_lock_phase_reach():
+    phases = [-11e-12, -14e-12, -20e-12]
+    assert lock_phase_reach(-15e-12, phases) == 0.0
+    assert lock_phase_reach(-2e-12, phases) == pytest.approx(9e-12, abs=1e-18)
+    assert lock_phase_reach(-26e-12, phases[::-1]) == pytest.approx(6e-12, abs=1e-18)
+    with pytest.raises(ValueError):
+        lock_phase_reach(0.0, [])
+    with pytest.raises(ValueError):
+        lock_phase_reach(float("nan"), phases)
 
 
 # RAW FILES

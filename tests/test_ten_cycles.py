@@ -104,3 +104,53 @@ def test_reference_source_runs_from_time_zero_with_the_phase_of_its_delay():
     assert [float(f) for f in fields[:3]] == [0.9, 0.4, 125e6]
     assert float(fields[3]) == pytest.approx(2.1e-9 - PERIOD, abs=1e-15)
     assert float(tc.reference_source(0.0).split()[-1].rstrip(")")) == 0.0
+
+
+# TIMING
+@pytest.mark.parametrize("delay", [2e-9, 2.24e-9, 7.9e-9])
+def test_first_closed_edge_follows_the_close(delay):
+    edge = tc.first_closed_edge(delay)
+    assert tc.CLOSE_AT < edge <= tc.CLOSE_AT + PERIOD
+    assert (edge - delay) / PERIOD == pytest.approx(round((edge - delay) / PERIOD), abs=1e-9)
+
+
+def test_open_frequency_reads_whole_pairs_before_the_close():
+    f_tank = 4.0003e9
+    edges = 2.3e-9 + PERIOD * np.arange(7)
+    t = np.arange(0.0, 55e-9, 0.5e-12)
+    tank = np.sin(2 * np.pi * f_tank * t)
+    assert tc.open_frequency(t, tank, edges) == pytest.approx(f_tank, rel=1e-6)
+
+    # a tank that jumps at the close is not read
+    late = np.where(t > tc.CLOSE_AT, np.sin(2 * np.pi * 3.99e9 * t), tank)
+    assert tc.open_frequency(t, late, edges) == pytest.approx(f_tank, rel=1e-6)
+
+
+# HELD PUMP DECK
+def test_preset_deck_holds_the_pump_and_saves_its_current(tmp_path):
+    from rastank.deck import Corner
+    corner = Corner("tt", 1.8, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    held = tc.write_deck(corner, 0.8249, 2e-9, 120e-9, False, "runa", 0.5, held=True).read_text()
+    plain = tc.write_deck(corner, 0.8249, 2e-9, 120e-9, True, "runb", 0.5).read_text()
+    assert tc.PUMP_CURRENT in held and tc.PUMP_CURRENT not in plain
+    assert held.replace(" " + tc.PUMP_CURRENT, "").replace("runa", "runb") == plain
+    assert "pwl(0 0 %g 0 %g 1.8)" % (tc.CLOSE_AT, tc.CLOSE_AT + 100e-12) in held
+    assert "vpump_held vtune_held vss 0.8249" in (tmp_path / "runa_top.spice").read_text()
+    assert "vtune_held" not in (tmp_path / "runb_top.spice").read_text()
+    assert ".options method=trap klu" in plain
+
+
+def test_stop_after_keeps_its_value_in_the_deck():
+    for t in (43.5517e-9, 123.55168e-9, 127.5e-9, 1.2e-7):
+        stop = tc.stop_after(t)
+        assert t <= stop < t + 1e-10 + 1e-18
+        assert float("%g" % stop) == stop
+
+
+def test_place_reference_moves_less_than_half_a_tank_period():
+    period = 1 / tc.loop.F_TARGET
+    assert tc.place_reference(2e-9, 4.9e-12, 4e9, 4e9, 1.6e-12) == pytest.approx(2e-9 - 3.3e-12, abs=1e-16)
+    moved = tc.place_reference(2e-9, 0.0, 3.999e9, 4e9, 0.0) - 2e-9
+    assert moved == pytest.approx(-tc.CLOSE_AT * 1e6 / 3.999e9, rel=1e-9)
+    for error in np.linspace(-0.6, 0.6, 13) * period:
+        assert abs(tc.place_reference(2e-9, error, 4e9, 4e9, 0.0) - 2e-9) <= period / 2 + 1e-18
