@@ -93,11 +93,13 @@ Each attempt is the `loop` bench at tt with every block on transistors, run by `
 | 5 | reference buffer self-bias lowered to 10 kOhm | 15.9 ps | no undershoot, hold spread 1.7 ps, drift 1.6 ps |
 | 6 | first sample placed 10 ps after the lock phase of attempt 5, not after the tank crossing | 9.3 ps | hold spread 1.3 ps, drift 1.04 ps |
 | 7 | closed run 0.5 us | see below | see below |
+| 8 | preset read with `ss_en` high and the detector's pump output on a held source, over six whole pairs of reference cycles from 40 ns after the close, closed run 0.35 us | 7.76 ps | locked, hold spread 0.75 ps, drift 0.28 ps, inside 2 ps from 0.048 us |
 
 - Attempts 1 and 2 started the tank with 50 mV across it (about 75 mA in the coil) and read the preset 16 to 26 ns after start, while the varactor bias was still recovering (see Oscillator above). The loop then started about 1 MHz off and the error decayed with R1 C1.
 - In attempt 3 the detector's common mode was still recovering from the start (see Detector and pump), which moved the free-running frequency by 0.9 MHz over 160 ns.
 - In attempt 4 the reference edges were still moving by 2.6 ps a cycle when the loop closed (see Reference buffer), so the loop tracked a moving reference.
 - With those fixed, the loop settles with a slow tail. From a start 9 to 16 ps off, the last 25 cycles of a 0.35 us run still drift by 1.0 to 1.6 ps, mostly from the tail, which decays with about 150 ns. A direct run of the same bench with a 0.6 us closed run, outside `signoff` and so without the simulator settings that it adds (its free-running frequency differed by 0.9 MHz), gave a drift of 0.33 ps over cycles 31 to 55 and 0.20 ps over cycles 38 to 62. The closed run is therefore 0.5 us, against the 0.35 us that the plan set to save CPU time.
+- The lock vtune of attempts 6 and 7 sat 1.2 mV above the pump-off preset because the detector's tail, which `ss_en` switches on, slows the tank by about 0.3 MHz. Direct runs split it from the pulser and pump (the tail alone gave the same drift within 0.1 ps over 13 cycles, the pulser and switches alone none), and the helper path adds only 34 kHz. The loop had to integrate that error away through its slow tail. Reading the preset with the tail running removes it, and the 0.35 us run of attempt 8 locks (`signoff sim`, schematic, tt, 15.1 CPU minutes). A source on vtune in place of the held pump output moved the tank by 2.06 MHz, so it is no stand-in, and a read window that starts on a pump kick reads 0.03 to 0.05 MHz wrong, so the window holds whole pairs of cycles between kicks.
 
 ## Oscillator settling (row `vco_settling`)
 
@@ -126,6 +128,8 @@ The gate bias now recovers through the 10 kOhm gate resistors with 15 to 17 ns (
 - A single C2 read at 4 MHz did not describe the varactor load, which falls from about 3.1 to 2.1 pF between 1 and 50 MHz at tt, around the loop's high pole. The load is a shunt capacitance plus a series R-C branch fitted to the AC admittance at the lock vtune.
 - scipy's `expm` for every helper pulse took 27 ms a call on the loaded machine, so one acquisition took 17 s. The filter is advanced mode by mode from the RC network's eigenvalues, with the block `expm` kept as a test reference.
 - A plant started in mid-run lost the divider edge before its first step, so the PFD read an 8 ns pulse every cycle. The plant now queues that edge.
+- The model bench's Kvco runs stepped vtune from 0.9 V and read 30 to 40 ns later, before the varactor bias had followed (a 116 ns run was still 4 MHz below the settled curve), so Kvco at the lock point read 6% low at tt and 7% low at ss. Each run now starts from an operating point at its own vtune and lasts 6 ns, which also brought the bench from 6 to 8 CPU minutes a corner to 2.5 to 3.8. The settled Kvco raised the bandwidth at ff to 5.905 MHz, close to the 6 MHz limit.
+- An 8 ps step in the detector runs moved the charges by 3 to 5% for 15% less time, and switching trim codes inside one detector run left the next cycle 3% off at code 8 and 25% off at code 15, so neither is used.
 
 ## Spur and static phase error benches
 
@@ -140,6 +144,13 @@ The gate bias now recovers through the 10 kOhm gate resistors with 15 to 17 ns (
 - Three-cycle windows let the swing detector's 62.5 MHz sideband (about 1.3 ps on alternate cycles) into the 125 MHz fit. Windows are four cycles long and drift is taken from pair means.
 - A duty step moves the refclk rising edge for several cycles, because the buffer biases itself from its output. The closed run's refin edges are shifted by what a run of the buffer alone with the same steps shows, and the residual is printed (`edge_shift_*`).
 - The spur decks wrote their stop time with six digits, so at ss ngspice stopped 0.3 ps short and the bench's stop check failed the run. The stop time now has 12 digits.
+- The offset bench read its zero from the second and third reference cycles. The reference buffer's input bias dips 35 mV when the sine starts and recovers with about 17 ns, and the zero follows it: against 12-cycle runs at nominal, the second cycle is off by -0.2, +2.1 and -1.1 ps at tt, ss and ff, the fourth by at most 0.3 ps. The zero is now read from the fourth cycle alone.
+- Some offset samples were read from one run whose bracket spanned 23 ps and mixed the third and fourth cycles. The zero is now taken only from a pair of runs no more than 8 ps apart, each aimed through the two points nearest zero charge and 15% past the predicted zero.
+- The offset bench's shared first aim of 0.30 ns put the first run 80 ps late at ss and 82 ps early at ff, outside the sampled sine's 40 ps linear range, so that run was wasted. The first aim is now set by corner, and the second uses the low end of the corner's measured gain.
+- The spur and ten_cycles benches read their presets with the pump off, so their closed runs carried the 0.3 MHz step of the detector's tail (see the transistor loop). Both now read the preset with `ss_en` high and the pump output held, as the loop bench does, and take the lock phase from a line of each cycle's pump charge against its sampled phase in that run. With this the spur at ff went from -39.43 to -41.03 dBc and its vtune ripple part from -49.7 to -64.8 dBc (`signoff sim`, schematic).
+- The first held-pump spur run read its lock phase at +59.8 ps. After the close it used the pump-off runs' plain reference, whose refclk edges still drift by up to 20 ps a cycle while the buffer's self-bias settles, so the phase slid into the detector's saturated range. The preset run now uses the closed run's gridded reference, and a lock phase more than 15 ps beyond the phases read is refused.
+- A line through pair means was ill-conditioned when the preset run's phase barely slid (+0.82 ps against -1.37 ps from single cycles at ss). The fit uses single cycles, with the swing detector's 2.8 ps alternation as the phase step.
+- Not fixed: at ss the spur's closed run starts at +19.4 ps against a placed +0.13 ps. A 7 ps move of the reference moved the tank's crossing at 30 ns, before the close, by 17 ps with vtune equal within 0.14 mV, so the tank's start follows the reference timing. Starting the spur's reference buffer at its running bias, as ten_cycles does, is the next thing to try.
 
 ## Comparison and ten-cycle benches
 
@@ -151,3 +162,5 @@ The gate bias now recovers through the 10 kOhm gate resistors with 15 to 17 ns (
 - The compare bench's model read Kvco and detector gain at the model bench's own tail code (6, 7 and 4 at tt, ss and ff) while the loop ran tail 5. Its detector runs used ideal clocks with clk2g 250 ps after refclk, while the fitted divider put clk2g 2 ps before refclk at tt, where the pulser races the two and the gain is about 20% lower. The model's Kvco runs are now the bench's oscillator fit, and its detector runs take the loop's refclk ramp and clk2g timing at the lock swing and vtune.
 - The first pump pulse after ss_en rises is lost, and the next ones are off by up to half, because the pump's bias starts with ss_en. The model's phase step started from a settled pump. The model now measures the first four pulses after ss_en and applies them from closing.
 - The refclk edges still move by 0.1 to 1.6 ps after the compare loop closes at 95.5 ns, because of the reference buffer's input coupling, and the model did not see this. At ss it was about a quarter of the 6 ps step. The model's sampler now gets the same refclk lateness.
+- ten_cycles wrote its closed-run stop with `%g` through the loop bench's deck writer, which rounded it below the bench's stop check ("stopped at 1.24e-07 s of 1.24e-07 s"). Its stops now lie on a 0.1 ns grid.
+- Not fixed: at ff the ten_cycles lock phase read from cycles 2 to 7 of the held-pump run lies about 4.6 ps above the ten closed cycles' own balance point, so both offsets fall. The pump's first pulses after `ss_en` (-12 fC), which the held run absorbs and the closed run puts on the filter, are the likely cause.
