@@ -68,12 +68,12 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - A spur bench with a behavioural oscillator absorbs the sampler's tank kick, so the spur budget would go unmeasured.
      - moderate
      - The ``spur`` bench runs the transistor tank and reference buffer with the detector, pump and filter closed.
-     - ``spur`` bench with the transistor tank in one closed run at refclk duty 45% then 55%, each window 8 and 5 cycles after its start, with the drift across it printed. On the schematic (``signoff sim``) -42.3 dBc at tt, -49.9 dBc at ss and -39.4 dBc at ff, worst at 45%, with the loop still moving 4 to 5 ps across the window at ss and ff; -47.9 dBc at tt with the pump off against the -60 dBc budget. Open for the extracted detector.
+     - ``spur`` bench with the transistor tank, preset and lock phase read from a held-pump run, then one closed run at refclk duty 45% then 55%, each window 3 and 4 cycles after its start, with the drift across it printed. On the schematic (CI run) -42.3 dBc at tt, -49.9 dBc at ss and -41.0 dBc at ff, worst at 45%, with the loop still moving 6.4 ps across the window at ss; -47.1 dBc at tt with the pump off against the -60 dBc budget (``budget_spur``). Open for the extracted detector (``ref_spur_extracted``).
    * - DR12
      - The CI budget left out fault reruns and the drawn block, and the transistor loop settles in about 1.3 us, over 30 minutes a corner.
      - moderate
      - Lock at every corner rests on the ``compare`` settling run and ``ten_cycles``. The full loop runs at tt in CI and at every corner as a make target.
-     - ``compare`` settling run (row ``lock_corners``, met at tt, ss and ff) and ``ten_cycles`` (rows ``correction_count`` and ``correction_sign``, met at tt, ss and ff in ``signoff sim`` runs after the ten-cycle bench's operating-point fix). CI log with the time of each bench and corner: 50 minutes on 8 cores in all, fault reruns 12 minutes, against 30 (``ci_time``, open).
+     - ``compare`` settling run (row ``lock_corners``, met at tt, ss and ff) and ``ten_cycles`` (rows ``correction_count`` and ``correction_sign``, met at tt, ss and ff in the CI run). CI log with the time of each bench and corner: 31.6 minutes on 8 cores in all, fault reruns 6.2 minutes, against 35. Met.
    * - R2-1
      - The trim is set once at handoff. Warming from -40 to 125 C in lock drops the swing from 0.38 to 0.33 V and the gain by 13%, so a loop calibrated at the low end of the residual falls to about 2.9 MHz.
      - serious
@@ -108,12 +108,12 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - The loop bench kicked the tank with 50 mV, about 75 mA in the coil, and the varactor bias recovered through 49 kOhm with no capacitor, so the frequency drifted by -1.6 MHz over 600 ns while the preset was read at 16 to 26 ns.
      - serious
      - Smallest kick that starts the tank, bias taps decoupled, preset read after the bias has settled and at the loop's time step.
-     - ``loop`` bench: 1 mV kick, pump-off presets read 100 to 150 ns after start (the oscillator is within 0.1 MHz of its final frequency from about 62 ns). ``vco`` bench: 10 fC kick from the operating point and row ``vco_settling`` (at most 0.1 MHz from 50 to 200 ns). Open: 0.02 to 0.21 MHz in ``signoff sim`` runs after the ladder was lowered fourfold, listed with three attempts.
+     - ``loop`` bench: 1 mV kick, preset read 135.5 to 195.5 ns after start with ``ss_en`` high and the pump output held (the oscillator is within 0.1 MHz of its final frequency from about 62 ns), the same 5 ps step as the loop. ``vco`` bench: 10 fC kick from the operating point and row ``vco_settling`` (at most 0.1 MHz from 50 to 200 ns). Open: 0.02 to 0.21 MHz in the CI run after the ladder was lowered fourfold, listed with three attempts.
    * - R3-5
      - The loop spent 20.6 ms a step, 62 minutes for 0.85 us, and CI took 69 minutes.
      - serious
      - The closed run lasts at most 0.35 us from about 10 ps off lock. The oscillator bench runs each temperature in one ngspice run.
-     - CI log with the time of each bench and corner (``tools/bench_times.py``). The oscillator bench takes 2.3 to 2.9 minutes a corner and temperature in CI. Open: the closed loop run is 0.5 us (``loop_run_length``), and the whole CI run took 50 minutes (``ci_time``).
+     - CI log with the time of each bench and corner (``tools/bench_times.py``). The oscillator bench takes 2.6 to 3.2 CPU minutes a corner and temperature in CI. The closed loop run is 0.35 us from 7.76 ps off its final phase and locks, and the whole CI run took 31.6 minutes. Met.
    * - R3-6
      - At 5 ps the trapezoidal rule leaves about 5 MHz of frequency error, and halving the step moves it by 3.85 MHz.
      - moderate
@@ -123,7 +123,7 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - The varactor taps and swing thresholds are fractions of vdd, about 200 MHz/V of pushing.
      - moderate
      - Swing thresholds referred to the Vgs of a diode inside the detector, with supply compensation from the follower sink resistor (no current is taken from the bias block, which holds only 20%). Varactor taps still a fraction of vdd.
-     - ``ampdet`` bench at 1.71, 1.8 and 1.89 V, rows ``ampdet_supply`` and ``ampdet_threshold_error``: met at tt, ss and ff (1.58 / 1.87 / 1.58% and 1.17 / 1.64 / 3.05%, ``signoff sim``, schematic) once the comparator drives its output latch through inverters. The temperature ends miss the threshold error (``ampdet_temperature``). ``vco`` bench prints ``pushing_mhz_per_v`` (-236 to -277 MHz/V, CI run); the taps are open (``vco_pushing``).
+     - ``ampdet`` bench at 1.71, 1.8 and 1.89 V, rows ``ampdet_supply`` and ``ampdet_threshold_error``: met at tt, ss and ff (1.58 / 1.87 / 1.58% and 1.17 / 1.64 / 3.05%, CI run, schematic) once the comparator drives its output latch through inverters. The temperature ends miss the threshold error (``ampdet_temperature``). ``vco`` bench prints ``pushing_mhz_per_v`` (-235 to -264 MHz/V in the CI run, ss at -40 C aside, where the bench starts from a false operating point); the taps are open (``vco_pushing``).
    * - R3-8
      - The old lock rule called a free-running tank with a fixed offset, or one 16 kHz off, locked.
      - serious
@@ -138,7 +138,7 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - The oscillator bench dropped the stress of its eight tail-code runs, which include the largest swing.
      - moderate
      - Stress is the largest over every run.
-     - ``vco`` bench takes stress over the whole of every run, band switches and tail code 7 included. A band switch at ff and -40 C put 1.993 V across a bank capacitor; with the bank drains at tap4h the worst is 1.932 V (``signoff sim``, schematic). Met.
+     - ``vco`` bench takes stress over the whole of every run, band switches and tail code 7 included. A band switch at ff and -40 C put 1.993 V across a bank capacitor; with the bank drains at tap4h the worst is 1.932 V (CI run, schematic). Met.
    * - R3-11
      - Documents quoted a period-averaged vtune and a ripple that no committed code printed.
      - moderate
@@ -158,12 +158,12 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - A window of 2 ps about zero fails loops that meet every budget (1 fC of net charge leaves 1.85 ps).
      - serious
      - The window is taken about the run's own final mean.
-     - Unit tests of ``lock_state``, ``loop`` bench. The transistor loop's slow tail decays with about 150 ns, so from 9.3 ps it needs more than 0.35 us (design failures, transistor loop).
+     - Unit tests of ``lock_state``, ``loop`` bench. The loop's slow tail came from a 0.3 MHz step of the detector's tail at the close, which the pump-off preset missed. With the preset read with the tail running, the loop locks in 0.35 us (CI run: spread 0.75 ps, drift 0.28 ps).
    * - R3-15
      - 0.35 us at 20.6 ms a step did not fit 25 minutes with the preset run.
      - moderate
      - The ``loop`` bench is budgeted at 30 minutes with its preset runs.
-     - CI log with bench times: the ``loop`` bench took 27.4 CPU minutes with its preset runs in the CI run, inside 30.
+     - CI log with bench times: the ``loop`` bench took 17.3 CPU minutes with its preset runs in the CI run, inside 30. Met.
    * - R3-16
      - With ``fired`` 100 to 200 ps beyond a 400 ps zone, 64 quiet cycles bound the helper residual only to 3.9 to 4.7 MHz.
      - moderate

@@ -15,7 +15,7 @@ Rastank is a 4.000 GHz sub-sampling PLL for SKY130 at 1.8 V that clocks the high
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of this revision (`make test`), from the schematic (kit devices with junction areas and estimated wire loads) or from the sampled model with parameters that its bench simulated at the same corner. Nothing is drawn or extracted yet. Jitter is an estimate. Rows that miss stand in `signoff/pending` with their cause.
+Every figure below comes from the CI run on a clean clone of commit c7ada63 (`make test`), whose circuits, benches and model this revision carries unchanged, from the schematic (kit devices with junction areas and estimated wire loads) or from the sampled model with parameters that its bench simulated at the same corner. Nothing is drawn or extracted yet. Jitter is an estimate. Rows that miss stand in `signoff/pending` with their cause.
 
 ![lock transient](doc/img/lock_transient.png)
 ![tuning curves](doc/img/tuning.png)
@@ -23,30 +23,30 @@ Every figure below comes from the CI run on a clean clone of this revision (`mak
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| band union, -40 / 125 C (GHz) | 3.90 to 4.10 | 3.585-4.490 / 3.570-4.480 | 3.534-4.437 / 3.522-4.423 | 3.658-4.507 / 3.640-4.497 | schematic, `vco` |
-| least band overlap (%) | at least 30 | 68.8 | 57.3 | 72.4 | schematic, `vco` |
-| largest voltage across a tank device (V) | at most 1.98 | 1.917 | 1.891 | **1.991** | schematic, `vco` |
-| frequency change 50 to 200 ns after start (MHz) | at most 0.1 | **0.33** | **0.25** | **0.39** | schematic, `vco` |
-| lock from reset (us) | at most 12 | 8.51 | 8.89 | 8.71 | model |
-| bandwidth after trim (MHz) | 3 to 6 | 4.61 | 4.44 | 5.51 | model |
-| peaking (dB) | at most 1.5 | 0.62 | 0.48 | 0.71 | model |
-| integrated jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 (1.2 stretch) | 0.174 | | | model, estimate |
-| reference spur, worst duty (dBc) | at most -40 (-45 stretch) | -40.6 | -45.8 | **-38.8** | schematic, `spur` (row needs the extracted detector) |
-| static phase error, mean and 3 sigma of 20 samples (ps) | -10 to 10 | **-11.8** | **-15.3** | **-13.8** | schematic, `offset` (row needs the extracted detector) |
-| power of the whole IP in lock (mW) | at most 36 | 19.25 | | | schematic, `loop` |
+| band union, -40 / 125 C (GHz) | 3.90 to 4.10 | 3.584-4.490 / 3.569-4.481 | 3.533-4.437 / 3.521-4.424 | 3.658-4.507 / 3.639-4.498 | schematic, `vco` |
+| least band overlap (%) | at least 30 | 68.7 | 57.5 | 72.2 | schematic, `vco` |
+| largest voltage across a tank device (V) | at most 1.98 | 1.892 | 1.892 | 1.932 | schematic, `vco` |
+| frequency change 50 to 200 ns after start, worse of -40 and 125 C (MHz) | at most 0.1 | **0.179** | **0.208** | **0.172** | schematic, `vco` |
+| lock from reset (us) | at most 12 | 8.35 | 8.99 | 8.69 | model |
+| bandwidth after trim (MHz) | 3 to 6 | 5.10 | 5.29 | 5.91 | model |
+| peaking (dB) | at most 1.5 | 0.58 | 0.42 | 0.68 | model |
+| integrated jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 (1.2 stretch) | 0.178 | | | model, estimate |
+| reference spur, worse of 45 and 55% refclk duty (dBc) | at most -40 (-45 stretch) | -42.3 | -49.9 | -41.0 | schematic, `spur` (the specification asks for the extracted detector) |
+| static phase error, mean and 3 sigma of 20 samples (ps) | -10 to 10 | **-11.6** | **-14.9** | **-13.8** | schematic, `offset` (the specification asks for the extracted detector) |
+| power of the whole IP in lock (mW) | at most 36 | 20.67 | | | schematic, `loop` |
 | lock of the full transistor loop | locked | 1 | | | schematic, `loop` |
 | settling run with fitted oscillator locks | locked | 1 | 1 | 1 | schematic, `compare` |
-| oscillator cycles in each of ten reference cycles | exactly 32 | 32 | 32 | **33** | schematic, `ten_cycles` |
-| correction in the right direction | 1 | 1 | 1 | **0** | schematic, `ten_cycles` |
-| phase step settling, model against transistors (%) | at most 20 | 15.3 | **24.3** | 8.2 | `compare` |
-| phase step overshoot, model against transistors (%) | at most 20 | **52.9** | **21.9** | **21.6** | `compare` |
-| frequency step settling, model against transistors (%) | at most 20 | **24.9** | 0.4 | 9.5 | `compare` |
-| frequency step overshoot, model against transistors (%) | at most 20 | 17.9 | 1.7 | 5.3 | `compare` |
+| oscillator cycles in each of ten reference cycles | exactly 32 | 32 | 32 | 32 | schematic, `ten_cycles` |
+| correction in the right direction | 1 | 1 | 1 | 1 | schematic, `ten_cycles` |
+| phase step settling, model against transistors (%) | at most 20 | 8.0 | 10.9 | 13.7 | `compare` |
+| phase step overshoot, model against transistors (%) | at most 20 | 1.8 | 3.9 | 4.2 | `compare` |
+| frequency step settling, model against transistors (%) | at most 20 | 3.8 | 6.9 | 10.9 | `compare` |
+| frequency step overshoot, model against transistors (%) | at most 20 | 3.4 | 6.6 | 6.2 | `compare` |
 | failed cases of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL, `logic` |
 
-Figures in bold miss their limit. The full transistor loop at tt started 9.3 ps from its final phase, was inside 2 ps of it from 0.18 us, and held its last 25 reference cycles within 1.07 ps with 0.80 ps of drift and 32 oscillator cycles in each. The project's own rows (detector pulse width, net charge and leakage, helper dead zone, flags and leakage, swing thresholds over supply) are in `doc/datasheet.md`.
+Figures in bold miss their limit. The full transistor loop at tt started 7.76 ps from its final phase, was inside 2 ps of it from 0.048 us after `ss_en`, and held its last 25 reference cycles within 0.75 ps with 0.28 ps of drift and 32 oscillator cycles in each, in a closed run of 0.35 us. The reference spur now meets -40 dBc on the schematic at every corner, and sign-off judges it there, but the specification asks for it on the extracted detector and pump, so it stays open in `signoff/pending` until they are drawn. The project's own rows (detector pulse width, net charge and leakage, helper dead zone, flags and leakage, swing thresholds over supply) are in `doc/datasheet.md`.
 
-The CI run took 50 minutes on 8 cores (`.ci/run` with an empty HOME), against the 35 minutes aimed at, and ended SIGNOFF OPEN with its three planted faults caught. The `loop` bench took 27.4 minutes of CPU and started about 11 minutes into the run, behind the model and offset benches, and the fault reruns took 12 minutes after the rows. `tools/bench_times.py` prints the time of every bench and corner at the end of `make test`.
+The CI run took 31.6 minutes on 8 cores (`.ci/run` with an empty HOME, 1898 s), within the 35 minutes aimed at, and ended SIGNOFF OPEN with its three planted faults caught. The rows took 25.2 minutes and the fault reruns 6.2. The `loop` bench took 17.3 minutes of CPU and started 8 minutes into the run, behind the oscillator, model, spur and offset benches. `tools/bench_times.py` prints the time of every bench and corner at the end of `make test`.
 
 ## Tools
 

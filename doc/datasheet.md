@@ -1,6 +1,6 @@
 # Rastank datasheet
 
-Rastank is a 4.000 GHz sub-sampling PLL on SKY130 at 1.8 V. The reference is 125 MHz and the ratio is 32. Figures in this sheet come from schematic simulation in ngspice 45 (kit devices with junction areas, estimated wire loads) or from the sampled model with parameters simulated at the same corner, and each table says which. No block is drawn yet, so there is no extracted figure and no area. Unless a table names another run, its figures are from the CI run on a clean clone (`make test`).
+Rastank is a 4.000 GHz sub-sampling PLL on SKY130 at 1.8 V. The reference is 125 MHz and the ratio is 32. Figures in this sheet come from schematic simulation in ngspice 45 (kit devices with junction areas, estimated wire loads) or from the sampled model with parameters simulated at the same corner, and each table says which. No block is drawn yet, so there is no extracted figure and no area. Unless a table names another run, its figures are from the CI run on a clean clone of commit c7ada63 (`make test`), whose circuits, benches and model this revision carries unchanged.
 
 ## Ports of the analog top
 
@@ -37,11 +37,11 @@ Each figure comes from the block's own testbench in `bench/`, with the block loa
 | `helpcp` | `fired` beyond the dead zone, `slip` (ps) | 150, 1257.5 | 175, 1522.5 | 135, 1037.5 | CI |
 | `helpcp` | leakage into vtune, `help_en` and `preset` low, 125 C (pA) | 7.6 | 6.8 | 17.0 | CI |
 | `helpcp` | pump current, up / dn at vtune 0.9 V (uA) | 1011 / 989 | 985 / 929 | 1031 / 1061 | CI, `model` bench |
-| `ampdet` | worst trip error, codes 0, 7, 15 (%) | 2.89 | 2.42 | **4.77** | CI |
-| `ampdet` | threshold spread over 1.71 to 1.89 V (%) | 3.34 | 3.10 | **4.04** | CI |
-| `vco` | Kvco of band 3 at its lock point (MHz/V) | 333 | 308 | 374 | CI, `model` bench |
-| `vco` | pushing, band 3 at vtune 0.9 V (MHz/V) | -245 | -277 | -264 | CI, `vco` bench, -40 C |
-| `vco` | band 3 at 5 ps against 2.5 ps (MHz) | -4.06 | -3.60 | -4.14 | CI, `vco` bench, -40 C |
+| `ampdet` | worst trip error, codes 0, 7, 15 (%) | 1.17 | 1.64 | 3.05 | CI |
+| `ampdet` | threshold spread over 1.71 to 1.89 V (%) | 1.58 | 1.87 | 1.58 | CI |
+| `vco` | Kvco of the locking band at its lock point, band 3 at tt and ss and band 4 at ff (MHz/V) | 374.8 | 350.0 | 399.7 | CI, `model` bench |
+| `vco` | pushing, band 3 at vtune 0.9 V (MHz/V) | -245 | -235 (125 C) | -264 | CI, `vco` bench, -40 C unless marked |
+| `vco` | band 3 at 5 ps against 2.5 ps (MHz) | -4.06 | -3.91 (125 C) | -4.14 | CI, `vco` bench, -40 C unless marked |
 | `cml2cmos` | 30 ps edges into the ADC load, duty 50.6%, 8.8 fF tank load a side, 5.7 mW (ADC) and 4.4 mW (divider) | | | | testbench at tt |
 | `tspc2` | divides up to 8.0 GHz, 0.77 mW at 4 GHz | | | | testbench at tt |
 | `div16` | 2.0 GHz in, 125.0 MHz out, works 1.6 to 2.5 GHz, 0.15 mW | | | | testbench at tt |
@@ -49,28 +49,35 @@ Each figure comes from the block's own testbench in `bench/`, with the block loa
 | `refbuf` | 59 / 46 ps rise / fall, duty 51.3%, added jitter 0.34 ps an edge (estimate), 1.06 mW | | | | testbench at tt, jitter from the `model` bench |
 | `bias` | four outputs of 49.3 uA, 129 ns start from `en`, 0.44 mW | | | | testbench at tt |
 
-Figures in bold miss their limit and stand in `signoff/pending`. The filter's high pole, worked from R1, C1 and C2 with the varactor load at 20 MHz and 80 fF of wiring, is 25.9, 25.1 and 28.2 MHz at tt, ss and ff, and 19.1 MHz at the worst mix of corners, against 6 times the 3.1 MHz crossover.
+Figures in bold miss their limit and stand in `signoff/pending`. At ss and -40 C the oscillator bench's mid-vtune runs start from a false operating point (vtune 0.555 V, see `signoff/pending`), so its pushing and step figures there are not given. The filter's high pole, worked from R1, C1 and C2 with the varactor load at 20 MHz and 80 fF of wiring, is 25.9, 25.1 and 28.2 MHz at tt, ss and ff, and 19.1 MHz at the worst mix of corners, against 6 times the 3.1 MHz crossover.
+
+![tuning curves](img/tuning.png)
+
+The tuning curves are band 0 to 7 at tt, -40 and 125 C, from the `vco` bench in the CI run (schematic).
 
 ## Loop
 
-The `loop` bench starts every block on transistors from preset codes (band 3, tail 5, trim 8, threshold 7), with `help_en` low. The tank is started by a 1 mV imbalance, the smallest that starts it, and the reference sine starts at 2 ns. Two pump-off runs set vtune for 4.000 GHz. They carry the oscillator with every load it has in the IP but leave out the idle helper path (divider chain, PFD and helper pump), which halves their cost a step and moved the read frequency by 34 kHz in a `signoff sim` run at tt. The first ends at 105 ns and reads 65 to 105 ns, only to aim the second, which reads 100 to 150 ns and already samples at the lock phase. The closed run raises `ss_en` at 95.5 ns, places the first closed sample 10 ps after the lock phase, and runs 0.5 us. Every run uses the same 5 ps step, so the integration error of the step is the same in the preset and in the loop.
+The `loop` bench starts every block on transistors from preset codes (band 3, tail 5, trim 8, threshold 7), with `help_en` low. The tank is started by a 1 mV imbalance, the smallest that starts it, and the reference sine starts at 2 ns. Two runs set vtune for 4.000 GHz. They carry the oscillator with every load it has in the IP but leave out the idle helper path (divider chain, PFD and helper pump), which halves their cost a step and moved the read frequency by 34 kHz in a `signoff sim` run at tt. The first keeps the pump off and only aims the second. The second raises `ss_en` at 95.5 ns as the closed run does, with the detector's pump output on a source held at the run's preset while vtune floats on the filter, because the detector's tail that `ss_en` switches on slows the tank by about 0.3 MHz. It reads six whole pairs of reference cycles from 40 ns after the close, to 195.5 ns. The closed run raises `ss_en` at 95.5 ns, places the first closed sample 10 ps after the lock phase, and runs 0.35 us. Every run uses the same 5 ps step, so the integration error of the step is the same in the preset and in the loop.
 
 The loop is locked when the first error lies at least half the applied step from the final phase, the last 25 reference cycles stay within 2 ps of their mean, the means of their first and last five differ by less than 1 ps, and each holds 32 oscillator cycles. Power is read over the same 25 cycles and only from a locked run.
 
 | figure | value |
 |---|---|
 | locked | 1 |
-| start, from the final phase | 9.3 ps |
-| final phase, from the tank's falling zero crossing | -4.9 ps |
-| inside 2 ps of the final phase | from 0.18 us after `ss_en` |
-| spread and drift over the last 25 cycles | 1.07 ps, 0.80 ps |
+| start, from the final phase | 7.76 ps (corrected by 0.78 of it) |
+| final phase, from the tank's falling zero crossing | -3.43 ps |
+| inside 2 ps of the final phase | from 0.048 us after `ss_en` (38 cycles held) |
+| spread and drift over the last 25 cycles | 0.75 ps, 0.28 ps |
 | oscillator cycles in each of the last 25 reference cycles | 32 |
-| vtune preset, in lock (time-weighted) | 0.8247, 0.8258 V |
-| vtune ripple in lock | 22.2 mV peak to peak |
-| power of the whole IP in lock | 19.25 mW |
-| CPU for the bench, closed-run steps | 25.4 minutes alone, 27.4 in CI beside the other benches; 119,116 |
+| vtune preset, in lock (time-weighted) | 0.8257, 0.8260 V |
+| preset frequency before and after the close, held-pump run | 3.99993, 3.99962 GHz |
+| vtune ripple in lock | 22.1 mV peak to peak |
+| power of the whole IP in lock | 20.67 mW |
+| CPU for the bench, closed-run steps | 17.3 minutes in CI beside the other benches, 15.1 alone in a `signoff sim` run; 89,116 |
 
-Every figure in this table is from the `loop` bench at tt on the schematic, in the CI run, with the rescaled filter and detector. A `signoff sim` run of the same bench before the swing detector's last change printed the same lock figures and 19.25 mW. The final phase sits 4.9 ps before the falling zero crossing. The ripple is larger than before the filter was rescaled, because C2 is now 0.41 pF and the varactor load carries most of the high pole.
+Every figure in this table is from the `loop` bench at tt on the schematic, in the CI run. The final phase sits 3.4 ps before the falling zero crossing. The ripple is larger than before the filter was rescaled, because C2 is now 0.41 pF and the varactor load carries most of the high pole. Power rose from 19.25 mW when the oscillator's varactor bias ladder was lowered fourfold (1.08 mA) for the band-switch stress and the settling.
+
+![lock transient](img/lock_transient.png)
 
 ## Loop at every corner
 
@@ -78,37 +85,47 @@ Lock at ss and ff rests on two runs, as the specification allows. The `compare` 
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| lock from reset, longest of 8 starts (us) | 8.51 | 8.89 | 8.71 | model |
-| bandwidth after trim (MHz) | 4.61 | 4.44 | 5.51 | model |
-| peaking (dB) | 0.62 | 0.48 | 0.71 | model |
+| lock from reset, longest of 8 starts (us) | 8.35 | 8.99 | 8.69 | model |
+| bandwidth after trim (MHz) | 5.10 | 5.29 | 5.91 | model |
+| peaking (dB) | 0.58 | 0.42 | 0.68 | model |
+| trim code and tail code at lock | 7, 6 | 10, 7 | 9, 4 | model |
 | settling run with the fitted oscillator locks | 1 | 1 | 1 | schematic, `compare` |
-| phase step settling / overshoot, model against transistors (%) | 15.3 / **52.9** | **24.3** / **21.9** | 8.2 / **21.6** | `compare` |
-| frequency step settling / overshoot, model against transistors (%) | **24.9** / 17.9 | 0.4 / 1.7 | 9.5 / 5.3 | `compare` |
-| oscillator cycles in each of ten reference cycles | 32 | 32 | **33** | schematic, `ten_cycles` |
-| correction in the right direction | 1 | 1 | **0** | schematic, `ten_cycles` |
+| phase step settling / overshoot, model against transistors (%) | 8.0 / 1.8 | 10.9 / 3.9 | 13.7 / 4.2 | `compare` |
+| frequency step settling / overshoot, model against transistors (%) | 3.8 / 3.4 | 6.9 / 6.6 | 10.9 / 6.2 | `compare` |
+| oscillator cycles in each of ten reference cycles | 32 | 32 | 32 | schematic, `ten_cycles` |
+| correction in the right direction | 1 | 1 | 1 | schematic, `ten_cycles` |
+| lock phase of the held-pump preset run (ps) | -1.65 | -0.18 | -3.74 | schematic, `ten_cycles` |
+| phase moves of the +5 / -5 ps starts over ten cycles (ps) | -4.94 / +3.24 | -2.04 / +4.68 | -10.36 / -0.84 | schematic, `ten_cycles` |
 
-At ff the `ten_cycles` pump-off runs never reach their preset (vtune read 0.53 V against 0.83 V set), so its closed runs start 82 to 92 ps off lock and one cycle counts 33. The overshoots after a phase step are 1 to 4% of the step, so a difference of 0.8 points reads as 53% at tt. The model sweeps of the design review (bandwidth over the trim window and the res and cap corners, gain product after trim, helper release, divider delay, counter quantisation, start phase and a temperature ramp in lock) are in `doc/model.md`.
+The `ten_cycles` bench reads its preset and lock phase the way the loop bench does, from a held-pump run at the corner, and starts its two closed runs 5 ps either side of that lock phase. At ff both runs move the phase down, so their starts lie on one side of the ten cycles' own balance point (see `signoff/pending`). The ff bandwidth of 5.91 MHz lies close to its 6 MHz limit. The model reads Kvco from oscillator runs that start at their own vtune, and the settled Kvco is 6 to 7% higher than the earlier runs gave. The model sweeps of the design review (bandwidth over the trim window and the res and cap corners, gain product after trim, helper release, divider delay, counter quantisation, start phase and a temperature ramp in lock) are in `doc/model.md`.
 
 ## Jitter, spur and static phase error
 
-Jitter is an estimate from the oscillator's impulse sensitivity function (24 charge kicks in one transient) and `.noise` of each source at its bias points, shaped by the sampled closed loop and integrated from 10 kHz to 40 MHz (`model` bench at tt, CI run).
+Jitter is an estimate from the oscillator's impulse sensitivity function (16 charge kicks in one transient) and `.noise` of each source at its bias points, shaped by the sampled closed loop and integrated from 10 kHz to 40 MHz (`model` bench at tt, CI run).
 
 | source | jitter (ps rms, estimate) |
 |---|---|
-| reference buffer | 0.126 |
-| detector and pump | 0.095 |
-| filter resistor | 0.051 |
-| oscillator | 0.038 |
+| reference buffer | 0.131 |
+| detector and pump | 0.096 |
+| filter resistor | 0.053 |
+| oscillator | 0.037 |
 | output buffer | 0.034 |
-| total | 0.174 |
+| total | 0.178 |
+
+![phase noise by source](img/phase_noise.png)
+
+The phase noise plot comes from a direct run of `python3 -m model.noise --measured` at tt on the CI run's header and netlist, which measures the loop parameters again and printed the same jitter by source as the CI run's `model` bench (estimate, schematic).
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| reference spur, worst of refclk duty 45, 50, 55% (dBc) | -40.6 | -45.8 | **-38.8** | schematic, `spur` |
-| static phase error, mean (ps) | -3.0 | -0.7 | -6.8 | schematic, `offset`, 20 samples at 125 C and 0.32 V |
-| static phase error, 3 sigma (ps) | 8.8 | 14.6 | 7.0 | schematic, `offset` |
+| reference spur at refclk duty 45% (the worse) / 55% (dBc) | -42.3 / -45.9 | -49.9 / -53.1 | -41.0 / -43.1 | schematic, `spur` |
+| spur with the pump off, 45% (dBc) | -47.1 | -49.1 | -46.4 | schematic, `spur` |
+| phase in the 45% window, drift across it (ps) | -2.9, +0.03 | +11.9, -6.37 | -7.5, +1.17 | schematic, `spur` |
+| static phase error, mean (ps) | -3.1 | -0.8 | -6.8 | schematic, `offset`, 20 samples at 125 C and 0.32 V |
+| static phase error, 3 sigma (ps) | 8.5 | 14.0 | 7.0 | schematic, `offset` |
+| static phase error, mean less and plus 3 sigma (ps) | **-11.6**, 5.4 | **-14.9**, 13.2 | **-13.8**, 0.2 | schematic, `offset` |
 
-Both rows are judged on the extracted detector and pump, which is not drawn yet, so they stand in `signoff/pending` with these schematic figures. The spur bench's closed runs are still pulling in at tt and ff when they are measured, and with the pump off the spur is -49.4 dBc at tt, over the plan's -60 dBc budget.
+The specification judges both rows on the extracted detector and pump, which are not drawn yet, so both stay in `signoff/pending` with these schematic figures. The spur meets -40 dBc on the schematic at every corner and misses the -45 dBc stretch at tt and ff. At ss the loop is still pulling across the 45% window. With the pump off the spur is -47.1 dBc at tt, over the plan's -60 dBc budget.
 
 ## Control logic
 

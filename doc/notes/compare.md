@@ -61,8 +61,9 @@ The deck is the loop bench's (`bench/loop.py`, same presets and 5 ps step) witho
 The runs are:
 
 1. `refbuf` alone for 25 reference periods, with the same source and estimated wiring on its outputs. Its coupling node settles with about 17 ns, and from the operating point the reference edges of the full deck start 190 ps late. Every later run starts that node (`.ic v(xchip.xref.a)`) at its value in the last period of this run, at the phase of that run's reference.
-2. Two pump-off runs that end 9 ns after `ss_en` would rise (48.5 ns) and read the frequency from 19.5 ns to their end. The first starts at the loop bench's vtune guess, and the second at the vtune that the loop bench's Kvco predicts. The lock vtune comes from the secant of the two runs (or the loop bench's Kvco when they lie less than 20 mV apart).
-3. Two closed runs. `ss_en` rises at 39.5 ns, and each run lasts 11.5 reference cycles from there and is read over its first ten. The reference delay puts the first closed sample 5 ps either side of the loop bench's lock phase.
+2. A pump-off run at the loop bench's vtune guess ends 1.5 ns after the first reference edge after `ss_en` would rise (31.5 ns), and reads the frequency over the last two cycles before it. When it lies more than 10 MHz from the target (ss and ff), a second pump-off run at the vtune that the loop bench's Kvco predicts aims the next run.
+3. A preset run at the predicted vtune raises `ss_en` at 31.5 ns with the detector's pump output on a source held at that vtune, while vtune floats on the filter, because the detector's tail slows the tank as soon as `ss_en` rises. It reads the frequency over eight whole cycles from the close and the lock phase from a line of the held pump's charge a cycle against the sampled phase, from the third closed cycle on. The lock vtune follows from the preset frequency and the secant of the pump-off parts of the runs (or the loop bench's Kvco when they lie less than 20 mV apart).
+4. Two closed runs. `ss_en` rises at 31.5 ns, and each run lasts ten reference cycles and 1.5 ns from there. The reference delay puts the first closed sample 5 ps either side of the lock phase of step 3, and moves by less than half a tank period either way.
 
 The reference source runs from time zero (its delay is moved back by whole periods), so `refbuf` can start at its running bias.
 
@@ -77,76 +78,48 @@ Note that the sign test compares the two runs with each other, so a static phase
 
 ## Results
 
-Every figure below comes from the schematic, in a run of `signoff sim signoff/rastank.toml BENCH --corner CORNER` with the netlist of the time given. CPU time is the bench's own `cpu_min`.
+Every figure below comes from the schematic, in the CI run on a clean clone of commit c7ada63 (`make test`). CPU time is the bench's own `cpu_min`.
 
 ### compare
-
-The runs below have the present model parameters (Kvco from the fit, detector runs with the loop's refclk ramp and `clk2g` timing, enable profile, refclk lateness), on the netlists of 02:38 to 03:23 UTC (`signoff sim build/dev/agree.toml compare --corner C -j 1`, schematic).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | `locked` | 1 | 1 | 1 |
-| lock phase, ps | -3.17 | -1.69 | -7.53 |
-| phase step, ps | 7.50 | 5.82 | 11.72 |
-| fitted Kvco / model Kvco, MHz/V | 351.5 / 349.1 | 347.8 / 347.1 | 380.6 / 380.6 |
+| lock phase, ps | -3.20 | -1.74 | -7.54 |
+| phase step, ps | 7.53 | 5.87 | 11.73 |
+| band of the fit | 3 | 3 | 4 |
+| fitted Kvco / model Kvco, MHz/V | 345.1 / 342.2 | 333.8 / 330.8 | 374.2 / 374.2 |
 | refclk 20 to 80% rise, ps | 45.0 | 54.4 | 38.1 |
 | `clk2g` after refclk in lock, ps | 498 (2 ps before) | 325 | 425 |
-| model kd at code 8, fC/ps | 1.002 | 0.880 | 1.481 |
+| model kd at code 8, fC/ps | 1.005 | 0.884 | 1.483 |
 | first four pulse gains after `ss_en` | 0.01, 0.86, 0.79, 0.98 | 0.01, 0.56, 0.86, 0.96 | 0.01, 0.48, 0.65, 1.11 |
-| refclk lateness at the first sample, ps | 0.26 | 1.28 | -0.32 |
-| phase step settling, transistors / model, ns | 65.7 / 71.1 | 62.7 / 69.6 | 55.7 / 63.3 |
-| `phase_settle_err_pct` | 8.1 | 11.0 | 13.5 |
-| phase step overshoot, transistors / model, % | 1.60 / 1.63 | 0.71 / 0.69 | 3.36 / 3.53 |
-| `phase_overshoot_err_pct` | 2.3 | 2.7 | 5.0 |
-| frequency step settling, transistors / model, ns | 68.0 / 65.3 | 69.4 / 64.3 | 42.1 / 46.9 |
-| `freq_settle_err_pct` | 3.9 | 7.3 | 11.4 |
-| frequency step overshoot, transistors / model, % | 8.99 / 8.68 | 7.08 / 6.59 | 8.64 / 9.19 |
-| `freq_overshoot_err_pct` | 3.5 | 7.0 | 6.4 |
-| CPU, min (model blocks / fit / placement / closed) | 10.87 (3.06 / 1.62 / 0.58 / 5.61) | 10.62 (3.18 / 1.61 / 0.56 / 5.27) | 12.09 (3.82 / 1.75 / 0.60 / 5.92) |
+| `phase_settle_err_pct` | 8.0 | 10.9 | 13.7 |
+| `phase_overshoot_err_pct` | 1.8 | 3.9 | 4.2 |
+| `freq_settle_err_pct` | 3.8 | 6.9 | 10.9 |
+| `freq_overshoot_err_pct` | 3.4 | 6.6 | 6.2 |
+| CPU, min | 11.9 | 11.4 | 12.8 |
 
-The bench still costs more than its 8 CPU minutes. The closed run alone takes 5.3 to 5.9 minutes (221 500 steps of 5 ps), and the band and tail runs of the model 2.0 to 2.6.
+The bench still costs more than its 8 CPU minutes. In the CI run the closed run alone took 6.6 to 7.3 minutes (221 500 steps of 5 ps), the oscillator fit 1.8 to 2.2 and the model's band and tail runs 1.1 to 1.5.
 
-The earlier runs below predate these changes.
-
-| figure | tt (21:37 netlist, first sspd) | ss (21:50 sspd) | ff (21:50 sspd) |
-|---|---|---|---|
-| `locked` | 1 | 1 | 1 |
-| lock phase, ps | -4.73 | -1.87 | -7.55 |
-| phase step, ps | 9.16 | 6.00 | 11.75 |
-| band | 3 | 3 | 4 |
-| fitted Kvco / model Kvco, MHz/V | 312.9 / 325.9 | 334.2 / 281.7 | 369.9 / 341.0 |
-| phase step settling, transistors / model, ns | 177.5 / 162.1 | 65.2 / 93.7 | 57.2 / 57.6 |
-| `phase_settle_err_pct` | 8.7 | 43.7 (missed) | 0.7 |
-| phase step overshoot, transistors / model, % | 6.95 / 0.55 | 0.68 / 0.60 | 3.43 / 4.04 |
-| `phase_overshoot_err_pct` | 92.1 (before the pair average) | 12.6 (0.09 points) | 17.9 (0.61 points) |
-| frequency step settling, transistors / model, ns | 160.6 / 130.8 | 71.8 / 82.4 | 43.7 / 52.3 |
-| `freq_settle_err_pct` | 18.5 | 14.8 | 19.6 |
-| frequency step overshoot, transistors / model, % | 6.79 / 10.94 | 7.25 / 7.84 | 8.90 / 9.81 |
-| `freq_overshoot_err_pct` | 61.2 (40-cycle record) | 8.1 (0.59 points) | 10.3 (0.91 points) |
-| CPU, min | 10.4 | 12.0 | 13.9 |
-
-The tt run predates two changes: the pair average and the 64-cycle frequency record. It also used the first sspd (0.53 fC/ps at code 8 against 1.22 fC/ps after the rescale), so its loop was slow. It is not a figure of the present design. Both benches cost more than their plan budgets (8 and 3 CPU minutes). About 4 minutes of compare are the model's own block runs.
-
-At ss the model's Kvco is 16% below the fitted one, and its phase step settles 44% later than the transistors'. The model reads Kvco from runs of 16 ns, inside the 30 ns that the varactor gate bias takes to settle. The fitted value (50 ns levels) agrees with the 342 MHz/V that the ten_cycles pump-off runs give at ss.
+The earlier runs of this bench, before the model took its Kvco from the fit, read the model's Kvco at ss 16% low from runs of 16 ns, inside the 30 ns that the varactor gate bias takes to settle, and its phase step settled 44% late (design failures, comparison benches).
 
 ### ten_cycles
-
-The bench as described above, run one corner at a time with `signoff sim` on a configuration that includes `signoff/rastank.toml` unchanged. The tt run used the netlist of 02:58, ss that of 03:02 and ff that of 02:51.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | `count` | 32 | 32 | 32 |
 | `sign_ok` | 1 | 1 | 1 |
-| start phase, +5 / -5 run, ps | -0.85 / -12.46 | 0.30 / -9.07 | 0.46 / -9.23 |
-| phase move over ten cycles, ps | -7.72 / +3.11 | +4.13 / +11.06 | -18.72 / -9.66 |
-| vtune move, mV | +1.24 / +2.00 | -1.29 / -0.60 | +2.99 / +3.67 |
-| C1 node move, uV | +91 / +279 | -87 / +21 | +281 / +513 |
-| first guess, GHz at 0.83 V | 4.0022 | 3.9542 | 4.0423 |
-| second pump-off run, GHz at V | 3.9999 at 0.8240 | 3.9973 at 0.9554 | 3.9946 at 0.7141 |
-| Kvco used, MHz/V | 365 (loop bench's) | 343.1 | 411.2 |
-| lock vtune preset, V | 0.8243 | 0.9634 | 0.7271 |
-| CPU, min | 4.45 | 4.18 | 4.63 |
+| pump-off guess, GHz at 0.83 V | 4.0023 | 3.9540 | 4.0428 |
+| aiming run, GHz at V | none | 3.9976 at 0.9559 | 3.9947 at 0.7128 |
+| held-pump preset, tank step at the close, MHz | -0.71 | -0.11 | -1.64 |
+| lock phase of the held-pump run, ps | -1.65 | -0.18 | -3.74 |
+| start phase, +5 / -5 run, ps | 4.03 / -5.89 | 4.09 / -5.27 | 2.27 / -7.44 |
+| phase move over ten cycles, ps | -4.94 / +3.24 | -2.04 / +4.68 | -10.36 / -0.84 |
+| vtune move, mV | -1.42 / -0.64 | -1.45 / -0.72 | -1.16 / -0.58 |
+| Kvco used, MHz/V | 365 (loop bench's) | 347.7 | 412.1 |
+| lock vtune preset, V | 0.8258 | 0.9625 | 0.7302 |
+| CPU, min | 4.68 | 5.18 | 5.51 |
 
-Both runs of a corner move the same way in part. At ss both phase errors rise and at ff both fall, so the lock phase on transistors lies above both starts at ss and below both at ff, and the offsets are placed about the tt lock phase (-5.5 ps) only. The vtune moves share +1.6 mV at tt and +3.3 mV at ff. At tt the preset was within 0.1 MHz, so most of that is the tank's own frequency fall after start. At ff the secant spans 0.83 to 0.71 V, where Kvco falls with vtune, so the preset was about 1 MHz low as well. The sign test compares the two runs, and the difference between them (0.7 to 0.8 mV of vtune for 10 ps) is the loop's correction.
+At tt and ss the two runs' errors move towards each other, so the starts lie either side of the lock. At ff both fall, and the ten cycles' own balance point lies near -8.3 ps, about 4.6 ps below the lock phase that the held-pump run reads from its cycles 2 to 7. The pump's first pulses after `ss_en` (-12 fC at ff), which the held run absorbs and the closed run puts on the filter, are the likely cause (`ten_cycles_lock_phase` in `signoff/pending`). The sign test compares the two runs, and the difference between them is the loop's correction.
 
-Before this version the first pump-off run at ff lost its `.ic` (see the operating point note above), so the closed runs started 82 to 92 ps from the lock phase and one cycle counted 33. With every block on transistors, two pump-off runs of 104.5 ns and two closed runs of 187.5 ns, the bench cost 13.4 to 18.8 CPU minutes a corner.
+Before the held-pump preset the bench read its preset with the pump off, so its closed runs carried the tail's step at the close, and both errors rose at ss (+4.1 / +11.1 ps) and fell at ff (-18.7 / -9.7 ps).

@@ -18,10 +18,11 @@ The ÷16 drives only the helper PFD and the counter, so it is replaced by the fo
 ### Sequence
 
 1. The reference buffer alone, with its loads, runs three refin duties (38, 50 and 62%). The refin duty that gives 45 and 55% at refclk is interpolated, with the shift of the refclk rising edge. The buffer biases itself from its first output, so a duty change moves the rising edge by about 110 ps.
-2. Two pump-off runs at vtune 0.845 V and at the predicted lock vtune run to the first reference edge after `ss_en` would rise (31.5 ns) and read the frequency over the two cycles before it. Their secant is the oscillator's gain, and the second run places the reference so that the first closed sample falls on the loop bench's lock phase (-5.5 ps).
-3. One closed run starts from that point at 45% refclk duty and closes `ss_en` at 31.5 ns. After 8 cycles it measures a window of 4 cycles, then steps refclk to 55%, settles 5 cycles and measures a second window of 4 cycles.
+2. A pump-off run at 15 mV above the loop bench's vtune guess runs to the first reference edge after `ss_en` would rise (31.5 ns) and reads the frequency over the two cycles before it. When it lies more than 10 MHz from the target (ss and ff), a second pump-off run at the predicted vtune aims the next one.
+3. A preset run at the predicted lock vtune raises `ss_en` at 31.5 ns with the detector's pump output on a source held at that vtune, while vtune itself floats on the filter. The detector's tail, which `ss_en` switches on, slows the tank by about 0.4 MHz at tt, most of it at once, so the preset must be read with it running. From the third closed cycle on the run reads the frequency over six whole cycles, and the phase at which the held pump's charge a cycle crosses zero, from a line of each cycle's charge against its sampled phase. The bench fails if that line does not restore or its zero lies more than 15 ps beyond the phases read.
+4. One closed run starts from that vtune with the first closed sample on that lock phase, at 45% refclk duty, and closes `ss_en` at 31.5 ns. After 3 cycles it measures a window of 4 cycles, then steps refclk to 55%, settles 4 cycles and measures a second window of 4 cycles. It stops 1.5 ns after its last edge.
 
-Every run uses refclk at 45% until `ss_en` rises, so the pump-off runs and the closed run are identical up to then. The duty step moves the buffer's bias, which would drag refclk's rising edge across the following cycles. A run of the buffer alone with the same steps measures that drag edge by edge, and the closed run's refin edges are moved to cancel it. `edge_shift_*` prints how far refclk's rising edges in each window still stand from their place at the close.
+Every run uses refclk at 45% until `ss_en` rises, so the pump-off, preset and closed runs are identical up to then. The preset run uses the closed run's gridded reference after the close, because the plain reference's refclk edges still drift by up to 20 ps a cycle while the buffer's self-bias settles. The runs solve with KLU, and each run's stop time is checked. The duty step moves the buffer's bias, which would drag refclk's rising edge across the following cycles. A run of the buffer alone with the same steps measures that drag edge by edge, and the closed run's refin edges are moved to cancel it. `edge_shift_*` prints how far refclk's rising edges in each window still stand from their place at the close.
 
 The reference is a trapezoid of 0.8 V peak to peak with 1 ns edges through 50 Ohm and 2 pF, in place of the sine, so that its duty can be set. Its levels move with the duty, and its mean stays within 20 mV of 0.9 V from 40 to 60% duty.
 
@@ -31,7 +32,7 @@ The reference is a trapezoid of 0.8 V peak to peak with 1 ns edges through 50 Oh
 
 The swing detector is clocked at 62.5 MHz and moves the tank's phase by about a picosecond on alternate cycles. Every window therefore spans an even number of reference cycles, so that this sideband is orthogonal to the 125 MHz fit.
 
-The vtune ripple at each reference harmonic comes from the same fit (`harmonic_amplitudes`), and `ripple_spur_*` is 20 log10(Kvco Vk / 2fk) with the gain measured in the same run. It is the share of the spur that passes through vtune, and it grows with the pump's net charge a cycle, so it shows how far the window is from a settled lock. `drift_*` is the phase error of the last two reference edges of a window less that of its first two (`window_drift`), and `window_drift_ps` is the largest over the windows. The pump-off run gives `spur_pump_off_dbc`, the spur of the samplers' and buffers' kicks alone.
+The vtune ripple at each reference harmonic comes from the same fit (`harmonic_amplitudes`), and `ripple_spur_*` is 20 log10(Kvco Vk / 2fk) with the gain measured in the same run. It is the share of the spur that passes through vtune, and it grows with the pump's net charge a cycle, so it shows how far the window is from a settled lock. `drift_*` is the phase error of the last two reference edges of a window less that of its first two (`window_drift`), and `window_drift_ps` is the largest over the windows. `spur_pump_off_dbc` comes from the two cycles before the close in the preset run, the spur of the samplers' and buffers' kicks alone, with `ss_en` already high for the last 2.5 ns of them.
 
 ## Static phase error (`bench/offset.py`)
 
@@ -51,9 +52,9 @@ The trim code is 7. The gain trim holds the product of detector gain and Kvco, a
 
 ### Search
 
-Each run lasts four reference cycles. The reference buffer is still settling its bias, so its edge moves by some tens of ps from one cycle to the next, and each of the last two cycles gives its own point of phase and charge. The sampler's coupled node is reset through 5 kOhm within each track phase, so nothing is held from one cycle to the next. The first run is aimed with the typical buffer delay. Each later run is aimed at the zero that the points so far predict, or at zero phase while fewer than two points lie within ±40 ps (the sampled sine turns over at 62.5 ps). The search stops once the points in that range bracket zero charge, and the zero is interpolated between the bracketing pair. Without mismatch, two runs were enough at tt and at ss, where the buffer is about 75 ps slower. With the first cut of the detector at tt and without mismatch, a search of four runs on the last cycle alone gave -2.818 ps and a search like this one -2.858 ps. The runs use a 10 ps step because the tank is a driven source here, and a 5 ps step moved the zero by 0.16 ps at tt.
+Each run lasts four reference cycles, and the zero is read from the fourth alone. The reference buffer's input bias dips 35 mV when the sine starts and recovers with about 17 ns, and the zero follows it: against 12-cycle runs without mismatch, the second cycle is off by -0.2, +2.1 and -1.1 ps at tt, ss and ff, and the fourth by at most 0.3 ps. The sampler's coupled node is reset through 5 kOhm within each track phase, so nothing is held from one cycle to the next. The first run is aimed at the corner's typical buffer delay (0.301, 0.380 and 0.225 ns at tt, ss and ff) and the second through the low end of the corner's measured gain. Each later run is aimed through the two points nearest zero charge, 15% of its step past the predicted zero, so that it lands on the far side. The zero is interpolated only between a bracketing pair no more than 8 ps apart, at most five runs a sample. The runs solve with KLU, which gave the same zeros to the printed digits for 4% less CPU. Without mismatch, two runs were enough at tt and at ss, where the buffer is about 75 ps slower. With the first cut of the detector at tt and without mismatch, a search of four runs on the last cycle alone gave -2.818 ps and a search like this one -2.858 ps. The runs use a 10 ps step because the tank is a driven source here, and a 5 ps step moved the zero by 0.16 to 0.26 ps at tt.
 
-Each run of the bench is one mismatch sample. The sign-off command sets `MC_MM_SWITCH=1` and `.option seed=N` in the header for sample N, and the kit draws each device's mismatch in its own subcircuit. Samples 1 and 2 at tt gave -6.04 and -5.16 ps, and the 20 samples spread from -7.91 to +1.86 ps, so the draws differ from seed to seed.
+Each run of the bench is one mismatch sample. The sign-off command sets `MC_MM_SWITCH=1` and `.option seed=N` in the header for sample N, and the kit draws each device's mismatch in its own subcircuit. Samples 1 and 2 at tt gave -5.99 and -5.11 ps in the CI run, and the 20 samples spread from -7.91 to +2.08 ps, so the draws differ from seed to seed.
 
 ### Temperature
 
@@ -61,45 +62,43 @@ Every run is at 125 C, where the off-state leakage into vtune is worst, whatever
 
 ## Results
 
-All figures are from the schematic, run one bench and one corner at a time with `signoff sim -j 1 signoff/rastank.toml BENCH --corner C`. CPU minutes are the bench's own ngspice children.
+All figures are from the schematic, in the CI run on a clean clone of commit c7ada63 (`make test`). CPU minutes are the bench's own ngspice children.
 
 ### Reference spur
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| `ref_spur_dbc`, worst of the two duties | -42.32 dBc (45.8%) | -49.89 dBc (45.7%) | -39.43 dBc (45.7%) |
-| spur at refclk duty 45 / 55% | -42.32 / -44.47 dBc | -49.89 / -53.18 dBc | -39.43 / -40.21 dBc |
-| phase and amplitude parts at 45% | -46.95 / -49.37 dBc | -62.37 / -52.22 dBc | -41.54 / -51.81 dBc |
-| vtune ripple part at 125 MHz, 45 / 55% | -61.52 / -61.23 dBc | -59.72 / -76.91 dBc | -49.70 / -50.50 dBc |
-| phase in the window, 45 / 55% | -6.75 / -6.37 ps | 8.54 / 0.71 ps | -20.46 / -18.59 ps |
-| drift across the window, 45 / 55% | -2.76 / -0.77 ps | -4.98 / -1.04 ps | -4.23 / -1.93 ps |
-| refclk edges off their place at the close, 45 / 55% | 3.04 / 4.62 ps | 0.57 / 2.12 ps | 0.81 / 4.11 ps |
-| spur with the pump off (`ss_en` low, 45%) | -47.87 dBc | -49.96 dBc | -46.25 dBc |
-| oscillator gain, pump-off secant | 380.7 MHz/V | 347.0 MHz/V | 413.0 MHz/V |
-| CPU | 3.56 min | 3.75 min | 3.80 min |
-
-Each column comes from `signoff sim build/dev/spurfix.toml spur --corner C -j 1`, a private configuration that only includes `signoff/rastank.toml`, run one corner at a time.
-
-Every spur run used the reworked detector (gain about 1.2 fC/ps at code 8, second mirror 4.3 um, cascodes 12 and 40 um) and the rescaled filter (R1 1.78 kOhm, C1 270 pF, C2 0.4 pF).
+| `ref_spur_dbc`, worse of the two duties | -42.33 dBc (45.6%) | -49.86 dBc (45.4%) | -41.03 dBc (45.6%) |
+| spur at refclk duty 45 / 55% | -42.33 / -45.88 dBc | -49.86 / -53.12 dBc | -41.03 / -43.08 dBc |
+| phase and amplitude parts at 45% | -46.89 / -49.55 dBc | -61.26 / -52.10 dBc | -43.43 / -52.29 dBc |
+| vtune ripple part at 125 MHz, 45 / 55% | -70.95 / -71.19 dBc | -54.05 / -66.94 dBc | -64.80 / -60.80 dBc |
+| lock phase of the held-pump run | -2.20 ps | +0.13 ps | -10.05 ps |
+| phase in the window, 45 / 55% | -2.86 / +0.20 ps | +11.90 / +1.15 ps | -7.50 / -3.50 ps |
+| drift across the window, 45 / 55% | +0.03 / -0.40 ps | -6.37 / -2.18 ps | +1.17 / -2.41 ps |
+| refclk edges off their place at the close, 45 / 55% | 2.32 / 4.92 ps | 0.30 / 2.01 ps | 0.84 / 4.05 ps |
+| spur with the pump off (45%, cycles before the close) | -47.09 dBc | -49.14 dBc | -46.35 dBc |
+| tank step at the close, held-pump run | -0.44 MHz | -0.01 MHz | -1.30 MHz |
+| oscillator gain, pump-off secant | 385.7 MHz/V | 347.5 MHz/V | 417.1 MHz/V |
+| CPU | 3.63 min | 4.00 min | 4.32 min |
 
 ### Static phase error
 
 Each corner ran 20 samples at 125 C, trim code 7, 0.32 V and vtune 0.83 V. The row takes the mean and 3 sigma about it, and both ends must lie inside ±10 ps.
 
-| corner | mean | sigma | mean - 3 sigma | mean + 3 sigma | range of samples | detector gain | CPU, 20 samples |
-|---|---|---|---|---|---|---|---|
-| tt | -2.99 ps | 2.94 ps | -11.82 ps | 5.83 ps | | 1.13 fC/ps | 8.3 min |
-| ss | -0.71 ps | 4.88 ps | -15.33 ps | 13.92 ps | -8.71 to 8.98 ps | 0.63 fC/ps | 9.9 min |
-| ff | -6.79 ps | 2.32 ps | -13.77 ps | 0.18 ps | -10.81 to -2.74 ps | 1.62 fC/ps | 12.5 min |
-
-The ss and ff rows come from bench runs on the same detector as the spur runs, and the CI run on a clean clone printed the same ss and ff figures. The tt row comes from that CI run, on the present detector. The tt range of samples and CPU are from an earlier run on the revision before it (second mirror 4.58 um, cascodes 8 and 24 um), where the mean was -3.22 ps and sigma 2.79 ps.
+| corner | mean | sigma | mean - 3 sigma | mean + 3 sigma | CPU, 20 samples |
+|---|---|---|---|---|---|
+| tt | -3.10 ps | 2.83 ps | -11.59 ps | 5.40 ps | 7.1 min |
+| ss | -0.85 ps | 4.68 ps | -14.89 ps | 13.19 ps | 8.7 min |
+| ff | -6.82 ps | 2.33 ps | -13.81 ps | 0.17 ps | 8.5 min |
 
 ## Misses and open items
 
-- The static phase error misses on the schematic. At tt the mean is -3.0 ps and the spread 2.9 ps, so mean less 3 sigma reaches -11.8 ps. At ss the detector gain at trim code 7 falls to 0.63 fC/ps against 1.13 at tt, so the same charge offsets are worth about twice as many ps and 3 sigma reaches 14.6 ps. At ff the spread is 2.3 ps but the mean moves to -6.8 ps, and mean less 3 sigma reaches -13.8 ps. The spread has not been split by device. The mean includes the delay of the detector's own clock inverter, which was not measured apart.
-- The 45% window opens 8 cycles after `ss_en` rises. At ss and ff the loop is still moving there (drift -5.0 and -4.2 ps across the window). At ff the pump's net charge puts a vtune ripple part of -49.7 dBc under a spur of -39.4 dBc, because the window phase (-20.5 ps) is still 15 ps from the placed start and the loop is still pulling towards its own lock phase. The tank's own start-up drift (0.2 to 0.4 MHz from 50 to 200 ns, oscillator bench) is a frequency ramp for the loop. At 2 MHz/us it leaves about 10 ps of lag by an estimate from C1 and the detector gain, so a window this early can't be a settled lock. Closing later costs about 0.75 CPU-s a ns of run.
+- The static phase error misses on the schematic. At tt the mean is -3.1 ps and the spread 2.8 ps, so mean less 3 sigma reaches -11.6 ps. At ss the detector gain at trim code 7 is about half that at tt, so the same charge offsets are worth about twice as many ps and 3 sigma reaches 14.0 ps. At ff the spread is 2.3 ps but the mean moves to -6.8 ps, and mean less 3 sigma reaches -13.8 ps. The spread has not been split by device. The mean includes the delay of the detector's own clock inverter, which was not measured apart.
+- The spur meets -40 dBc on the schematic at every corner, but the specification judges it on the extracted detector and pump, which are not drawn yet.
+- At ss the closed run starts at +19.4 ps against the placed +0.13 ps, because the tank's phase at the close follows the reference's timing while the tank starts, so the loop is still pulling across the 45% window (drift -6.4 ps, vtune ripple part -54.0 dBc under a -49.9 dBc spur). Starting the reference buffer at its running bias, as the ten-cycle bench does, is the next thing to try.
 - Refclk runs at 45% and 55% only. The 50% duty is not run, because it lay between the two ends at every corner in the earlier three-run bench.
-- With the pump off the spur is -47.9 dBc at tt, -50.0 dBc at ss and -46.3 dBc at ff at 45% duty. This is the kick of the samplers, buffers and swing detector on the tank, and it alone misses the plan's budget of -60 dBc at typical.
+- With the pump off the spur is -47.1 dBc at tt, -49.1 dBc at ss and -46.4 dBc at ff at 45% duty. This is the kick of the samplers, buffers and swing detector on the tank, and it alone misses the plan's budget of -60 dBc at typical.
 - The offset bench runs at 125 C only. tt at 27 C and ff at -40 C are not run, so the leakage is the worst case but the detector gain at the cold end is not covered.
 - vtune is held at 0.83 V only. The net charge over 0.5 to 1.3 V (the detector review case on vtune) is not part of this bench.
 - The spur bench leaves out the helper pump and PFD, so their feedthrough and the helper's capacitance on vtune are not in the figure.
+- The spur bench takes 3.6 to 4.3 CPU minutes a corner against the plan's 3.
