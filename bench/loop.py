@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rastank import measure
+from rastank import measure, spectrum
 from rastank.deck import (BEHAVIOURAL, ROOT, BenchError, bits, code_sources,
                           corner_from_env, swap_cells)
 from rastank.raw import RawError, read_raw
@@ -77,6 +77,8 @@ rfdiv fdiv vss 1meg"""
 
 PUMP = "xsspd"
 PUMP_OUTPUT = 11           # vtune, after the instance name and ten other ports
+PUMP_HELD_CURRENT = "i(v.xchip.vpump_held)"
+LOCK_REACH = 15e-12        # farthest a held run's lock phase may lie beyond its sampled phases
 
 TOP_PORTS = ("refin clkp clkn fdiv lclk fired slip amp_hi en ss_en help_en preset "
              "b0 b1 b2 a0 a1 a2 t0 t1 t2 t3 s0 s1 s2 s3 vdd vss")
@@ -262,6 +264,35 @@ def place_reference(delay, first_error, frequency, frequency_next, target):
     period = 1.0 / F_TARGET
     advance = CLOSE_AT * (frequency_next - frequency) / frequency
     return delay + (target - first_error - advance) % period
+
+
+def nearest_reference(delay, first_error, frequency, frequency_next, target, close_at):
+    """place_reference for a run that closes at `close_at`, moving the delay by less than half a
+    tank period either way."""
+    period = 1.0 / F_TARGET
+    advance = close_at * (frequency_next - frequency) / frequency
+    return delay + (target - first_error - advance + period / 2) % period - period / 2
+
+
+def held_lock_phase(t, current, lock_edges, falling, name):
+    """Lock phase and slope from the held pump's charge a cycle against each cycle's sampled phase.
+
+    The pump must source charge into vtune, which speeds the tank, when the tank is late. The
+    detector saturates some 30 ps from lock, so a line through charges far from it says little.
+    """
+    phases = measure.phase_error(lock_edges, falling, 1.0 / F_TARGET)
+    lock_phase, slope = spectrum.lock_phase_fit(phases, spectrum.edge_charges(t, current, lock_edges))
+    check_held_lock(lock_phase, slope, phases, name)
+    return lock_phase, slope, phases
+
+
+def check_held_lock(lock_phase, slope, phases, name):
+    """Refuse a lock phase that a held run's charges do not support."""
+    if not slope < 0:
+        raise BenchError("the held pump's charge does not fall with the phase in %s" % name)
+    reach = spectrum.lock_phase_reach(lock_phase, phases)
+    if reach > LOCK_REACH:
+        raise BenchError("%s puts the lock phase %.1f ps beyond its phases" % (name, reach * 1e12))
 
 
 def lock_figures(plot, vdd):

@@ -20,7 +20,7 @@ from rastank.spice import SpiceError, run_ngspice
 # PRESETS
 FREE_OFFSET = 0.015        # pump-off run sits this far above the loop bench's vtune guess
 HARMONICS = 3              # reference harmonics printed as vtune ripple parts
-PUMP_CURRENT = "i(v.xchip.vpump_held)"
+PUMP_CURRENT = loop.PUMP_HELD_CURRENT
 
 # TIMING
 # The three IP runs are identical until ss_en rises, as in the loop bench, and all of them run
@@ -36,7 +36,6 @@ FREE_CYCLES = 2            # read before CLOSE_AT
 PRESET_FROM = 2            # first closed cycle read in the preset run, after the pump's first pulses
 PRESET_CYCLES = 6          # whole pairs
 EDGE_MARGIN = 1.5e-9       # beyond refbuf's delay and the tank crossing nearest the edge
-LOCK_REACH = 15e-12        # farthest the lock phase may lie beyond the held run's phases
 AIM_LIMIT = 10e6           # pump-off error beyond which a second pump-off run aims the preset run
 DUTIES = (0.45, 0.55)
 SETTLE_CYCLES = (3, 4)     # before each window, the first counted from ss_en
@@ -378,9 +377,7 @@ def preset_run(corner, vtune, delay, schedule, name):
     if end > t[-1]:
         raise BenchError("%s ends before its read window" % name)
     lock_edges = closed[PRESET_FROM:PRESET_FROM + PRESET_CYCLES]
-    phases = measure.phase_error(lock_edges, falling, 1.0 / loop.F_TARGET)
-    lock_phase, slope = spectrum.lock_phase_fit(phases, spectrum.edge_charges(t, plot[PUMP_CURRENT], lock_edges))
-    check_lock_phase(lock_phase, slope, phases, name)
+    lock_phase, slope, phases = loop.held_lock_phase(t, plot[PUMP_CURRENT], lock_edges, falling, name)
     return {
         "frequency": measure.frequency(t, tank(plot), 0.0, start, end),
         "frequency_open": frequency_open,
@@ -390,19 +387,6 @@ def preset_run(corner, vtune, delay, schedule, name):
         "slope": slope,
         "phase_span": float(np.ptp(phases)),
     }
-
-
-def check_lock_phase(lock_phase, slope, phases, name):
-    """Refuse a lock phase that the held run's charges do not support.
-
-    The pump must source charge into vtune, which speeds the tank, when the tank is late. The
-    detector saturates some 30 ps from lock, so a line through charges far from it says little.
-    """
-    if not slope < 0:
-        raise BenchError("the held pump's charge does not fall with the phase in %s" % name)
-    reach = spectrum.lock_phase_reach(lock_phase, phases)
-    if reach > LOCK_REACH:
-        raise BenchError("%s puts the lock phase %.1f ps beyond its phases" % (name, reach * 1e12))
 
 
 def gain(v_first, f_first, v_second, f_second):
@@ -418,14 +402,11 @@ def gain(v_first, f_first, v_second, f_second):
 def place_reference(delay, first_error, frequency, frequency_next, target):
     """Reference delay that puts the next run's first closed sample `target` after a falling crossing.
 
-    The delay moves by less than half a tank period either way. Note that the tank's phase at the
-    close still follows the reference's timing during its start, when it is small and each kick
-    moves it far: at ss a 7 ps move of the reference moved the tank 17 ps, so a placed run can
-    start well away from its target.
+    Note that the tank's phase at the close still follows the reference's timing during its start,
+    when it is small and each kick moves it far: at ss a 7 ps move of the reference moved the tank
+    17 ps, so a placed run can start well away from its target.
     """
-    period = 1.0 / loop.F_TARGET
-    advance = CLOSE_AT * (frequency_next - frequency) / frequency
-    return delay + (target - first_error - advance + period / 2) % period - period / 2
+    return loop.nearest_reference(delay, first_error, frequency, frequency_next, target, CLOSE_AT)
 
 
 def closed_run(corner, vtune, delay, schedule, name):

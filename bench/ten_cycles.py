@@ -14,7 +14,7 @@ sys.path.insert(0, str(BENCH.parent))
 sys.path.insert(0, str(BENCH))
 
 import loop
-from rastank import measure, spectrum, steps
+from rastank import measure, steps
 from rastank.deck import BenchError, corner_from_env
 from rastank.raw import RawError, read_raw
 from rastank.spice import SpiceError, run_ngspice
@@ -40,12 +40,11 @@ PRESET_CYCLES = 8           # whole pairs from the first closed edge
 LOCK_FROM = 2               # first closed cycle whose pump charge counts
 LOCK_CYCLES = 6             # cycles whose charge gives the lock phase
 EDGE_MARGIN = 1.5e-9        # beyond refbuf's delay and the tank crossing nearest the edge
-LOCK_REACH = 15e-12         # farthest the lock phase may lie beyond the preset run's phases
 BIAS_STOP = 25 * PERIOD     # refbuf alone, whole periods
 SECANT_MIN = 0.02           # smallest vtune move that gives a usable Kvco
 AIM_LIMIT = 10e6            # guess error beyond which a second pump-off run aims the preset run
 IC_TOLERANCE = 1e-4         # first sample against the .ic, V
-PUMP_CURRENT = "i(v.xchip.vpump_held)"
+PUMP_CURRENT = loop.PUMP_HELD_CURRENT
 
 
 def reference_source(delay):
@@ -188,15 +187,8 @@ def edges(plot, vdd):
 
 
 def place_reference(delay, first_error, frequency, frequency_next, target):
-    """Reference delay that puts the next run's first closed sample `target` after a falling crossing.
-
-    The next run starts from the same state at another vtune, so by CLOSE_AT its tank has
-    gained (frequency_next - frequency) * CLOSE_AT cycles and its crossings come that much earlier.
-    The delay moves by less than half a tank period either way, as in the spur bench.
-    """
-    period = 1.0 / loop.F_TARGET
-    advance = CLOSE_AT * (frequency_next - frequency) / frequency
-    return delay + (target - first_error - advance + period / 2) % period - period / 2
+    """Reference delay that puts the next run's first closed sample `target` after a falling crossing."""
+    return loop.nearest_reference(delay, first_error, frequency, frequency_next, target, CLOSE_AT)
 
 
 def open_frequency(t, tank, every_edge):
@@ -234,16 +226,7 @@ def preset_run(corner, vtune, delay, name, bias):
     every_edge = measure.crossings(t, plot["v(xchip.refclk)"], corner.vdd / 2, "rise")
 
     lock_edges = reference[LOCK_FROM:LOCK_FROM + LOCK_CYCLES]
-    phases = measure.phase_error(lock_edges, falling, 1.0 / loop.F_TARGET)
-    charges = spectrum.edge_charges(t, plot[PUMP_CURRENT], lock_edges)
-    lock_phase, slope = spectrum.lock_phase_fit(phases, charges)
-    # The pump must source charge into vtune, which speeds the tank, when the tank is late. The
-    # detector saturates some 30 ps from lock, so a line through charges far from it says little.
-    if not slope < 0:
-        raise BenchError("the held pump's charge does not fall with the phase in %s" % name)
-    reach = spectrum.lock_phase_reach(lock_phase, phases)
-    if reach > LOCK_REACH:
-        raise BenchError("%s puts the lock phase %.1f ps beyond its phases" % (name, reach * 1e12))
+    lock_phase, slope, phases = loop.held_lock_phase(t, plot[PUMP_CURRENT], lock_edges, falling, name)
     return {
         "vtune": vtune,
         "frequency": frequency,

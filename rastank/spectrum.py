@@ -193,14 +193,20 @@ def cycle_charge(t, current, t_from, t_to):
     return float(np.sum(np.diff(times) * (values[1:] + values[:-1])) / 2)
 
 
-def zero_charge_phase(phases, charges):
-    """Phase at which the net charge a cycle crosses zero, by a straight line between the bracketing pair."""
+def phase_charge_pairs(phases, charges, least, what):
+    """Phases and their charges a cycle as flat float arrays, at least `least` finite pairs."""
     phases = np.asarray(phases, dtype=float).ravel()
     charges = np.asarray(charges, dtype=float).ravel()
-    if phases.size != charges.size or phases.size < 2:
-        raise ValueError("need at least two phases, each with one charge")
+    if phases.size != charges.size or phases.size < least:
+        raise ValueError("need at least %s, each with one charge" % what)
     if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(charges))):
         raise ValueError("phases and charges must be finite")
+    return phases, charges
+
+
+def zero_charge_phase(phases, charges):
+    """Phase at which the net charge a cycle crosses zero, by a straight line between the bracketing pair."""
+    phases, charges = phase_charge_pairs(phases, charges, 2, "two phases")
     order = np.argsort(phases)
     phases, charges = phases[order], charges[order]
     if np.any(np.diff(phases) == 0):
@@ -240,12 +246,7 @@ def lock_phase_fit(phases, charges):
     step, so the slope holds even when the phase barely slides. Where the cycles do not bracket
     zero charge, the line is extended to it.
     """
-    phases = np.asarray(phases, dtype=float).ravel()
-    charges = np.asarray(charges, dtype=float).ravel()
-    if phases.size != charges.size or phases.size < 4:
-        raise ValueError("need at least four cycles, each with one charge")
-    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(charges))):
-        raise ValueError("phases and charges must be finite")
+    phases, charges = phase_charge_pairs(phases, charges, 4, "four cycles")
     if np.ptp(phases) == 0:
         raise ValueError("the cycles share one phase")
     if np.ptp(charges) == 0:

@@ -73,11 +73,11 @@ def test_held_deck_moves_only_the_detector_output(tmp_path):
 
 def test_check_lock_phase():
     phases = np.array([-11e-12, -13e-12, -16e-12, -19e-12])
-    spur.check_lock_phase(-2e-12, -0.9e-3, phases, "run")
+    spur.loop.check_held_lock(-2e-12, -0.9e-3, phases, "run")
     with pytest.raises(BenchError):
-        spur.check_lock_phase(-2e-12, 0.9e-3, phases, "run")
+        spur.loop.check_held_lock(-2e-12, 0.9e-3, phases, "run")
     with pytest.raises(BenchError):
-        spur.check_lock_phase(60e-12, -0.2e-3, phases, "run")
+        spur.loop.check_held_lock(60e-12, -0.2e-3, phases, "run")
 
 
 def test_gain_is_the_secant_of_two_readings():
