@@ -73,7 +73,7 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - The CI budget left out fault reruns and the drawn block, and the transistor loop settles in about 1.3 us, over 30 minutes a corner.
      - moderate
      - Lock at every corner rests on the ``compare`` settling run and ``ten_cycles``. The full loop runs at tt in CI and at every corner as a make target.
-     - ``compare`` settling run (row ``lock_corners``, met at tt, ss and ff) and ``ten_cycles`` (rows ``correction_count`` and ``correction_sign``, met at tt, ss and ff in the CI run). CI log with the time of each bench and corner: 31.6 minutes on 8 cores in all, fault reruns 6.2 minutes, against 35. Met.
+     - ``compare`` settling run (row ``lock_corners``, met at tt, ss and ff) and ``ten_cycles`` (rows ``correction_count`` and ``correction_sign``, met at tt, ss and ff in the CI run). CI log with the time of each bench and corner: 26.4 minutes on 8 cores in all, fault reruns 5.3 minutes, against 35 (31.6 and 6.2 in an earlier CI run of the same circuits). Met.
    * - R2-1
      - The trim is set once at handoff. Warming from -40 to 125 C in lock drops the swing from 0.38 to 0.33 V and the gain by 13%, so a loop calibrated at the low end of the residual falls to about 2.9 MHz.
      - serious
@@ -113,7 +113,7 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - The loop spent 20.6 ms a step, 62 minutes for 0.85 us, and CI took 69 minutes.
      - serious
      - The closed run lasts at most 0.35 us from about 10 ps off lock. The oscillator bench runs each temperature in one ngspice run.
-     - CI log with the time of each bench and corner (``tools/bench_times.py``). The oscillator bench takes 2.6 to 3.2 CPU minutes a corner and temperature in CI. The closed loop run is 0.35 us from 7.76 ps off its final phase and locks, and the whole CI run took 31.6 minutes. Met.
+     - CI log with the time of each bench and corner (``tools/bench_times.py``). The oscillator bench takes 2.3 to 2.9 CPU minutes a corner and temperature in CI. The closed loop run is 0.35 us from 7.76 ps off its final phase and locks, and the whole CI run took 26.4 minutes. Met.
    * - R3-6
      - At 5 ps the trapezoidal rule leaves about 5 MHz of frequency error, and halving the step moves it by 3.85 MHz.
      - moderate
@@ -163,7 +163,7 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - 0.35 us at 20.6 ms a step did not fit 25 minutes with the preset run.
      - moderate
      - The ``loop`` bench is budgeted at 30 minutes with its preset runs.
-     - CI log with bench times: the ``loop`` bench took 17.3 CPU minutes with its preset runs in the CI run, inside 30. Met.
+     - CI log with bench times: the ``loop`` bench took 13.8 CPU minutes with its preset runs in the CI run (17.3 in an earlier one), inside 30. Met.
    * - R3-16
      - With ``fired`` 100 to 200 ps beyond a 400 ps zone, 64 quiet cycles bound the helper residual only to 3.9 to 4.7 MHz.
      - moderate

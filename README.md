@@ -15,7 +15,7 @@ Rastank is a 4.000 GHz sub-sampling PLL for SKY130 at 1.8 V that clocks the high
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit c7ada63 (`make test`), whose circuits, benches and model this revision carries unchanged, from the schematic (kit devices with junction areas and estimated wire loads) or from the sampled model with parameters that its bench simulated at the same corner. Nothing is drawn or extracted yet. Jitter is an estimate. Rows that miss stand in `signoff/pending` with their cause.
+Every figure below comes from the CI run on a clean clone of commit 0f399d4 (`make test`), whose circuits, benches and model this revision carries unchanged, from the schematic (kit devices with junction areas and estimated wire loads) or from the sampled model with parameters that its bench simulated at the same corner. Nothing is drawn or extracted yet. Jitter is an estimate. Rows that miss stand in `signoff/pending` with their cause.
 
 ![lock transient](doc/img/lock_transient.png)
 ![tuning curves](doc/img/tuning.png)
@@ -46,7 +46,7 @@ Every figure below comes from the CI run on a clean clone of commit c7ada63 (`ma
 
 Figures in bold miss their limit. The full transistor loop at tt started 7.76 ps from its final phase, was inside 2 ps of it from 0.048 us after `ss_en`, and held its last 25 reference cycles within 0.75 ps with 0.28 ps of drift and 32 oscillator cycles in each, in a closed run of 0.35 us. The reference spur now meets -40 dBc on the schematic at every corner, and sign-off judges it there, but the specification asks for it on the extracted detector and pump, so it stays open in `signoff/pending` until they are drawn. The project's own rows (detector pulse width, net charge and leakage, helper dead zone, flags and leakage, swing thresholds over supply) are in `doc/datasheet.md`.
 
-The CI run took 31.6 minutes on 8 cores (`.ci/run` with an empty HOME, 1898 s), within the 35 minutes aimed at, and ended SIGNOFF OPEN with its three planted faults caught. The rows took 25.2 minutes and the fault reruns 6.2. The `loop` bench took 17.3 minutes of CPU and started 8 minutes into the run, behind the oscillator, model, spur and offset benches. `tools/bench_times.py` prints the time of every bench and corner at the end of `make test`.
+The CI run took 26.4 minutes on 8 cores (`.ci/run` with an empty HOME, 1583 s), within the 35 minutes aimed at, and ended SIGNOFF OPEN with its three planted faults caught. The rows took 20.9 minutes and the fault reruns 5.3. The `loop` bench took 13.8 minutes of CPU and started 7.3 minutes into the run, behind the oscillator, model, spur and offset benches. An earlier CI run of the same circuits on commit c7ada63 printed the same figures and took 31.6 minutes, so bench CPU times vary by about 20% from run to run. `tools/bench_times.py` prints the time of every bench and corner at the end of `make test`.
 
 ## Tools
 

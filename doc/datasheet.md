@@ -1,6 +1,6 @@
 # Rastank datasheet
 
-Rastank is a 4.000 GHz sub-sampling PLL on SKY130 at 1.8 V. The reference is 125 MHz and the ratio is 32. Figures in this sheet come from schematic simulation in ngspice 45 (kit devices with junction areas, estimated wire loads) or from the sampled model with parameters simulated at the same corner, and each table says which. No block is drawn yet, so there is no extracted figure and no area. Unless a table names another run, its figures are from the CI run on a clean clone of commit c7ada63 (`make test`), whose circuits, benches and model this revision carries unchanged.
+Rastank is a 4.000 GHz sub-sampling PLL on SKY130 at 1.8 V. The reference is 125 MHz and the ratio is 32. Figures in this sheet come from schematic simulation in ngspice 45 (kit devices with junction areas, estimated wire loads) or from the sampled model with parameters simulated at the same corner, and each table says which. No block is drawn yet, so there is no extracted figure and no area. Unless a table names another run, its figures are from the CI run on a clean clone of commit 0f399d4 (`make test`), whose circuits, benches and model this revision carries unchanged.
 
 ## Ports of the analog top
 
@@ -73,7 +73,7 @@ The loop is locked when the first error lies at least half the applied step from
 | preset frequency before and after the close, held-pump run | 3.99993, 3.99962 GHz |
 | vtune ripple in lock | 22.1 mV peak to peak |
 | power of the whole IP in lock | 20.67 mW |
-| CPU for the bench, closed-run steps | 17.3 minutes in CI beside the other benches, 15.1 alone in a `signoff sim` run; 89,116 |
+| CPU for the bench, closed-run steps | 13.8 minutes in CI beside the other benches (17.3 in the earlier CI run of c7ada63), 15.1 alone in a `signoff sim` run; 89,116 |
 
 Every figure in this table is from the `loop` bench at tt on the schematic, in the CI run. The final phase sits 3.4 ps before the falling zero crossing. The ripple is larger than before the filter was rescaled, because C2 is now 0.41 pF and the varactor load carries most of the high pole. Power rose from 19.25 mW when the oscillator's varactor bias ladder was lowered fourfold (1.08 mA) for the band-switch stress and the settling.
 

@@ -78,7 +78,7 @@ Note that the sign test compares the two runs with each other, so a static phase
 
 ## Results
 
-Every figure below comes from the schematic, in the CI run on a clean clone of commit c7ada63 (`make test`). CPU time is the bench's own `cpu_min`.
+Every figure below comes from the schematic, in the CI run on a clean clone of commit 0f399d4 (`make test`). CPU time is the bench's own `cpu_min`.
 
 ### compare
 
@@ -97,9 +97,9 @@ Every figure below comes from the schematic, in the CI run on a clean clone of c
 | `phase_overshoot_err_pct` | 1.8 | 3.9 | 4.2 |
 | `freq_settle_err_pct` | 3.8 | 6.9 | 10.9 |
 | `freq_overshoot_err_pct` | 3.4 | 6.6 | 6.2 |
-| CPU, min | 11.9 | 11.4 | 12.8 |
+| CPU, min | 10.3 | 9.9 | 10.8 |
 
-The bench still costs more than its 8 CPU minutes. In the CI run the closed run alone took 6.6 to 7.3 minutes (221 500 steps of 5 ps), the oscillator fit 1.8 to 2.2 and the model's band and tail runs 1.1 to 1.5.
+The bench still costs more than its 8 CPU minutes. In the CI run the closed run alone took 5.4 to 5.8 minutes (221 500 steps of 5 ps), the oscillator fit 1.8 to 2.0 and the model's band and tail runs 1.0 to 1.3.
 
 The earlier runs of this bench, before the model took its Kvco from the fit, read the model's Kvco at ss 16% low from runs of 16 ns, inside the 30 ns that the varactor gate bias takes to settle, and its phase step settled 44% late (design failures, comparison benches).
 
@@ -118,7 +118,7 @@ The earlier runs of this bench, before the model took its Kvco from the fit, rea
 | vtune move, mV | -1.42 / -0.64 | -1.45 / -0.72 | -1.16 / -0.58 |
 | Kvco used, MHz/V | 365 (loop bench's) | 347.7 | 412.1 |
 | lock vtune preset, V | 0.8258 | 0.9625 | 0.7302 |
-| CPU, min | 4.68 | 5.18 | 5.51 |
+| CPU, min | 4.30 | 4.65 | 5.02 |
 
 At tt and ss the two runs' errors move towards each other, so the starts lie either side of the lock. At ff both fall, and the ten cycles' own balance point lies near -8.3 ps, about 4.6 ps below the lock phase that the held-pump run reads from its cycles 2 to 7. The pump's first pulses after `ss_en` (-12 fC at ff), which the held run absorbs and the closed run puts on the filter, are the likely cause (`ten_cycles_lock_phase` in `signoff/pending`). The sign test compares the two runs, and the difference between them is the loop's correction.
 

@@ -62,7 +62,7 @@ Every run is at 125 C, where the off-state leakage into vtune is worst, whatever
 
 ## Results
 
-All figures are from the schematic, in the CI run on a clean clone of commit c7ada63 (`make test`). CPU minutes are the bench's own ngspice children.
+All figures are from the schematic, in the CI run on a clean clone of commit 0f399d4 (`make test`). CPU minutes are the bench's own ngspice children.
 
 ### Reference spur
 
@@ -79,7 +79,7 @@ All figures are from the schematic, in the CI run on a clean clone of commit c7a
 | spur with the pump off (45%, cycles before the close) | -47.09 dBc | -49.14 dBc | -46.35 dBc |
 | tank step at the close, held-pump run | -0.44 MHz | -0.01 MHz | -1.30 MHz |
 | oscillator gain, pump-off secant | 385.7 MHz/V | 347.5 MHz/V | 417.1 MHz/V |
-| CPU | 3.63 min | 4.00 min | 4.32 min |
+| CPU | 3.47 min | 3.72 min | 4.15 min |
 
 ### Static phase error
 
@@ -87,9 +87,9 @@ Each corner ran 20 samples at 125 C, trim code 7, 0.32 V and vtune 0.83 V. The r
 
 | corner | mean | sigma | mean - 3 sigma | mean + 3 sigma | CPU, 20 samples |
 |---|---|---|---|---|---|
-| tt | -3.10 ps | 2.83 ps | -11.59 ps | 5.40 ps | 7.1 min |
-| ss | -0.85 ps | 4.68 ps | -14.89 ps | 13.19 ps | 8.7 min |
-| ff | -6.82 ps | 2.33 ps | -13.81 ps | 0.17 ps | 8.5 min |
+| tt | -3.10 ps | 2.83 ps | -11.59 ps | 5.40 ps | 7.4 min |
+| ss | -0.85 ps | 4.68 ps | -14.89 ps | 13.19 ps | 7.4 min |
+| ff | -6.82 ps | 2.33 ps | -13.81 ps | 0.17 ps | 6.9 min |
 
 ## Misses and open items
 
@@ -101,4 +101,4 @@ Each corner ran 20 samples at 125 C, trim code 7, 0.32 V and vtune 0.83 V. The r
 - The offset bench runs at 125 C only. tt at 27 C and ff at -40 C are not run, so the leakage is the worst case but the detector gain at the cold end is not covered.
 - vtune is held at 0.83 V only. The net charge over 0.5 to 1.3 V (the detector review case on vtune) is not part of this bench.
 - The spur bench leaves out the helper pump and PFD, so their feedthrough and the helper's capacitance on vtune are not in the figure.
-- The spur bench takes 3.6 to 4.3 CPU minutes a corner against the plan's 3.
+- The spur bench takes 3.5 to 4.2 CPU minutes a corner against the plan's 3.
