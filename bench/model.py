@@ -13,10 +13,11 @@ for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import linear, sequencer
-from model.blocks import PLAN_DIVIDER_DELAY_S
+from model import sequencer, worst
+from model.blocks import PLAN_DIVIDER_DELAY_S, RUN_CPU_MIN, measure_codes
 from model.noise import jitter_by_source
-from model.params import measure_params
+from model.params import measure_params, save_params
+from model.plant import Plant
 from model.trim import lock_point
 from rastank.deck import BenchError, corner_from_env
 from rastank.raw import RawError
@@ -24,6 +25,7 @@ from rastank.spice import SpiceError
 
 SEEDS = range(1, 9)          # tank start phase and divider state of each acquisition
 JITTER_CORNERS = ("tt",)
+BANDWIDTH_ROW = (3e6, 6e6)   # the specification's bandwidth, to pick the case with the least margin
 
 
 def jitter_figures(params, corner):
@@ -40,6 +42,88 @@ def jitter_figures(params, corner):
     return figures
 
 
+def lock_cases(params):
+    """Final lock state of every acquisition, then the ramp cases from each distinct lock state."""
+    cases, states, times = [], {}, []
+    figures = {"lock_relocks": 0, "lock_restarts": 0}
+    for seed in SEEDS:
+        plant = Plant(params, seed=seed)
+        run = sequencer.acquire(params, seed=seed, plant=plant)
+        if not math.isfinite(run.lock_time_s):
+            raise BenchError("no lock within the run from seed %d (%s)" % (seed, run.status.events[-3:]))
+        times.append(run.lock_time_s)
+        figures["lock_relocks"] += run.relocks
+        figures["lock_restarts"] += run.restarts
+        case = worst.settled_case(params, run.status, plant, "acquisition %d" % seed)
+        cases.append(case)
+        states.setdefault((case["band"], case["tail"], case["count_error"]), seed)
+    figures["lock_time_us"] = max(times) * 1e6
+    figures["lock_time_min_us"] = min(times) * 1e6
+
+    figures["ramp_runs"] = len(states)
+    figures["ramp_relocks"] = figures["ramp_restarts"] = 0
+    for seed in states.values():
+        try:
+            ramp_cases, run = worst.ramp(params, seed)
+        except ValueError as error:
+            raise BenchError(str(error))
+        for case in ramp_cases:
+            case["source"] = "ramp %d" % seed
+        cases += ramp_cases
+        figures["ramp_relocks"] += run.relocks
+        figures["ramp_restarts"] += run.restarts
+    return cases, figures
+
+
+def extreme_codes(params, cases):
+    """Trim codes of the cases with the least and the largest bandwidth and the largest peaking."""
+    results = worst.evaluate(params, cases)
+    picks = [min(range(len(cases)), key=lambda i: results[i][0]), max(range(len(cases)), key=lambda i: results[i][0]),
+             max(range(len(cases)), key=lambda i: results[i][1])]
+    return {cases[index]["trim"] for index in picks}
+
+
+def bandwidth_figures(params, cases):
+    """Bandwidth and peaking of every acquisition, the ramps' extremes, and the worst of all."""
+    figures = {}
+    results = worst.evaluate(params, cases)
+    bandwidths = [bandwidth for bandwidth, _ in results]
+    peaks = [peaking for _, peaking in results]
+    for index, (case, (bandwidth, peaking)) in enumerate(zip(cases, results)):
+        if case["source"].startswith("acquisition"):
+            seed = case["source"].split()[-1]
+            figures["acquisition%s_trim_code" % seed] = case["trim"]
+            figures["acquisition%s_count_error" % seed] = case["count_error"]
+            figures["acquisition%s_bandwidth_mhz" % seed] = bandwidth / 1e6
+            figures["acquisition%s_peaking_db" % seed] = peaking
+
+    ramp = [index for index, case in enumerate(cases) if case["source"].startswith("ramp")]
+    for label, pick in (("min", min), ("max", max)):
+        index = pick(ramp, key=lambda i: bandwidths[i])
+        figures["ramp_bandwidth_%s_mhz" % label] = bandwidths[index] / 1e6
+        figures["ramp_bandwidth_%s_temp_c" % label] = cases[index]["temp"]
+        figures["ramp_bandwidth_%s_trim_code" % label] = cases[index]["trim"]
+    index = max(ramp, key=lambda i: peaks[i])
+    figures["ramp_peaking_db"] = peaks[index]
+    figures["ramp_peaking_temp_c"] = cases[index]["temp"]
+
+    # the figure the row judges: least margin inside the row, so either end fails it
+    index = worst.least_margin(bandwidths, *BANDWIDTH_ROW)
+    figures["bandwidth_mhz"] = bandwidths[index] / 1e6
+    figures["bandwidth_min_mhz"] = min(bandwidths) / 1e6
+    figures["bandwidth_max_mhz"] = max(bandwidths) / 1e6
+    figures["bandwidth_worst_from_ramp"] = int(cases[index]["source"].startswith("ramp"))
+    figures["bandwidth_worst_seed"] = int(cases[index]["source"].split()[-1])
+    figures["bandwidth_worst_temp_c"] = cases[index]["temp"]
+    figures["bandwidth_worst_trim_code"] = cases[index]["trim"]
+    index = max(range(len(peaks)), key=lambda i: peaks[i])
+    figures["peaking_db"] = peaks[index]
+    figures["peaking_worst_from_ramp"] = int(cases[index]["source"].startswith("ramp"))
+    figures["peaking_worst_seed"] = int(cases[index]["source"].split()[-1])
+    figures["peaking_worst_temp_c"] = cases[index]["temp"]
+    return figures
+
+
 def main():
     corner = corner_from_env()
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -47,12 +131,9 @@ def main():
     figures = dict(measured)
     figures["plan_divider_delay_ps"] = PLAN_DIVIDER_DELAY_S * 1e12
 
-    # locked point and the linear loop
+    # nominal lock point, rounded count
     point = lock_point(params)
-    bandwidth, peaking = linear.bandwidth_peaking(params, point)
     figures.update({
-        "bandwidth_mhz": bandwidth / 1e6,
-        "peaking_db": peaking,
         "lock_trim_code": point.trim,
         "lock_tail_code": point.tail,
         "lock_amp_code": point.amp_code,
@@ -63,21 +144,26 @@ def main():
         "lock_kd_fc_per_ps": point.kd * 1e3,
     })
 
-    # acquisition from reset, several start states
-    times, relocks, restarts = [], 0, 0
-    for seed in SEEDS:
-        run = sequencer.acquire(params, seed=seed)
-        if not math.isfinite(run.lock_time_s):
-            raise BenchError("no lock within the run from seed %d (%s)" % (seed, run.status.events[-3:]))
-        times.append(run.lock_time_s)
-        relocks += run.relocks
-        restarts += run.restarts
-    figures.update({
-        "lock_time_us": max(times) * 1e6,
-        "lock_time_min_us": min(times) * 1e6,
-        "lock_relocks": relocks,
-        "lock_restarts": restarts,
-    })
+    # acquisitions and temperature ramps, then the detector at every trim code they reach
+    # Only the codes of the extreme cases get detector runs, to hold the bench's CPU time; the
+    # rest take the geometric step. Measured gains can move the extremes, so this repeats.
+    cases, ramps = lock_cases(params)
+    for _ in range(3):
+        codes = extreme_codes(params, cases) - set(params.kd_codes)
+        if not codes:
+            break
+        extra = measure_codes(corner, params, codes, measured["load_vtune_v"])
+        params = params.replace(kd_codes={**params.kd_codes, **extra}).check()
+        cases, ramps = lock_cases(params)
+    else:
+        raise BenchError("the extreme lock cases keep moving to trim codes without a detector run")
+    figures["cpu_sspd_codes_min"] = RUN_CPU_MIN.get("sspd_codes", 0.0)
+    for code, value in sorted(params.kd_codes.items()):
+        figures["kd_code%d_fc_per_ps" % code] = value
+    figures.update(ramps)
+    figures.update(bandwidth_figures(params, cases))
+    save_params(params, Path(corner.run_dir) / "params.json")
+    worst.save_cases(cases, Path(corner.run_dir) / "lock_cases.json")
 
     if corner.name in JITTER_CORNERS:
         figures.update(jitter_figures(params, corner))

@@ -574,6 +574,23 @@ def enable_profile(charges, steady_plus, steady_minus):
     return profile
 
 
+def measure_codes(corner, params, codes, vtune):
+    """kd (fC/ps) of further trim codes at the swing and vtune of the detector runs already made."""
+    codes = sorted(set(int(code) for code in codes))
+    if not codes:
+        return {}
+    runs = [("c%d%s" % (code, sign), code, value * SSPD_OFFSET_PS) for code in codes for sign, value in (("p", 1), ("m", -1))]
+    text = _spice(corner, _sspd_deck(corner, params.kd_swing_v, runs, None, vtune, name="sspd_codes"), "sspd_codes")
+    charges = parse_figures(text)
+    result = {}
+    for code in codes:
+        pair = [charges.get("charge_c%d%s" % (code, sign)) for sign in "pm"]
+        if any(value is None or abs(value) > 1e20 for value in pair):
+            raise BenchError("detector charge at trim code %d not measured" % code)
+        result[code] = detector_gain(pair[0], pair[1], SSPD_OFFSET_PS)[0]
+    return result
+
+
 def measure(corner, run_dir=None, tail=None, trim=None, tuning=None, detector=None):
     """LoopParams at the corner from block simulations, and the figures that set them.
 

@@ -35,9 +35,10 @@ def closed_loop(params, point=None):
 
 
 def _response(m, n, c, freqs, t_ref):
-    z = np.exp(2j * np.pi * np.asarray(freqs, dtype=float) * t_ref)
-    identity = np.eye(m.shape[0])
-    return np.array([c @ np.linalg.solve(zk * identity - m, n) for zk in np.atleast_1d(z)])
+    z = np.atleast_1d(np.exp(2j * np.pi * np.asarray(freqs, dtype=float) * t_ref))
+    systems = z[:, None, None] * np.eye(m.shape[0]) - m
+    rhs = np.broadcast_to(n.astype(complex), (z.size, n.size))[..., None]
+    return np.linalg.solve(systems, rhs)[..., 0] @ c
 
 
 def transfer_functions(params, freqs, point=None):
@@ -64,7 +65,7 @@ def bandwidth_peaking(params, point=None):
         return 20 * np.log10(abs(_response(m, n, c, [frequency], params.t_ref)[0]))
 
     grid = np.geomspace(F_LOW, nyquist * 0.999, 600)
-    levels = np.array([gain_db(frequency) for frequency in grid])
+    levels = 20 * np.log10(np.abs(_response(m, n, c, grid, params.t_ref)))
     below = np.flatnonzero(levels < -3.0103)
     if below.size == 0 or below[0] == 0:
         raise ValueError("no -3 dB point below f_ref / 2")

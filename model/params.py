@@ -1,5 +1,7 @@
+import json
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import asdict, dataclass, field, fields, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -61,6 +63,10 @@ class LoopParams:
 
     # swing comparator
     amp_thresholds_v: list = field(default_factory=lambda: geometric(0.28, 0.46, AMP_CODES))
+    amp_threshold_per_k: float = 0.10 / 165           # trips rise about 10% from -40 to 125 C (ampdet bench, tt)
+
+    # loop filter and pump over temperature, plan values
+    r1_per_k: float = 0.18 / 165                      # R1 x0.92 at -40 C to x1.10 at 125 C; kd.R1 held by the bias
 
     # operating point
     temp: float = 27.0
@@ -175,6 +181,15 @@ class LoopParams:
             swing *= 1.0 + self.swing_temp_per_k * (temp - self.temp)
         return swing
 
+    def thresholds_at(self, temp=None):
+        if temp is None:
+            return list(self.amp_thresholds_v)
+        scale = 1.0 + self.amp_threshold_per_k * (temp - self.temp)
+        return [level * scale for level in self.amp_thresholds_v]
+
+    def r1_at(self, temp=None):
+        return self.r1 if temp is None else self.r1 * (1.0 + self.r1_per_k * (temp - self.temp))
+
     def kd_at(self, trim, swing):
         """Detector charge per second of tank timing error (C/s), measured codes first."""
         if trim in self.kd_codes:
@@ -183,6 +198,37 @@ class LoopParams:
 
     def lock_band(self):
         return int(np.argmin([abs(f - self.f_target) for f in self.band_f0]))
+
+
+# PARAMETER FILES
+
+def save_params(params, path):
+    """Write a parameter set as JSON, the form the design review sweeps read back."""
+    data = asdict(params.check())
+    data["kd_codes"] = {str(code): value for code, value in params.kd_codes.items()}
+    Path(path).write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+
+
+def load_params(path):
+    """LoopParams from a file written by save_params; a missing, unknown or garbled entry raises ValueError."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ValueError("cannot read parameters from %s: %s" % (path, error))
+    if not isinstance(data, dict):
+        raise ValueError("%s does not hold a parameter set" % path)
+    names = {item.name for item in fields(LoopParams)}
+    unknown = set(data) - names
+    missing = names - set(data)
+    if unknown or missing:
+        raise ValueError("%s: unknown %s, missing %s" % (path, sorted(unknown), sorted(missing)))
+    try:
+        data["kd_codes"] = {int(code): float(value) for code, value in data["kd_codes"].items()}
+        for name in ("kvco_shape", "swing_shape", "kd_enable"):
+            data[name] = [tuple(float(x) for x in entry) for entry in data[name]]
+    except (AttributeError, TypeError, ValueError) as error:
+        raise ValueError("%s: garbled entry (%s)" % (path, error))
+    return LoopParams(**data).check()
 
 
 def measure_params(corner, run_dir):

@@ -225,7 +225,7 @@ class Plant:
             "fdiv_edges": sorted(edges),
             "fired": fired,
             "slip": slip,
-            "amp_hi": int(swing > p.amp_thresholds_v[c["amp_sel"]]),
+            "amp_hi": int(swing > p.thresholds_at(self.temp)[c["amp_sel"]]),
             "phase_ps": self.phase_s * 1e12,
             "vtune": float(self.state[-1]),
             "ss_en": c["ss_en"],

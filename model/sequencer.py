@@ -156,7 +156,8 @@ class Sequencer:
                 if band not in counts:
                     yield from count_band(band)
             before, past = first_past - 1, first_past
-            band = before if abs(counts[before] - TARGET_COUNT) < abs(counts[past] - TARGET_COUNT) else past
+            # a tie keeps the band above the target, as the logic does
+            band = before if abs(counts[before] - TARGET_COUNT) <= abs(counts[past] - TARGET_COUNT) else past
         self.controls["band"] = band
         s.band = band
         s.count_error = counts[band] - TARGET_COUNT

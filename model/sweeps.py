@@ -2,14 +2,14 @@ import argparse
 import itertools
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from model import linear, sequencer, steps
-from model.params import LoopParams
+from model import linear, sequencer, steps, worst
+from model.params import load_params
 from model.plant import Plant
-from model.blocks import kvco_curve
-from model.trim import LockPoint, amp_reading, count_of, lock_point, trim_code
+from model.trim import LockPoint, amp_reading, choose_tail, count_of, lock_point, trim_code
 
 BANDWIDTH = (3e6, 6e6)
 PEAKING_DB = 1.5
@@ -19,100 +19,27 @@ GAIN_WINDOW = 0.20
 MIM_C2 = 0.4e-12             # the MIM part of C2; the rest is the varactor and wiring load
 
 # CORNER POINTS
-# Figures printed by the model bench (signoff sim build/dev/model.toml model --corner NAME,
-# schematic), copied by hand. The sweeps build their corner parameters from these with the
-# bench's own reductions and simulate nothing themselves.
-CORNER_FIGURES = {
-    "tt": {
-        "f_b0_mhz": 4329.93, "f_b1_mhz": 4223.32, "f_b2_mhz": 4122.95, "f_b3_mhz": 4028.45,
-        "f_b4_mhz": 3940.66, "f_b5_mhz": 3856.91, "f_b6_mhz": 3778.05, "f_b7_mhz": 3703.47,
-        "swing_a0_v": 0.187439, "swing_a1_v": 0.217527, "swing_a2_v": 0.247194, "swing_a3_v": 0.276595,
-        "swing_a4_v": 0.305751, "swing_a5_v": 0.334586, "swing_a6_v": 0.36284, "swing_a7_v": 0.389999,
-        "lock_band": 3.0, "f_lock_band_kvco040_mhz": 3925.15, "vtune_lock_band_kvco040_v": 0.586887,
-        "swing_lock_band_kvco040_v": 0.330851, "f_lock_band_kvco065_mhz": 3978.4,
-        "vtune_lock_band_kvco065_v": 0.743394, "swing_lock_band_kvco065_v": 0.345303,
-        "f_lock_band_kvco090_mhz": 4029.29, "vtune_lock_band_kvco090_v": 0.900463,
-        "swing_lock_band_kvco090_v": 0.36284, "f_lock_band_kvco115_mhz": 4073.99,
-        "vtune_lock_band_kvco115_v": 1.05813, "swing_lock_band_kvco115_v": 0.37667,
-        "f_lock_band_kvco140_mhz": 4117.45, "vtune_lock_band_kvco140_v": 1.21665,
-        "swing_lock_band_kvco140_v": 0.389462, "kd_fc_per_ps": 1.34729, "kd_lock_code": 8.0,
-        "kd_lock_code_fc_per_ps": 1.34729, "kd_code15_fc_per_ps": 2.2446, "swing_v": 0.36284,
-        "trim_ratio": 1.07564, "lock_offset_ps": -2.30311, "r1_kohm": 1.77489, "c1_pf": 269.673,
-        "c2_pf": 2.55639, "load_branch_kohm": 28.1382, "load_branch_pf": 0.954239,
-    },
-    "ss": {
-        "f_b0_mhz": 4312.22, "f_b1_mhz": 4192.33, "f_b2_mhz": 4081.74, "f_b3_mhz": 3977.28,
-        "f_b4_mhz": 3883.79, "f_b5_mhz": 3792.41, "f_b6_mhz": 3707.91, "f_b7_mhz": 3627.48,
-        "swing_a0_v": 0.149439, "swing_a1_v": 0.17825, "swing_a2_v": 0.206496, "swing_a3_v": 0.233172,
-        "swing_a4_v": 0.259208, "swing_a5_v": 0.284731, "swing_a6_v": 0.309964, "swing_a7_v": 0.334812,
-        "lock_band": 3.0, "f_lock_band_kvco040_mhz": 3883.06, "vtune_lock_band_kvco040_v": 0.565457,
-        "swing_lock_band_kvco040_v": 0.303247, "f_lock_band_kvco065_mhz": 3933.26,
-        "vtune_lock_band_kvco065_v": 0.732693, "swing_lock_band_kvco065_v": 0.319499,
-        "f_lock_band_kvco090_mhz": 3980.8, "vtune_lock_band_kvco090_v": 0.900423,
-        "swing_lock_band_kvco090_v": 0.334812, "f_lock_band_kvco115_mhz": 4028.28,
-        "vtune_lock_band_kvco115_v": 1.06907, "swing_lock_band_kvco115_v": 0.358097,
-        "f_lock_band_kvco140_mhz": 4065.84, "vtune_lock_band_kvco140_v": 1.23807,
-        "swing_lock_band_kvco140_v": 0.384959, "kd_fc_per_ps": 0.983469, "kd_lock_code": 8.0,
-        "kd_lock_code_fc_per_ps": 0.983469, "kd_code15_fc_per_ps": 1.3529, "swing_v": 0.334812,
-        "trim_ratio": 1.04661, "lock_offset_ps": -7.96619, "r1_kohm": 2.11012, "c1_pf": 301.346,
-        "c2_pf": 2.15362, "load_branch_kohm": 87.0544, "load_branch_pf": 0.333595,
-    },
-    "ff": {
-        "f_b0_mhz": 4340.54, "f_b1_mhz": 4246.59, "f_b2_mhz": 4156.75, "f_b3_mhz": 4072.53,
-        "f_b4_mhz": 3991.41, "f_b5_mhz": 3915.8, "f_b6_mhz": 3843.32, "f_b7_mhz": 3775.18,
-        "swing_a0_v": 0.213027, "swing_a1_v": 0.244109, "swing_a2_v": 0.274866, "swing_a3_v": 0.305485,
-        "swing_a4_v": 0.335834, "swing_a5_v": 0.366164, "swing_a6_v": 0.395464, "swing_a7_v": 0.423541,
-        "lock_band": 4.0, "f_lock_band_kvco040_mhz": 3895.49, "vtune_lock_band_kvco040_v": 0.609275,
-        "swing_lock_band_kvco040_v": 0.315832, "f_lock_band_kvco065_mhz": 3940.16,
-        "vtune_lock_band_kvco065_v": 0.754548, "swing_lock_band_kvco065_v": 0.323453,
-        "f_lock_band_kvco090_mhz": 3990.68, "vtune_lock_band_kvco090_v": 0.900479,
-        "swing_lock_band_kvco090_v": 0.335837, "f_lock_band_kvco115_mhz": 4040.28,
-        "vtune_lock_band_kvco115_v": 1.04699, "swing_lock_band_kvco115_v": 0.350662,
-        "f_lock_band_kvco140_mhz": 4083.59, "vtune_lock_band_kvco140_v": 1.19407,
-        "swing_lock_band_kvco140_v": 0.364585, "kd_fc_per_ps": 1.3697, "kd_lock_code": 9.0,
-        "kd_lock_code_fc_per_ps": 1.52641, "kd_code15_fc_per_ps": 2.51592, "swing_v": 0.335834,
-        "trim_ratio": 1.09075, "lock_offset_ps": 2.50933, "r1_kohm": 1.49149, "c1_pf": 239.482,
-        "c2_pf": 2.72875, "load_branch_kohm": 16.4661, "load_branch_pf": 1.45295,
-    },
-}
-
-KVCO_LABELS = ("kvco040", "kvco065", "kvco090", "kvco115", "kvco140")
+# Each corner's parameter set and lock cases, as the model bench wrote them in its own run
+# folder (RUN/CORNER/params.json and lock_cases.json). The sweeps simulate nothing themselves.
+CORNERS = ("ss", "tt", "ff")
+RUN = {"dir": None}
 
 
-def params_from_figures(figures):
-    """LoopParams from the model bench's printed figures, as the bench builds them."""
-    band_f0 = [figures["f_b%d_mhz" % band] * 1e6 for band in range(8)]
-    lock_band = int(figures["lock_band"])
-    vtunes = [figures["vtune_lock_band_%s_v" % label] for label in KVCO_LABELS]
-    frequencies = [figures["f_lock_band_%s_mhz" % label] * 1e6 for label in KVCO_LABELS]
-    swings = [figures["swing_lock_band_%s_v" % label] for label in KVCO_LABELS]
-    kvco_lock, shape = kvco_curve(vtunes, frequencies)
-    shift = figures["f_lock_band_kvco090_mhz"] * 1e6 - band_f0[lock_band]
-    band_f0 = [f + shift for f in band_f0]
-    reference = swings[KVCO_LABELS.index("kvco090")]
-    return LoopParams(
-        band_f0=band_f0,
-        kvco=[kvco_lock * (f / band_f0[lock_band]) ** 3 for f in band_f0],
-        kvco_shape=shape,
-        swing_v=[figures["swing_a%d_v" % code] for code in range(8)],
-        swing_shape=sorted((v, a / reference) for v, a in zip(vtunes, swings)),
-        kd_fc_per_ps=figures["kd_fc_per_ps"], kd_swing_v=figures["swing_v"],
-        kd_codes={8: figures["kd_fc_per_ps"], int(figures["kd_lock_code"]): figures["kd_lock_code_fc_per_ps"],
-                  15: figures["kd_code15_fc_per_ps"]},
-        trim_ratio=figures["trim_ratio"], lock_offset_ps=figures["lock_offset_ps"],
-        r1=figures["r1_kohm"] * 1e3, c1=figures["c1_pf"] * 1e-12, c2=figures["c2_pf"] * 1e-12,
-        load_r=figures["load_branch_kohm"] * 1e3, load_c=figures["load_branch_pf"] * 1e-12,
-        temp={"tt": 27.0, "ss": 125.0, "ff": -40.0}[figures["corner"]],
-        vdd={"tt": 1.8, "ss": 1.71, "ff": 1.89}[figures["corner"]],
-        corner=figures["corner"]).check()
+def corner_file(name, file_name):
+    if RUN["dir"] is None:
+        raise ValueError("no model bench run given")
+    path = Path(RUN["dir"]) / name / file_name
+    if not path.is_file():
+        raise ValueError("no %s from the model bench at %s (%s)" % (file_name, name, path))
+    return path
 
 
 def corner_params(name, base=None):
-    if name in CORNER_FIGURES:
-        return params_from_figures(dict(CORNER_FIGURES[name], corner=name))
-    if name == "tt":
-        return base or LoopParams.typical()
-    raise ValueError("no bench figures for corner %s" % name)
+    return load_params(corner_file(name, "params.json"))
+
+
+def corner_cases(name):
+    return worst.load_cases(corner_file(name, "lock_cases.json"))
 
 
 def design_product(params):
@@ -355,18 +282,160 @@ def helper(base):
     return ok
 
 
-SWEEPS = {"dr1": dr1, "dr2": dr2, "dr4": dr4, "dr5": dr5, "dr7": dr7, "helper": helper, "ramp": ramp}
+# POSITION TERM
+
+FIRST_POSITION_TERMS = {-3: 2, -2: 1, -1: 1, 0: 0, 1: -1, 2: -1, 3: -1}
+
+
+def position_cases(params, table):
+    """Bandwidth with the band curves shifted over +-50 MHz and either read of each bracketing band.
+
+    Returns (shift, band, count error, trim, bandwidth) rows.
+    """
+    tail = choose_tail(params)
+    rows = []
+    for shift in np.arange(-50e6, 50.1e6, 5e6):
+        shifted = params.replace(band_f0=[f + shift for f in params.band_f0])
+        counts = [f * 2 * 64 / (shifted.f_ref * shifted.n) - 128 for f in shifted.band_f0]
+        past = next((band for band in range(8) if counts[band] < 0), None)
+        if past is None or past == 0:
+            continue
+        before = past - 1
+        for high, low in itertools.product(*[(math.floor(counts[band]), math.ceil(counts[band])) for band in (before, past)]):
+            band, error = (before, high) if abs(high) <= abs(low) else (past, low)
+            vtune = shifted.vtune_for(band, shifted.f_target)
+            swing = shifted.swing_at(tail, None, vtune)
+            amp = amp_reading(shifted.amp_thresholds_v, swing)
+            term = table[max(min(table), min(max(table), error))]
+            trim = max(0, min(15, trim_code(amp, band, 0) + term))
+            point = LockPoint(band=band, tail=tail, trim=trim, amp_code=amp, count_error=error, vtune=vtune,
+                              swing=swing, kvco=shifted.kvco_at(band, vtune), kd=shifted.kd_at(trim, swing))
+            rows.append((shift, band, error, trim, linear.bandwidth_peaking(shifted, point)[0]))
+    return rows
+
+
+def position(base):
+    print("Position term: band curves shifted over +-50 MHz in 5 MHz steps, both reads of each bracketing band")
+    ok = True
+    for corner in CORNERS:
+        params = corner_params(corner)
+        for label, table in (("reset", None), ("first", FIRST_POSITION_TERMS)):
+            table = table or {error: trim_code(0, 0, error) - trim_code(0, 0, 0) for error in range(-3, 4)}
+            rows = position_cases(params, table)
+            bandwidths = [row[4] for row in rows]
+            flips = len({(row[0], row[1]) for row in rows if
+                         len({other[3] for other in rows if other[:2] == row[:2]}) > 1})
+            print("  %s %-5s table: bandwidth %.2f to %.2f MHz, %d of %d shifts keep one band at two trim codes"
+                  % (corner, label, min(bandwidths) / 1e6, max(bandwidths) / 1e6, flips, len({row[0] for row in rows})))
+            if label == "reset":
+                ok &= report("position %s trim moved by the window phase" % corner, "%d" % flips, "== 0", flips == 0)
+    return ok
+
+
+# PUMP GAIN SCALE
+
+DESIGN_WINDOW = (3.3e6, 5.7e6)
+GAIN_SCALES = np.round(np.arange(0.60, 1.1001, 0.01), 2)
+CANDIDATES = 8
+
+
+def gain_rows(corner_cases_list, scales=GAIN_SCALES):
+    """(scale, least bandwidth, largest bandwidth, largest peaking, margin inside DESIGN_WINDOW) a scale."""
+    rows = []
+    for scale in scales:
+        low, high, peak = math.inf, 0.0, 0.0
+        for params, cases in corner_cases_list:
+            for bandwidth, peaking in worst.evaluate(params, cases, gain_scale=scale):
+                low, high, peak = min(low, bandwidth), max(high, bandwidth), max(peak, peaking)
+        rows.append((float(scale), low, high, peak, min(low - DESIGN_WINDOW[0], DESIGN_WINDOW[1] - high)))
+    return rows
+
+
+def gain(base):
+    """Detector gain scale for the worst bandwidth over every lock case of every corner in 3.3 to 5.7 MHz."""
+    print("Gain: detector gain scaled on the bench's lock cases (every acquisition and the ramps), ss, tt and ff")
+    corners = {}
+    for name in CORNERS:
+        params, cases = corner_params(name), corner_cases(name)
+        results = worst.evaluate(params, cases)
+        order = sorted(range(len(cases)), key=lambda index: results[index][0])
+        peaks = sorted(range(len(cases)), key=lambda index: -results[index][1])
+        # Bandwidth rises with the gain in every case, so the extremes at any scale lie among
+        # the extremes at scale 1; the chosen scale is checked on every case below.
+        picked = sorted(set(order[:CANDIDATES] + order[-CANDIDATES:] + peaks[:CANDIDATES]))
+        corners[name] = (params, cases, [cases[index] for index in picked])
+        print("  %s: %d cases, bandwidth %.2f to %.2f MHz, peaking up to %.2f dB at scale 1"
+              % (name, len(cases), results[order[0]][0] / 1e6, results[order[-1]][0] / 1e6, results[peaks[0]][1]))
+
+    rows = gain_rows([(params, picked) for params, _, picked in corners.values()])
+    for scale, low, high, peak, margin in rows[::5]:
+        print("  scale %.2f   bandwidth %.2f to %.2f MHz   peaking %.2f dB" % (scale, low / 1e6, high / 1e6, peak))
+    scale = max(rows, key=lambda row: row[4])[0]
+    inside = [row[0] for row in rows if row[4] >= 0]
+
+    ok = True
+    low, high, peak = math.inf, 0.0, 0.0
+    for name, (params, cases, _) in corners.items():
+        results = worst.evaluate(params, cases, gain_scale=scale)
+        bandwidths = [bandwidth for bandwidth, _ in results]
+        print("  %s at scale %.2f: bandwidth %.2f to %.2f MHz, peaking up to %.2f dB"
+              % (name, scale, min(bandwidths) / 1e6, max(bandwidths) / 1e6, max(p for _, p in results)))
+        low, high = min(low, min(bandwidths)), max(high, max(bandwidths))
+        peak = max(peak, max(p for _, p in results))
+    best = max(rows, key=lambda row: row[4])
+    report("gain scale with the most margin", "%.2f" % scale, "of the present detector gain", True)
+    report("margin at that scale", "%+.3f MHz" % (best[4] / 1e6), "inside 3.3 to 5.7", best[4] >= 0)
+    report("gain scales inside 3.3 to 5.7 MHz", "%.2f to %.2f" % (min(inside), max(inside)) if inside else "none",
+           "at every corner", bool(inside))
+
+    ok &= report("gain least bandwidth at that scale", "%.2f MHz" % (low / 1e6), ">= 3.3", low >= DESIGN_WINDOW[0])
+    ok &= report("gain largest bandwidth at that scale", "%.2f MHz" % (high / 1e6), "<= 5.7", high <= DESIGN_WINDOW[1])
+    ok &= report("gain largest peaking at that scale", "%.2f dB" % peak, "<= 1.5", peak <= PEAKING_DB)
+
+    # the same with kd.R1 per volt of swing at code 8 equal to tt's at every corner, as a flat pump gives
+    reference = corners["tt"][0].kd_at(8, 1.0) * corners["tt"][0].r1
+    flat = []
+    for name, (params, _, picked) in corners.items():
+        factor = reference / (params.kd_at(8, 1.0) * params.r1)
+        print("  %s: kd.R1 per volt of swing at code 8 is %.3f of tt's" % (name, 1.0 / factor))
+        flat.append((params, picked, factor))
+    rows = []
+    for scale in GAIN_SCALES:
+        least, largest = math.inf, 0.0
+        for params, picked, factor in flat:
+            for bandwidth, _ in worst.evaluate(params, picked, gain_scale=scale * factor):
+                least, largest = min(least, bandwidth), max(largest, bandwidth)
+        rows.append((float(scale), least, largest, min(least - DESIGN_WINDOW[0], DESIGN_WINDOW[1] - largest)))
+    best = max(rows, key=lambda row: row[3])
+    report("flat kd.R1: scale of tt's gain", "%.2f" % best[0], "bandwidth %.2f to %.2f MHz" % (best[1] / 1e6, best[2] / 1e6),
+           True)
+    return ok and bool(inside)
+
+
+SWEEPS = {"dr1": dr1, "gain": gain, "position": position, "dr2": dr2, "dr4": dr4, "dr5": dr5, "dr7": dr7, "helper": helper, "ramp": ramp}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Design review sweeps on the sampled loop model")
     parser.add_argument("sweep", choices=sorted(SWEEPS) + ["all"])
+    parser.add_argument("--run", required=True,
+                        help="the model bench's run folder, holding CORNER/params.json and CORNER/lock_cases.json")
     args = parser.parse_args(argv)
-    base = corner_params("tt") if "tt" in CORNER_FIGURES else LoopParams.typical()
+    RUN["dir"] = args.run
+    try:
+        base = corner_params("tt")
+    except ValueError as error:
+        print("sweeps cannot run: %s" % error)
+        return 1
+    print("corner points from %s" % args.run)
     names = sorted(SWEEPS) if args.sweep == "all" else [args.sweep]
     results = {}
     for name in names:
-        results[name] = SWEEPS[name](base)
+        try:
+            results[name] = SWEEPS[name](base)
+        except ValueError as error:
+            print("%s cannot run: %s" % (name, error))
+            results[name] = False
         print()
     missed = [name for name, ok in results.items() if not ok]
     print("sweeps with a miss: %s" % (", ".join(missed) if missed else "none"))

@@ -13,9 +13,11 @@ TRIM_RATIO = 1.08
 # position term by the band search's last count minus 128.
 SWING_TERMS = [3, 3, 2, 2, 1, 1, 0, 0, 0, -1, -1, -2, -2, -3, -3, -3]
 BAND_TERMS = [0, 0, 0, 0, 0, 0, 0, 0]
-# Kvco falls as vtune rises, so a count below target locks high in the band at low Kvco and
-# takes a positive position term.
-POSITION_TERMS = {-3: 2, -2: 1, -1: 1, 0: 0, 1: -1, 2: -1, 3: -1}
+# Position terms are 0 at reset. A band's count reads either side of its true value with the
+# window phase, and any step in this table then moves the trim by a whole code between two
+# acquisitions of the same band. In lock the swing rises with vtune while Kvco falls, and the
+# swing reread already follows most of the product.
+POSITION_TERMS = {-3: 0, -2: 0, -1: 0, 0: 0, 1: 0, 2: 0, 3: 0}
 
 
 def swing_terms(thresholds, ratio=TRIM_RATIO, target=SWING_TARGET):

@@ -110,13 +110,13 @@ module rastank_ctrl (
     logic [4:0] term_addr;
     logic [3:0] terms [0:31];               // 0-15 swing, 16-23 band, 24-30 position -3..+3
 
-    // trim terms at reset, signed
+    // trim terms at reset, signed; position terms stay 0 so the count's window phase cannot move the trim
     function automatic logic [3:0] term_reset(input int index);
         case (index)
             0, 1:               term_reset = 4'd3;
-            2, 3, 24:           term_reset = 4'd2;
-            4, 5, 25, 26:       term_reset = 4'd1;
-            9, 10, 28, 29, 30:  term_reset = 4'hF;
+            2, 3:               term_reset = 4'd2;
+            4, 5:               term_reset = 4'd1;
+            9, 10:              term_reset = 4'hF;
             11, 12:             term_reset = 4'hE;
             13, 14, 15:         term_reset = 4'hD;
             default:            term_reset = 4'd0;

@@ -1,10 +1,13 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from model.blocks import (KICK, admittance, check_start, detector_gain, enable_profile, fit_filter, fit_load,
                           helper_figures, kvco_curve, load_admittance, tank_figures)
 from rastank.deck import BenchError
-from model.trim import POSITION_TERMS, SWING_TERMS, amp_reading, count_of, swing_terms
+from model.trim import POSITION_TERMS, SWING_TERMS, amp_reading, count_of, swing_terms, trim_code
 from model.params import LoopParams
 
 
@@ -205,10 +208,20 @@ def test_helper_figures_reject_missing_or_garbled_values():
 
 # POSITION TERMS
 
-def test_position_terms_follow_a_falling_kvco():
-    params = LoopParams.typical()
-    assert params.kvco_at(3, 1.2) < params.kvco_at(3, 0.6)
-    # a count below target locks higher in the band, where Kvco is lower, so its term is larger
-    errors = sorted(POSITION_TERMS)
-    assert all(POSITION_TERMS[low] >= POSITION_TERMS[high] for low, high in zip(errors, errors[1:]))
-    assert POSITION_TERMS[-3] > 0 > POSITION_TERMS[3]
+def test_window_phase_cannot_move_the_trim():
+    # a band whose count lies between two integers reads either one, by the window's phase
+    for amp in (0, 6, 15):
+        for band in (0, 3, 7):
+            codes = {trim_code(amp, band, error) for error in range(-4, 5)}
+            assert len(codes) == 1
+    assert trim_code(6, 3, -1) == trim_code(6, 3, 0) == trim_code(6, 3, 1)
+    assert trim_code(2, 3, 0) > trim_code(12, 3, 0)
+
+
+def test_position_terms_match_the_logic_reset_values():
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "rastank_ctrl.sv").read_text()
+    body = text[text.index("function automatic logic [3:0] term_reset"):text.index("endfunction")]
+    listed = {int(number) for line in body.splitlines() if ":" in line and "default" not in line
+              for number in re.findall(r"\d+", line.split(":")[0])}
+    assert not listed & set(range(24, 31))
+    assert set(POSITION_TERMS.values()) == {0}
