@@ -20,6 +20,8 @@ from rastank.spice import SpiceError, run_ngspice
 # PRESETS
 FREE_OFFSET = 0.015        # pump-off run sits this far above the loop bench's vtune guess
 HARMONICS = 3              # reference harmonics printed as vtune ripple parts
+LINES = 4                  # tank lines at multiples of the logic clock, 62.5 to 250 MHz
+LINE_FIT = 24              # multiples fitted together, as far as the reference's twelfth harmonic
 PUMP_CURRENT = loop.PUMP_HELD_CURRENT
 
 # TIMING
@@ -39,8 +41,8 @@ EDGE_MARGIN = 1.5e-9       # beyond refbuf's delay and the tank crossing nearest
 AIM_LIMIT = 10e6           # pump-off error beyond which a second pump-off run aims the preset run
 DUTIES = (0.45, 0.55)
 SETTLE_CYCLES = (3, 4)     # before each window, the first counted from ss_en
-# The swing detector is clocked at half the reference rate, so even windows keep its
-# 62.5 MHz sideband out of the 125 MHz fit and out of the drift.
+# Lines are read at multiples of the logic clock, half the reference rate, so every window
+# holds whole periods of it.
 WINDOW_CYCLES = 4
 INPUT_DUTIES = (0.38, 0.50, 0.62)
 PERIOD_REF = 1.0 / loop.F_REF
@@ -69,7 +71,8 @@ xmn41 vss clk vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435
 SPURTOP = """.subckt spurtop %s
 xbias vdd ivco icml1 icml2 ihelp vdd vss bias
 xref refin refclk refclkb vdd vss refbuf
-xlclk refclk lclk lclkb vdd vss tspc2
+xlbuf refclk lclk_clk vdd vss clkbuf
+xlclk lclk_clk lclk lclkb vdd vss tspc2
 xvco vcop vcon vtune b0 b1 b2 a0 a1 a2 ivco vdd vss vco
 xadc vcop vcon clkp clkn icml1 vdd vss cml2cmos
 xdbuf vcop vcon dclk dclkb icml2 vdd vss cml2cmos
@@ -125,7 +128,12 @@ def control_lines(corner):
     return code_sources(levels, corner.vdd)
 
 
-def run_deck(corner, name, text, stop):
+KLU_OPTIONS = ".options method=trap klu"
+RETRIES = []               # decks that KLU aborted and that ran again without it
+ALTERNATION = {}           # half the largest refclk edge difference between divider states, by run
+
+
+def simulate_once(corner, name, text, stop):
     path = corner.run_dir / ("%s.sp" % name)
     path.write_text(text)
     log = run_ngspice(path, corner.run_dir, timeout_s=3600)
@@ -134,6 +142,18 @@ def run_deck(corner, name, text, stop):
     if plot["time"][-1] < stop * (1 - 1e-6):
         raise BenchError("%s stopped at %.3g s of %.3g s" % (name, plot["time"][-1], stop))
     return plot
+
+
+def run_deck(corner, name, text, stop):
+    """One deck, run again without KLU where KLU aborts it or stops it early."""
+    try:
+        return simulate_once(corner, name, text, stop)
+    except (SpiceError, RawError, BenchError) as error:
+        if KLU_OPTIONS not in text:
+            raise
+        print("%s: %s, run again without KLU" % (name, error), file=sys.stderr)
+    RETRIES.append(name)
+    return simulate_once(corner, name + "_noklu", text.replace(KLU_OPTIONS, ".options method=trap"), stop)
 
 
 def first_closed_cycle(delay):
@@ -157,7 +177,8 @@ def segments(delay):
 # for each refclk duty and the shift of the rising edge, and then the shift of every edge
 # after each step of the closed run, so that refclk keeps its rising edges on one grid.
 
-def buffer_run(corner, pwls, stop, name):
+def buffer_run(corner, pwls, stop, name, states=None):
+    """refclk and lclk of each copy; `states` starts each copy's logic clock divider in one state."""
     lines = []
     for index, pwl in enumerate(pwls):
         lines += [
@@ -165,11 +186,15 @@ def buffer_run(corner, pwls, stop, name):
             "rref%d src%d in%d 50" % (index, index, index),
             "cpad%d in%d 0 2p" % (index, index),
             "xref%d in%d clk%d clkb%d vdd 0 refbuf" % (index, index, index, index),
-            "xlclk%d clk%d lclk%d lclkb%d vdd 0 tspc2" % (index, index, index, index),
+            "xlbuf%d clk%d lclk_clk%d vdd 0 clkbuf" % (index, index, index),
+            "xlclk%d lclk_clk%d lclk%d lclkb%d vdd 0 tspc2" % (index, index, index, index),
             "xtrack%d track%d clk%d clkb%d vdd sspd_clock_load" % (index, index, index, index),
             "cw%d clk%d 0 52f" % (index, index),
             "cwb%d clkb%d 0 30f" % (index, index),
         ]
+        if states is not None:
+            # the divider's output latch node, our own cell's
+            lines.append(".ic v(xlclk%d.o)=%g" % (index, corner.vdd * states[index]))
     text = """Rastank reference buffer duty, corner %(corner)s
 .include %(header)s
 .include %(netlist)s
@@ -196,9 +221,10 @@ write %(name)s.raw %(saves)s
 .end
 """ % {"corner": corner.name, "header": corner.header, "netlist": corner.netlist, "vdd": corner.vdd,
        "lines": "\n".join(lines), "stop": stop, "name": name,
-       "saves": " ".join("v(clk%d)" % index for index in range(len(pwls)))}
+       "saves": " ".join("v(clk%d) v(lclk%d)" % (index, index) for index in range(len(pwls)))}
     plot = run_deck(corner, name, text, stop)
-    return plot["time"], [plot["v(clk%d)" % index] for index in range(len(pwls))]
+    return (plot["time"], [plot["v(clk%d)" % index] for index in range(len(pwls))],
+            [plot["v(lclk%d)" % index] for index in range(len(pwls))])
 
 
 def calibrate_reference(corner, delay):
@@ -206,7 +232,7 @@ def calibrate_reference(corner, delay):
     first = first_closed_cycle(delay)
     stop = delay + (first + WINDOW_CYCLES + 1.5) * PERIOD_REF
     pwls = [reference_pwl(delay, stop, {-1: (duty, 0.0)}) for duty in INPUT_DUTIES]
-    t, clocks = buffer_run(corner, pwls, stop, "duty")
+    t, clocks, _ = buffer_run(corner, pwls, stop, "duty")
     duties, shifts = [], []
     for duty, clock in zip(INPUT_DUTIES, clocks):
         rising = measure.crossings(t, clock, corner.vdd / 2, "rise")
@@ -217,7 +243,8 @@ def calibrate_reference(corner, delay):
         rising = rising[:WINDOW_CYCLES + 1]
         falls = np.array([falling[falling > edge][0] for edge in rising[:-1]])
         duties.append(float(np.mean(falls - rising[:-1])) / PERIOD_REF)
-        shifts.append(float(np.mean(rising - delay) % PERIOD_REF))
+        # an even count of edges, so that an alternation between cycles averages out
+        shifts.append(float(np.mean(rising[:-1] - delay) % PERIOD_REF))
     duties, shifts = np.array(duties), np.array(shifts)
     if np.any(np.diff(duties) <= 0):
         raise BenchError("refclk duty does not rise with refin duty: %s" % duties)
@@ -235,12 +262,17 @@ def on_grid(corner, delay, schedule, last, name):
     """The schedule with the shift of every closed cycle up to `last` corrected, so that refclk's
     rising edges stay on one grid, from a run of the buffer alone."""
     stop = delay + (last + 0.5) * PERIOD_REF
-    t, (clock,) = buffer_run(corner, [reference_pwl(delay, stop, schedule)], stop, name)
-    rising = measure.crossings(t, clock, corner.vdd / 2, "rise")
+    pwl = reference_pwl(delay, stop, schedule)
+    t, clocks, logic = buffer_run(corner, [pwl, pwl], stop, name, states=(0, 1))
+    if abs(logic[0][-1] - logic[1][-1]) < corner.vdd / 2:
+        raise BenchError("%s: the logic clock dividers did not run in opposite states" % name)
     first = first_closed_cycle(delay)
     grid = delay + np.arange(first - 1, last + 1) * PERIOD_REF
-    edges = np.array([rising[np.argmin(np.abs(rising - point))] for point in grid])
-    offsets = edges - grid
+    both = []
+    for clock in clocks:
+        rising = measure.crossings(t, clock, corner.vdd / 2, "rise")
+        both.append(np.array([rising[np.argmin(np.abs(rising - point))] for point in grid]) - grid)
+    offsets, ALTERNATION[name] = state_mean(*both)
     if np.any(np.abs(offsets - offsets[0]) > 0.3 * PERIOD_REF):
         raise BenchError("refclk edges of the duty steps do not follow refin")
     schedule = dict(schedule)
@@ -249,6 +281,20 @@ def on_grid(corner, delay, schedule, last, name):
             duty, shift = schedule[cycle]
             schedule[cycle] = (duty, shift - (offset - offsets[0]))
     return schedule
+
+
+def state_mean(offsets, other):
+    """Edge offsets as the mean of the two divider states, and half their largest difference.
+
+    The logic clock's divider can load refclk differently in its two states, so that the edges
+    alternate from cycle to cycle in opposite senses. The mean keeps the buffer's drag after a
+    duty step, which an average over neighbouring cycles would blur.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    other = np.asarray(other, dtype=float)
+    if offsets.shape != other.shape or offsets.ndim != 1 or offsets.size == 0:
+        raise ValueError("both states need one offset a cycle")
+    return 0.5 * (offsets + other), 0.5 * float(np.max(np.abs(offsets - other)))
 
 
 def closed_schedule(corner, delay, settings):
@@ -334,6 +380,34 @@ write %(name)s.raw
 
 def tank(plot):
     return plot["v(xchip.vcop)"] - plot["v(xchip.vcon)"]
+
+
+def tank_lines(t, v, t_from, t_to):
+    """The larger sideband at each multiple of half the reference rate, 1 to LINES, in dBc."""
+    sidebands = spectrum.tank_sidebands(t, v, loop.F_REF / 2, t_from, t_to, harmonics=LINE_FIT)
+    return np.maximum(sidebands["upper_dbc"], sidebands["lower_dbc"])[:LINES]
+
+
+def line_name(multiple):
+    """Offset of a line in MHz as a name, 62.5 MHz as 62m5."""
+    offset = multiple * loop.F_REF / 2 / 1e6
+    whole = int(offset)
+    return "%dm%d" % (whole, round((offset - whole) * 10)) if offset != whole else "%dm" % whole
+
+
+def worst_line(lines):
+    """(duty, multiple, dBc) of the largest line over every duty, ties to the lower duty and multiple."""
+    best = None
+    for duty in sorted(lines):
+        values = np.asarray(lines[duty], dtype=float)
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise ValueError("lines at duty %s are missing or not finite" % duty)
+        for index, value in enumerate(values):
+            if best is None or value > best[2]:
+                best = (duty, index + 1, float(value))
+    if best is None:
+        raise ValueError("no lines")
+    return best
 
 
 def free_window(reference):
@@ -435,6 +509,7 @@ def closed_run(corner, vtune, delay, schedule, name):
         errors = measure.phase_error(edges, falling_tank, 1.0 / loop.F_TARGET)
         results[duty] = {
             "sidebands": spectrum.tank_sidebands(t, tank(plot), loop.F_REF, t_from, t_to, harmonics=HARMONICS),
+            "lines": tank_lines(t, tank(plot), t_from, t_to),
             "ripple": spectrum.harmonic_amplitudes(t, plot["v(xchip.vtune)"], loop.F_REF, t_from, t_to, HARMONICS),
             "duty": float(np.mean((falls - edges[:-1]) / np.diff(edges))),
             "frequency": measure.frequency(t, tank(plot), 0.0, t_from, t_to),
@@ -480,13 +555,13 @@ def main():
     # CLOSED LOOP, ONE WINDOW A DUTY
     schedule = closed_schedule(corner, delay, settings)
     results, steps = closed_run(corner, v_lock, delay, schedule, "closed")
-    spurs = {duty: result["sidebands"]["spur_dbc"] for duty, result in results.items()}
 
     # FIGURES
-    worst_duty, worst_spur = measure.worst(spurs, "max")
+    worst_duty, worst_multiple, worst_spur = worst_line({duty: result["lines"] for duty, result in results.items()})
     figures.update({
         "ref_spur_dbc": worst_spur,
         "worst_duty_pct": results[worst_duty]["duty"] * 100,
+        "worst_line_mhz": worst_multiple * loop.F_REF / 2 / 1e6,
         "window_drift_ps": max(abs(result["drift"]) for result in results.values()),
         "kvco_mhz_per_v": kvco / 1e6,
         "vtune_preset_v": v_lock,
@@ -502,10 +577,14 @@ def main():
         "pm_pump_off_dbc": pump_off["pm_dbc"],
         "am_pump_off_dbc": pump_off["am_dbc"],
     })
+    for multiple in range(1, LINES + 1):
+        figures["line_%s_dbc" % line_name(multiple)] = max(result["lines"][multiple - 1] for result in results.values())
     for duty, result in results.items():
         label = "d%d" % round(duty * 100)
         sidebands = result["sidebands"]
         figures["spur_%s_dbc" % label] = sidebands["spur_dbc"]
+        for multiple in range(1, LINES + 1):
+            figures["line_%s_%s_dbc" % (label, line_name(multiple))] = result["lines"][multiple - 1]
         figures["pm_%s_dbc" % label] = sidebands["pm_dbc"]
         figures["am_%s_dbc" % label] = sidebands["am_dbc"]
         for k in range(1, HARMONICS + 1):
@@ -521,6 +600,9 @@ def main():
         figures["edge_shift_%s_ps" % label] = result["edge_shift"] * 1e12
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["closed_steps"] = steps
+    figures["klu_retries"] = len(RETRIES)
+    for name, value in ALTERNATION.items():
+        figures["alternation_%s_ps" % name] = value * 1e12
     figures["cpu_min"] = ((end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)) / 60.0
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))

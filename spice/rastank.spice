@@ -2,7 +2,8 @@
 * BIAS AND REFERENCE
 xbias en ivco icml1 icml2 ihelp vdd vss bias
 xref refin refclk refclkb vdd vss refbuf
-xlclk refclk lclk lclkb vdd vss tspc2
+xlbuf refclk lclk_clk vdd vss clkbuf $ the divider's two states load refclk unequally
+xlclk lclk_clk lclk lclkb vdd vss tspc2
 
 * OSCILLATOR AND BUFFERS
 xvco vcop vcon vtune b0 b1 b2 a0 a1 a2 ivco vdd vss vco
