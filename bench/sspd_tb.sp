@@ -1,4 +1,4 @@
-Sub-sampling detector and pump: pulse width, detector gain, net charge over vtune, trim and supply current
+Sub-sampling detector and pump: pulse width, detector gain, net charge over vtune, trim, settling and supply current
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/sspd.spice
 .param vdd=1.8
@@ -21,8 +21,11 @@ vref ref 0 pulse(0 {vdd} 1n 40p 40p 3.96n 8n)
 vrefb refb 0 pulse({vdd} 0 1n 40p 40p 3.96n 8n)
 rref ref refclk 100
 rrefb refb refclkb 100
-* clk2g rises 250 ps after each refclk edge
-vclk2g clk 0 pulse(0 {vdd} 0.25n 40p 40p 0.21n 0.5n)
+* clk2g rises 250 ps after each refclk edge. The settling runs gate two of its edges off after
+* the measured edge, so their pulse comes 1 ns later and shows the charge of a settled pump.
+vclk2g clkraw 0 pulse(0 {vdd} 0.25n 40p 40p 0.21n 0.5n)
+vgap gap 0 pwl(0 1 100n 1)
+bclk2g clk 0 v = v(clkraw)*v(gap)
 rclk2g clk clk2g 100
 
 * CONTROLS
@@ -39,9 +42,9 @@ rt3 trim3 t3 1k
 
 xsspd vcop vcon refclk refclkb clk2g ss_en t0 t1 t2 t3 vtune vdd 0 sspd
 
-* Start the floating hold nodes and the common-mode reference near their running levels,
-* to avoid a start-up transient of about 200 ns.
-.ic v(xsspd.holdp)=0.9 v(xsspd.holdn)=0.9 v(xsspd.holdp_dummy)=0.9 v(xsspd.holdn_dummy)=0.9 v(xsspd.vcm)=0.95
+* The dummy hold nodes float in the operating point, so they start near their running level.
+* vcm and the main hold nodes take theirs from the operating point.
+.ic v(xsspd.holdp_dummy)=0.4 v(xsspd.holdn_dummy)=0.4
 
 .control
 set num_threads=1
@@ -53,15 +56,16 @@ let rail = @vdd[dc]
 let half = rail/2
 
 * RUN LIST
-* name, offset in ps, trim code, ss_en, tank amplitude, vtune
+* name, offset in ps, trim code, ss_en, tank amplitude, vtune, late pulse
 * The zin runs hold the tank at rest, so both hold nodes sit at vcm and only the pump's own
 * net charge is left.
-set names   = ( m20 m10 z00 p10 p20 c0m c0p c7m c7p c15m c15p off zin05 zin07 zin09 zin11 zin13 )
-set offsets = ( -20 -10 0 10 20 -10 10 -10 10 -10 10 20 0 0 0 0 0 )
-set codes   = ( 8 8 8 8 8 0 0 7 7 15 15 8 8 8 8 8 8 )
-set enables = ( 1 1 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 )
-set amps    = ( 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0 0 0 0 0 )
-set vtunes  = ( 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.5 0.7 0.9 1.1 1.3 )
+set names   = ( m20 m10 z00 p10 p20 c0m c0p c7m c7p c15m c15p off zin05 zin07 zin09 zin11 zin13 lm10 lp10 )
+set offsets = ( -20 -10 0 10 20 -10 10 -10 10 -10 10 20 0 0 0 0 0 -10 10 )
+set codes   = ( 8 8 8 8 8 0 0 7 7 15 15 8 8 8 8 8 8 8 8 )
+set enables = ( 1 1 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 )
+set amps    = ( 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0 0 0 0 0 0.36 0.36 )
+set vtunes  = ( 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.5 0.7 0.9 1.1 1.3 0.9 0.9 )
+set lates   = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 )
 
 let index = 0
 foreach name $names
@@ -71,6 +75,12 @@ foreach name $names
   let enable = $enables[$&item]
   let amp = $amps[$&item]
   let level = $vtunes[$&item]
+  let late = $lates[$&item]
+  if late > 0
+    alter @vgap[pwl] = [ 0 1 25.1n 1 25.11n 0 26.1n 0 26.11n 1 100n 1 ]
+  else
+    alter @vgap[pwl] = [ 0 1 100n 1 ]
+  end
   alter vtune dc = $&level
   let phase_p = 151.2 - 1.44*offset
   let phase_n = phase_p + 180
@@ -86,11 +96,10 @@ foreach name $names
   alter vt3 dc = $&bit3
   let enable_v = rail*enable
   alter ven dc = $&enable_v
-  * The dump follower settles in about six reference cycles, so the ninth is measured,
-  * from 1 ns before its edge.
-  tran 5p 72.1n 0 5p
+  * The fourth reference cycle is measured, from 1 ns before its edge.
+  tran 5p 32.1n 0 5p
   let charge = 1e30
-  meas tran charge integ i(vtune) from=64.02n to=72.02n
+  meas tran charge integ i(vtune) from=24.02n to=32.02n
   if charge > 1e29
     set failed = 1
   end
@@ -98,11 +107,11 @@ foreach name $names
   set q_$name = $&charge_fc
   if index = 2
     let width = 1e30
-    meas tran width trig v(xsspd.pulse) val=$&half rise=8 targ v(xsspd.pulse) val=$&half fall=8
+    meas tran width trig v(xsspd.pulse) val=$&half rise=3 targ v(xsspd.pulse) val=$&half fall=3
     let supply = 1e30
-    meas tran supply avg i(vdd) from=64.02n to=72.02n
+    meas tran supply avg i(vdd) from=24.02n to=32.02n
     let previous = 1e30
-    meas tran previous integ i(vtune) from=56.02n to=64.02n
+    meas tran previous integ i(vtune) from=16.02n to=24.02n
     if width > 1e29 or supply > 1e29 or previous > 1e29
       set failed = 1
     end
@@ -140,6 +149,7 @@ let ratio0 = gain0/gain8
 let ratio7 = gain7/gain8
 let ratio15 = gain15/gain8
 let power = $supply_current*rail*1e-3
+let settled = 100*($q_p10 - $q_m10)/($q_lp10 - $q_lm10)
 let net = vector(5)
 let net[0] = $q_zin05
 let net[1] = $q_zin07
@@ -169,7 +179,10 @@ echo "gain_fc_per_ps_code15 = $&gain15"
 echo "gain_ratio_code0_to_8 = $&ratio0"
 echo "gain_ratio_code7_to_8 = $&ratio7"
 echo "gain_ratio_code15_to_8 = $&ratio15"
-echo "settling_fc_cycle8_to_9 = $settle"
+echo "settling_fc_cycle3_to_4 = $settle"
+echo "charge_fc_late_pulse_m10ps = $q_lm10"
+echo "charge_fc_late_pulse_p10ps = $q_lp10"
+echo "settling_pct = $&settled"
 echo "supply_current_ua = $supply_current"
 echo "supply_power_mw = $&power"
 .endc

@@ -1,36 +1,56 @@
 .subckt sspd vcop vcon refclk refclkb clk2g ss_en t0 t1 t2 t3 vtune vdd vss
-* SAMPLING CLOCKS
-xinv_trackn track refclk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one stage, so the sample follows the refclk edge closely
-xinv_trackp track refclk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinv_dummyn track_dummy refclkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv_dummyp track_dummy refclkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * COMMON-MODE REFERENCE
-* The samplers move vcm by tens of mV when the tank and the reference start. A divider of
-* about 10 kOhm lets it recover in about 10 ns, where 90 kOhm took about 0.3 us and pulled the tank.
-xrcm_top vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=8.5 $ vcm near 0.95 V, 93 uA
-xrcm_bot vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=9.5
+* vcm sits one switch threshold below vmid, which takes the threshold's corner spread out of the
+* point on the clock edge where the switches turn off.
+xrmid_top vdd vmid vss sky130_fd_pr__res_high_po w=0.35 l=30 $ vmid at half the supply, 60 kOhm in all
+xrmid_bot vmid vss vss sky130_fd_pr__res_high_po w=0.35 l=30
+xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xmcm vdd vmid vcm vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=4 ad=10.88 as=10.88 pd=76.45 ps=76.45 $ replica of the switches' threshold
+xmcm_sink vcm ng vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=2 ad=7.83 as=7.83 pd=55.16 ps=55.16 $ 48 uA, so vcm also falls back within about 10 ns
 xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ holds vcm against the sampler kick
 
+* SAMPLING CLOCKS
+* The switches take the reference directly, through a short poly resistor whose delay sets the
+* sample a few ps after the refclk edge, to match the hold nodes' lag. Each sampler's compensation
+* devices take the other clock, so their charge cancels the switch's own.
+xrgate refclkb track vss sky130_fd_pr__res_high_po w=12.5 l=1.4 $ about 70 Ohm, a few ps of delay into the switch gates
+xrgate_dummy refclk track_dummy vss sky130_fd_pr__res_high_po w=12.5 l=1.4
+cw_track track vss 6f $ estimated wiring
+cw_track_dummy track_dummy vss 6f $ estimated wiring
+
 * MAIN SAMPLER
-xccp vcop acp sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48 $ coupling cap, sets tank load and divider ratio
-xrbp acp vcm vss sky130_fd_pr__res_high_po w=0.69 l=9 $ about 5 kOhm clears the previous sample within one track phase
-xmsp acp track holdp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low Vt, vcm leaves only 0.85 V of gate drive
-xchp holdp vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ hold cap 100 fF
-xccn vcon acn sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
-xrbn acn vcm vss sky130_fd_pr__res_high_po w=0.69 l=9
-xmsn acn track holdn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xchn holdn vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+xccp vcop acp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF, coupling ratio about 0.55 onto the pair gate
+xrbp acp vcm vss sky130_fd_pr__res_high_po w=0.69 l=5.4 $ about 3 kOhm, resets the coupled node within the 4 ns track phase
+xmsp acp track holdp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87 $ low Vt and wide, tracking pole well above 4 GHz at ss
+xmscp holdp track_dummy holdp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half the switch, cancels its channel charge
+cw_acp acp vss 5f $ estimated wiring
+cw_holdp holdp vss 5f $ estimated wiring
+xccn vcon acn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrbn acn vcm vss sky130_fd_pr__res_high_po w=0.69 l=5.4
+xmsn acn track holdn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
+xmscn holdn track_dummy holdn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+cw_acn acn vss 5f $ estimated wiring
+cw_holdn holdn vss 5f $ estimated wiring
 
 * DUMMY SAMPLER
-xccp_dummy vcop acp_dummy sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
-xrbp_dummy acp_dummy vcm vss sky130_fd_pr__res_high_po w=0.69 l=9
-xmsp_dummy acp_dummy track_dummy holdp_dummy vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xchp_dummy holdp_dummy vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
-xccn_dummy vcon acn_dummy sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
-xrbn_dummy acn_dummy vcm vss sky130_fd_pr__res_high_po w=0.69 l=9
-xmsn_dummy acn_dummy track_dummy holdn_dummy vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xchn_dummy holdn_dummy vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+xccp_dummy vcop acp_dummy sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrbp_dummy acp_dummy vcm vss sky130_fd_pr__res_high_po w=0.69 l=5.4
+xmsp_dummy acp_dummy track_dummy holdp_dummy vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
+xmscp_dummy holdp_dummy track holdp_dummy vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+cw_acp_dummy acp_dummy vss 5f $ estimated wiring
+cw_holdp_dummy holdp_dummy vss 5f $ estimated wiring
+xccn_dummy vcon acn_dummy sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrbn_dummy acn_dummy vcm vss sky130_fd_pr__res_high_po w=0.69 l=5.4
+xmsn_dummy acn_dummy track_dummy holdn_dummy vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
+xmscn_dummy holdn_dummy track holdn_dummy vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+cw_acn_dummy acn_dummy vss 5f $ estimated wiring
+cw_holdn_dummy holdn_dummy vss 5f $ estimated wiring
+xmtail_dummy tailsw_dummy pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45 $ the dummy hold nodes carry the same pair and tail, so both samplers load the tank alike
+xmtail_en_dummy tail_dummy ss_enb tailsw_dummy vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpp_dummy dp_dummy holdp_dummy tail_dummy tail_dummy sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+xmpn_dummy dn_dummy holdn_dummy tail_dummy tail_dummy sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+xmdp_dummy dp_dummy dp_dummy vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn_dummy dn_dummy dn_dummy vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PULSER CLOCK
 xinv_ck1n ckb clk2g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -81,109 +101,140 @@ xmff3_p4 qb3 ff3_y vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.43
 xmff3_n4 qb3 ck ff3_c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmff3_n5 ff3_c ff3_y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* The last stage takes qb3, so q4 comes straight from its output stage and both
-* pulse edges pass the NOR alone. This keeps the width at two clk2g periods.
-xmff4_p1 ff4_a qb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_q3n q3 qb3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinv_q3p q3 qb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xmff4_p1 ff4_a q3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmff4_p2 ff4_x ck ff4_a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmff4_n1 ff4_x qb3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmff4_n1 ff4_x q3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmff4_p3 ff4_y ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmff4_n2 ff4_y ff4_x ff4_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmff4_n3 ff4_b ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmff4_p4 q4 ff4_y vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmff4_n4 q4 ck ff4_c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmff4_p4 qb4 ff4_y vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmff4_n4 qb4 ck ff4_c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmff4_n5 ff4_c ff4_y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* The last stage takes qb4, so q5 comes straight from its output stage and both
+* pulse edges pass the NOR alone. This keeps the width at two clk2g periods.
+xmff5_p1 ff5_a qb4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmff5_p2 ff5_x ck ff5_a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmff5_n1 ff5_x qb4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmff5_p3 ff5_y ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmff5_n2 ff5_y ff5_x ff5_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmff5_n3 ff5_b ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmff5_p4 q5 ff5_y vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmff5_n4 q5 ck ff5_c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmff5_n5 ff5_c ff5_y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * PULSE DECODE
-xmnor_p1 nor_a qb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnor_p2 pulse q4 nor_a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnor_n1 pulse qb2 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08
-xmnor_n2 pulse q4 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08
+* The inverter on q5 drives nothing. It matches the load that q3's inverter puts on qb3, so both
+* pulse edges see the same delay.
+xinv_q5n q5_load q5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinv_q5p q5_load q5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnor_p1 nor_a qb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnor_p2 pulse q5 nor_a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnor_n1 pulse qb3 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08
+xmnor_n2 pulse q5 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08
 xinv_pulsen pulse_b pulse vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08
 xinv_pulsep pulse_b pulse vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
+* PUMP ENABLE AND TRIM INVERTERS
+xinv_ss_enn ss_enb ss_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_ss_enp ss_enb ss_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_t0n t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_t0p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_t1n t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_t1p t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_t2n t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_t2p t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_t3n t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_t3p t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * CONSTANT-GM BIAS
-xmb1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmb2 pg ng nr vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=4.35 as=4.35 pd=31.45 ps=31.45 $ four times mb1 for gm = 1/R
+xmb1 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87 $ well on source, gm*R1 holds within about 1.3% over corner and temperature
+xmb2 ng pg pr pr sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61 $ four times mb1, well on its own source
 * Four segments of exactly the geometry of R1 in the filter, heads included, so gm*R1 holds over
 * the resistor corner and temperature.
-xrbias1 nr nr1 vss sky130_fd_pr__res_high_po w=1.41 l=6.5 $ 1.78 kOhm each, 7.1 kOhm in all
+xrbias1 vdd nr1 vss sky130_fd_pr__res_high_po w=1.41 l=6.5
 xrbias2 nr1 nr2 vss sky130_fd_pr__res_high_po w=1.41 l=6.5
 xrbias3 nr2 nr3 vss sky130_fd_pr__res_high_po w=1.41 l=6.5
-xrbias4 nr3 vss vss sky130_fd_pr__res_high_po w=1.41 l=6.5
-xmb3 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
-xmb4 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xrbias4 nr3 pr vss sky130_fd_pr__res_high_po w=1.41 l=6.5
+xmb3 ng ng vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=3.045 as=3.045 pd=21.87 ps=21.87 $ sized so every device on ng keeps the first cut currents
+xmb4 pg ng vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=3.045 as=3.045 pd=21.87 ps=21.87
 
 * START-UP
-xmsu1 su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up, l=20 has no valid ss model bin
+xmsu1 su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, l=20 has no valid ss model bin
 xmsu2 su ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsu3 pg su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmsu3 pg su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INPUT PAIR
-xmtail tail ng tailsw vss sky130_fd_pr__nfet_01v8 w=22 l=1 nf=2 ad=4.785 as=4.785 pd=33.87 ps=33.87 $ 3.67 times mb1, sets the detector gain
-xmtail_en tailsw ss_en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pump current off with ss_en low, so nothing is steered into dump while the detector is idle
-xminp dp holdp tail vss sky130_fd_pr__nfet_01v8 w=11 l=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ same current density as mb1, so gm tracks 1/R
-xminn dn holdn tail vss sky130_fd_pr__nfet_01v8 w=11 l=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
-
-* TRIM INVERTERS
-xinv_t2n t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinv_t2p t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xinv_t3n t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinv_t3p t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmtail tailsw pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45 $ 2.5 times mb1, 24 uA a branch
+xmtail_en tail ss_enb tailsw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pump current off with ss_en low
+xmpp dp holdp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45 $ same current density as mb1, so gm tracks 1/R; well on the tail removes body effect
+xmpn dn holdn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
 
 * FIRST MIRROR, HOLDP SIDE
-xm1p_in dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4.62 l=0.25 ad=1.34 as=1.34 pd=9.82 ps=9.82 $ t2 switches off in2 for a gain of 1.36
-xm1p_in2 dp g1p_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.407 l=0.25 ad=0.408 as=0.408 pd=3.394 ps=3.394
-xm1p_s2a g1p_2 t2b dp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm1p_s2b g1p_2 t2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm1p_out mp dp vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.25 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ base ratio 0.84
-xm1p_out0 mp g1p_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.33 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ t0 adds 8%, longer to offset the narrow-width gain
-xm1p_s0a g1p_0 t0 dp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm1p_s0b g1p_0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm1p_out1 mp g1p_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ t1 adds 16.6%
-xm1p_s1a g1p_1 t1 dp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm1p_s1b g1p_1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm1p_in dp dp vss vss sky130_fd_pr__nfet_01v8 w=2.941 l=0.5 ad=0.8529 as=0.8529 pd=6.462 ps=6.462 $ diode with t2 off, the first mirror is the only one on this side
+xm1p_in2 dp g1p_2 vss vss sky130_fd_pr__nfet_01v8 w=1.059 l=0.5 ad=0.3071 as=0.3071 pd=2.698 ps=2.698 $ t2 switches it off for a gain of 1.36
+xm1p_s2a g1p_2 t2b dp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_s2b g1p_2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_out psnk dp vss vss sky130_fd_pr__nfet_01v8 w=1.49 l=0.5 ad=0.4321 as=0.4321 pd=3.56 ps=3.56 $ base ratio at code 8 with out3, sets the detector gain
+xm1p_out3 psnk g1p_3 vss vss sky130_fd_pr__nfet_01v8 w=1.268 l=0.5 ad=0.3677 as=0.3677 pd=3.116 ps=3.116 $ t3 adds 0.851 of the base, a gain of 1.851
+xm1p_s3a g1p_3 t3 dp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_s3b g1p_3 t3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_out0 psnk g1p_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.762 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t0 adds 8%, longer where the width would fall under 0.42
+xm1p_s0a g1p_0 t0 dp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_s0b g1p_0 t0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_out1 psnk g1p_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.849 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t1 adds 16.6%
+xm1p_s1a g1p_1 t1 dp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_s1b g1p_1 t1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_out03 psnk g1p_03 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.073 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t0 with t3 adds 8% of out3, so the steps multiply
+xm1p_s03a g1p_03 t0 g1p_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_s03b g1p_03 t0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_out13 psnk g1p_13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.9996 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t1 with t3 adds 16.6% of out3
+xm1p_s13a g1p_13 t1 g1p_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_s13b g1p_13 t1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * FIRST MIRROR, HOLDN SIDE
-xm1n_in dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=4.62 l=0.25 ad=1.34 as=1.34 pd=9.82 ps=9.82
-xm1n_in2 dn g1n_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.407 l=0.25 ad=0.408 as=0.408 pd=3.394 ps=3.394
-xm1n_s2a g1n_2 t2b dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm1n_s2b g1n_2 t2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm1n_out mn dn vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.25 ad=1.462 as=1.462 pd=10.66 ps=10.66
-xm1n_out0 mn g1n_0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.33 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm1n_s0a g1n_0 t0 dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm1n_s0b g1n_0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm1n_out1 mn g1n_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm1n_s1a g1n_1 t1 dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm1n_s1b g1n_1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm1n_in dn dn vss vss sky130_fd_pr__nfet_01v8 w=2.941 l=0.5 ad=0.8529 as=0.8529 pd=6.462 ps=6.462
+xm1n_in2 dn g1n_2 vss vss sky130_fd_pr__nfet_01v8 w=1.059 l=0.5 ad=0.3071 as=0.3071 pd=2.698 ps=2.698
+xm1n_s2a g1n_2 t2b dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_s2b g1n_2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_out nsnk dn vss vss sky130_fd_pr__nfet_01v8 w=1.49 l=0.5 ad=0.4321 as=0.4321 pd=3.56 ps=3.56
+xm1n_out3 nsnk g1n_3 vss vss sky130_fd_pr__nfet_01v8 w=1.268 l=0.5 ad=0.3677 as=0.3677 pd=3.116 ps=3.116
+xm1n_s3a g1n_3 t3 dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_s3b g1n_3 t3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_out0 nsnk g1n_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.762 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_s0a g1n_0 t0 dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_s0b g1n_0 t0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_out1 nsnk g1n_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.849 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_s1a g1n_1 t1 dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_s1b g1n_1 t1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_out03 nsnk g1n_03 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.073 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_s03a g1n_03 t0 g1n_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_s03b g1n_03 t0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_out13 nsnk g1n_13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.9996 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_s13a g1n_13 t1 g1n_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_s13b g1n_13 t1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CASCODE BIAS
-xmcb_nsrc vcn pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA, a quarter of mb3
-xmcb_n vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak diode, leaves 0.15 to 0.3 V across the NMOS mirror outputs
-xmcb_psnk vcp ng vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2 uA, a quarter of mb1
-xmcb_p vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak diode, leaves 0.18 to 0.25 V across the PMOS mirror outputs
+xmcb_nsrc vcn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcb_n vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode, leaves about 0.6 V across the NMOS mirror outputs
+xmcb_psnk vcp ng vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmcb_p vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode, wide-swing bias of the source mirror
 
-* SECOND MIRROR, HOLDP SIDE
-xm2p_in mp mp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ short, so mp settles within the 1 ns before the pulse with t3 on
-xm2p_out p3s mp vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.25 ad=1.247 as=1.247 pd=9.18 ps=9.18 $ base ratio 1.43, for the detector gain that keeps the crossover with R1 of 1.78 kOhm
-xm2p_out3 p3s g2p_3 vss vss sky130_fd_pr__nfet_01v8 w=4.12 l=0.25 ad=1.195 as=1.195 pd=8.82 ps=8.82 $ t3 adds 0.96 of the base ratio
-xm2p_s3a g2p_3 t3 mp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm2p_s3b g2p_3 t3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm2p_cas p3 vcn p3s vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as mn_cas, so both mirror outputs see the same drain voltage
-
-* SECOND MIRROR, HOLDN SIDE
-xm2n_in mn mn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm2n_out nsink mn vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.25 ad=1.247 as=1.247 pd=9.18 ps=9.18
-xm2n_out3 nsink g2n_3 vss vss sky130_fd_pr__nfet_01v8 w=4.12 l=0.25 ad=1.195 as=1.195 pd=8.82 ps=8.82
-xm2n_s3a g2n_3 t3 mn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm2n_s3b g2n_3 t3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm2n_cas out vcn nsink vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ holds the sink current flat over vtune
-
-* OUTPUT SOURCE
-* Wide-swing cascode. The mirror gate is taken from the top of the input stack, so both lower devices sit at the same drain voltage.
-xm3_in p3m p3 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ wide, so the stack leaves vtune room up to 1.3 V at 1.71 V
-xm3_inc p3 vcp p3m vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide, little Vdsat on top of the mirror
-xm3_out p3o p3 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xm3_outc out vcp p3o vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ holds the source current flat over vtune
+* CASCODES AND SOURCE MIRROR
+* The holdp side sinks from the output through its own mirror alone. The holdn side sources
+* into it through a wide-swing PMOS mirror, so a positive sample sources current into vtune.
+xmcas_p out vcn psnk vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as mcas_n, so both mirror outputs see the same drain voltage
+xmcas_n pd vcn nsnk vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3_in p3m pd vdd vdd sky130_fd_pr__pfet_01v8 w=10.3 l=0.3 ad=2.987 as=2.987 pd=21.18 ps=21.18 $ wide, so the stack leaves vtune room up to 1.3 V at 1.71 V
+xm3_inc pd vcp p3m vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide, little Vdsat on top of the mirror
+xm3_out p3o pd vdd vdd sky130_fd_pr__pfet_01v8 w=10.3 l=0.3 ad=2.987 as=2.987 pd=21.18 ps=21.18
+xm3_outc out vcp p3o vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+cw_pulse pulse vss 5f $ estimated wiring
+cw_pulse_b pulse_b vss 5f $ estimated wiring
+cw_ck ck vss 5f $ estimated wiring
 
 * STEERING
 xmon_n out pulse vtune vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
