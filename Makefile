@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/rastank.toml
 BLOCK_BENCHES := $(patsubst bench/%_tb.sp,%,$(wildcard bench/*_tb.sp))
 
-.PHONY: all deps check signoff test loop stages loop-corners blocks model-sweeps clean
+.PHONY: all deps check signoff test loop stages loop-corners offset-population blocks model-sweeps clean
 
 all: test
 
@@ -43,17 +43,31 @@ stages: deps
 	    cat build/stages/$$stage/figures.txt; \
 	done
 
-# TRANSISTOR LOOP AT THE SLOW AND FAST CORNERS (over an hour each)
+# TRANSISTOR LOOP AT THE SLOW AND FAST CORNERS (15 to 22 CPU minutes each; signoff run covers them too)
 loop-corners: deps
 	signoff sim $(CONFIG) loop --corner ss
 	signoff sim $(CONFIG) loop --corner ff
 
+# STATIC PHASE ERROR OVER 100 MISMATCH SAMPLES AT TT AND SS (about 55 and 30 CPU minutes)
+# A corner that misses the row still gets its figures; a sample without one fails the summary.
+OFFSET_JOBS ?= 4
+offset-population: deps
+	status=0; for corner in tt ss; do \
+	    signoff sim $(CONFIG) offset --corner $$corner --samples 100 -j $(OFFSET_JOBS) \
+	        --out build/offset-population/$$corner || status=1; \
+	done; \
+	$(PYTHON) bench/offset.py --population build/offset-population/tt build/offset-population/ss || exit 1; \
+	exit $$status
+
 # DESIGN REVIEW SWEEPS ON THE SAMPLED MODEL
-MODEL_SWEEPS := dr1 dr2 dr4 dr5 dr7 helper ramp
+# Corner points come from the model bench's run folder (CORNER/params.json), by default the one
+# that make test leaves; MODEL_RUN can name another folder holding ss, tt and ff.
+MODEL_RUN ?= build/signoff/rastank/spec/model
+MODEL_SWEEPS := dr1 dr2 dr4 dr5 dr7 gain position helper ramp
 model-sweeps: deps
 	mkdir -p build/model
 	status=0; for sweep in $(MODEL_SWEEPS); do \
-	    OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m model.sweeps $$sweep > build/model/$$sweep.txt || status=1; \
+	    OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m model.sweeps $$sweep --run $(MODEL_RUN) > build/model/$$sweep.txt || status=1; \
 	    cat build/model/$$sweep.txt; \
 	done; exit $$status
 

@@ -23,9 +23,18 @@ TRIM = 8
 AMP_SEL = 7
 VTUNE = 0.83               # first guess, refined by the open-loop runs
 KVCO = 365e6               # band 3 at tt, from the oscillator bench
+SECANT_MIN = 0.02          # smallest vtune move between the open-loop runs that gives a usable Kvco
+AIM_LIMIT = 5e6            # guess error beyond which a second pump-off run aims the held-pump run
+
+# Lock vtune and Kvco of band 3 at each corner, from closed runs of this bench (schematic, first
+# detector). They only aim the guess run, which then puts the held-pump run within about a MHz of
+# the target, so that its phase slides little and its lock phase holds. A value gone stale costs
+# one more pump-off run (AIM_LIMIT). Other corners start from VTUNE and KVCO.
+VTUNE_CORNERS = {"tt": 0.826, "ss": 0.963, "ff": 0.730}
+KVCO_CORNERS = {"tt": 365e6, "ss": 342e6, "ff": 412e6}
 KICK = 1e-3                # tank start, each side
 LOCK_PHASE = -5.5e-12      # where the loop settles at tt, from the tank's falling zero crossing
-PHASE_STEP = 10e-12        # first closed sample after LOCK_PHASE
+PHASE_STEP = 10e-12        # first closed sample after the lock phase
 F_REF = 125e6
 RATIO = 32
 F_TARGET = F_REF * RATIO
@@ -36,7 +45,8 @@ F_TARGET = F_REF * RATIO
 # cycle after CLOSE_AT with the pump off, while the oscillator is still within about 0.15 MHz of
 # its settled frequency. The preset run raises ss_en at CLOSE_AT with the pump output held,
 # because the detector's tail, which ss_en switches on, slows the tank by about 0.3 MHz at tt.
-# Most of that step settles within 40 ns, so the preset is read after it.
+# Most of that step settles within 40 ns, so the preset is read after it. The closed run lasts
+# 0.40 us, so that a loop that settles in 0.15 us still holds 30 cycles against the 25 of the test.
 REF_DELAY = 2e-9
 CLOSE_AT = 95.5e-9
 GUESS_FROM = 65e-9
@@ -45,8 +55,10 @@ GUESS_STOP = 105e-9
 PRESET_FROM = CLOSE_AT + 40e-9
 PRESET_CYCLES = 6
 PRESET_STOP = PRESET_FROM + (PRESET_CYCLES + 1.5) / F_REF
-LOOP_TIME = 0.35e-6
+LOOP_TIME = 0.40e-6
 IC_TOLERANCE = 1e-3        # vtune at time zero against its .ic
+OP_ATTEMPTS = 3            # runs from vtune 0.3 mV apart while the operating point fails
+OP_NUDGE = 3e-4
 MAX_STEP = 5e-12           # fifty steps an oscillator cycle, the same in every run
 
 # LOCK TEST
@@ -79,6 +91,7 @@ PUMP = "xsspd"
 PUMP_OUTPUT = 11           # vtune, after the instance name and ten other ports
 PUMP_HELD_CURRENT = "i(v.xchip.vpump_held)"
 LOCK_REACH = 15e-12        # farthest a held run's lock phase may lie beyond its sampled phases
+AIM_SPAN = 10e-12          # largest phase slide across a held run's fit that still aims a closed run
 
 TOP_PORTS = ("refin clkp clkn fdiv lclk fired slip amp_hi en ss_en help_en preset "
              "b0 b1 b2 a0 a1 a2 t0 t1 t2 t3 s0 s1 s2 s3 vdd vss")
@@ -123,7 +136,8 @@ def with_pump_held(top, vtune):
     return "\n".join(lines) + "\n"
 
 
-def write_deck(corner, stage, vtune, ref_delay, stop, closed, name, helper=True, pump_held=False):
+def write_deck(corner, stage, vtune, ref_delay, stop, closed, name, helper=True, pump_held=False,
+               saves=(), klu=False):
     swaps = STAGES[stage]
     top = swap_cells((ROOT / "spice" / "rastank.spice").read_text(), swaps)
     if not helper:
@@ -170,10 +184,10 @@ cw_clkn clkn 0 40f
 * its running current, and the tank then takes tens of ns to recover.
 .ic v(xchip.vtune)=%(vtune)g v(xchip.xlpf.nz)=%(vtune)g v(xchip.vcop)=%(vp)g v(xchip.vcon)=%(vn)g
 
-.options method=trap
+.options method=trap%(klu)s
 .control
 set num_threads=1
-save v(xchip.refclk) v(xchip.vcop) v(xchip.vcon) v(xchip.vtune) i(vdd) v(fdiv) v(clkp) v(clkn)
+save %(saves)sv(xchip.refclk) v(xchip.vcop) v(xchip.vcon) v(xchip.vtune) i(vdd) v(fdiv) v(clkp) v(clkn)
 tran 1p %(stop)g 0 %(step)g
 write %(name)s.raw
 .endc
@@ -185,15 +199,30 @@ write %(name)s.raw
         "vtune": vtune, "vp": corner.vdd + KICK, "vn": corner.vdd - KICK,
         "stop": stop, "step": MAX_STEP,
         "close": CLOSE_AT, "close_end": CLOSE_AT + 100e-12, "ss_en": corner.vdd if closed else 0.0,
+        "klu": " klu" if klu else "", "saves": "".join("%s " % vector for vector in saves),
     }
     path = corner.run_dir / ("%s.sp" % name)
     path.write_text(deck)
     return path
 
 
-def simulate(corner, stage, vtune, ref_delay, stop, closed, name, helper=True, pump_held=False):
-    deck = write_deck(corner, stage, vtune, ref_delay, stop, closed, name, helper, pump_held)
-    log = run_ngspice(deck, corner.run_dir, timeout_s=4 * 3600)
+def simulate(corner, stage, vtune, ref_delay, stop, closed, name, helper=True, pump_held=False,
+             saves=(), klu=False):
+    """One run and the vtune it started from.
+
+    At ff the operating point of the whole IP has failed at one vtune and converged 10 mV
+    either side, so a run whose operating point fails is repeated from a vtune 0.3 mV higher.
+    """
+    for attempt in range(OP_ATTEMPTS):
+        deck = write_deck(corner, stage, vtune, ref_delay, stop, closed, name, helper, pump_held, saves, klu)
+        try:
+            log = run_ngspice(deck, corner.run_dir, timeout_s=4 * 3600)
+            break
+        except SpiceError as error:
+            if "op failed" not in str(error) or attempt == OP_ATTEMPTS - 1:
+                raise
+            print("%s: operating point failed at vtune %.6g V" % (name, vtune), file=sys.stderr)
+            vtune += OP_NUDGE
     (corner.run_dir / ("%s.log" % name)).write_text(log)
     plot = read_raw(corner.run_dir / ("%s.raw" % name))[0]
     if plot["time"][-1] < stop * (1 - 1e-6):
@@ -203,7 +232,7 @@ def simulate(corner, stage, vtune, ref_delay, stop, closed, name, helper=True, p
     start = plot["v(xchip.vtune)"][0]
     if abs(start - vtune) > IC_TOLERANCE:
         raise BenchError("%s started with vtune at %.4f V against its initial condition of %.4f V" % (name, start, vtune))
-    return plot
+    return plot, vtune
 
 
 def edges(plot, vdd):
@@ -232,12 +261,15 @@ def read_window(reference, t_from, cycles):
 
 
 def open_loop(corner, stage, vtune, ref_delay, name, stop, read_from, cycles, pump_held):
-    """Tank frequency over a read window, and the error of the first edge after CLOSE_AT.
+    """Tank frequency over a read window, the frequency over the last GUESS_CYCLES before CLOSE_AT,
+    and the error of the first edge after CLOSE_AT.
 
     With `pump_held` ss_en rises at CLOSE_AT and the pump drives a held source, otherwise the
-    pump stays off. The third value is the frequency over the last GUESS_CYCLES before CLOSE_AT.
+    pump stays off. A held run also fits its lock phase to the cycles of the read window.
     """
-    plot = simulate(corner, stage, vtune, ref_delay, stop, pump_held, name, helper=False, pump_held=pump_held)
+    saves = (PUMP_HELD_CURRENT,) if pump_held else ()
+    plot, vtune = simulate(corner, stage, vtune, ref_delay, stop, pump_held, name, helper=False,
+                           pump_held=pump_held, saves=saves, klu=True)
     t = plot["time"]
     reference, falling, _ = edges(plot, corner.vdd)
     if reference.size == 0:
@@ -250,25 +282,58 @@ def open_loop(corner, stage, vtune, ref_delay, name, stop, read_from, cycles, pu
     frequency = measure.frequency(t, tank, 0.0, start, end)
 
     open_edges = every_edge[every_edge < CLOSE_AT - 0.5 / F_REF][-(GUESS_CYCLES + 1):]
-    frequency_open = measure.frequency(t, tank, 0.0, *read_window(open_edges, 0.0, GUESS_CYCLES))
-    first_error = measure.phase_error(reference[:1], falling, 1.0 / frequency)[0]
-    return frequency, first_error, frequency_open
+    result = {
+        "vtune": vtune,
+        "frequency": frequency,
+        "frequency_open": measure.frequency(t, tank, 0.0, *read_window(open_edges, 0.0, GUESS_CYCLES)),
+        "first_error": measure.phase_error(reference[:1], falling, 1.0 / frequency)[0],
+    }
+    if pump_held:
+        lock_edges = every_edge[every_edge >= read_from][1:cycles + 1]
+        result.update(aim_phase(t, plot[PUMP_HELD_CURRENT], lock_edges, falling, name))
+    return result
 
 
-def place_reference(delay, first_error, frequency, frequency_next, target):
-    """Reference delay that puts the next run's first closed sample `target` after a falling crossing.
+def aim_phase(t, current, lock_edges, falling, name):
+    """The held run's lock phase where its fit holds and its phase slid at most AIM_SPAN, else LOCK_PHASE.
 
-    The next run starts from the same state at another vtune, so by CLOSE_AT its tank has
-    gained (frequency_next - frequency) * CLOSE_AT cycles and its crossings come that much earlier.
+    A held run that slides far reads a lock phase several ps away from where the closed loop
+    settles, and the detector's saturation can leave no fit at all. The closed run is then
+    aimed at the typical lock phase, and the lock test still judges it.
     """
-    period = 1.0 / F_TARGET
-    advance = CLOSE_AT * (frequency_next - frequency) / frequency
-    return delay + (target - first_error - advance) % period
+    current = np.asarray(current, dtype=float)
+    if current.shape != np.shape(t) or not np.all(np.isfinite(current)):
+        raise ValueError("the pump current of %s is garbled" % name)
+    phases = measure.phase_error(lock_edges, falling, 1.0 / F_TARGET)
+    span = float(np.ptp(phases))
+    try:
+        lock_phase, slope, _ = held_lock_phase(t, current, lock_edges, falling, name)
+    except (BenchError, ValueError) as error:
+        print("%s: no lock phase, %s" % (name, error), file=sys.stderr)
+        lock_phase, slope = float("nan"), float("nan")
+    fitted = bool(np.isfinite(lock_phase)) and span <= AIM_SPAN
+    return {"lock_phase": lock_phase, "slope": slope, "phase_span": span,
+            "aim": lock_phase if fitted else LOCK_PHASE, "aimed": fitted}
+
+
+def secant_kvco(vtune_first, frequency_first, vtune_second, frequency_second, kvco=KVCO):
+    """Oscillator gain from two pump-off readings, or `kvco` where they lie too close in vtune."""
+    if abs(vtune_second - vtune_first) < SECANT_MIN:
+        return kvco
+    kvco = (frequency_second - frequency_first) / (vtune_second - vtune_first)
+    if not 0.3 * KVCO < kvco < 3 * KVCO:
+        raise BenchError("the open-loop runs give a Kvco of %.3g Hz/V" % kvco)
+    return kvco
 
 
 def nearest_reference(delay, first_error, frequency, frequency_next, target, close_at):
-    """place_reference for a run that closes at `close_at`, moving the delay by less than half a
-    tank period either way."""
+    """Reference delay that puts the next run's first closed sample `target` after a falling crossing.
+
+    The next run starts from the same state at another vtune, so by `close_at` its tank has
+    gained (frequency_next - frequency) * close_at cycles and its crossings come that much earlier.
+    The delay moves by less than half a tank period either way, because the samplers kick the
+    starting tank at every reference edge and its phase at the close partly follows the reference.
+    """
     period = 1.0 / F_TARGET
     advance = close_at * (frequency_next - frequency) / frequency
     return delay + (target - first_error - advance + period / 2) % period - period / 2
@@ -344,27 +409,51 @@ def main():
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # PRESET VTUNE AND REFERENCE PHASE
-    # Two open-loop runs put the oscillator on 4.000 GHz. The second samples from the lock phase
-    # with ss_en high, so the samplers, pulser and pump load and kick the tank as in lock.
-    frequency, first_error, _ = open_loop(corner, args.stage, VTUNE, REF_DELAY, "preset_guess",
-                                          GUESS_STOP, GUESS_FROM, GUESS_CYCLES, False)
-    vtune = VTUNE - (frequency - F_TARGET) / KVCO
-    delay = place_reference(REF_DELAY, first_error, frequency, F_TARGET, LOCK_PHASE)
-    frequency_set, first_error, frequency_open = open_loop(corner, args.stage, vtune, delay, "preset",
-                                                           PRESET_STOP, PRESET_FROM, PRESET_CYCLES, True)
-    vtune_loop = vtune - (frequency_set - F_TARGET) / KVCO
-    delay = place_reference(delay, first_error, frequency_set, F_TARGET, LOCK_PHASE + PHASE_STEP)
+    # Open-loop runs put the oscillator on 4.000 GHz. The held-pump run samples from the lock phase
+    # with ss_en high, so the samplers, pulser and pump load and kick the tank as in lock, and
+    # its held pump's charge gives the corner's own lock phase. They solve with KLU, and each
+    # run's stop time is checked.
+    vtune_guess = VTUNE_CORNERS.get(corner.name, VTUNE)
+    kvco = KVCO_CORNERS.get(corner.name, KVCO)
+    guess = open_loop(corner, args.stage, vtune_guess, REF_DELAY, "preset_guess",
+                      GUESS_STOP, GUESS_FROM, GUESS_CYCLES, False)
+    vtune = guess["vtune"] - (guess["frequency"] - F_TARGET) / kvco
+    delay = nearest_reference(REF_DELAY, guess["first_error"], guess["frequency"], F_TARGET, LOCK_PHASE, CLOSE_AT)
+    first = guess
 
-    plot = simulate(corner, args.stage, vtune_loop, delay, CLOSE_AT + LOOP_TIME, True, "loop")
+    # A guess far off (a corner or circuit without its own vtune above) leaves the held-pump
+    # run MHz off, sliding through the detector's range, so a second pump-off run aims it.
+    if abs(guess["frequency"] - F_TARGET) > AIM_LIMIT:
+        first = open_loop(corner, args.stage, vtune, delay, "preset_aim", GUESS_STOP, GUESS_FROM, GUESS_CYCLES, False)
+        kvco = secant_kvco(guess["vtune"], guess["frequency_open"], first["vtune"], first["frequency_open"], kvco)
+        vtune = first["vtune"] - (first["frequency"] - F_TARGET) / kvco
+        delay = nearest_reference(delay, first["first_error"], first["frequency"], F_TARGET, LOCK_PHASE, CLOSE_AT)
+    preset = open_loop(corner, args.stage, vtune, delay, "preset", PRESET_STOP, PRESET_FROM, PRESET_CYCLES, True)
+    kvco = secant_kvco(first["vtune"], first["frequency_open"], preset["vtune"], preset["frequency_open"], kvco)
+    vtune_loop = preset["vtune"] - (preset["frequency"] - F_TARGET) / kvco
+    delay = nearest_reference(delay, preset["first_error"], preset["frequency"], F_TARGET,
+                              preset["aim"] + PHASE_STEP, CLOSE_AT)
+
+    # CLOSED LOOP
+    plot, vtune_loop = simulate(corner, args.stage, vtune_loop, delay, CLOSE_AT + LOOP_TIME, True, "loop")
     figures, _, errors = lock_figures(plot, corner.vdd)
     if args.trace:
         np.savetxt(args.trace, errors * 1e12, header="phase error per reference cycle, ps")
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["vtune_preset_v"] = vtune_loop
-    figures["f_preset_ghz"] = frequency_set / 1e9
-    figures["f_preset_open_ghz"] = frequency_open / 1e9
-    figures["close_step_mhz"] = (frequency_set - frequency_open) / 1e6
-    figures["f_guess_ghz"] = frequency / 1e9
+    figures["kvco_mhz_per_v"] = kvco / 1e6
+    figures["f_preset_ghz"] = preset["frequency"] / 1e9
+    figures["f_preset_open_ghz"] = preset["frequency_open"] / 1e9
+    figures["close_step_mhz"] = (preset["frequency"] - preset["frequency_open"]) / 1e6
+    figures["f_guess_ghz"] = guess["frequency"] / 1e9
+    if first is not guess:
+        figures["f_aim_ghz"] = first["frequency"] / 1e9
+    figures["vtune_guess_v"] = vtune_guess
+    if np.isfinite(preset["lock_phase"]):
+        figures["held_lock_phase_ps"] = preset["lock_phase"] * 1e12
+    figures["held_phase_span_ps"] = preset["phase_span"] * 1e12
+    figures["aim_phase_ps"] = preset["aim"] * 1e12
+    figures["aimed_at_held_lock"] = int(preset["aimed"])
     figures["steps"] = len(plot["time"])
     figures["cpu_min"] = ((end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)) / 60.0
     for name, value in figures.items():

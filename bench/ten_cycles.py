@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ten reference cycles on transistors, started in lock with a small phase offset either way."""
+"""Ten reference cycles on transistors, started a small phase offset either side of the loop's balance point."""
 
 import argparse
 import math
@@ -14,13 +14,13 @@ sys.path.insert(0, str(BENCH.parent))
 sys.path.insert(0, str(BENCH))
 
 import loop
-from rastank import measure, steps
+from rastank import measure, spectrum, steps
 from rastank.deck import BenchError, corner_from_env
 from rastank.raw import RawError, read_raw
 from rastank.spice import SpiceError, run_ngspice
 
 CYCLES = 10
-OFFSETS = (5e-12, -5e-12)    # from the lock phase of the preset run
+OFFSETS = (5e-12, -5e-12)    # from the balance point, the lock phase of the preset run
 STAGE = "transistor"
 
 # TIMING
@@ -43,6 +43,8 @@ EDGE_MARGIN = 1.5e-9        # beyond refbuf's delay and the tank crossing neares
 BIAS_STOP = 25 * PERIOD     # refbuf alone, whole periods
 SECANT_MIN = 0.02           # smallest vtune move that gives a usable Kvco
 AIM_LIMIT = 10e6            # guess error beyond which a second pump-off run aims the preset run
+AIM_SPAN = 5e-12            # phase slide across the fit beyond which the preset run is aimed again
+MIN_MOVE_SHARE = 0.3        # of the start difference, that the two runs' phase moves must differ by
 IC_TOLERANCE = 1e-4         # first sample against the .ic, V
 PUMP_CURRENT = loop.PUMP_HELD_CURRENT
 
@@ -226,7 +228,13 @@ def preset_run(corner, vtune, delay, name, bias):
     every_edge = measure.crossings(t, plot["v(xchip.refclk)"], corner.vdd / 2, "rise")
 
     lock_edges = reference[LOCK_FROM:LOCK_FROM + LOCK_CYCLES]
-    lock_phase, slope, phases = loop.held_lock_phase(t, plot[PUMP_CURRENT], lock_edges, falling, name)
+    phases = measure.phase_error(lock_edges, falling, 1.0 / loop.F_TARGET)
+    charges = spectrum.edge_charges(t, plot[PUMP_CURRENT], lock_edges)
+    try:
+        lock_phase, slope, phases = loop.held_lock_phase(t, plot[PUMP_CURRENT], lock_edges, falling, name)
+    except (BenchError, ValueError) as error:
+        print("%s: no lock phase, %s" % (name, error), file=sys.stderr)
+        lock_phase, slope = float("nan"), float("nan")
     return {
         "vtune": vtune,
         "frequency": frequency,
@@ -235,7 +243,21 @@ def preset_run(corner, vtune, delay, name, bias):
         "lock_phase": lock_phase,
         "slope": slope,
         "phase_span": float(np.ptp(phases)),
+        "phases": phases,
+        "charges": charges,
     }
+
+
+def lock_phase_at(phases, charges, slope):
+    """Phase of zero charge a cycle from cycles that barely slid, through a slope read elsewhere.
+
+    A preset run that is well aimed holds its phase within a ps or so, too little for a line of
+    its own, but its mean charge still says how far it sits from zero charge.
+    """
+    phases, charges = spectrum.phase_charge_pairs(phases, charges, 2, "two cycles")
+    if not (math.isfinite(slope) and slope < 0):
+        raise ValueError("the slope must be finite and negative, not %r" % slope)
+    return float(np.mean(phases) - np.mean(charges) / slope)
 
 
 def segment_figures(t, vtune, zero, reference, falling, rising):
@@ -265,6 +287,31 @@ def cycle_figures(plot, vdd):
                            reference[:CYCLES + 1], falling, rising)
 
 
+def sign_figures(runs, balance):
+    """Whether the closed runs correct their starts, each run a dict as from segment_figures.
+
+    A late reference (a larger error) asks for a slower tank, so vtune, the charge on C1 and the
+    error itself must come out lower in the run with the later start. The errors must also move
+    towards the balance point from either side, apart by MIN_MOVE_SHARE of their start difference,
+    so that a drift shared by both runs fails.
+    """
+    starts = [run["errors"][0] for run in runs]
+    phase_moves = [run["phase_move"] for run in runs]
+    vtune_ok = steps.corrects(starts, [run["vtune_move"] for run in runs], -1)
+    charge_ok = steps.corrects(starts, [run["zero_move"] for run in runs], -1)
+    phase_ok = steps.corrects_towards(starts, phase_moves, balance, MIN_MOVE_SHARE)
+    order = np.argsort(starts)
+    share = -(phase_moves[order[-1]] - phase_moves[order[0]]) / (starts[order[-1]] - starts[order[0]])
+    return {
+        "balance_phase_ps": balance * 1e12,
+        "move_share": share,
+        "vtune_sign_ok": int(vtune_ok),
+        "charge_sign_ok": int(charge_ok),
+        "phase_sign_ok": int(phase_ok),
+        "sign_ok": int(vtune_ok and charge_ok and phase_ok),
+    }
+
+
 def main():
     argparse.ArgumentParser(description=__doc__).parse_args()
     corner = corner_from_env()
@@ -274,16 +321,19 @@ def main():
     # REFERENCE BUFFER BIAS
     bias_t, bias_a = buffer_bias(corner)
 
-    # PRESET VTUNE, REFERENCE PHASE AND LOCK PHASE
-    # The guess run aims the preset run at the target frequency and at the loop bench's lock
-    # phase. The preset run finds this corner's own lock phase, and the closed runs start about it.
-    # A guess far from the target is followed by a second pump-off run, because the loop bench's
-    # Kvco then leaves the preset run several MHz off, and its phase would slide through the
-    # detector's whole range before the pump had settled.
+    # PRESET VTUNE, REFERENCE PHASE AND BALANCE POINT
+    # The guess run starts from the loop bench's vtune for the corner and aims the preset run at
+    # the target frequency and at the loop bench's lock phase. The preset run finds this corner's
+    # own lock phase, the balance point about which the closed runs start. A guess far from the
+    # target (a corner the loop bench has no vtune for) is followed by a second pump-off run,
+    # because Kvco would then leave the preset run several MHz off, and its phase would slide
+    # through the detector's whole range before the pump had settled.
     delay = loop.REF_DELAY
+    kvco = loop.KVCO_CORNERS.get(corner.name, loop.KVCO)
     frequency, first_error, vtune_guess = guess_run(
-        corner, loop.VTUNE, delay, "preset_guess", bias_at(bias_t, bias_a, delay))
-    vtune = vtune_guess - (frequency - loop.F_TARGET) / loop.KVCO
+        corner, loop.VTUNE_CORNERS.get(corner.name, loop.VTUNE), delay, "preset_guess",
+        bias_at(bias_t, bias_a, delay))
+    vtune = vtune_guess - (frequency - loop.F_TARGET) / kvco
     delay = place_reference(delay, first_error, frequency, loop.F_TARGET, loop.LOCK_PHASE)
     if abs(frequency - loop.F_TARGET) > AIM_LIMIT:
         frequency_aim, first_error, vtune_aim = guess_run(
@@ -298,7 +348,6 @@ def main():
 
     # Kvco from the pump-off parts of the guess and preset runs, before the tail step
     vtune_set = preset["vtune"]
-    kvco = loop.KVCO
     if abs(vtune_set - vtune_guess) > SECANT_MIN:
         kvco = (preset["frequency_open"] - frequency) / (vtune_set - vtune_guess)
     if not 0 < kvco < 2e9:
@@ -309,7 +358,31 @@ def main():
         "f_preset_ghz": preset["frequency"] / 1e9, "f_preset_open_ghz": preset["frequency_open"] / 1e9,
         "close_step_mhz": (preset["frequency"] - preset["frequency_open"]) / 1e6,
         "vtune_set_v": vtune_set, "kvco_mhz_per_v": kvco / 1e6,
-        "lock_phase_ps": preset["lock_phase"] * 1e12, "lock_slope_fc_per_ps": preset["slope"] * 1e3,
+        "first_lock_phase_span_ps": preset["phase_span"] * 1e12,
+    })
+
+    # A preset run that slid far reads a lock phase away from where the closed loop settles, so
+    # it is run again at the lock vtune, placed on the lock phase it read. This happens once.
+    preset_runs = 1
+    if not preset["phase_span"] <= AIM_SPAN or not np.isfinite(preset["lock_phase"]):
+        target = preset["lock_phase"] if np.isfinite(preset["lock_phase"]) else loop.LOCK_PHASE
+        delay = place_reference(delay, preset["first_error"], preset["frequency"], loop.F_TARGET, target)
+        first_slope = preset["slope"]
+        preset = preset_run(corner, vtune_lock, delay, "preset_again", bias_at(bias_t, bias_a, delay))
+        vtune_lock = preset["vtune"] - (preset["frequency"] - loop.F_TARGET) / kvco
+        preset_runs = 2
+        figures["f_preset_again_ghz"] = preset["frequency"] / 1e9
+        if not np.isfinite(preset["lock_phase"]) and np.isfinite(first_slope):
+            preset["lock_phase"] = lock_phase_at(preset["phases"], preset["charges"], first_slope)
+            preset["slope"] = first_slope
+            loop.check_held_lock(preset["lock_phase"], first_slope, preset["phases"], "preset_again")
+            figures["slope_from_first_preset"] = 1
+    if not np.isfinite(preset["lock_phase"]):
+        raise BenchError("no held-pump run gives a lock phase")
+    balance = preset["lock_phase"]
+    figures.update({
+        "preset_runs": preset_runs,
+        "lock_phase_ps": balance * 1e12, "lock_slope_fc_per_ps": preset["slope"] * 1e3,
         "lock_phase_span_ps": preset["phase_span"] * 1e12,
     })
     figures["vtune_preset_v"] = vtune_lock
@@ -319,7 +392,7 @@ def main():
     for offset in OFFSETS:
         name = "closed_%s" % ("late" if offset > 0 else "early")
         delay_run = place_reference(delay, preset["first_error"], preset["frequency"], loop.F_TARGET,
-                                    preset["lock_phase"] + offset)
+                                    balance + offset)
         stop = stop_after(first_closed_edge(delay_run) + CYCLES * PERIOD + EDGE_MARGIN)
         plot, vtune_run = simulate(corner, vtune_lock, delay_run, stop, True, name,
                                    bias_at(bias_t, bias_a, delay_run))
@@ -334,24 +407,12 @@ def main():
         figures["%s_count_min" % label] = int(np.min(run["counts"]))
         figures["%s_count_max" % label] = int(np.max(run["counts"]))
 
-    # A late reference (a larger error) asks for a slower tank, so vtune, the charge on C1
-    # and the error itself must all come out lower in the run with the larger offset.
-    starts = [run["errors"][0] for run in runs]
-    vtune_ok = steps.corrects(starts, [run["vtune_move"] for run in runs], -1)
-    charge_ok = steps.corrects(starts, [run["zero_move"] for run in runs], -1)
-    phase_ok = steps.corrects(starts, [run["phase_move"] for run in runs], -1)
     counts = np.concatenate([run["counts"] for run in runs])
-
+    figures.update(sign_figures(runs, balance))
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["count"] = steps.worst_count(counts, loop.RATIO)
     figures["count_min"] = int(np.min(counts))
     figures["count_max"] = int(np.max(counts))
-    figures["vtune_sign_ok"] = int(vtune_ok)
-    figures["charge_sign_ok"] = int(charge_ok)
-    figures["phase_sign_ok"] = int(phase_ok)
-    figures["sign_ok"] = int(vtune_ok and charge_ok and phase_ok)
-    # both starts lie either side of lock when the two errors move towards each other
-    figures["opposite_moves"] = int(runs[0]["phase_move"] < 0 < runs[1]["phase_move"])
     figures["cpu_min"] = ((end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)) / 60.0
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))

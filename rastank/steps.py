@@ -131,3 +131,32 @@ def corrects(offsets, moves, sense):
             if sense * (offsets[i] - offsets[j]) * (moves[i] - moves[j]) <= 0:
                 return False
     return True
+
+
+def corrects_towards(starts, moves, balance, min_share):
+    """True when runs started either side of `balance` each move towards it, every pair by at
+    least `min_share` of the difference of their starts.
+
+    A move shared by every run (a common drift) carries one run away from the balance point,
+    and a balance point beyond every start leaves no run on its far side, so both fail.
+    """
+    starts = _record(starts)
+    moves = _record(moves)
+    balance = _number(balance, "balance")
+    if starts.shape != moves.shape:
+        raise ValueError("one move is needed for each start")
+    if np.unique(starts).size != starts.size:
+        raise ValueError("starts must differ")
+    if not min_share > 0:
+        raise ValueError("min_share must be positive")
+
+    towards = np.sign(balance - starts)
+    if not (np.any(towards > 0) and np.any(towards < 0)):
+        return False
+    if np.any(towards * moves <= 0):
+        return False
+    for i in range(starts.size):
+        for j in range(i + 1, starts.size):
+            if -(moves[i] - moves[j]) / (starts[i] - starts[j]) < min_share:
+                return False
+    return True

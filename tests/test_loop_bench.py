@@ -115,3 +115,113 @@ def test_pump_held_deck_keeps_the_closed_deck(tmp_path):
     assert held.replace("second", "first") == plain
     assert "vpump_held vtune_held vss 0.82" in (tmp_path / "second_top.spice").read_text()
     assert "vtune_held" not in (tmp_path / "first_top.spice").read_text()
+
+
+def test_open_loop_deck_saves_the_pump_and_solves_with_klu(tmp_path):
+    corner = Corner("tt", 1.8, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    plain = loop.write_deck(corner, "transistor", 0.82, 2e-9, 150e-9, True, "plain", helper=False).read_text()
+    held = loop.write_deck(corner, "transistor", 0.82, 2e-9, 150e-9, True, "held", helper=False, pump_held=True,
+                           saves=(loop.PUMP_HELD_CURRENT,), klu=True).read_text()
+    assert "\n.options method=trap\n" in plain and "klu" not in plain
+    assert "\n.options method=trap klu\n" in held
+    assert "\nsave v(xchip.refclk) " in plain
+    assert "\nsave %s v(xchip.refclk) " % loop.PUMP_HELD_CURRENT in held
+
+
+# OSCILLATOR GAIN
+def test_secant_kvco_in_either_order():
+    assert loop.secant_kvco(0.83, 4.0428e9, 0.713, 3.9947e9) == pytest.approx(411.1e6, rel=1e-3)
+    assert loop.secant_kvco(0.713, 3.9947e9, 0.83, 4.0428e9) == pytest.approx(411.1e6, rel=1e-3)
+
+
+def test_secant_kvco_needs_a_vtune_move():
+    assert loop.secant_kvco(0.83, 4.01e9, 0.825, 4.0e9) == loop.KVCO
+
+
+@pytest.mark.parametrize("frequency_second", [4.0428e9, 3.96e9, 4.5e9])
+def test_secant_kvco_refuses_a_gain_far_from_the_bench(frequency_second):
+    # no change, the wrong sign and ten times the bench's gain
+    with pytest.raises(BenchError):
+        loop.secant_kvco(0.83, 4.0428e9, 0.93, frequency_second)
+
+
+# AIM OF THE CLOSED RUN
+TANK_PERIOD = 1 / loop.F_TARGET
+
+
+def held_run(phases, lock_phase, gain=-1e-3 / 1e-12):
+    """Reference edges, tank crossings and a pump current whose charge a cycle is gain * (phase - lock_phase)."""
+    edges = 100e-9 + PERIOD_REF * np.arange(len(phases))
+    falling = np.sort(np.concatenate([edge - phase + TANK_PERIOD * np.arange(-3, 4)
+                                      for edge, phase in zip(edges, phases)]))
+    t = np.arange(edges[0] - PERIOD_REF, edges[-1] + PERIOD_REF, 10e-12)
+    current = np.zeros_like(t)
+    for edge, phase in zip(edges, phases):
+        pulse = (t >= edge + 100e-12) & (t < edge + 300e-12)
+        current[pulse] = gain * (phase - lock_phase) * 1e-15 / 200e-12
+    return t, current, edges, falling
+
+
+def test_aim_phase_takes_the_held_lock_phase():
+    phases = np.array([1.0, -1.0, 1.8, -0.2, 2.6, 0.6]) * 1e-12
+    t, current, edges, falling = held_run(phases, -3e-12)
+    aim = loop.aim_phase(t, current, edges, falling, "held")
+    assert aim["aimed"]
+    assert aim["lock_phase"] == pytest.approx(-3e-12, abs=0.05e-12)
+    assert aim["aim"] == aim["lock_phase"]
+    assert aim["phase_span"] == pytest.approx(3.6e-12, abs=0.01e-12)
+
+
+def test_aim_phase_falls_back_when_the_phase_slides():
+    phases = np.linspace(0.0, 14e-12, 6)
+    t, current, edges, falling = held_run(phases, 4e-12)
+    aim = loop.aim_phase(t, current, edges, falling, "held")
+    assert aim["lock_phase"] == pytest.approx(4e-12, abs=0.05e-12)
+    assert aim["phase_span"] > loop.AIM_SPAN
+    assert not aim["aimed"] and aim["aim"] == loop.LOCK_PHASE
+
+
+def test_aim_phase_falls_back_on_a_pump_of_the_wrong_sign():
+    phases = np.array([1.0, -1.0, 1.8, -0.2, 2.6, 0.6]) * 1e-12
+    t, current, edges, falling = held_run(phases, 0.0, gain=1e-3 / 1e-12)
+    aim = loop.aim_phase(t, current, edges, falling, "held")
+    assert not aim["aimed"] and aim["aim"] == loop.LOCK_PHASE
+    assert not np.isfinite(aim["lock_phase"])
+
+
+def test_aim_phase_refuses_a_garbled_record():
+    phases = np.array([1.0, -1.0, 1.8, -0.2, 2.6, 0.6]) * 1e-12
+    t, current, edges, falling = held_run(phases, -3e-12)
+    current[5] = np.nan
+    with pytest.raises(ValueError):
+        loop.aim_phase(t, current, edges, falling, "held")
+
+
+def test_secant_kvco_falls_back_on_the_gain_given():
+    assert loop.secant_kvco(0.73, 4.001e9, 0.735, 4.003e9, 412e6) == 412e6
+
+
+def test_corner_presets_lie_inside_the_band():
+    for corner in ("tt", "ss", "ff"):
+        assert 0.5 < loop.VTUNE_CORNERS[corner] < 1.3
+        assert 0.5 * loop.KVCO < loop.KVCO_CORNERS[corner] < 2 * loop.KVCO
+
+
+# REFERENCE PLACEMENT
+def test_nearest_reference_moves_less_than_half_a_tank_period():
+    period = 1 / loop.F_TARGET
+    # a first sample 4.9 ps late moves the reference 3.3 ps earlier for a target of 1.6 ps
+    assert loop.nearest_reference(2e-9, 4.9e-12, 4e9, 4e9, 1.6e-12, loop.CLOSE_AT) == pytest.approx(
+        2e-9 - 3.3e-12, abs=1e-16)
+    # at the target the tank gains 1e6 / 3.999e9 of CLOSE_AT, so the reference moves that much earlier
+    moved = loop.nearest_reference(2e-9, 0.0, 3.999e9, 4e9, 0.0, loop.CLOSE_AT) - 2e-9
+    assert moved == pytest.approx(-loop.CLOSE_AT * 1e6 / 3.999e9, rel=1e-9)
+    for error in np.linspace(-0.6, 0.6, 13) * period:
+        assert abs(loop.nearest_reference(2e-9, error, 4e9, 4e9, 0.0, loop.CLOSE_AT) - 2e-9) <= period / 2 + 1e-18
+
+
+def test_aim_phase_takes_a_slide_inside_its_span():
+    phases = np.array([0.0, 1.2, 3.6, 4.8, 7.2, 8.4]) * 1e-12
+    t, current, edges, falling = held_run(phases, 2e-12)
+    aim = loop.aim_phase(t, current, edges, falling, "held")
+    assert aim["aimed"] and aim["aim"] == pytest.approx(2e-12, abs=0.05e-12)

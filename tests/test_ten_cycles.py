@@ -154,3 +154,105 @@ def test_place_reference_moves_less_than_half_a_tank_period():
     assert moved == pytest.approx(-tc.CLOSE_AT * 1e6 / 3.999e9, rel=1e-9)
     for error in np.linspace(-0.6, 0.6, 13) * period:
         assert abs(tc.place_reference(2e-9, error, 4e9, 4e9, 0.0) - 2e-9) <= period / 2 + 1e-18
+
+
+# SIGN OF THE CORRECTION
+def run(start, phase_move, vtune_move, zero_move):
+    return {"errors": np.array([start, start + phase_move]), "phase_move": phase_move,
+            "vtune_move": vtune_move, "zero_move": zero_move}
+
+
+def right_pair():
+    return [run(4.0e-12, -4.9e-12, -1.4e-3, -30e-6), run(-5.9e-12, 3.2e-12, -0.6e-3, -10e-6)]
+
+
+def test_sign_holds_for_a_right_correction():
+    figures = tc.sign_figures(right_pair(), -1.0e-12)
+    assert figures["sign_ok"] == 1 and figures["phase_sign_ok"] == 1
+    assert figures["move_share"] == pytest.approx(8.1 / 9.9, rel=1e-9)
+    assert figures["balance_phase_ps"] == pytest.approx(-1.0)
+
+
+def test_sign_does_not_depend_on_the_order_of_the_runs():
+    forward = tc.sign_figures(right_pair(), -1.0e-12)
+    assert tc.sign_figures(right_pair()[::-1], -1.0e-12) == forward
+
+
+def test_sign_fails_on_a_common_drift():
+    # both phases fall, as at ff: the pair still moves apart in the right order
+    runs = [run(2.27e-12, -10.36e-12, -1.16e-3, -30e-6), run(-7.44e-12, -0.84e-12, -0.58e-3, -10e-6)]
+    figures = tc.sign_figures(runs, -3.7e-12)
+    assert figures["vtune_sign_ok"] == 1 and figures["charge_sign_ok"] == 1
+    assert figures["phase_sign_ok"] == 0 and figures["sign_ok"] == 0
+    assert tc.sign_figures(runs[::-1], -3.7e-12)["sign_ok"] == 0
+
+
+def test_sign_fails_for_a_balance_point_far_off():
+    # both starts lie above the balance point, so neither lies on its far side
+    assert tc.sign_figures(right_pair(), -30e-12)["sign_ok"] == 0
+    assert tc.sign_figures(right_pair(), 30e-12)["sign_ok"] == 0
+
+
+def test_sign_needs_a_move_difference_of_three_tenths():
+    # a start difference of 10 ps and moves 2.8 ps or 3.2 ps apart
+    small = [run(5e-12, -1.4e-12, -1e-3, -20e-6), run(-5e-12, 1.4e-12, -0.5e-3, -10e-6)]
+    large = [run(5e-12, -1.6e-12, -1e-3, -20e-6), run(-5e-12, 1.6e-12, -0.5e-3, -10e-6)]
+    assert tc.sign_figures(small, 0.0)["sign_ok"] == 0
+    assert tc.sign_figures(large, 0.0)["sign_ok"] == 1
+
+
+def test_sign_fails_when_the_runs_move_the_wrong_way():
+    runs = [run(5e-12, 3e-12, -1e-3, -20e-6), run(-5e-12, -3e-12, -0.5e-3, -10e-6)]
+    assert tc.sign_figures(runs, 0.0)["sign_ok"] == 0
+    # right phase moves with vtune in the wrong order
+    runs = [run(5e-12, -3e-12, -0.5e-3, -20e-6), run(-5e-12, 3e-12, -1e-3, -10e-6)]
+    assert tc.sign_figures(runs, 0.0)["sign_ok"] == 0
+
+
+@pytest.mark.parametrize("garble", ["nan_move", "same_start", "no_move", "nan_balance"])
+def test_sign_refuses_garbled_runs(garble):
+    runs = right_pair()
+    balance = -1e-12
+    if garble == "nan_move":
+        runs[0]["phase_move"] = float("nan")
+    elif garble == "same_start":
+        runs[1]["errors"] = runs[0]["errors"].copy()
+    elif garble == "no_move":
+        del runs[1]["vtune_move"]
+    else:
+        balance = float("nan")
+    with pytest.raises((ValueError, KeyError)):
+        tc.sign_figures(runs, balance)
+
+
+def test_corrects_towards_needs_matching_records():
+    from rastank.steps import corrects_towards
+    with pytest.raises(ValueError):
+        corrects_towards([5.0, -5.0], [-1.0], 0.0, 0.3)
+    with pytest.raises(ValueError):
+        corrects_towards([5.0, -5.0], [-1.0, 1.0], 0.0, 0.0)
+    assert corrects_towards([5.0, -5.0, 1.0], [-3.0, 3.0, -0.5], 0.0, 0.3)
+    assert not corrects_towards([5.0, -5.0, 1.0], [-3.0, 3.0, 0.5], 0.0, 0.3)
+
+
+# BALANCE POINT FROM A RUN THAT HELD ITS PHASE
+def test_lock_phase_at_goes_through_the_slope_given():
+    phases = np.array([-2.0, -1.8, -1.9, -2.1]) * 1e-12
+    charges = np.array([-6.0, -5.0, -7.0, -6.0]) * 1e-15
+    slope = -1.5e-15 / 1e-12
+    # mean -1.95 ps and -6 fC, so zero charge lies 4 ps lower
+    assert tc.lock_phase_at(phases, charges, slope) == pytest.approx(-5.95e-12, abs=1e-16)
+    assert tc.lock_phase_at(phases, -charges, slope) == pytest.approx(2.05e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("slope", [1.5e-3, 0.0, float("nan")])
+def test_lock_phase_at_needs_a_falling_slope(slope):
+    with pytest.raises(ValueError):
+        tc.lock_phase_at([-2e-12, -1.8e-12], [-6e-15, -5e-15], slope)
+
+
+def test_lock_phase_at_refuses_garbled_cycles():
+    with pytest.raises(ValueError):
+        tc.lock_phase_at([-2e-12, -1.8e-12], [-6e-15], -1.5e-3)
+    with pytest.raises(ValueError):
+        tc.lock_phase_at([-2e-12, float("nan")], [-6e-15, -5e-15], -1.5e-3)

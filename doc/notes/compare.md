@@ -61,9 +61,10 @@ The deck is the loop bench's (`bench/loop.py`, same presets and 5 ps step) witho
 The runs are:
 
 1. `refbuf` alone for 25 reference periods, with the same source and estimated wiring on its outputs. Its coupling node settles with about 17 ns, and from the operating point the reference edges of the full deck start 190 ps late. Every later run starts that node (`.ic v(xchip.xref.a)`) at its value in the last period of this run, at the phase of that run's reference.
-2. A pump-off run at the loop bench's vtune guess ends 1.5 ns after the first reference edge after `ss_en` would rise (31.5 ns), and reads the frequency over the last two cycles before it. When it lies more than 10 MHz from the target (ss and ff), a second pump-off run at the vtune that the loop bench's Kvco predicts aims the next run.
-3. A preset run at the predicted vtune raises `ss_en` at 31.5 ns with the detector's pump output on a source held at that vtune, while vtune floats on the filter, because the detector's tail slows the tank as soon as `ss_en` rises. It reads the frequency over eight whole cycles from the close and the lock phase from a line of the held pump's charge a cycle against the sampled phase, from the third closed cycle on. The lock vtune follows from the preset frequency and the secant of the pump-off parts of the runs (or the loop bench's Kvco when they lie less than 20 mV apart).
-4. Two closed runs. `ss_en` rises at 31.5 ns, and each run lasts ten reference cycles and 1.5 ns from there. The reference delay puts the first closed sample 5 ps either side of the lock phase of step 3, and moves by less than half a tank period either way.
+2. A pump-off run at the loop bench's vtune for the corner ends 1.5 ns after the first reference edge after `ss_en` would rise (31.5 ns), and reads the frequency over the last two cycles before it. When it lies more than 10 MHz from the target (a corner the loop bench has no vtune for), a second pump-off run at the vtune that Kvco predicts aims the next run.
+3. A preset run at the predicted vtune raises `ss_en` at 31.5 ns with the detector's pump output on a source held at that vtune, while vtune floats on the filter, because the detector's tail slows the tank as soon as `ss_en` rises. It reads the frequency over eight whole cycles from the close and the lock phase from a line of the held pump's charge a cycle against the sampled phase, from the third closed cycle on. The lock vtune follows from the preset frequency and the secant of the pump-off parts of the runs (or the corner's Kvco from the loop bench when they lie less than 20 mV apart).
+4. When the sampled phase of step 3 spans more than 5 ps across its fit, or the fit gives no lock phase, the preset run is repeated once at the lock vtune, placed on the lock phase it read. A run that slides far reads a lock phase several ps from where the closed loop settles (4.6 ps at ff from a 16.7 ps slide). The lock phase of the last preset run is the balance point.
+5. Two closed runs. `ss_en` rises at 31.5 ns, and each run lasts ten reference cycles and 1.5 ns from there. The reference delay puts the first closed sample 5 ps either side of the balance point, and moves by less than half a tank period either way.
 
 The reference source runs from time zero (its delay is moved back by whole periods), so `refbuf` can start at its running bias.
 
@@ -72,9 +73,11 @@ Each run is paused after two steps, and vtune is compared with its `.ic`. When e
 | figure | meaning |
 |---|---|
 | `count` | the count farthest from 32 over both runs' twenty reference cycles (rising crossings of `vcop - vcon`) |
-| `sign_ok` | 1 when vtune (mean over the last cycle against the cycle before closing), the charge on C1 and the phase error all move lower in the run with the later reference |
+| `sign_ok` | 1 when vtune (mean over the last cycle against the cycle before closing), the charge on C1 and the phase error all move lower in the run with the later start, and both errors move towards the balance point from either side, apart by at least 0.3 of the start difference |
+| `move_share` | the phase moves' difference over the start difference, with the sign that corrects |
+| `balance_phase_ps` | the balance point, from the last preset run |
 
-Note that the sign test compares the two runs with each other, so a static phase offset, a preset error or a slow drift shared by both runs cancels. The tank frequency still falls by about 0.3 MHz over the first 100 ns after start, which both runs share. The static phase error has its own row in the offset bench.
+A comparison of the two runs alone lets any move they share cancel, so a drift that carries both errors the same way, or a balance point beyond both starts, would still read as a correction. The phase moves are therefore judged against the balance point as well. The tank frequency still falls by about 0.3 MHz over the first 100 ns after start, which both runs share. The static phase error has its own row in the offset bench.
 
 ## Results
 
@@ -105,21 +108,27 @@ The earlier runs of this bench, before the model took its Kvco from the fit, rea
 
 ### ten_cycles
 
+These figures come from direct runs of `bench/ten_cycles.py` with the netlists (committed detector) and simulator settings that `signoff sim` wrote for the loop bench at each corner, on the schematic, not from a CI run.
+
 | figure | tt | ss | ff |
 |---|---|---|---|
 | `count` | 32 | 32 | 32 |
 | `sign_ok` | 1 | 1 | 1 |
-| pump-off guess, GHz at 0.83 V | 4.0023 | 3.9540 | 4.0428 |
-| aiming run, GHz at V | none | 3.9976 at 0.9559 | 3.9947 at 0.7128 |
-| held-pump preset, tank step at the close, MHz | -0.71 | -0.11 | -1.64 |
-| lock phase of the held-pump run, ps | -1.65 | -0.18 | -3.74 |
-| start phase, +5 / -5 run, ps | 4.03 / -5.89 | 4.09 / -5.27 | 2.27 / -7.44 |
-| phase move over ten cycles, ps | -4.94 / +3.24 | -2.04 / +4.68 | -10.36 / -0.84 |
-| vtune move, mV | -1.42 / -0.64 | -1.45 / -0.72 | -1.16 / -0.58 |
-| Kvco used, MHz/V | 365 (loop bench's) | 347.7 | 412.1 |
-| lock vtune preset, V | 0.8258 | 0.9625 | 0.7302 |
-| CPU, min | 4.30 | 4.65 | 5.02 |
+| pump-off guess, GHz at V | 4.0008 at 0.826 | 4.0002 at 0.963 | 4.0016 at 0.730 |
+| held-pump preset, tank step at the close, MHz | -0.71 | -0.10 | -1.67 |
+| phase span of the first preset run, ps | 4.59 | 2.41 | 16.38 |
+| preset runs | 1 | 1 | 2 |
+| balance point, ps | -0.75 | -0.19 | -6.20 |
+| start phase, +5 / -5 run, ps | 4.81 / -5.09 | 4.15 / -5.13 | -1.28 / -11.01 |
+| phase move over ten cycles, ps | -4.34 / +3.85 | -0.95 / +5.94 | -5.52 / +4.36 |
+| `move_share` | 0.83 | 0.74 | 1.02 |
+| vtune move, mV | -1.28 / -0.50 | -1.19 / -0.50 | -0.83 / -0.30 |
+| Kvco used, MHz/V | 365 | 342 | 412 |
+| lock vtune preset, V | 0.8257 | 0.9625 | 0.7304 |
+| CPU, min | 4.27 | 4.13 | 5.71 |
 
-At tt and ss the two runs' errors move towards each other, so the starts lie either side of the lock. At ff both fall, and the ten cycles' own balance point lies near -8.3 ps, about 4.6 ps below the lock phase that the held-pump run reads from its cycles 2 to 7. The pump's first pulses after `ss_en` (-12 fC at ff), which the held run absorbs and the closed run puts on the filter, are the likely cause (`ten_cycles_lock_phase` in `signoff/pending`). The sign test compares the two runs, and the difference between them is the loop's correction.
+Every corner now corrects from both sides of its balance point. At ff the first preset run slid 16.4 ps across its fit, so it was run again at the lock vtune, placed on the lock phase it read (-4.46 ps). That run sat at -1.8 to -2.6 ps over its fit and held its phase within 0.78 ps, too little for a line of its own, so its balance point comes from its mean charge through the first run's slope (-1.38 fC/ps).
+
+In the CI run of the earlier bench, whose starts lay about a lock phase read from a preset run that slid 16.7 ps at ff, both errors fell at ff (-10.36 / -0.84 ps from +2.27 / -7.44 ps) and the pairwise test still read 1. The ten cycles' own balance point lay near -8.3 ps there.
 
 Before the held-pump preset the bench read its preset with the pump off, so its closed runs carried the tail's step at the close, and both errors rose at ss (+4.1 / +11.1 ps) and fell at ff (-18.7 / -9.7 ps).
