@@ -38,6 +38,10 @@ CLOSE_AT = loop.CLOSE_AT
 PLACE_STOP = CLOSE_AT + 12e-9
 PHASE_STEP = loop.PHASE_STEP
 LOCK_PHASE = loop.LOCK_PHASE
+# Where this bench's loop settles, from its own closed runs. The fitted tank behind 50 Ohm
+# takes a weaker kick from the sampler than the transistor tank, so its lock phase differs
+# from the loop bench's.
+LOCK_PHASE_CORNERS = {"tt": 8.8e-12, "ss": 16.7e-12, "ff": 6.3e-12}
 PHASE_CYCLES = 62           # 0.5 us, as the loop bench runs
 FREQUENCY_STEP = 0.8e6      # gives a peak phase error near 10 ps
 FREQUENCY_STEP_DELAY = 0.2e-9
@@ -87,7 +91,7 @@ xvco vcop vcon vtune b0 b1 b2 a0 a1 a2 ivco vdd 0 vco
 .control
 set num_threads=1
 save v(vcop) v(vcon) v(vtune) v(vtune_src) v(clk2g)
-tran 1p %(stop)g 0 %(step)g
+tran 1p %(stop).12g 0 %(step)g
 write %(name)s.raw
 .endc
 .end
@@ -212,7 +216,8 @@ xosc vcop vcon vtune clk2g pdiv vdd 0 vco_fit_beh f0=%(f0)g v0=%(v0)g kvco=%(kvc
 + phase0=%(phase0)g delay=%(divider)g cshunt=%(cshunt)g rbranch=%(rbranch)g cbranch=%(cbranch)g fstep=%(fstep)g tstep=%(tstep)g
 
 * REFERENCE LOADS
-xlclk refclk lclk lclkb vdd 0 tspc2
+xlbuf refclk lclk_clk vdd 0 clkbuf
+xlclk lclk_clk lclk lclkb vdd 0 tspc2
 xpfd refclk pdiv up dn vdd 0 pfd
 
 * WIRING
@@ -232,7 +237,7 @@ cw_vtune vtune 0 30f
 .control
 set num_threads=1
 save v(refclk) v(vcop) v(vcon) v(vtune) v(xlpf.nz) v(clk2g)
-tran 1p %(stop)g 0 %(step)g
+tran 1p %(stop).12g 0 %(step)g
 write %(name)s.raw
 .endc
 .end
@@ -268,15 +273,17 @@ def place(corner, fit):
         raise BenchError("no reference edge after closing in the placement run")
 
     # Advancing the tank by 2 pi f d moves its crossings d earlier and the error d up
-    shift = LOCK_PHASE + PHASE_STEP - errors[0]
-    return 2 * math.pi * F_TARGET * shift, errors[0], reference[0], detector_timing(plot, corner.vdd, errors[0])
+    lock_phase = LOCK_PHASE_CORNERS.get(corner.name, LOCK_PHASE)
+    shift = lock_phase + PHASE_STEP - errors[0]
+    timing = detector_timing(plot, corner.vdd, errors[0], lock_phase)
+    return 2 * math.pi * F_TARGET * shift, errors[0], reference[0], timing
 
 
-def detector_timing(plot, vdd, first_error):
+def detector_timing(plot, vdd, first_error, lock_phase=LOCK_PHASE):
     """refclk ramp and clk2g timing for the model's detector runs, as this loop has them in lock.
 
     The ramp is the 20 to 80% rise of refclk over 0.6. clk2g follows the tank, so in lock its
-    edges sit (first_error - LOCK_PHASE) later against refclk than in this pump-off run. The
+    edges sit (first_error - lock_phase) later against refclk than in this pump-off run. The
     detector runs centre their reference ramp at 1.02 ns and start a clk2g ramp of 40 ps at the
     returned time, so the two cross mid-swing as far apart as here.
     """
@@ -290,7 +297,7 @@ def detector_timing(plot, vdd, first_error):
         raise BenchError("too few refclk or clk2g edges in the placement run")
     rise = float(np.median([high[high > r][0] - low[low < r][-1] for r in reference]))
     after = [divided[divided > r][0] - r for r in reference]
-    lead = float(np.median(after)) + first_error - LOCK_PHASE
+    lead = float(np.median(after)) + first_error - lock_phase
     ramp = rise / 0.6
     return {"ramp_s": ramp, "clk2g_s": (1.02e-9 + lead - 20e-12) % 0.5e-9, "rise_s": rise, "lead_s": lead}
 

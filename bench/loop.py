@@ -25,13 +25,18 @@ VTUNE = 0.83               # first guess, refined by the open-loop runs
 KVCO = 365e6               # band 3 at tt, from the oscillator bench
 SECANT_MIN = 0.02          # smallest vtune move between the open-loop runs that gives a usable Kvco
 AIM_LIMIT = 5e6            # guess error beyond which a second pump-off run aims the held-pump run
+CLOSE_STEP = -7.5e6        # tank frequency step when ss_en rises
 
-# Lock vtune and Kvco of band 3 at each corner, from closed runs of this bench (schematic, first
-# detector). They only aim the guess run, which then puts the held-pump run within about a MHz of
-# the target, so that its phase slides little and its lock phase holds. A value gone stale costs
-# one more pump-off run (AIM_LIMIT). Other corners start from VTUNE and KVCO.
-VTUNE_CORNERS = {"tt": 0.826, "ss": 0.963, "ff": 0.730}
-KVCO_CORNERS = {"tt": 365e6, "ss": 342e6, "ff": 412e6}
+# Lock vtune, Kvco of band 3, frequency step at ss_en and held-pump lock phase at each corner,
+# from runs of this bench and of ten_cycles (schematic, redesigned detector). The sampler's
+# coupling loads the tank once ss_en rises, so the guess run aims the held-pump run at the
+# target less the step, and the held run then holds its phase near the lock phase and reads it.
+# A value gone stale costs one more pump-off run (AIM_LIMIT). Other corners start from VTUNE,
+# KVCO, CLOSE_STEP and LOCK_PHASE.
+VTUNE_CORNERS = {"tt": 0.945, "ss": 1.117, "ff": 0.820}
+KVCO_CORNERS = {"tt": 359e6, "ss": 298e6, "ff": 406e6}
+CLOSE_STEP_CORNERS = {"tt": -7.7e6, "ss": -8.4e6, "ff": -7.5e6}
+LOCK_PHASE_CORNERS = {"tt": 8.5e-12, "ss": 15e-12, "ff": 6.3e-12}
 KICK = 1e-3                # tank start, each side
 LOCK_PHASE = -5.5e-12      # where the loop settles at tt, from the tank's falling zero crossing
 PHASE_STEP = 10e-12        # first closed sample after the lock phase
@@ -44,21 +49,20 @@ F_TARGET = F_REF * RATIO
 # in a low phase of refclk. The guess run only aims the preset run, so it ends one reference
 # cycle after CLOSE_AT with the pump off, while the oscillator is still within about 0.15 MHz of
 # its settled frequency. The preset run raises ss_en at CLOSE_AT with the pump output held,
-# because the detector's tail, which ss_en switches on, slows the tank by about 0.3 MHz at tt.
-# Most of that step settles within 40 ns, so the preset is read after it. The closed run lasts
-# 0.40 us, so that a loop that settles in 0.15 us still holds 30 cycles against the 25 of the test.
+# because the detector's sampler, which ss_en switches on, slows the tank by about 8 MHz.
+# The step settles within two reference cycles, so the preset is read from the fourth. The closed run lasts
+# LOOP_TIME, so that the loop holds at least 30 cycles against the 25 of the test.
 REF_DELAY = 2e-9
 CLOSE_AT = 95.5e-9
 GUESS_FROM = 65e-9
 GUESS_CYCLES = 4
 GUESS_STOP = 105e-9
-PRESET_FROM = CLOSE_AT + 40e-9
+PRESET_FROM = CLOSE_AT + 24e-9
 PRESET_CYCLES = 6
 PRESET_STOP = PRESET_FROM + (PRESET_CYCLES + 1.5) / F_REF
 LOOP_TIME = 0.40e-6
 IC_TOLERANCE = 1e-3        # vtune at time zero against its .ic
-OP_ATTEMPTS = 3            # runs from vtune 0.3 mV apart while the operating point fails
-OP_NUDGE = 3e-4
+OP_OFFSETS = (0.0, 0.5e-3, -0.5e-3, 1.0e-3, -1.0e-3, 1.5e-3)   # vtune starts tried while the operating point fails
 MAX_STEP = 5e-12           # fifty steps an oscillator cycle, the same in every run
 
 # LOCK TEST
@@ -137,7 +141,7 @@ def with_pump_held(top, vtune):
 
 
 def write_deck(corner, stage, vtune, ref_delay, stop, closed, name, helper=True, pump_held=False,
-               saves=(), klu=False):
+               saves=(), klu=False, offset=0.0):
     swaps = STAGES[stage]
     top = swap_cells((ROOT / "spice" / "rastank.spice").read_text(), swaps)
     if not helper:
@@ -182,7 +186,7 @@ cw_clkn clkn 0 40f
 * PRESETS
 * The kick is the smallest that starts the tank. A larger one drives the coil far beyond
 * its running current, and the tank then takes tens of ns to recover.
-.ic v(xchip.vtune)=%(vtune)g v(xchip.xlpf.nz)=%(vtune)g v(xchip.vcop)=%(vp)g v(xchip.vcon)=%(vn)g
+.ic v(xchip.vtune)=%(start)g v(xchip.xlpf.nz)=%(vtune)g v(xchip.vcop)=%(vp)g v(xchip.vcon)=%(vn)g
 
 .options method=trap%(klu)s
 .control
@@ -196,7 +200,7 @@ write %(name)s.raw
         "stage": stage, "corner": corner.name, "includes": "\n".join(includes),
         "vdd": corner.vdd, "fref": F_REF, "delay": ref_delay, "name": name,
         "controls": code_sources(codes, corner.vdd), "ports": TOP_PORTS.replace("vss", "0"),
-        "vtune": vtune, "vp": corner.vdd + KICK, "vn": corner.vdd - KICK,
+        "vtune": vtune, "start": vtune + offset, "vp": corner.vdd + KICK, "vn": corner.vdd - KICK,
         "stop": stop, "step": MAX_STEP,
         "close": CLOSE_AT, "close_end": CLOSE_AT + 100e-12, "ss_en": corner.vdd if closed else 0.0,
         "klu": " klu" if klu else "", "saves": "".join("%s " % vector for vector in saves),
@@ -206,23 +210,38 @@ write %(name)s.raw
     return path
 
 
+RUN_CPU = {}                # CPU minutes of each run by name, retries included
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def simulate(corner, stage, vtune, ref_delay, stop, closed, name, helper=True, pump_held=False,
              saves=(), klu=False):
     """One run and the vtune it started from.
 
-    At ff the operating point of the whole IP has failed at one vtune and converged 10 mV
-    either side, so a run whose operating point fails is repeated from a vtune 0.3 mV higher.
+    The operating point of the whole IP fails at scattered vtunes (at ff it failed from 0.8195
+    to 0.8203 V and at 0.818 V, and converged at 0.819 and 0.821 V), so a run whose operating
+    point fails is repeated with vtune alone started at the next of OP_OFFSETS. C1 keeps its
+    level, and the offset shares out onto it within a few ns, so the tank's frequency and
+    the reference placement hold.
     """
-    for attempt in range(OP_ATTEMPTS):
-        deck = write_deck(corner, stage, vtune, ref_delay, stop, closed, name, helper, pump_held, saves, klu)
-        try:
-            log = run_ngspice(deck, corner.run_dir, timeout_s=4 * 3600)
-            break
-        except SpiceError as error:
-            if "op failed" not in str(error) or attempt == OP_ATTEMPTS - 1:
-                raise
-            print("%s: operating point failed at vtune %.6g V" % (name, vtune), file=sys.stderr)
-            vtune += OP_NUDGE
+    before = child_cpu()
+    try:
+        for attempt, offset in enumerate(OP_OFFSETS):
+            deck = write_deck(corner, stage, vtune, ref_delay, stop, closed, name, helper, pump_held, saves, klu,
+                              offset)
+            try:
+                log = run_ngspice(deck, corner.run_dir, timeout_s=4 * 3600)
+                break
+            except SpiceError as error:
+                if "op failed" not in str(error) or attempt == len(OP_OFFSETS) - 1:
+                    raise
+                print("%s: operating point failed at vtune %.6g V" % (name, vtune + offset), file=sys.stderr)
+    finally:
+        RUN_CPU[name] = RUN_CPU.get(name, 0.0) + (child_cpu() - before) / 60.0
     (corner.run_dir / ("%s.log" % name)).write_text(log)
     plot = read_raw(corner.run_dir / ("%s.raw" % name))[0]
     if plot["time"][-1] < stop * (1 - 1e-6):
@@ -230,9 +249,32 @@ def simulate(corner, stage, vtune, ref_delay, stop, closed, name, helper=True, p
 
     # When every operating-point method fails, ngspice falls back to a transient op that drops the .ic
     start = plot["v(xchip.vtune)"][0]
-    if abs(start - vtune) > IC_TOLERANCE:
-        raise BenchError("%s started with vtune at %.4f V against its initial condition of %.4f V" % (name, start, vtune))
+    if abs(start - vtune - offset) > IC_TOLERANCE:
+        raise BenchError("%s started with vtune at %.4f V against its initial condition of %.4f V"
+                         % (name, start, vtune + offset))
     return plot, vtune
+
+
+def closed_run(corner, stage, vtune, delay):
+    """The closed run with KLU, run again without it where KLU aborts it or stops it early.
+
+    KLU cuts the cost of a step by about a sixth with the same waveforms, but it has stopped
+    other decks of this IP early, which the stop-time check catches.
+    """
+    try:
+        plot, vtune = simulate(corner, stage, vtune, delay, CLOSE_AT + LOOP_TIME, True, "loop", klu=True)
+        return plot, vtune, 0
+    except (SpiceError, BenchError) as error:
+        print("loop: %s, run again without KLU" % error, file=sys.stderr)
+    plot, vtune = simulate(corner, stage, vtune, delay, CLOSE_AT + LOOP_TIME, True, "loop_noklu")
+    return plot, vtune, 1
+
+
+def held_vtune(vtune, frequency_open, step, kvco):
+    """vtune that puts the tank on the target once ss_en has slowed it by `step` from `frequency_open`."""
+    if not kvco > 0:
+        raise ValueError("Kvco must be positive, not %r" % kvco)
+    return vtune - (frequency_open + step - F_TARGET) / kvco
 
 
 def edges(plot, vdd):
@@ -260,7 +302,7 @@ def read_window(reference, t_from, cycles):
     return later[0] + half, later[cycles] + half
 
 
-def open_loop(corner, stage, vtune, ref_delay, name, stop, read_from, cycles, pump_held):
+def open_loop(corner, stage, vtune, ref_delay, name, stop, read_from, cycles, pump_held, fallback=LOCK_PHASE):
     """Tank frequency over a read window, the frequency over the last GUESS_CYCLES before CLOSE_AT,
     and the error of the first edge after CLOSE_AT.
 
@@ -290,16 +332,16 @@ def open_loop(corner, stage, vtune, ref_delay, name, stop, read_from, cycles, pu
     }
     if pump_held:
         lock_edges = every_edge[every_edge >= read_from][1:cycles + 1]
-        result.update(aim_phase(t, plot[PUMP_HELD_CURRENT], lock_edges, falling, name))
+        result.update(aim_phase(t, plot[PUMP_HELD_CURRENT], lock_edges, falling, name, fallback))
     return result
 
 
-def aim_phase(t, current, lock_edges, falling, name):
-    """The held run's lock phase where its fit holds and its phase slid at most AIM_SPAN, else LOCK_PHASE.
+def aim_phase(t, current, lock_edges, falling, name, fallback=LOCK_PHASE):
+    """The held run's lock phase where its fit holds and its phase slid at most AIM_SPAN, else `fallback`.
 
     A held run that slides far reads a lock phase several ps away from where the closed loop
     settles, and the detector's saturation can leave no fit at all. The closed run is then
-    aimed at the typical lock phase, and the lock test still judges it.
+    aimed at the corner's typical lock phase, and the lock test still judges it.
     """
     current = np.asarray(current, dtype=float)
     if current.shape != np.shape(t) or not np.all(np.isfinite(current)):
@@ -313,7 +355,7 @@ def aim_phase(t, current, lock_edges, falling, name):
         lock_phase, slope = float("nan"), float("nan")
     fitted = bool(np.isfinite(lock_phase)) and span <= AIM_SPAN
     return {"lock_phase": lock_phase, "slope": slope, "phase_span": span,
-            "aim": lock_phase if fitted else LOCK_PHASE, "aimed": fitted}
+            "aim": lock_phase if fitted else fallback, "aimed": fitted}
 
 
 def secant_kvco(vtune_first, frequency_first, vtune_second, frequency_second, kvco=KVCO):
@@ -409,33 +451,38 @@ def main():
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # PRESET VTUNE AND REFERENCE PHASE
-    # Open-loop runs put the oscillator on 4.000 GHz. The held-pump run samples from the lock phase
-    # with ss_en high, so the samplers, pulser and pump load and kick the tank as in lock, and
-    # its held pump's charge gives the corner's own lock phase. They solve with KLU, and each
-    # run's stop time is checked.
+    # Open-loop runs put the oscillator on 4.000 GHz with ss_en high. The held-pump run samples
+    # from the lock phase with ss_en high, so the samplers, pulser and pump load and kick the
+    # tank as in lock, and its held pump's charge gives the corner's own lock phase. They solve
+    # with KLU, and each run's stop time is checked.
     vtune_guess = VTUNE_CORNERS.get(corner.name, VTUNE)
     kvco = KVCO_CORNERS.get(corner.name, KVCO)
+    step = CLOSE_STEP_CORNERS.get(corner.name, CLOSE_STEP)
+    lock_phase = LOCK_PHASE_CORNERS.get(corner.name, LOCK_PHASE)
     guess = open_loop(corner, args.stage, vtune_guess, REF_DELAY, "preset_guess",
                       GUESS_STOP, GUESS_FROM, GUESS_CYCLES, False)
-    vtune = guess["vtune"] - (guess["frequency"] - F_TARGET) / kvco
-    delay = nearest_reference(REF_DELAY, guess["first_error"], guess["frequency"], F_TARGET, LOCK_PHASE, CLOSE_AT)
+    vtune = held_vtune(guess["vtune"], guess["frequency"], step, kvco)
+    delay = nearest_reference(REF_DELAY, guess["first_error"], guess["frequency"], F_TARGET - step,
+                              lock_phase, CLOSE_AT)
     first = guess
 
-    # A guess far off (a corner or circuit without its own vtune above) leaves the held-pump
+    # A guess far off (a corner or circuit without its own presets above) leaves the held-pump
     # run MHz off, sliding through the detector's range, so a second pump-off run aims it.
-    if abs(guess["frequency"] - F_TARGET) > AIM_LIMIT:
+    if abs(guess["frequency"] + step - F_TARGET) > AIM_LIMIT:
         first = open_loop(corner, args.stage, vtune, delay, "preset_aim", GUESS_STOP, GUESS_FROM, GUESS_CYCLES, False)
         kvco = secant_kvco(guess["vtune"], guess["frequency_open"], first["vtune"], first["frequency_open"], kvco)
-        vtune = first["vtune"] - (first["frequency"] - F_TARGET) / kvco
-        delay = nearest_reference(delay, first["first_error"], first["frequency"], F_TARGET, LOCK_PHASE, CLOSE_AT)
-    preset = open_loop(corner, args.stage, vtune, delay, "preset", PRESET_STOP, PRESET_FROM, PRESET_CYCLES, True)
+        vtune = held_vtune(first["vtune"], first["frequency"], step, kvco)
+        delay = nearest_reference(delay, first["first_error"], first["frequency"], F_TARGET - step,
+                                  lock_phase, CLOSE_AT)
+    preset = open_loop(corner, args.stage, vtune, delay, "preset", PRESET_STOP, PRESET_FROM, PRESET_CYCLES, True,
+                       lock_phase)
     kvco = secant_kvco(first["vtune"], first["frequency_open"], preset["vtune"], preset["frequency_open"], kvco)
     vtune_loop = preset["vtune"] - (preset["frequency"] - F_TARGET) / kvco
     delay = nearest_reference(delay, preset["first_error"], preset["frequency"], F_TARGET,
                               preset["aim"] + PHASE_STEP, CLOSE_AT)
 
     # CLOSED LOOP
-    plot, vtune_loop = simulate(corner, args.stage, vtune_loop, delay, CLOSE_AT + LOOP_TIME, True, "loop")
+    plot, vtune_loop, klu_retries = closed_run(corner, args.stage, vtune_loop, delay)
     figures, _, errors = lock_figures(plot, corner.vdd)
     if args.trace:
         np.savetxt(args.trace, errors * 1e12, header="phase error per reference cycle, ps")
@@ -455,6 +502,9 @@ def main():
     figures["aim_phase_ps"] = preset["aim"] * 1e12
     figures["aimed_at_held_lock"] = int(preset["aimed"])
     figures["steps"] = len(plot["time"])
+    figures["klu_retries"] = klu_retries
+    for name, minutes in RUN_CPU.items():
+        figures["cpu_%s_min" % name] = minutes
     figures["cpu_min"] = ((end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)) / 60.0
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))

@@ -25,7 +25,7 @@ from rastank.spice import SpiceError, run_ngspice
 # detector gain in lock and so the largest phase error for a given charge.
 SWING = 0.32               # single-ended peak at the tank
 TRIM = 7
-VTUNE = loop.VTUNE         # held, near the lock value of the loop bench at tt
+VTUNE = 0.945              # held, near the lock value at tt (spur bench preset)
 HOT = 125.0                # off-state leakage is worst here
 
 # TANK
@@ -34,7 +34,7 @@ HOT = 125.0                # off-state leakage is worst here
 TANK_R = 150.0
 TANK_C = 3e-12
 TANK_L = 1.0 / ((2 * math.pi * loop.F_TARGET) ** 2 * TANK_C)
-LOADED_R = 134.0           # drive for 0.32 V once the sampler loads the tank (tt)
+LOADED_R = 124.0           # drive for 0.32 V once both samplers load the tank (tt, 27 C)
 SWING_TOLERANCE = 0.03     # share of SWING that the loaded tank may miss
 RESCALES = 1               # runs a temperature that may set the drive again for a detector that loads the tank otherwise
 
@@ -62,6 +62,31 @@ SHIFT_FROM = 0.6           # share of a reference period after a rising crossing
 SHIFT_TO = 0.9             # may move to the next cycle's, about the trough of the sine
 PWL_STEP = 200e-12         # finer points cut the solver's step at every one of them
 
+# DETECTOR START
+# The main sampler is open at time zero, so its hold nodes float in the operating point and start
+# from an initial condition near where they run. vcm is left to the operating point, because
+# an initial condition on it is released at time zero and takes some 20 ns to recover.
+HOLD_LEVEL = 0.4
+
+# The reference buffer drives the sampler switches through their gate resistors and the pulser's
+# input gate. The load copy's switch channels sit at the hold level.
+CLOCK_LOAD = """.subckt sspd_clock_load clk clkb hold vdd vss
+xrgate clkb track vss sky130_fd_pr__res_high_po w=12.5 l=1.4
+xrgate_dummy clk track_dummy vss sky130_fd_pr__res_high_po w=12.5 l=1.4
+cw_track track vss 6f
+cw_track_dummy track_dummy vss 6f
+xmsp hold track hold vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
+xmsn hold track hold vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
+xmscp_dummy hold track hold vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmscn_dummy hold track hold vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsp_dummy hold track_dummy hold vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
+xmsn_dummy hold track_dummy hold vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
+xmscp hold track_dummy hold vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmscn hold track_dummy hold vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmgate_n gate clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgate_p gate clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends sspd_clock_load"""
+
 # SEARCH
 # Each measured cycle sits at its own phase, because the reference moves its phase from cycle
 # to cycle in the trough of the sine. A run measures a pair of cycles PAIR apart in each
@@ -69,13 +94,17 @@ PWL_STEP = 200e-12         # finer points cut the solver's step at every one of 
 # in phase within +-10 ps, so the zero is read between a bracketing pair, or from the line of
 # the two points of least charge if it lies within REACH of one of them. The typical zero and
 # the drift table below only set how many runs a sample takes.
-TYPICAL_ZERO = {"tt": -3.0e-12, "ss": 1.8e-12, "ff": -6.6e-12}
+TYPICAL_ZERO = {"tt": 7.3e-12, "ss": 14e-12, "ff": 2e-12}
+HOT_ZERO = {"tt": 13.9e-12, "ss": 14e-12, "ff": 8.5e-12}
 # refclk's edge in each cycle of a run against the buffer alone, because the coupling node
 # still moves by some mV from the value that the buffer alone settles to
-EDGE_DRIFT = {"tt": (-31e-12, -23e-12, -19e-12, -14.5e-12),
-              "ss": (-31.5e-12, -24.5e-12, -19e-12, -15.5e-12),
-              "ff": (-28.5e-12, -19.5e-12, -14.5e-12, -12.5e-12)}
-GAIN_GUESS = {"tt": -1.2e-3, "ss": -0.6e-3, "ff": -1.55e-3}   # C/s, about the smallest gain there
+EDGE_DRIFT = {"tt": (-38e-12, -32e-12, -27.5e-12, -25.5e-12),
+              "ss": (-38e-12, -33.5e-12, -30e-12, -28.5e-12),
+              "ff": (-38e-12, -32e-12, -27.5e-12, -25.5e-12)}
+HOT_DRIFT = {"tt": (-38e-12, -33.5e-12, -30e-12, -28.5e-12),
+             "ss": (-38e-12, -33.5e-12, -30e-12, -28.5e-12),
+             "ff": (-38e-12, -33.5e-12, -30e-12, -28.5e-12)}
+GAIN_GUESS = {"tt": -0.65e-3, "ss": -0.55e-3, "ff": -0.9e-3}   # C/s, about the smallest gain there
 PAIR = 6e-12
 REACH = 3e-12
 BRACKET = 8e-12            # widest pair the zero is read from, up to 0.17 ps of bow error at ss
@@ -167,11 +196,10 @@ rref ref_src refin 50
 cpad refin 0 2p
 xref refin refclk refclkb vdd 0 refbuf
 
-* DETECTOR CLOCK GATES AND WIRING
-xtn track refclk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp track refclk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdn dummy refclkb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdp dummy refclkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* DETECTOR CLOCK LOAD AND WIRING
+%(clock_load)s
+xload refclk refclkb hold vdd 0 sspd_clock_load
+vhold_level hold 0 %(hold)g
 cw_refclk refclk 0 50f
 cw_refclkb refclkb 0 30f
 
@@ -184,7 +212,8 @@ write %(name)s.raw
 .endc
 .end
 """ % {"corner": corner.name, "header": corner.header, "netlist": corner.netlist, "temp": temp,
-       "vdd": corner.vdd, "fref": loop.F_REF, "stop": stop, "step": BIAS_STEP, "name": name}
+       "vdd": corner.vdd, "fref": loop.F_REF, "stop": stop, "step": BIAS_STEP, "name": name,
+       "clock_load": CLOCK_LOAD, "hold": HOLD_LEVEL}
     path = corner.run_dir / ("%s.sp" % name)
     path.write_text(text)
     log = run_ngspice(path, corner.run_dir, timeout_s=600)
@@ -300,7 +329,7 @@ cw_vtune vtune 0 30f $ estimated wiring
 * VTUNE HELD, THE CURRENT INTO IT IS THE NET CHARGE
 vhold vtune 0 %(vtune)g
 
-.ic v(xsspd.holdp)=0.9 v(xsspd.holdn)=0.9 v(xsspd.holdp_dummy)=0.9 v(xsspd.holdn_dummy)=0.9 v(xsspd.vcm)=0.95 v(xref.a)=%(bias).6g
+.ic v(xsspd.holdp)=%(hold)g v(xsspd.holdn)=%(hold)g v(xsspd.holdp_dummy)=%(hold)g v(xsspd.holdn_dummy)=%(hold)g v(xref.a)=%(bias).6g
 
 .options method=trap klu
 .control
@@ -316,7 +345,7 @@ write %(name)s.raw
         "current": current, "f": loop.F_TARGET, "p": degrees, "n": (degrees + 180) % 360,
         "r": TANK_R, "l": TANK_L, "c": TANK_C, "ref": reference_pwl(shifts, stop),
         "clk2g": clk2g, "pfd": pfd, "controls": code_sources(codes, corner.vdd), "vtune": VTUNE,
-        "bias": bias, "stop": stop, "step": STEP, "name": name,
+        "bias": bias, "hold": HOLD_LEVEL, "stop": stop, "step": STEP, "name": name,
     }
     path = corner.run_dir / ("%s.sp" % name)
     path.write_text(text)
@@ -390,6 +419,12 @@ def settle_state(points, gain):
     return zero, None
 
 
+def typical_zero(corner_name, temp):
+    """Typical zero and edge drift at the corner, those of 125 C at HOT."""
+    zeros, drifts = (HOT_ZERO, HOT_DRIFT) if temp == HOT else (TYPICAL_ZERO, EDGE_DRIFT)
+    return zeros.get(corner_name, zeros["tt"]), drifts.get(corner_name, drifts["tt"])
+
+
 def temperature_cases(corner, temp, name):
     """Zero phase, slope and swing of each divider state at one temperature, and the tank's drive
     against its nominal.
@@ -399,13 +434,13 @@ def temperature_cases(corner, temp, name):
     """
     bias, delay = buffer_bias(corner, temp, "%s_bias" % name)
     # the tank's falling crossing where refclk rises in cycle 0 at the typical zero
-    crossing = REF_DELAY + delay - TYPICAL_ZERO.get(corner.name, TYPICAL_ZERO["tt"])
+    typical, drifts = typical_zero(corner.name, temp)
+    crossing = REF_DELAY + delay - typical
     gain = GAIN_GUESS.get(corner.name, GAIN_GUESS["tt"])
     points = {state: [] for state in STATES}
     found = {}
-    typical = TYPICAL_ZERO.get(corner.name, TYPICAL_ZERO["tt"])
     aims = {state: typical for state in STATES}
-    offsets = [typical + drift for drift in EDGE_DRIFT.get(corner.name, EDGE_DRIFT["tt"])]
+    offsets = [typical + drift for drift in drifts]
     drive, rescales = 1.0, 0
     for attempt in range(RUNS + RESCALES):
         targets = {state: [aims[state] - PAIR / 2, aims[state] + PAIR / 2] for state in STATES if state not in found}

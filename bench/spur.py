@@ -12,13 +12,26 @@ sys.path.insert(0, str(BENCH.parent))
 sys.path.insert(0, str(BENCH))
 
 import loop
+import offset
 from rastank import measure, spectrum
 from rastank.deck import BenchError, bits, code_sources, corner_from_env
 from rastank.raw import RawError, read_raw
 from rastank.spice import SpiceError, run_ngspice
 
 # PRESETS
-FREE_OFFSET = 0.015        # pump-off run sits this far above the loop bench's vtune guess
+FREE_OFFSET = 0.015        # pump-off run sits this far above the lock vtune guess
+
+# Lock vtune and the tank's frequency step when ss_en rises, from this bench's preset runs
+# (schematic). With ss_en the input pairs of both samplers switch on and their gate capacitance
+# loads the tank through the coupling caps, which slows it by several MHz. The pump-off runs are
+# aimed that far above the target, so that the preset run lands near it and its phase slides
+# little. Values gone stale cost one more pump-off run (AIM_LIMIT).
+VTUNE_LOCK = {"tt": 0.945, "ss": 1.117, "ff": 0.820}
+CLOSE_STEP = {"tt": -7.6e6, "ss": -8.3e6, "ff": -7.4e6}
+# Where the preset run's first closed sample is placed, so that its cycles land near the held
+# pump's zero (the placement lands up to 15 ps late at ss). A run that samples far from the zero
+# reads its charges where the pump compresses, and the line through them misses it.
+LOCK_PHASE = {"tt": 10.5e-12, "ss": 10e-12, "ff": 5e-12}
 HARMONICS = 3              # reference harmonics printed as vtune ripple parts
 LINES = 4                  # tank lines at multiples of the logic clock, 62.5 to 250 MHz
 LINE_FIT = 24              # multiples fitted together, as far as the reference's twelfth harmonic
@@ -188,7 +201,7 @@ def buffer_run(corner, pwls, stop, name, states=None):
             "xref%d in%d clk%d clkb%d vdd 0 refbuf" % (index, index, index, index),
             "xlbuf%d clk%d lclk_clk%d vdd 0 clkbuf" % (index, index, index),
             "xlclk%d lclk_clk%d lclk%d lclkb%d vdd 0 tspc2" % (index, index, index, index),
-            "xtrack%d track%d clk%d clkb%d vdd sspd_clock_load" % (index, index, index, index),
+            "xload%d clk%d clkb%d hold vdd 0 sspd_clock_load" % (index, index, index),
             "cw%d clk%d 0 52f" % (index, index),
             "cwb%d clkb%d 0 30f" % (index, index),
         ]
@@ -199,15 +212,9 @@ def buffer_run(corner, pwls, stop, name, states=None):
 .include %(header)s
 .include %(netlist)s
 
-* SAMPLER CLOCK INVERTERS AND PULSER GATE
-.subckt sspd_clock_load track clk clkb vdd
-xtn track clk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp track clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdn dummy clkb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdp dummy clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgn gate clk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgp gate clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends sspd_clock_load
+* SAMPLER SWITCH GATES AND PULSER GATE
+%(clock_load)s
+vhold_level hold 0 %(hold)g
 
 vdd vdd 0 %(vdd)g
 %(lines)s
@@ -221,6 +228,7 @@ write %(name)s.raw %(saves)s
 .end
 """ % {"corner": corner.name, "header": corner.header, "netlist": corner.netlist, "vdd": corner.vdd,
        "lines": "\n".join(lines), "stop": stop, "name": name,
+       "clock_load": offset.CLOCK_LOAD, "hold": offset.HOLD_LEVEL,
        "saves": " ".join("v(clk%d) v(lclk%d)" % (index, index) for index in range(len(pwls)))}
     plot = run_deck(corner, name, text, stop)
     return (plot["time"], [plot["v(clk%d)" % index] for index in range(len(pwls))],
@@ -529,22 +537,24 @@ def main():
 
     # LOCK POINT AND OSCILLATOR GAIN
     # The pump-off run, a known step above the predicted lock vtune, and the pump-off cycles of
-    # the preset run give the gain as their secant. The preset run samples from the loop bench's
-    # lock phase, reads the frequency with the tail on and its own lock phase, and the closed
-    # run starts on that phase at the vtune for the target. A pump-off run far from the target
+    # the preset run give the gain as their secant. The preset run samples from the corner's
+    # expected lock phase, reads the frequency with the tail on and its own lock phase, and the closed
+    # run starts on that phase at the vtune for the target. A pump-off run far from its aim
     # is followed by a second one, because the loop bench's Kvco then leaves the preset run
     # several MHz off, and its phase would slide through the detector's whole range.
     figures = {}
-    v_first = loop.VTUNE + FREE_OFFSET
+    aim = LOCK_PHASE.get(corner.name, LOCK_PHASE["tt"])
+    f_open = loop.F_TARGET - CLOSE_STEP.get(corner.name, CLOSE_STEP["tt"])
+    v_first = VTUNE_LOCK.get(corner.name, VTUNE_LOCK["tt"]) + FREE_OFFSET
     f_first, error_first, _ = free_run(corner, v_first, loop.REF_DELAY, refin_nominal, "free_offset")
-    v_second = v_first - (f_first - loop.F_TARGET) / loop.KVCO
-    delay = place_reference(loop.REF_DELAY, error_first, f_first, loop.F_TARGET, loop.LOCK_PHASE)
-    if abs(f_first - loop.F_TARGET) > AIM_LIMIT:
+    v_second = v_first - (f_first - f_open) / loop.KVCO
+    delay = place_reference(loop.REF_DELAY, error_first, f_first, f_open, aim)
+    if abs(f_first - f_open) > AIM_LIMIT:
         f_aim, error_aim, _ = free_run(corner, v_second, delay, refin_nominal, "free_aim")
         kvco_aim = gain(v_first, f_first, v_second, f_aim)
         figures.update({"f_free_aim_ghz": f_aim / 1e9, "vtune_free_aim_v": v_second})
-        delay = place_reference(delay, error_aim, f_aim, loop.F_TARGET, loop.LOCK_PHASE)
-        v_second = v_second - (f_aim - loop.F_TARGET) / kvco_aim
+        delay = place_reference(delay, error_aim, f_aim, f_open, aim)
+        v_second = v_second - (f_aim - f_open) / kvco_aim
     schedule = held_schedule(corner, delay, settings)
     preset = preset_run(corner, v_second, delay, schedule, "preset")
     kvco = gain(v_first, f_first, v_second, preset["frequency_open"])

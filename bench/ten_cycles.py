@@ -47,6 +47,7 @@ AIM_SPAN = 5e-12            # phase slide across the fit beyond which the preset
 MIN_MOVE_SHARE = 0.3        # of the start difference, that the two runs' phase moves must differ by
 IC_TOLERANCE = 1e-4         # first sample against the .ic, V
 PUMP_CURRENT = loop.PUMP_HELD_CURRENT
+RUN_CPU = {}                # CPU minutes of each run by name
 
 
 def reference_source(delay):
@@ -110,16 +111,20 @@ end
 
 def simulate(corner, vtune, delay, stop, closed, name, bias, held=False):
     """One run, retried from a vtune 0.3 mV higher while the operating point drops the .ic."""
-    for _ in range(3):
-        deck = write_deck(corner, vtune, delay, stop, closed, name, bias, held)
-        log = run_ngspice(deck, corner.run_dir, timeout_s=3600)
-        (corner.run_dir / ("%s.log" % name)).write_text(log)
-        if "initial condition missed" not in log:
-            break
-        print("%s: operating point dropped the .ic at vtune %.6g V" % (name, vtune), file=sys.stderr)
-        vtune += 3e-4
-    else:
-        raise BenchError("%s: the operating point dropped the .ic three times" % name)
+    before = loop.child_cpu()
+    try:
+        for _ in range(3):
+            deck = write_deck(corner, vtune, delay, stop, closed, name, bias, held)
+            log = run_ngspice(deck, corner.run_dir, timeout_s=3600)
+            (corner.run_dir / ("%s.log" % name)).write_text(log)
+            if "initial condition missed" not in log:
+                break
+            print("%s: operating point dropped the .ic at vtune %.6g V" % (name, vtune), file=sys.stderr)
+            vtune += 3e-4
+        else:
+            raise BenchError("%s: the operating point dropped the .ic three times" % name)
+    finally:
+        RUN_CPU[name] = (loop.child_cpu() - before) / 60.0
     plot = read_raw(corner.run_dir / ("%s.raw" % name))[0]
     if plot["time"][-1] < stop * (1 - 1e-6):
         raise BenchError("%s stopped at %.3g s of %.3g s" % (name, plot["time"][-1], stop))
@@ -156,7 +161,9 @@ write refbuf_bias.raw
 .end
 """ % {"corner": corner.name, "header": corner.header, "netlist": corner.netlist, "vdd": corner.vdd,
        "source": reference_source(0.0), "stop": BIAS_STOP, "step": loop.MAX_STEP})
+    before = loop.child_cpu()
     log = run_ngspice(deck, corner.run_dir, timeout_s=600)
+    RUN_CPU["refbuf_bias"] = (loop.child_cpu() - before) / 60.0
     (corner.run_dir / "refbuf_bias.log").write_text(log)
     plot = read_raw(corner.run_dir / "refbuf_bias.raw")[0]
     if plot["time"][-1] < BIAS_STOP * (1 - 1e-6):
@@ -322,28 +329,30 @@ def main():
     bias_t, bias_a = buffer_bias(corner)
 
     # PRESET VTUNE, REFERENCE PHASE AND BALANCE POINT
-    # The guess run starts from the loop bench's vtune for the corner and aims the preset run at
-    # the target frequency and at the loop bench's lock phase. The preset run finds this corner's
-    # own lock phase, the balance point about which the closed runs start. A guess far from the
-    # target (a corner the loop bench has no vtune for) is followed by a second pump-off run,
-    # because Kvco would then leave the preset run several MHz off, and its phase would slide
-    # through the detector's whole range before the pump had settled.
+    # The guess run starts from the loop bench's lock vtune for the corner and aims the preset
+    # run at the target frequency with ss_en high, and at the loop bench's lock phase. The
+    # preset run finds this corner's own lock phase, the balance point about which the closed
+    # runs start. A guess far from the target (a corner the loop bench has no presets for) is
+    # followed by a second pump-off run, because Kvco would then leave the preset run several
+    # MHz off, and its phase would slide through the detector's whole range.
     delay = loop.REF_DELAY
     kvco = loop.KVCO_CORNERS.get(corner.name, loop.KVCO)
+    step = loop.CLOSE_STEP_CORNERS.get(corner.name, loop.CLOSE_STEP)
+    lock_phase = loop.LOCK_PHASE_CORNERS.get(corner.name, loop.LOCK_PHASE)
     frequency, first_error, vtune_guess = guess_run(
         corner, loop.VTUNE_CORNERS.get(corner.name, loop.VTUNE), delay, "preset_guess",
         bias_at(bias_t, bias_a, delay))
-    vtune = vtune_guess - (frequency - loop.F_TARGET) / kvco
-    delay = place_reference(delay, first_error, frequency, loop.F_TARGET, loop.LOCK_PHASE)
-    if abs(frequency - loop.F_TARGET) > AIM_LIMIT:
+    vtune = loop.held_vtune(vtune_guess, frequency, step, kvco)
+    delay = place_reference(delay, first_error, frequency, loop.F_TARGET - step, lock_phase)
+    if abs(frequency + step - loop.F_TARGET) > AIM_LIMIT:
         frequency_aim, first_error, vtune_aim = guess_run(
             corner, vtune, delay, "preset_aim", bias_at(bias_t, bias_a, delay))
         kvco_aim = (frequency_aim - frequency) / (vtune_aim - vtune_guess)
         if not 0 < kvco_aim < 2e9:
             raise BenchError("the pump-off runs give a Kvco of %.3g Hz/V" % kvco_aim)
         figures.update({"f_aim_ghz": frequency_aim / 1e9, "vtune_aim_v": vtune_aim})
-        vtune = vtune_aim - (frequency_aim - loop.F_TARGET) / kvco_aim
-        delay = place_reference(delay, first_error, frequency_aim, loop.F_TARGET, loop.LOCK_PHASE)
+        vtune = loop.held_vtune(vtune_aim, frequency_aim, step, kvco_aim)
+        delay = place_reference(delay, first_error, frequency_aim, loop.F_TARGET - step, lock_phase)
     preset = preset_run(corner, vtune, delay, "preset", bias_at(bias_t, bias_a, delay))
 
     # Kvco from the pump-off parts of the guess and preset runs, before the tail step
@@ -365,7 +374,7 @@ def main():
     # it is run again at the lock vtune, placed on the lock phase it read. This happens once.
     preset_runs = 1
     if not preset["phase_span"] <= AIM_SPAN or not np.isfinite(preset["lock_phase"]):
-        target = preset["lock_phase"] if np.isfinite(preset["lock_phase"]) else loop.LOCK_PHASE
+        target = preset["lock_phase"] if np.isfinite(preset["lock_phase"]) else lock_phase
         delay = place_reference(delay, preset["first_error"], preset["frequency"], loop.F_TARGET, target)
         first_slope = preset["slope"]
         preset = preset_run(corner, vtune_lock, delay, "preset_again", bias_at(bias_t, bias_a, delay))
@@ -414,6 +423,8 @@ def main():
     figures["count_min"] = int(np.min(counts))
     figures["count_max"] = int(np.max(counts))
     figures["cpu_min"] = ((end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)) / 60.0
+    for name, minutes in RUN_CPU.items():
+        figures["cpu_%s_min" % name] = minutes
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
 

@@ -31,6 +31,9 @@ TANK_PHASE = 151.2          # degrees at zero offset, from the detector bench
 DEGREES_PER_PS = 1.44
 DETECTOR_TIMING = {"ramp_s": 40e-12, "clk2g_s": 0.25e-9}
 REF_MIDDLE = 1.02e-9        # refclk ramps are centred here, so TANK_PHASE keeps its meaning
+SAMPLE_EDGE = REF_MIDDLE + 24e-9    # the refclk edge whose charge SSPD_WINDOW reads
+HOLD_START = 0.4            # hold nodes, near their running level at tt
+PULSE_SPREAD = 20e-12       # largest spread of the pulse edges across the detector runs
 ENABLE_FIRST = 17e-9        # first reference edge after ss_en rises
 ENABLE_LEAD = 2.7e-9        # ss_en rises this long before it, as the compare bench closes
 ENABLE_CYCLES = 5
@@ -105,6 +108,29 @@ def detector_gain(charge_plus, charge_minus, offset_ps):
         raise ValueError("detector gain %.3g fC/ps has the wrong sign" % gain)
     offset = -0.5 * (charge_plus + charge_minus) / gain
     return gain, offset
+
+
+def pulse_timing(values, labels, sample_s):
+    """Pump pulse delay after the sample and its width (s), from the pulse edges of each run.
+
+    Every run sees the same clocks, so their edges must agree within PULSE_SPREAD.
+    """
+    rises, falls = [], []
+    for label in labels:
+        pair = [values.get("pulse_%s_%s" % (edge, label)) for edge in ("rise", "fall")]
+        if any(value is None or not np.isfinite(value) or abs(value) > 1e20 for value in pair):
+            raise ValueError("pump pulse edges of run %s not measured" % label)
+        rises.append(pair[0])
+        falls.append(pair[1])
+    if not rises:
+        raise ValueError("no detector runs to time the pulse")
+    if max(rises) - min(rises) > PULSE_SPREAD or max(falls) - min(falls) > PULSE_SPREAD:
+        raise ValueError("pump pulse edges spread over more than %.3g s across the runs" % PULSE_SPREAD)
+    delay = float(np.median(rises)) - sample_s
+    width = float(np.median(falls)) - float(np.median(rises))
+    if not (delay > 0 and width > 0):
+        raise ValueError("pump pulse starts %.4g s after the sample and lasts %.4g s" % (delay, width))
+    return delay, width
 
 
 def admittance(frequencies, r1, c1, c2):
@@ -325,10 +351,10 @@ def _sspd_deck(corner, swing, runs, timing=None, vtune=0.9, enable_at=None, name
         lines.append("vt%d trim%d 0 0" % (bit, bit))
         lines.append("rt%d trim%d t%d 1k" % (bit, bit, bit))
     lines += ["xsspd vcop vcon refclk refclkb clk2g ss_en t0 t1 t2 t3 vtune vdd 0 sspd",
-              "* hold nodes and vcm start near their running levels",
-              ".ic v(xsspd.holdp)=0.9 v(xsspd.holdn)=0.9 v(xsspd.holdp_dummy)=0.9 "
-              "v(xsspd.holdn_dummy)=0.9 v(xsspd.vcm)=0.95",
-              ".options method=trap", ".control", "set num_threads=1", "save i(vtune)"]
+              "* The dummy sampler's switches are off in the op, so its hold nodes start near their running",
+              "* level. The main hold nodes track vcm there and need no start value.",
+              ".ic v(xsspd.holdp_dummy)=%g v(xsspd.holdn_dummy)=%g" % (HOLD_START, HOLD_START),
+              ".options method=trap", ".control", "set num_threads=1", "save i(vtune) v(xsspd.pulse)"]
     for label, code, offset in runs:
         phase = TANK_PHASE - DEGREES_PER_PS * offset
         lines.append("alter @vtank_p[sin] = [ %g %g 4e9 0 0 %g ]" % (corner.vdd, swing, phase))
@@ -344,6 +370,12 @@ def _sspd_deck(corner, swing, runs, timing=None, vtune=0.9, enable_at=None, name
             lines.append("meas tran q_%s integ i(vtune) from=%g to=%g" % ((tag,) + window))
             lines.append("let fc_%s = q_%s * 1e15" % (tag, tag))
             lines.append("echo \"charge_%s = $&fc_%s\"" % (tag, tag))
+        if enable_at is None:
+            for edge in ("rise", "fall"):
+                lines.append("let p%s_%s = 1e30" % (edge, label))
+                lines.append("meas tran p%s_%s when v(xsspd.pulse)=%g %s=1 from=%g to=%g"
+                             % ((edge, label, vdd / 2, edge) + SSPD_WINDOW))
+                lines.append("echo \"pulse_%s_%s = $&p%s_%s\"" % (edge, label, edge, label))
         lines.append("destroy all")
     lines += [".endc", ".end"]
     path = Path(corner.run_dir) / ("%s.sp" % name)
@@ -683,6 +715,7 @@ def measure(corner, run_dir=None, tail=None, trim=None, tuning=None, detector=No
                                                       SSPD_OFFSET_PS)
     kd = kd_codes[8]
     lock_offset = offsets[lock_code]
+    pulse_delay, pulse_width = pulse_timing(charges, [label for label, _, _ in runs], SAMPLE_EDGE)
     trim_ratio = (kd_codes[15] / kd) ** (1.0 / 7)
 
     # first cycles after ss_en rises, at the lock code and about its zero-charge phase
@@ -725,7 +758,7 @@ def measure(corner, run_dir=None, tail=None, trim=None, tuning=None, detector=No
     params = LoopParams(
         band_f0=band_f0, kvco=kvco, kvco_shape=shape, swing_v=swings, swing_shape=swing_shape,
         kd_fc_per_ps=kd, kd_swing_v=swing, kd_codes={code: kd_codes[code] for code in codes}, kd_enable=kd_enable,
-        trim_ratio=trim_ratio, lock_offset_ps=lock_offset,
+        trim_ratio=trim_ratio, lock_offset_ps=lock_offset, pulse_delay_s=pulse_delay, pulse_s=pulse_width,
         r1=r1, c1=c1, c2=c2, load_r=load_r, load_c=load_c, temp=corner.temp, vdd=vdd, corner=corner.name,
         helper_icp=helper["helper_icp"], dead_zone_s=helper["dead_zone_s"],
         fired_margin_s=helper["fired_margin_s"], slip_s=helper["slip_s"],
@@ -745,6 +778,8 @@ def measure(corner, run_dir=None, tail=None, trim=None, tuning=None, detector=No
         "kd_code15_fc_per_ps": kd_codes[15],
         "trim_ratio": trim_ratio,
         "lock_offset_ps": lock_offset,
+        "pulse_delay_ps": pulse_delay * 1e12,
+        "pulse_width_ps": pulse_width * 1e12,
         "r1_kohm": r1 / 1e3,
         "c1_pf": c1 * 1e12,
         "load_vtune_v": lock_vtune,

@@ -40,7 +40,7 @@ class LoopParams:
     kd_enable: list = field(default_factory=list)     # (gain, extra fC) of each cycle after ss_en rises
     trim_ratio: float = 1.08
     pulse_s: float = 1e-9
-    pulse_delay_s: float = 2e-9
+    pulse_delay_s: float = 1.5e-9                     # after the sample, set by the detector runs
     lock_offset_ps: float = 0.0
 
     # filter, C2 with the varactor load on vtune

@@ -225,3 +225,107 @@ def test_aim_phase_takes_a_slide_inside_its_span():
     t, current, edges, falling = held_run(phases, 2e-12)
     aim = loop.aim_phase(t, current, edges, falling, "held")
     assert aim["aimed"] and aim["aim"] == pytest.approx(2e-12, abs=0.05e-12)
+
+
+def test_aim_phase_falls_back_on_the_corner_phase_given():
+    phases = np.linspace(0.0, 14e-12, 6)
+    t, current, edges, falling = held_run(phases, 4e-12)
+    aim = loop.aim_phase(t, current, edges, falling, "held", 6e-12)
+    assert not aim["aimed"] and aim["aim"] == 6e-12
+
+
+def test_corner_steps_and_lock_phases_are_plausible():
+    for corner in ("tt", "ss", "ff"):
+        assert -15e6 < loop.CLOSE_STEP_CORNERS[corner] < 0
+        assert abs(loop.LOCK_PHASE_CORNERS[corner]) < 20e-12
+
+
+# HELD RUN AIM
+def test_held_vtune_aims_past_the_step():
+    # 4.010 GHz open, 7.9 MHz slower with ss_en high, so 2.1 MHz fast at 359 MHz/V
+    assert loop.held_vtune(0.944, 4.010e9, -7.9e6, 359e6) == pytest.approx(0.944 - 2.1e6 / 359e6, abs=1e-9)
+    # a tank already on the target open-loop must be sped up by the step
+    assert loop.held_vtune(0.9, 4.0e9, -8e6, 400e6) == pytest.approx(0.92, abs=1e-9)
+    assert loop.held_vtune(0.9, 4.0e9, 8e6, 400e6) == pytest.approx(0.88, abs=1e-9)
+
+
+@pytest.mark.parametrize("kvco", [0.0, -359e6, float("nan")])
+def test_held_vtune_needs_a_positive_gain(kvco):
+    with pytest.raises(ValueError):
+        loop.held_vtune(0.9, 4.0e9, -8e6, kvco)
+
+
+# CLOSED RUN
+def closed_runs(monkeypatch, failures):
+    calls = []
+
+    def fake(corner, stage, vtune, delay, stop, closed, name, klu=False):
+        calls.append((name, klu))
+        if failures.get(name):
+            raise failures[name]
+        return {"time": np.array([0.0, stop])}, vtune
+
+    monkeypatch.setattr(loop, "simulate", fake)
+    return calls
+
+
+def test_closed_run_solves_with_klu(monkeypatch):
+    calls = closed_runs(monkeypatch, {})
+    plot, vtune, retries = loop.closed_run(None, "transistor", 0.944, 2e-9)
+    assert calls == [("loop", True)] and retries == 0 and vtune == 0.944
+
+
+@pytest.mark.parametrize("error", [loop.BenchError("loop stopped at 2e-07 s"), loop.SpiceError("klu abort")])
+def test_closed_run_runs_again_without_klu(monkeypatch, error):
+    calls = closed_runs(monkeypatch, {"loop": error})
+    _, _, retries = loop.closed_run(None, "transistor", 0.944, 2e-9)
+    assert calls == [("loop", True), ("loop_noklu", False)] and retries == 1
+
+
+def test_closed_run_fails_when_both_runs_fail(monkeypatch):
+    closed_runs(monkeypatch, {"loop": loop.SpiceError("klu abort"), "loop_noklu": loop.BenchError("stopped early")})
+    with pytest.raises(loop.BenchError):
+        loop.closed_run(None, "transistor", 0.944, 2e-9)
+
+
+# OPERATING POINT RETRIES
+def retried_run(monkeypatch, tmp_path, failures):
+    decks = []
+
+    def deck(corner, stage, vtune, delay, stop, *rest):
+        decks.append((vtune, delay, rest[-1]))
+        return tmp_path / "run.sp"
+
+    def ngspice(deck, cwd, timeout_s):
+        if len(decks) <= failures:
+            raise loop.SpiceError("run.sp: ngspice exited with 1 (Error: Transient op failed)")
+        return "log"
+
+    def raw(path):
+        return [{"time": np.array([0.0, 1e-6]), "v(xchip.vtune)": np.full(2, decks[-1][0] + decks[-1][2])}]
+
+    monkeypatch.setattr(loop, "write_deck", deck)
+    monkeypatch.setattr(loop, "run_ngspice", ngspice)
+    monkeypatch.setattr(loop, "read_raw", raw)
+    corner = Corner("ff", 1.89, -40, tmp_path / "h", tmp_path / "n", tmp_path)
+    _, vtune = loop.simulate(corner, "transistor", 0.82, 2e-9, 1e-6, True, "loop")
+    return decks, vtune
+
+
+def test_operating_point_retries_start_vtune_either_side(monkeypatch, tmp_path):
+    decks, vtune = retried_run(monkeypatch, tmp_path, 2)
+    assert [round(offset, 6) for _, _, offset in decks] == [0.0, 0.0005, -0.0005]
+    # the filter level, the run's vtune and the reference stay where they were set
+    assert all(level == 0.82 and delay == 2e-9 for level, delay, _ in decks)
+    assert vtune == 0.82
+
+
+def test_operating_point_failing_everywhere_fails(monkeypatch, tmp_path):
+    with pytest.raises(loop.SpiceError):
+        retried_run(monkeypatch, tmp_path, len(loop.OP_OFFSETS))
+
+
+def test_start_offset_moves_only_the_vtune_initial_condition(tmp_path):
+    corner = Corner("ff", 1.89, -40, tmp_path / "h", tmp_path / "n", tmp_path)
+    deck = loop.write_deck(corner, "transistor", 0.82, 2e-9, 1e-6, True, "run", offset=1e-3).read_text()
+    assert ".ic v(xchip.vtune)=0.821 v(xchip.xlpf.nz)=0.82 " in deck

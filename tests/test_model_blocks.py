@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model.blocks import (KICK, admittance, check_start, detector_gain, enable_profile, fit_filter, fit_load,
-                          helper_figures, kvco_curve, load_admittance, tank_figures)
+                          helper_figures, kvco_curve, load_admittance, pulse_timing, tank_figures)
 from rastank.deck import BenchError
 from model.trim import POSITION_TERMS, SWING_TERMS, amp_reading, count_of, swing_terms, trim_code
 from model.params import LoopParams
@@ -111,6 +111,28 @@ def test_detector_gain_rejects_a_swapped_sign():
 
 
 # FILTER FIT
+
+def test_pulse_timing_known_answer():
+    values = {"pulse_rise_a": 26.52e-9, "pulse_fall_a": 27.52e-9,
+              "pulse_rise_b": 26.53e-9, "pulse_fall_b": 27.51e-9}
+    delay, width = pulse_timing(values, ["a", "b"], 25.02e-9)
+    assert delay == pytest.approx(1.505e-9, abs=1e-13)
+    assert width == pytest.approx(0.99e-9, abs=1e-13)
+
+
+def test_pulse_timing_rejects_swapped_edges_spread_and_missing_values():
+    with pytest.raises(ValueError):
+        pulse_timing({"pulse_rise_a": 27.52e-9, "pulse_fall_a": 26.52e-9}, ["a"], 25.02e-9)
+    with pytest.raises(ValueError):
+        pulse_timing({"pulse_rise_a": 26.52e-9, "pulse_fall_a": 27.52e-9,
+                      "pulse_rise_b": 27.02e-9, "pulse_fall_b": 28.02e-9}, ["a", "b"], 25.02e-9)
+    with pytest.raises(ValueError):
+        pulse_timing({"pulse_rise_a": 26.52e-9}, ["a"], 25.02e-9)
+    with pytest.raises(ValueError):
+        pulse_timing({"pulse_rise_a": 1e30, "pulse_fall_a": 27.52e-9}, ["a"], 25.02e-9)
+    with pytest.raises(ValueError):
+        pulse_timing({}, [], 25.02e-9)
+
 
 def test_fit_filter_recovers_known_values():
     frequencies = np.geomspace(1e4, 1e9, 41)

@@ -154,8 +154,9 @@ def search(monkeypatch, corner, charges, error=0.0, swing=offset.SWING, drives=N
     return found, runs
 
 
-@pytest.mark.parametrize("zeros", [(-3e-12, -2e-12), (0.5e-12, -4.5e-12), (-5e-12, 0.0)])
-def test_one_run_near_the_typical_zero(monkeypatch, zeros):
+@pytest.mark.parametrize("deltas", [(0.0, 1e-12), (3.5e-12, -1.5e-12), (-2e-12, 3e-12)])
+def test_one_run_near_the_typical_zero(monkeypatch, deltas):
+    zeros = [offset.TYPICAL_ZERO["tt"] + delta for delta in deltas]
     charges = {0: sampled_sine(zeros[0], -1.3e-3), 1: sampled_sine(zeros[1], -1.0e-3)}
     found, runs = search(monkeypatch, "tt", charges)
     assert len(runs) == 1 and len(runs[0]) == 4
@@ -167,20 +168,22 @@ def test_one_run_near_the_typical_zero(monkeypatch, zeros):
 
 
 def test_a_far_state_takes_a_second_run_of_its_own(monkeypatch):
-    charges = {0: sampled_sine(-1e-12, -0.7e-3, bow=9e6), 1: sampled_sine(12e-12, -0.6e-3, bow=9e6)}
+    near, far = offset.TYPICAL_ZERO["ss"] - 2.8e-12, offset.TYPICAL_ZERO["ss"] + 10.2e-12
+    charges = {0: sampled_sine(near, -0.7e-3, bow=9e6), 1: sampled_sine(far, -0.6e-3, bow=9e6)}
     found, runs = search(monkeypatch, "ss", charges, error=0.6e-12)
     assert len(runs) == 2
     assert [state for state, _ in runs[1]] == [1, 1]
-    assert found[0][0] == pytest.approx(-1e-12, abs=0.15e-12)
-    assert found[1][0] == pytest.approx(12e-12, abs=0.15e-12)
+    assert found[0][0] == pytest.approx(near, abs=0.15e-12)
+    assert found[1][0] == pytest.approx(far, abs=0.15e-12)
 
 
 def test_first_run_far_from_the_zero(monkeypatch):
-    charges = {0: sampled_sine(-8e-12, -1.6e-3), 1: sampled_sine(-14e-12, -1.5e-3)}
+    zeros = (offset.TYPICAL_ZERO["ff"] - 1.4e-12, offset.TYPICAL_ZERO["ff"] - 7.4e-12)
+    charges = {0: sampled_sine(zeros[0], -1.6e-3), 1: sampled_sine(zeros[1], -1.5e-3)}
     found, runs = search(monkeypatch, "ff", charges, error=9e-12)
     assert len(runs) <= 3
-    assert found[0][0] == pytest.approx(-8e-12, abs=0.1e-12)
-    assert found[1][0] == pytest.approx(-14e-12, abs=0.1e-12)
+    assert found[0][0] == pytest.approx(zeros[0], abs=0.1e-12)
+    assert found[1][0] == pytest.approx(zeros[1], abs=0.1e-12)
 
 
 def test_search_gives_up(monkeypatch):
@@ -190,14 +193,22 @@ def test_search_gives_up(monkeypatch):
 
 
 def test_a_wrong_swing_sets_the_drive_once(monkeypatch):
-    charges = {0: sampled_sine(-3e-12, -1.3e-3), 1: sampled_sine(-2e-12, -1.0e-3)}
+    typical = offset.TYPICAL_ZERO["tt"]
+    charges = {0: sampled_sine(typical, -1.3e-3), 1: sampled_sine(typical + 1e-12, -1.0e-3)}
     drives = []
     found, runs = search(monkeypatch, "tt", charges, swing=0.9 * offset.SWING, drives=drives)
     assert drives == pytest.approx([1.0, 1 / 0.9])
     assert len(runs) == 2
     # the dropped run's points are not used
     assert found[0][3] == 2 and found[1][3] == 2
-    assert found[0][0] == pytest.approx(-3e-12, abs=0.1e-12)
+    assert found[0][0] == pytest.approx(typical, abs=0.1e-12)
+
+
+def test_typical_zero_at_125_c_is_the_hot_one():
+    assert offset.typical_zero("tt", offset.HOT) == (offset.HOT_ZERO["tt"], offset.HOT_DRIFT["tt"])
+    assert offset.typical_zero("tt", 27.0) == (offset.TYPICAL_ZERO["tt"], offset.EDGE_DRIFT["tt"])
+    assert offset.HOT_ZERO["tt"] != offset.TYPICAL_ZERO["tt"]
+    assert offset.typical_zero("nokit", -40.0)[0] == offset.TYPICAL_ZERO["tt"]
 
 
 def test_search_refuses_a_swing_that_stays_wrong(monkeypatch):

@@ -70,6 +70,20 @@ Each entry is a failure met while the blocks and benches were brought up, with i
 - `pfet_01v8` w=0.42 l=20 (the start-up pull-up) stopped ngspice with a parameter error at ss and 125 C. It is now l=15.
 - A bias resistor far longer than R1 would not track it over corners, because each head adds about 221 Ohm. The bias resistor is four segments of R1's own geometry.
 - Some fingered geometries stop ngspice with a fatal model-parameter error at -40 C (for example `pfet_01v8` w 5.04 l 1 nf 12, where each finger is 0.42 um). The mirrors use single-finger devices.
+- Redesign for the hold-node slope: an lvt switch at the first cut's 0.9 V common mode has 13.7 kOhm um at ss and 125 C, so no practical width reaches a tracking pole well above 4 GHz. The sampler common mode was lowered to about 0.4 V, which takes an lvt PMOS input pair. A regular PMOS pair needed up to 1.22 V of gate drive at ss and -40 C and did not fit.
+- The first 16 um switch dumped its channel charge onto the holds and pulled the held common mode from 0.48 V to about 0.1 V, so the PMOS pair left saturation and the gain fell to 40%. Each hold node now has a compensation device of half the switch width on the other clock.
+- Driven by an inverter from refclk, the switches sampled 17 to 28 ps after the refclk edge, because the hold nodes followed the tank down the slow gate edge. Driven from refclkb directly they sampled 8 ps early against the hold nodes' lag. The switches now take refclkb through about 70 Ohm of `res_high_po`. The zero still moves from -3.5 to +4.0 ps over the corners and temperature ends (row `sspd_nominal_zero`, pending).
+- An lvt pass gate in place of the resistor tracked the lag only at about 40 ps of delay, 34 ps beyond the zero. A regular-Vt switch with vcm from a divider at 0.7 of the supply sat at 0.75 V and lagged 13 ps at ss. Neither was kept.
+- A PMOS source mirror of w=2 l=0.5 at 29 uA needed about 1 V of gate drive, which left its cascode no room, and the pump sank about 11 fC net a cycle at tt. The mirror is now wide (10.3/0.3).
+- With mirrors at l = 1 the pump delivered 87% (tt) and 82% (ss) of its settled charge within the pulse, because the hold nodes' common mode crept with the tail for about 2 ns after the sample. The pulse now starts on the third clk2g edge and the mirrors are l = 0.5 (NMOS) and 0.3 (PMOS), which gives 99% at ss and costs input offset (see the pending list).
+- With a 16 uA sink, vcm took about 40 ns to fall back from an initial condition of 0.95 V. The follower and its sink are three times wider, and vcm settles within about 10 ns from its running level and 20 ns from 0.95 V.
+- The mismatch bench first divided the current change of a 2 mV differential step by 1 mV and read the pump's transconductance twice too high. It now divides by the whole step, and the input pair refers one to one as it must.
+- Offset, longer mirrors (copy of the detector, not adopted yet): the NMOS mirror devices at l = 1 and the PMOS source mirror at l = 0.6, both with twice the width, gave 19.6 / 20.3 / 19.5 mV at 3 sigma at tt / ss / ff (`sspd_mismatch`, schematic), but only 77.6% settled charge at ss (`sspd`, schematic) with the gain at code 8 down to 0.69 fC/ps. In strong inversion the current error of a mirror at a fixed length does not fall with its overdrive, so only length helps, and length slows the diode nodes by its square. Not kept.
+- Offset, wider input pair (copy, not adopted yet): a 60/0.35 lvt pair in place of 20/1 was meant to raise its gm/Id above the mirrors'. Its source fell close to the diode voltage, the pair left saturation, and the pump transconductance fell from 89.6 to 38.6 uS at ss (85.3 mV at 3 sigma, `sspd_mismatch`). The 0.4 V hold level leaves no room for it. Not kept.
+- Zero over temperature, switches 1.5 times wider with a gate resistor 1.5 times wider (copy, not adopted yet): the lag fell to 0.46 / 2.56 ps at -40 / 125 C, but the zero moved only from 5.5 to 4.6 ps across temperature, +6.33 / +1.70 ps at tt (`sspd_hold`, schematic). Most of the move is in the turn-off point, not the lag. Not kept.
+- Zero over temperature, replica follower at a quarter of its width (copy, not adopted yet), so that vcm rises less when hot: +4.53 / -0.51 ps at tt (`sspd_hold`). Each mV of vcm drift over temperature moved the spread by only about 0.04 ps, and cancelling 5.5 ps would need vcm to fall by about 80 mV when hot, which the pair's headroom does not allow. Not kept.
+- Transfer, MIM hold caps (copy, not adopted yet): a 15 um MIM on each hold node with 14 um coupling caps and switches twice as wide gave 0.351 to 0.369 across corners and temperature, within -3.6% and +3.5% of its own tt value at 27 C, but 4.71 mV/ps at ss and 125 C and lags of up to 8.9 ps (`sspd_hold`). With 12 um caps and switches three times as wide the slope held at 5.6 mV/ps or more, but the spread was -3.8% to +4.0%. The transfer only flattens once the gate and junctions are a small part of the hold node, which needs a coupling cap about four times the present one and loads the tank with it. Not kept.
+- Transfer, coupling cap of gate oxide (copy, not adopted yet): an `nfet_01v8` of 78/0.5 (8 fingers) with its gate on the tank and its channel on the coupled node replaces each MIM coupling cap, so the coupling and the pair's gate follow the same oxide. The gate resistor is 3.7 um wide (about 240 Ohm) to bring the zero back near 27 C. The transfer against 0.5314 reads 1.002 / 0.954 (tt), 0.983 / 0.929 (ss), 1.021 / 0.980 (ff) at -40 / 125 C, the slope 7.13 to 8.00 mV/ps and the zero +2.72 / -3.09, +3.68 / -2.80, +1.01 / -4.03 ps (`sspd_hold`, schematic). The corner term is now within about 2.3%, and what remains is temperature, with the lag growing to 5.9 ps at ss and 125 C. The detector gain at code 8 fell to 0.945 / 0.690 / 1.134 fC/ps (`sspd`), so gain times R1 against tt is 0.868 at ss and 1.008 at ff. Settling (98.8% at ss), pulse width, net charge (0.59 fC worst), leakage (6.48 pA at tt and 125 C) and offset are as before. It is the best candidate so far and has not been adopted.
 
 ## Benches
 
@@ -100,6 +114,9 @@ Each attempt is the `loop` bench at tt with every block on transistors, run by `
 - In attempt 4 the reference edges were still moving by 2.6 ps a cycle when the loop closed (see Reference buffer), so the loop tracked a moving reference.
 - With those fixed, the loop settles with a slow tail. From a start 9 to 16 ps off, the last 25 cycles of a 0.35 us run still drift by 1.0 to 1.6 ps, mostly from the tail, which decays with about 150 ns. A direct run of the same bench with a 0.6 us closed run, outside `signoff` and so without the simulator settings that it adds (its free-running frequency differed by 0.9 MHz), gave a drift of 0.33 ps over cycles 31 to 55 and 0.20 ps over cycles 38 to 62. The closed run is therefore 0.5 us, against the 0.35 us that the plan set to save CPU time.
 - The lock vtune of attempts 6 and 7 sat 1.2 mV above the pump-off preset because the detector's tail, which `ss_en` switches on, slows the tank by about 0.3 MHz. Direct runs split it from the pulser and pump (the tail alone gave the same drift within 0.1 ps over 13 cycles, the pulser and switches alone none), and the helper path adds only 34 kHz. The loop had to integrate that error away through its slow tail. Reading the preset with the tail running removes it, and the 0.35 us run of attempt 8 locks (`signoff sim`, schematic, tt, 15.1 CPU minutes). A source on vtune in place of the held pump output moved the tank by 2.06 MHz, so it is no stand-in, and a read window that starts on a pump kick reads 0.03 to 0.05 MHz wrong, so the window holds whole pairs of cycles between kicks.
+- At ss the first closed sample of the corner runs lay 22.5 ps from the final phase against the 10 ps step. The presets used the tt Kvco, and the reference delay then moved by 237 ps, close to a tank period, while the tank's phase at the close partly follows the reference through the samplers' kicks. The presets are now set by corner, Kvco is the secant of two pump-off readings, and the reference moves by less than half a tank period either way.
+- With the redesigned detector the tank slows by 7.5 to 8.4 MHz when `ss_en` rises (0.3 MHz with the first detector), because the sampler's coupling loads it. The held-pump run, still aimed at 4.000 GHz with the pump off, slid 234 ps across its read window and gave no lock phase, and the closed run fell back on the fixed lock phase and started 9.3 ps (tt) and 7.1 ps (ff) from its final phase. The corner presets now hold the lock vtune, the step and the lock phase, and the guess run aims the held run at the target less the step. At tt the held run then slid 1.7 ps and the closed run started 11.2 ps from its final phase.
+- At ff the operating point of the whole IP failed at every vtune tried between 0.8190 and 0.8210 V, with KLU and without it, and converged without KLU at 0.819 and 0.821 V in direct checks, so a failure is scattered rather than bounded. The loop bench now retries at 0.5 mV steps either side up to 1.5 mV and moves the reference with vtune (about 9 ps a mV by the close), so that the first sample stays where it was placed.
 
 ## Oscillator settling (row `vco_settling`)
 
@@ -130,6 +147,11 @@ The gate bias now recovers through the 10 kOhm gate resistors with 15 to 17 ns (
 - A plant started in mid-run lost the divider edge before its first step, so the PFD read an 8 ns pulse every cycle. The plant now queues that edge.
 - The model bench's Kvco runs stepped vtune from 0.9 V and read 30 to 40 ns later, before the varactor bias had followed (a 116 ns run was still 4 MHz below the settled curve), so Kvco at the lock point read 6% low at tt and 7% low at ss. Each run now starts from an operating point at its own vtune and lasts 6 ns, which also brought the bench from 6 to 8 CPU minutes a corner to 2.5 to 3.8. The settled Kvco raised the bandwidth at ff to 5.905 MHz, close to the 6 MHz limit.
 - An 8 ps step in the detector runs moved the charges by 3 to 5% for 15% less time, and switching trim codes inside one detector run left the next cycle 3% off at code 8 and 25% off at code 15, so neither is used.
+- The model bench judged bandwidth at one lock point built from the count at its mean window phase (127.70 rounded to 128 at ff, trim 9, 5.91 MHz). Three of its own eight acquisitions at ff read 127 and locked at trim 10, 6.46 MHz, because the position term stepped between count errors 0 and −1. The position terms are now 0 at reset in the logic and the model, and the bench judges the worst over every acquisition's final code and a temperature ramp in lock.
+- The first ramp judged each case at the code the compressed ramp held, which lags the reread by up to a step at about 7 K a watch window. On the way back from 125 °C ff then read 7.65 MHz at 39 °C with trim 12 still held. A real ramp is slow against the watch, so each case is now judged at the code the reread gives at its temperature.
+- Not fixed: the worst bandwidth over the ramp misses 6 MHz at tt (6.25 MHz at 92 °C, trim 10) and ff (6.48 MHz at 41 °C, trim 11). Going hot, the swing falls (plan, −0.1%/K) and the swing detector's trips rise about 10%, so the reread lowers the swing code by more than the swing fell and the trim rises two to three codes above the code that holds the gain. With the first pump, which sits 24% above the design crossover, that crosses 6 MHz. The pump's gain is being re-centred with the detector, and the trips need the temperature term that the swing detector notes propose.
+- Not fixed: at ss the cold end of the ramp reaches trim 6, where the detector's low codes lie well under the geometric step (code 6 at 0.75 of code 8 in the model bench and code 7 at 0.79 in the detector bench, against 0.92 and 0.96 on the step), and the bandwidth falls to 3.73 MHz. The spread from ss cold to ff warm is then 1.74 to 1, wider than the 3.3 to 5.7 MHz window's 1.73, so no common gain scale holds the plan's window on this detector.
+- Not fixed: on the redesigned detector the worst bandwidth misses 3 MHz at ss (2.77 MHz at −20 °C, trim 5). The ss pump gives kd·R1 per volt of swing 0.85 of tt's, and the low trim codes lie well under the geometric step (code 5 at 0.743 of code 8). The model itself needed only the hold-node start level and the pulse timing, which it now reads from the detector runs.
 
 ## Spur and static phase error benches
 
@@ -151,6 +173,16 @@ The gate bias now recovers through the 10 kOhm gate resistors with 15 to 17 ns (
 - The first held-pump spur run read its lock phase at +59.8 ps. After the close it used the pump-off runs' plain reference, whose refclk edges still drift by up to 20 ps a cycle while the buffer's self-bias settles, so the phase slid into the detector's saturated range. The preset run now uses the closed run's gridded reference, and a lock phase more than 15 ps beyond the phases read is refused.
 - A line through pair means was ill-conditioned when the preset run's phase barely slid (+0.82 ps against -1.37 ps from single cycles at ss). The fit uses single cycles, with the swing detector's 2.8 ps alternation as the phase step.
 - Not fixed: at ss the spur's closed run starts at +19.4 ps against a placed +0.13 ps. A 7 ps move of the reference moved the tank's crossing at 30 ns, before the close, by 17 ps with vtune equal within 0.14 mV, so the tank's start follows the reference timing. Starting the spur's reference buffer at its running bias, as ten_cycles does, is the next thing to try.
+- The logic clock's divider hung on refclk directly, and its two states loaded refclk differently, so the edges alternated by ±0.51 ps from cycle to cycle (reference buffer alone, tt). The divider now takes its clock through its own two-inverter buffer (`clkbuf`), which leaves ±0.0014 ps.
+- The offset bench wrote `.temp 125` at every corner and placed clk2g 250 ps after refclk, where the closed loop puts it 498 / 325 / 425 ps after at tt / ss / ff. It now runs the corner's own temperature and 125 C in both divider states, with clk2g tied to the tank, and prints the worst.
+- Four offset cases at the old cost of up to five 34 ns runs a case would have taken about 30 CPU minutes a corner. Each detector run now measures two cycles in each divider state, with the reference's phase set a cycle. A reference written as a PWL every 20 ps tripled the solver's time points, because ngspice cuts its step at every PWL corner, so the PWL now steps every 200 ps.
+- Starting the reference buffer's coupling node at the value that the buffer alone runs at did not stop the edges moving (31 ps over the first four cycles at tt), because the node in the detector run sits some mV away from it. The first run is now aimed through a per-corner table of that drift and each later one through the phases of the run before. The first cycle also read the tank at 92% of its swing, so the tank now rings up for 5 ns before the first edge.
+- Decks run outside `signoff sim` without its ngspice init file (`ngbehavior=hsa`, no model check) drew different mismatch from the same seed, and at ss every sample stopped on a negative `Pclm` in the bias block. Runs by hand now use the init file that `signoff sim` writes.
+- Writing the mean of neighbouring cycles into refin blurred the buffer's drag after the spur bench's duty step (57 ps in the first cycle, falling by a quarter a cycle), and the 55% window's edges stood 7.38 ps off their grid at tt. The offsets are now the mean of two buffer copies whose logic clock dividers start in opposite states (2.35 ps).
+- On the redesigned detector the spur bench's held-pump preset slid 15 ps a cycle into the detector's saturated range, and its charge no longer fell with the phase. When `ss_en` rises, the input pairs of both samplers switch on and their gate capacitance loads the tank through the 200 fF coupling caps, which slows it by 7.6 MHz at tt and 8.7 MHz at ss, where the first detector's tail cost about 0.4 MHz. The pump-off runs are now aimed that far above the target from a per-corner step, from a per-corner lock vtune (0.945 V at tt, against 0.83 V before).
+- At ss the preset run, aimed at the loop bench's -5.5 ps, sampled where the pump gives +16 to +21 fC and compresses, and the line through its cycles put the lock phase 44 ps beyond them. Aimed at +25 ps it landed at +37 to +47 ps and missed by 55 ps the other way. Each corner now has its own aim, which puts the preset's cycles within a few ps of the held pump's zero.
+- The offset bench started the hold nodes at 0.9 V and vcm at 0.95 V, where the redesigned detector runs them near 0.4 and 0.35 V. Released at time zero, vcm fell back through all four measured cycles, and at ss the charge stayed at +19 to +23 fC from -1 to +12 ps with no zero. The hold nodes now start at 0.4 V and vcm is left to the operating point. The tank drive was set again for the larger sampler load (124 Ohm for 0.32 V, against 134), and the buffer-alone runs of both benches now load refclk and refclkb with the new switch gates, where they carried the first detector's clock inverters.
+- Not fixed: on the redesigned detector the static phase error's nominal zero is about +7.3 ps at 27 C and +13.6 ps at 125 C at tt, and +15 ps at ss (offset bench, 0.32 V, trim code 7), where the first detector gave -1.7 to -2.8 ps. The closed spur run at tt also sat at +12.4 and +14.1 ps. The spread fell to 1.9 ps (tt) and 2.3 ps (ss), so the mean now sets the miss. The sspd bench reads +1.14 ps at 27 C with clk2g 250 ps after refclk, so the shift lies in what differs here (clock placement, the reference buffer driving the new switch load, temperature and trim code). It has not been split yet.
 
 ## Comparison and ten-cycle benches
 
@@ -164,3 +196,5 @@ The gate bias now recovers through the 10 kOhm gate resistors with 15 to 17 ns (
 - The refclk edges still move by 0.1 to 1.6 ps after the compare loop closes at 95.5 ns, because of the reference buffer's input coupling, and the model did not see this. At ss it was about a quarter of the 6 ps step. The model's sampler now gets the same refclk lateness.
 - ten_cycles wrote its closed-run stop with `%g` through the loop bench's deck writer, which rounded it below the bench's stop check ("stopped at 1.24e-07 s of 1.24e-07 s"). Its stops now lie on a 0.1 ns grid.
 - Not fixed: at ff the ten_cycles lock phase read from cycles 2 to 7 of the held-pump run lies about 4.6 ps above the ten closed cycles' own balance point, so both offsets fall. The pump's first pulses after `ss_en` (-12 fC), which the held run absorbs and the closed run puts on the filter, are the likely cause.
+- At ff the second preset run, placed on the lock phase that the first read, held its phase within 0.78 ps, so its charges gave no line of their own and the bench had no balance point. The balance point of such a run now comes from its mean charge through the first run's slope (-1.38 fC/ps).
+- The compare bench wrote its closed-run stop with `%g`, which rounded it up to 5 ps below the bench's stop check, so the ss and ff runs failed with "closed stopped at 1.11e-06 s of 1.11e-06 s". It now writes twelve digits. Its placement aimed at the loop bench's lock phase (−5.5 ps), while the redesigned detector's loop settles at +8.8 (tt), +16.7 (ss) and +6.3 ps (ff) in this bench, so the tt step was −5.2 ps and the ss step −0.9 ps, which fails the lock rule's correction. The bench now has its own lock phase by corner, not yet rerun at ss.

@@ -1,6 +1,6 @@
 # Sampled loop model
 
-The model (`model/`) steps the loop once a reference cycle (8 ns). At the reference edge the sampler takes the differential tank voltage 2A sin(φ). The pump turns it into a charge, delivered as a current pulse of 1 ns that starts 2 ns after the sample. The filter is advanced exactly over the pulse and over the rest of the cycle, and the oscillator integrates Kvco(band, vtune) over the cycle. The same step runs the helper path: the divider edges, the PFD with its dead zone, the `fired` and `slip` flags and the helper pump. The control logic's sequence runs beside it at the logic rate (`model/sequencer.py`), so one model gives lock from reset, and the linearised loop at the locked point gives bandwidth and peaking.
+The model (`model/`) steps the loop once a reference cycle (8 ns). At the reference edge the sampler takes the differential tank voltage 2A sin(φ). The pump turns it into a charge, delivered as a current pulse whose start and width come from the detector runs (at tt it starts 1.49 ns after the sample and lasts 0.996 ns). The filter is advanced exactly over the pulse and over the rest of the cycle, and the oscillator integrates Kvco(band, vtune) over the cycle. The same step runs the helper path: the divider edges, the PFD with its dead zone, the `fired` and `slip` flags and the helper pump. The control logic's sequence runs beside it at the logic rate (`model/sequencer.py`), so one model gives lock from reset, and the linearised loop at the locked point gives bandwidth and peaking.
 
 Every parameter but the few plan values named below comes from block simulations at the corner, made by the model bench in the same run. Nothing is carried from one corner or one run to another.
 
@@ -33,7 +33,7 @@ The model bench (`bench/model.py`) runs these at its corner, one ngspice at a ti
 | eight oscillator runs, one a band, tail code 5, vtune 0.9 V through 1 kΩ with the filter on vtune | frequency at the preset for each band |
 | seven oscillator runs in the locking band, one for each other tail code (code 5 is the band run) | swing for each tail code |
 | four oscillator runs in the locking band at the chosen tail code, vtune 0.58, 0.74, 1.06 and 1.22 V, with the tail run at 0.9 V as the fifth point | Kvco and its shape, swing shape, and the band offset of the chosen tail code |
-| four to six detector runs (the detector bench's tank and clocks, tank at the lock swing, vtune held at the lock vtune) at ±10 ps, trim codes 8, 15 and the lock code | kd by code, trim step and the zero-charge offset |
+| four to six detector runs (the detector bench's tank and clocks, tank at the lock swing, vtune held at the lock vtune) at ±10 ps, trim codes 8, 15 and the lock code | kd by code, trim step, the zero-charge offset, and the pump pulse's start after the refclk edge and its width (`v(xsspd.pulse)` at half supply) |
 | two detector runs at the lock code, ±10 ps about its zero-charge phase, with `ss_en` rising 2.7 ns before a reference edge, read over the five cycles from that edge | gain and extra charge of the first four pulses against the fifth |
 | one AC run of the filter alone and of the filter with the oscillator, detector, helper pump and wiring on vtune | R1, C1, C2 and the vtune load |
 | two detector runs (±10 ps) at each further trim code that the least or largest bandwidth or the largest peaking of the lock cases below lands on, at the lock swing and vtune | kd at those codes; the other codes take the geometric step |
@@ -41,9 +41,11 @@ The model bench (`bench/model.py`) runs these at its corner, one ngspice at a ti
 
 Every oscillator run has the oscillator's real loads (both CML buffers, the divider, the detector, the swing detector and the ADC sampler). It lasts 6 ns at the 5 ps step and is read from 4 to 6 ns. The tank starts from 1 mV each side in the operating point, and a 0.6 pC triangular charge pulse (20 ps) into `vcop` then brings it near its swing within a few cycles. A larger `.ic` kick is avoided because the operating point then drives a large current through the coil. Each run takes its own operating point at its own vtune, because a vtune step takes the varactor gate bias over 100 ns to follow. A run read 30 to 40 ns after a step from 0.9 V to 1.22 V was 13 MHz low and was still 4 MHz low after 116 ns (tt), so the earlier Kvco runs, which stepped vtune from 0.9 V, read Kvco about 6% low at tt and 7% low at ss. The bench stops if a run did not start from its kick and its vtune, since ngspice drops every `.ic` when it falls back to a transient operating point. A setting shared by two groups of runs is simulated once. At tt the bench also calls the jitter estimate (`model/noise.py`). The helper run takes about 15 s, and the detector runs grow from four to six when the lock code is not 8. The bench prints the CPU time of each deck (`cpu_bands_min` and so on).
 
-The detector's gain depends on where `clk2g` lands against the refclk edge and on the refclk ramp. The model bench's detector runs keep the detector bench's clocks (40 ps ramps through 100 Ω, `clk2g` rising 250 ps after refclk). The compare bench gives them the ramp and `clk2g` timing of its own loop instead (see the compare notes). At tt, code 8, the tail-5 swing and vtune 0.825 V, a single detector run pair gave 1.23 fC/ps with `clk2g` 250 ps after refclk, 1.27 fC/ps at 307 ps and 0.98 fC/ps with `clk2g` 19 ps before refclk (direct ngspice runs of the model's detector deck with the sign-off `.spiceinit`). In a chip the divider's start state decides which of two such positions a tank at lock gives.
+The detector's gain depends on where `clk2g` lands against the refclk edge and on the refclk ramp. The model bench's detector runs keep the detector bench's clocks (40 ps ramps through 100 Ω, `clk2g` rising 250 ps after refclk). The compare bench gives them the ramp and `clk2g` timing of its own loop instead (see the compare notes). On the first detector, at tt, code 8, the tail-5 swing and vtune 0.825 V, a single detector run pair gave 1.23 fC/ps with `clk2g` 250 ps after refclk, 1.27 fC/ps at 307 ps and 0.98 fC/ps with `clk2g` 19 ps before refclk (direct ngspice runs of the model's detector deck with the sign-off `.spiceinit`). In a chip the divider's start state decides which of two such positions a tank at lock gives.
 
-The first pump pulse after `ss_en` rises is lost at every corner, because the pump's bias starts with `ss_en`. In the compare bench's detector runs at tt the gains of the first four pulses were 0.01, 0.86, 0.79 and 0.98 of the fifth, and the second pulse carried about −11 fC of extra charge.
+The pump's bias starts with `ss_en`, so the first pulses after it rises differ from the settled ones. On the present detector the model bench's enable runs give first-pulse gains of 0.57 (tt), 0.77 (ss) and 0.54 (ff) of the fifth pulse, and the second pulse 1.05, 1.04 and 1.24. The first detector lost its first pulse entirely (gain 0.01).
+
+The dummy sampler's switches are off in the operating point, so its hold nodes start from an `.ic` of 0.4 V, near their running level. The main hold nodes and vcm are left to the operating point, where the main switches track.
 
 Note that the swing must be read from a fresh start for each tail code. A run that stepped the code every 5 ns read it about 7% low, because after a code step the tail mirror's bias line takes tens of ns to recover.
 
@@ -75,45 +77,46 @@ Lock time is the time from reset until the sequence has declared lock and the ta
 
 ## Results
 
-The figures below come from the model with parameters from the schematic blocks, as committed at be1294b (`signoff sim signoff/rastank.toml model --corner C -j 1` in a copy of that commit with the present model and bench, 13:03 to 13:15 UTC). Jitter is an estimate and is run at tt only. Bold figures miss the specification's row.
+The figures below come from the model with parameters from the schematic blocks on the redesigned detector and pump (`signoff sim signoff/rastank.toml model --corner C -j 1`, runs `model_tt`, `model_ss` and `model_ff`, 14:18 to 14:33 UTC). Jitter is an estimate and is run at tt only. Bold figures miss the specification's row.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| bandwidth, worst case (MHz) | **6.25** | 3.73 | **6.48** | 3 to 6 |
-| worst bandwidth from | ramp, 92 °C, trim 10 | ramp, 0 °C, trim 6 | ramp, 41 °C, trim 11 | |
-| bandwidth, least and largest of all cases (MHz) | 5.35, 6.25 | 3.73, 5.10 | 5.68, 6.48 | |
-| peaking, worst case (dB) | 0.58 | 0.64 | 0.68 | 1.5 |
-| worst peaking from | ramp, −40 °C | ramp, −40 °C | acquisitions, −40 °C | |
-| acquisitions: count errors read, trim code | +1, 8 | 0 and −1, 9 | 0 and −1, 9 | |
-| acquisitions: bandwidth (MHz), peaking (dB), all eight | 5.72, 0.53 | 5.10, 0.44 | 5.91, 0.68 | |
-| ramp: least bandwidth (MHz) | 5.35 at −21 °C, trim 7 | 3.73 at 0 °C, trim 6 | 5.68 at −4 °C, trim 9 | |
-| ramp: largest bandwidth (MHz) | 6.25 at 92 °C, trim 10 | 5.10 at 125 °C, trim 9 | 6.48 at 41 °C, trim 11 | |
-| ramps run, relocks, restarts | 1, 0, 0 | 2, 0, 0 | 2, 0, 0 | |
-| lock from reset, longest and shortest of 8 (µs) | 8.29, 6.93 | 8.98, 7.06 | 8.71, 6.77 | 12 |
+| bandwidth, worst case (MHz) | 4.12 | **2.77** | 5.49 | 3 to 6 |
+| worst bandwidth from | ramp, 23 °C, trim 8 | ramp, −20 °C, trim 5 | ramp, 61 °C, trim 11 | |
+| bandwidth, least and largest of all cases (MHz) | 4.12, 4.52 | 2.77, 3.45 | 4.38, 5.49 | |
+| peaking, worst case (dB) | 0.67 | 0.80 | 0.80 | 1.5 |
+| worst peaking from | ramp, −40 °C | ramp, −40 °C | ramp, 14 °C | |
+| acquisitions: count errors read, trim code | 0 and −1, 9 | +1 and +2, 8 | −1, +1 and +2, 8 | |
+| acquisitions: bandwidth (MHz), peaking (dB) | 4.34, 0.64 | 3.30, 0.60 | 4.68 to 4.74, 0.79 to 0.80 | |
+| ramp: least bandwidth (MHz) | 4.12 at 23 °C, trim 8 | 2.77 at −20 °C, trim 5 | 4.38 at 14 °C, trim 8 | |
+| ramp: largest bandwidth (MHz) | 4.52 at 69 °C, trim 10 | 3.45 at 75 °C, trim 8 | 5.49 at 61 °C, trim 11 | |
+| ramps run, relocks, restarts | 2, 0, 0 | 2, 0, 0 | 3, 0, 0 | |
+| lock from reset, longest and shortest of 8 (µs) | 8.30, 6.74 | 9.07, 7.76 | 8.20, 6.93 | 12 |
 | relocks and restarts in the acquisitions | 0, 0 | 0, 0 | 0, 0 | |
-| integrated jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.188 | | | 1.5 |
-| CPU time of the ngspice runs (min) | 3.69 | 2.58 | 3.07 | 4 |
-| of which the further detector codes (min) | 0.43 | 0.20 | 0.20 | |
-
-Every acquisition at a corner ends at the same trim code, whichever count it read. Before the position terms went to 0, the same runs gave trim 7 or 8 at tt and trim 9 or 10 at ff, depending on the window phase.
+| integrated jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.151 | | | 1.5 |
+| CPU time of the ngspice runs (min) | 3.99 | 3.38 | 3.19 | 4 |
+| of which the further detector codes (min) | 0.25 | 0.79 | 0.27 | |
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
-| locking band, its frequency at 0.9 V (GHz) | 3, 4.029 | 3, 3.977 | 4, 3.992 |
-| tail code, swing at the lock vtune (V) | 6, 0.352 | 7, 0.341 | 4, 0.338 |
-| lock point at the rounded count: count error, trim, vtune (V) | +1, 8, 0.821 | −1, 9, 0.955 | 0, 9, 0.924 |
-| kd by trim code (fC/ps at that swing) | 7: 1.198, 8: 1.329, 10: 1.540, 15: 2.169 | 6: 0.771, 8: 1.027, 9: 1.088, 15: 1.403 | 8: 1.363, 9: 1.520, 11: 1.797, 15: 2.522 |
-| geometric step between codes 8 and 15 | 1.072 | 1.046 | 1.092 |
-| R1 (kΩ), C1 (pF), C2 with the vtune load (pF) | 1.775, 269.7, 2.529 | 2.110, 301.3, 2.141 | 1.491, 239.5, 2.690 |
+| locking band, its frequency at 0.9 V, tail 5 (GHz) | 3, 3.994 | 2, 4.037 | 4, 3.964 |
+| tail code, swing at the lock vtune (V) | 5, 0.340 | 7, 0.350 | 5, 0.370 |
+| lock point at the rounded count: count error, trim, vtune (V) | 0, 9, 0.919 | +1, 8, 0.784 | −1, 8, 0.997 |
+| kd by trim code (fC/ps at that swing) | 8: 1.035, 9: 1.093, 10: 1.188, 15: 1.431 | 5: 0.564, 6: 0.619, 7: 0.651, 8: 0.759, 15: 0.884 | 8: 1.295, 11: 1.609, 15: 1.976 |
+| geometric step between codes 8 and 15 | 1.047 | 1.022 | 1.062 |
+| pump pulse after the sample, width (ns) | 1.487, 0.996 | 1.548, 1.008 | 1.440, 0.992 |
+| R1 (kΩ), C1 (pF), C2 with the vtune load (pF) | 1.775, 269.7, 2.517 | 2.110, 301.3, 2.158 | 1.491, 239.5, 2.679 |
 | helper in the model: pump (µA), dead zone (ps) | 1000, 290 | 957, 365 | 1046, 230 |
 
-The worst bandwidth comes from the temperature ramp at every corner. Going hot, the swing falls by the plan's −0.1%/K while the trips rise about 10% over the range, so the swing reading falls faster than the swing and the trim climbs two to three codes above the code that would hold the gain. Going cold, the opposite happens, and at ss the trim reaches code 6, which lies at 0.75 of code 8 against 0.92 on the geometric step. The tt and ff misses also carry the first pump's gain, 24% above the design crossover. Both are listed as open.
+The redesigned detector brings tt and ff inside the window, and ss now misses at its low end. kd·R1 per volt of swing at code 8 is 0.85 (ss) and 0.97 (ff) of tt's, where the first detector gave 0.95 and 0.90. The worst case at ss comes from the cold end of the ramp. Going cold, the swing reading rises and the trim steps down to code 5, and the low codes lie well under the geometric step at ss (code 5 at 0.743 of code 8, code 7 at 0.857), while the high codes compress (code 15 at 1.165). The ss acquisitions alone sit at 3.30 MHz. The miss is therefore the detector's low gain at ss and its compressed trim, and it is listed as open.
+
+The planted fault `lpf_r1_length` (R1 drawn 16.5 um long) still fails the `bandwidth` row, with 11.15 MHz at tt (model bench on a copy of this tree with the fault applied, run `fault_r1_tt`).
 
 ## Sweeps
 
 `python3 -m model.sweeps NAME --run FOLDER` runs one design review sweep (`all` runs every one), and `make model-sweeps` runs them all. FOLDER holds the model bench's run folder of each corner (`ss/`, `tt/`, `ff/`), from which the sweeps read `params.json` and `lock_cases.json`. `make model-sweeps` takes `build/signoff/rastank/spec/model` by default, where the sign-off run of `make test` is expected to leave the bench's folders (not yet checked against a sign-off run), or another folder given as `MODEL_RUN`. A missing or garbled file fails the sweep. The sweeps simulate nothing themselves, and they take the helper run's pump, dead zone and flag thresholds from the bench, with the plan's divider delay.
 
-The results below come from `make model-sweeps MODEL_RUN=...` on the three bench runs above (13:15 to 13:18 UTC).
+The results below come from `make model-sweeps MODEL_RUN=...` on the first detector's bench runs (13:15 to 13:18 UTC). They have not been run again on the redesigned detector.
 
 | sweep | what it varies | result |
 |---|---|---|

@@ -61,8 +61,8 @@ The deck is the loop bench's (`bench/loop.py`, same presets and 5 ps step) witho
 The runs are:
 
 1. `refbuf` alone for 25 reference periods, with the same source and estimated wiring on its outputs. Its coupling node settles with about 17 ns, and from the operating point the reference edges of the full deck start 190 ps late. Every later run starts that node (`.ic v(xchip.xref.a)`) at its value in the last period of this run, at the phase of that run's reference.
-2. A pump-off run at the loop bench's vtune for the corner ends 1.5 ns after the first reference edge after `ss_en` would rise (31.5 ns), and reads the frequency over the last two cycles before it. When it lies more than 10 MHz from the target (a corner the loop bench has no vtune for), a second pump-off run at the vtune that Kvco predicts aims the next run.
-3. A preset run at the predicted vtune raises `ss_en` at 31.5 ns with the detector's pump output on a source held at that vtune, while vtune floats on the filter, because the detector's tail slows the tank as soon as `ss_en` rises. It reads the frequency over eight whole cycles from the close and the lock phase from a line of the held pump's charge a cycle against the sampled phase, from the third closed cycle on. The lock vtune follows from the preset frequency and the secant of the pump-off parts of the runs (or the corner's Kvco from the loop bench when they lie less than 20 mV apart).
+2. A pump-off run at the loop bench's lock vtune for the corner ends 1.5 ns after the first reference edge after `ss_en` would rise (31.5 ns), and reads the frequency over the last two cycles before it. The preset run is aimed at the target less the loop bench's frequency step at `ss_en` for the corner and at its lock phase. When the aim lies more than 10 MHz off (a corner the loop bench has no presets for), a second pump-off run at the vtune that Kvco predicts aims the next run.
+3. A preset run at the predicted vtune raises `ss_en` at 31.5 ns with the detector's pump output on a source held at that vtune, while vtune floats on the filter, because the detector's sampler slows the tank by about 8 MHz as soon as `ss_en` rises. It reads the frequency over eight whole cycles from the close and the lock phase from a line of the held pump's charge a cycle against the sampled phase, from the third closed cycle on. The lock vtune follows from the preset frequency and the secant of the pump-off parts of the runs (or the corner's Kvco from the loop bench when they lie less than 20 mV apart).
 4. When the sampled phase of step 3 spans more than 5 ps across its fit, or the fit gives no lock phase, the preset run is repeated once at the lock vtune, placed on the lock phase it read. A run that slides far reads a lock phase several ps from where the closed loop settles (4.6 ps at ff from a 16.7 ps slide). The lock phase of the last preset run is the balance point.
 5. Two closed runs. `ss_en` rises at 31.5 ns, and each run lasts ten reference cycles and 1.5 ns from there. The reference delay puts the first closed sample 5 ps either side of the balance point, and moves by less than half a tank period either way.
 
@@ -108,27 +108,26 @@ The earlier runs of this bench, before the model took its Kvco from the fit, rea
 
 ### ten_cycles
 
-These figures come from direct runs of `bench/ten_cycles.py` with the netlists (committed detector) and simulator settings that `signoff sim` wrote for the loop bench at each corner, on the schematic, not from a CI run.
+These figures come from `signoff sim` at each corner on the schematic with the redesigned detector (runs `loop2/tc_tt`, `tc_ss` and `tc_ff`), not from a CI run.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | `count` | 32 | 32 | 32 |
-| `sign_ok` | 1 | 1 | 1 |
-| pump-off guess, GHz at V | 4.0008 at 0.826 | 4.0002 at 0.963 | 4.0016 at 0.730 |
-| held-pump preset, tank step at the close, MHz | -0.71 | -0.10 | -1.67 |
-| phase span of the first preset run, ps | 4.59 | 2.41 | 16.38 |
-| preset runs | 1 | 1 | 2 |
-| balance point, ps | -0.75 | -0.19 | -6.20 |
-| start phase, +5 / -5 run, ps | 4.81 / -5.09 | 4.15 / -5.13 | -1.28 / -11.01 |
-| phase move over ten cycles, ps | -4.34 / +3.85 | -0.95 / +5.94 | -5.52 / +4.36 |
-| `move_share` | 0.83 | 0.74 | 1.02 |
-| vtune move, mV | -1.28 / -0.50 | -1.19 / -0.50 | -0.83 / -0.30 |
-| Kvco used, MHz/V | 365 | 342 | 412 |
-| lock vtune preset, V | 0.8257 | 0.9625 | 0.7304 |
-| CPU, min | 4.27 | 4.13 | 5.71 |
+| `sign_ok` | 1 | **0** | 1 |
+| pump-off guess, GHz at V | 4.0087 at 0.945 | 4.0095 at 1.117 | 4.0083 at 0.820 |
+| held-pump preset, tank step at the close, MHz | -8.66 | -9.34 | -8.49 |
+| phase span of the first preset run, ps | 5.28 | 6.48 | 5.05 |
+| preset runs | 2 | 2 | 2 |
+| balance point, ps | 8.19 | 14.22 | 6.28 |
+| start phase, +5 / -5 run, ps | 13.21 / 2.76 | 19.23 / 8.95 | 11.07 / 1.55 |
+| phase move over ten cycles, ps | -3.94 / +6.09 | +0.22 / +7.78 | -4.94 / +4.72 |
+| `move_share` | 0.96 | 0.74 | 1.02 |
+| Kvco used, MHz/V | 359 | 298 | 406 |
+| lock vtune preset, V | 0.9448 | 1.1165 | 0.8198 |
+| CPU, min | 5.34 | 5.14 | 5.67 |
 
-Every corner now corrects from both sides of its balance point. At ff the first preset run slid 16.4 ps across its fit, so it was run again at the lock vtune, placed on the lock phase it read (-4.46 ps). That run sat at -1.8 to -2.6 ps over its fit and held its phase within 0.78 ps, too little for a line of its own, so its balance point comes from its mean charge through the first run's slope (-1.38 fC/ps).
+The count holds at every corner, and tt and ff correct from both sides of their balance points. At ss the phase test fails: both runs drift up by about 4 ps over the ten cycles, so the late run stays where it started, while vtune and the charge on C1 still move the right way. The tank keeps slowing for some cycles after `ss_en` rises (the preset read -9.34 MHz over its first eight cycles, against -8.42 MHz in the loop bench from the fourth cycle on), which the balance point read from cycles 2 to 7 does not see.
 
-In the CI run of the earlier bench, whose starts lay about a lock phase read from a preset run that slid 16.7 ps at ff, both errors fell at ff (-10.36 / -0.84 ps from +2.27 / -7.44 ps) and the pairwise test still read 1. The ten cycles' own balance point lay near -8.3 ps there.
+Every corner ran a second preset run, because the first slid 5.0 to 6.5 ps across its fit against the 5 ps allowed, and this keeps the bench near 5.3 CPU minutes against its 3.
 
-Before the held-pump preset the bench read its preset with the pump off, so its closed runs carried the tail's step at the close, and both errors rose at ss (+4.1 / +11.1 ps) and fell at ff (-18.7 / -9.7 ps).
+With the first detector the bench read `sign_ok` 1 at every corner, with balance points of -0.75 / -0.19 / -6.20 ps and tank steps at the close of -0.71 / -0.10 / -1.67 MHz.
