@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, from the specification and the plan alone. Concrete cases were worked through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run), and only faults shown with a failing case were kept. The plan was fixed for each finding. A second reading of the plan and the specification, with nothing simulated, added the cases R2-1 to R2-3. The first transistor loop was then read as netlists and waveforms, with short reruns of its blocks, which added R3-1 to R3-12, and one more reading of the changed plan added R3-13 to R3-16.
+The plan was reviewed before any circuit was designed, from the specification and the plan alone. Concrete cases were worked through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run), and only faults shown with a failing case were kept. The plan was fixed for each finding. A second reading of the plan and the specification, with nothing simulated, added the cases R2-1 to R2-3. The first transistor loop was then read as netlists and waveforms, with short reruns of its blocks, which added R3-1 to R3-12, and one more reading of the changed plan added R3-13 to R3-16. The landed logic, model and corner benches were then read and rerun on copies, one subject at a time, which added R4-1 to R4-16, and a reading of the changed detector budgets added R4-17 to R4-21.
 
 Each row names the test or run that covers it. "Open" means that run does not exist yet, and the row stands in ``signoff/pending``.
 
@@ -18,12 +18,12 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - A 60 pF filter at 3.5 MHz crossover gives 6.4 to 6.6 MHz at ss even with a perfect trim, because R1 moves by 0.83 to 1.21 times and no trim input sees it. Peaking reaches 1.7 dB at ff.
      - serious
      - Pump gm set by a constant-gm reference of ``res_high_po`` matched to R1. Crossover 3.1 MHz with C1 120 pF and C2 2 pF. Trim residual held to 20%.
-     - Model sweep ``dr1`` (trim window ends by res and cap corners at both temperature ends, varactor load counted): 3.77 to 5.93 MHz, at most 0.92 dB. Met. Rows ``bandwidth`` and ``peaking`` of the ``model`` bench at tt, ss and ff.
+     - Model sweep ``dr1`` (trim window ends by res and cap corners at both temperature ends, varactor load counted), on the model bench runs of the redesigned detector: 3.42 to 5.33 MHz, at most 0.99 dB. Met. Rows ``bandwidth`` and ``peaking`` of the ``model`` bench at tt, ss and ff, which miss at ss (R4-8).
    * - DR2
      - One varactor bias spreads Kvco 1.8 to 2.6 times over the lock range, and with linear trim steps the gain product spreads about 47%, so bandwidth reaches 8 MHz.
      - serious
      - Staggered varactor groups, geometric 8% trim steps, and a trim code summed from swing, band and lock position terms.
-     - Model sweep ``dr2`` over swing code, band and lock position at ss, tt and ff with the band choice off by one count: gain product after trim 0.83 to 1.19 of the design with position terms +2, +1, +1, 0, -1, -1, -1 for count errors -3 to +3 (which follow the falling Kvco), bandwidth 3.67 to 5.51 MHz. Met.
+     - Model sweep ``dr2`` over swing code, band and lock position at ss, tt and ff with the band choice off by one count, on the model bench runs of the redesigned detector: gain product 0.515 to 0.819 at ss, 0.939 to 1.291 at tt and 0.844 to 1.152 at ff, bandwidth 2.19 to 5.78 MHz. Missed at ss and tt (``model_dr2``).
    * - DR3
      - ``fired`` pulses every 8 ns while the helper slews, and sampled at 62.5 MHz it reads quiet after 256 ns with 30 MHz of error left.
      - serious
@@ -43,7 +43,7 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - An 80 mV offset on a single-ended 0.30 V swing is 10.6 ps before the pump's net charge is added, against 10 ps with no trim.
      - serious
      - Differential sampler (16 mV/ps at 0.32 V), offset at most 35 mV at 3 sigma, net charge at most 1 fC a cycle.
-     - ``offset`` bench, 20 samples at the lowest swing and trim code 7, at 125 C for tt, ss and ff, with the helper pump off (its leakage counts). Missed on the schematic (mean less 3 sigma -11.8 ps at tt, -15.3 ps at ss, -13.8 ps at ff). Open for the extracted detector.
+     - ``offset`` bench, 20 samples at the lowest swing and trim code 7, at the corner's temperature and 125 C in both divider states, with the helper pump off (its leakage counts). Missed on the schematic of the redesigned detector (mean plus 3 sigma +19.3 ps at tt, +22.1 ps at ss, +22.3 ps at ff, R4-4). Open for the extracted detector.
    * - DR7
      - A 2% band step with one count of error at each bracket keeps a band 1.78% off target, where a 4.6% band has too little headroom at ss and ff.
      - serious
@@ -169,3 +169,108 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - moderate
      - 96 quiet cycles.
      - cocotb case ``r3_16_quiet_count`` (handoff 102 cycles after the last pulse, none after an 80-cycle gap) and model sweeps ``dr4`` and ``helper`` (lock from reset 7.50 to 9.76 us). Met.
+   * - R4-1
+     - The offset budget was referred to the tank's 16 mV/ps, while the hold nodes see 2.5 to 3.4 mV/ps (63 fF into 105 fF of hold cap through a switch with 0.85 V of drive), so 36.7 mV of offset at 3 sigma is 10.8 to 14.7 ps.
+     - serious
+     - The budget is referred to the hold-node slope, at least 5 mV/ps. The redesigned sampler couples 200 fF onto the pair's gate alone through a 24/0.15 low-Vt switch at a 0.4 V common mode.
+     - Row ``sspd_hold_slope`` of the ``sspd_hold`` bench at -40 and 125 C: 7.46 to 8.90 mV/ps at tt, ss and ff (signoff sim, schematic). Met.
+   * - R4-2
+     - The pump mirrors at l = 0.25 set 89% of the offset variance, the 20 fixed seeds are a low draw, and the pump settles to 74% within the pulse at ss.
+     - serious
+     - One mirror stage fewer a side, 24 uA a branch, and a per-device mismatch table from a DC sensitivity run.
+     - ``sspd_mismatch`` bench (row ``sspd_offset``): 38.3 / 41.4 / 38.1 mV at 3 sigma at tt / ss / ff against 15 mV, with the mirrors still 93% of the variance. Missed. Two more sizings on a copy (longer mirrors, a wider pair) are recorded in the design failures and were not adopted. ``make offset-population`` is written and not run yet.
+   * - R4-3
+     - The mean static error is the gap between the hold nodes' track lag and the track inverter's delay, -6.2 to +0.5 ps over corners.
+     - serious
+     - The track inverter is gone and the switches are driven from refclkb through a small resistor, so the switch delay and the lag are both a few ps.
+     - Row ``sspd_nominal_zero`` of the ``sspd_hold`` bench: +0.54 ps at tt and 27 C, but -3.40 to +2.81 ps at the temperature ends (signoff sim, schematic). Missed, because the turn-off point moves about 5.5 ps from -40 to 125 C.
+   * - R4-4
+     - The ``offset`` bench ran every corner at 125 C with ``clk2g`` 250 ps after ``refclk``.
+     - serious
+     - Each sample runs at the corner's temperature and at 125 C, in both divider start states, and the worst is printed.
+     - ``offset`` bench prints the four cases and their worst. On the redesigned detector the mean is +13.6 / +15.3 / +16.6 ps at tt / ss / ff and mean plus 3 sigma +19.3 / +22.1 / +22.3 ps (signoff sim, schematic), with 125 C the worst case in every sample. Missed, and judged on the extracted block once drawn.
+   * - R4-5
+     - The dummy sampler's hold nodes carry no input pair, so the tank runs 0.3 to 2.4 MHz slower while the main sampler tracks, which is the spur (-41.0 dBc at ff).
+     - serious
+     - The dummy sampler carries a copy of the pair, its tail and its enable switch.
+     - ``spur`` bench on the redesigned detector: -54.2 / -52.0 / -53.3 dBc at tt / ss / ff, worst line at 250 MHz (signoff sim, schematic). Met, stretch met.
+   * - R4-6
+     - The full transistor loop locks at ss and ff in about 15 CPU-minutes a corner, yet lock at every corner rested on the two-run stand-in.
+     - serious
+     - The ``loop`` bench runs at tt, ss and ff in CI, judged by ``lock_transistor_corners``.
+     - ``loop`` bench on the redesigned detector: locked at tt, ss and ff with 44, 35 and 43 held cycles in 0.40 us (signoff sim, schematic). Met.
+   * - R4-7
+     - ``correction_sign`` compared only the two runs' moves, so a common drift read as a right correction.
+     - serious
+     - Starts about the balance point, opposite moves towards it with a move share of at least 0.3, and a held preset that slid more than 5 ps is aimed again.
+     - ``ten_cycles`` bench and its tests (a common drift reads 0). On the redesigned detector sign_ok is 1 at tt and ff and 0 at ss, where the late run does not move towards the balance point (``rastank:spec:correction_sign``).
+   * - R4-8
+     - Bandwidth was printed at one rounded lock point, while other acquisitions and a temperature ramp in lock reach 6.3 to 6.65 MHz at ff.
+     - serious
+     - ``bandwidth`` and ``peaking`` are the worst over every acquisition's final trim and a -40 to 125 C ramp. The trim's position term is reset to 0, so window phase cannot flip it.
+     - ``model`` bench on the redesigned detector: worst bandwidth 4.12 / 2.77 / 5.49 MHz at tt / ss / ff, peaking at most 0.80 dB (signoff sim, model). Missed at ss, where the trim steps down to code 5 when cold and the pump gives 0.74 of code 8 there.
+   * - R4-9
+     - The sweeps DR1 and DR2 ran on hand-copied corner figures.
+     - serious
+     - The sweeps read the model bench's parameter file of the same run.
+     - ``make model-sweeps MODEL_RUN=...`` on the model bench runs of the redesigned detector: DR1 3.42 to 5.33 MHz, met; DR2 gain product 0.515 to 0.819 at ss and up to 1.291 at tt, bandwidth down to 2.19 MHz at ss, missed.
+   * - R4-10
+     - The logic bench takes its expected trim from the RTL itself, so a flipped position sign or a skipped trim law passes.
+     - serious
+     - Expected trim from the plant, and a case with band 3 one count below the target.
+     - Open, control logic through the flow. The model's sequencer now breaks a band tie as the RTL does.
+   * - R4-11
+     - With only ``clk`` defined, the counter and sticky flops are unclocked in timing.
+     - serious
+     - ``fdiv``, ``fired`` and ``slip`` as clocks in asynchronous groups, ``trim_target`` registered.
+     - Open, control logic through the flow.
+   * - R4-12
+     - ``helpcp_slip`` and ``ampdet_threshold_error`` are not run at the temperature ends, where they miss.
+     - serious
+     - Both rows at -40 and 125 C, and a temperature term for the swing thresholds.
+     - Open, crossings.
+   * - R4-13
+     - The logic clock's TSPC loads ``refclk`` differently in its two states (+-0.53 ps), and the 250 MHz line is not read.
+     - moderate
+     - ``clkbuf`` buffers ``refclk`` into the logic divider. The spur row is the worst line at 62.5 MHz times 1 to 4.
+     - Buffer run at tt: +-0.51 ps without the buffer, +-0.0014 ps with it. ``spur`` bench prints each line. Met.
+   * - R4-14
+     - ``sspd`` had no estimated wire loads, and a KLU abort failed the spur bench.
+     - moderate
+     - Estimated wire loads of 5 to 6 fF on the clock, track and hold nodes, and a run that KLU aborts is repeated without it.
+     - ``sspd`` schematic and ``spur`` bench. Met.
+   * - R4-15
+     - Stale pending reasons and two noise sources missing from the jitter estimate.
+     - minor
+     - Reasons follow their runs, and the sources get their rows.
+     - Open, crossings.
+   * - R4-16
+     - ``model/blocks.py`` runs ngspice from the model folder in an import circle with ``model/params.py``.
+     - minor
+     - Block measurements move to the benches.
+     - Open, crossings.
+   * - R4-17
+     - 5 mV/ps at ss needs a tracking pole near 4 GHz, which moves the transfer -20 to -25% at ss, a gain term no trim sees.
+     - serious
+     - Transfer within +-3% of tt over corners and temperature.
+     - Row ``sspd_transfer``: 0.918 to 1.095 of the typical value (signoff sim, schematic). Missed, because the MIM coupling cap moves with the cap corner while the hold capacitance is gate oxide. A gate-oxide coupling cap on a copy gave 0.929 to 1.021 and was not adopted (design failures).
+   * - R4-18
+     - Matched mirrors at 14.7 uA through three stages settle too slowly at ss.
+     - serious
+     - About twice the branch current, fewer stages, and a settling row.
+     - Row ``sspd_settling``: 100.4 / 98.5 / 100.5% at tt / ss / ff (signoff sim, schematic). Met.
+   * - R4-19
+     - Re-centring the gain 12% lower leaves ff above 5.7 MHz over the ramp.
+     - moderate
+     - About 17 to 20% lower gain.
+     - Detector gain at code 8 is 0.82 of the first cut at tt (1.082 fC/ps). The worst bandwidth is now inside the row at tt and ff but misses at ss (R4-8), and the gain sweep finds no scale inside 3.3 to 5.7 MHz at every corner.
+   * - R4-20
+     - With the gain re-centred the ss loop holds about 25 cycles, the bare number that lock needs.
+     - serious
+     - A closed run of 0.40 us, holding at least 30 cycles at every corner.
+     - ``loop`` bench prints ``held_cycles``: 44 / 35 / 43 at tt / ss / ff. Met.
+   * - R4-21
+     - ``signoff`` orders benches by the first row that names each, so the loop runs cannot be moved to the front.
+     - moderate
+     - Both configurations budgeted together at 35 minutes, the loop's preset runs cut first.
+     - The loop's open-loop runs take 3.2 to 4.5 CPU-minutes of 12.3 to 17.3 (signoff sim). CI log with bench times.
