@@ -71,8 +71,9 @@ Other targets:
 |---|---|
 | `make blocks` | every block bench in `bench/*_tb.sp` at tt, in `build/blocks/` |
 | `make stages` | the loop with behavioural oscillator, dividers and detector swapped in, stage by stage |
-| `make loop-corners` | the transistor loop at ss and ff (over an hour each) |
-| `make model-sweeps` | the design review's sweeps on the sampled model, results in `doc/model.md` |
+| `make loop-corners` | the transistor loop at ss and ff alone (12 to 18 CPU minutes each; `make test` runs them too) |
+| `make model-sweeps` | the design review's sweeps on the sampled model, from the model bench's run folders (`MODEL_RUN`), results in `doc/model.md` |
+| `make offset-population` | the offset bench with 100 seeds at tt and ss, mean and 3 sigma |
 
 ## Layout
 
