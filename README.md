@@ -15,7 +15,7 @@ Rastank is a 4.000 GHz sub-sampling PLL for SKY130 at 1.8 V that clocks the high
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit 0f399d4 (`make test`), whose circuits, benches and model this revision carries unchanged, from the schematic (kit devices with junction areas and estimated wire loads) or from the sampled model with parameters that its bench simulated at the same corner. Nothing is drawn or extracted yet. Jitter is an estimate. Rows that miss stand in `signoff/pending` with their cause.
+Every figure below comes from the CI run on a clean clone of commit b78033b (`.ci/run`, `make test`), from the schematic (kit devices with junction areas and estimated wire loads) or from the sampled model with parameters that its bench simulated at the same corner. The detector and pump are the redesigned ones, still on the schematic. Nothing is drawn or extracted yet. Jitter is an estimate. Rows that miss stand in `signoff/pending` with their cause.
 
 ![lock transient](doc/img/lock_transient.png)
 ![tuning curves](doc/img/tuning.png)
@@ -23,30 +23,30 @@ Every figure below comes from the CI run on a clean clone of commit 0f399d4 (`ma
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| band union, -40 / 125 C (GHz) | 3.90 to 4.10 | 3.584-4.490 / 3.569-4.481 | 3.533-4.437 / 3.521-4.424 | 3.658-4.507 / 3.639-4.498 | schematic, `vco` |
-| least band overlap (%) | at least 30 | 68.7 | 57.5 | 72.2 | schematic, `vco` |
-| largest voltage across a tank device (V) | at most 1.98 | 1.892 | 1.892 | 1.932 | schematic, `vco` |
-| frequency change 50 to 200 ns after start, worse of -40 and 125 C (MHz) | at most 0.1 | **0.179** | **0.208** | **0.172** | schematic, `vco` |
-| lock from reset (us) | at most 12 | 8.35 | 8.99 | 8.69 | model |
-| bandwidth after trim (MHz) | 3 to 6 | 5.10 | 5.29 | 5.91 | model |
-| peaking (dB) | at most 1.5 | 0.58 | 0.42 | 0.68 | model |
-| integrated jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 (1.2 stretch) | 0.178 | | | model, estimate |
-| reference spur, worse of 45 and 55% refclk duty (dBc) | at most -40 (-45 stretch) | -42.3 | -49.9 | -41.0 | schematic, `spur` (the specification asks for the extracted detector) |
-| static phase error, mean and 3 sigma of 20 samples (ps) | -10 to 10 | **-11.6** | **-14.9** | **-13.8** | schematic, `offset` (the specification asks for the extracted detector) |
-| power of the whole IP in lock (mW) | at most 36 | 20.67 | | | schematic, `loop` |
-| lock of the full transistor loop | locked | 1 | | | schematic, `loop` |
+| band union, -40 / 125 C (GHz) | 3.90 to 4.10 | 3.559-4.439 / 3.544-4.428 | 3.503-4.377 / 3.492-4.364 | 3.636-4.467 / 3.616-4.454 | schematic, `vco` |
+| least band overlap (%) | at least 30 | 68.6 | 57.4 | 72.4 | schematic, `vco` |
+| largest voltage across a tank device (V) | at most 1.98 | 1.892 | 1.892 | 1.956 | schematic, `vco` |
+| frequency change 50 to 200 ns after start, worse of -40 and 125 C (MHz) | at most 0.1 | **0.190** | **0.284** | **0.190** | schematic, `vco` |
+| lock from reset (us) | at most 12 | 8.30 | 9.07 | 8.20 | model |
+| worst bandwidth over every acquisition and a -40 to 125 C ramp (MHz) | 3 to 6 | 4.12 | **2.77** | 5.49 | model |
+| worst peaking (dB) | at most 1.5 | 0.67 | 0.80 | 0.80 | model |
+| integrated jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 (1.2 stretch) | 0.151 | | | model, estimate |
+| reference spur, worst line at 62.5 MHz times 1 to 4 (dBc) | at most -40 (-45 stretch) | -54.1 | -52.1 | -53.6 | schematic, `spur` (the specification asks for the extracted detector) |
+| static phase error, mean and 3 sigma of 20 samples, worst case (ps) | -10 to 10 | **+7.9 to +19.5** | **+8.5 to +22.1** | **+10.9 to +22.3** | schematic, `offset` (the specification asks for the extracted detector) |
+| power of the whole IP in lock (mW) | at most 36 | 20.91 | | | schematic, `loop` |
+| lock of the full transistor loop | locked | 1 | 1 | 1 | schematic, `loop` |
 | settling run with fitted oscillator locks | locked | 1 | 1 | 1 | schematic, `compare` |
 | oscillator cycles in each of ten reference cycles | exactly 32 | 32 | 32 | 32 | schematic, `ten_cycles` |
-| correction in the right direction | 1 | 1 | 1 | 1 | schematic, `ten_cycles` |
-| phase step settling, model against transistors (%) | at most 20 | 8.0 | 10.9 | 13.7 | `compare` |
-| phase step overshoot, model against transistors (%) | at most 20 | 1.8 | 3.9 | 4.2 | `compare` |
-| frequency step settling, model against transistors (%) | at most 20 | 3.8 | 6.9 | 10.9 | `compare` |
-| frequency step overshoot, model against transistors (%) | at most 20 | 3.4 | 6.6 | 6.2 | `compare` |
+| correction towards the balance point | 1 | 1 | **0** | 1 | schematic, `ten_cycles` |
+| phase step settling, model against transistors (%) | at most 20 | 2.2 | 7.8 | 3.0 | `compare` |
+| phase step overshoot, model against transistors (%) | at most 20 | 0.2 | **27.4** | 3.5 | `compare` |
+| frequency step settling, model against transistors (%) | at most 20 | 5.7 | 13.9 | 2.3 | `compare` |
+| frequency step overshoot, model against transistors (%) | at most 20 | 7.5 | 14.3 | 2.1 | `compare` |
 | failed cases of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL, `logic` |
 
-Figures in bold miss their limit. The full transistor loop at tt started 7.76 ps from its final phase, was inside 2 ps of it from 0.048 us after `ss_en`, and held its last 25 reference cycles within 0.75 ps with 0.28 ps of drift and 32 oscillator cycles in each, in a closed run of 0.35 us. The reference spur now meets -40 dBc on the schematic at every corner, and sign-off judges it there, but the specification asks for it on the extracted detector and pump, so it stays open in `signoff/pending` until they are drawn. The project's own rows (detector pulse width, net charge and leakage, helper dead zone, flags and leakage, swing thresholds over supply) are in `doc/datasheet.md`.
+Figures in bold miss their limit. The full transistor loop locked at every corner in 0.40 us closed runs. It started 10.7 / 31.0 / 10.6 ps from its final phase at tt / ss / ff and held 44 / 31 / 43 reference cycles within 2 ps, with 0.22 / 0.33 / 0.14 ps of spread and 32 oscillator cycles in each. The redesigned detector meets its hold-node slope (7.5 to 8.9 mV/ps), settling, pulse width, net charge and leakage rows, but misses its transfer over corners, its nominal zero over temperature and its offset budget, and its static phase error mean sits near +14 ps at 125 C. The detector's own rows are in `doc/notes/sspd.md` and `doc/datasheet.md`, and every miss is in `signoff/pending`.
 
-The CI run took 26.4 minutes on 8 cores (`.ci/run` with an empty HOME, 1583 s), within the 35 minutes aimed at, and ended SIGNOFF OPEN with its three planted faults caught. The rows took 20.9 minutes and the fault reruns 5.3. The `loop` bench took 13.8 minutes of CPU and started 7.3 minutes into the run, behind the oscillator, model, spur and offset benches. An earlier CI run of the same circuits on commit c7ada63 printed the same figures and took 31.6 minutes, so bench CPU times vary by about 20% from run to run. `tools/bench_times.py` prints the time of every bench and corner at the end of `make test`.
+The CI run took 45.4 minutes on 8 cores (220 CPU-minutes of benches), over the 35 minutes aimed at. Its rows ended OPEN, every failure on the pending list, but the run ended SIGNOFF FAIL, because the planted R1 fault targets the bandwidth row, which already misses at ss without it, so sign-off could not count it as caught. That fault now stands in `signoff/pending`. `tools/bench_times.py` prints the time of every bench and corner at the end of `make test`.
 
 ## Tools
 

@@ -1,6 +1,6 @@
 # Rastank datasheet
 
-Rastank is a 4.000 GHz sub-sampling PLL on SKY130 at 1.8 V. The reference is 125 MHz and the ratio is 32. Figures in this sheet come from schematic simulation in ngspice 45 (kit devices with junction areas, estimated wire loads) or from the sampled model with parameters simulated at the same corner, and each table says which. No block is drawn yet, so there is no extracted figure and no area. Unless a table names another run, its figures are from the CI run on a clean clone of commit 0f399d4 (`make test`), whose circuits, benches and model this revision carries unchanged.
+Rastank is a 4.000 GHz sub-sampling PLL on SKY130 at 1.8 V. The reference is 125 MHz and the ratio is 32. Figures in this sheet come from schematic simulation in ngspice 45 (kit devices with junction areas, estimated wire loads) or from the sampled model with parameters simulated at the same corner, and each table says which. No block is drawn yet, so there is no extracted figure and no area. Rows marked CI are from the CI run on a clean clone of commit b78033b (`make test`), which carries the redesigned detector and pump. The loop and bring-up tables further down are from the CI run of commit 0f399d4, on the first detector, and are not rerun yet; the README gives the loop at every corner on the redesigned detector.
 
 ## Ports of the analog top
 
@@ -27,11 +27,14 @@ Each figure comes from the block's own testbench in `bench/`, with the block loa
 
 | block | figure | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| `sspd` | pulse width (ps) | 1000.1 | 1005.6 | 998.1 | CI |
-| `sspd` | detector gain at code 8, fit over ±20 ps (fC/ps) | 1.229 | 0.987 | 1.251 | CI |
-| `sspd` | worst net charge over vtune 0.5 to 1.3 V, tank at rest (fC) | 0.522 | 0.587 | 0.571 | CI |
+| `sspd` | pulse width (ps) | 996.7 | 1006.1 | 993.0 | CI |
+| `sspd` | hold-node slope at 0.32 V, -40 / 125 C (mV/ps) | 8.36 / 7.95 | 8.90 / 8.37 | 7.83 / 7.46 | CI |
+| `sspd` | tank-to-hold transfer over its typical value, -40 / 125 C | 1.025 / 0.979 | **1.095** / **1.036** | **0.949** / **0.918** | CI |
+| `sspd` | nominal zero, -40 / 125 C (ps) | **2.81** / **-2.64** | **2.72** / **-3.40** | **2.31** / **-2.33** | CI |
+| `sspd` | offset at the hold nodes, 3 sigma from the per-device table (mV) | **38.3** | **41.4** | **38.1** | CI |
+| `sspd` | pump charge within the pulse against settled (%) | 100.4 | 98.5 | 100.5 | CI |
+| `sspd` | worst net charge over vtune 0.5 to 1.3 V, tank at rest (fC) | 0.505 | 0.531 | 0.537 | CI |
 | `sspd` | leakage into vtune with `ss_en` low, 125 C (pA) | 6.48 | 6.38 | 6.60 | CI |
-| `sspd` | supply (mW) | 0.92 | 0.87 | 0.99 | CI |
 | `lpf` | R1, C1, C2 | 1.775 kOhm, 269.7 pF, 0.406 pF | 2.110 kOhm, 301.3 pF, 0.459 pF | 1.491 kOhm, 239.5 pF, 0.357 pF | AC runs of the filter |
 | `helpcp` | dead zone, up / dn (ps) | 307.5 / 272.5 | 387.5 / 342.5 | 242.5 / 217.5 | CI |
 | `helpcp` | `fired` beyond the dead zone, `slip` (ps) | 150, 1257.5 | 175, 1522.5 | 135, 1037.5 | CI |
@@ -79,6 +82,8 @@ Every figure in this table is from the `loop` bench at tt on the schematic, in t
 
 ![lock transient](img/lock_transient.png)
 
+The lock transient above is redrawn from the `loop` bench at tt in the CI run of b78033b (redesigned detector, schematic, 0.40 us closed run, 44 cycles held).
+
 ## Loop at every corner
 
 Lock at ss and ff rests on two runs, as the specification allows. The `compare` bench closes the transistor reference buffer, detector, pump and filter around a behavioural oscillator and dividers fitted at the corner, and the `ten_cycles` bench runs ten reference cycles of the full transistor loop from its lock point with a phase offset of 5 ps each way. The model rows come from the sampled model with parameters that the `model` bench simulated at the same corner.
@@ -114,7 +119,7 @@ Jitter is an estimate from the oscillator's impulse sensitivity function (16 cha
 
 ![phase noise by source](img/phase_noise.png)
 
-The phase noise plot comes from a direct run of `python3 -m model.noise --measured` at tt on the CI run's header and netlist, which measures the loop parameters again and printed the same jitter by source as the CI run's `model` bench (estimate, schematic).
+The phase noise plot comes from a direct run of `python3 -m model.noise --measured` at tt on the header and netlist of a `signoff sim` model run with the redesigned detector. It printed 0.151 ps in total, the same as the `model` bench in the CI run of b78033b (estimate, schematic).
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
