@@ -101,6 +101,21 @@ TOP_PORTS = ("refin clkp clkn fdiv lclk fired slip amp_hi en ss_en help_en prese
              "b0 b1 b2 a0 a1 a2 t0 t1 t2 t3 s0 s1 s2 s3 vdd vss")
 
 
+def bias_at(t, a, delay):
+    """The node's value at t = 0 of a run whose reference is delayed by `delay`.
+
+    The record's reference has no delay, and the record ends on a whole period, so a delay
+    moves the sample back into its last period by that much.
+    """
+    t = np.asarray(t, dtype=float)
+    a = np.asarray(a, dtype=float)
+    if t.size < 2 or t.shape != a.shape or not np.all(np.diff(t) > 0):
+        raise ValueError("the bias record is garbled")
+    if t[-1] < 2 / F_REF:
+        raise ValueError("the bias record is shorter than two periods")
+    return float(np.interp(t[-1] - delay % (1 / F_REF), t, a))
+
+
 def without_helper_path(top):
     lines, found = [], set()
     for line in top.splitlines():

@@ -14,6 +14,7 @@ sys.path.insert(0, str(BENCH.parent))
 sys.path.insert(0, str(BENCH))
 
 import loop
+from loop import bias_at
 from rastank import measure, spectrum
 from rastank.deck import BenchError, bits, code_sources, corner_from_env
 from rastank.raw import RawError, read_raw
@@ -228,18 +229,6 @@ write %(name)s.raw
         raise BenchError("%s: %d refclk edges in its last two periods" % (name, late.size))
     delay = float(np.mean(late - np.round(late / PERIOD_REF) * PERIOD_REF))
     return bias_at(t, plot["v(xref.a)"], REF_DELAY), delay
-
-
-def bias_at(t, a, delay):
-    """The node's value at t = 0 of a run whose reference is delayed by `delay`, from a record of
-    whole periods whose reference rises through its mean at t = 0."""
-    t = np.asarray(t, dtype=float)
-    a = np.asarray(a, dtype=float)
-    if t.size < 2 or t.shape != a.shape or not np.all(np.diff(t) > 0):
-        raise ValueError("the bias record is garbled")
-    if t[-1] < 2 * PERIOD_REF:
-        raise ValueError("the bias record is shorter than two periods")
-    return float(np.interp(t[-1] - delay % PERIOD_REF, t, a))
 
 
 # DETECTOR RUN

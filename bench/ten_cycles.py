@@ -14,6 +14,7 @@ sys.path.insert(0, str(BENCH.parent))
 sys.path.insert(0, str(BENCH))
 
 import loop
+from loop import bias_at
 from rastank import measure, spectrum, steps
 from rastank.deck import BenchError, corner_from_env
 from rastank.raw import RawError, read_raw
@@ -169,21 +170,6 @@ write refbuf_bias.raw
     if plot["time"][-1] < BIAS_STOP * (1 - 1e-6):
         raise BenchError("refbuf_bias stopped at %.3g s" % plot["time"][-1])
     return plot["time"], plot["v(xref.a)"]
-
-
-def bias_at(t, a, delay):
-    """The node's value at t = 0 of a run whose reference is delayed by `delay`.
-
-    The record's reference has no delay, and the record ends on a whole period, so a delay
-    moves the sample back into its last period by that much.
-    """
-    t = np.asarray(t, dtype=float)
-    a = np.asarray(a, dtype=float)
-    if t.size < 2 or t.shape != a.shape or not np.all(np.diff(t) > 0):
-        raise ValueError("the bias record is garbled")
-    if t[-1] < 2 * PERIOD:
-        raise ValueError("the bias record is shorter than two periods")
-    return float(np.interp(t[-1] - delay % PERIOD, t, a))
 
 
 def edges(plot, vdd):
