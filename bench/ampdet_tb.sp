@@ -46,6 +46,7 @@ destroy all
 
 * TRIP AMPLITUDE BY BISECTION
 * Supplies are the corner's own, then 1.71, 1.8 and 1.89 V, each with codes 0, 7 and 15.
+* A later supply equal to the corner's own takes its trips from the first pass.
 * The supply shift of a code is the spread of its three trips, because the trip need not be monotonic in vdd.
 * The bracket is 0.8 to 1.2 times the ideal trip, and a trip that never leaves it voids the run.
 * The second decision (clk edge at 24 ns) is read, so the hold capacitor has settled from the operating point.
@@ -55,7 +56,17 @@ set valid_all = 1
 foreach supply $&rail 1.71 1.8 1.89
   alter vdd dc=$supply
   alter @vclk[pulse] = [ 0 $supply 8n 40p 40p 7.96n 16n ]
+  let repeat = 0
+  if row > 2
+    if abs($supply - rail) < 1e-6
+      let repeat = 1
+    end
+  end
   foreach code 0 7 15
+  if repeat > 0
+    let trip[row] = trip[row - 3 * floor(row / 3)]
+    let row = row + 1
+  else
     let bits = $code
     let b3 = floor(bits / 8)
     let b2 = floor((bits - 8 * b3) / 4)
@@ -100,6 +111,7 @@ foreach supply $&rail 1.71 1.8 1.89
     end
     let trip[row] = (lo + hi) / 2
     let row = row + 1
+  end
   end
 end
 

@@ -33,7 +33,9 @@ CHARGE_TIME = 40e-9         # charge into vtune after its step
 
 # CLOSED RUN
 # The loop closes where the loop bench closes it, because refbuf's input coupling moves the
-# reference edges by several ps a cycle until about 90 ns.
+# reference edges by several ps a cycle until about 90 ns. Starting that node at its running
+# level instead still left 1.3 ps (tt) and 2.4 ps (ss) of edge drift after an earlier close,
+# against 0.1 and 0.8 ps here, and lengthened the phase step's settling by 11 and 34%.
 CLOSE_AT = loop.CLOSE_AT
 PLACE_STOP = CLOSE_AT + 12e-9
 PHASE_STEP = loop.PHASE_STEP
@@ -45,7 +47,7 @@ LOCK_PHASE_CORNERS = {"tt": 8.8e-12, "ss": 16.7e-12, "ff": 6.3e-12}
 PHASE_CYCLES = 62           # 0.5 us, as the loop bench runs
 FREQUENCY_STEP = 0.8e6      # gives a peak phase error near 10 ps
 FREQUENCY_STEP_DELAY = 0.2e-9
-FREQUENCY_CYCLES = 64
+FREQUENCY_CYCLES = 56       # the slow undershoot at ss peaks near cycle 50
 BAND_SHARE = 0.2            # settling band, a share of the largest error
 
 TRIM = loop.TRIM
@@ -64,7 +66,7 @@ cw_clk2g clk2g 0 15f
 
 # OSCILLATOR AND DIVIDER FIT
 
-def fit_deck(corner, band, levels, name):
+def fit_deck(corner, band, levels, name, klu):
     """Transistor oscillator with its loads, vtune stepped through `levels`, one SEGMENT each."""
     codes = {"en": 1, "ss_en": 0, "refclk": 0, "refclkb": 1, "lclk": 0}
     codes.update(bits("b", band, 3))
@@ -87,7 +89,7 @@ r_vtune vtune_src vtune 1000
 xvco vcop vcon vtune b0 b1 b2 a0 a1 a2 ivco vdd 0 vco
 %(loads)s
 .ic v(vcop)=%(vp)g v(vcon)=%(vn)g v(vtune)=%(v0)g
-.options method=trap
+.options method=trap%(klu)s
 .control
 set num_threads=1
 save v(vcop) v(vcon) v(vtune) v(vtune_src) v(clk2g)
@@ -98,13 +100,14 @@ write %(name)s.raw
 """ % {"band": band, "corner": corner.name, "header": corner.header, "netlist": corner.netlist,
        "vdd": corner.vdd, "points": " ".join(points), "controls": code_sources(codes, corner.vdd),
        "loads": FIT_LOADS, "vp": corner.vdd + loop.KICK, "vn": corner.vdd - loop.KICK,
-       "v0": levels[0], "stop": stop, "step": MAX_STEP, "name": name}
+       "v0": levels[0], "stop": stop, "step": MAX_STEP, "name": name, "klu": " klu" if klu else ""}
     path = corner.run_dir / ("%s.sp" % name)
     path.write_text(deck)
-    return path, stop
+    return path
 
 
 RUN_CPU_MIN = {}
+KLU_RETRIES = []
 
 
 def cpu_seconds():
@@ -114,13 +117,30 @@ def cpu_seconds():
 
 def run_deck(corner, path, stop, name):
     start = cpu_seconds()
-    log = run_ngspice(path, corner.run_dir, timeout_s=3600)
-    RUN_CPU_MIN[name] = (cpu_seconds() - start) / 60.0
+    try:
+        log = run_ngspice(path, corner.run_dir, timeout_s=3600)
+    finally:
+        RUN_CPU_MIN[name] = RUN_CPU_MIN.get(name, 0.0) + (cpu_seconds() - start) / 60.0
     (corner.run_dir / ("%s.log" % name)).write_text(log)
     plot = read_raw(corner.run_dir / ("%s.raw" % name))[0]
     if plot["time"][-1] < stop * (1 - 1e-6):
         raise BenchError("%s stopped at %.3g s of %.3g s" % (name, plot["time"][-1], stop))
     return plot
+
+
+def solve(corner, deck, stop, name):
+    """One run with KLU, run again without it where KLU aborts it or stops it early.
+
+    KLU gives these decks the same waveforms for an eighth to a fifth less CPU, but it has stopped
+    decks of this IP early, which the stop-time check catches. `deck(name, klu)` writes the deck.
+    """
+    try:
+        return run_deck(corner, deck(name, True), stop, name)
+    except (SpiceError, BenchError, RawError) as error:
+        print("%s: %s, run again without KLU" % (name, error), file=sys.stderr)
+    KLU_RETRIES.append(name)
+    retry = "%s_noklu" % name
+    return run_deck(corner, deck(retry, False), stop, retry)
 
 
 def segment_figures(plot, index, vdd):
@@ -158,8 +178,8 @@ def vtune_capacitance(plot, index, step):
 def fit_oscillator(corner, band, estimate):
     # two vtune levels either side of the estimate, then a third, in one run
     levels = [estimate - FIT_SPAN, estimate + FIT_SPAN, estimate]
-    path, stop = fit_deck(corner, band, levels, "fit_band")
-    plot = run_deck(corner, path, stop, "fit_band")
+    stop = SEGMENT * len(levels)
+    plot = solve(corner, lambda name, klu: fit_deck(corner, band, levels, name, klu), stop, "fit_band")
     figures = [segment_figures(plot, index, corner.vdd) for index in range(len(levels))]
     volts = np.array(levels)
     hertz = np.array([f for f, _, _ in figures])
@@ -188,7 +208,7 @@ def fit_oscillator(corner, band, estimate):
 
 # CLOSED RUN
 
-def closed_deck(corner, fit, phase0, stop, closed, frequency_at, name):
+def closed_deck(corner, fit, phase0, stop, closed, frequency_at, name, klu):
     codes = bits("t", TRIM, 4)
     deck = """Rastank detector, pump and filter with fitted oscillator, corner %(corner)s
 .include %(header)s
@@ -233,7 +253,7 @@ cw_lclk lclk 0 10f
 cw_vtune vtune 0 30f
 
 .ic v(vtune)=%(v0)g v(xlpf.nz)=%(v0)g v(xosc.vtb)=%(v0)g
-.options method=trap
+.options method=trap%(klu)s
 .control
 set num_threads=1
 save v(refclk) v(vcop) v(vcon) v(vtune) v(xlpf.nz) v(clk2g)
@@ -248,7 +268,7 @@ write %(name)s.raw
        "f0": F_TARGET, "v0": fit["v_lock"], "kvco": fit["kvco"], "amp": fit["swing"],
        "phase0": phase0, "divider": fit["delay"], "cshunt": fit["cshunt"], "rbranch": fit["rbranch"], "cbranch": fit["cbranch"],
        "fstep": FREQUENCY_STEP if frequency_at else 0.0, "tstep": frequency_at or 1.0,
-       "stop": stop, "step": MAX_STEP, "name": name}
+       "stop": stop, "step": MAX_STEP, "name": name, "klu": " klu" if klu else ""}
     path = corner.run_dir / ("%s.sp" % name)
     path.write_text(deck)
     return path
@@ -266,8 +286,8 @@ def phase_errors(plot, vdd, t_from):
 def place(corner, fit):
     """Oscillator phase that puts the first closed sample PHASE_STEP after the lock phase."""
     stop = PLACE_STOP
-    path = closed_deck(corner, fit, 0.0, stop, False, None, "place")
-    plot = run_deck(corner, path, stop, "place")
+    plot = solve(corner, lambda name, klu: closed_deck(corner, fit, 0.0, stop, False, None, name, klu), stop,
+                 "place")
     reference, errors = phase_errors(plot, corner.vdd, CLOSE_AT)
     if errors.size == 0:
         raise BenchError("no reference edge after closing in the placement run")
@@ -398,8 +418,8 @@ def main():
         figures["model_" + name] = measured[name]
     step_at = first_edge + PHASE_CYCLES / F_REF + FREQUENCY_STEP_DELAY
     stop = step_at + FREQUENCY_CYCLES / F_REF + 1e-9
-    path = closed_deck(corner, fit, phase0, stop, True, step_at, "closed")
-    plot = run_deck(corner, path, stop, "closed")
+    plot = solve(corner, lambda name, klu: closed_deck(corner, fit, phase0, stop, True, step_at, name, klu), stop,
+                 "closed")
     reference, errors = phase_errors(plot, corner.vdd, CLOSE_AT)
     if abs(reference[0] - first_edge) > 20e-12 or reference.size < PHASE_CYCLES + FREQUENCY_CYCLES + 1:
         raise BenchError("reference edges of the closed run do not match the placement run")
@@ -456,6 +476,7 @@ def main():
 
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["steps"] = len(t)
+    figures["klu_retries"] = len(KLU_RETRIES)
     for name, minutes in list(measured.items()):
         if name.startswith("cpu_"):
             figures["model_" + name] = minutes

@@ -2,8 +2,11 @@
 """Closed loop from preset codes and vtune with a phase error, at one corner."""
 
 import argparse
+import os
 import resource
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +17,7 @@ from rastank import measure, spectrum
 from rastank.deck import (BEHAVIOURAL, ROOT, BenchError, bits, code_sources,
                           corner_from_env, swap_cells)
 from rastank.raw import RawError, read_raw
-from rastank.spice import SpiceError, run_ngspice
+from rastank.spice import SpiceError, _failure, run_ngspice
 
 # PRESETS
 BAND = 3
@@ -37,6 +40,28 @@ VTUNE_CORNERS = {"tt": 0.945, "ss": 1.117, "ff": 0.820}
 KVCO_CORNERS = {"tt": 359e6, "ss": 298e6, "ff": 406e6}
 CLOSE_STEP_CORNERS = {"tt": -7.7e6, "ss": -8.4e6, "ff": -7.5e6}
 LOCK_PHASE_CORNERS = {"tt": 8.5e-12, "ss": 15e-12, "ff": 6.3e-12}
+
+# Closed-run start of the transistor loop at each corner: vtune, reference delay, and the open
+# tank frequency and first closed sample's phase error that the closed run reads at PLACE_STOP,
+# from runs of this bench with --from-presets. The closed run starts here, pauses at PLACE_STOP
+# and goes on where it reads both within FRESH_FREQUENCY and FRESH_PHASE of the table. A start
+# off by up to PLACE_LIMIT is moved and run again, and one farther off (a changed circuit) falls
+# back to the preset runs. The operating point of the whole IP at ff fails at scattered vtune
+# starts with either solver and at every start tried with KLU, so a line also names the start
+# offset that converged and whether KLU is tried. After a change of the IP, run the bench with
+# `--from-presets` (LOOP_FROM_PRESETS=1 in the environment of `signoff sim`), which starts from
+# the preset runs and prints each corner's new line.
+START_CORNERS = {
+    "tt": {"vtune": 0.944632425, "delay": 2.10906644e-09, "frequency_open": 4.00778282e+09, "first_error": 1.83996e-11,
+           "offset": 0, "klu": True},
+    "ss": {"vtune": 1.11710915, "delay": 1.95682832e-09, "frequency_open": 4.00841408e+09, "first_error": 4.50608e-11,
+           "offset": 0, "klu": True},
+    "ff": {"vtune": 0.8199581, "delay": 1.9620046e-09, "frequency_open": 4.00755319e+09, "first_error": 1.67006e-11,
+           "offset": 1.5e-3, "klu": False},
+}
+FRESH_FREQUENCY = 0.1e6
+FRESH_PHASE = 1e-12
+PLACE_LIMIT = 1e6
 KICK = 1e-3                # tank start, each side
 LOCK_PHASE = -5.5e-12      # where the loop settles at tt, from the tank's falling zero crossing
 PHASE_STEP = 10e-12        # first closed sample after the lock phase
@@ -61,6 +86,7 @@ PRESET_FROM = CLOSE_AT + 24e-9
 PRESET_CYCLES = 6
 PRESET_STOP = PRESET_FROM + (PRESET_CYCLES + 1.5) / F_REF
 LOOP_TIME = 0.40e-6
+PLACE_STOP = CLOSE_AT + 6e-9   # just after the first closed sample
 IC_TOLERANCE = 1e-3        # vtune at time zero against its .ic
 OP_OFFSETS = (0.0, 0.5e-3, -0.5e-3, 1.0e-3, -1.0e-3, 1.5e-3)   # vtune starts tried while the operating point fails
 MAX_STEP = 5e-12           # fifty steps an oscillator cycle, the same in every run
@@ -156,7 +182,7 @@ def with_pump_held(top, vtune):
 
 
 def write_deck(corner, stage, vtune, ref_delay, stop, closed, name, helper=True, pump_held=False,
-               saves=(), klu=False, offset=0.0):
+               saves=(), klu=False, offset=0.0, pause=None):
     swaps = STAGES[stage]
     top = swap_cells((ROOT / "spice" / "rastank.spice").read_text(), swaps)
     if not helper:
@@ -167,6 +193,16 @@ def write_deck(corner, stage, vtune, ref_delay, stop, closed, name, helper=True,
     includes = [".include %s" % corner.header, ".include %s" % corner.netlist,
                 ".include %s_top.spice" % name]
     includes += [".include %s" % (BEHAVIOURAL / ("%s.spice" % cell)) for cell in sorted(set(swaps.values()))]
+
+    # A paused run writes its record so far and waits at the prompt for run_paused. The pause
+    # puts one breakpoint at its time, where the step restarts small as at a PWL corner, and
+    # ngspice reports the interrupt as "too many iterations without convergence", which is no failure.
+    tran = "tran 1p %g 0 %g" % (stop, MAX_STEP)
+    if pause is None:
+        run = "%s\nwrite %s.raw" % (tran, name)
+    else:
+        run = "set noaskquit\nstop when time > %.9g\n%s\nwrite %s_pause.raw\nshell touch %s_pause.done" % (
+            pause, tran, name, name)
 
     codes = {"en": 1, "help_en": 0, "preset": 0}
     codes.update(bits("b", BAND, 3))
@@ -207,18 +243,17 @@ cw_clkn clkn 0 40f
 .control
 set num_threads=1
 save %(saves)sv(xchip.refclk) v(xchip.vcop) v(xchip.vcon) v(xchip.vtune) i(vdd) v(fdiv) v(clkp) v(clkn)
-tran 1p %(stop)g 0 %(step)g
-write %(name)s.raw
+%(run)s
 .endc
 .end
 """ % {
         "stage": stage, "corner": corner.name, "includes": "\n".join(includes),
-        "vdd": corner.vdd, "fref": F_REF, "delay": ref_delay, "name": name,
+        "vdd": corner.vdd, "fref": F_REF, "delay": ref_delay,
         "controls": code_sources(codes, corner.vdd), "ports": TOP_PORTS.replace("vss", "0"),
         "vtune": vtune, "start": vtune + offset, "vp": corner.vdd + KICK, "vn": corner.vdd - KICK,
-        "stop": stop, "step": MAX_STEP,
         "close": CLOSE_AT, "close_end": CLOSE_AT + 100e-12, "ss_en": corner.vdd if closed else 0.0,
         "klu": " klu" if klu else "", "saves": "".join("%s " % vector for vector in saves),
+        "run": run,
     }
     path = corner.run_dir / ("%s.sp" % name)
     path.write_text(deck)
@@ -226,6 +261,7 @@ write %(name)s.raw
 
 
 RUN_CPU = {}                # CPU minutes of each run by name, retries included
+RUN_OFFSET = {}             # vtune start offset on which each run's operating point converged
 
 
 def child_cpu():
@@ -233,8 +269,69 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+class StartRefused(Exception):
+    """A paused run whose check refused to let it go on."""
+
+
+def run_paused(deck, cwd, name, check, timeout_s):
+    """ngspice on a deck written with a pause, and its log, or None where `check` refuses the
+    record written at the pause.
+
+    ngspice runs in pipe mode, which leaves it at its prompt after the deck's control block, and
+    then goes on or quits on the commands sent here.
+    """
+    deck, cwd = Path(deck).resolve(), Path(cwd)
+    marker = cwd / ("%s_pause.done" % name)
+    marker.unlink(missing_ok=True)
+    (cwd / ("%s.raw" % name)).unlink(missing_ok=True)
+    output, errors = cwd / ("%s.out" % name), cwd / ("%s.err" % name)
+    deadline = time.monotonic() + timeout_s
+    with open(output, "w") as out, open(errors, "w") as err:
+        try:
+            process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=cwd, env=dict(os.environ, OMP_NUM_THREADS="1"),
+                                       stdin=subprocess.PIPE, stdout=out, stderr=err, text=True)
+        except FileNotFoundError:
+            raise SpiceError("ngspice is not on PATH") from None
+        going_on, problem = False, None
+        try:
+            while not marker.exists() and process.poll() is None and time.monotonic() < deadline:
+                time.sleep(0.5)
+            if marker.exists():
+                try:
+                    going_on = bool(check(read_raw(cwd / ("%s_pause.raw" % name))[0]))
+                except (RawError, BenchError, ValueError, KeyError, OSError) as error:
+                    problem = error
+            commands = "delete all\nresume\nwrite %s.raw\nquit\n" % name if going_on else "quit\n"
+            if process.poll() is None:
+                try:
+                    process.stdin.write(commands)
+                    process.stdin.close()
+                except BrokenPipeError:
+                    pass
+            process.wait(timeout=max(deadline - time.monotonic(), 1.0))
+        except subprocess.TimeoutExpired:
+            pass
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+                raise SpiceError("%s: no result after %d s" % (deck.name, timeout_s))
+
+    log = output.read_text(errors="replace")
+    failure = _failure(log + "\n" + errors.read_text(errors="replace"))
+    if failure:
+        raise SpiceError("%s: %s" % (deck.name, failure))
+    if process.returncode != 0:
+        raise SpiceError("%s: ngspice exited with %d (no error line)" % (deck.name, process.returncode))
+    if not marker.exists():
+        raise SpiceError("%s: ngspice quit before its pause" % deck.name)
+    if problem is not None:
+        raise BenchError("%s: the record at the pause is unreadable, %s" % (name, problem))
+    return log if going_on else None
+
+
 def simulate(corner, stage, vtune, ref_delay, stop, closed, name, helper=True, pump_held=False,
-             saves=(), klu=False):
+             saves=(), klu=False, pause=None, check=None, offsets=OP_OFFSETS):
     """One run and the vtune it started from.
 
     The operating point of the whole IP fails at scattered vtunes (at ff it failed from 0.8195
@@ -242,17 +339,27 @@ def simulate(corner, stage, vtune, ref_delay, stop, closed, name, helper=True, p
     point fails is repeated with vtune alone started at the next of OP_OFFSETS. C1 keeps its
     level, and the offset shares out onto it within a few ns, so the tank's frequency and
     the reference placement hold.
+
+    With `pause` the run stops there, `check` reads its record so far, and StartRefused is
+    raised where the check refuses it. The start offset that converged is kept in RUN_OFFSET.
     """
     before = child_cpu()
     try:
-        for attempt, offset in enumerate(OP_OFFSETS):
-            deck = write_deck(corner, stage, vtune, ref_delay, stop, closed, name, helper, pump_held, saves, klu,
-                              offset)
+        for attempt, offset in enumerate(offsets):
             try:
-                log = run_ngspice(deck, corner.run_dir, timeout_s=4 * 3600)
+                if pause is None:
+                    deck = write_deck(corner, stage, vtune, ref_delay, stop, closed, name, helper, pump_held, saves,
+                                      klu, offset)
+                    log = run_ngspice(deck, corner.run_dir, timeout_s=4 * 3600)
+                else:
+                    deck = write_deck(corner, stage, vtune, ref_delay, stop, closed, name, helper, pump_held, saves,
+                                      klu, offset, pause=pause)
+                    log = run_paused(deck, corner.run_dir, name, check, timeout_s=4 * 3600)
+                    if log is None:
+                        raise StartRefused(name)
                 break
             except SpiceError as error:
-                if "op failed" not in str(error) or attempt == len(OP_OFFSETS) - 1:
+                if "op failed" not in str(error) or attempt == len(offsets) - 1:
                     raise
                 print("%s: operating point failed at vtune %.6g V" % (name, vtune + offset), file=sys.stderr)
     finally:
@@ -267,22 +374,30 @@ def simulate(corner, stage, vtune, ref_delay, stop, closed, name, helper=True, p
     if abs(start - vtune - offset) > IC_TOLERANCE:
         raise BenchError("%s started with vtune at %.4f V against its initial condition of %.4f V"
                          % (name, start, vtune + offset))
+    RUN_OFFSET[name] = offset
     return plot, vtune
 
 
-def closed_run(corner, stage, vtune, delay):
+def closed_run(corner, stage, vtune, delay, check=None, klu=True, offsets=OP_OFFSETS):
     """The closed run with KLU, run again without it where KLU aborts it or stops it early.
 
     KLU cuts the cost of a step by about a sixth with the same waveforms, but it has stopped
-    other decks of this IP early, which the stop-time check catches.
+    other decks of this IP early, which the stop-time check catches. With `check` the run
+    pauses at PLACE_STOP for it, and StartRefused passes through. Without `klu` the run goes
+    straight to the default solver, and the retry count stays at zero.
     """
-    try:
-        plot, vtune = simulate(corner, stage, vtune, delay, CLOSE_AT + LOOP_TIME, True, "loop", klu=True)
-        return plot, vtune, 0
-    except (SpiceError, BenchError) as error:
-        print("loop: %s, run again without KLU" % error, file=sys.stderr)
-    plot, vtune = simulate(corner, stage, vtune, delay, CLOSE_AT + LOOP_TIME, True, "loop_noklu")
-    return plot, vtune, 1
+    paused = {} if check is None else {"pause": PLACE_STOP, "check": check}
+    if offsets is not OP_OFFSETS:
+        paused["offsets"] = offsets
+    if klu:
+        try:
+            plot, vtune = simulate(corner, stage, vtune, delay, CLOSE_AT + LOOP_TIME, True, "loop", klu=True,
+                                   **paused)
+            return plot, vtune, 0
+        except (SpiceError, BenchError) as error:
+            print("loop: %s, run again without KLU" % error, file=sys.stderr)
+    plot, vtune = simulate(corner, stage, vtune, delay, CLOSE_AT + LOOP_TIME, True, "loop_noklu", **paused)
+    return plot, vtune, int(klu)
 
 
 def held_vtune(vtune, frequency_open, step, kvco):
@@ -457,24 +572,13 @@ def lock_figures(plot, vdd):
     return figures, reference, errors
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stage", choices=sorted(STAGES), default="transistor")
-    parser.add_argument("--trace", help="write the phase error of every reference cycle to this file")
-    args = parser.parse_args()
-    corner = corner_from_env()
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
-
-    # PRESET VTUNE AND REFERENCE PHASE
-    # Open-loop runs put the oscillator on 4.000 GHz with ss_en high. The held-pump run samples
-    # from the lock phase with ss_en high, so the samplers, pulser and pump load and kick the
-    # tank as in lock, and its held pump's charge gives the corner's own lock phase. They solve
-    # with KLU, and each run's stop time is checked.
+def preset_start(corner, stage):
+    """Closed-run vtune and reference delay from the guess, aim and held-pump preset runs."""
     vtune_guess = VTUNE_CORNERS.get(corner.name, VTUNE)
     kvco = KVCO_CORNERS.get(corner.name, KVCO)
     step = CLOSE_STEP_CORNERS.get(corner.name, CLOSE_STEP)
     lock_phase = LOCK_PHASE_CORNERS.get(corner.name, LOCK_PHASE)
-    guess = open_loop(corner, args.stage, vtune_guess, REF_DELAY, "preset_guess",
+    guess = open_loop(corner, stage, vtune_guess, REF_DELAY, "preset_guess",
                       GUESS_STOP, GUESS_FROM, GUESS_CYCLES, False)
     vtune = held_vtune(guess["vtune"], guess["frequency"], step, kvco)
     delay = nearest_reference(REF_DELAY, guess["first_error"], guess["frequency"], F_TARGET - step,
@@ -484,30 +588,25 @@ def main():
     # A guess far off (a corner or circuit without its own presets above) leaves the held-pump
     # run MHz off, sliding through the detector's range, so a second pump-off run aims it.
     if abs(guess["frequency"] + step - F_TARGET) > AIM_LIMIT:
-        first = open_loop(corner, args.stage, vtune, delay, "preset_aim", GUESS_STOP, GUESS_FROM, GUESS_CYCLES, False)
+        first = open_loop(corner, stage, vtune, delay, "preset_aim", GUESS_STOP, GUESS_FROM, GUESS_CYCLES, False)
         kvco = secant_kvco(guess["vtune"], guess["frequency_open"], first["vtune"], first["frequency_open"], kvco)
         vtune = held_vtune(first["vtune"], first["frequency"], step, kvco)
         delay = nearest_reference(delay, first["first_error"], first["frequency"], F_TARGET - step,
                                   lock_phase, CLOSE_AT)
-    preset = open_loop(corner, args.stage, vtune, delay, "preset", PRESET_STOP, PRESET_FROM, PRESET_CYCLES, True,
+    preset = open_loop(corner, stage, vtune, delay, "preset", PRESET_STOP, PRESET_FROM, PRESET_CYCLES, True,
                        lock_phase)
     kvco = secant_kvco(first["vtune"], first["frequency_open"], preset["vtune"], preset["frequency_open"], kvco)
     vtune_loop = preset["vtune"] - (preset["frequency"] - F_TARGET) / kvco
     delay = nearest_reference(delay, preset["first_error"], preset["frequency"], F_TARGET,
                               preset["aim"] + PHASE_STEP, CLOSE_AT)
 
-    # CLOSED LOOP
-    plot, vtune_loop, klu_retries = closed_run(corner, args.stage, vtune_loop, delay)
-    figures, _, errors = lock_figures(plot, corner.vdd)
-    if args.trace:
-        np.savetxt(args.trace, errors * 1e12, header="phase error per reference cycle, ps")
-    end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["vtune_preset_v"] = vtune_loop
-    figures["kvco_mhz_per_v"] = kvco / 1e6
-    figures["f_preset_ghz"] = preset["frequency"] / 1e9
-    figures["f_preset_open_ghz"] = preset["frequency_open"] / 1e9
-    figures["close_step_mhz"] = (preset["frequency"] - preset["frequency_open"]) / 1e6
-    figures["f_guess_ghz"] = guess["frequency"] / 1e9
+    figures = {
+        "kvco_mhz_per_v": kvco / 1e6,
+        "f_preset_ghz": preset["frequency"] / 1e9,
+        "f_preset_open_ghz": preset["frequency_open"] / 1e9,
+        "close_step_mhz": (preset["frequency"] - preset["frequency_open"]) / 1e6,
+        "f_guess_ghz": guess["frequency"] / 1e9,
+    }
     if first is not guess:
         figures["f_aim_ghz"] = first["frequency"] / 1e9
     figures["vtune_guess_v"] = vtune_guess
@@ -516,6 +615,127 @@ def main():
     figures["held_phase_span_ps"] = preset["phase_span"] * 1e12
     figures["aim_phase_ps"] = preset["aim"] * 1e12
     figures["aimed_at_held_lock"] = int(preset["aimed"])
+    print("loop: closed run started from the guess, %sheld-pump preset runs"
+          % ("aim and " if first is not guess else ""), file=sys.stderr)
+    return vtune_loop, delay, figures
+
+
+def placement(plot, vdd):
+    """Open tank frequency over the last GUESS_CYCLES before CLOSE_AT and the phase error of the
+    first closed sample, from a closed run's record up to PLACE_STOP."""
+    t = plot["time"]
+    reference, falling, _ = edges(plot, vdd)
+    if reference.size == 0 or reference[0] + 1.0 / F_TARGET > t[-1]:
+        raise BenchError("the record ends before the first closed sample")
+    tank = plot["v(xchip.vcop)"] - plot["v(xchip.vcon)"]
+    every_edge = measure.crossings(t, plot["v(xchip.refclk)"], vdd / 2, "rise")
+    open_edges = every_edge[every_edge < CLOSE_AT - 0.5 / F_REF][-(GUESS_CYCLES + 1):]
+    return {
+        "frequency_open": measure.frequency(t, tank, 0.0, *read_window(open_edges, 0.0, GUESS_CYCLES)),
+        "first_error": float(measure.phase_error(reference[:1], falling, 1.0 / F_TARGET)[0]),
+    }
+
+
+def start_miss(start, placed):
+    """Open frequency and first closed phase by which a closed run misses its tabled start."""
+    period = 1.0 / F_TARGET
+    phase = (placed["first_error"] - start["first_error"] + period / 2) % period - period / 2
+    return placed["frequency_open"] - start["frequency_open"], phase
+
+
+def placed_start(start, placed, kvco):
+    """vtune and reference delay that bring a run from the tabled start back onto the tabled
+    open frequency and first closed phase."""
+    if not kvco > 0:
+        raise ValueError("Kvco must be positive, not %r" % kvco)
+    shift, _ = start_miss(start, placed)
+    vtune = start["vtune"] - shift / kvco
+    delay = nearest_reference(start["delay"], placed["first_error"], placed["frequency_open"],
+                              start["frequency_open"], start["first_error"], CLOSE_AT)
+    return vtune, delay
+
+
+def refused(names):
+    """Book the CPU of closed runs that a check stopped at their pause under their own names."""
+    for name in names:
+        if name in RUN_CPU:
+            RUN_CPU["refused_%s" % name] = RUN_CPU.pop(name)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--stage", choices=sorted(STAGES), default="transistor")
+    parser.add_argument("--trace", help="write the phase error of every reference cycle to this file")
+    parser.add_argument("--from-presets", action="store_true",
+                        help="start from the preset runs and print the corner's line of START_CORNERS")
+    args = parser.parse_args()
+    from_presets = args.from_presets or os.environ.get("LOOP_FROM_PRESETS") == "1"
+    corner = corner_from_env()
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    placed = {}
+
+    def keep(plot):
+        placed.update(placement(plot, corner.vdd))
+        return True
+
+    # START FROM THE TABLES
+    # The closed run reads its placement at PLACE_STOP and goes on only from a fresh table.
+    table = START_CORNERS.get(corner.name) if args.stage == "transistor" and not from_presets else None
+    run, start_figures = None, {"start_tables": 0, "start_moved": 0, "klu_tried": 1}
+    if table is not None:
+        def fresh(plot):
+            keep(plot)
+            shift, phase = start_miss(table, placed)
+            return abs(shift) <= FRESH_FREQUENCY and abs(phase) <= FRESH_PHASE
+
+        vtune_loop, delay = table["vtune"], table["delay"]
+        first = table.get("offset", 0.0)
+        solver = {"klu": table.get("klu", True),
+                  "offsets": (first,) + tuple(offset for offset in OP_OFFSETS if offset != first)}
+        start_figures["klu_tried"] = int(solver["klu"])
+        try:
+            run = closed_run(corner, args.stage, vtune_loop, delay, check=fresh, **solver)
+            start_figures["start_tables"] = 1
+        except StartRefused:
+            refused(("loop", "loop_noklu"))
+        shift, phase = start_miss(table, placed)
+        start_figures.update({"table_shift_mhz": shift / 1e6, "table_phase_miss_ps": phase * 1e12})
+        if run is None and abs(shift) <= PLACE_LIMIT:
+            vtune_loop, delay = placed_start(table, placed, KVCO_CORNERS.get(corner.name, KVCO))
+            print("loop: the %s table misses by %.3f MHz and %.2f ps, closed run moved to vtune %.6g V and "
+                  "reference delay %.6g ns" % (corner.name, shift / 1e6, phase * 1e12, vtune_loop, delay * 1e9),
+                  file=sys.stderr)
+            run = closed_run(corner, args.stage, vtune_loop, delay, check=keep, **solver)
+            start_figures.update({"start_tables": 1, "start_moved": 1})
+        elif run is None:
+            print("loop: the %s table misses by %.3f MHz, beyond %.1f MHz, so the preset runs find the start"
+                  % (corner.name, shift / 1e6, PLACE_LIMIT / 1e6), file=sys.stderr)
+        else:
+            print("loop: closed run started from the %s table (vtune %.6g V, reference delay %.6g ns)"
+                  % (corner.name, vtune_loop, delay * 1e9), file=sys.stderr)
+
+    # START FROM THE PRESET RUNS
+    if run is None:
+        vtune_loop, delay, preset_figures = preset_start(corner, args.stage)
+        start_figures.update(preset_figures, klu_tried=1)
+        run = closed_run(corner, args.stage, vtune_loop, delay, check=keep)
+        name = "loop_noklu" if run[2] else "loop"
+        print('loop: START_CORNERS line, "%s": {"vtune": %.9g, "delay": %.9g, "frequency_open": %.9g, '
+              '"first_error": %.6g, "offset": %g, "klu": %s},'
+              % (corner.name, vtune_loop, delay, placed["frequency_open"], placed["first_error"],
+                 RUN_OFFSET[name], not run[2]), file=sys.stderr)
+
+    # CLOSED LOOP
+    plot, vtune_loop, klu_retries = run
+    figures, _, errors = lock_figures(plot, corner.vdd)
+    if args.trace:
+        np.savetxt(args.trace, errors * 1e12, header="phase error per reference cycle, ps")
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["vtune_preset_v"] = vtune_loop
+    figures["delay_ns"] = delay * 1e9
+    figures["f_place_open_ghz"] = placed["frequency_open"] / 1e9
+    figures["place_error_ps"] = placed["first_error"] * 1e12
+    figures.update(start_figures)
     figures["steps"] = len(plot["time"])
     figures["klu_retries"] = klu_retries
     for name, minutes in RUN_CPU.items():

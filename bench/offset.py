@@ -61,7 +61,7 @@ BIAS_CYCLES = 12           # refbuf alone, for its running bias and delay
 BIAS_STEP = 50e-12         # moved the bias by 0.05 mV against 10 ps
 SHIFT_FROM = 0.6           # share of a reference period after a rising crossing where the phase
 SHIFT_TO = 0.9             # may move to the next cycle's, about the trough of the sine
-PWL_STEP = 200e-12         # finer points cut the solver's step at every one of them
+PWL_STEP = 200e-12         # chord of the reference sine
 
 # DETECTOR START
 # The main sampler is open at time zero, so its hold nodes float in the operating point and start
@@ -93,18 +93,21 @@ xmgate_p gate clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 # to cycle in the trough of the sine. A run measures a pair of cycles PAIR apart in each
 # divider state, aimed at the state's predicted zero. The charge a cycle is close to linear
 # in phase within +-10 ps, so the zero is read between a bracketing pair, or from the line of
-# the two points of least charge if it lies within REACH of one of them. The typical zero and
-# the drift table below only set how many runs a sample takes.
-TYPICAL_ZERO = {"tt": 7.3e-12, "ss": 14e-12, "ff": 2e-12}
-HOT_ZERO = {"tt": 13.9e-12, "ss": 14e-12, "ff": 8.5e-12}
+# the two points of least charge if it lies within REACH of one of them. The typical zero, the
+# drift table below and, at 125 C, the zero at the corner's own temperature only set how many
+# runs a sample takes.
+TYPICAL_ZERO = {"tt": 7.4e-12, "ss": 15e-12, "ff": 5.7e-12}
+HOT_ZERO = {"tt": 13.5e-12, "ss": 15e-12, "ff": 16.6e-12}
 # refclk's edge in each cycle of a run against the buffer alone, because the coupling node
-# still moves by some mV from the value that the buffer alone settles to
-EDGE_DRIFT = {"tt": (-38e-12, -32e-12, -27.5e-12, -25.5e-12),
-              "ss": (-38e-12, -33.5e-12, -30e-12, -28.5e-12),
-              "ff": (-38e-12, -32e-12, -27.5e-12, -25.5e-12)}
-HOT_DRIFT = {"tt": (-38e-12, -33.5e-12, -30e-12, -28.5e-12),
-             "ss": (-38e-12, -33.5e-12, -30e-12, -28.5e-12),
-             "ff": (-38e-12, -33.5e-12, -30e-12, -28.5e-12)}
+# still moves by some mV from the value that the buffer alone settles to. The node starts at
+# the level of an unshifted reference, so an edge moves about 1.5 times its cycle's shift, and
+# the tables hold only near the shifts that they give.
+EDGE_DRIFT = {"tt": (-39.3e-12, -33e-12, -28.2e-12, -26.3e-12),
+              "ss": (-43.3e-12, -37.8e-12, -33.3e-12, -31e-12),
+              "ff": (-36.4e-12, -30e-12, -25.4e-12, -24.3e-12)}
+HOT_DRIFT = {"tt": (-42.5e-12, -36.6e-12, -32.2e-12, -30e-12),
+             "ss": (-43.3e-12, -37.8e-12, -33.3e-12, -31e-12),
+             "ff": (-38.6e-12, -33.1e-12, -28.9e-12, -27.7e-12)}
 GAIN_GUESS = {"tt": -0.65e-3, "ss": -0.55e-3, "ff": -0.9e-3}   # C/s, about the smallest gain there
 PAIR = 6e-12
 REACH = 3e-12
@@ -243,6 +246,20 @@ def plan_cycles(targets):
     return cycles
 
 
+def held_points(pwl, stop):
+    """A PWL's points as the comma list of a B source's pwl(time, ...), flat from its last point on.
+
+    pwl() in a B source carries its end segments on, where an independent source holds its last
+    value, so a clock whose last pulse falls before the stop gets a closing point.
+    """
+    values = pwl.split()
+    if len(values) < 4 or len(values) % 2:
+        raise ValueError("a PWL needs at least two points")
+    if float(values[-2]) < stop:
+        values += ["%.6g" % (stop + PWL_STEP), values[-1]]
+    return ", ".join(values)
+
+
 def deck(corner, temp, cycles, shifts, bias, crossing, name, drive=1.0):
     """One ngspice run with a reference shift a cycle, the points of its measured cycles."""
     count = len(cycles)
@@ -258,7 +275,10 @@ def deck(corner, temp, cycles, shifts, bias, crossing, name, drive=1.0):
             switches.append((REF_DELAY + (index - 0.5) * PERIOD_REF, cycle_state))
             state = cycle_state
     placement = CLK2G_AFTER.get(corner.name, CLK2G_AFTER["tt"])
-    clk2g = clock_pwl(clk2g_starts(crossing, placement, switches, stop), stop, corner.vdd, CLK2G_HIGH)
+    # ngspice cuts its step at every corner of an independent source's PWL, which gave 45% more
+    # time points here, so the reference and clk2g are B sources with the same points
+    clk2g = held_points(clock_pwl(clk2g_starts(crossing, placement, switches, stop), stop, corner.vdd, CLK2G_HIGH), stop)
+    reference = held_points(reference_pwl(shifts, stop), stop)
     pfd = clock_pwl([crossing + k * PERIOD_REF + shifts[k] - 20e-12 for k in range(count)], stop, corner.vdd, 200e-12)
 
     codes = {"ss_en": 1, "help_en": 0, "preset": 0}
@@ -282,7 +302,7 @@ ltank_n vcon vdd %(l)g
 ctank_n vcon 0 %(c)g
 
 * REFERENCE, 0.8 V PP THROUGH 50 OHM AND PAD, ITS PHASE SET A CYCLE
-vref ref_src 0 pwl(%(ref)s)
+bref ref_src 0 v=pwl(time, %(ref)s)
 rref ref_src refin 50
 cpad refin 0 2p
 xref refin refclk refclkb vdd 0 refbuf
@@ -290,7 +310,7 @@ cw_refclk refclk 0 50f $ estimated wiring
 cw_refclkb refclkb 0 30f $ estimated wiring
 
 * DIVIDER CLOCK, 2 GHZ, TIED TO THE TANK IN EACH DIVIDER STATE
-vclk2g clk2g_src 0 pwl(%(clk2g)s)
+bclk2g clk2g_src 0 v=pwl(time, %(clk2g)s)
 rclk2g clk2g_src clk2g 100
 cw_clk2g clk2g 0 15f $ estimated wiring
 
@@ -332,7 +352,7 @@ write %(name)s.raw
         "corner": corner.name, "seed": os.environ.get("SIGNOFF_SEED", "none"),
         "header": corner.header, "netlist": corner.netlist, "temp": temp, "vdd": corner.vdd,
         "current": current, "f": loop.F_TARGET, "p": degrees, "n": (degrees + 180) % 360,
-        "r": TANK_R, "l": TANK_L, "c": TANK_C, "ref": reference_pwl(shifts, stop),
+        "r": TANK_R, "l": TANK_L, "c": TANK_C, "ref": reference,
         "clk2g": clk2g, "pfd": pfd, "controls": code_sources(codes, corner.vdd), "vtune": VTUNE,
         "bias": bias, "hold": HOLD_LEVEL, "stop": stop, "step": STEP, "name": name,
     }
@@ -414,12 +434,13 @@ def typical_zero(corner_name, temp):
     return zeros.get(corner_name, zeros["tt"]), drifts.get(corner_name, drifts["tt"])
 
 
-def temperature_cases(corner, temp, name):
+def temperature_cases(corner, temp, name, start=None):
     """Zero phase, slope and swing of each divider state at one temperature, and the tank's drive
     against its nominal.
 
-    A run whose cycles all miss the swing alike sets the drive again, once, and its points are
-    dropped; its phases still place the next run.
+    The first run is aimed at `start` (a zero a state) where given, else at the typical zero. A run
+    whose cycles all miss the swing alike sets the drive again, once, and its points are dropped;
+    its phases still place the next run.
     """
     bias, delay = buffer_bias(corner, temp, "%s_bias" % name)
     # the tank's falling crossing where refclk rises in cycle 0 at the typical zero
@@ -428,7 +449,7 @@ def temperature_cases(corner, temp, name):
     gain = GAIN_GUESS.get(corner.name, GAIN_GUESS["tt"])
     points = {state: [] for state in STATES}
     found = {}
-    aims = {state: typical for state in STATES}
+    aims = {state: (start or {}).get(state, typical) for state in STATES}
     offsets = [typical + drift for drift in drifts]
     drive, rescales = 1.0, 0
     for attempt in range(RUNS + RESCALES):
@@ -462,6 +483,13 @@ def temperature_cases(corner, temp, name):
             return found, drive
     raise BenchError("no zero of the net charge for state %s after %d runs"
                      % (", ".join(str(state) for state in STATES if state not in found), RUNS + rescales))
+
+
+def hot_start(corner_name, found):
+    """Aims at 125 C from the zeros at the corner's own temperature, which the zeros at 125 C
+    follow far more closely than the typical zero."""
+    move = HOT_ZERO.get(corner_name, HOT_ZERO["tt"]) - TYPICAL_ZERO.get(corner_name, TYPICAL_ZERO["tt"])
+    return {state: result[0] + move for state, result in found.items()}
 
 
 def worst_case(cases):
@@ -510,9 +538,10 @@ def main():
         return
     corner = corner_from_env()
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    results, drives = {}, {}
+    results, drives, aims = {}, {}, None
     for temp in temperatures(corner):
-        found, drive = temperature_cases(corner, temp, "t%d" % round(temp + 273))
+        found, drive = temperature_cases(corner, temp, "t%d" % round(temp + 273), aims)
+        aims = hot_start(corner.name, found)
         for state, result in found.items():
             for case in case_names(temp, state, corner):
                 results[case] = result

@@ -2,7 +2,9 @@
 """Ten reference cycles on transistors, started a small phase offset either side of the loop's balance point."""
 
 import argparse
+import ctypes
 import math
+import os
 import resource
 import sys
 from pathlib import Path
@@ -18,7 +20,7 @@ from loop import bias_at
 from rastank import measure, spectrum, steps
 from rastank.deck import BenchError, corner_from_env
 from rastank.raw import RawError, read_raw
-from rastank.spice import SpiceError, run_ngspice
+from rastank.spice import SpiceError, _failure, run_ngspice
 
 CYCLES = 10
 OFFSETS = (5e-12, -5e-12)    # from the balance point, the lock phase of the preset run
@@ -26,20 +28,19 @@ STAGE = "transistor"
 
 # TIMING
 # ss_en rises 5.5 ns after the fourth reference edge, in a low phase of refclk, as in the spur
-# bench. refbuf starts at its running bias (see buffer_bias), so the edges drift by less than
-# 2 ps. The guess run keeps the pump off and ends just after the first closed sample. The
-# preset run raises ss_en at CLOSE_AT with the pump output held, because the detector's tail
-# slows the tank, most of it at once, and the tank still slows after its start. Over the first
-# eight closed cycles the two take 0.8 MHz off the pump-off frequency at tt. The run reads the
-# frequency over those cycles, so that the closed runs' mean frequency is the target, and the
-# lock phase from the pump's charge from the third cycle on, after its first pulses. Every run
-# stops EDGE_MARGIN after the source crosses for its last reference edge.
+# bench. refbuf starts at its running bias (see buffer_bias). The guess run keeps the pump off
+# and ends just after the first closed sample. The preset run raises ss_en at CLOSE_AT with the
+# pump output held, because the detector's tail slows the tank, most of it at once. At ss the
+# tank still slows by about 0.05 MHz a cycle after that. The preset run reads the frequency
+# over its first six closed cycles, and the lock phase from the pump's charge from the third
+# cycle on, after its first pulses. Every run stops EDGE_MARGIN after the source crosses for
+# its last reference edge.
 PERIOD = 1 / loop.F_REF
 CLOSE_AT = 31.5e-9
 GUESS_CYCLES = 2            # pump-off read window, the last whole pair before CLOSE_AT
-PRESET_CYCLES = 8           # whole pairs from the first closed edge
+PRESET_CYCLES = 6           # whole pairs from the first closed edge
 LOCK_FROM = 2               # first closed cycle whose pump charge counts
-LOCK_CYCLES = 6             # cycles whose charge gives the lock phase
+LOCK_CYCLES = 4             # cycles whose charge gives the lock phase
 EDGE_MARGIN = 1.5e-9        # beyond refbuf's delay and the tank crossing nearest the edge
 BIAS_STOP = 25 * PERIOD     # refbuf alone, whole periods
 SECANT_MIN = 0.02           # smallest vtune move that gives a usable Kvco
@@ -50,10 +51,22 @@ IC_TOLERANCE = 1e-4         # first sample against the .ic, V
 PUMP_CURRENT = loop.PUMP_HELD_CURRENT
 RUN_CPU = {}                # CPU minutes of each run by name
 
+# HELD-PUMP PRESET AT EACH CORNER
+# Lock vtune and the reference delay that puts the first closed sample on the balance point,
+# with the Kvco and charge slope, from the last runs of this bench (schematic, redesigned
+# detector). The preset run starts there without a pump-off guess and holds its phase within
+# about a ps. A start gone stale slides the preset's phase, and the run is then aimed again
+# once. Other corners start from a guess run.
+PRESET_CORNERS = {
+    "tt": {"vtune": 0.944311, "delay": 1.97743334e-9, "kvco": 359e6, "slope": -1.07074e-3},
+    "ss": {"vtune": 1.11652, "delay": 2.09386613e-9, "kvco": 298e6, "slope": -0.674884e-3},
+    "ff": {"vtune": 0.819414, "delay": 2.07732687e-9, "kvco": 406e6, "slope": -1.19852e-3},
+}
+
 
 def reference_source(delay):
     """0.9 V +- 0.4 V sine, running from t = 0 so that refbuf can start at its running bias."""
-    return "vref ref_src 0 sin(0.9 0.4 %.9g %.9g)" % (loop.F_REF, delay - math.ceil(delay / PERIOD) * PERIOD)
+    return "vref ref_src 0 sin(0.9 0.4 %.9g %.9g)" % (loop.F_REF, source_delay(delay))
 
 
 def replace_once(text, old, new):
@@ -132,6 +145,167 @@ def simulate(corner, vtune, delay, stop, closed, name, bias, held=False):
     if abs(plot["v(xchip.vtune)"][0] - vtune) > IC_TOLERANCE:
         raise BenchError("%s started at vtune %.6g V against %.6g V" % (name, plot["v(xchip.vtune)"][0], vtune))
     return plot, vtune
+
+
+# SHARED START OF THE CLOSED RUNS
+# The two closed runs are the same up to their first closed edge except for the reference
+# delay, so they run as one up to the minimum of the source before that edge, in ngspice as a
+# library, and fork there. Each fork moves the source by its own offset, which moves the edge
+# and leaves the tank as it was. At the minimum the source barely moves, so refbuf sees no step.
+# ngspice runs in this thread only, so a fork taken while it is paused holds a whole copy of it.
+# The start pauses after two steps as the batch runs do, which checks the .ic and keeps their
+# time steps.
+class SharedStartRefused(Exception):
+    pass
+
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p),
+                ("length", ctypes.c_int)]
+
+
+SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+class SharedSpice:
+    """ngspice loaded into this process, its printed lines kept in `lines`."""
+
+    def __init__(self):
+        os.environ["OMP_NUM_THREADS"] = "1"
+        self.library = ctypes.CDLL("libngspice.so.0")
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        self.lines = []
+        self.callbacks = (SEND_CHAR(self._print), SEND_STAT(lambda text, ident, user: 0),
+                          EXIT(self._exit))
+        if self.library.ngSpice_Init(*self.callbacks, None, None, None, None) != 0:
+            raise SpiceError("ngspice did not start as a library")
+
+    def _print(self, text, ident, user):
+        line = text.decode(errors="replace")
+        for stream in ("stdout ", "stderr "):
+            if line.startswith(stream):
+                line = line[len(stream):]
+        self.lines.append(line)
+        return 0
+
+    def _exit(self, status, unload, quit, ident, user):
+        self.lines.append("ngspice exited with %d" % status)
+        return 0
+
+    def command(self, text):
+        if self.library.ngSpice_Command(text.encode()) != 0:
+            raise SpiceError("ngspice refused %r" % text)
+        failure = _failure("\n".join(self.lines))
+        if failure:
+            raise SpiceError("%s: %s" % (text, failure))
+
+    def vector(self, name):
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.real or info.contents.length < 1:
+            raise SpiceError("ngspice has no vector %s" % name)
+        return np.ctypeslib.as_array(info.contents.real, (info.contents.length,)).copy()
+
+    def log(self):
+        return "".join(line + "\n" for line in self.lines)
+
+
+def start_up_lines():
+    """Commands of the start-up file that ngspice -b reads, which the library does not read itself.
+
+    Without them the library ran in no compatibility mode and without the PDK's scale, and the
+    closed runs at tt started 12 ps below their placed phase.
+    """
+    folders = [os.environ.get("SPICE_USERINIT_DIR"), os.getcwd(), os.environ.get("HOME")]
+    for folder in folders:
+        if folder and (Path(folder) / ".spiceinit").is_file():
+            text = (Path(folder) / ".spiceinit").read_text()
+            return [line.strip() for line in text.splitlines() if line.strip() and not line.startswith("*")]
+    return []
+
+
+def source_delay(delay):
+    """The sine's own delay, negative, for a reference delayed by `delay` that runs from t = 0."""
+    return delay - math.ceil(delay / PERIOD) * PERIOD
+
+
+def forked_runs(corner, vtune, delay, offsets, names, stop, bias):
+    """Closed runs that share their start and differ by `offsets` in the reference delay."""
+    deck = write_deck(corner, vtune, delay, stop, True, "closed_start", bias)
+    text = deck.read_text()
+    netlist = text[:text.index("\n.control\n")] + "\n.end\n"
+    saves = [line for line in text.splitlines() if line.startswith("save ")]
+    if len(saves) != 1:
+        raise BenchError("the closed deck does not hold exactly one save line")
+    (corner.run_dir / "closed_start_netlist.sp").write_text(netlist)
+    split = first_closed_edge(delay) - PERIOD / 4
+
+    here = os.getcwd()
+    os.chdir(corner.run_dir)
+    try:
+        spice = SharedSpice()
+        before = self_cpu()
+        try:
+            for line in start_up_lines():
+                spice.command(line)
+            spice.command("source closed_start_netlist.sp")
+            spice.command("set num_threads=1")
+            spice.command(saves[0])
+            spice.command("stop when time > %g" % (2 * loop.MAX_STEP))
+            spice.command("tran 1p %g 0 %g" % (stop, loop.MAX_STEP))
+            start = spice.vector("v(xchip.vtune)")[0]
+            if abs(start - vtune) > IC_TOLERANCE:
+                raise SharedStartRefused("the shared start began at vtune %.6g V against %.6g V" % (start, vtune))
+            spice.command("delete all")
+            spice.command("stop when time > %.9g" % split)
+            spice.command("resume")
+            if spice.vector("time")[-1] < split:
+                raise BenchError("the shared start stopped at %.4g s before %.4g s" % (spice.vector("time")[-1], split))
+            spice.command("delete all")
+        finally:
+            RUN_CPU["closed_start"] = (self_cpu() - before) / 60.0
+            (corner.run_dir / "closed_start.log").write_text(spice.log())
+
+        for offset, name in zip(offsets, names):
+            before = loop.child_cpu()
+            pid = os.fork()
+            if pid == 0:
+                status = 1
+                try:
+                    spice.lines.clear()
+                    spice.command("alter @vref[sin] = [ 0.9 0.4 %.9g %.9g ]"
+                                  % (loop.F_REF, source_delay(delay) + offset))
+                    spice.command("resume")
+                    spice.command("write %s.raw" % name)
+                    status = 0
+                except Exception as error:
+                    spice.lines.append("fork failed: %s" % error)
+                finally:
+                    Path("%s.log" % name).write_text(spice.log())
+                    os._exit(status)
+            _, status = os.waitpid(pid, 0)
+            RUN_CPU[name] = (loop.child_cpu() - before) / 60.0
+            if status != 0:
+                raise SpiceError("%s failed after the shared start, see %s.log" % (name, name))
+    finally:
+        os.chdir(here)
+
+    plots = []
+    for name in names:
+        plot = read_raw(corner.run_dir / ("%s.raw" % name))[0]
+        if plot["time"][-1] < stop * (1 - 1e-6):
+            raise BenchError("%s stopped at %.3g s of %.3g s" % (name, plot["time"][-1], stop))
+        if abs(plot["v(xchip.vtune)"][0] - vtune) > IC_TOLERANCE:
+            raise BenchError("%s started at vtune %.6g V against %.6g V" % (name, plot["v(xchip.vtune)"][0], vtune))
+        plots.append(plot)
+    return plots
+
+
+def self_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
 
 
 def buffer_bias(corner):
@@ -305,26 +479,17 @@ def sign_figures(runs, balance):
     }
 
 
-def main():
-    argparse.ArgumentParser(description=__doc__).parse_args()
-    corner = corner_from_env()
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = {}
+def guessed_preset(corner, bias_t, bias_a, lock_phase, figures):
+    """vtune, delay and Kvco of a preset run aimed by pump-off runs, and that run.
 
-    # REFERENCE BUFFER BIAS
-    bias_t, bias_a = buffer_bias(corner)
-
-    # PRESET VTUNE, REFERENCE PHASE AND BALANCE POINT
-    # The guess run starts from the loop bench's lock vtune for the corner and aims the preset
-    # run at the target frequency with ss_en high, and at the loop bench's lock phase. The
-    # preset run finds this corner's own lock phase, the balance point about which the closed
-    # runs start. A guess far from the target (a corner the loop bench has no presets for) is
-    # followed by a second pump-off run, because Kvco would then leave the preset run several
-    # MHz off, and its phase would slide through the detector's whole range.
+    The guess run starts from the loop bench's lock vtune for the corner and aims the preset
+    run at the target frequency with ss_en high, and at the loop bench's lock phase. A guess
+    far from the target is followed by a second pump-off run, because Kvco would then leave
+    the preset run several MHz off, and its phase would slide through the detector's range.
+    """
     delay = loop.REF_DELAY
     kvco = loop.KVCO_CORNERS.get(corner.name, loop.KVCO)
     step = loop.CLOSE_STEP_CORNERS.get(corner.name, loop.CLOSE_STEP)
-    lock_phase = loop.LOCK_PHASE_CORNERS.get(corner.name, loop.LOCK_PHASE)
     frequency, first_error, vtune_guess = guess_run(
         corner, loop.VTUNE_CORNERS.get(corner.name, loop.VTUNE), delay, "preset_guess",
         bias_at(bias_t, bias_a, delay))
@@ -342,19 +507,51 @@ def main():
     preset = preset_run(corner, vtune, delay, "preset", bias_at(bias_t, bias_a, delay))
 
     # Kvco from the pump-off parts of the guess and preset runs, before the tail step
-    vtune_set = preset["vtune"]
-    if abs(vtune_set - vtune_guess) > SECANT_MIN:
-        kvco = (preset["frequency_open"] - frequency) / (vtune_set - vtune_guess)
+    if abs(preset["vtune"] - vtune_guess) > SECANT_MIN:
+        kvco = (preset["frequency_open"] - frequency) / (preset["vtune"] - vtune_guess)
     if not 0 < kvco < 2e9:
         raise BenchError("the preset runs give a Kvco of %.3g Hz/V" % kvco)
-    vtune_lock = vtune_set - (preset["frequency"] - loop.F_TARGET) / kvco
+    figures.update({"f_guess_ghz": frequency / 1e9, "vtune_guess_v": vtune_guess})
+    return vtune, delay, kvco, preset
+
+
+def main():
+    argparse.ArgumentParser(description=__doc__).parse_args()
+    corner = corner_from_env()
+    start = self_cpu() + loop.child_cpu()
+    figures = {}
+
+    # REFERENCE BUFFER BIAS
+    bias_t, bias_a = buffer_bias(corner)
+
+    # PRESET VTUNE, REFERENCE PHASE AND BALANCE POINT
+    # The preset run finds this corner's own lock phase, the balance point about which the
+    # closed runs start.
+    lock_phase = loop.LOCK_PHASE_CORNERS.get(corner.name, loop.LOCK_PHASE)
+    table = PRESET_CORNERS.get(corner.name)
+    if table is not None:
+        vtune, delay, kvco = table["vtune"], table["delay"], table["kvco"]
+        preset = preset_run(corner, vtune, delay, "preset", bias_at(bias_t, bias_a, delay))
+        figures["preset_from_table"] = 1
+    else:
+        vtune, delay, kvco, preset = guessed_preset(corner, bias_t, bias_a, lock_phase, figures)
+        figures["preset_from_table"] = 0
+    vtune_lock = preset["vtune"] - (preset["frequency"] - loop.F_TARGET) / kvco
     figures.update({
-        "f_guess_ghz": frequency / 1e9, "vtune_guess_v": vtune_guess,
         "f_preset_ghz": preset["frequency"] / 1e9, "f_preset_open_ghz": preset["frequency_open"] / 1e9,
         "close_step_mhz": (preset["frequency"] - preset["frequency_open"]) / 1e6,
-        "vtune_set_v": vtune_set, "kvco_mhz_per_v": kvco / 1e6,
+        "vtune_set_v": preset["vtune"], "kvco_mhz_per_v": kvco / 1e6,
         "first_lock_phase_span_ps": preset["phase_span"] * 1e12,
     })
+
+    # A well-aimed preset run barely slides, too little for a line of its own, so its lock
+    # phase goes through the tabled slope.
+    slope = table["slope"] if table is not None else float("nan")
+    if preset["phase_span"] <= AIM_SPAN and not np.isfinite(preset["lock_phase"]) and np.isfinite(slope):
+        preset["lock_phase"] = lock_phase_at(preset["phases"], preset["charges"], slope)
+        preset["slope"] = slope
+        loop.check_held_lock(preset["lock_phase"], slope, preset["phases"], "preset")
+        figures["slope_from_table"] = 1
 
     # A preset run that slid far reads a lock phase away from where the closed loop settles, so
     # it is run again at the lock vtune, placed on the lock phase it read. This happens once.
@@ -379,22 +576,31 @@ def main():
         "preset_runs": preset_runs,
         "lock_phase_ps": balance * 1e12, "lock_slope_fc_per_ps": preset["slope"] * 1e3,
         "lock_phase_span_ps": preset["phase_span"] * 1e12,
+        "preset_vtune_v": preset["vtune"], "preset_delay_ps": delay * 1e12,
     })
     figures["vtune_preset_v"] = vtune_lock
 
     # TEN CLOSED CYCLES EITHER WAY
+    names = ["closed_%s" % ("late" if offset > 0 else "early") for offset in OFFSETS]
+    centre = place_reference(delay, preset["first_error"], preset["frequency"], loop.F_TARGET, balance)
+    stop = stop_after(first_closed_edge(centre + max(OFFSETS)) + CYCLES * PERIOD + EDGE_MARGIN)
+    try:
+        plots = forked_runs(corner, vtune_lock, centre, OFFSETS, names, stop, bias_at(bias_t, bias_a, centre))
+        figures["closed_start_shared"] = 1
+    except (OSError, SharedStartRefused) as error:
+        print("closed runs each from time zero: %s" % error, file=sys.stderr)
+        plots = []
+        for offset, name in zip(OFFSETS, names):
+            plot, _ = simulate(corner, vtune_lock, centre + offset, stop, True, name,
+                               bias_at(bias_t, bias_a, centre + offset))
+            plots.append(plot)
+        figures["closed_start_shared"] = 0
+
     runs = []
-    for offset in OFFSETS:
-        name = "closed_%s" % ("late" if offset > 0 else "early")
-        delay_run = place_reference(delay, preset["first_error"], preset["frequency"], loop.F_TARGET,
-                                    balance + offset)
-        stop = stop_after(first_closed_edge(delay_run) + CYCLES * PERIOD + EDGE_MARGIN)
-        plot, vtune_run = simulate(corner, vtune_lock, delay_run, stop, True, name,
-                                   bias_at(bias_t, bias_a, delay_run))
+    for offset, plot in zip(OFFSETS, plots):
         run = cycle_figures(plot, corner.vdd)
         runs.append(run)
         label = "plus" if offset > 0 else "minus"
-        figures["%s_vtune_preset_v" % label] = vtune_run
         figures["%s_start_phase_ps" % label] = run["errors"][0] * 1e12
         figures["%s_phase_move_ps" % label] = run["phase_move"] * 1e12
         figures["%s_vtune_move_mv" % label] = run["vtune_move"] * 1e3
@@ -404,11 +610,11 @@ def main():
 
     counts = np.concatenate([run["counts"] for run in runs])
     figures.update(sign_figures(runs, balance))
-    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    end = self_cpu() + loop.child_cpu()
     figures["count"] = steps.worst_count(counts, loop.RATIO)
     figures["count_min"] = int(np.min(counts))
     figures["count_max"] = int(np.max(counts))
-    figures["cpu_min"] = ((end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)) / 60.0
+    figures["cpu_min"] = (end - start) / 60.0
     for name, minutes in RUN_CPU.items():
         figures["cpu_%s_min" % name] = minutes
     for name, value in figures.items():

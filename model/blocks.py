@@ -1,4 +1,5 @@
 import resource
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -49,6 +50,7 @@ HELPER_NAMES = ["charge_up_1000", "charge_up_1500", "charge_dn_1000", "charge_dn
                 "zone_up_ps", "zone_dn_ps", "fired_up_ps", "fired_dn_ps", "slip_ps"]
 
 RUN_CPU_MIN = {}              # CPU minutes of each deck in this process
+DECK_SPLIT = 3                # ngspice processes a run list is shared out to, one thread each
 
 # HELPER PATH, FROM THE PLAN
 PLAN_DIVIDER_DELAY_S = 0.6e-9
@@ -282,6 +284,27 @@ def _run(corner, deck, name):
     _spice(corner, deck, name)
 
 
+def _spice_split(corner, name, runs, write, timeout_s=1800):
+    """Share a list of independent runs out to up to DECK_SPLIT decks run side by side.
+
+    Every run starts from its own operating point. Figures still moved by up to 0.2% between
+    one deck and three (ss model bench), which we put down to the solver's starting point.
+    `write(part, deck_name)` writes the deck of a part of the list. The logs come back joined,
+    in the order of the parts.
+    """
+    count = max(1, min(DECK_SPLIT, len(runs)))
+    parts = [runs[index::count] for index in range(count)]
+    names = [name] if count == 1 else ["%s_%d" % (name, index) for index in range(count)]
+    decks = [write(part, deck_name) for part, deck_name in zip(parts, names)]
+    start = _cpu()
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        logs = list(pool.map(lambda deck: run_ngspice(deck, corner.run_dir, timeout_s=timeout_s), decks))
+    RUN_CPU_MIN[name] = RUN_CPU_MIN.get(name, 0.0) + (_cpu() - start) / 60.0
+    for deck_name, log in zip(names, logs):
+        (Path(corner.run_dir) / ("%s.log" % deck_name)).write_text(log)
+    return "\n".join(logs)
+
+
 def _plot(corner, label, stop):
     plot = read_raw(Path(corner.run_dir) / ("%s.raw" % label))[0]
     if plot["time"][-1] < stop * (1 - 1e-6):
@@ -300,7 +323,7 @@ def _tank_runs(corner, name, points, done):
     if todo:
         runs = [(labels[point], _band_settings(point[0], point[1], point[2], corner.vdd), TANK_STOP)
                 for point in todo]
-        _run(corner, _oscillator_deck(corner, name, runs), name)
+        _spice_split(corner, name, runs, lambda part, deck_name: _oscillator_deck(corner, deck_name, part))
     for point in todo:
         plot = _plot(corner, labels[point], TANK_STOP)
         check_start(plot, point[2], corner.vdd, labels[point])
@@ -612,7 +635,8 @@ def measure_codes(corner, params, codes, vtune):
     if not codes:
         return {}
     runs = [("c%d%s" % (code, sign), code, value * SSPD_OFFSET_PS) for code in codes for sign, value in (("p", 1), ("m", -1))]
-    text = _spice(corner, _sspd_deck(corner, params.kd_swing_v, runs, None, vtune, name="sspd_codes"), "sspd_codes")
+    text = _spice_split(corner, "sspd_codes", runs,
+                        lambda part, deck_name: _sspd_deck(corner, params.kd_swing_v, part, None, vtune, name=deck_name))
     charges = parse_figures(text)
     result = {}
     for code in codes:
@@ -703,7 +727,8 @@ def measure(corner, run_dir=None, tail=None, trim=None, tuning=None, detector=No
     codes = sorted({8, lock_code, 15})
     runs = [("c%dp" % code, code, SSPD_OFFSET_PS) for code in codes]
     runs += [("c%dm" % code, code, -SSPD_OFFSET_PS) for code in codes]
-    text = _spice(corner, _sspd_deck(corner, swing, runs, timing, lock_vtune), "sspd")
+    text = _spice_split(corner, "sspd", runs,
+                        lambda part, deck_name: _sspd_deck(corner, swing, part, timing, lock_vtune, name=deck_name))
     charges = parse_figures(text)
     for label, _, _ in runs:
         value = charges.get("charge_%s" % label)
@@ -720,8 +745,9 @@ def measure(corner, run_dir=None, tail=None, trim=None, tuning=None, detector=No
 
     # first cycles after ss_en rises, at the lock code and about its zero-charge phase
     runs = [("e%s" % sign, lock_code, lock_offset + value) for sign, value in (("p", SSPD_OFFSET_PS), ("m", -SSPD_OFFSET_PS))]
-    text = _spice(corner, _sspd_deck(corner, swing, runs, timing, lock_vtune, ENABLE_FIRST - ENABLE_LEAD,
-                                     "sspd_enable"), "sspd_enable")
+    text = _spice_split(corner, "sspd_enable", runs,
+                        lambda part, deck_name: _sspd_deck(corner, swing, part, timing, lock_vtune,
+                                                           ENABLE_FIRST - ENABLE_LEAD, deck_name))
     charges_enable = parse_figures(text)
     pairs = []
     for index in range(ENABLE_CYCLES):

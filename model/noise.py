@@ -1,6 +1,7 @@
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -685,13 +686,18 @@ def jitter_by_source(params, run_dir, corner):
     freqs = offset_grid()
     h_ref, h_vco = transfer_functions(params, freqs, point)
 
-    osc, figures = oscillator(corner, point, run_dir, f0)
+    # oscillator, reference buffer and detector side by side, one ngspice thread each
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        oscillator_run = pool.submit(oscillator, corner, point, run_dir, f0)
+        reference_run = pool.submit(reference_buffer, corner, run_dir, params.f_ref, freqs)
+        detector_run = pool.submit(detector, corner, run_dir, point, params.pulse_s, params.f_ref, freqs)
+        osc, figures = oscillator_run.result()
+        reference_psd, reference_figures = reference_run.result()
+        detector_psd, detector_figures = detector_run.result()
     open_loop = {
         "oscillator": oscillator_timing_psd(freqs, osc["sensitivity"], osc["current_psd"], f0),
         "filter resistor": filter_resistor_psd(freqs, params.r1, params.c1, params.c2, point.kvco, f0, corner.temp),
     }
-    reference_psd, reference_figures = reference_buffer(corner, run_dir, params.f_ref, freqs)
-    detector_psd, detector_figures = detector(corner, run_dir, point, params.pulse_s, params.f_ref, freqs)
     output_psd, output_figures = output_buffer(corner, run_dir, osc, f0, freqs)
     for extra in (reference_figures, detector_figures, output_figures):
         figures.update(extra)

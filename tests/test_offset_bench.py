@@ -101,6 +101,30 @@ def test_reference_shift_moves_in_the_trough():
     assert offset.source_shift(np.array([0.0]), shifts) == pytest.approx([0.0])
 
 
+def pwl_in_b_source(points, t):
+    """A B source's pwl(): linear between points and along the end segments beyond them."""
+    values = [float(value) for value in points.split(",")]
+    x, y = np.array(values[0::2]), np.array(values[1::2])
+    index = np.clip(np.searchsorted(x, t, side="right") - 1, 0, x.size - 2)
+    return y[index] + (y[index + 1] - y[index]) * (t - x[index]) / (x[index + 1] - x[index])
+
+
+def test_held_points_keep_the_last_level_to_the_stop():
+    stop = 3e-9
+    clock = offset.clock_pwl([0.5e-9, 1.5e-9, 2.8e-9], stop, VDD, 210e-12)
+    points = offset.held_points(clock, stop)
+    # the pulse at 2.8 ns would end past the stop, so the clock ends low after 1.79 ns
+    t = np.linspace(0.0, stop, 3001)
+    level = pwl_in_b_source(points, t)
+    assert level[t > 1.9e-9] == pytest.approx(np.zeros(np.sum(t > 1.9e-9)), abs=1e-12)
+    assert level.max() == pytest.approx(VDD)
+    shifts = [3e-12, -2e-12]
+    reference = offset.reference_pwl(shifts, 10e-9)
+    assert offset.held_points(reference, 10e-9) == ", ".join(reference.split())
+    with pytest.raises(ValueError):
+        offset.held_points("0 0", stop)
+
+
 def test_clk2g_follows_the_tank_in_each_state():
     crossing, placement = 5.3e-9, 498e-12
     switch = 15e-9
@@ -132,7 +156,7 @@ def sampled_sine(zero, gain, bow=7e6):
     return lambda phase: gain / omega * math.sin(omega * (phase - zero)) + bow * (phase - zero) ** 2
 
 
-def search(monkeypatch, corner, charges, error=0.0, swing=offset.SWING, drives=None):
+def search(monkeypatch, corner, charges, error=0.0, swing=offset.SWING, drives=None, start=None, targets=None):
     """Cases of one temperature and the cycles of each run; each cycle lands `error` off its drift,
     and the tank's swing follows the drive."""
     runs = []
@@ -140,6 +164,8 @@ def search(monkeypatch, corner, charges, error=0.0, swing=offset.SWING, drives=N
 
     def deck(corner_, temp, cycles, shifts, bias, crossing, name, drive=1.0):
         runs.append(cycles)
+        if targets is not None:
+            targets.append([target for _, target in cycles])
         if drives is not None:
             drives.append(drive)
         points = []
@@ -150,7 +176,7 @@ def search(monkeypatch, corner, charges, error=0.0, swing=offset.SWING, drives=N
 
     monkeypatch.setattr(offset, "deck", deck)
     monkeypatch.setattr(offset, "buffer_bias", lambda corner_, temp, name: (0.85, 0.3e-9))
-    found, _ = offset.temperature_cases(SimpleNamespace(name=corner, temp=27.0), 27.0, "t300")
+    found, _ = offset.temperature_cases(SimpleNamespace(name=corner, temp=27.0), 27.0, "t300", start)
     return found, runs
 
 
@@ -184,6 +210,24 @@ def test_first_run_far_from_the_zero(monkeypatch):
     assert len(runs) <= 3
     assert found[0][0] == pytest.approx(zeros[0], abs=0.1e-12)
     assert found[1][0] == pytest.approx(zeros[1], abs=0.1e-12)
+
+
+def test_first_run_aimed_at_a_given_start(monkeypatch):
+    zeros = (offset.TYPICAL_ZERO["tt"] + 9e-12, offset.TYPICAL_ZERO["tt"] + 8.5e-12)
+    charges = {0: sampled_sine(zeros[0], -0.8e-3), 1: sampled_sine(zeros[1], -0.8e-3)}
+    targets = []
+    found, runs = search(monkeypatch, "tt", charges, start={0: zeros[0] + 1e-12, 1: zeros[1] - 1e-12}, targets=targets)
+    assert len(runs) == 1
+    assert targets[0] == pytest.approx([zeros[0] + 1e-12 - offset.PAIR / 2, zeros[0] + 1e-12 + offset.PAIR / 2,
+                                        zeros[1] - 1e-12 - offset.PAIR / 2, zeros[1] - 1e-12 + offset.PAIR / 2])
+    assert found[0][0] == pytest.approx(zeros[0], abs=0.1e-12)
+    assert found[1][0] == pytest.approx(zeros[1], abs=0.1e-12)
+
+
+def test_hot_start_moves_each_zero_by_the_typical_difference():
+    found = {0: (6e-12, -1.1e-3, 0.32, 2), 1: (6.5e-12, -1.1e-3, 0.32, 2)}
+    move = offset.HOT_ZERO["ff"] - offset.TYPICAL_ZERO["ff"]
+    assert offset.hot_start("ff", found) == pytest.approx({0: 6e-12 + move, 1: 6.5e-12 + move})
 
 
 def test_search_gives_up(monkeypatch):

@@ -267,3 +267,23 @@ def test_reference_lateness_against_the_source():
     edges = compare.loop.REF_DELAY + np.arange(12, 20) / compare.F_REF + np.array([3, 2, 1, 0.5, 0, 0, 0, 0]) * 1e-12 + 200e-12
     late = compare.reference_lateness(edges)
     assert np.allclose(late, 200 + np.array([3, 2, 1, 0.5, 0, 0, 0, 0]), atol=1e-6)
+
+
+def test_solve_runs_again_without_klu(monkeypatch):
+    compare = _compare()
+    calls = []
+
+    def deck(name, klu):
+        calls.append((name, klu))
+        return name
+
+    def run_deck(corner, path, stop, name):
+        if path == "closed":
+            raise compare.BenchError("closed stopped at 0.5 us of 1 us")
+        return {"time": np.array([0.0, stop])}
+
+    monkeypatch.setattr(compare, "run_deck", run_deck)
+    plot = compare.solve(None, deck, 1e-6, "closed")
+    assert calls == [("closed", True), ("closed_noklu", False)]
+    assert compare.KLU_RETRIES == ["closed"]
+    assert plot["time"][-1] == 1e-6

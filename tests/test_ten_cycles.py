@@ -256,3 +256,27 @@ def test_lock_phase_at_refuses_garbled_cycles():
         tc.lock_phase_at([-2e-12, -1.8e-12], [-6e-15], -1.5e-3)
     with pytest.raises(ValueError):
         tc.lock_phase_at([-2e-12, float("nan")], [-6e-15, -5e-15], -1.5e-3)
+
+
+# PRESET TABLES AND SHARED START
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_preset_tables_hold_a_whole_start(corner):
+    start = tc.PRESET_CORNERS[corner]
+    assert 0.5 < start["vtune"] < 1.5
+    assert 0 < start["delay"] < PERIOD
+    assert 0 < start["kvco"] < 2e9
+    assert start["slope"] < 0
+
+
+@pytest.mark.parametrize("delay", [2.09386613e-9, 1e-12, PERIOD - 1e-12])
+def test_source_delay_runs_the_sine_from_time_zero(delay):
+    own = tc.source_delay(delay)
+    assert -PERIOD < own <= 0
+    assert (delay - own) / PERIOD == pytest.approx(round((delay - own) / PERIOD), abs=1e-9)
+    assert f"{own:.9g}" in tc.reference_source(delay)
+
+
+def test_start_up_lines_come_from_the_folder_ngspice_reads(tmp_path, monkeypatch):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n* note\n\nset ngbehavior=hsa\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    assert tc.start_up_lines() == ["set num_threads=1", "set ngbehavior=hsa"]

@@ -152,6 +152,7 @@ The gate bias now recovers through the 10 kOhm gate resistors with 15 to 17 ns (
 - Not fixed: the worst bandwidth over the ramp misses 6 MHz at tt (6.25 MHz at 92 °C, trim 10) and ff (6.48 MHz at 41 °C, trim 11). Going hot, the swing falls (plan, −0.1%/K) and the swing detector's trips rise about 10%, so the reread lowers the swing code by more than the swing fell and the trim rises two to three codes above the code that holds the gain. With the first pump, which sits 24% above the design crossover, that crosses 6 MHz. The pump's gain is being re-centred with the detector, and the trips need the temperature term that the swing detector notes propose.
 - Not fixed: at ss the cold end of the ramp reaches trim 6, where the detector's low codes lie well under the geometric step (code 6 at 0.75 of code 8 in the model bench and code 7 at 0.79 in the detector bench, against 0.92 and 0.96 on the step), and the bandwidth falls to 3.73 MHz. The spread from ss cold to ff warm is then 1.74 to 1, wider than the 3.3 to 5.7 MHz window's 1.73, so no common gain scale holds the plan's window on this detector.
 - Not fixed: on the redesigned detector the worst bandwidth misses 3 MHz at ss (2.77 MHz at −20 °C, trim 5). The ss pump gives kd·R1 per volt of swing 0.85 of tt's, and the low trim codes lie well under the geometric step (code 5 at 0.743 of code 8). The model itself needed only the hold-node start level and the pulse timing, which it now reads from the detector runs.
+- Not fixed: re-centring the redesigned pump's gain cannot bring the ss cold end inside the row. The `gain` sweep (`make model-sweeps`, on `signoff sim` model runs of the redesigned detector at tt, ss and ff, model) finds no scale that holds 3 to 6 MHz at every corner. The best, 1.08 of the present gain, gives 2.99 MHz at ss and 5.96 MHz at ff, because the cases span 2.77 to 5.49 MHz (1.98 to 1). The same sweep with kd·R1 per volt of swing held at tt's value at every corner, as a pump biased to track R1 would give, reads 3.27 to 5.70 MHz. The ss pump (0.845 of tt's kd·R1) and its low trim codes are what must rise, which is a change to the pump's bias that has not been made.
 
 ## Spur and static phase error benches
 
@@ -183,6 +184,9 @@ The gate bias now recovers through the 10 kOhm gate resistors with 15 to 17 ns (
 - At ss the preset run, aimed at the loop bench's -5.5 ps, sampled where the pump gives +16 to +21 fC and compresses, and the line through its cycles put the lock phase 44 ps beyond them. Aimed at +25 ps it landed at +37 to +47 ps and missed by 55 ps the other way. Each corner now has its own aim, which puts the preset's cycles within a few ps of the held pump's zero.
 - The offset bench started the hold nodes at 0.9 V and vcm at 0.95 V, where the redesigned detector runs them near 0.4 and 0.35 V. Released at time zero, vcm fell back through all four measured cycles, and at ss the charge stayed at +19 to +23 fC from -1 to +12 ps with no zero. The hold nodes now start at 0.4 V and vcm is left to the operating point. The tank drive was set again for the larger sampler load (124 Ohm for 0.32 V, against 134), and the buffer-alone runs of both benches now load refclk and refclkb with the new switch gates, where they carried the first detector's clock inverters.
 - Not fixed: on the redesigned detector the static phase error's nominal zero is about +7.3 ps at 27 C and +13.6 ps at 125 C at tt, and +15 ps at ss (offset bench, 0.32 V, trim code 7), where the first detector gave -1.7 to -2.8 ps. The closed spur run at tt also sat at +12.4 and +14.1 ps. The spread fell to 1.9 ps (tt) and 2.3 ps (ss), so the mean now sets the miss. The sspd bench reads +1.14 ps at 27 C with clk2g 250 ps after refclk, so the shift lies in what differs here (clock placement, the reference buffer driving the new switch load, temperature and trim code). It has not been split yet.
+- ngspice cut its step at every corner of the offset bench's reference and clk2g PWL sources, which gave 45% more time points a run. They are now B sources with the same points, closed by a flat point so that the clock does not ramp on past its last pulse.
+- The offset bench's edge-drift tables and typical zeros had gone stale on the redesigned detector (the first runs at tt and 125 C landed 4 to 7 ps early, at ss about 8 ps early), so many samples took second runs. The tables were fitted again from 20-sample runs, and the 125 C run is aimed from each state's zero at the corner's own temperature.
+- Not fixed: the reference buffer's coupling node starts at the level of an unshifted reference, while every offset run shifts the reference by about 40 ps. The node starts about 8 mV off and recovers over about 17 ns, inside the measured cycles, so the refclk edges move about 1.5 times a cycle's shift. This makes up much of the edge-drift table and may move the zero by some tenths of a ps. Reading the start level at the run's first shift is the next thing to try.
 
 ## Comparison and ten-cycle benches
 
@@ -197,4 +201,6 @@ The gate bias now recovers through the 10 kOhm gate resistors with 15 to 17 ns (
 - ten_cycles wrote its closed-run stop with `%g` through the loop bench's deck writer, which rounded it below the bench's stop check ("stopped at 1.24e-07 s of 1.24e-07 s"). Its stops now lie on a 0.1 ns grid.
 - Not fixed: at ff the ten_cycles lock phase read from cycles 2 to 7 of the held-pump run lies about 4.6 ps above the ten closed cycles' own balance point, so both offsets fall. The pump's first pulses after `ss_en` (-12 fC), which the held run absorbs and the closed run puts on the filter, are the likely cause.
 - At ff the second preset run, placed on the lock phase that the first read, held its phase within 0.78 ps, so its charges gave no line of their own and the bench had no balance point. The balance point of such a run now comes from its mean charge through the first run's slope (-1.38 fC/ps).
+- At ss the ten_cycles balance point came from a preset aimed by the pump-off guess run, which ran 0.9 MHz slow and slid 5.8 ps, and the second preset sat 8 to 10 ps above the balance point and extrapolated to it, so the late run did not move towards it (`sign_ok` 0). The preset now starts from per-corner tables at the lock vtune, placed on the balance point, and holds its phase within 0.3 to 2.7 ps with no second preset. At ss the balance point reads 15.02 ps and `sign_ok` is 1, with the late run moving only 0.36 ps towards it (`signoff sim`, schematic, tt/ss/ff).
+- The two ten_cycles closed runs now share their start in ngspice loaded as a library and fork before the first closed edge. The library does not read the init file that `ngspice -b` reads, so it first ran without hsa compatibility and the PDK's scale, and the tt starts landed 12 ps low. The bench now issues that file's lines before it loads the netlist.
 - The compare bench wrote its closed-run stop with `%g`, which rounded it up to 5 ps below the bench's stop check, so the ss and ff runs failed with "closed stopped at 1.11e-06 s of 1.11e-06 s". It now writes twelve digits. Its placement aimed at the loop bench's lock phase (−5.5 ps), while the redesigned detector's loop settles at +8.8 (tt), +16.7 (ss) and +6.3 ps (ff) in this bench, so the tt step was −5.2 ps and the ss step −0.9 ps, which fails the lock rule's correction. The bench now has its own lock phase by corner, not yet rerun at ss.

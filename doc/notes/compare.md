@@ -36,7 +36,7 @@ The reference (0.8 V peak to peak sine through 50 Ohm and 2 pF of pad) drives th
 
 1. The model's band and tail runs, then the fit run above, which is also the model's Kvco run.
 2. A placement run with the pump off, which reads the error of the first sample after closing and the refclk and `clk2g` timing. The oscillator phase is then shifted to put that sample 10 ps after the loop bench's lock phase. The model's detector, filter and helper runs follow.
-3. One closed run. `ss_en` rises at 95.5 ns, after refbuf's input coupling has settled. The loop then settles from the phase step for 62 reference cycles (0.5 us), and the oscillator's free-running frequency steps by +0.8 MHz 0.2 ns after the next sample. The run goes on for 64 more cycles (0.51 us).
+3. One closed run. `ss_en` rises at 95.5 ns, after refbuf's input coupling has settled. The loop then settles from the phase step for 62 reference cycles (0.5 us), and the oscillator's free-running frequency steps by +0.8 MHz 0.2 ns after the next sample. The run goes on for 56 more cycles (0.45 us), past the slowest undershoot (about cycle 50 at ss). The fit, placement and closed runs solve with KLU, and a run that KLU fails or stops early is run again without it.
 
 `locked` applies the loop bench's lock rule (`rastank.measure.lock_state`: correction of at least half the step, every error of the last 25 cycles within 2 ps of their mean, drift below 1 ps) to the 63 samples before the frequency step.
 

@@ -110,6 +110,17 @@ The `sspd` bench takes about 4 CPU minutes a corner and `sspd_hold` about 0.5 a 
 
 A late tank gives a positive sample and sources current into vtune, which raises the frequency, so the loop locks to the falling zero crossing of v(vcop)-v(vcon) at the sample.
 
+## Static phase error over 100 seeds
+
+`make offset-population` runs the offset bench with 100 mismatch seeds at tt and ss (schematic, worst of the corner's own temperature and 125 C in both divider states, 0.32 V, trim code 7, vtune 0.945 V) and prints mean and sigma from the samples' `phase_error_ps`. The run of the bench as it stands in this tree gave the figures below. Both corners miss the ±10 ps row, and the mean sets the miss, as in the 20-sample runs.
+
+| corner | samples | mean (ps) | sigma (ps) | mean - 3 sigma / mean + 3 sigma (ps) | lowest / highest sample (ps) |
+|---|---|---|---|---|---|
+| tt | 100 | 13.8 | 2.61 | 5.97 / 21.64 | 7.08 / 20.20 |
+| ss | 100 | 15.2 | 2.81 | 6.78 / 23.62 | 7.62 / 22.17 |
+
+Every sample's worst case was at 125 C. The target exits non-zero because the row misses.
+
 ## Open items
 
 - The transfer misses ±3% at ss and ff. The MIM coupling cap moves ±11.5% with the cap corner, while the hold capacitance is mostly the pair's gate and the switch diffusion. A coupling cap of gate oxide, or a MIM hold cap that dominates the gate, is the next thing to try, and it should come before any further tuning of the switch.
