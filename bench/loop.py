@@ -50,14 +50,16 @@ LOCK_PHASE_CORNERS = {"tt": 8.5e-12, "ss": 15e-12, "ff": 6.3e-12}
 # starts with either solver and at every start tried with KLU, so a line also names the start
 # offset that converged and whether KLU is tried. After a change of the IP, run the bench with
 # `--from-presets` (LOOP_FROM_PRESETS=1 in the environment of `signoff sim`), which starts from
-# the preset runs and prints each corner's new line.
+# the preset runs and prints each corner's new line. The preset runs put the first closed
+# sample at ss 31 ps from lock, so the ss line was moved 21 ps earlier through the table's own
+# move and taken from that run, which starts 7.8 ps from lock.
 START_CORNERS = {
     "tt": {"vtune": 0.944632425, "delay": 2.10906644e-09, "frequency_open": 4.00778282e+09, "first_error": 1.83996e-11,
-           "offset": 0, "klu": True},
-    "ss": {"vtune": 1.11710915, "delay": 1.95682832e-09, "frequency_open": 4.00841408e+09, "first_error": 4.50608e-11,
-           "offset": 0, "klu": True},
+           "offset": 0, "klu": True, "loop_time": 0.32e-6},
+    "ss": {"vtune": 1.11732, "delay": 1.936e-09, "frequency_open": 4.00841292e+09, "first_error": 2.40534e-11,
+           "offset": 0, "klu": True, "loop_time": 0.32e-6},
     "ff": {"vtune": 0.8199581, "delay": 1.9620046e-09, "frequency_open": 4.00755319e+09, "first_error": 1.67006e-11,
-           "offset": 1.5e-3, "klu": False},
+           "offset": 1.5e-3, "klu": False, "loop_time": 0.30e-6},
 }
 FRESH_FREQUENCY = 0.1e6
 FRESH_PHASE = 1e-12
@@ -76,7 +78,10 @@ F_TARGET = F_REF * RATIO
 # its settled frequency. The preset run raises ss_en at CLOSE_AT with the pump output held,
 # because the detector's sampler, which ss_en switches on, slows the tank by about 8 MHz.
 # The step settles within two reference cycles, so the preset is read from the fourth. The closed run lasts
-# LOOP_TIME, so that the loop holds at least 30 cycles against the 25 of the test.
+# LOOP_TIME, so that the loop holds at least 30 cycles against the 25 of the test. A corner whose
+# table starts about 10 ps from lock holds 30 to 33 cycles in 0.30 to 0.32 us (0.40 us runs at
+# tt, ss and ff, read again over shorter spans), so its table line carries that shorter time.
+# ff, which runs on the default solver, takes the shorter one.
 REF_DELAY = 2e-9
 CLOSE_AT = 95.5e-9
 GUESS_FROM = 65e-9
@@ -378,25 +383,26 @@ def simulate(corner, stage, vtune, ref_delay, stop, closed, name, helper=True, p
     return plot, vtune
 
 
-def closed_run(corner, stage, vtune, delay, check=None, klu=True, offsets=OP_OFFSETS):
+def closed_run(corner, stage, vtune, delay, check=None, klu=True, offsets=OP_OFFSETS, loop_time=LOOP_TIME):
     """The closed run with KLU, run again without it where KLU aborts it or stops it early.
 
     KLU cuts the cost of a step by about a sixth with the same waveforms, but it has stopped
     other decks of this IP early, which the stop-time check catches. With `check` the run
     pauses at PLACE_STOP for it, and StartRefused passes through. Without `klu` the run goes
-    straight to the default solver, and the retry count stays at zero.
+    straight to the default solver, and the retry count stays at zero. A tabled start near
+    lock may shorten the run with `loop_time`.
     """
     paused = {} if check is None else {"pause": PLACE_STOP, "check": check}
     if offsets is not OP_OFFSETS:
         paused["offsets"] = offsets
     if klu:
         try:
-            plot, vtune = simulate(corner, stage, vtune, delay, CLOSE_AT + LOOP_TIME, True, "loop", klu=True,
+            plot, vtune = simulate(corner, stage, vtune, delay, CLOSE_AT + loop_time, True, "loop", klu=True,
                                    **paused)
             return plot, vtune, 0
         except (SpiceError, BenchError) as error:
             print("loop: %s, run again without KLU" % error, file=sys.stderr)
-    plot, vtune = simulate(corner, stage, vtune, delay, CLOSE_AT + LOOP_TIME, True, "loop_noklu", **paused)
+    plot, vtune = simulate(corner, stage, vtune, delay, CLOSE_AT + loop_time, True, "loop_noklu", **paused)
     return plot, vtune, int(klu)
 
 
@@ -691,7 +697,8 @@ def main():
         vtune_loop, delay = table["vtune"], table["delay"]
         first = table.get("offset", 0.0)
         solver = {"klu": table.get("klu", True),
-                  "offsets": (first,) + tuple(offset for offset in OP_OFFSETS if offset != first)}
+                  "offsets": (first,) + tuple(offset for offset in OP_OFFSETS if offset != first),
+                  "loop_time": table.get("loop_time", LOOP_TIME)}
         start_figures["klu_tried"] = int(solver["klu"])
         try:
             run = closed_run(corner, args.stage, vtune_loop, delay, check=fresh, **solver)
@@ -733,6 +740,7 @@ def main():
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["vtune_preset_v"] = vtune_loop
     figures["delay_ns"] = delay * 1e9
+    figures["loop_time_us"] = (plot["time"][-1] - CLOSE_AT) * 1e6
     figures["f_place_open_ghz"] = placed["frequency_open"] / 1e9
     figures["place_error_ps"] = placed["first_error"] * 1e12
     figures.update(start_figures)

@@ -2,9 +2,11 @@
 """Block simulations at one corner, then the sampled loop model: lock time, bandwidth, peaking and jitter."""
 
 import math
+import multiprocessing
 import os
 import resource
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 # One thread, as for every simulation on the shared machine
@@ -24,6 +26,7 @@ from rastank.raw import RawError
 from rastank.spice import SpiceError
 
 SEEDS = range(1, 9)          # tank start phase and divider state of each acquisition
+WORKERS = 4                  # processes for the acquisitions and ramps, one thread each
 JITTER_CORNERS = ("tt",)
 BANDWIDTH_ROW = (3e6, 6e6)   # the specification's bandwidth, to pick the case with the least margin
 
@@ -42,19 +45,41 @@ def jitter_figures(params, corner):
     return figures
 
 
+def acquisition(params, seed):
+    """Lock time, relocks, restarts, final case and last events of one acquisition."""
+    plant = Plant(params, seed=seed)
+    run = sequencer.acquire(params, seed=seed, plant=plant)
+    case = None
+    if math.isfinite(run.lock_time_s):
+        case = worst.settled_case(params, run.status, plant, "acquisition %d" % seed)
+    return run.lock_time_s, run.relocks, run.restarts, case, run.status.events[-3:]
+
+
+def ramp_run(params, seed):
+    try:
+        ramp_cases, run = worst.ramp(params, seed)
+    except ValueError as error:
+        raise BenchError(str(error))
+    return ramp_cases, run.relocks, run.restarts
+
+
+def side_by_side(function, params, seeds):
+    """function(params, seed) for every seed, in forked processes of one thread each."""
+    context = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(max_workers=min(WORKERS, len(seeds)), mp_context=context) as pool:
+        return list(pool.map(function, [params] * len(seeds), seeds))
+
+
 def lock_cases(params):
     """Final lock state of every acquisition, then the ramp cases from each distinct lock state."""
     cases, states, times = [], {}, []
     figures = {"lock_relocks": 0, "lock_restarts": 0}
-    for seed in SEEDS:
-        plant = Plant(params, seed=seed)
-        run = sequencer.acquire(params, seed=seed, plant=plant)
-        if not math.isfinite(run.lock_time_s):
-            raise BenchError("no lock within the run from seed %d (%s)" % (seed, run.status.events[-3:]))
-        times.append(run.lock_time_s)
-        figures["lock_relocks"] += run.relocks
-        figures["lock_restarts"] += run.restarts
-        case = worst.settled_case(params, run.status, plant, "acquisition %d" % seed)
+    for seed, (lock_time, relocks, restarts, case, events) in zip(SEEDS, side_by_side(acquisition, params, SEEDS)):
+        if not math.isfinite(lock_time):
+            raise BenchError("no lock within the run from seed %d (%s)" % (seed, events))
+        times.append(lock_time)
+        figures["lock_relocks"] += relocks
+        figures["lock_restarts"] += restarts
         cases.append(case)
         states.setdefault((case["band"], case["tail"], case["count_error"]), seed)
     figures["lock_time_us"] = max(times) * 1e6
@@ -62,16 +87,13 @@ def lock_cases(params):
 
     figures["ramp_runs"] = len(states)
     figures["ramp_relocks"] = figures["ramp_restarts"] = 0
-    for seed in states.values():
-        try:
-            ramp_cases, run = worst.ramp(params, seed)
-        except ValueError as error:
-            raise BenchError(str(error))
+    ramp_seeds = list(states.values())
+    for seed, (ramp_cases, relocks, restarts) in zip(ramp_seeds, side_by_side(ramp_run, params, ramp_seeds)):
         for case in ramp_cases:
             case["source"] = "ramp %d" % seed
         cases += ramp_cases
-        figures["ramp_relocks"] += run.relocks
-        figures["ramp_restarts"] += run.restarts
+        figures["ramp_relocks"] += relocks
+        figures["ramp_restarts"] += restarts
     return cases, figures
 
 

@@ -68,7 +68,9 @@ def test_refused_runs_keep_their_cpu_apart(monkeypatch):
 @pytest.mark.parametrize("corner", sorted(loop.START_CORNERS))
 def test_start_tables_are_whole(corner):
     start = loop.START_CORNERS[corner]
-    assert set(start) == {"vtune", "delay", "frequency_open", "first_error", "offset", "klu"}
+    assert {"vtune", "delay", "frequency_open", "first_error", "offset", "klu"} <= set(start) <= {
+        "vtune", "delay", "frequency_open", "first_error", "offset", "klu", "loop_time"}
+    assert 0.30e-6 <= start.get("loop_time", loop.LOOP_TIME) <= loop.LOOP_TIME
     assert abs(start["frequency_open"] - loop.F_TARGET) < 20e6
     assert abs(start["first_error"]) <= PERIOD / 2
     assert start["offset"] in loop.OP_OFFSETS

@@ -15,7 +15,7 @@ Rastank is a 4.000 GHz sub-sampling PLL for SKY130 at 1.8 V that clocks the high
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit b78033b (`.ci/run`, `make test`), from the schematic (kit devices with junction areas and estimated wire loads) or from the sampled model with parameters that its bench simulated at the same corner. The detector and pump are the redesigned ones, still on the schematic. Nothing is drawn or extracted yet. Jitter is an estimate. Rows that miss stand in `signoff/pending` with their cause.
+Every figure below comes from the CI run on a clean clone of commit CIREF (`.ci/run`, `make test`), from the schematic (kit devices with junction areas and estimated wire loads) or from the sampled model with parameters that its bench simulated at the same corner. The detector and pump are the redesigned ones, still on the schematic. Nothing is drawn or extracted yet. Jitter is an estimate. Rows that miss stand in `signoff/pending` with their cause.
 
 ![lock transient](doc/img/lock_transient.png)
 ![tuning curves](doc/img/tuning.png)
@@ -32,12 +32,13 @@ Every figure below comes from the CI run on a clean clone of commit b78033b (`.c
 | worst peaking (dB) | at most 1.5 | 0.67 | 0.80 | 0.80 | model |
 | integrated jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 (1.2 stretch) | 0.151 | | | model, estimate |
 | reference spur, worst line at 62.5 MHz times 1 to 4 (dBc) | at most -40 (-45 stretch) | -54.1 | -52.1 | -53.6 | schematic, `spur` (the specification asks for the extracted detector) |
-| static phase error, mean and 3 sigma of 20 samples, worst case (ps) | -10 to 10 | **+7.9 to +19.5** | **+8.5 to +22.1** | **+10.9 to +22.3** | schematic, `offset` (the specification asks for the extracted detector) |
+| static phase error, mean less and plus 3 sigma of 20 samples, worst case (ps) | -10 to 10 | **+7.9 to +19.4** | **+9.2 to +21.3** | **+11.0 to +22.2** | schematic, `offset` (the specification asks for the extracted detector) |
+| static phase error over 100 seeds, mean less and plus 3 sigma (ps) | -10 to 10 | **+6.0 to +21.6** | **+6.8 to +23.6** | | schematic, `make offset-population` (outside CI) |
 | power of the whole IP in lock (mW) | at most 36 | 20.91 | | | schematic, `loop` |
 | lock of the full transistor loop | locked | 1 | 1 | 1 | schematic, `loop` |
 | settling run with fitted oscillator locks | locked | 1 | 1 | 1 | schematic, `compare` |
 | oscillator cycles in each of ten reference cycles | exactly 32 | 32 | 32 | 32 | schematic, `ten_cycles` |
-| correction towards the balance point | 1 | 1 | **0** | 1 | schematic, `ten_cycles` |
+| correction towards the balance point | 1 | 1 | 1 | 1 | schematic, `ten_cycles` |
 | phase step settling, model against transistors (%) | at most 20 | 2.2 | 7.8 | 3.0 | `compare` |
 | phase step overshoot, model against transistors (%) | at most 20 | 0.2 | **27.4** | 3.5 | `compare` |
 | frequency step settling, model against transistors (%) | at most 20 | 5.7 | 13.9 | 2.3 | `compare` |

@@ -86,51 +86,53 @@ The lock transient above is redrawn from the `loop` bench at tt in the CI run of
 
 ## Loop at every corner
 
-Lock at ss and ff rests on two runs, as the specification allows. The `compare` bench closes the transistor reference buffer, detector, pump and filter around a behavioural oscillator and dividers fitted at the corner, and the `ten_cycles` bench runs ten reference cycles of the full transistor loop from its lock point with a phase offset of 5 ps each way. The model rows come from the sampled model with parameters that the `model` bench simulated at the same corner.
+The full transistor loop runs at tt, ss and ff in CI (see the loop table above). The `compare` bench closes the transistor reference buffer, detector, pump and filter around a behavioural oscillator and dividers fitted at the corner, and the `ten_cycles` bench runs ten reference cycles of the full transistor loop from two starts about 4.6 ps either side of its balance point. The model rows come from the sampled model with parameters that the `model` bench simulated at the same corner. Every figure is from the CI run of CIREF.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| lock from reset, longest of 8 starts (us) | 8.35 | 8.99 | 8.69 | model |
-| bandwidth after trim (MHz) | 5.10 | 5.29 | 5.91 | model |
-| peaking (dB) | 0.58 | 0.42 | 0.68 | model |
-| trim code and tail code at lock | 7, 6 | 10, 7 | 9, 4 | model |
+| lock from reset, longest of 8 starts (us) | 8.30 | 9.07 | 8.20 | model |
+| worst bandwidth over every acquisition and a -40 to 125 C ramp in lock (MHz) | 4.12 (22.7 C, trim 8) | **2.77** (-20.1 C, trim 5) | 5.49 (60.7 C, trim 11) | model |
+| worst peaking (dB) | 0.67 | 0.80 | 0.80 | model |
+| trim code and tail code at the nominal lock point | 9, 5 | 8, 7 | 8, 5 | model |
 | settling run with the fitted oscillator locks | 1 | 1 | 1 | schematic, `compare` |
-| phase step settling / overshoot, model against transistors (%) | 8.0 / 1.8 | 10.9 / 3.9 | 13.7 / 4.2 | `compare` |
-| frequency step settling / overshoot, model against transistors (%) | 3.8 / 3.4 | 6.9 / 6.6 | 10.9 / 6.2 | `compare` |
+| phase step settling / overshoot, model against transistors (%) | 2.2 / 0.2 | 7.8 / **27.4** | 3.0 / 3.5 | `compare` |
+| frequency step settling / overshoot, model against transistors (%) | 5.7 / 7.5 | 13.9 / 14.3 | 2.3 / 2.1 | `compare` |
 | oscillator cycles in each of ten reference cycles | 32 | 32 | 32 | schematic, `ten_cycles` |
-| correction in the right direction | 1 | 1 | 1 | schematic, `ten_cycles` |
-| lock phase of the held-pump preset run (ps) | -1.65 | -0.18 | -3.74 | schematic, `ten_cycles` |
-| phase moves of the +5 / -5 ps starts over ten cycles (ps) | -4.94 / +3.24 | -2.04 / +4.68 | -10.36 / -0.84 | schematic, `ten_cycles` |
+| correction towards the balance point | 1 | 1 | 1 | schematic, `ten_cycles` |
+| balance point of the held-pump preset run (ps) | 7.72 | 15.02 | 6.33 | schematic, `ten_cycles` |
+| difference of the two runs' moves, share of the start difference | 0.94 | 0.71 | 1.01 | schematic, `ten_cycles` |
 
-The `ten_cycles` bench reads its preset and lock phase the way the loop bench does, from a held-pump run at the corner, and starts its two closed runs 5 ps either side of that lock phase. At ff both runs move the phase down, so their starts lie on one side of the ten cycles' own balance point (see `signoff/pending`). The ff bandwidth of 5.91 MHz lies close to its 6 MHz limit. The model reads Kvco from oscillator runs that start at their own vtune, and the settled Kvco is 6 to 7% higher than the earlier runs gave. The model sweeps of the design review (bandwidth over the trim window and the res and cap corners, gain product after trim, helper release, divider delay, counter quantisation, start phase and a temperature ramp in lock) are in `doc/model.md`.
+The bandwidth misses 3 MHz at ss, at the cold end of the temperature ramp, where the trim steps down to code 5 and the pump at low codes gives well under its geometric step. The phase-step overshoot at ss differs from the model by more than 20%, because the pump compresses a few tens of ps from its zero while the linear model takes its gain over ±10 ps. Both stand in `signoff/pending`. The model sweeps of the design review are in `doc/model.md`.
 
 ## Jitter, spur and static phase error
 
-Jitter is an estimate from the oscillator's impulse sensitivity function (16 charge kicks in one transient) and `.noise` of each source at its bias points, shaped by the sampled closed loop and integrated from 10 kHz to 40 MHz (`model` bench at tt, CI run).
+Jitter is an estimate from the oscillator's impulse sensitivity function (16 charge kicks in one transient) and `.noise` of each source at its bias points, shaped by the sampled closed loop and integrated from 10 kHz to 40 MHz (`model` bench at tt, CI run of CIREF).
 
 | source | jitter (ps rms, estimate) |
 |---|---|
-| reference buffer | 0.131 |
-| detector and pump | 0.096 |
-| filter resistor | 0.053 |
-| oscillator | 0.037 |
+| reference buffer | 0.124 |
+| filter resistor | 0.054 |
+| detector and pump | 0.045 |
+| oscillator | 0.039 |
 | output buffer | 0.034 |
-| total | 0.178 |
+| total | 0.151 |
 
 ![phase noise by source](img/phase_noise.png)
 
-The phase noise plot comes from a direct run of `python3 -m model.noise --measured` at tt on the header and netlist of a `signoff sim` model run with the redesigned detector. It printed 0.151 ps in total, the same as the `model` bench in the CI run of b78033b (estimate, schematic).
+The phase noise plot comes from a direct run of `python3 -m model.noise --measured` at tt on the header and netlist of a `signoff sim` model run with the redesigned detector. It printed 0.151 ps in total, the same as the `model` bench in CI (estimate, schematic).
+
+The spur row is the worst line at 62.5 MHz times 1 to 4 over refclk duties of 45% and 56%. The static phase error is the mean and 3 sigma of 20 fixed-seed samples, each the worst of the corner's own temperature and 125 C in both divider states, at 0.32 V, trim code 7 and vtune 0.945 V.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| reference spur at refclk duty 45% (the worse) / 55% (dBc) | -42.3 / -45.9 | -49.9 / -53.1 | -41.0 / -43.1 | schematic, `spur` |
-| spur with the pump off, 45% (dBc) | -47.1 | -49.1 | -46.4 | schematic, `spur` |
-| phase in the 45% window, drift across it (ps) | -2.9, +0.03 | +11.9, -6.37 | -7.5, +1.17 | schematic, `spur` |
-| static phase error, mean (ps) | -3.1 | -0.8 | -6.8 | schematic, `offset`, 20 samples at 125 C and 0.32 V |
-| static phase error, 3 sigma (ps) | 8.5 | 14.0 | 7.0 | schematic, `offset` |
-| static phase error, mean less and plus 3 sigma (ps) | **-11.6**, 5.4 | **-14.9**, 13.2 | **-13.8**, 0.2 | schematic, `offset` |
+| reference spur, worst line (dBc) | -54.1 (250 MHz, refclk 45.5%) | -52.1 (250 MHz, refclk 56.0%) | -53.6 (250 MHz, refclk 45.6%) | schematic, `spur`, CI run of CIREF |
+| lines at 62.5 / 125 / 187.5 / 250 MHz, worse duty (dBc) | -62.8 / -57.9 / -73.9 / -54.1 | -62.9 / -56.3 / -71.8 / -52.1 | -60.7 / -56.6 / -70.6 / -53.6 | schematic, `spur` |
+| spur with the pump off (dBc) | -47.6 | -46.2 | -46.2 | schematic, `spur` |
+| static phase error, mean of 20 samples (ps) | +13.7 | +15.3 | +16.6 | schematic, `offset`, CI run of CIREF |
+| static phase error, mean less and plus 3 sigma (ps) | +7.9, **+19.4** | +9.2, **+21.3** | +11.0, **+22.2** | schematic, `offset` |
+| static phase error over 100 seeds, mean and sigma (ps) | +13.8, 2.61 (**+21.6** at 3 sigma) | +15.2, 2.81 (**+23.6**) | not run | schematic, `make offset-population` |
 
-The specification judges both rows on the extracted detector and pump, which are not drawn yet, so both stay in `signoff/pending` with these schematic figures. The spur meets -40 dBc on the schematic at every corner and misses the -45 dBc stretch at tt and ff. At ss the loop is still pulling across the 45% window. With the pump off the spur is -47.1 dBc at tt, over the plan's -60 dBc budget.
+The specification judges both rows on the extracted detector and pump, which are not drawn yet, so both stay in `signoff/pending` with these schematic figures. The spur meets -40 dBc and the -45 dBc stretch at every corner on the schematic, but not the plan's -60 dBc budget at tt, and the spur with the pump off (-47.6 dBc at tt) is already over that budget. The static phase error misses ±10 ps at every corner on the schematic, through its mean of +14 to +17 ps, which the 125 C case sets in every sample. The population run is the one recorded in `doc/notes/sspd.md`.
 
 ## Control logic
 

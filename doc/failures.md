@@ -117,6 +117,7 @@ Each attempt is the `loop` bench at tt with every block on transistors, run by `
 - At ss the first closed sample of the corner runs lay 22.5 ps from the final phase against the 10 ps step. The presets used the tt Kvco, and the reference delay then moved by 237 ps, close to a tank period, while the tank's phase at the close partly follows the reference through the samplers' kicks. The presets are now set by corner, Kvco is the secant of two pump-off readings, and the reference moves by less than half a tank period either way.
 - With the redesigned detector the tank slows by 7.5 to 8.4 MHz when `ss_en` rises (0.3 MHz with the first detector), because the sampler's coupling loads it. The held-pump run, still aimed at 4.000 GHz with the pump off, slid 234 ps across its read window and gave no lock phase, and the closed run fell back on the fixed lock phase and started 9.3 ps (tt) and 7.1 ps (ff) from its final phase. The corner presets now hold the lock vtune, the step and the lock phase, and the guess run aims the held run at the target less the step. At tt the held run then slid 1.7 ps and the closed run started 11.2 ps from its final phase.
 - At ff the operating point of the whole IP failed at every vtune tried between 0.8190 and 0.8210 V, with KLU and without it, and converged without KLU at 0.819 and 0.821 V in direct checks, so a failure is scattered rather than bounded. The loop bench now retries at 0.5 mV steps either side up to 1.5 mV and moves the reference with vtune (about 9 ps a mV by the close), so that the first sample stays where it was placed.
+- From its preset runs the ss loop placed its first closed sample 45 ps after the tank's crossing, 31 ps from where it settles, and held only 31 cycles in 0.40 us (CI run). The ss table line now starts the reference 21 ps earlier. The run from it starts 7.8 ps from lock and holds 41 cycles in 0.40 us and 32 in 0.32 us (`signoff sim`, schematic, read again over the shorter span), so every corner now runs 0.30 to 0.32 us.
 
 ## Oscillator settling (row `vco_settling`)
 
