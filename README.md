@@ -15,7 +15,7 @@ Rastank is a 4.000 GHz sub-sampling PLL for SKY130 at 1.8 V that clocks the high
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit CIREF (`.ci/run`, `make test`), from the schematic (kit devices with junction areas and estimated wire loads) or from the sampled model with parameters that its bench simulated at the same corner. The detector and pump are the redesigned ones, still on the schematic. Nothing is drawn or extracted yet. Jitter is an estimate. Rows that miss stand in `signoff/pending` with their cause.
+Every figure below comes from the CI run on a clean clone of commit bca19e0 (`.ci/run`, `make test`), from the schematic (kit devices with junction areas and estimated wire loads) or from the sampled model with parameters that its bench simulated at the same corner. The detector and pump are the redesigned ones, still on the schematic. Nothing is drawn or extracted yet. Jitter is an estimate. Rows that miss stand in `signoff/pending` with their cause.
 
 ![lock transient](doc/img/lock_transient.png)
 ![tuning curves](doc/img/tuning.png)
@@ -45,9 +45,9 @@ Every figure below comes from the CI run on a clean clone of commit CIREF (`.ci/
 | frequency step overshoot, model against transistors (%) | at most 20 | 7.5 | 14.3 | 2.1 | `compare` |
 | failed cases of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL, `logic` |
 
-Figures in bold miss their limit. The full transistor loop locked at every corner in 0.40 us closed runs. It started 10.7 / 31.0 / 10.6 ps from its final phase at tt / ss / ff and held 44 / 31 / 43 reference cycles within 2 ps, with 0.22 / 0.33 / 0.14 ps of spread and 32 oscillator cycles in each. The redesigned detector meets its hold-node slope (7.5 to 8.9 mV/ps), settling, pulse width, net charge and leakage rows, but misses its transfer over corners, its nominal zero over temperature and its offset budget, and its static phase error mean sits near +14 ps at 125 C. The detector's own rows are in `doc/notes/sspd.md` and `doc/datasheet.md`, and every miss is in `signoff/pending`.
+Figures in bold miss their limit. The full transistor loop locked at every corner, from the bench's per-corner start tables, in closed runs of 0.32 / 0.32 / 0.30 us at tt / ss / ff. It started 10.9 / 7.7 / 10.8 ps from its final phase and held 33 / 32 / 31 reference cycles within 2 ps, with 32 oscillator cycles in each. The redesigned detector meets its hold-node slope (7.5 to 8.9 mV/ps), settling, pulse width, net charge and leakage rows, but misses its transfer over corners, its nominal zero over temperature and its offset budget, and its static phase error mean sits near +14 to +17 ps, which the 125 C case sets. Run with 100 seeds outside CI (`make offset-population`), the static phase error is +13.8 ps mean and 2.61 ps sigma at tt and +15.2 and 2.81 ps at ss. The worst bandwidth misses 3 MHz at ss (2.77 MHz at the cold end of the temperature ramp), and re-centring the pump's gain cannot fix it, because the cases span 1.98 to 1 (`doc/failures.md`). The detector's own rows are in `doc/notes/sspd.md` and `doc/datasheet.md`, and every miss is in `signoff/pending`.
 
-The CI run took 45.4 minutes on 8 cores (220 CPU-minutes of benches), over the 35 minutes aimed at. Its rows ended OPEN, every failure on the pending list, but the run ended SIGNOFF FAIL, because the planted R1 fault targets the bandwidth row, which already misses at ss without it, so sign-off could not count it as caught. That fault now stands in `signoff/pending`. `tools/bench_times.py` prints the time of every bench and corner at the end of `make test`.
+The CI run took 42.2 minutes on 8 cores and ended SIGNOFF OPEN, every failure on the pending list. That is over the 35 minutes aimed at. The spec rows took 34.4 minutes, set by the ff loop (default solver, 20.1 CPU minutes), and the planted faults 7.4. The same benches ran about a third slower on this machine than in earlier CI runs on another (the `spur` bench, unchanged, took 6.2 to 7.3 CPU minutes a corner, and 5.4 to 6.4 in the CI run of 19c53ea, against 3.5 to 4.2). The model bench shares its block runs out to three ngspice processes and its acquisitions to four, which shortens the planted R1 fault's reruns of that bench but takes more than its one core for a few minutes. `tools/bench_times.py` prints the time of every bench and corner at the end of `make test`.
 
 ## Tools
 
@@ -72,7 +72,7 @@ Other targets:
 |---|---|
 | `make blocks` | every block bench in `bench/*_tb.sp` at tt, in `build/blocks/` |
 | `make stages` | the loop with behavioural oscillator, dividers and detector swapped in, stage by stage |
-| `make loop-corners` | the transistor loop at ss and ff alone (12 to 18 CPU minutes each; `make test` runs them too) |
+| `make loop-corners` | the transistor loop at ss and ff alone (about 13 to 19 CPU minutes each; `make test` runs them too) |
 | `make model-sweeps` | the design review's sweeps on the sampled model, from the model bench's run folders (`MODEL_RUN`), results in `doc/model.md` |
 | `make offset-population` | the offset bench with 100 seeds at tt and ss, mean and 3 sigma |
 
