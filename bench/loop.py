@@ -47,10 +47,13 @@ LOCK_PHASE_CORNERS = {"tt": 8.5e-12, "ss": 15e-12, "ff": 6.3e-12}
 # and goes on where it reads both within FRESH_FREQUENCY and FRESH_PHASE of the table. A start
 # off by up to PLACE_LIMIT is moved and run again, and one farther off (a changed circuit) falls
 # back to the preset runs. The operating point of the whole IP at ff fails at scattered vtune
-# starts with either solver and at every start tried with KLU, so a line also names the start
-# offset that converged and whether KLU is tried. After a change of the IP, run the bench with
-# `--from-presets` (LOOP_FROM_PRESETS=1 in the environment of `signoff sim`), which starts from
-# the preset runs and prints each corner's new line. The preset runs put the first closed
+# starts with either solver, and with KLU at every start of a grid from -4 to +4 mV about the
+# ff line but -3.8 and -3.4 mV, so a line also names the start offset that converged and
+# whether KLU is tried. The ff line was moved once onto its -3.8 mV start, because the offset
+# shares out onto C1 through R1 over tens of ns and shifted the first closed sample by 7.2 ps.
+# After a change of the IP, run the bench with `--from-presets` (LOOP_FROM_PRESETS=1 in the
+# environment of `signoff sim`), which starts from the preset runs and prints each corner's new
+# line. The preset runs put the first closed
 # sample at ss 31 ps from lock, so the ss line was moved 21 ps earlier through the table's own
 # move and taken from that run, which starts 7.8 ps from lock.
 START_CORNERS = {
@@ -58,8 +61,8 @@ START_CORNERS = {
            "offset": 0, "klu": True, "loop_time": 0.32e-6},
     "ss": {"vtune": 1.11732, "delay": 1.936e-09, "frequency_open": 4.00841292e+09, "first_error": 2.40534e-11,
            "offset": 0, "klu": True, "loop_time": 0.32e-6},
-    "ff": {"vtune": 0.8199581, "delay": 1.9620046e-09, "frequency_open": 4.00755319e+09, "first_error": 1.67006e-11,
-           "offset": 1.5e-3, "klu": False, "loop_time": 0.30e-6},
+    "ff": {"vtune": 0.820029, "delay": 1.96855e-09, "frequency_open": 4.00751247e+09, "first_error": 1.6587e-11,
+           "offset": -3.8e-3, "klu": True, "loop_time": 0.30e-6},
 }
 FRESH_FREQUENCY = 0.1e6
 FRESH_PHASE = 1e-12
@@ -93,7 +96,7 @@ PRESET_STOP = PRESET_FROM + (PRESET_CYCLES + 1.5) / F_REF
 LOOP_TIME = 0.40e-6
 PLACE_STOP = CLOSE_AT + 6e-9   # just after the first closed sample
 IC_TOLERANCE = 1e-3        # vtune at time zero against its .ic
-OP_OFFSETS = (0.0, 0.5e-3, -0.5e-3, 1.0e-3, -1.0e-3, 1.5e-3)   # vtune starts tried while the operating point fails
+OP_OFFSETS = (0.0, 0.5e-3, -0.5e-3, 1.0e-3, -1.0e-3, 1.5e-3, -3.8e-3)   # vtune starts tried while the operating point fails
 MAX_STEP = 5e-12           # fifty steps an oscillator cycle, the same in every run
 
 # LOCK TEST

@@ -26,7 +26,7 @@ from rastank.raw import RawError
 from rastank.spice import SpiceError
 
 SEEDS = range(1, 9)          # tank start phase and divider state of each acquisition
-WORKERS = 4                  # processes for the acquisitions and ramps, one thread each
+WORKERS = 8                  # processes for the acquisitions and ramps, one thread each: one a seed
 JITTER_CORNERS = ("tt",)
 BANDWIDTH_ROW = (3e6, 6e6)   # the specification's bandwidth, to pick the case with the least margin
 

@@ -50,7 +50,7 @@ HELPER_NAMES = ["charge_up_1000", "charge_up_1500", "charge_dn_1000", "charge_dn
                 "zone_up_ps", "zone_dn_ps", "fired_up_ps", "fired_dn_ps", "slip_ps"]
 
 RUN_CPU_MIN = {}              # CPU minutes of each deck in this process
-DECK_SPLIT = 3                # ngspice processes a run list is shared out to, one thread each
+DECK_SPLIT = 8                # ngspice processes a run list is shared out to, one thread each (one run a deck up to 8)
 
 # HELPER PATH, FROM THE PLAN
 PLAN_DIVIDER_DELAY_S = 0.6e-9
@@ -288,7 +288,8 @@ def _spice_split(corner, name, runs, write, timeout_s=1800):
     """Share a list of independent runs out to up to DECK_SPLIT decks run side by side.
 
     Every run starts from its own operating point. Figures still moved by up to 0.2% between
-    one deck and three (ss model bench), which we put down to the solver's starting point.
+    one deck and three (ss model bench), which is put down to the solver's starting point; with
+    up to eight decks each run of up to eight has a deck of its own.
     `write(part, deck_name)` writes the deck of a part of the list. The logs come back joined,
     in the order of the parts.
     """
