@@ -1,5 +1,4 @@
-import resource
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -266,16 +265,13 @@ def _levels(prefix, code, width, vdd):
     return {"v_%s" % net: "dc = %g" % (vdd * level) for net, level in bits(prefix, code, width).items()}
 
 
-def _cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def _spice(corner, deck, name, timeout_s=1800):
-    """Run one deck, keep its log and add its CPU time to RUN_CPU_MIN."""
-    start = _cpu()
-    log = run_ngspice(deck, corner.run_dir, timeout_s=timeout_s)
-    RUN_CPU_MIN[name] = RUN_CPU_MIN.get(name, 0.0) + (_cpu() - start) / 60.0
+    """Run one deck, keep its log and add its own CPU time to RUN_CPU_MIN."""
+    seconds = []
+    try:
+        log = run_ngspice(deck, corner.run_dir, timeout_s=timeout_s, cpu=seconds)
+    finally:
+        RUN_CPU_MIN[name] = RUN_CPU_MIN.get(name, 0.0) + sum(seconds) / 60.0
     (Path(corner.run_dir) / ("%s.log" % name)).write_text(log)
     return log
 
@@ -297,10 +293,13 @@ def _spice_split(corner, name, runs, write, timeout_s=1800):
     parts = [runs[index::count] for index in range(count)]
     names = [name] if count == 1 else ["%s_%d" % (name, index) for index in range(count)]
     decks = [write(part, deck_name) for part, deck_name in zip(parts, names)]
-    start = _cpu()
-    with ThreadPoolExecutor(max_workers=count) as pool:
-        logs = list(pool.map(lambda deck: run_ngspice(deck, corner.run_dir, timeout_s=timeout_s), decks))
-    RUN_CPU_MIN[name] = RUN_CPU_MIN.get(name, 0.0) + (_cpu() - start) / 60.0
+    seconds = []
+    try:
+        with ThreadPoolExecutor(max_workers=count) as pool:
+            logs = list(pool.map(lambda deck: run_ngspice(deck, corner.run_dir, timeout_s=timeout_s, cpu=seconds),
+                                 decks))
+    finally:
+        RUN_CPU_MIN[name] = RUN_CPU_MIN.get(name, 0.0) + sum(seconds) / 60.0
     for deck_name, log in zip(names, logs):
         (Path(corner.run_dir) / ("%s.log" % deck_name)).write_text(log)
     return "\n".join(logs)
@@ -744,11 +743,21 @@ def measure(corner, run_dir=None, tail=None, trim=None, tuning=None, detector=No
     pulse_delay, pulse_width = pulse_timing(charges, [label for label, _, _ in runs], SAMPLE_EDGE)
     trim_ratio = (kd_codes[15] / kd) ** (1.0 / 7)
 
-    # first cycles after ss_en rises, at the lock code and about its zero-charge phase
+    # first cycles after ss_en rises, at the lock code and about its zero-charge phase, with the
+    # filter's ac run and the helper pump's run side by side, as neither needs the other runs
+    side = ThreadPoolExecutor(max_workers=2)
+    ac_run = side.submit(_run, corner, _ac_deck(corner, lock_band, tail, lock_vtune), "ac")
+    helper_run = side.submit(_spice, corner, _helper_deck(corner), "helper", 600)
+    side.shutdown(wait=False)
     runs = [("e%s" % sign, lock_code, lock_offset + value) for sign, value in (("p", SSPD_OFFSET_PS), ("m", -SSPD_OFFSET_PS))]
-    text = _spice_split(corner, "sspd_enable", runs,
-                        lambda part, deck_name: _sspd_deck(corner, swing, part, timing, lock_vtune,
-                                                           ENABLE_FIRST - ENABLE_LEAD, deck_name))
+    try:
+        text = _spice_split(corner, "sspd_enable", runs,
+                            lambda part, deck_name: _sspd_deck(corner, swing, part, timing, lock_vtune,
+                                                               ENABLE_FIRST - ENABLE_LEAD, deck_name))
+    finally:
+        wait([ac_run, helper_run])
+    ac_run.result()
+    helper_text = helper_run.result()
     charges_enable = parse_figures(text)
     pairs = []
     for index in range(ENABLE_CYCLES):
@@ -767,7 +776,6 @@ def measure(corner, run_dir=None, tail=None, trim=None, tuning=None, detector=No
         figures["detector_clk2g_ps"] = timing["clk2g_s"] * 1e12
 
     # filter and vtune load at the lock point, since the varactor load falls as vtune rises
-    _run(corner, _ac_deck(corner, lock_band, tail, lock_vtune), "ac")
     plot = read_raw(Path(corner.run_dir) / "ac.raw")[0]
     frequency = np.real(plot["frequency"])
     y_alone = 1.0 / plot["v(va)"]
@@ -778,8 +786,7 @@ def measure(corner, run_dir=None, tail=None, trim=None, tuning=None, detector=No
     c2 = c2_alone + c_load
 
     # helper pump, dead zone and flag thresholds
-    text = _spice(corner, _helper_deck(corner), "helper", timeout_s=600)
-    helper_values = parse_figures(text)
+    helper_values = parse_figures(helper_text)
     helper = helper_figures(helper_values)
 
     params = LoopParams(

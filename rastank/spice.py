@@ -2,6 +2,8 @@ import math
 import os
 import re
 import subprocess
+import tempfile
+import time
 from pathlib import Path
 
 
@@ -34,7 +36,30 @@ def _failure(text):
     return None
 
 
-def run_ngspice(deck, cwd, timeout_s):
+def _wait(process, timeout_s):
+    """Exit status and CPU seconds of a child, which is killed after timeout_s."""
+    deadline = time.monotonic() + timeout_s
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        remaining = deadline - time.monotonic()
+        if remaining <= 0:
+            process.kill()
+            os.wait4(process.pid, 0)
+            process.returncode = -9
+            return None, None
+        time.sleep(min(0.02, remaining))
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def run_ngspice(deck, cwd, timeout_s, cpu=None):
+    """Run a deck in batch mode and return its standard output.
+
+    The child's own CPU seconds are appended to the list `cpu` where one is given, so that runs
+    side by side in threads each know their own time.
+    """
     deck = Path(deck).resolve()
     if not deck.is_file():
         raise SpiceError(f"no deck at {deck}")
@@ -42,29 +67,29 @@ def run_ngspice(deck, cwd, timeout_s):
         raise SpiceError(f"no run folder at {cwd}")
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", str(deck)],
-            cwd=cwd,
-            env=environment,
-            stdin=subprocess.DEVNULL,
-            capture_output=True,
-            text=True,
-            errors="replace",
-            timeout=timeout_s,
-        )
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"{deck.name}: no result after {timeout_s} s") from None
-    except FileNotFoundError:
-        raise SpiceError("ngspice is not on PATH") from None
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=cwd, env=environment,
+                                       stdin=subprocess.DEVNULL, stdout=out, stderr=err)
+        except FileNotFoundError:
+            raise SpiceError("ngspice is not on PATH") from None
+        returncode, seconds = _wait(process, timeout_s)
+        if returncode is None:
+            raise SpiceError(f"{deck.name}: no result after {timeout_s} s")
+        out.seek(0)
+        err.seek(0)
+        stdout = out.read().decode(errors="replace")
+        stderr = err.read().decode(errors="replace")
+    if cpu is not None:
+        cpu.append(seconds)
 
-    failure = _failure(result.stdout + "\n" + result.stderr)
-    if result.returncode != 0:
+    failure = _failure(stdout + "\n" + stderr)
+    if returncode != 0:
         reason = failure or "no error line"
-        raise SpiceError(f"{deck.name}: ngspice exited with {result.returncode} ({reason})")
+        raise SpiceError(f"{deck.name}: ngspice exited with {returncode} ({reason})")
     if failure:
         raise SpiceError(f"{deck.name}: {failure}")
-    return result.stdout
+    return stdout
 
 
 def figures(text):
