@@ -198,12 +198,12 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - The full transistor loop locks at ss and ff in about 15 CPU-minutes a corner, yet lock at every corner rested on the two-run stand-in.
      - serious
      - The ``loop`` bench runs at tt, ss and ff in CI, judged by ``lock_transistor_corners``.
-     - ``loop`` bench on the redesigned detector: locked at tt, ss and ff with 33, 32 and 31 held cycles in 0.32 / 0.32 / 0.30 us closed runs from the per-corner start tables (CI run of bca19e0, schematic). Met.
+     - ``loop`` bench on the redesigned detector: locked at tt, ss and ff with 33, 32 and 31 held cycles in 0.32 / 0.32 / 0.30 us closed runs on KLU from the per-corner start tables (CI run of 0d834e8, schematic). Met.
    * - R4-7
      - ``correction_sign`` compared only the two runs' moves, so a common drift read as a right correction.
      - serious
      - Starts about the balance point, opposite moves towards it with a move share of at least 0.3, and a held preset that slid more than 5 ps is aimed again.
-     - ``ten_cycles`` bench and its tests (a common drift reads 0). On the redesigned detector sign_ok is 1 at tt, ss and ff with move shares of 0.94 / 0.71 / 1.01, the preset placed from per-corner tables (CI run of bca19e0, schematic). Met.
+     - ``ten_cycles`` bench and its tests (a common drift reads 0). On the redesigned detector sign_ok is 1 at tt, ss and ff with move shares of 0.94 / 0.71 / 1.01, the preset placed from per-corner tables (CI run of 0d834e8, schematic). Met.
    * - R4-8
      - Bandwidth was printed at one rounded lock point, while other acquisitions and a temperature ramp in lock reach 6.3 to 6.65 MHz at ff.
      - serious
@@ -268,9 +268,9 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - With the gain re-centred the ss loop holds about 25 cycles, the bare number that lock needs.
      - serious
      - A closed run of 0.40 us, holding at least 30 cycles at every corner.
-     - ``loop`` bench prints ``held_cycles``: 33 / 32 / 31 at tt / ss / ff in 0.32 / 0.32 / 0.30 us (CI run of bca19e0). Met.
+     - ``loop`` bench prints ``held_cycles``: 33 / 32 / 31 at tt / ss / ff in 0.32 / 0.32 / 0.30 us (CI run of 0d834e8). Met.
    * - R4-21
      - ``signoff`` orders benches by the first row that names each, so the loop runs cannot be moved to the front.
      - moderate
      - Both configurations budgeted together at 35 minutes, the loop's preset runs cut first.
-     - The loop's preset runs are gone at tt, ss and ff, which start from tables, and its closed runs are 0.30 to 0.32 us. The CI run of bca19e0 still took 42.2 minutes (spec rows 34.4, set by the ff loop on the default solver at 20.1 CPU-minutes, faults 7.4). Missed.
+     - The loop's preset runs are gone at tt, ss and ff, which start from tables, its closed runs are 0.30 to 0.32 us, and ff runs on KLU from a start whose operating point converges. The CI run of 0d834e8 took 34.4 minutes (spec rows 29.5, faults 4.6). Met, with no margin for this machine's speed: the run before it, of 39d56a4 with the same benches but the model's filter and helper runs after the detector's, took 39.7 minutes.

@@ -15,7 +15,7 @@ Rastank is a 4.000 GHz sub-sampling PLL for SKY130 at 1.8 V that clocks the high
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit bca19e0 (`.ci/run`, `make test`), from the schematic (kit devices with junction areas and estimated wire loads) or from the sampled model with parameters that its bench simulated at the same corner. The detector and pump are the redesigned ones, still on the schematic. Nothing is drawn or extracted yet. Jitter is an estimate. Rows that miss stand in `signoff/pending` with their cause.
+Every figure below comes from the CI run on a clean clone of commit 0d834e8 (`.ci/run`, `make test`), from the schematic (kit devices with junction areas and estimated wire loads) or from the sampled model with parameters that its bench simulated at the same corner. The detector and pump are the redesigned ones, still on the schematic. Nothing is drawn or extracted yet. Jitter is an estimate. Rows that miss stand in `signoff/pending` with their cause.
 
 ![lock transient](doc/img/lock_transient.png)
 ![tuning curves](doc/img/tuning.png)
@@ -28,7 +28,7 @@ Every figure below comes from the CI run on a clean clone of commit bca19e0 (`.c
 | largest voltage across a tank device (V) | at most 1.98 | 1.892 | 1.892 | 1.956 | schematic, `vco` |
 | frequency change 50 to 200 ns after start, worse of -40 and 125 C (MHz) | at most 0.1 | **0.190** | **0.284** | **0.190** | schematic, `vco` |
 | lock from reset (us) | at most 12 | 8.30 | 9.07 | 8.20 | model |
-| worst bandwidth over every acquisition and a -40 to 125 C ramp (MHz) | 3 to 6 | 4.12 | **2.77** | 5.49 | model |
+| worst bandwidth over every acquisition and a -40 to 125 C ramp (MHz) | 3 to 6 | 4.11 | **2.77** | 5.49 | model |
 | worst peaking (dB) | at most 1.5 | 0.67 | 0.80 | 0.80 | model |
 | integrated jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 (1.2 stretch) | 0.151 | | | model, estimate |
 | reference spur, worst line at 62.5 MHz times 1 to 4 (dBc) | at most -40 (-45 stretch) | -54.1 | -52.1 | -53.6 | schematic, `spur` (the specification asks for the extracted detector) |
@@ -39,15 +39,15 @@ Every figure below comes from the CI run on a clean clone of commit bca19e0 (`.c
 | settling run with fitted oscillator locks | locked | 1 | 1 | 1 | schematic, `compare` |
 | oscillator cycles in each of ten reference cycles | exactly 32 | 32 | 32 | 32 | schematic, `ten_cycles` |
 | correction towards the balance point | 1 | 1 | 1 | 1 | schematic, `ten_cycles` |
-| phase step settling, model against transistors (%) | at most 20 | 2.2 | 7.8 | 3.0 | `compare` |
-| phase step overshoot, model against transistors (%) | at most 20 | 0.2 | **27.4** | 3.5 | `compare` |
+| phase step settling, model against transistors (%) | at most 20 | 2.1 | 7.8 | 3.0 | `compare` |
+| phase step overshoot, model against transistors (%) | at most 20 | 0.3 | **27.4** | 3.5 | `compare` |
 | frequency step settling, model against transistors (%) | at most 20 | 5.7 | 13.9 | 2.3 | `compare` |
-| frequency step overshoot, model against transistors (%) | at most 20 | 7.5 | 14.3 | 2.1 | `compare` |
+| frequency step overshoot, model against transistors (%) | at most 20 | 7.6 | 14.3 | 2.1 | `compare` |
 | failed cases of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL, `logic` |
 
-Figures in bold miss their limit. The full transistor loop locked at every corner, from the bench's per-corner start tables, in closed runs of 0.32 / 0.32 / 0.30 us at tt / ss / ff. It started 10.9 / 7.7 / 10.8 ps from its final phase and held 33 / 32 / 31 reference cycles within 2 ps, with 32 oscillator cycles in each. The redesigned detector meets its hold-node slope (7.5 to 8.9 mV/ps), settling, pulse width, net charge and leakage rows, but misses its transfer over corners, its nominal zero over temperature and its offset budget, and its static phase error mean sits near +14 to +17 ps, which the 125 C case sets. Run with 100 seeds outside CI (`make offset-population`), the static phase error is +13.8 ps mean and 2.61 ps sigma at tt and +15.2 and 2.81 ps at ss. The worst bandwidth misses 3 MHz at ss (2.77 MHz at the cold end of the temperature ramp), and re-centring the pump's gain cannot fix it, because the cases span 1.98 to 1 (`doc/failures.md`). The detector's own rows are in `doc/notes/sspd.md` and `doc/datasheet.md`, and every miss is in `signoff/pending`.
+Figures in bold miss their limit. The full transistor loop locked at every corner, from the bench's per-corner start tables, in closed runs of 0.32 / 0.32 / 0.30 us at tt / ss / ff. It started 10.9 / 7.7 / 10.7 ps from its final phase and held 33 / 32 / 31 reference cycles within 2 ps, with 32 oscillator cycles in each. The redesigned detector meets its hold-node slope (7.5 to 8.9 mV/ps), settling, pulse width, net charge and leakage rows, but misses its transfer over corners, its nominal zero over temperature and its offset budget, and its static phase error mean sits near +14 to +17 ps, which the 125 C case sets. Run with 100 seeds outside CI (`make offset-population`), the static phase error is +13.8 ps mean and 2.61 ps sigma at tt and +15.2 and 2.81 ps at ss. The worst bandwidth misses 3 MHz at ss (2.77 MHz at the cold end of the temperature ramp), and re-centring the pump's gain cannot fix it, because the cases span 1.98 to 1 (`doc/failures.md`). The detector's own rows are in `doc/notes/sspd.md` and `doc/datasheet.md`, and every miss is in `signoff/pending`.
 
-The CI run took 42.2 minutes on 8 cores and ended SIGNOFF OPEN, every failure on the pending list. That is over the 35 minutes aimed at. The spec rows took 34.4 minutes, set by the ff loop (default solver, 20.1 CPU minutes), and the planted faults 7.4. The same benches ran about a third slower on this machine than in earlier CI runs on another (the `spur` bench, unchanged, took 6.2 to 7.3 CPU minutes a corner, and 5.4 to 6.4 in the CI run of 19c53ea, against 3.5 to 4.2). The model bench shares its block runs out to three ngspice processes and its acquisitions to four, which shortens the planted R1 fault's reruns of that bench but takes more than its one core for a few minutes. `tools/bench_times.py` prints the time of every bench and corner at the end of `make test`.
+The CI run took 34.4 minutes on 8 cores and ended SIGNOFF OPEN, every failure on the pending list: the spec rows 29.5 minutes, the planted faults 4.6. The three transistor loops run on KLU, are dispatched 12 to 13 minutes in and set the end of the spec rows (15.3 / 14.4 / 15.7 CPU minutes). The run before it, of 39d56a4 with the same benches but the model's filter and helper runs after the detector's, took 39.7 minutes (spec rows 32.9, faults 6.6), so the machine's speed alone moves CI by several minutes: seven copies of one of the model's oscillator decks beside an eighth ngspice run each took 1.4 to 2.0 times as long as one alone, and the same deck alone took 6.2 to 15.4 s at different times of one session with nothing else running. The model bench gives each block run a deck and each acquisition a process of its own, which shortens the planted R1 fault's reruns of that bench but takes more than its one core for a few minutes. `tools/bench_times.py` prints the time of every bench and corner at the end of `make test`.
 
 ## Tools
 

@@ -1,6 +1,6 @@
 # Rastank datasheet
 
-Rastank is a 4.000 GHz sub-sampling PLL on SKY130 at 1.8 V. The reference is 125 MHz and the ratio is 32. Figures in this sheet come from schematic simulation in ngspice 45 (kit devices with junction areas, estimated wire loads) or from the sampled model with parameters simulated at the same corner, and each table says which. No block is drawn yet, so there is no extracted figure and no area. Rows marked CI are from the CI run on a clean clone of commit bca19e0 (`make test`), which carries the redesigned detector and pump. The bring-up table further down is from early versions of the loop bench and is not rerun.
+Rastank is a 4.000 GHz sub-sampling PLL on SKY130 at 1.8 V. The reference is 125 MHz and the ratio is 32. Figures in this sheet come from schematic simulation in ngspice 45 (kit devices with junction areas, estimated wire loads) or from the sampled model with parameters simulated at the same corner, and each table says which. No block is drawn yet, so there is no extracted figure and no area. Rows marked CI are from the CI run on a clean clone of commit 0d834e8 (`make test`), which carries the redesigned detector and pump. The bring-up table further down is from early versions of the loop bench and is not rerun.
 
 ## Ports of the analog top
 
@@ -60,7 +60,7 @@ The tuning curves are band 0 to 7 at tt, -40 and 125 C, from the `vco` bench in 
 
 ## Loop
 
-The `loop` bench starts every block on transistors from preset codes (band 3, tail 5, trim 8, threshold 7), with `help_en` low. The tank is started by a 1 mV imbalance, the smallest that starts it, and the reference sine starts at about 2 ns. At tt, ss and ff the closed run starts from the corner's line of tables in the bench (vtune, reference delay, and the open frequency and first closed phase that the run should read). It raises `ss_en` at 95.5 ns, pauses 6 ns later to read its open frequency and first closed sample, and goes on only where both lie within 0.1 MHz and 1 ps of the table. A run that misses by up to 1 MHz is moved and started again, and one farther off falls back to the pump-off and held-pump preset runs, which also produce a new table line. Every run uses the same 5 ps step. ff runs on the default solver, because the whole IP's operating point fails there with KLU at every start tried.
+The `loop` bench starts every block on transistors from preset codes (band 3, tail 5, trim 8, threshold 7), with `help_en` low. The tank is started by a 1 mV imbalance, the smallest that starts it, and the reference sine starts at about 2 ns. At tt, ss and ff the closed run starts from the corner's line of tables in the bench (vtune, reference delay, and the open frequency and first closed phase that the run should read). It raises `ss_en` at 95.5 ns, pauses 6 ns later to read its open frequency and first closed sample, and goes on only where both lie within 0.1 MHz and 1 ps of the table. A run that misses by up to 1 MHz is moved and started again, and one farther off falls back to the pump-off and held-pump preset runs, which also produce a new table line. Every run uses the same 5 ps step and KLU. At ff the whole IP's operating point with KLU converges only at a few starts, so the ff line starts vtune 3.8 mV below the filter, which shares out onto C1 within tens of ns.
 
 The loop is locked when the first error lies at least half the applied step from the final phase, the last 25 reference cycles stay within 2 ps of their mean, the means of their first and last five differ by less than 1 ps, and each holds 32 oscillator cycles. Power is read over the same 25 cycles and only from a locked run, at tt as the specification asks.
 
@@ -68,36 +68,36 @@ The loop is locked when the first error lies at least half the applied step from
 |---|---|---|---|
 | locked | 1 | 1 | 1 |
 | closed run after `ss_en` (us) | 0.32 | 0.32 | 0.30 |
-| start, from the final phase (ps) | 10.9 | 7.7 | 10.8 |
-| final phase, from the tank's falling zero crossing (ps) | 7.47 | 16.40 | 5.94 |
+| start, from the final phase (ps) | 10.9 | 7.7 | 10.7 |
+| final phase, from the tank's falling zero crossing (ps) | 7.47 | 16.40 | 5.86 |
 | reference cycles held within 2 ps (25 needed) | 33 | 32 | 31 |
 | inside 2 ps from (us after `ss_en`) | 0.056 | 0.064 | 0.056 |
-| spread and drift over the last 25 cycles (ps) | 0.23, 0.40 | 0.47, -0.44 | 0.17, 0.29 |
+| spread and drift over the last 25 cycles (ps) | 0.23, 0.40 | 0.47, -0.44 | 0.19, 0.33 |
 | oscillator cycles in each of the last 25 reference cycles | 32 | 32 | 32 |
-| vtune at start and in lock (V) | 0.9446, 0.9450 | 1.1172, 1.1172 | 0.8201, 0.8202 |
-| vtune ripple in lock (mV peak to peak) | 23.7 | 24.0 | 28.7 |
+| vtune at start and in lock (V) | 0.9446, 0.9450 | 1.1172, 1.1172 | 0.8200, 0.8202 |
+| vtune ripple in lock (mV peak to peak) | 23.7 | 24.0 | 28.6 |
 | power of the whole IP in lock (mW) | 20.91 | 18.75 | 23.93 |
-| CPU for the bench in CI beside the other benches (min) | 15.5 | 13.5 | 20.1 |
+| CPU for the bench in CI beside the other benches (min) | 15.3 | 14.4 | 15.7 |
 
-Every figure in this table is from the `loop` bench on the schematic, in the CI run of bca19e0. Each run read its table within 1 kHz and 0.01 ps, so none was moved. A 0.40 us run from the same start held 44 (tt) and 43 (ff) cycles in the CI run of 19c53ea and 41 (ss) in a `signoff sim` run, and the shorter spans were chosen by reading those records again, so every corner holds 30 or more.
+Every figure in this table is from the `loop` bench on the schematic, in the CI run of 0d834e8, where every corner ran on KLU. Each run read its table within 1 kHz and 0.01 ps, so none was moved. The ff table starts vtune 3.8 mV below the filter, the one start near its line whose operating point converged with KLU, and was moved once onto that start (`signoff sim`, schematic). A 0.40 us run from the same start held 44 (tt) and 43 (ff) cycles in the CI run of 19c53ea and 41 (ss) in a `signoff sim` run, and the shorter spans were chosen by reading those records again, so every corner holds 30 or more.
 
 ![lock transient](img/lock_transient.png)
 
-The lock transient above is redrawn from the `loop` bench at tt in the CI run of bca19e0.
+The lock transient above is redrawn from the `loop` bench at tt in the CI run of 0d834e8.
 
 ## Loop at every corner
 
-The full transistor loop runs at tt, ss and ff in CI (see the loop table above). The `compare` bench closes the transistor reference buffer, detector, pump and filter around a behavioural oscillator and dividers fitted at the corner, and the `ten_cycles` bench runs ten reference cycles of the full transistor loop from two starts about 4.6 ps either side of its balance point. The model rows come from the sampled model with parameters that the `model` bench simulated at the same corner. Every figure is from the CI run of bca19e0.
+The full transistor loop runs at tt, ss and ff in CI (see the loop table above). The `compare` bench closes the transistor reference buffer, detector, pump and filter around a behavioural oscillator and dividers fitted at the corner, and the `ten_cycles` bench runs ten reference cycles of the full transistor loop from two starts about 4.6 ps either side of its balance point. The model rows come from the sampled model with parameters that the `model` bench simulated at the same corner. Every figure is from the CI run of 0d834e8.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
 | lock from reset, longest of 8 starts (us) | 8.30 | 9.07 | 8.20 | model |
-| worst bandwidth over every acquisition and a -40 to 125 C ramp in lock (MHz) | 4.12 (22.7 C, trim 8) | **2.77** (-20.1 C, trim 5) | 5.49 (60.7 C, trim 11) | model |
+| worst bandwidth over every acquisition and a -40 to 125 C ramp in lock (MHz) | 4.11 (23.6 C, trim 8) | **2.77** (-20.1 C, trim 5) | 5.49 (60.7 C, trim 11) | model |
 | worst peaking (dB) | 0.67 | 0.80 | 0.80 | model |
 | trim code and tail code at the nominal lock point | 9, 5 | 8, 7 | 8, 5 | model |
 | settling run with the fitted oscillator locks | 1 | 1 | 1 | schematic, `compare` |
-| phase step settling / overshoot, model against transistors (%) | 2.2 / 0.2 | 7.8 / **27.4** | 3.0 / 3.5 | `compare` |
-| frequency step settling / overshoot, model against transistors (%) | 5.7 / 7.5 | 13.9 / 14.3 | 2.3 / 2.1 | `compare` |
+| phase step settling / overshoot, model against transistors (%) | 2.1 / 0.3 | 7.8 / **27.4** | 3.0 / 3.5 | `compare` |
+| frequency step settling / overshoot, model against transistors (%) | 5.7 / 7.6 | 13.9 / 14.3 | 2.3 / 2.1 | `compare` |
 | oscillator cycles in each of ten reference cycles | 32 | 32 | 32 | schematic, `ten_cycles` |
 | correction towards the balance point | 1 | 1 | 1 | schematic, `ten_cycles` |
 | balance point of the held-pump preset run (ps) | 7.72 | 15.02 | 6.33 | schematic, `ten_cycles` |
@@ -107,7 +107,7 @@ The bandwidth misses 3 MHz at ss, at the cold end of the temperature ramp, where
 
 ## Jitter, spur and static phase error
 
-Jitter is an estimate from the oscillator's impulse sensitivity function (16 charge kicks in one transient) and `.noise` of each source at its bias points, shaped by the sampled closed loop and integrated from 10 kHz to 40 MHz (`model` bench at tt, CI run of bca19e0).
+Jitter is an estimate from the oscillator's impulse sensitivity function (16 charge kicks in one transient) and `.noise` of each source at its bias points, shaped by the sampled closed loop and integrated from 10 kHz to 40 MHz (`model` bench at tt, CI run of 0d834e8).
 
 | source | jitter (ps rms, estimate) |
 |---|---|
@@ -126,10 +126,10 @@ The spur row is the worst line at 62.5 MHz times 1 to 4 over refclk duties of 45
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| reference spur, worst line (dBc) | -54.1 (250 MHz, refclk 45.5%) | -52.1 (250 MHz, refclk 56.0%) | -53.6 (250 MHz, refclk 45.6%) | schematic, `spur`, CI run of bca19e0 |
+| reference spur, worst line (dBc) | -54.1 (250 MHz, refclk 45.5%) | -52.1 (250 MHz, refclk 56.0%) | -53.6 (250 MHz, refclk 45.6%) | schematic, `spur`, CI run of 0d834e8 |
 | lines at 62.5 / 125 / 187.5 / 250 MHz, worse duty (dBc) | -62.8 / -57.9 / -73.9 / -54.1 | -62.9 / -56.3 / -71.8 / -52.1 | -60.7 / -56.6 / -70.6 / -53.6 | schematic, `spur` |
 | spur with the pump off (dBc) | -47.6 | -46.2 | -46.2 | schematic, `spur` |
-| static phase error, mean of 20 samples (ps) | +13.7 | +15.3 | +16.6 | schematic, `offset`, CI run of bca19e0 |
+| static phase error, mean of 20 samples (ps) | +13.7 | +15.3 | +16.6 | schematic, `offset`, CI run of 0d834e8 |
 | static phase error, mean less and plus 3 sigma (ps) | +7.9, **+19.4** | +9.2, **+21.3** | +11.0, **+22.2** | schematic, `offset` |
 | static phase error over 100 seeds, mean and sigma (ps) | +13.8, 2.61 (**+21.6** at 3 sigma) | +15.2, 2.81 (**+23.6**) | not run | schematic, `make offset-population` |
 

@@ -117,7 +117,7 @@ Each attempt is the `loop` bench at tt with every block on transistors, run by `
 - At ss the first closed sample of the corner runs lay 22.5 ps from the final phase against the 10 ps step. The presets used the tt Kvco, and the reference delay then moved by 237 ps, close to a tank period, while the tank's phase at the close partly follows the reference through the samplers' kicks. The presets are now set by corner, Kvco is the secant of two pump-off readings, and the reference moves by less than half a tank period either way.
 - With the redesigned detector the tank slows by 7.5 to 8.4 MHz when `ss_en` rises (0.3 MHz with the first detector), because the sampler's coupling loads it. The held-pump run, still aimed at 4.000 GHz with the pump off, slid 234 ps across its read window and gave no lock phase, and the closed run fell back on the fixed lock phase and started 9.3 ps (tt) and 7.1 ps (ff) from its final phase. The corner presets now hold the lock vtune, the step and the lock phase, and the guess run aims the held run at the target less the step. At tt the held run then slid 1.7 ps and the closed run started 11.2 ps from its final phase.
 - At ff the operating point of the whole IP failed at every vtune tried between 0.8190 and 0.8210 V, with KLU and without it, and converged without KLU at 0.819 and 0.821 V in direct checks, so a failure is scattered rather than bounded. The loop bench now retries at 0.5 mV steps either side up to 1.5 mV and moves the reference with vtune (about 9 ps a mV by the close), so that the first sample stays where it was placed.
-- With KLU the ff closed run's operating point failed at every start tried: Newton steps drove the argument of a varactor's cosh to about 2.4e5, beyond its range, through gmin stepping, source stepping and the transient operating point (cause read from direct runs of the CI deck, ngspice 45). The run went to the default solver, 20.1 CPU minutes for 0.30 us in the CI run of bca19e0 against 15.5 for 0.32 us at tt on KLU, and it set the end of the spec rows. A grid of tran operating points on that deck, vtune started 4 mV either side of the ff line in 0.2 mV steps, converged with KLU only at 3.8 and 3.4 mV below it, through source stepping. The ff line now starts vtune 3.8 mV below the filter on KLU. The offset shares out onto C1 through R1 and moved the first closed sample by 7.2 ps, so the line was moved once onto that start; the run from it locks and holds 31 cycles, 12.97 CPU minutes for the closed run (`signoff sim`, schematic, ff, beside other runs).
+- With KLU the ff closed run's operating point failed at every start tried: Newton steps drove the argument of a varactor's cosh to about 2.4e5, beyond its range, through gmin stepping, source stepping and the transient operating point (cause read from direct runs of the CI deck, ngspice 45). The run went to the default solver, 20.1 CPU minutes for 0.30 us in the CI run of bca19e0 against 15.5 for 0.32 us at tt on KLU, and it set the end of the spec rows. A grid of tran operating points on that deck, vtune started 4 mV either side of the ff line in 0.2 mV steps, converged with KLU only at 3.8 and 3.4 mV below it, through source stepping. The ff line now starts vtune 3.8 mV below the filter on KLU. The offset shares out onto C1 through R1 and moved the first closed sample by 7.2 ps, so the line was moved once onto that start; the run from it locks and holds 31 cycles, 12.97 CPU minutes for the closed run (`signoff sim`, schematic, ff, beside other runs), and 15.68 in the CI run of 0d834e8 beside the other benches.
 - From its preset runs the ss loop placed its first closed sample 45 ps after the tank's crossing, 31 ps from where it settles, and held only 31 cycles in 0.40 us (CI run). The ss table line now starts the reference 21 ps earlier. The run from it starts 7.8 ps from lock and holds 41 cycles in 0.40 us and 32 in 0.32 us (`signoff sim`, schematic, read again over the shorter span), so every corner now runs 0.30 to 0.32 us.
 
 ## Oscillator settling (row `vco_settling`)
