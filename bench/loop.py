@@ -53,9 +53,9 @@ LOCK_PHASE_CORNERS = {"tt": 8.5e-12, "ss": 15e-12, "ff": 6.3e-12}
 # shares out onto C1 through R1 over tens of ns and shifted the first closed sample by 7.2 ps.
 # After a change of the IP, run the bench with `--from-presets` (LOOP_FROM_PRESETS=1 in the
 # environment of `signoff sim`), which starts from the preset runs and prints each corner's new
-# line. The preset runs put the first closed
-# sample at ss 31 ps from lock, so the ss line was moved 21 ps earlier through the table's own
-# move and taken from that run, which starts 7.8 ps from lock.
+# line. The preset runs put the first closed sample at ss 31 ps from lock, so the ss line was
+# moved 21 ps earlier through the table's own move and taken from that run, which starts 7.8 ps
+# from lock.
 START_CORNERS = {
     "tt": {"vtune": 0.944632425, "delay": 2.10906644e-09, "frequency_open": 4.00778282e+09, "first_error": 1.83996e-11,
            "offset": 0, "klu": True, "loop_time": 0.32e-6},

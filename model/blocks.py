@@ -1,4 +1,4 @@
-from concurrent.futures import ThreadPoolExecutor, wait
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -745,17 +745,13 @@ def measure(corner, run_dir=None, tail=None, trim=None, tuning=None, detector=No
 
     # first cycles after ss_en rises, at the lock code and about its zero-charge phase, with the
     # filter's ac run and the helper pump's run side by side, as neither needs the other runs
-    side = ThreadPoolExecutor(max_workers=2)
-    ac_run = side.submit(_run, corner, _ac_deck(corner, lock_band, tail, lock_vtune), "ac")
-    helper_run = side.submit(_spice, corner, _helper_deck(corner), "helper", 600)
-    side.shutdown(wait=False)
     runs = [("e%s" % sign, lock_code, lock_offset + value) for sign, value in (("p", SSPD_OFFSET_PS), ("m", -SSPD_OFFSET_PS))]
-    try:
+    with ThreadPoolExecutor(max_workers=2) as side:
+        ac_run = side.submit(_run, corner, _ac_deck(corner, lock_band, tail, lock_vtune), "ac")
+        helper_run = side.submit(_spice, corner, _helper_deck(corner), "helper", 600)
         text = _spice_split(corner, "sspd_enable", runs,
                             lambda part, deck_name: _sspd_deck(corner, swing, part, timing, lock_vtune,
                                                                ENABLE_FIRST - ENABLE_LEAD, deck_name))
-    finally:
-        wait([ac_run, helper_run])
     ac_run.result()
     helper_text = helper_run.result()
     charges_enable = parse_figures(text)
