@@ -10,7 +10,8 @@ vtune vtune 0 0.9
 
 * TANK
 * Lowest swing in lock, 0.32 V peak. The falling zero crossing of v(vcop)-v(vcon) sits on the
-* 50% point of the refclk edge at 1.02 ns for a phase of 151.2 degrees.
+* 50% point of the ideal refclk source at 1.02 ns for a phase of 151.2 degrees. The phase
+* figures are measured at the pins in each run, so this only places the two samples.
 vtank_p tank_p 0 sin({vdd} 0.32 4e9 0 0 151.2) ac 0.5
 vtank_n tank_n 0 sin({vdd} 0.32 4e9 0 0 331.2) ac 0.5 180
 rtank_p tank_p vcop 50
@@ -63,7 +64,9 @@ set transfer_ratio = $&transfer_ratio
 destroy all
 
 * SAMPLES AT -5 AND +5 PS
-* Each run reads the held difference 0.5 ns after the second refclk edge, after a whole track phase.
+* Each run reads the held difference 0.5 ns after the second refclk edge, after a whole track
+* phase, and the phase of that edge as the refclk pin's 50% rise less the tank's falling zero
+* crossing nearest to it.
 set sides = ( m p )
 let index = 0
 foreach offset -5 5
@@ -79,10 +82,32 @@ foreach offset -5 5
   if held_p > 1e29 or held_n > 1e29
     set failed = 1
   end
+
+* PHASE AT THE REFCLK PIN
+  let half_rail = rail/2
+  let tank = v(vcop) - v(vcon)
+  let ref_edge = 1e30
+  let tank_fall = 1e30
+  meas tran ref_edge when v(refclk)=$&half_rail rise=1 from=8.5n to=9.5n
+  if ref_edge > 1e29
+* A stand-in edge keeps the tank window valid, and the run still fails at the end.
+    set failed = 1
+    let ref_edge = 9n
+  end
+  let tank_from = ref_edge - 125p
+  let tank_to = ref_edge + 125p
+  meas tran tank_fall when tank=0 fall=1 from=$&tank_from to=$&tank_to
+  if tank_fall > 1e29
+    set failed = 1
+  end
+  let phase = (ref_edge - tank_fall)*1e12
+* END PHASE
+
   let held = (held_p - held_n)*1000
   let item = index + 1
   set side = $sides[$&item]
   set held_$side = $&held
+  set pin_phase_$side = $&phase
   destroy all
   let index = index + 1
 end
@@ -93,14 +118,26 @@ if $failed = 1
 end
 
 * RESULTS
+* The tank is later at the +5 ps sample, so its phase is the smaller. The zero is read on the
+* line through the two samples against their measured phases. The gated slope stays per ps
+* of the tank sources' shift, because the sampler's kick moves the loaded crossing by less.
+let phase_span = $pin_phase_m - $pin_phase_p
+if phase_span < 5 or phase_span > 15
+  echo "phase span of the two samples is $&phase_span ps, 10 ps expected"
+  quit 1
+end
 let slope_mv = ($held_p - $held_m)/10
-let zero_ps = -5 - $held_m/slope_mv
+let slope_pin_mv = ($held_p - $held_m)/phase_span
+let zero_ps = $pin_phase_m + $held_m/slope_pin_mv
 echo "hold_transfer = $transfer"
 echo "hold_lag_ps = $lag"
 echo "transfer_ratio = $transfer_ratio"
 echo "held_mv_offset_m5ps = $held_m"
 echo "held_mv_offset_p5ps = $held_p"
+echo "phase_offset_m5ps = $pin_phase_m"
+echo "phase_offset_p5ps = $pin_phase_p"
 echo "hold_slope_mv_per_ps = $&slope_mv"
+echo "hold_slope_pin_mv_per_ps = $&slope_pin_mv"
 echo "nominal_zero_ps = $&zero_ps"
 .endc
 .end

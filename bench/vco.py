@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rastank import measure
+from rastank import measure, spice
 from rastank.deck import (TANK_NEXT_STAGES, BenchError, bits, code_sources, corner_from_env,
                           device_terminals, subckt_ports)
 from rastank.raw import RawError, read_raw
@@ -82,20 +82,45 @@ def swing(t, vp, vn, start, stop):
     return 0.25 * (np.ptp(vp[inside]) + np.ptp(vn[inside]))
 
 
-def terminal_stress(waves):
-    """Largest voltage between any two terminals; None stands for ground."""
-    present = [np.asarray(wave, dtype=float) for wave in waves if wave is not None]
-    if not present:
-        raise ValueError("no terminal waveforms")
-    length = present[0].shape
-    if any(wave.shape != length or wave.ndim != 1 or wave.size == 0 for wave in present):
-        raise ValueError("terminal waveforms must be 1-D and of one length")
-    if not all(np.all(np.isfinite(wave)) for wave in present):
-        raise ValueError("terminal waveforms must be finite")
-    full = [np.zeros(length) if wave is None else np.asarray(wave, dtype=float) for wave in waves]
-    if len(full) < 2:
-        raise ValueError("a device needs two terminals")
-    return max(float(np.max(np.abs(a - b))) for a, b in itertools.combinations(full, 2))
+def pair_key(first, second):
+    """One order for a pair of terminal vectors; None stands for ground and sorts first."""
+    return tuple(sorted((first, second), key=lambda vector: vector or ""))
+
+
+def stress_pairs(devices):
+    """Every pair of different nets that share a device, each once."""
+    pairs = set()
+    for _, vectors in devices:
+        for first, second in itertools.combinations(vectors, 2):
+            if first != second:
+                pairs.add(pair_key(first, second))
+    if not pairs:
+        raise ValueError("no device has two different nets")
+    return sorted(pairs, key=lambda pair: (pair[0] or "", pair[1]))
+
+
+def pair_maxima(log, run_name, pairs):
+    """Largest voltage across each pair over one run, as the deck printed it."""
+    printed = spice.figures("\n".join(line for line in log.splitlines() if line.startswith("pair_")))
+    maxima = {}
+    for index, pair in enumerate(pairs):
+        name = "pair_%s_%d" % (run_name, index)
+        if name not in printed:
+            raise BenchError("%s is missing from the log" % name)
+        if not printed[name] >= 0:
+            raise ValueError("%s is %g" % (name, printed[name]))
+        maxima[pair] = printed[name]
+    return maxima
+
+
+def run_stress(maxima, devices):
+    """Largest voltage between two terminals of any device."""
+    stress = 0.0
+    for _, vectors in devices:
+        for first, second in itertools.combinations(vectors, 2):
+            if first != second:
+                stress = max(stress, maxima[pair_key(first, second)])
+    return stress
 
 
 def _band_edges(low, high):
@@ -265,7 +290,7 @@ def code_waves(run, vdd):
 
 
 def stress_nodes(netlist_text):
-    """Saved vectors for every terminal of every oscillator device."""
+    """Vectors for every terminal of every oscillator device."""
     ports = subckt_ports(netlist_text, "vco")
     top = dict(zip(ports, ["vcop", "vcon", "vtune", "b0", "b1", "b2", "a0", "a1", "a2", "ivco", "vdd", "0"]))
     devices = []
@@ -280,12 +305,24 @@ def stress_nodes(netlist_text):
     return devices
 
 
-def write_deck(corner, runs, devices):
+def stress_lines(run_name, pairs):
+    """Control lines that print the largest voltage across each pair over the run just simulated."""
+    names = ["pair_%s_%d" % (run_name, index) for index in range(len(pairs))]
+    lines = []
+    for name, (first, second) in zip(names, pairs):
+        across = second if first is None else "%s - %s" % (first, second)
+        lines.append("let %s = vecmax(abs(%s))" % (name, across))
+    for start in range(0, len(names), 8):
+        lines.append("print %s" % " ".join(names[start:start + 8]))
+    return lines
+
+
+def write_deck(corner, runs, pairs):
     first = runs[0]
     codes = {"ss_en": 0, "refclk": 0, "refclkb": 1, "lclk": 0}
     codes.update(bits("t", 8, 4))
     codes.update(bits("s", 7, 4))
-    saved = sorted({vector for _, vectors in devices for vector in vectors if vector} | {"v(vtune)"})
+    saved = sorted({vector for pair in pairs for vector in pair if vector} | {"v(vcop)", "v(vcon)"})
     lines = ["Rastank oscillator at %s, %g C" % (corner.name, corner.temp),
              ".include %s" % corner.header, ".include %s" % corner.netlist,
              "vdd vdd 0 %g" % corner.vdd,
@@ -299,13 +336,16 @@ def write_deck(corner, runs, devices):
               "* KICK", "i_kick vcon vcop pwl(0 0 %g %g %g %g %g 0)" % (
                   EDGE, KICK_CURRENT, EDGE + KICK_LENGTH, KICK_CURRENT, 2 * EDGE + KICK_LENGTH),
               ".options method=trap",
-              ".control", "set num_threads=1", "save %s" % " ".join(saved)]
+              ".control", "set num_threads=1", "set numdgt=15"]
 
     # Each run is reset first, because an operating point solved from the last state of the
-    # previous run can land on a false solution with the tank nodes below ground.
+    # previous run can land on a false solution with the tank nodes below ground. A reset also
+    # clears the save list, so it is given again after each one. The stress is reduced in
+    # ngspice over every point of the run, and only the tank is written.
     for run in runs:
         vdd = run.vdd or corner.vdd
         lines.append("reset")
+        lines.append("save %s" % " ".join(saved))
         lines.append("alter vdd dc = %g" % vdd)
         lines.append("alter v_vtune dc = %g" % run.vtune)
         for net, level in sorted(codes.items()):
@@ -313,7 +353,8 @@ def write_deck(corner, runs, devices):
         for net, wave in sorted(code_waves(run, vdd).items()):
             lines.append("alter @v_%s[pwl] = [ %s ]" % (net, " ".join("%.6g" % value for value in wave)))
         lines.append("tran 1p %g 0 %g" % (run.stop, run.step))
-        lines.append("write %s.raw" % run.name)
+        lines += stress_lines(run.name, pairs)
+        lines.append("write %s.raw v(vcop) v(vcon)" % run.name)
         lines.append("destroy all")
     lines += [".endc", ".end"]
     path = corner.run_dir / "vco.sp"
@@ -343,19 +384,13 @@ def segment_figures(plot, run):
     return figures
 
 
-def run_stress(plot, devices):
-    stress = 0.0
-    for _, vectors in devices:
-        stress = max(stress, terminal_stress([plot[vector] if vector else None for vector in vectors]))
-    return stress
-
-
 def main():
     corner = corner_from_env()
     netlist_text = corner.netlist.read_text()
     devices = stress_nodes(netlist_text)
+    pairs = stress_pairs(devices)
     runs = plan(corner)
-    log = run_ngspice(write_deck(corner, runs, devices), corner.run_dir, timeout_s=3600)
+    log = run_ngspice(write_deck(corner, runs, pairs), corner.run_dir, timeout_s=3600)
     (corner.run_dir / "vco.log").write_text(log)
 
     segments = {}
@@ -363,7 +398,7 @@ def main():
     plots = {}
     for run in runs:
         plot = read_run(corner, run)
-        stresses.append(run_stress(plot, devices))
+        stresses.append(run_stress(pair_maxima(log, run.name, pairs), devices))
         if run.name == "settle":
             plots[run.name] = plot
         else:

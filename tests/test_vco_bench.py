@@ -114,42 +114,59 @@ def test_swing_rejects_empty_window_and_garbled_input():
 
 # DEVICE STRESS
 
-def test_stress_between_antiphase_terminals():
-    phase = np.linspace(0, 4 * np.pi, 4001)
-    drain = 0.5 + 0.9 * np.sin(phase)
-    gate = 0.5 - 0.9 * np.sin(phase)
-    assert vco.terminal_stress([drain, gate]) == pytest.approx(1.8, abs=1e-5)
-    assert vco.terminal_stress([gate, drain]) == pytest.approx(1.8, abs=1e-5)
+DEVICES = [("x1", ["v(a)", "v(b)", "v(a)"]),     # drain, gate, source on one net
+           ("x2", ["v(b)", None, None]),
+           ("x3", ["v(b)", "v(a)"])]
 
 
-def test_stress_counts_ground_terminal():
-    phase = np.linspace(0, 4 * np.pi, 4001)
-    node = 1.2 + 0.7 * np.sin(phase)
-    assert vco.terminal_stress([node, None]) == pytest.approx(1.9, abs=1e-5)
-    assert vco.terminal_stress([None, node, node]) == pytest.approx(1.9, abs=1e-5)
+def test_stress_pairs_each_once_with_ground_first():
+    assert vco.stress_pairs(DEVICES) == [(None, "v(b)"), ("v(a)", "v(b)")]
+    with pytest.raises(ValueError):
+        vco.stress_pairs([("x1", ["v(a)", "v(a)"]), ("x2", [None, None])])
 
 
-def test_stress_rejects_garbled_terminals():
-    with pytest.raises(ValueError):
-        vco.terminal_stress([None, None])
-    with pytest.raises(ValueError):
-        vco.terminal_stress([np.zeros(5), np.zeros(6)])
-    with pytest.raises(ValueError):
-        vco.terminal_stress([np.array([0.0, np.nan]), np.zeros(2)])
-    with pytest.raises(ValueError):
-        vco.terminal_stress([np.zeros(5)])
+def test_stress_lines_print_every_pair():
+    lines = vco.stress_lines("low", vco.stress_pairs(DEVICES))
+    assert "let pair_low_0 = vecmax(abs(v(b)))" in lines
+    assert "let pair_low_1 = vecmax(abs(v(a) - v(b)))" in lines
+    printed = " ".join(line for line in lines if line.startswith("print")).split()
+    assert sorted(printed) == ["pair_low_0", "pair_low_1", "print"]
 
 
 def test_run_stress_takes_the_worst_device_in_either_order():
-    time = np.linspace(0, 1e-9, 101)
-    plot = {"v(a)": 1.0 + 0.5 * np.sin(2 * np.pi * 4e9 * time), "v(b)": np.full_like(time, 1.7),
-            "v(c)": 0.2 + 0.1 * np.sin(2 * np.pi * 4e9 * time)}
-    first = ("x1", ["v(a)", None])       # 1.5 V to ground
-    second = ("x2", ["v(b)", "v(c)"])    # 1.6 V between b and c
-    assert vco.run_stress(plot, [first, second]) == pytest.approx(1.6, abs=1e-3)
-    assert vco.run_stress(plot, [second, first]) == pytest.approx(1.6, abs=1e-3)
+    maxima = {(None, "v(a)"): 1.5, ("v(b)", "v(c)"): 1.6, (None, "v(b)"): 1.2}
+    first = ("x1", ["v(a)", None])
+    second = ("x2", ["v(c)", "v(b)"])
+    assert vco.run_stress(maxima, [first, second]) == pytest.approx(1.6)
+    assert vco.run_stress(maxima, [second, first]) == pytest.approx(1.6)
     with pytest.raises(KeyError):
-        vco.run_stress(plot, [("x3", ["v(missing)", None])])
+        vco.run_stress(maxima, [("x3", ["v(missing)", None])])
+
+
+def test_pair_maxima_read_their_own_run():
+    pairs = vco.stress_pairs(DEVICES)
+    log = "pair_low_0 = 1.2\npair_low_1 = 1.75\npair_mid_0 = 9\nf = 1\n"
+    assert vco.pair_maxima(log, "low", pairs) == {pairs[0]: 1.2, pairs[1]: 1.75}
+    with pytest.raises(vco.BenchError):
+        vco.pair_maxima(log, "mid", pairs)
+    with pytest.raises(vco.SpiceError):
+        vco.pair_maxima("pair_low_0 = nan\npair_low_1 = 1\n", "low", pairs)
+    with pytest.raises(ValueError):
+        vco.pair_maxima("pair_low_0 = -1\npair_low_1 = 1\n", "low", pairs)
+
+
+def test_stress_reduced_in_ngspice(tmp_path):
+    # a and b swing 0.9 V in antiphase about 0.5 V, so 1.8 V lies between them and 1.4 V on a
+    devices = [("x1", ["v(a)", "v(b)"]), ("x2", ["v(a)", None])]
+    pairs = vco.stress_pairs(devices)
+    deck = tmp_path / "stress.sp"
+    deck.write_text("\n".join(["stress reduction", "va a 0 sin(0.5 0.9 1e9)", "vb b 0 sin(0.5 -0.9 1e9)",
+                                ".control", "set num_threads=1", "set numdgt=15", "tran 1p 2n 0 1p"]
+                               + vco.stress_lines("low", pairs) + [".endc", ".end"]) + "\n")
+    log = vco.run_ngspice(deck, tmp_path, timeout_s=60)
+    maxima = vco.pair_maxima(log, "low", pairs)
+    assert maxima[(None, "v(a)")] == pytest.approx(1.4, abs=1e-4)
+    assert vco.run_stress(maxima, devices) == pytest.approx(1.8, abs=1e-4)
 
 
 # BAND FIGURES

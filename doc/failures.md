@@ -206,3 +206,9 @@ The gate bias now recovers through the 10 kOhm gate resistors with 15 to 17 ns (
 - At ss the ten_cycles balance point came from a preset aimed by the pump-off guess run, which ran 0.9 MHz slow and slid 5.8 ps, and the second preset sat 8 to 10 ps above the balance point and extrapolated to it, so the late run did not move towards it (`sign_ok` 0). The preset now starts from per-corner tables at the lock vtune, placed on the balance point, and holds its phase within 0.3 to 2.7 ps with no second preset. At ss the balance point reads 15.02 ps and `sign_ok` is 1, with the late run moving only 0.36 ps towards it (`signoff sim`, schematic, tt/ss/ff).
 - The two ten_cycles closed runs now share their start in ngspice loaded as a library and fork before the first closed edge. The library does not read the init file that `ngspice -b` reads, so it first ran without hsa compatibility and the PDK's scale, and the tt starts landed 12 ps low. The bench now issues that file's lines before it loads the netlist.
 - The compare bench wrote its closed-run stop with `%g`, which rounded it up to 5 ps below the bench's stop check, so the ss and ff runs failed with "closed stopped at 1.11e-06 s of 1.11e-06 s". It now writes twelve digits. Its placement aimed at the loop bench's lock phase (−5.5 ps), while the redesigned detector's loop settles at +8.8 (tt), +16.7 (ss) and +6.3 ps (ff) in this bench, so the tt step was −5.2 ps and the ss step −0.9 ps, which fails the lock rule's correction. The bench now has its own lock phase by corner, not yet rerun at ss.
+
+## Benches, phase sign and saved vectors
+
+- The oscillator bench gave its `save` line once, before the first `reset`, and a `reset` clears the save list, so every raw file held all 1384 vectors of the deck (511 MB a job at tt) where 50 were meant. The stress is now reduced in ngspice, the `save` line follows each `reset`, and only outp and outn are written (1.1 MB a job, same figures).
+- The `sspd_hold` zero was read against the ideal refclk source, as the tank crossing less the edge. Read at the refclk pin in the other sign (the refclk 50% rise less the tank's falling crossing), it is -0.84 / +4.48 ps at tt, -1.06 / +4.81 ps at ss and +0.01 / +4.62 ps at ff (-40 / 125 C), so 125 C still misses ±1.5 ps by about 3 ps.
+- With the reference buffer's own edges at the pins (taken from an `offset` run at tt and 125 C, 123 ps 10 to 90% against the deck's 45 ps), the `sspd_hold` zero moves from +4.48 to +14.56 ps. Most of the gap to the `offset` bench's +14.0 ps is therefore the edge rate at the switches, and 0.55 ps is the pump's own zero-charge offset.

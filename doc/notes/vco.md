@@ -47,7 +47,7 @@ Tank devices and their terminals:
 
 ## Oscillator bench
 
-`bench/vco.py` runs the oscillator with its real next stages (both `cml2cmos`, the `tspc2` after the divider buffer, `sspd` with `ss_en` low, `ampdet` with its clock held) and the loop filter `lpf` on vtune, at one corner and temperature in one ngspice process. The vtune level is set through 1 MOhm, so the filter and not the source carries the tank's RF current on vtune, and the operating point charges the filter's capacitors to the level. No initial condition is put on the tank. A charge of 10 fC (100 uA for 100 ps across outp and outn, about 6 mV) starts it from its balanced operating point; smaller kicks were not tried. Every transient is preceded by `reset`, because an operating point solved from the end of the previous transient landed on a false solution with the tank near -3.3 V.
+`bench/vco.py` runs the oscillator with its real next stages (both `cml2cmos`, the `tspc2` after the divider buffer, `sspd` with `ss_en` low, `ampdet` with its clock held) and the loop filter `lpf` on vtune, at one corner and temperature in one ngspice process. The vtune level is set through 1 MOhm, so the filter and not the source carries the tank's RF current on vtune, and the operating point charges the filter's capacitors to the level. No initial condition is put on the tank. A charge of 10 fC (100 uA for 100 ps across outp and outn, about 6 mV) starts it from its balanced operating point; smaller kicks were not tried. Every transient is preceded by `reset`, because an operating point solved from the end of the previous transient landed on a false solution with the tank near -3.3 V. A `reset` also clears the save list, so the bench gives its `save` line again after each one.
 
 The bench makes seven transients, and codes step on the fly through 1 kOhm with 50 ps edges:
 
@@ -59,9 +59,21 @@ The bench makes seven transients, and codes step on the fly through 1 kOhm with 
 | push171, push189 | 0.9 V | 5 ps | band 3 at code 5 for 10 ns at 1.71 and 1.89 V; the one at the corner's own supply is the mid run |
 | settle | 0.9 V | 10 ps | band 3 at code 5 for 202 ns |
 
-Each frequency is the mean over the rising zero crossings of outp - outn in the last 1.5 ns of its segment, and each swing is half the peak-to-peak of each side over the same window, averaged over both sides. Band figures (`f_low_ghz`, `f_high_ghz`, `overlap_min_pct`, `span_min_pct`, `kvco_spread_pct`, `kvco_bN_mhz_per_v`) and pushing come from the 5 ps step (`step_ps`). The settling figures `f_50ns_ghz` and `f_200ns_ghz` are read over 4 ns about each instant at the 10 ps step (`settle_step_ps`), which reads about 16 MHz lower than 5 ps but gives the same change: 0.449 MHz at 10 ps against 0.447 MHz at 5 ps (tt, 125 C, first filter). `stress_v` is the largest voltage between any two terminals of any oscillator device over the whole of every transient, band switches and the 1.89 V run included. `stress_corner_vdd_v` leaves out the runs at another supply. `rerun_b3_mhz` compares band 3 after the sweeps with band 3 at the start of the mid run, and shows that a segment figure sits within about 4 MHz of a settled one.
+Each frequency is the mean over the rising zero crossings of outp - outn in the last 1.5 ns of its segment, and each swing is half the peak-to-peak of each side over the same window, averaged over both sides. Band figures (`f_low_ghz`, `f_high_ghz`, `overlap_min_pct`, `span_min_pct`, `kvco_spread_pct`, `kvco_bN_mhz_per_v`) and pushing come from the 5 ps step (`step_ps`). The settling figures `f_50ns_ghz` and `f_200ns_ghz` are read over 4 ns about each instant at the 10 ps step (`settle_step_ps`), which reads about 16 MHz lower than 5 ps but gives the same change: 0.449 MHz at 10 ps against 0.447 MHz at 5 ps (tt, 125 C, first filter). `stress_v` is the largest voltage between any two terminals of any oscillator device over the whole of every transient, band switches and the 1.89 V run included. `stress_corner_vdd_v` leaves out the runs at another supply. The stress is reduced inside ngspice. After each transient the deck takes the largest absolute difference over every point of the run for each pair of nets that share a device (127 pairs, a net to ground counted as the net itself), and prints it with 15 digits. The bench takes each device's worst pair from the log, so only outp and outn are written to the raw files. `rerun_b3_mhz` compares band 3 after the sweeps with band 3 at the start of the mid run, and shows that a segment figure sits within about 4 MHz of a settled one.
 
 Each band segment is short because the frequency follows a band code within a cycle. The swing follows a tail code much more slowly, and is still moving 4 ns after the step to code 0, so `swing_t0_v` is an upper bound.
+
+### Saved vectors
+
+Until the stress was reduced in ngspice, the `save` line stood once before the first `reset` and was dropped by it, so every raw file held all 1384 vectors of the deck. We ran `signoff sim signoff/rastank.toml vco --corner tt` (schematic, 1.8 V, -40 and 125 C) before and after the change, in runs `vco_before` and `vco_after2` under `build/work/benches/`. Every printed figure and both tables (`stress.csv`, `tuning.csv`) came out identical.
+
+| | before | after |
+|---|---|---|
+| raw files a job, -40 / 125 C | 511 / 512 MB | 1.11 / 1.11 MB |
+| ngspice CPU a job, -40 / 125 C (s) | 153 / 164 | 156 / 170 |
+| largest resident memory | 712 MB | 269 MB |
+
+The CPU times differ by less than the machine's own spread while other runs share it.
 
 ### Results
 
