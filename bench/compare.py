@@ -355,8 +355,9 @@ def model_params(corner):
         shared["place"] = place(corner, fit)
         return shared["place"][3]
 
+    # The closed runs hold the corner's temperature, so the detector curves are run there alone.
     params, figures = measure_params(dataclasses.replace(corner, run_dir=run_dir), run_dir, tail=TAIL, trim=TRIM,
-                                     tuning=tuning, detector=detector)
+                                     tuning=tuning, detector=detector, temps=(corner.temp,))
     point = lock_point(params, tail=TAIL, trim=TRIM)
     load = {"cshunt": figures["c2_load_pf"] * 1e-12, "rbranch": params.load_r, "cbranch": params.load_c}
     return params, point, load, shared, figures

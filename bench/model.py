@@ -16,9 +16,10 @@ for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import sequencer, worst
-from model.blocks import PLAN_DIVIDER_DELAY_S, RUN_CPU_MIN, measure_codes
+from model.blocks import (CURVE_TEMPS, PLAN_DIVIDER_DELAY_S, RUN_CPU_MIN, curve_figures, geometric_step, measure,
+                          measure_curves, shift_curves)
 from model.noise import jitter_by_source
-from model.params import measure_params, save_params
+from model.params import save_params
 from model.plant import Plant
 from model.trim import lock_point
 from rastank.deck import BenchError, corner_from_env
@@ -97,12 +98,9 @@ def lock_cases(params):
     return cases, figures
 
 
-def extreme_codes(params, cases):
-    """Trim codes of the cases with the least and the largest bandwidth and the largest peaking."""
-    results = worst.evaluate(params, cases)
-    picks = [min(range(len(cases)), key=lambda i: results[i][0]), max(range(len(cases)), key=lambda i: results[i][0]),
-             max(range(len(cases)), key=lambda i: results[i][1])]
-    return {cases[index]["trim"] for index in picks}
+def visited_codes(cases):
+    """Trim codes of every lock case, and the codes the ramps held while the plant ran."""
+    return {case["trim"] for case in cases} | {case["held_trim"] for case in cases if "held_trim" in case}
 
 
 def bandwidth_figures(params, cases):
@@ -149,7 +147,7 @@ def bandwidth_figures(params, cases):
 def main():
     corner = corner_from_env()
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    params, measured = measure_params(corner, corner.run_dir)
+    params, measured = measure(corner, corner.run_dir, expected=worst.expected_codes)
     figures = dict(measured)
     figures["plan_divider_delay_ps"] = PLAN_DIVIDER_DELAY_S * 1e12
 
@@ -166,20 +164,24 @@ def main():
         "lock_kd_fc_per_ps": point.kd * 1e3,
     })
 
-    # acquisitions and temperature ramps, then the detector at every trim code they reach
-    # Only the codes of the extreme cases get detector runs, to hold the bench's CPU time; the
-    # rest take the geometric step. Measured gains can move the extremes, so this repeats.
+    # acquisitions and temperature ramps, then detector curves at any code they reached that the
+    # expected codes missed; new curves can move the cases, so this repeats
     cases, ramps = lock_cases(params)
     for _ in range(3):
-        codes = extreme_codes(params, cases) - set(params.kd_codes)
+        codes = visited_codes(cases) - set(params.detector().codes)
         if not codes:
             break
-        extra = measure_codes(corner, params, codes, measured["load_vtune_v"])
-        params = params.replace(kd_codes={**params.kd_codes, **extra}).check()
+        entries, _ = measure_curves(corner, params.kd_swing_v, set(), codes, measured["load_vtune_v"], CURVE_TEMPS)
+        curve = params.detector_curve + shift_curves(entries, params.lock_offset_ps)
+        params = params.replace(detector_curve=curve).check()
+        kd_codes = {code: params.detector().slope(code, params.temp) for code in params.detector().codes}
+        params = params.replace(kd_codes=kd_codes, trim_ratio=geometric_step(kd_codes)).check()
         cases, ramps = lock_cases(params)
     else:
-        raise BenchError("the extreme lock cases keep moving to trim codes without a detector run")
-    figures["cpu_sspd_codes_min"] = RUN_CPU_MIN.get("sspd_codes", 0.0)
+        raise BenchError("the lock cases keep moving to trim codes without a detector curve")
+    figures["curve_codes"] = len(params.detector().codes)
+    figures["curve_codes_rerun"] = len(params.detector().codes) - measured["curve_codes_first"]
+    figures.update(curve_figures(params))
     for code, value in sorted(params.kd_codes.items()):
         figures["kd_code%d_fc_per_ps" % code] = value
     figures.update(ramps)
@@ -191,6 +193,8 @@ def main():
         figures.update(jitter_figures(params, corner))
         print("model bench: jitter figures are estimates from the model", file=sys.stderr)
 
+    for name, minutes in RUN_CPU_MIN.items():
+        figures["cpu_%s_min" % name] = minutes
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["spice_cpu_min"] = ((end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)) / 60.0
     for name, value in figures.items():

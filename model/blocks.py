@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
+from model.detector import DetectorCurve
 from model.params import BANDS, TAILS, LoopParams
-from model.trim import choose_tail, lock_point
+from model.trim import TRIM_RATIO, choose_tail, lock_point
 from rastank import measure as waves
 from rastank.deck import TANK_NEXT_STAGES, BenchError, bits, code_sources
 from rastank.raw import read_raw
@@ -37,6 +38,13 @@ PULSE_SPREAD = 20e-12       # largest spread of the pulse edges across the detec
 ENABLE_FIRST = 17e-9        # first reference edge after ss_en rises
 ENABLE_LEAD = 2.7e-9        # ss_en rises this long before it, as the compare bench closes
 ENABLE_CYCLES = 5
+CURVE_LAGS_PS = (-40.0, -20.0, -10.0, 0.0, 10.0, 20.0, 40.0)
+CURVE_SHORT_LAGS_PS = (-10.0, 10.0)     # codes that take the whole curve of another, scaled
+CURVE_HOLD = 2              # reference cycles at each lag, the last one read
+CURVE_FIRST = 1             # first edge of the first lag, once the pump has settled from the op
+CURVE_STEP_AT = 4.5e-9      # the phase steps this long after an edge, once the pump pulse has ended
+CURVE_STEP_TIME = 0.5e-9
+CURVE_TEMPS = (-40.0, 27.0, 125.0)
 
 # FILTER AC RUN
 LOAD_FIT_TO = 100e6         # the load fit spans the loop's band and its high pole
@@ -293,13 +301,23 @@ def _spice_split(corner, name, runs, write, timeout_s=1800):
     parts = [runs[index::count] for index in range(count)]
     names = [name] if count == 1 else ["%s_%d" % (name, index) for index in range(count)]
     decks = [write(part, deck_name) for part, deck_name in zip(parts, names)]
-    seconds = []
+    return _run_decks(corner, [name] * count, decks, names, timeout_s)
+
+
+def _run_decks(corner, groups, decks, names, timeout_s=1800):
+    """Run decks side by side, one thread each, and join their logs; each deck's CPU time is
+    added to RUN_CPU_MIN under its group."""
+    seconds = [[] for _ in decks]
+
+    def run(index):
+        return run_ngspice(decks[index], corner.run_dir, timeout_s=timeout_s, cpu=seconds[index])
+
     try:
-        with ThreadPoolExecutor(max_workers=count) as pool:
-            logs = list(pool.map(lambda deck: run_ngspice(deck, corner.run_dir, timeout_s=timeout_s, cpu=seconds),
-                                 decks))
+        with ThreadPoolExecutor(max_workers=min(len(decks), DECK_SPLIT)) as pool:
+            logs = list(pool.map(run, range(len(decks))))
     finally:
-        RUN_CPU_MIN[name] = RUN_CPU_MIN.get(name, 0.0) + sum(seconds) / 60.0
+        for group, spent in zip(groups, seconds):
+            RUN_CPU_MIN[group] = RUN_CPU_MIN.get(group, 0.0) + sum(spent) / 60.0
     for deck_name, log in zip(names, logs):
         (Path(corner.run_dir) / ("%s.log" % deck_name)).write_text(log)
     return "\n".join(logs)
@@ -353,31 +371,11 @@ def _sspd_deck(corner, swing, runs, timing=None, vtune=0.9, enable_at=None, name
     """Detector charge runs. `timing` sets the refclk ramp and the start of a clk2g rise (s); with
     `enable_at`, ss_en rises then and the charge of ENABLE_CYCLES cycles from the next edge is read."""
     timing = dict(DETECTOR_TIMING, **(timing or {}))
-    ramp, clk = timing["ramp_s"], timing["clk2g_s"] % 0.5e-9
     vdd = corner.vdd
     enable = "%g" % vdd if enable_at is None else "pwl(0 0 %g 0 %g %g)" % (enable_at, enable_at + 100e-12, vdd)
     stop = SSPD_STOP if enable_at is None else ENABLE_FIRST + ENABLE_CYCLES * 8e-9 + 0.1e-9
-    lines = ["Rastank detector gain for the model at %s" % corner.name,
-             ".include %s" % corner.header, ".include %s" % corner.netlist,
-             "vdd vdd 0 %g" % vdd, "vtune vtune 0 %g" % vtune,
-             "* tank through 50 Ohm, reference and clk2g through 100 Ohm",
-             "vtank_p tank_p 0 sin(%g %g 4e9 0 0 %g)" % (vdd, swing, TANK_PHASE),
-             "vtank_n tank_n 0 sin(%g %g 4e9 0 0 %g)" % (vdd, swing, TANK_PHASE + 180),
-             "rtank_p tank_p vcop 50", "rtank_n tank_n vcon 50",
-             "vref ref 0 pulse(0 %g %g %g %g %g 8n)" % (vdd, REF_MIDDLE - ramp / 2, ramp, ramp, 4e-9 - ramp),
-             "vrefb refb 0 pulse(%g 0 %g %g %g %g 8n)" % (vdd, REF_MIDDLE - ramp / 2, ramp, ramp, 4e-9 - ramp),
-             "rref ref refclk 100", "rrefb refb refclkb 100",
-             "vclk2g clk 0 pulse(0 %g %g 40p 40p 0.21n 0.5n)" % (vdd, clk),
-             "rclk2g clk clk2g 100",
-             "ven en 0 %s" % enable, "ren en ss_en 1k"]
-    for bit in range(4):
-        lines.append("vt%d trim%d 0 0" % (bit, bit))
-        lines.append("rt%d trim%d t%d 1k" % (bit, bit, bit))
-    lines += ["xsspd vcop vcon refclk refclkb clk2g ss_en t0 t1 t2 t3 vtune vdd 0 sspd",
-              "* The dummy sampler's switches are off in the op, so its hold nodes start near their running",
-              "* level. The main hold nodes track vcm there and need no start value.",
-              ".ic v(xsspd.holdp_dummy)=%g v(xsspd.holdn_dummy)=%g" % (HOLD_START, HOLD_START),
-              ".options method=trap", ".control", "set num_threads=1", "save i(vtune) v(xsspd.pulse)"]
+    lines = _detector_head(corner, swing, timing, vtune, None, "Rastank detector gain for the model at %s" % corner.name,
+                           enable)
     for label, code, offset in runs:
         phase = TANK_PHASE - DEGREES_PER_PS * offset
         lines.append("alter @vtank_p[sin] = [ %g %g 4e9 0 0 %g ]" % (corner.vdd, swing, phase))
@@ -404,6 +402,129 @@ def _sspd_deck(corner, swing, runs, timing=None, vtune=0.9, enable_at=None, name
     path = Path(corner.run_dir) / ("%s.sp" % name)
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def _detector_head(corner, swing, timing, vtune, temp, title, enable=None):
+    """Deck lines up to the control block shared by the detector runs, with the tank at 4 GHz."""
+    ramp, clk = timing["ramp_s"], timing["clk2g_s"] % 0.5e-9
+    vdd = corner.vdd
+    lines = [title, ".include %s" % corner.header, ".include %s" % corner.netlist]
+    if temp is not None:
+        lines.append(".temp %g" % temp)
+    lines += ["vdd vdd 0 %g" % vdd, "vtune vtune 0 %g" % vtune,
+              "* tank through 50 Ohm, reference and clk2g through 100 Ohm",
+              "vtank_p tank_p 0 sin(%g %g 4e9 0 0 %g)" % (vdd, swing, TANK_PHASE),
+              "vtank_n tank_n 0 sin(%g %g 4e9 0 0 %g)" % (vdd, swing, TANK_PHASE + 180),
+              "rtank_p tank_p vcop 50", "rtank_n tank_n vcon 50",
+              "vref ref 0 pulse(0 %g %g %g %g %g 8n)" % (vdd, REF_MIDDLE - ramp / 2, ramp, ramp, 4e-9 - ramp),
+              "vrefb refb 0 pulse(%g 0 %g %g %g %g 8n)" % (vdd, REF_MIDDLE - ramp / 2, ramp, ramp, 4e-9 - ramp),
+              "rref ref refclk 100", "rrefb refb refclkb 100",
+              "vclk2g clk 0 pulse(0 %g %g 40p 40p 0.21n 0.5n)" % (vdd, clk),
+              "rclk2g clk clk2g 100",
+              "ven en 0 %s" % (enable or "%g" % vdd), "ren en ss_en 1k"]
+    for bit in range(4):
+        lines.append("vt%d trim%d 0 0" % (bit, bit))
+        lines.append("rt%d trim%d t%d 1k" % (bit, bit, bit))
+    lines += ["xsspd vcop vcon refclk refclkb clk2g ss_en t0 t1 t2 t3 vtune vdd 0 sspd",
+              "* The dummy sampler's switches are off in the op, so its hold nodes start near their running",
+              "* level. The main hold nodes track vcm there and need no start value.",
+              ".ic v(xsspd.holdp_dummy)=%g v(xsspd.holdn_dummy)=%g" % (HOLD_START, HOLD_START),
+              ".options method=trap", ".control", "set num_threads=1", "save i(vtune) v(xsspd.pulse)"]
+    return lines
+
+
+def curve_edges(count):
+    """refclk edges (s) whose charge a curve run reads, one a lag."""
+    return [REF_MIDDLE + (CURVE_FIRST + CURVE_HOLD * index + CURVE_HOLD - 1) * 8e-9 for index in range(count)]
+
+
+def curve_steps(count):
+    """Times (s) at which a curve run moves to each lag after the first.
+
+    A step falls in the middle of the cycle before the lag's first edge, after the pump pulse
+    has ended and well before the sample.
+    """
+    return [REF_MIDDLE + (CURVE_FIRST + CURVE_HOLD * index - 1) * 8e-9 + CURVE_STEP_AT for index in range(1, count)]
+
+
+def _steps_pwl(values, steps):
+    points = [(0.0, values[0])]
+    for time, before, after in zip(steps, values, values[1:]):
+        points += [(time, before), (time + CURVE_STEP_TIME, after)]
+    return " ".join("%.6g %.6g" % point for point in points)
+
+
+def _curve_deck(corner, swing, runs, timing, vtune, temp, name):
+    """Charge against tank lag. A run is one transient of (label, code, lags) segments in turn.
+
+    The tank's phase steps through the lags and holds each for CURVE_HOLD reference cycles, and
+    the trim code steps with it from one segment to the next. The slow corners' pump carries part
+    of one cycle's charge into the next, so a lag is read at its last cycle only, over the
+    reference cycle that its edge starts.
+    """
+    timing = dict(DETECTOR_TIMING, **(timing or {}))
+    vdd = corner.vdd
+    lines = _detector_head(corner, swing, timing, vtune, temp,
+                           "Rastank detector curve for the model at %s, %g C" % (corner.name, temp))
+    start = TANK_PHASE * np.pi / 180
+    for sign, side in (("+", "p"), ("-", "n")):
+        line = next(line for line in lines if line.startswith("vtank_%s" % side))
+        lines[lines.index(line)] = "btank_%s tank_%s 0 v = %g %s %g * sin(%.9g * time + %.9g + v(phase))" % (
+            side, side, vdd, sign, swing, 2 * np.pi * 4e9, start)
+    lines.insert(lines.index(".options method=trap"), "vphase phase 0 pwl(0 0 1 0) $ tank phase in radians, set by each run")
+    for bit in range(4):
+        line = next(line for line in lines if line.startswith("vt%d " % bit))
+        lines[lines.index(line)] = "vt%d trim%d 0 pwl(0 0 1 0)" % (bit, bit)
+    for segments in runs:
+        tags = [("%s_%d" % (label, index), code, lag) for label, code, lags in segments for index, lag in enumerate(lags)]
+        edges = curve_edges(len(tags))
+        steps = curve_steps(len(tags))
+        lines.append("alter @vphase[pwl] = [ %s ]" % _steps_pwl([-2 * np.pi * 4e9 * lag * 1e-12 for _, _, lag in tags], steps))
+        for bit in range(4):
+            levels = [vdd * ((code >> bit) & 1) for _, code, _ in tags]
+            lines.append("alter @vt%d[pwl] = [ %s ]" % (bit, _steps_pwl(levels, steps)))
+        lines.append("tran 5p %g 0 5p" % (edges[-1] + 7.1e-9))
+        for (tag, _, _), edge in zip(tags, edges):
+            lines.append("let q_%s = 1e30" % tag)
+            lines.append("meas tran q_%s integ i(vtune) from=%g to=%g" % (tag, edge - 0.98e-9, edge + 7.02e-9))
+            lines.append("let fc_%s = q_%s * 1e15" % (tag, tag))
+            lines.append("echo \"charge_%s = $&fc_%s\"" % (tag, tag))
+        label = segments[0][0]
+        window = (edges[0] - 0.98e-9, edges[0] + 7.02e-9)
+        for edge in ("rise", "fall"):
+            lines.append("let p%s_%s = 1e30" % (edge, label))
+            lines.append("meas tran p%s_%s when v(xsspd.pulse)=%g %s=1 from=%g to=%g"
+                         % ((edge, label, vdd / 2, edge) + window))
+            lines.append("echo \"pulse_%s_%s = $&p%s_%s\"" % (edge, label, edge, label))
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    path = Path(corner.run_dir) / ("%s.sp" % name)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def _filter_deck(corner, temp, vtune, name):
+    """The filter alone at one temperature, for R1 over temperature."""
+    lines = ["Rastank filter over temperature for the model at %s, %g C" % (corner.name, temp),
+             ".include %s" % corner.header, ".include %s" % corner.netlist, ".temp %g" % temp,
+             "xlpf va 0 lpf", "rdc va_dc va 1e12", "vdc va_dc 0 %g" % vtune, "iac 0 va dc 0 ac 1",
+             ".nodeset v(va)={0} v(xlpf.nz)={0}".format(vtune),
+             ".control", "set num_threads=1", "save v(va)", "ac dec 4 1e4 1e9", "write %s.raw" % name, ".endc", ".end"]
+    path = Path(corner.run_dir) / ("%s.sp" % name)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def measure_r1(corner, vtune, temps=CURVE_TEMPS):
+    """[(temp, R1)] of the filter alone at each temperature."""
+    names = ["filter_%s" % temp_tag(temp) for temp in temps]
+    decks = [_filter_deck(corner, temp, vtune, name) for temp, name in zip(temps, names)]
+    _run_decks(corner, ["filter_temps"] * len(decks), decks, names)
+    result = []
+    for temp, name in zip(temps, names):
+        plot = read_raw(Path(corner.run_dir) / ("%s.raw" % name))[0]
+        result.append((float(temp), fit_filter(np.real(plot["frequency"]), 1.0 / plot["v(va)"])[0]))
+    return result
 
 
 def _ac_deck(corner, band, tail, vtune):
@@ -629,30 +750,73 @@ def enable_profile(charges, steady_plus, steady_minus):
     return profile
 
 
-def measure_codes(corner, params, codes, vtune):
-    """kd (fC/ps) of further trim codes at the swing and vtune of the detector runs already made."""
-    codes = sorted(set(int(code) for code in codes))
-    if not codes:
-        return {}
-    runs = [("c%d%s" % (code, sign), code, value * SSPD_OFFSET_PS) for code in codes for sign, value in (("p", 1), ("m", -1))]
-    text = _spice_split(corner, "sspd_codes", runs,
-                        lambda part, deck_name: _sspd_deck(corner, params.kd_swing_v, part, None, vtune, name=deck_name))
-    charges = parse_figures(text)
-    result = {}
-    for code in codes:
-        pair = [charges.get("charge_c%d%s" % (code, sign)) for sign in "pm"]
-        if any(value is None or abs(value) > 1e20 for value in pair):
-            raise BenchError("detector charge at trim code %d not measured" % code)
-        result[code] = detector_gain(pair[0], pair[1], SSPD_OFFSET_PS)[0]
-    return result
+def temp_tag(temp):
+    return ("%g" % temp).replace("-", "m").replace(".", "p")
 
 
-def measure(corner, run_dir=None, tail=None, trim=None, tuning=None, detector=None):
+def curve_label(temp, code):
+    return "q%s_%d" % (temp_tag(temp), code)
+
+
+def measure_curves(corner, swing, whole, short, vtune, temps=CURVE_TEMPS, timing=None):
+    """Detector runs at each temperature: codes `whole` over CURVE_LAGS_PS, one transient each, and
+    codes `short` over CURVE_SHORT_LAGS_PS, in turn in one transient, at one swing and vtune.
+
+    Returns the entries (lag in ps as the detector runs give it, charge in fC) and the pulse
+    edges of the whole runs nearest the corner's temperature. Each deck holds one temperature.
+    """
+    whole = sorted(set(whole))
+    short = sorted(set(short) - set(whole))
+    temps = sorted(set(float(temp) for temp in temps))
+    if not (whole or short) or not temps:
+        return [], {}
+    parts = []
+    for temp in temps:
+        if whole:
+            parts.append((temp, [[(curve_label(temp, code), code, CURVE_LAGS_PS)] for code in whole]))
+        if short:
+            parts.append((temp, [[(curve_label(temp, code), code, CURVE_SHORT_LAGS_PS) for code in short]]))
+    names = ["curves_%d" % index for index in range(len(parts))]
+    decks = [_curve_deck(corner, swing, runs, timing, vtune, temp, name) for (temp, runs), name in zip(parts, names)]
+    values = parse_figures(_run_decks(corner, ["curves_%s" % temp_tag(temp) for temp, _ in parts], decks, names))
+    entries = []
+    for temp in temps:
+        for code in whole + short:
+            lags = CURVE_LAGS_PS if code in whole else CURVE_SHORT_LAGS_PS
+            label = curve_label(temp, code)
+            charges = [values.get("charge_%s_%d" % (label, index)) for index in range(len(lags))]
+            if any(value is None or not np.isfinite(value) or abs(value) > 1e20 for value in charges):
+                raise BenchError("detector run at code %d, %g C not measured" % (code, temp))
+            entries.append({"temp": temp, "code": code, "lag_ps": list(lags), "charge_fc": charges})
+    nearest = min(temps, key=lambda temp: abs(temp - corner.temp))
+    labels = [curve_label(nearest, code) for code in whole]
+    pulses = {"pulse_%s_%s" % (edge, label): values.get("pulse_%s_%s" % (edge, label))
+              for label in labels for edge in ("rise", "fall")}
+    return entries, pulses
+
+
+def shift_curves(entries, lag_ps):
+    """Entries with lag taken against `lag_ps` of the detector runs."""
+    return [dict(entry, lag_ps=[lag - lag_ps for lag in entry["lag_ps"]]) for entry in entries]
+
+
+def geometric_step(kd_codes):
+    """Trim step from a geometric fit of gain against code; the plan's step when one code is measured."""
+    codes = sorted(kd_codes)
+    if len(codes) < 2:
+        return TRIM_RATIO
+    slope = np.polyfit(codes, np.log([kd_codes[code] for code in codes]), 1)[0]
+    return float(np.exp(slope))
+
+
+def measure(corner, run_dir=None, tail=None, trim=None, tuning=None, detector=None, temps=CURVE_TEMPS, expected=None):
     """LoopParams at the corner from block simulations, and the figures that set them.
 
     `tail` and `trim` fix the codes the lock point takes. `tuning(band, tail, estimate)` may
     replace the Kvco runs and returns (vtunes, frequencies, swings) read in the locking band;
     `detector(lock_vtune)` may give the refclk ramp and clk2g timing of the detector runs.
+    The detector curves are run at `temps`, at codes 8 and the lock code and at the codes
+    `expected(params, tail)` returns.
     """
     if run_dir is not None:
         corner.run_dir = Path(run_dir)
@@ -718,30 +882,25 @@ def measure(corner, run_dir=None, tail=None, trim=None, tuning=None, detector=No
     band_f0 = [f + tail_shift for f in band_f0]
     kvco = [kvco_lock * (f / band_f0[lock_band]) ** 3 for f in band_f0]
 
-    # detector gain at the lock swing and vtune: code 8, the lock code and code 15
-    probe = LoopParams(band_f0=band_f0, kvco=kvco, kvco_shape=shape, swing_v=swings, swing_shape=swing_shape)
+    # detector curves at the lock swing and vtune, every temperature, code 8, the lock code and
+    # the codes the caller expects the lock cases to visit
+    probe = LoopParams(band_f0=band_f0, kvco=kvco, kvco_shape=shape, swing_v=swings, swing_shape=swing_shape,
+                       temp=corner.temp)
     lock_vtune = min(max(probe.vtune_for(lock_band, 4e9), 0.5), 1.3)
     swing = probe.swing_at(tail, None, lock_vtune)
     lock_code = lock_point(probe, tail=tail).trim if trim is None else trim
     timing = detector(lock_vtune) if detector is not None else None
-    codes = sorted({8, lock_code, 15})
-    runs = [("c%dp" % code, code, SSPD_OFFSET_PS) for code in codes]
-    runs += [("c%dm" % code, code, -SSPD_OFFSET_PS) for code in codes]
-    text = _spice_split(corner, "sspd", runs,
-                        lambda part, deck_name: _sspd_deck(corner, swing, part, timing, lock_vtune, name=deck_name))
-    charges = parse_figures(text)
-    for label, _, _ in runs:
-        value = charges.get("charge_%s" % label)
-        if value is None or abs(value) > 1e20:
-            raise BenchError("detector charge %s not measured" % label)
-    kd_codes, offsets = {}, {}
-    for code in codes:
-        kd_codes[code], offsets[code] = detector_gain(charges["charge_c%dp" % code], charges["charge_c%dm" % code],
-                                                      SSPD_OFFSET_PS)
+    short = {8} | set(expected(probe, tail) if expected is not None else ())
+    entries, pulse_charges = measure_curves(corner, swing, {lock_code}, short, lock_vtune, temps, timing)
+    lock_offset = DetectorCurve(entries, TRIM_RATIO, probe.f_target).zero(lock_code, corner.temp)
+    entries = shift_curves(entries, lock_offset)
+    curve = DetectorCurve(entries, TRIM_RATIO, probe.f_target)
+    kd_codes = {code: curve.slope(code, corner.temp) for code in curve.codes}
+    trim_ratio = geometric_step(kd_codes)
     kd = kd_codes[8]
-    lock_offset = offsets[lock_code]
-    pulse_delay, pulse_width = pulse_timing(charges, [label for label, _, _ in runs], SAMPLE_EDGE)
-    trim_ratio = (kd_codes[15] / kd) ** (1.0 / 7)
+    labels = [label for label in pulse_charges if label.startswith("pulse_rise_")]
+    pulse_delay, pulse_width = pulse_timing(pulse_charges, [label[len("pulse_rise_"):] for label in labels],
+                                            curve_edges(1)[0])
 
     # first cycles after ss_en rises, at the lock code and about its zero-charge phase, with the
     # filter's ac run and the helper pump's run side by side, as neither needs the other runs
@@ -781,15 +940,18 @@ def measure(corner, run_dir=None, tail=None, trim=None, tuning=None, detector=No
     c_load, load_r, load_c = fit_load(frequency[span], (y_all - y_alone)[span])
     c2 = c2_alone + c_load
 
+    # R1 over temperature, for the lock cases of the ramp
+    r1_temps = measure_r1(corner, lock_vtune, temps) if len(temps) > 1 else []
+
     # helper pump, dead zone and flag thresholds
     helper_values = parse_figures(helper_text)
     helper = helper_figures(helper_values)
 
     params = LoopParams(
         band_f0=band_f0, kvco=kvco, kvco_shape=shape, swing_v=swings, swing_shape=swing_shape,
-        kd_fc_per_ps=kd, kd_swing_v=swing, kd_codes={code: kd_codes[code] for code in codes}, kd_enable=kd_enable,
+        kd_fc_per_ps=kd, kd_swing_v=swing, kd_codes=kd_codes, kd_enable=kd_enable, detector_curve=entries,
         trim_ratio=trim_ratio, lock_offset_ps=lock_offset, pulse_delay_s=pulse_delay, pulse_s=pulse_width,
-        r1=r1, c1=c1, c2=c2, load_r=load_r, load_c=load_c, temp=corner.temp, vdd=vdd, corner=corner.name,
+        r1=r1, c1=c1, c2=c2, load_r=load_r, load_c=load_c, r1_temps=r1_temps, temp=corner.temp, vdd=vdd, corner=corner.name,
         helper_icp=helper["helper_icp"], dead_zone_s=helper["dead_zone_s"],
         fired_margin_s=helper["fired_margin_s"], slip_s=helper["slip_s"],
         divider_delay_s=PLAN_DIVIDER_DELAY_S).check()
@@ -805,12 +967,13 @@ def measure(corner, run_dir=None, tail=None, trim=None, tuning=None, detector=No
         "kd_fc_per_ps": kd,
         "kd_lock_code": lock_code,
         "kd_lock_code_fc_per_ps": kd_codes[lock_code],
-        "kd_code15_fc_per_ps": kd_codes[15],
+        "curve_codes_first": len(kd_codes),
         "trim_ratio": trim_ratio,
         "lock_offset_ps": lock_offset,
         "pulse_delay_ps": pulse_delay * 1e12,
         "pulse_width_ps": pulse_width * 1e12,
         "r1_kohm": r1 / 1e3,
+        **{"r1_t%s_kohm" % temp_tag(temp): value / 1e3 for temp, value in r1_temps},
         "c1_pf": c1 * 1e12,
         "load_vtune_v": lock_vtune,
         "c2_filter_pf": c2_alone * 1e12,
@@ -829,6 +992,23 @@ def measure(corner, run_dir=None, tail=None, trim=None, tuning=None, detector=No
         "helper_fired_margin_ps": helper["fired_margin_s"] * 1e12,
         "helper_slip_ps": helper["slip_s"] * 1e12,
     })
+    figures.update(curve_figures(params))
     for name, minutes in RUN_CPU_MIN.items():
         figures["cpu_%s_min" % name] = minutes
     return params, figures
+
+
+def curve_figures(params):
+    """Slope at the zero, the zero and the compression at 20 ps of each measured curve."""
+    curve = params.detector()
+    figures = {}
+    for temp in curve.temps:
+        tag = temp_tag(temp)
+        for code in curve.codes:
+            figures["kd_code%d_t%s_fc_per_ps" % (code, tag)] = curve.slope(code, temp)
+        for code in curve.whole_codes:
+            zero = curve.zero(code, temp)
+            secant = (curve.charge(code, temp, zero + 20) - curve.charge(code, temp, zero - 20)) / 40
+            figures["zero_code%d_t%s_ps" % (code, tag)] = zero
+            figures["compression20_code%d_t%s" % (code, tag)] = secant / curve.slope(code, temp)
+    return figures

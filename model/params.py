@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.detector import DetectorCurve, temperature_weights
+
 BANDS = 8
 TAILS = 8
 AMP_CODES = 16
@@ -38,6 +40,7 @@ class LoopParams:
     kd_swing_v: float = 0.36
     kd_codes: dict = field(default_factory=dict)      # measured fC/ps by trim code at kd_swing_v
     kd_enable: list = field(default_factory=list)     # (gain, extra fC) of each cycle after ss_en rises
+    detector_curve: list = field(default_factory=list)  # {temp, code, lag_ps, charge_fc} at kd_swing_v, lag from the lock point
     trim_ratio: float = 1.08
     pulse_s: float = 1e-9
     pulse_delay_s: float = 1.5e-9                     # after the sample, set by the detector runs
@@ -66,12 +69,16 @@ class LoopParams:
     amp_threshold_per_k: float = 0.10 / 165           # trips rise about 10% from -40 to 125 C (ampdet bench, tt)
 
     # loop filter and pump over temperature, plan values
-    r1_per_k: float = 0.18 / 165                      # R1 x0.92 at -40 C to x1.10 at 125 C; kd.R1 held by the bias
+    r1_per_k: float = 0.18 / 165                      # R1 x0.92 at -40 C to x1.10 at 125 C (plan)
+    r1_temps: list = field(default_factory=list)      # (temp, R1) of the filter alone; replaces r1_per_k
 
     # operating point
     temp: float = 27.0
     vdd: float = 1.8
     corner: str = "typical"
+
+    def __post_init__(self):
+        self._detector = None
 
     @property
     def f_target(self):
@@ -133,6 +140,13 @@ class LoopParams:
                 problems.append("kd_enable needs finite (gain, charge) pairs")
             if len(self.swing_shape) < 1 or any(not k > 0 for _, k in self.swing_shape):
                 problems.append("swing_shape must be positive")
+            if any(len(entry) != 2 or not (math.isfinite(entry[0]) and entry[1] > 0) for entry in self.r1_temps):
+                problems.append("r1_temps needs (temperature, positive R1) pairs")
+            if self.detector_curve:
+                try:
+                    self.detector()
+                except (KeyError, TypeError, ValueError) as error:
+                    problems.append("detector_curve: %s" % error)
         if problems:
             raise ValueError("; ".join(problems))
         return self
@@ -188,13 +202,40 @@ class LoopParams:
         return [level * scale for level in self.amp_thresholds_v]
 
     def r1_at(self, temp=None):
-        return self.r1 if temp is None else self.r1 * (1.0 + self.r1_per_k * (temp - self.temp))
+        """R1 at a temperature: its measured ratio to the corner's temperature where there is one, else the plan's."""
+        if temp is None:
+            return self.r1
+        if not self.r1_temps:
+            return self.r1 * (1.0 + self.r1_per_k * (temp - self.temp))
+        temps = [t for t, _ in sorted(self.r1_temps)]
+        values = [r for _, r in sorted(self.r1_temps)]
+        at = np.dot(temperature_weights(temps, temp), values)
+        return self.r1 * at / np.dot(temperature_weights(temps, self.temp), values)
 
-    def kd_at(self, trim, swing):
-        """Detector charge per second of tank timing error (C/s), measured codes first."""
+    # DETECTOR LOOK-UPS
+
+    def detector(self):
+        """The measured charge curve, or None where the detector is a line of kd_codes."""
+        if self._detector is None and self.detector_curve:
+            self._detector = DetectorCurve(self.detector_curve, self.trim_ratio, self.f_target)
+        return self._detector
+
+    def kd_at(self, trim, swing, temp=None):
+        """Detector charge per second of tank lag at the lock point (C/s), from the curve where there is one."""
+        curve = self.detector()
+        if curve is not None:
+            return curve.slope(trim, self.temp if temp is None else temp) * 1e-3 * swing / self.kd_swing_v
         if trim in self.kd_codes:
             return self.kd_codes[trim] * 1e-3 * swing / self.kd_swing_v
         return self.kd_fc_per_ps * 1e-3 * self.trim_ratio ** (trim - 8) * swing / self.kd_swing_v
+
+    def charge_at(self, trim, swing, lag_s, temp=None):
+        """Pump charge (C) for a tank lag against the lock point: the curve, or kd times the sampled sine."""
+        curve = self.detector()
+        if curve is None:
+            return self.kd_at(trim, swing) * math.sin(2 * math.pi * self.f_target * lag_s) / (2 * math.pi * self.f_target)
+        temp = self.temp if temp is None else temp
+        return curve.charge(trim, temp, lag_s * 1e12) * 1e-15 * swing / self.kd_swing_v
 
     def lock_band(self):
         return int(np.argmin([abs(f - self.f_target) for f in self.band_f0]))
@@ -224,9 +265,13 @@ def load_params(path):
         raise ValueError("%s: unknown %s, missing %s" % (path, sorted(unknown), sorted(missing)))
     try:
         data["kd_codes"] = {int(code): float(value) for code, value in data["kd_codes"].items()}
-        for name in ("kvco_shape", "swing_shape", "kd_enable"):
+        for name in ("kvco_shape", "swing_shape", "kd_enable", "r1_temps"):
             data[name] = [tuple(float(x) for x in entry) for entry in data[name]]
-    except (AttributeError, TypeError, ValueError) as error:
+        data["detector_curve"] = [{"temp": float(entry["temp"]), "code": int(entry["code"]),
+                                   "lag_ps": [float(x) for x in entry["lag_ps"]],
+                                   "charge_fc": [float(x) for x in entry["charge_fc"]]}
+                                  for entry in data["detector_curve"]]
+    except (AttributeError, KeyError, TypeError, ValueError) as error:
         raise ValueError("%s: garbled entry (%s)" % (path, error))
     return LoopParams(**data).check()
 

@@ -178,7 +178,7 @@ class Plant:
         charge = 0.0
         if c["ss_en"] and self.running:
             fraction = self.theta - round(self.theta) + (self.reference_delay_s - p.lock_offset_ps * 1e-12) * p.f_target
-            charge = -p.kd_at(c["trim"], swing) * math.sin(2 * math.pi * fraction) / (2 * math.pi * p.f_target)
+            charge = p.charge_at(c["trim"], swing, -fraction / p.f_target, self.temp)
 
             # The pump's bias starts with ss_en, so the first pulses differ from the settled ones
             if self.ss_cycles < len(p.kd_enable):

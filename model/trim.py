@@ -83,4 +83,4 @@ def lock_point(params, band=None, tail=None, trim=None, count_error=None, temp=N
         trim = trim_code(amp_code, band, count_error)
     return LockPoint(band=band, tail=tail, trim=trim, amp_code=amp_code, count_error=count_error,
                      vtune=vtune, swing=swing, kvco=params.kvco_at(band, vtune),
-                     kd=params.kd_at(trim, swing))
+                     kd=params.kd_at(trim, swing, temp))

@@ -2,9 +2,11 @@ import json
 import math
 from pathlib import Path
 
+import numpy as np
+
 from model import linear, sequencer
 from model.plant import Plant
-from model.trim import LockPoint, amp_reading, trim_code
+from model.trim import LockPoint, amp_reading, lock_point, trim_code
 
 TEMP_RANGE = (-40.0, 125.0)
 RAMP_CYCLES_PER_K = 300             # about 25 watch windows over 165 K
@@ -26,8 +28,25 @@ def settled_case(params, status, plant, source):
             "count_error": int(status.count_error), "vtune": float(plant.vtune)}
 
 
+def expected_codes(params, tail):
+    """Trim codes that the in-lock reread steps to over the temperature range, in the locking band."""
+    band = params.lock_band()
+    point = lock_point(params, band=band, tail=tail)
+    codes = set()
+    for temp in np.linspace(TEMP_RANGE[0], TEMP_RANGE[1], 34):
+        drift = 1.0 + params.f_temp_ppm_per_k * 1e-6 * (temp - params.temp)
+        vtune = min(max(params.vtune_for(band, params.f_target / drift), params.vtune_min), params.vtune_max)
+        swing = params.swing_at(tail, temp, vtune)
+        codes.add(trim_code(amp_reading(params.thresholds_at(temp), swing), band, point.count_error))
+    return codes
+
+
 def loop_at(params, case, gain_scale=1.0):
-    """Parameters and lock point of one case, with R1 at the case's temperature and kd.R1 held."""
+    """Parameters and lock point of one case at the case's temperature.
+
+    The detector's slope is the curve's at the case's code and temperature. Where the curve has
+    one temperature alone, kd.R1 is held, as the constant-gm bias is designed to hold it.
+    """
     missing = [key for key in CASE_KEYS if key not in case]
     if missing:
         raise ValueError("lock case lacks %s" % ", ".join(missing))
@@ -37,7 +56,10 @@ def loop_at(params, case, gain_scale=1.0):
     r1 = params.r1_at(temp)
     swing = params.swing_at(case["tail"], temp, case["vtune"])
     drift = 1.0 + params.f_temp_ppm_per_k * 1e-6 * (temp - params.temp)
-    kd = params.kd_at(case["trim"], swing) * params.r1 / r1 * gain_scale
+    kd = params.kd_at(case["trim"], swing, temp) * gain_scale
+    curve = params.detector()
+    if curve is None or not curve.spans_temperature:
+        kd *= params.r1 / r1
     point = LockPoint(band=case["band"], tail=case["tail"], trim=case["trim"], amp_code=case["amp_code"],
                       count_error=case["count_error"], vtune=case["vtune"], swing=swing,
                       kvco=params.kvco_at(case["band"], case["vtune"]) * drift, kd=kd)

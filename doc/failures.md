@@ -212,3 +212,13 @@ The gate bias now recovers through the 10 kOhm gate resistors with 15 to 17 ns (
 - The oscillator bench gave its `save` line once, before the first `reset`, and a `reset` clears the save list, so every raw file held all 1384 vectors of the deck (511 MB a job at tt) where 50 were meant. The stress is now reduced in ngspice, the `save` line follows each `reset`, and only outp and outn are written (1.1 MB a job, same figures).
 - The `sspd_hold` zero was read against the ideal refclk source, as the tank crossing less the edge. Read at the refclk pin in the other sign (the refclk 50% rise less the tank's falling crossing), it is -0.84 / +4.48 ps at tt, -1.06 / +4.81 ps at ss and +0.01 / +4.62 ps at ff (-40 / 125 C), so 125 C still misses ±1.5 ps by about 3 ps.
 - With the reference buffer's own edges at the pins (taken from an `offset` run at tt and 125 C, 123 ps 10 to 90% against the deck's 45 ps), the `sspd_hold` zero moves from +4.48 to +14.56 ps. Most of the gap to the `offset` bench's +14.0 ps is therefore the edge rate at the switches, and 0.55 ps is the pump's own zero-charge offset.
+
+## Model over temperature
+
+- A detector curve taken in one transient with the tank 5 MHz below 4 GHz, so that its lag grew by 10 ps a reference cycle and every cycle was read, agreed with single-phase runs within 0.13 fC at ss and 125 °C. At ss and −40 °C it read −6.40 / −1.24 / +3.28 fC at −10 / 0 / +10 ps where single-phase runs give −7.86 / −1.73 / +4.03 fC, about 20% low in slope, because the slow and cold pump carries part of one cycle's charge into the next. The curve runs now step the phase, hold each lag for two cycles and read the second, which agrees within 0.1 fC.
+- A fifth-degree polynomial through the curve missed the ss −40 °C points by 0.8 fC, because that pump saturates near ±10 fC within 20 ps and the fit cannot follow the knee. The curve is now a cubic spline through its points.
+- Every code over ±40 ps at three temperatures cost about 40 s of CPU a curve at ss (7 lags held two cycles each), 12 curves and 7.7 CPU-minutes for the four expected and two further codes of the first run. Only the lock code now runs the whole span; the other codes run two lags each, one after the other in a single transient, and take the lock code's curve scaled. A code that follows another in the same transient reads its slope within 1.2% of a run of its own.
+- A larger time step does not buy speed safely: at tt a curve run read a slope 5% higher with a 10 ps maximum step than with 5 ps, so the curve runs keep the detector runs' 5 ps.
+- The first prediction of the codes the ramp visits took the swing detector's temperature term about 27 °C instead of the corner's, so at ss it gave codes 7 to 10 where the ramps went to 5 to 8, and two codes had to be run again. The prediction now works at the corner's temperature, and no code was run again at tt, ss or ff.
+- With the measured curves but the plan's R1 term (×0.92 at −40 °C to ×1.10 at 125 °C), the worst bandwidth read 2.28 MHz at ss and 6.34 MHz at ff (runs `final_ss` and `final_ff`). The filter alone moves only ×0.975 to ×1.054 about 27 °C at tt, so R1 is now measured at the three temperatures as well (about 0.01 CPU-minutes), which gives 2.53 and 5.92 MHz.
+- The swing detector's trips at three temperatures were not put into the bench: codes 0, 7 and 15 by a nine-step bisection cost 90 s of CPU at ss and 125 °C alone (0.285, 0.366 and 0.456 V), about 4.5 minutes for the three temperatures. The model keeps the plan's 10% rise from −40 to 125 °C.
