@@ -72,8 +72,8 @@ HOLD_LEVEL = 0.4
 # The reference buffer drives the sampler switches through their gate resistors and the pulser's
 # input gate. The load copy's switch channels sit at the hold level.
 CLOCK_LOAD = """.subckt sspd_clock_load clk clkb hold vdd vss
-xrgate clkb track vss sky130_fd_pr__res_high_po w=12.5 l=1.4
-xrgate_dummy clk track_dummy vss sky130_fd_pr__res_high_po w=12.5 l=1.4
+xrgate clkb track vss sky130_fd_pr__res_high_po w=12.5 l=0.95
+xrgate_dummy clk track_dummy vss sky130_fd_pr__res_high_po w=12.5 l=0.95
 cw_track track vss 6f
 cw_track_dummy track_dummy vss 6f
 xmsp hold track hold vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
@@ -96,8 +96,8 @@ xmgate_p gate clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 # the two points of least charge if it lies within REACH of one of them. The typical zero, the
 # drift table below and, at 125 C, the zero at the corner's own temperature only set how many
 # runs a sample takes.
-TYPICAL_ZERO = {"tt": 7.4e-12, "ss": 15e-12, "ff": 5.7e-12}
-HOT_ZERO = {"tt": 13.5e-12, "ss": 15e-12, "ff": 16.6e-12}
+TYPICAL_ZERO = {"tt": -0.2e-12, "ss": 2.3e-12, "ff": 0.2e-12}
+HOT_ZERO = {"tt": 1.4e-12, "ss": 2.3e-12, "ff": 0.1e-12}
 # refclk's edge in each cycle of a run against the buffer alone, because the coupling node
 # still moves by some mV from the value that the buffer alone settles to. The node starts at
 # the level of an unshifted reference, so an edge moves about 1.5 times its cycle's shift, and
@@ -116,9 +116,16 @@ LINEAR_RANGE = 40e-12      # the sampled sine turns over at 62.5 ps
 RUNS = 3                   # a temperature
 
 
-def temperatures(corner):
-    """The corner's own temperature and 125 C, once each."""
-    return [corner.temp] if corner.temp == HOT else [corner.temp, HOT]
+def nominal_run():
+    """True where signoff hands no seed, so the devices are nominal."""
+    return not os.environ.get("SIGNOFF_SEED", "").strip()
+
+
+def temperatures(corner, nominal=False):
+    """The corner's own temperature and 125 C, once each, or the own one alone for nominal devices."""
+    if nominal or corner.temp == HOT:
+        return [corner.temp]
+    return [corner.temp, HOT]
 
 
 def case_names(temp, state, corner):
@@ -537,9 +544,10 @@ def main():
             print("%s: %s" % (folder, ", ".join("%s = %.4g" % item for item in figures.items())))
         return
     corner = corner_from_env()
+    nominal = nominal_run()
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     results, drives, aims = {}, {}, None
-    for temp in temperatures(corner):
+    for temp in temperatures(corner, nominal):
         found, drive = temperature_cases(corner, temp, "t%d" % round(temp + 273), aims)
         aims = hot_start(corner.name, found)
         for state, result in found.items():
@@ -550,7 +558,9 @@ def main():
 
     errors = {name: result[0] * 1e12 for name, result in results.items()}
     worst, value = worst_case(errors)
-    figures = {"phase_error_ps": value}
+    # A nominal run is judged at its own temperature alone, so its figure takes another name than
+    # the sampled static phase error.
+    figures = {"nominal_zero_ps" if nominal else "phase_error_ps": value}
     for name, (zero, slope, swing, count) in sorted(results.items()):
         figures["phase_error_%s_ps" % name] = zero * 1e12
         figures["gain_%s_fc_per_ps" % name] = slope * 1e3
@@ -559,6 +569,7 @@ def main():
     for label, drive in sorted(drives.items()):
         figures["drive_%s" % label] = drive
     figures.update({
+        "nominal": int(nominal),
         "worst_is_hot": int(worst.startswith("hot")),
         "worst_state": int(worst[-1]),
         "temp_own_c": corner.temp,

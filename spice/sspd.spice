@@ -1,20 +1,23 @@
 .subckt sspd vcop vcon refclk refclkb clk2g ss_en t0 t1 t2 t3 vtune vdd vss
 * COMMON-MODE REFERENCE
 * vcm sits one switch threshold below vmid, which takes the threshold's corner spread out of the
-* point on the clock edge where the switches turn off.
-xrmid_top vdd vmid vss sky130_fd_pr__res_high_po w=0.35 l=30 $ vmid at half the supply, 60 kOhm in all
+* point on the clock edge where the switches turn off. The follower runs at about 57 uA/um, where
+* its Vgs hardly moves with temperature, so vcm does not follow the threshold's fall when hot. The
+* switches then let go later on the edge when hot, against the hold nodes' growing lag.
+xrmid_top vdd vmid vss sky130_fd_pr__res_high_po w=0.35 l=13.2 $ vmid at 0.69 of the supply, 45 kOhm in all
 xrmid_bot vmid vss vss sky130_fd_pr__res_high_po w=0.35 l=30
 xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmcm vdd vmid vcm vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=4 ad=10.88 as=10.88 pd=76.45 ps=76.45 $ replica of the switches' threshold
+xmcm vdd vmid vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ replica of the switches' threshold, narrow for its small temperature drift
 xmcm_sink vcm ng vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=2 ad=7.83 as=7.83 pd=55.16 ps=55.16 $ 48 uA, so vcm also falls back within about 10 ns
 xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ holds vcm against the sampler kick
 
 * SAMPLING CLOCKS
-* The switches take the reference directly, through a short poly resistor whose delay sets the
-* sample a few ps after the refclk edge, to match the hold nodes' lag. Each sampler's compensation
-* devices take the other clock, so their charge cancels the switch's own.
-xrgate refclkb track vss sky130_fd_pr__res_high_po w=12.5 l=1.4 $ about 70 Ohm, a few ps of delay into the switch gates
-xrgate_dummy refclk track_dummy vss sky130_fd_pr__res_high_po w=12.5 l=1.4
+* The switches take the reference buffer's drivers directly, through a short poly resistor whose
+* delay with the gates centres the zero on the refclk edge, and whose rise when hot offsets part of
+* the hold nodes' lag. Each sampler's compensation devices take the other clock, so their charge
+* cancels the switch's own.
+xrgate refclkb track vss sky130_fd_pr__res_high_po w=12.5 l=0.95 $ about 58 Ohm
+xrgate_dummy refclk track_dummy vss sky130_fd_pr__res_high_po w=12.5 l=0.95
 cw_track track vss 6f $ estimated wiring
 cw_track_dummy track_dummy vss 6f $ estimated wiring
 
@@ -47,10 +50,10 @@ cw_acn_dummy acn_dummy vss 5f $ estimated wiring
 cw_holdn_dummy holdn_dummy vss 5f $ estimated wiring
 xmtail_dummy tailsw_dummy pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45 $ the dummy hold nodes carry the same pair and tail, so both samplers load the tank alike
 xmtail_en_dummy tail_dummy ss_enb tailsw_dummy vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmpp_dummy dp_dummy holdp_dummy tail_dummy tail_dummy sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-xmpn_dummy dn_dummy holdn_dummy tail_dummy tail_dummy sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-xmdp_dummy dp_dummy dp_dummy vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdn_dummy dn_dummy dn_dummy vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpp_dummy dp_dummy holdp_dummy tail_dummy tail_dummy sky130_fd_pr__pfet_01v8_lvt w=10 l=1.7 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
+xmpn_dummy dn_dummy holdn_dummy tail_dummy tail_dummy sky130_fd_pr__pfet_01v8_lvt w=10 l=1.7 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
+xmdp_dummy dp_dummy dp_dummy vss vss sky130_fd_pr__nfet_01v8_lvt w=10.92 l=0.5 nf=6 ad=1.847 as=1.847 pd=14.77 ps=14.77 $ the 26 diode units of the main side in one device
+xmdn_dummy dn_dummy dn_dummy vss vss sky130_fd_pr__nfet_01v8_lvt w=10.92 l=0.5 nf=6 ad=1.847 as=1.847 pd=14.77 ps=14.77
 
 * PULSER CLOCK
 xinv_ck1n ckb clk2g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -170,68 +173,174 @@ xmsu3 pg su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=
 * INPUT PAIR
 xmtail tailsw pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45 $ 2.5 times mb1, 24 uA a branch
 xmtail_en tail ss_enb tailsw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pump current off with ss_en low
-xmpp dp holdp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45 $ same current density as mb1, so gm tracks 1/R; well on the tail removes body effect
-xmpn dn holdn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+xmpp dp holdp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1.7 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87 $ a third of the first cut's W/L, so gm holds over the +-90 mV held at +-10 ps, and its area keeps the hold-node transfer
+xmpn dn holdn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1.7 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
 
 * FIRST MIRROR, HOLDP SIDE
-xm1p_in dp dp vss vss sky130_fd_pr__nfet_01v8 w=2.941 l=0.5 ad=0.8529 as=0.8529 pd=6.462 ps=6.462 $ diode with t2 off, the first mirror is the only one on this side
-xm1p_in2 dp g1p_2 vss vss sky130_fd_pr__nfet_01v8 w=1.059 l=0.5 ad=0.3071 as=0.3071 pd=2.698 ps=2.698 $ t2 switches it off for a gain of 1.36
-xm1p_s2a g1p_2 t2b dp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Every device is one repeated unit, because the kit scales each device's corner shift of Vt by its
+* own W and L. The ratios are then counts at every corner.
+xm1p_d1 dpc dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode with t2 high, 19 units
+xm1p_d2 dpc dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_d3 dpc dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_d4 dpc dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_d5 dpc dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_d6 dpc dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_d7 dpc dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_d8 dpc dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_d9 dpc dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_d10 dpc dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_d11 dpc dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_d12 dpc dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_d13 dpc dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_d14 dpc dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_d15 dpc dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_d16 dpc dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_d17 dpc dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_d18 dpc dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_d19 dpc dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_d2_1 dpc g1p_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t2 low adds 7 units to the diode, 26/19 = 1.368
+xm1p_d2_2 dpc g1p_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_d2_3 dpc g1p_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_d2_4 dpc g1p_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_d2_5 dpc g1p_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_d2_6 dpc g1p_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_d2_7 dpc g1p_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_o1 psnk dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ base output, 24 units at code 8 against the 26-unit diode
+xm1p_o2 psnk dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_o3 psnk dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_o4 psnk dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_o5 psnk dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_o6 psnk dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_o7 psnk dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_o8 psnk dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_o9 psnk dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_o10 psnk dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_o11 psnk dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_o12 psnk dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_o13 psnk dp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_t0_1 psnk g1p_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t0 adds 1/13
+xm1p_t1_1 psnk g1p_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t1 adds 2/13
+xm1p_t1_2 psnk g1p_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_t3_1 psnk g1p_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t3 adds 11/13, so code 8 is 24 units
+xm1p_t3_2 psnk g1p_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_t3_3 psnk g1p_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_t3_4 psnk g1p_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_t3_5 psnk g1p_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_t3_6 psnk g1p_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_t3_7 psnk g1p_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_t3_8 psnk g1p_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_t3_9 psnk g1p_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_t3_10 psnk g1p_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_t3_11 psnk g1p_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_t03_1 psnk g1p_03 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t0 with t3 adds 1/11 of the t3 bank
+xm1p_t13_1 psnk g1p_13 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t1 with t3 adds 2/11 of the t3 bank
+xm1p_t13_2 psnk g1p_13 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_s2a g1p_2 t2b dp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm1p_s2b g1p_2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm1p_out psnk dp vss vss sky130_fd_pr__nfet_01v8 w=1.49 l=0.5 ad=0.4321 as=0.4321 pd=3.56 ps=3.56 $ base ratio at code 8 with out3, sets the detector gain
-xm1p_out3 psnk g1p_3 vss vss sky130_fd_pr__nfet_01v8 w=1.268 l=0.5 ad=0.3677 as=0.3677 pd=3.116 ps=3.116 $ t3 adds 0.851 of the base, a gain of 1.851
-xm1p_s3a g1p_3 t3 dp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_s3a g1p_3 t3 dp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm1p_s3b g1p_3 t3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm1p_out0 psnk g1p_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.762 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t0 adds 8%, longer where the width would fall under 0.42
-xm1p_s0a g1p_0 t0 dp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_s0a g1p_0 t0 dp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm1p_s0b g1p_0 t0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm1p_out1 psnk g1p_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.849 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t1 adds 16.6%
-xm1p_s1a g1p_1 t1 dp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_s1a g1p_1 t1 dp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm1p_s1b g1p_1 t1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm1p_out03 psnk g1p_03 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.073 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t0 with t3 adds 8% of out3, so the steps multiply
-xm1p_s03a g1p_03 t0 g1p_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_s03a g1p_03 t0 g1p_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm1p_s03b g1p_03 t0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm1p_out13 psnk g1p_13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.9996 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t1 with t3 adds 16.6% of out3
-xm1p_s13a g1p_13 t1 g1p_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p_s13a g1p_13 t1 g1p_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm1p_s13b g1p_13 t1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * FIRST MIRROR, HOLDN SIDE
-xm1n_in dn dn vss vss sky130_fd_pr__nfet_01v8 w=2.941 l=0.5 ad=0.8529 as=0.8529 pd=6.462 ps=6.462
-xm1n_in2 dn g1n_2 vss vss sky130_fd_pr__nfet_01v8 w=1.059 l=0.5 ad=0.3071 as=0.3071 pd=2.698 ps=2.698
-xm1n_s2a g1n_2 t2b dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d1 dnc dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d2 dnc dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d3 dnc dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d4 dnc dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d5 dnc dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d6 dnc dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d7 dnc dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d8 dnc dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d9 dnc dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d10 dnc dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d11 dnc dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d12 dnc dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d13 dnc dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d14 dnc dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d15 dnc dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d16 dnc dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d17 dnc dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d18 dnc dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d19 dnc dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d2_1 dnc g1n_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d2_2 dnc g1n_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d2_3 dnc g1n_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d2_4 dnc g1n_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d2_5 dnc g1n_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d2_6 dnc g1n_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_d2_7 dnc g1n_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_o1 nsnk dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_o2 nsnk dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_o3 nsnk dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_o4 nsnk dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_o5 nsnk dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_o6 nsnk dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_o7 nsnk dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_o8 nsnk dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_o9 nsnk dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_o10 nsnk dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_o11 nsnk dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_o12 nsnk dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_o13 nsnk dn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_t0_1 nsnk g1n_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_t1_1 nsnk g1n_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_t1_2 nsnk g1n_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_t3_1 nsnk g1n_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_t3_2 nsnk g1n_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_t3_3 nsnk g1n_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_t3_4 nsnk g1n_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_t3_5 nsnk g1n_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_t3_6 nsnk g1n_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_t3_7 nsnk g1n_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_t3_8 nsnk g1n_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_t3_9 nsnk g1n_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_t3_10 nsnk g1n_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_t3_11 nsnk g1n_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_t03_1 nsnk g1n_03 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_t13_1 nsnk g1n_13 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_t13_2 nsnk g1n_13 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_s2a g1n_2 t2b dn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm1n_s2b g1n_2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm1n_out nsnk dn vss vss sky130_fd_pr__nfet_01v8 w=1.49 l=0.5 ad=0.4321 as=0.4321 pd=3.56 ps=3.56
-xm1n_out3 nsnk g1n_3 vss vss sky130_fd_pr__nfet_01v8 w=1.268 l=0.5 ad=0.3677 as=0.3677 pd=3.116 ps=3.116
-xm1n_s3a g1n_3 t3 dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_s3a g1n_3 t3 dn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm1n_s3b g1n_3 t3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm1n_out0 nsnk g1n_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.762 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm1n_s0a g1n_0 t0 dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_s0a g1n_0 t0 dn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm1n_s0b g1n_0 t0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm1n_out1 nsnk g1n_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.849 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm1n_s1a g1n_1 t1 dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_s1a g1n_1 t1 dn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm1n_s1b g1n_1 t1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm1n_out03 nsnk g1n_03 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.073 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm1n_s03a g1n_03 t0 g1n_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_s03a g1n_03 t0 g1n_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm1n_s03b g1n_03 t0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm1n_out13 nsnk g1n_13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.9996 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm1n_s13a g1n_13 t1 g1n_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n_s13a g1n_13 t1 g1n_3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm1n_s13b g1n_13 t1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CASCODE BIAS
 xmcb_nsrc vcn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcb_n vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode, leaves about 0.6 V across the NMOS mirror outputs
+xmcb_n vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode, leaves 0.2 to 0.4 V across the NMOS mirror units
 xmcb_psnk vcp ng vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmcb_p vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode, wide-swing bias of the source mirror
+xmcb_p vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode, holds the source mirror about 0.2 V into saturation
+* Both cascode gates swing with their sources through the gate capacitance, and their weak diodes
+* took several ns to recover at ss and -40 C. The MIMs hold them.
+xccn_bias vcn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xccp_bias vcp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * CASCODES AND SOURCE MIRROR
 * The holdp side sinks from the output through its own mirror alone. The holdn side sources
 * into it through a wide-swing PMOS mirror, so a positive sample sources current into vtune.
-xmcas_p out vcn psnk vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as mcas_n, so both mirror outputs see the same drain voltage
-xmcas_n pd vcn nsnk vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The diode units sit under a cascode of the same bias and density as the outputs', so units on
+* both sides see the same drain voltage and the ratio is their count at every corner.
+xmcas_pin dp vcn dpc vss sky130_fd_pr__nfet_01v8 w=11.6 l=0.5 ad=3.364 as=3.364 pd=23.78 ps=23.78 $ 26 units' current at the density of mcas_p at code 8
+xmcas_nin dn vcn dnc vss sky130_fd_pr__nfet_01v8 w=11.6 l=0.5 ad=3.364 as=3.364 pd=23.78 ps=23.78
+xmcas_p out vcn psnk vss sky130_fd_pr__nfet_01v8 w=10.7 l=0.5 ad=3.103 as=3.103 pd=21.98 ps=21.98 $ same as mcas_n, so both mirror outputs see the same drain voltage
+xmcas_n pd vcn nsnk vss sky130_fd_pr__nfet_01v8 w=10.7 l=0.5 ad=3.103 as=3.103 pd=21.98 ps=21.98
 xm3_in p3m pd vdd vdd sky130_fd_pr__pfet_01v8 w=10.3 l=0.3 ad=2.987 as=2.987 pd=21.18 ps=21.18 $ wide, so the stack leaves vtune room up to 1.3 V at 1.71 V
-xm3_inc pd vcp p3m vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide, little Vdsat on top of the mirror
+xm3_inc pd vcp p3m vdd sky130_fd_pr__pfet_01v8 w=9 l=0.2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ short, so p3m is fast and the wide-swing loop through pd does not ring
 xm3_out p3o pd vdd vdd sky130_fd_pr__pfet_01v8 w=10.3 l=0.3 ad=2.987 as=2.987 pd=21.18 ps=21.18
-xm3_outc out vcp p3o vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm3_outc out vcp p3o vdd sky130_fd_pr__pfet_01v8 w=9 l=0.2 ad=2.61 as=2.61 pd=18.58 ps=18.58
 cw_pulse pulse vss 5f $ estimated wiring
 cw_pulse_b pulse_b vss 5f $ estimated wiring
 cw_ck ck vss 5f $ estimated wiring

@@ -300,6 +300,18 @@ def test_cases_at_each_corner_temperature():
     assert offset.case_names(27.0, 1, tt) == ["own_s1"]
     assert offset.case_names(125.0, 0, tt) == ["hot_s0"]
     assert offset.case_names(125.0, 0, ss) == ["own_s0", "hot_s0"]
+    cold = SimpleNamespace(name="ss", temp=-40.0)
+    assert offset.temperatures(cold, nominal=True) == [-40.0]
+    assert offset.temperatures(ss, nominal=True) == [125.0]
+
+
+def test_nominal_run_is_the_one_without_a_seed(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert offset.nominal_run()
+    monkeypatch.delenv("SIGNOFF_SEED")
+    assert offset.nominal_run()
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    assert not offset.nominal_run()
 
 
 # POPULATION

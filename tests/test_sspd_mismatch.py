@@ -90,3 +90,30 @@ def test_probe_fails_when_a_listed_device_is_missing(monkeypatch):
     monkeypatch.setattr(mismatch, "SIGNAL_PATH", ("xmpp", "xm3_in"))
     with pytest.raises(BenchError):
         mismatch.probe_netlist(NETLIST)
+
+
+# HOLD LEVEL
+def test_hold_level_must_be_measured_and_inside_the_supply():
+    assert mismatch.hold_level({"hold_level": 0.31}, 1.71) == pytest.approx(0.31)
+    with pytest.raises(BenchError):
+        mismatch.hold_level({}, 1.8)
+    with pytest.raises(BenchError):
+        mismatch.hold_level({"hold_level": 5e29}, 1.8)
+    with pytest.raises(BenchError):
+        mismatch.hold_level({"hold_level": -0.1}, 1.8)
+
+
+def test_sensitivity_deck_takes_the_measured_hold_level():
+    from rastank.deck import Corner
+    corner = Corner(name="ss", vdd=1.71, temp=-40.0, header=Path("h.spice"), netlist=Path("n.spice"), run_dir=Path("."))
+    text = mismatch.deck_text(corner, {"xmpp": ("sky130_fd_pr__pfet_01v8_lvt", 12.0, 1.7)}, 0.29)
+    assert "vhp holdp 0 0.29" in text and "vhn holdn 0 0.29" in text
+    assert "alter vhp dc = 0.2905" in text
+
+
+def test_signal_path_holds_every_unit_of_the_first_mirror_at_code_8():
+    units = mismatch.mirror_units("p")
+    assert len(units) == 26 + 24
+    assert len(set(units)) == len(units)
+    assert "xm1p_d19" in units and "xm1p_d2_7" in units and "xm1p_t3_11" in units
+    assert not any(name.startswith("xm1p_t0") or name.startswith("xm1p_t1") for name in units)

@@ -222,3 +222,32 @@ The gate bias now recovers through the 10 kOhm gate resistors with 15 to 17 ns (
 - The first prediction of the codes the ramp visits took the swing detector's temperature term about 27 °C instead of the corner's, so at ss it gave codes 7 to 10 where the ramps went to 5 to 8, and two codes had to be run again. The prediction now works at the corner's temperature, and no code was run again at tt, ss or ff.
 - With the measured curves but the plan's R1 term (×0.92 at −40 °C to ×1.10 at 125 °C), the worst bandwidth read 2.28 MHz at ss and 6.34 MHz at ff (runs `final_ss` and `final_ff`). The filter alone moves only ×0.975 to ×1.054 about 27 °C at tt, so R1 is now measured at the three temperatures as well (about 0.01 CPU-minutes), which gives 2.53 and 5.92 MHz.
 - The swing detector's trips at three temperatures were not put into the bench: codes 0, 7 and 15 by a nine-step bisection cost 90 s of CPU at ss and 125 °C alone (0.285, 0.366 and 0.456 V), about 4.5 minutes for the three temperatures. The model keeps the plan's 10% rise from −40 to 125 °C.
+
+## Sampling clock
+
+- Stronger output drivers hung straight on the old split (the `p` inverter and the `q` pass gate each into a 16/40 or 20/28 um driver) put `refclk` 13 ps after `refclkb` at tt, and the skew moved from +8.6 to -18.8 ps between -40 and 125 C at ss, because the heavily loaded inverter slows when hot while the pass gate speeds up. Each side now has a pre-driver after the split (`refbuf` testbench, schematic).
+- The pre-drivers without a cross-coupled pair of their own still moved the gate skew from -9.8 to +10.3 ps between -40 and 125 C at ss. A pair of half the pre-driver's size brought that to about 1 ps at ss. A 4/8 um pair on `p` and `q`, against a 10/20 um split inverter, latched at ss and -40 C and stopped both outputs.
+- Cross-coupled inverters on `refclk` and `refclkb` themselves (4/8 um) moved the skew spread by less than 0.5 ps and were dropped.
+- With 20 to 30 ps gate falls and the 60 um replica follower at half the supply, the nominal zero of the offset bench still moved from -0.6 to +7.6 ps over corners and temperature ends, because vcm followed the switches' threshold down when hot (110 mV from -40 to 125 C at tt) while the hold nodes' lag grew. A plain 5:1 divider for vcm moved it from -0.3 to +7.8 ps, since it took out the corner tracking as well (ss 125 C the worst). The follower now runs narrow (0.84 um), at a density where its Vgs hardly drifts (offset bench, nominal devices, schematic).
+- A vmid divider of `res_generic_po` over `res_xhigh_po`, meant to give vcm a falling temperature slope, moved vmid by -80 / +80 mV at ss / ff, because the two resistor types follow different corners. It was not kept.
+- A smaller gate resistor (about 50 Ohm) with a 34/68 um `refclk` driver against a 28/56 um `refclkb` driver moved the zero to +2.0 to +10.1 ps and the ss 125 C gate fall to 30.5 ps. The resistor's delay and its rise with temperature help hold the zero, and the 58 Ohm it now has was set together with the split of the `refclk` driver.
+- The narrow follower puts vcm at 0.24 V at ss (0.37 V at tt), and the present pump then loses gain at ss: 0.619 fC/ps at code 8 and 1.08 times that at code 15 (`sspd` bench, ss, schematic), against 0.840 fC/ps and 1.157 with the 60 um follower (CI run of 0d834e8). At tt it reads 1.076 fC/ps against 1.082.
+- The gate skew row and the nominal zero row pull apart. The smallest zero spread came with a skew that follows the sampler's own drift (4.3 to 11.2 ps with a 24/96 um `refclk` driver and 58 Ohm), while the driver splits that held the skew closer (2.3 to 8.2 ps with a 40/80 um `refclk` driver) left the zero at -0.1 to +5.5 ps.
+
+## Detector and pump, over temperature
+
+A DC and step cut of the pump (hold nodes driven by sources, a 4 GHz tracking swing of 0.19 V a side for 4 ns and then a held difference of ±90 mV, output held at 0.9 V) reproduced the first detector's figures before any change: 69% of the static charge within the pulse at ss, -40 C and 1.71 V (82% against a pulse 1 ns later), and gm·R1 of the input pair at 0.73 to 1.05 of tt over the corners and temperature ends. The cut is in the working folder of this change, not in the project.
+
+- Settling, MIMs on the cascode gates: vcn and vcp were weak diodes that the cascodes' gate capacitance kicked by up to 45 mV, and they took several ns to recover. Two 0.8 pF MIMs took ss -40 C from 69 to 75%. Kept.
+- Settling, source mirror bias: the PMOS source mirror sat at 0.04 to 0.08 V of drain voltage, so its gate node pd moved with a triode gm and a time constant near 2 ns at ss -40 C. A shorter vcp diode (l = 0.5 and 0.8) moved vcp the wrong way and pd fell to 0.08 V, so the mirror stopped. A longer one (l = 3.5) put the mirror in saturation and gave 84%. Kept, later eased to l = 1.5 (see the net charge bullet).
+- Settling, trim pass gates: the regular-Vt gate switches of the trim banks passed the 0.75 V mirror gate with about 0.1 V of overdrive at ss -40 C, so the t3 bank's gate lagged the diode by about 1 ns. Low-Vt switches gave 104% in the cut. Kept.
+- Gain over temperature, low-Vt first mirror: the input pair had 0.25 to 0.30 V across it and left saturation when hot (gm/I about 5 at ff 125 C). Low-Vt mirror devices lowered the diode by about 0.12 V and the pair's gm·R1 at ff 125 C rose from 0.73 to 0.89 of tt. Kept.
+- Gain over temperature, wide-swing input cascode on vcn: the diode now sits under a cascode of the outputs' bias, so both see the same drain voltage. The mirror chain still moved from 0.633 to 0.690 (output over pair current) over corners, because the trim devices of different widths and lengths take different corner shifts of Vt in the kit model (the shift is scaled by a factor of total W and L). Kept.
+- Trim by unit devices: every first-mirror device is now one repeated `nfet_01v8_lvt` of 0.42/0.5, ratioed by count. The chain held 0.731 to 0.733 and the static code ratios within 2% in the cut. Fingered devices (nf = 12 against nf = 1 of the same finger) were tried first and differed by up to 24% at ss -40 C for the same reason, so the units are separate instances.
+- Gain over temperature, compression: at ±10 ps the holds differ by about ±90 mV, and the pair at 20/1 compressed that secant by 2.5% at tt and 5.8% at ss -40 C. The pair keeps its gate area at a lower W/L (14/1.4, then 12/1.7 with the diode at 26 units to hold the gain), which left gm·R1 at ss -40 C at 0.976 of tt in the cut.
+- Code ratios, ringing source mirror: the first bench run of the unit mirror (`signoff sim` of the `sspd` bench at tt and at ss -40 C) gave code 0 at +5.5% of the geometric law at tt and -5.9% at ss -40 C. The wide-swing source mirror now in saturation rang through pd and p3m with about 1.5 ns period, and the window caught different phases of it at different codes. Shorter NMOS cascodes (l = 0.15 and 0.25) did not change it. PMOS cascodes of 8/0.15 did (code 0 within 99 to 101% of its static charge in the cut). Kept at 9/0.2 (see below).
+- Net charge, short PMOS cascodes: with 8/0.15 PMOS cascodes and vcp from the l = 3.5 diode, the net charge at vtune 1.3 V read -1.17 fC at tt and -2.26 fC at ff 125 C (`sspd` bench), because the source side left saturation. A longer output cascode alone (12/0.5) gave 1.5 to 2.2 fC of fixed net charge from the two cascodes' Vgs. Both cascodes at 9/0.2 with vcp from an l = 1.5 diode keep the cut's static net current within 0.3 fC a cycle and the ringing small.
+- Pair size and the hold nodes: the 12/1.7 pair runs in stronger inversion than the 20/1 pair, so its gate took more of the hold node. The tank-to-hold transfer at tt and 27 C fell to 0.509 against 0.531 and the nominal zero moved from +0.54 to +1.89 ps (`sspd_hold`). A 10/1.7 pair gives 0.528 and +1.59 ps, and an 8/1.7 pair 0.555 and +1.11 ps. The 10/1.7 pair is kept. Its gain at code 8 is 1.040 fC/ps at tt against 1.082 for the first detector.
+- Static charge against the pulse, wider steering switches: the pump's inner nodes had settled before the pulse at ss 125 C and ff -40 C, while the pulse carried 106.5% and 96.0% of the static charge, and the output node sat 45 to 130 mV from vtune through the steering switches. Steering switches three times wider gave 108.3% and 94.3% with the net charge at 1.8 to 2.5 fC a cycle (`sspd` bench at tt, ss and ff). Not kept.
+- Code 15 at ss -40 C, wider source mirror: a 20/0.3 source mirror raised the static ratio of code 15 at ss -40 C from 1.664 to 1.676 in the DC cut, but code 0 then reached only 95.6% of its static charge. Not kept.
+- Where it stands (`sspd` and `sspd_mismatch` benches, schematic, with the sampler and vcm of the first detector, every corner at -40 C, its own temperature and 125 C). Settling is 98.5 to 106.3% of the static charge except 96.0% at ff -40 C. Gain times R1 is 0.974 to 1.018 of tt except 0.962 at ss -40 C, 1.047 at ss 125 C and 0.966 at ff -40 C. The worst code error is 1.6 to 2.7% except 5.20% at ss -40 C and 3.54% at ss 125 C (code 15 in both). The offset is 46.5 to 58.7 mV at 3 sigma against 15 mV, up from 38.3 mV, because the source mirror now refers at about 2.2. Net charge (0.46 to 0.74 fC), pulse width and leakage hold.

@@ -2,36 +2,43 @@
 
 ## Reference buffer
 
-The 125 MHz sine from the pad is AC-coupled through a 4 pF MIM capacitor into a self-biased inverter. A res_high_po of about 10 kOhm from output to input holds the stage at its own trip point, so the sine crosses exactly where the gain is highest. When the sine starts, the input settles to its running bias with that resistor and the coupling capacitor. With 50 kOhm this took about 80 ns a time constant and moved the reference edges by about 90 ps over the first 300 ns, which the loop then had to track. With 10 kOhm the edges are within 0.5 ps of their final place about 100 ns after the sine starts, for 8% less slope at the first stage. A restoring inverter follows. The phase split drives `refclk` through one inverter and `refclkb` through an always-on pass gate, which matches the inverter delay. Two small cross-coupled inverters between the split nodes pull the two crossings together, and each output has its own driver scaled to its load.
+The 125 MHz sine from the pad is AC-coupled through a 4 pF MIM capacitor into a self-biased inverter. A res_high_po of about 10 kOhm from output to input holds the stage at its own trip point, so the sine crosses exactly where the gain is highest. When the sine starts, the input settles to its running bias with that resistor and the coupling capacitor. With 50 kOhm this took about 80 ns a time constant and moved the reference edges by about 90 ps over the first 300 ns, which the loop then had to track. With 10 kOhm the edges are within 0.5 ps of their final place about 100 ns after the sine starts, for 8% less slope at the first stage.
+
+Two restoring inverters follow, and the phase split takes the falling edge of the second. It drives `p` through an inverter and `q` through an always-on pass gate, and two small cross-coupled inverters pull their crossings together. Each side then has a pre-driver (14/28 um) and an output driver, with a cross-coupled pair of half the pre-driver's size between the two pre-driver outputs. `refclk` is driven from `pm` and `refclkb` from `qm`.
+
+`refclkb` drives the sampler's main switch gates through the detector's 58 Ohm gate resistor, with no stage in between, so the sampling edge and the `refclk` pin where the phase is read leave the same pair of nodes. Its driver (40/80 um) gives gate falls of at most 30 ps at every corner and temperature end. `refclk`'s driver has the same input load, split as 24/96 um, which with the gate resistor puts the zero-charge phase of the detector near the `refclk` edge.
+
+We kept the skew between the two outputs low in three ways:
+- Each side's sampling edge passes one NMOS pull and one PMOS pull after the split (`refclk` rises through the pre-driver's NMOS and the driver's PMOS, the gates fall through the pre-driver's PMOS and the driver's NMOS), so the skew does not follow the ratio of the two over corners.
+- The pre-drivers' cross-coupled pair holds `pm` and `qm` together. Without it the skew moved 20 ps from -40 to 125 C at ss.
+- The pass gate sits on the `refclkb` side, where its delay, shorter when hot than the inverter's, offsets part of the output stages' drift.
 
 | port | direction | function |
 |---|---|---|
 | refin | in | reference from the pad, 0.8 V peak-to-peak sine |
-| refclk | out | CMOS clock in phase with refin |
-| refclkb | out | complement of refclk |
+| refclk | out | CMOS clock in phase with refin, to the PFD, the logic clock buffer, the pulser and the dummy sampler |
+| refclkb | out | complement of refclk, to the main sampler's switch gates |
 | vdd, vss | supply | 1.8 V, ground |
 
 We sized the first stage for the added jitter, not for speed. Its output noise over 100 kHz to 50 GHz from `.noise` at the self-biased point, divided by its slope at the crossing in the transient, gives the estimate below. The 50 Ohm source noise belongs to the reference and is left out. With half the first stage width the estimate was 0.39 ps, above the 0.35 ps budget, so the stage was doubled and the coupling capacitor raised from 2 pF to 4 pF to keep the input loss at 7%.
 
-The testbench loads `refclk` with the real `pfd` (on its `ref` input) and the real `tspc2` (on `clk`), both from their own supply so that the supply current is the buffer alone. The sampler switches and pulser are a 40 fF switch gate (nfet_01v8, 31.5 um wide), and 50 fF of estimated wiring is added. `refclkb` carries the same 40 fF switch gate for the dummy sampler and 30 fF of estimated wiring. The 40 fF gate width was found with a charge measurement on the gate alone. Once `sspd` exists, its instance should replace the two switch gates.
+The testbench (`bench/refbuf_tb.sp`, bench `refbuf`) loads both outputs with their real next stages: the whole `sspd` with the tank at rest, the pump enabled at trim code 8 and vtune held at 0.9 V, the `pfd` on its `ref` input, and `clkbuf` with its `tspc2`. The loads run from their own supply, so the supply current is the buffer alone, and 50 fF and 30 fF of estimated wiring sit on `refclk` and `refclkb`. The deck takes the corner's temperature. It reads the edges after 150 ns and the gate skew as the main switch gates' 50% fall (`track` inside `sspd`) less `refclk`'s 50% rise.
 
-Results at tt, 1.8 V, 27 °C (schematic, `mkdir -p /tmp/run_refbuf && cd /tmp/run_refbuf && ngspice -b /work/main/bench/refbuf_tb.sp > log.txt`):
+Results from the schematic, `signoff sim signoff/rastank.toml refbuf --corner tt,ss,ff --at temp=-40,125` and at tt and 27 °C (ss at 1.71 V, ff at 1.89 V), run on a private copy of the cells before they were put in place:
 
-| figure | refclk | refclkb | target |
-|---|---|---|---|
-| rise 20 to 80% | 59.4 ps | 64.1 ps | ≤80 ps |
-| fall 80 to 20% | 45.6 ps | 44.4 ps | ≤80 ps |
-| duty | 51.3% | 49.1% | 50 ± 5% |
+| figure | tt 27 °C | tt -40 / 125 °C | ss -40 / 125 °C | ff -40 / 125 °C | target |
+|---|---|---|---|---|---|
+| refclk rise 20 to 80% (ps) | 22.3 | 21.0 / 25.0 | 25.2 / 28.6 | 18.4 / 22.4 | at most 80 |
+| switch gate fall 80 to 20% (ps) | 20.5 | 18.5 / 23.0 | 20.9 / 26.5 | 16.5 / 21.1 | at most 30 |
+| gate skew, gate fall less refclk rise (ps) | 7.4 | 7.7 / 8.3 | 11.2 / 9.5 | 4.3 / 7.2 | within 1 of tt 27 °C |
+| refclk duty (%) | 51.6 | 52.5 / 50.4 | 52.9 / 50.3 | 52.3 / 50.6 | 50 ± 5 |
+| added jitter, first stage (fs rms, estimate) | 308 | 262 / 367 | 220 / 326 | 321 / 454 | |
+| supply current (mA) | 0.75 | 0.48 / 1.31 | 0.32 / 0.72 | 1.04 / 2.37 | |
+| power (mW) | 1.34 | 0.86 / 2.36 | 0.54 / 1.23 | 1.96 / 4.47 | about 1.8 at tt |
 
-| figure | value | target |
-|---|---|---|
-| skew, refclk rising to refclkb falling | 1 ps | low |
-| first stage slope at the crossing | 3.09 V/ns | |
-| added jitter, first stage (estimate) | 0.31 ps rms | ≤0.35 ps |
-| supply current | 0.59 mA | |
-| power | 1.06 mW | about 1.5 mW |
+The gate skew misses its ±1 ps, spanning 4.3 to 11.2 ps. It moves with the resistor corner and gate capacitance through the gate resistor and with the drivers' strength. The split of `refclk`'s driver that gives the detector's zero its smallest spread makes the skew follow the sampler's own drift, so the skew and the zero cannot both be held with it (see the design failures). The estimate of the whole buffer in the `model` bench's jitter run, with the stages taken in pairs from the split on, reads 340 fs at tt and 27 °C against 343 fs for the previous buffer (run by hand on the same decks with a 1.4 um gate resistor, schematic). Most of the current at 125 °C is the self-biased first stage. The first stage's estimate exceeds the 0.35 ps budget at 125 °C at tt and ff (0.37 and 0.45 ps). That stage was not changed here, so this holds for the previous buffer too.
 
-Note that without a reference every inverter settles at its trip point. The supply current then rises to 1.8 mA (operating point, schematic) and both outputs sit near 1.6 V. The PLL never runs in that state, but the start-up sequence should not rely on the clocks before the reference is present.
+Note that without a reference every inverter settles at its trip point, and the supply current rises. The previous buffer drew 1.8 mA in that state with both outputs near 1.6 V (operating point, schematic), and this one was not run in it. The PLL never runs in that state, but the start-up sequence should not rely on the clocks before the reference is present.
 
 ## Bias generator
 
@@ -66,6 +73,6 @@ The output current follows the receiver voltage only weakly. In an operating-poi
 
 ## Open items
 
-- Only the typical corner was run. The ±20% current limit over corners and the refbuf edges, duty and skew at ss and ff are not verified yet. In this core the current varies roughly with the inverse square of the resistor, so the res_high_po corner is the first thing to check.
-- The jitter figure is a first-stage estimate from one operating point. It does not include the later stages, which add little because their slopes are much steeper.
+- The bias generator was run at the typical corner only, so the ±20% current limit over corners is not verified yet. In this core the current varies roughly with the inverse square of the resistor, so the res_high_po corner is the first thing to check.
+- The testbench's jitter figure is a first-stage estimate from one operating point. The `model` bench's estimate covers every stage, in pairs from the split on.
 - The res_high_po sheet resistance measured here is about 370 Ohm per square (18.4 kOhm at w 0.35 um, l 17.5 um, heads included), not the 2 kOhm per square of the high-sheet poly. Every resistor in these two cells is sized from the measured value.
