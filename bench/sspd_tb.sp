@@ -2,6 +2,7 @@ Sub-sampling detector and pump: pulse width, detector gain, net charge over vtun
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/sspd.spice
 .param vdd=1.8
+.param ends=0
 .options method=trap
 
 * SUPPLY AND FILTER NODE
@@ -26,6 +27,8 @@ vclk2g clk 0 pulse(0 {vdd} 0.25n 40p 40p 0.21n 0.5n)
 rclk2g clk clk2g 100
 
 * CONTROLS
+* ends=1 runs only what the gain, code and settling rows read at the temperature ends.
+vends ends 0 {ends}
 ven en 0 {vdd}
 vt0 trim0 0 0
 vt1 trim1 0 0
@@ -69,17 +72,30 @@ set failed = 0
 * Control levels follow the corner's supply.
 let rail = @vdd[dc]
 let half = rail/2
+let ends_only = @vends[dc]
 
 * RUN LIST
 * name, offset in ps, trim code, ss_en, tank amplitude, vtune
 * The zin runs hold the tank at rest, so both hold nodes sit at vcm and only the pump's own
 * net charge is left.
-set names   = ( m20 m10 z00 p10 p20 c0m c0p c7m c7p c15m c15p off zin05 zin07 zin09 zin11 zin13 )
-set offsets = ( -20 -10 0 10 20 -10 10 -10 10 -10 10 20 0 0 0 0 0 )
-set codes   = ( 8 8 8 8 8 0 0 7 7 15 15 8 8 8 8 8 8 )
-set enables = ( 1 1 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 )
-set amps    = ( 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0 0 0 0 0 )
-set vtunes  = ( 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.5 0.7 0.9 1.1 1.3 )
+* The pulse width and supply current are read in the m10 run, which both lists hold.
+if ends_only > 0.5
+  set names   = ( m10 p10 c0m c0p c7m c7p c15m c15p )
+  set offsets = ( -10 10 -10 10 -10 10 -10 10 )
+  set codes   = ( 8 8 0 0 7 7 15 15 )
+  set enables = ( 1 1 1 1 1 1 1 1 )
+  set amps    = ( 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 )
+  set vtunes  = ( 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 )
+  set widths  = ( 1 0 0 0 0 0 0 0 )
+else
+  set names   = ( m20 m10 z00 p10 p20 c0m c0p c7m c7p c15m c15p off zin05 zin07 zin09 zin11 zin13 )
+  set offsets = ( -20 -10 0 10 20 -10 10 -10 10 -10 10 20 0 0 0 0 0 )
+  set codes   = ( 8 8 8 8 8 0 0 7 7 15 15 8 8 8 8 8 8 )
+  set enables = ( 1 1 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 )
+  set amps    = ( 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0.36 0 0 0 0 0 )
+  set vtunes  = ( 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.9 0.5 0.7 0.9 1.1 1.3 )
+  set widths  = ( 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 )
+end
 
 let index = 0
 foreach name $names
@@ -89,6 +105,7 @@ foreach name $names
   let enable = $enables[$&item]
   let amp = $amps[$&item]
   let level = $vtunes[$&item]
+  let read_width = $widths[$&item]
   alter vtune dc = $&level
   let phase_p = 151.2 - 1.44*offset
   let phase_n = phase_p + 180
@@ -124,7 +141,7 @@ foreach name $names
   end
   set hp_$name = $&held_p
   set hn_$name = $&held_n
-  if index = 2
+  if read_width > 0.5
     let width = 1e30
     meas tran width trig v(xsspd.pulse) val=$&half rise=3 targ v(xsspd.pulse) val=$&half fall=3
     let supply = 1e30
@@ -178,19 +195,10 @@ set static_m = $&static_m
 destroy all
 
 * RESULTS
-let q = vector(5)
-let q[0] = $q_m20
-let q[1] = $q_m10
-let q[2] = $q_z00
-let q[3] = $q_p10
-let q[4] = $q_p20
-let offsets_ps = vector(5)*10 - 20
-let slope = mean(offsets_ps*q)/mean(offsets_ps*offsets_ps)
 let gain0 = ($q_c0p - $q_c0m)/20
 let gain7 = ($q_c7p - $q_c7m)/20
 let gain8 = ($q_p10 - $q_m10)/20
 let gain15 = ($q_c15p - $q_c15m)/20
-let lock_offset = -$q_z00/slope
 let ratio0 = gain0/gain8
 let ratio7 = gain7/gain8
 let ratio15 = gain15/gain8
@@ -217,28 +225,41 @@ set error_worst = $&error_worst
 let gain_r1 = gain8/held_slope*$r1
 let gain_r1_typical = 200.8
 let gain_r1_ratio = gain_r1/gain_r1_typical
-let net = vector(5)
-let net[0] = $q_zin05
-let net[1] = $q_zin07
-let net[2] = $q_zin09
-let net[3] = $q_zin11
-let net[4] = $q_zin13
-let net_worst = vecmax(abs(net))
+
+* Slope over +-20 ps, lock offset and net charge come from the full list only.
+if ends_only < 0.5
+  let q = vector(5)
+  let q[0] = $q_m20
+  let q[1] = $q_m10
+  let q[2] = $q_z00
+  let q[3] = $q_p10
+  let q[4] = $q_p20
+  let offsets_ps = vector(5)*10 - 20
+  let slope = mean(offsets_ps*q)/mean(offsets_ps*offsets_ps)
+  let lock_offset = -$q_z00/slope
+  let net = vector(5)
+  let net[0] = $q_zin05
+  let net[1] = $q_zin07
+  let net[2] = $q_zin09
+  let net[3] = $q_zin11
+  let net[4] = $q_zin13
+  let net_worst = vecmax(abs(net))
+  echo "charge_fc_offset_m20ps = $q_m20"
+  echo "charge_fc_offset_0ps = $q_z00"
+  echo "charge_fc_offset_p20ps = $q_p20"
+  echo "detector_gain_fc_per_ps = $&slope"
+  echo "lock_offset_ps = $&lock_offset"
+  echo "net_charge_fc_vtune_0p5 = $q_zin05"
+  echo "net_charge_fc_vtune_0p7 = $q_zin07"
+  echo "net_charge_fc_vtune_0p9 = $q_zin09"
+  echo "net_charge_fc_vtune_1p1 = $q_zin11"
+  echo "net_charge_fc_vtune_1p3 = $q_zin13"
+  echo "net_charge_fc = $&net_worst"
+  echo "charge_fc_ss_en_low_offset_p20ps = $q_off"
+end
 echo "pulse_width_ps = $pulse_width"
-echo "charge_fc_offset_m20ps = $q_m20"
 echo "charge_fc_offset_m10ps = $q_m10"
-echo "charge_fc_offset_0ps = $q_z00"
 echo "charge_fc_offset_p10ps = $q_p10"
-echo "charge_fc_offset_p20ps = $q_p20"
-echo "detector_gain_fc_per_ps = $&slope"
-echo "lock_offset_ps = $&lock_offset"
-echo "net_charge_fc_vtune_0p5 = $q_zin05"
-echo "net_charge_fc_vtune_0p7 = $q_zin07"
-echo "net_charge_fc_vtune_0p9 = $q_zin09"
-echo "net_charge_fc_vtune_1p1 = $q_zin11"
-echo "net_charge_fc_vtune_1p3 = $q_zin13"
-echo "net_charge_fc = $&net_worst"
-echo "charge_fc_ss_en_low_offset_p20ps = $q_off"
 echo "gain_fc_per_ps_code0 = $&gain0"
 echo "gain_fc_per_ps_code7 = $&gain7"
 echo "gain_fc_per_ps_code8 = $&gain8"
