@@ -43,7 +43,7 @@ LOCK_PHASE = loop.LOCK_PHASE
 # Where this bench's loop settles, from its own closed runs. The fitted tank behind 50 Ohm
 # takes a weaker kick from the sampler than the transistor tank, so its lock phase differs
 # from the loop bench's.
-LOCK_PHASE_CORNERS = {"tt": 8.8e-12, "ss": 16.7e-12, "ff": 6.3e-12}
+LOCK_PHASE_CORNERS = {"tt": -0.6e-12, "ss": -0.3e-12, "ff": 0.6e-12}
 PHASE_CYCLES = 62           # 0.5 us, as the loop bench runs
 FREQUENCY_STEP = 0.8e6      # gives a peak phase error near 10 ps
 FREQUENCY_STEP_DELAY = 0.2e-9

@@ -30,16 +30,22 @@ SECANT_MIN = 0.02          # smallest vtune move between the open-loop runs that
 AIM_LIMIT = 5e6            # guess error beyond which a second pump-off run aims the held-pump run
 CLOSE_STEP = -7.5e6        # tank frequency step when ss_en rises
 
-# Lock vtune, Kvco of band 3, frequency step at ss_en and held-pump lock phase at each corner,
-# from runs of this bench and of ten_cycles (schematic, redesigned detector). The sampler's
+# Lock vtune, Kvco of band 3, frequency step at ss_en and lock phase at each corner. The sampler's
 # coupling loads the tank once ss_en rises, so the guess run aims the held-pump run at the
 # target less the step, and the held run then holds its phase near the lock phase and reads it.
 # A value gone stale costs one more pump-off run (AIM_LIMIT). Other corners start from VTUNE,
 # KVCO, CLOSE_STEP and LOCK_PHASE.
-VTUNE_CORNERS = {"tt": 0.945, "ss": 1.117, "ff": 0.820}
+# The values are from runs of this bench with --from-presets on the schematic of the detector
+# with the stronger refclkb driver and the unit-device pump. Those held runs were still aimed
+# with the step of the detector before (7.5 to 8.4 MHz, 10.9 to 11.2 MHz now) and slid about
+# 6 ps a cycle, so none gave a lock phase. The lock vtune is where their 0.40 us closed runs
+# settled, and the lock phase where the closed runs from START_CORNERS settled. The ff phase
+# was still drifting, because that run started vtune 1.2 mV below lock. The preset runs moved
+# vtune by less than SECANT_MIN, so Kvco is kept from the runs before.
+VTUNE_CORNERS = {"tt": 0.952, "ss": 1.126, "ff": 0.826}
 KVCO_CORNERS = {"tt": 359e6, "ss": 298e6, "ff": 406e6}
-CLOSE_STEP_CORNERS = {"tt": -7.7e6, "ss": -8.4e6, "ff": -7.5e6}
-LOCK_PHASE_CORNERS = {"tt": 8.5e-12, "ss": 15e-12, "ff": 6.3e-12}
+CLOSE_STEP_CORNERS = {"tt": -11.2e6, "ss": -11.2e6, "ff": -10.9e6}
+LOCK_PHASE_CORNERS = {"tt": 0.4e-12, "ss": 1.4e-12, "ff": -2.3e-12}
 
 # Closed-run start of the transistor loop at each corner: vtune, reference delay, and the open
 # tank frequency and first closed sample's phase error that the closed run reads at PLACE_STOP,
@@ -47,22 +53,24 @@ LOCK_PHASE_CORNERS = {"tt": 8.5e-12, "ss": 15e-12, "ff": 6.3e-12}
 # and goes on where it reads both within FRESH_FREQUENCY and FRESH_PHASE of the table. A start
 # off by up to PLACE_LIMIT is moved and run again, and one farther off (a changed circuit) falls
 # back to the preset runs. The operating point of the whole IP at ff fails at scattered vtune
-# starts with either solver, and with KLU at every start of a grid from -4 to +4 mV about the
-# ff line but -3.8 and -3.4 mV, so a line also names the start offset that converged and
-# whether KLU is tried. The ff line was moved once onto its -3.8 mV start, because the offset
-# shares out onto C1 through R1 over tens of ns and shifted the first closed sample by 7.2 ps.
+# starts with either solver, so a line also names the start offset that converged and whether
+# KLU is tried. The ff preset start converged with KLU only at +1.5 mV of OP_OFFSETS.
 # After a change of the IP, run the bench with `--from-presets` (LOOP_FROM_PRESETS=1 in the
 # environment of `signoff sim`), which starts from the preset runs and prints each corner's new
-# line. The preset runs put the first closed sample at ss 31 ps from lock, so the ss line was
-# moved 21 ps earlier through the table's own move and taken from that run, which starts 7.8 ps
-# from lock.
+# line. With the present detector those lines put the first closed sample 21 to 25 ps from lock,
+# and vtune settled 1.2 to 2.2 mV above its start, so every line was moved by hand: vtune onto
+# the lock vtune, and the reference by the tank's advance at Kvco and onto about 10 ps from
+# the lock phase. A start 1.2 mV below lock (ff) drifted 1.6 ps across the hold, and one 4.5 ps
+# from lock (tt) corrected less than half the step, so neither locked and both were moved again.
+# The ff line now starts at its lock vtune without offset, where the operating point converged
+# with KLU. Each line holds what a run from it read at PLACE_STOP.
 START_CORNERS = {
-    "tt": {"vtune": 0.944632425, "delay": 2.10906644e-09, "frequency_open": 4.00778282e+09, "first_error": 1.83996e-11,
+    "tt": {"vtune": 0.952054, "delay": 2.01526988e-09, "frequency_open": 4.01176741e+09, "first_error": 1.0244e-11,
            "offset": 0, "klu": True, "loop_time": 0.32e-6},
-    "ss": {"vtune": 1.11732, "delay": 1.936e-09, "frequency_open": 4.00841292e+09, "first_error": 2.40534e-11,
+    "ss": {"vtune": 1.12606, "delay": 1.84545901e-09, "frequency_open": 4.01136259e+09, "first_error": 1.11374e-11,
            "offset": 0, "klu": True, "loop_time": 0.32e-6},
-    "ff": {"vtune": 0.820029, "delay": 1.96855e-09, "frequency_open": 4.00751247e+09, "first_error": 1.6587e-11,
-           "offset": -3.8e-3, "klu": True, "loop_time": 0.30e-6},
+    "ff": {"vtune": 0.826365, "delay": 1.90975227e-09, "frequency_open": 4.01146365e+09, "first_error": 6.2192e-12,
+           "offset": 0, "klu": True, "loop_time": 0.30e-6},
 }
 FRESH_FREQUENCY = 0.1e6
 FRESH_PHASE = 1e-12
@@ -81,10 +89,9 @@ F_TARGET = F_REF * RATIO
 # its settled frequency. The preset run raises ss_en at CLOSE_AT with the pump output held,
 # because the detector's sampler, which ss_en switches on, slows the tank by about 8 MHz.
 # The step settles within two reference cycles, so the preset is read from the fourth. The closed run lasts
-# LOOP_TIME, so that the loop holds at least 30 cycles against the 25 of the test. A corner whose
-# table starts about 10 ps from lock holds 30 to 33 cycles in 0.30 to 0.32 us (0.40 us runs at
-# tt, ss and ff, read again over shorter spans), so its table line carries that shorter time.
-# ff, which runs on the default solver, takes the shorter one.
+# LOOP_TIME, so that the loop holds at least 30 cycles against the 25 of the test. The closed
+# runs from START_CORNERS held 33 to 38 cycles in 0.30 us (ff) and 0.32 us (tt, ss), so each
+# table line carries that shorter time.
 REF_DELAY = 2e-9
 CLOSE_AT = 95.5e-9
 GUESS_FROM = 65e-9

@@ -23,15 +23,18 @@ FREE_OFFSET = 0.015        # pump-off run sits this far above the lock vtune gue
 
 # Lock vtune and the tank's frequency step when ss_en rises, from this bench's preset runs
 # (schematic). With ss_en the input pairs of both samplers switch on and their gate capacitance
-# loads the tank through the coupling caps, which slows it by several MHz. The pump-off runs are
-# aimed that far above the target, so that the preset run lands near it and its phase slides
+# loads the tank through the coupling caps, which slows it by about 11 MHz. The pump-off runs
+# are aimed that far above the target, so that the preset run lands near it and its phase slides
 # little. Values gone stale cost one more pump-off run (AIM_LIMIT).
-VTUNE_LOCK = {"tt": 0.945, "ss": 1.117, "ff": 0.820}
-CLOSE_STEP = {"tt": -7.6e6, "ss": -8.3e6, "ff": -7.4e6}
-# Where the preset run's first closed sample is placed, so that its cycles land near the held
-# pump's zero (the placement lands up to 15 ps late at ss). A run that samples far from the zero
-# reads its charges where the pump compresses, and the line through them misses it.
-LOCK_PHASE = {"tt": 10.5e-12, "ss": 10e-12, "ff": 5e-12}
+VTUNE_LOCK = {"tt": 0.952, "ss": 1.126, "ff": 0.823}
+CLOSE_STEP = {"tt": -11.0e6, "ss": -10.8e6, "ff": -10.1e6}
+# Where the preset run's first closed sample is aimed, so that its read cycles land near the held
+# pump's zero (about +1 ps at every corner). At tt and ss the first sample lands 11 to 13 ps
+# late, so the aim lies about 15 ps below the zero. At ff it lands within 2 ps of its aim, but
+# the preset runs about 2 MHz slow and its phase falls some 4 ps a cycle, so the aim lies above
+# the zero. A run that samples far from the zero reads its charges where the pump compresses,
+# and the line through them misses it.
+LOCK_PHASE = {"tt": -13.5e-12, "ss": -14e-12, "ff": 12e-12}
 HARMONICS = 3              # reference harmonics printed as vtune ripple parts
 LINES = 4                  # tank lines at multiples of the logic clock, 62.5 to 250 MHz
 LINE_FIT = 24              # multiples fitted together, as far as the reference's twelfth harmonic

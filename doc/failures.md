@@ -119,6 +119,9 @@ Each attempt is the `loop` bench at tt with every block on transistors, run by `
 - At ff the operating point of the whole IP failed at every vtune tried between 0.8190 and 0.8210 V, with KLU and without it, and converged without KLU at 0.819 and 0.821 V in direct checks, so a failure is scattered rather than bounded. The loop bench now retries at 0.5 mV steps either side up to 1.5 mV and moves the reference with vtune (about 9 ps a mV by the close), so that the first sample stays where it was placed.
 - With KLU the ff closed run's operating point failed at every start tried: Newton steps drove the argument of a varactor's cosh to about 2.4e5, beyond its range, through gmin stepping, source stepping and the transient operating point (cause read from direct runs of the CI deck, ngspice 45). The run went to the default solver, 20.1 CPU minutes for 0.30 us in the CI run of bca19e0 against 15.5 for 0.32 us at tt on KLU, and it set the end of the spec rows. A grid of tran operating points on that deck, vtune started 4 mV either side of the ff line in 0.2 mV steps, converged with KLU only at 3.8 and 3.4 mV below it, through source stepping. The ff line now starts vtune 3.8 mV below the filter on KLU. The offset shares out onto C1 through R1 and moved the first closed sample by 7.2 ps, so the line was moved once onto that start; the run from it locks and holds 31 cycles, 12.97 CPU minutes for the closed run (`signoff sim`, schematic, ff, beside other runs), and 15.68 in the CI run of 0d834e8 beside the other benches.
 - From its preset runs the ss loop placed its first closed sample 45 ps after the tank's crossing, 31 ps from where it settles, and held only 31 cycles in 0.40 us (CI run). The ss table line now starts the reference 21 ps earlier. The run from it starts 7.8 ps from lock and holds 41 cycles in 0.40 us and 32 in 0.32 us (`signoff sim`, schematic, read again over the shorter span), so every corner now runs 0.30 to 0.32 us.
+- With the stronger refclkb driver, the unit-device pump and the new reference buffer, `ss_en` slows the tank by 10.9 to 11.2 MHz, against the 7.5 to 8.4 MHz that the corner presets held. The held-pump runs of `--from-presets` were aimed with the old step, slid about 6 ps a cycle (28 to 31 ps across the read window) and gave no lock phase, so the closed runs were aimed at the old lock phases. They started 20.7 (tt), 24.9 (ss) and 24.9 ps (ff) from their final phase, with vtune 2.2, 1.5 and 1.2 mV below where it settled, and none locked in 0.40 us: 44, 39 and 41 cycles lay within 2 ps but the hold drifted 1.45, 1.18 and 2.06 ps (`signoff sim` with LOOP_FROM_PRESETS=1, schematic, 19.5, 19.4 and 22.9 CPU minutes). The drift is the slow tail of C1 charging to the lock level, and vtune itself settled 4 to 5 mV below its start in the first reference cycle.
+- With KLU, the ff closed run's operating point from that preset start failed at 0, +0.5, -0.5, +1.0 and -1.0 mV and converged at +1.5 mV.
+- Table lines moved onto the lock vtune and about 10 ps from the settled phase of those runs locked at ss (start 5.7 ps from a final phase of +1.4 ps, 36 cycles, 10.8 CPU minutes). At tt the settled phase of the 0.40 us run (-5.1 ps) was itself pulled by the tail, so the start lay only 4.5 ps from the final phase of +0.4 ps and corrected 0.45 of the step, against 0.5, although the hold spread 0.10 ps and drifted 0.12 ps over 38 cycles. The tt line had also missed its open frequency by 0.105 MHz (vtune moved at the tabled Kvco) and was moved once. At ff the line kept the converged start 1.2 mV below lock, and the hold drifted 1.58 ps over 33 cycles (`signoff sim`, schematic, tt and ff). The ff line then moved onto its lock vtune (0.826365 V) converged with KLU at no offset but read its first sample 1.47 ps off the table, and the bench's own move to 0.826375 V failed its operating point at no offset, so the ff line holds the first run's read.
 
 ## Oscillator settling (row `vco_settling`)
 
@@ -189,6 +192,9 @@ The gate bias now recovers through the 10 kOhm gate resistors with 15 to 17 ns (
 - ngspice cut its step at every corner of the offset bench's reference and clk2g PWL sources, which gave 45% more time points a run. They are now B sources with the same points, closed by a flat point so that the clock does not ramp on past its last pulse.
 - The offset bench's edge-drift tables and typical zeros had gone stale on the redesigned detector (the first runs at tt and 125 C landed 4 to 7 ps early, at ss about 8 ps early), so many samples took second runs. The tables were fitted again from 20-sample runs, and the 125 C run is aimed from each state's zero at the corner's own temperature.
 - Not fixed: the reference buffer's coupling node starts at the level of an unshifted reference, while every offset run shifts the reference by about 40 ps. The node starts about 8 mV off and recovers over about 17 ns, inside the measured cycles, so the refclk edges move about 1.5 times a cycle's shift. This makes up much of the edge-drift table and may move the zero by some tenths of a ps. Reading the start level at the run's first shift is the next thing to try.
+- After the detector's sampling clock and pump and the reference buffer were redesigned, the spur bench's presets had gone stale. The tank slowed by 10.1 to 10.7 MHz when `ss_en` rose, against the tabled 7.4 to 8.3 MHz, so the preset runs ran 2.3 to 3.7 MHz slow and slid 23 to 37 ps across their read cycles. At ff the line through the compressed charges put the lock phase 55.1 ps beyond them and the bench failed. The lock vtunes, steps and aims were fitted again from these runs.
+- With the step corrected, the ss preset held its phase within 1.3 ps, but at +17 to +18 ps, where the held pump gives -15 fC, and its line put the zero 17.5 ps beyond its phases, so the bench failed. The first closed sample lands 11 to 13 ps after its aim and the pump's first pulses carry the read cycles a few ps further, while the held pump's zero now sits near +1 ps at every corner. The aims are now about 15 ps below the zero.
+- At ff the same aim, 15 ps below the zero, failed again (lock phase 34.8 ps beyond the phases). There the first sample lands within 2 ps of its aim, and the preset runs 2.1 MHz slow, because the second pump-off vtune comes from the loop bench's Kvco while the tank's secant there is about 478 MHz/V. Its phase fell from -12 to -39 ps, where the pump compresses. The ff aim now lies above the zero.
 
 ## Comparison and ten-cycle benches
 
@@ -206,6 +212,8 @@ The gate bias now recovers through the 10 kOhm gate resistors with 15 to 17 ns (
 - At ss the ten_cycles balance point came from a preset aimed by the pump-off guess run, which ran 0.9 MHz slow and slid 5.8 ps, and the second preset sat 8 to 10 ps above the balance point and extrapolated to it, so the late run did not move towards it (`sign_ok` 0). The preset now starts from per-corner tables at the lock vtune, placed on the balance point, and holds its phase within 0.3 to 2.7 ps with no second preset. At ss the balance point reads 15.02 ps and `sign_ok` is 1, with the late run moving only 0.36 ps towards it (`signoff sim`, schematic, tt/ss/ff).
 - The two ten_cycles closed runs now share their start in ngspice loaded as a library and fork before the first closed edge. The library does not read the init file that `ngspice -b` reads, so it first ran without hsa compatibility and the PDK's scale, and the tt starts landed 12 ps low. The bench now issues that file's lines before it loads the netlist.
 - The compare bench wrote its closed-run stop with `%g`, which rounded it up to 5 ps below the bench's stop check, so the ss and ff runs failed with "closed stopped at 1.11e-06 s of 1.11e-06 s". It now writes twelve digits. Its placement aimed at the loop bench's lock phase (−5.5 ps), while the redesigned detector's loop settles at +8.8 (tt), +16.7 (ss) and +6.3 ps (ff) in this bench, so the tt step was −5.2 ps and the ss step −0.9 ps, which fails the lock rule's correction. The bench now has its own lock phase by corner, not yet rerun at ss.
+- After the detector and reference buffer were redesigned, the compare bench's loop settled at -0.57, -0.33 and +0.58 ps (tt, ss, ff) against its tabled +8.8, +16.7 and +6.3 ps, so its phase step was 18.3, 25.9 and 14.8 ps instead of 10 ps. The table now holds the new lock phases.
+- The ten_cycles presets had gone stale in the same way. Every corner's first preset slid 11.8 to 14.7 ps and ran a second one. At ss the second preset, placed on the loop bench's +15 ps, held at +19.5 ps with -17 fC a cycle, and its line put the lock phase 28.8 ps beyond its phases, so the bench had no balance point and failed. The presets were taken again from the runs' second presets (tt, ff) and from that ss run placed 2.5 ps below the zero, and at tt and ss the preset then held within 0.6 and 1.4 ps with no second run.
 
 ## Benches, phase sign and saved vectors
 
