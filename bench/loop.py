@@ -39,13 +39,12 @@ CLOSE_STEP = -7.5e6        # tank frequency step when ss_en rises
 # with the stronger refclkb driver and the unit-device pump. Those held runs were still aimed
 # with the step of the detector before (7.5 to 8.4 MHz, 10.9 to 11.2 MHz now) and slid about
 # 6 ps a cycle, so none gave a lock phase. The lock vtune is where their 0.40 us closed runs
-# settled, and the lock phase where the closed runs from START_CORNERS settled. The ff phase
-# was still drifting, because that run started vtune 1.2 mV below lock. The preset runs moved
+# settled, and the lock phase where the closed runs from START_CORNERS settled. The preset runs moved
 # vtune by less than SECANT_MIN, so Kvco is kept from the runs before.
 VTUNE_CORNERS = {"tt": 0.952, "ss": 1.126, "ff": 0.826}
 KVCO_CORNERS = {"tt": 359e6, "ss": 298e6, "ff": 406e6}
 CLOSE_STEP_CORNERS = {"tt": -11.2e6, "ss": -11.2e6, "ff": -10.9e6}
-LOCK_PHASE_CORNERS = {"tt": 0.4e-12, "ss": 1.4e-12, "ff": -2.3e-12}
+LOCK_PHASE_CORNERS = {"tt": 0.1e-12, "ss": 1.4e-12, "ff": 1.6e-12}
 
 # Closed-run start of the transistor loop at each corner: vtune, reference delay, and the open
 # tank frequency and first closed sample's phase error that the closed run reads at PLACE_STOP,
@@ -62,14 +61,16 @@ LOCK_PHASE_CORNERS = {"tt": 0.4e-12, "ss": 1.4e-12, "ff": -2.3e-12}
 # the lock vtune, and the reference by the tank's advance at Kvco and onto about 10 ps from
 # the lock phase. A start 1.2 mV below lock (ff) drifted 1.6 ps across the hold, and one 4.5 ps
 # from lock (tt) corrected less than half the step, so neither locked and both were moved again.
-# The ff line now starts at its lock vtune without offset, where the operating point converged
-# with KLU. Each line holds what a run from it read at PLACE_STOP.
+# The ff line starts at its lock vtune without offset, where the operating point converged with
+# KLU. A run from it settled at +1.6 ps and started only 4.6 ps from there, so its reference
+# and first error were moved 5.5 ps later without a further run. The other lines hold what a
+# run from them read at PLACE_STOP.
 START_CORNERS = {
     "tt": {"vtune": 0.952054, "delay": 2.01526988e-09, "frequency_open": 4.01176741e+09, "first_error": 1.0244e-11,
            "offset": 0, "klu": True, "loop_time": 0.32e-6},
     "ss": {"vtune": 1.12606, "delay": 1.84545901e-09, "frequency_open": 4.01136259e+09, "first_error": 1.11374e-11,
            "offset": 0, "klu": True, "loop_time": 0.32e-6},
-    "ff": {"vtune": 0.826365, "delay": 1.90975227e-09, "frequency_open": 4.01146365e+09, "first_error": 6.2192e-12,
+    "ff": {"vtune": 0.826365, "delay": 1.91525227e-09, "frequency_open": 4.01146365e+09, "first_error": 1.17192e-11,
            "offset": 0, "klu": True, "loop_time": 0.30e-6},
 }
 FRESH_FREQUENCY = 0.1e6

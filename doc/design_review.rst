@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, from the specification and the plan alone. Concrete cases were worked through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run), and only faults shown with a failing case were kept. The plan was fixed for each finding. A second reading of the plan and the specification, with nothing simulated, added the cases R2-1 to R2-3. The first transistor loop was then read as netlists and waveforms, with short reruns of its blocks, which added R3-1 to R3-12, and one more reading of the changed plan added R3-13 to R3-16. The landed logic, model and corner benches were then read and rerun on copies, one subject at a time, which added R4-1 to R4-16, and a reading of the changed detector budgets added R4-17 to R4-21.
+The plan was reviewed before any circuit was designed, from the specification and the plan alone. Concrete cases were worked through it (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run), and only faults shown with a failing case were kept. The plan was fixed for each finding. A second reading of the plan and the specification, with nothing simulated, added the cases R2-1 to R2-3. The first transistor loop was then read as netlists and waveforms, with short reruns of its blocks, which added R3-1 to R3-12, and one more reading of the changed plan added R3-13 to R3-16. The landed logic, model and corner benches were then read and rerun on copies, one subject at a time, which added R4-1 to R4-16, and a reading of the changed detector budgets added R4-17 to R4-21. The redesigned detector's misses were traced to their causes on copies, which added R5-1 to R5-9, and a reading of the changed plan from the netlists and the kit's timing tables, with nothing simulated, added R5-10 to R5-14.
 
 Each row names the test or run that covers it. "Open" means that run does not exist yet, and the row stands in ``signoff/pending``.
 
@@ -274,3 +274,73 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - moderate
      - Both configurations budgeted together at 35 minutes, the loop's preset runs cut first.
      - The loop's preset runs are gone at tt, ss and ff, which start from tables, its closed runs are 0.30 to 0.32 us, and ff runs on KLU from a start whose operating point converges. The CI run of 0d834e8 took 34.4 minutes (spec rows 29.5, faults 4.6). Met, with no margin for this machine's speed: the run before it, of 39d56a4 with the same benches but the model's filter and helper runs after the detector's, took 39.7 minutes.
+   * - R5-1
+     - The static phase error's mean (+13.7 / +15.3 / +16.6 ps) follows the reference buffer's 65 to 80 ps edges at the switch gates, because the switches stop tracking about 0.2 V above mid-supply. At tt with nominal devices the zero reads +7.5 / +14.1 ps at 27 / 125 C, against +1.2 / +4.5 ps with ideal 40 ps edges.
+     - serious
+     - Switch gates driven with falls of at most 30 ps at every corner and temperature end, the constant remainder centred with the gate delay, and the nominal zero read at the ``refclk`` pin with the buffer's own edges.
+     - Row ``refbuf_gate_fall``: 16.5 to 26.6 ps at every corner and temperature end, met. Row ``offset_nominal_zero``: -0.79 / +0.94 ps at tt, -3.14 / +2.30 ps at ss and +0.74 / -0.54 ps at ff at -40 / 125 C, missed at ss (signoff sim, schematic). ``static_phase_error``: see the CI run in the datasheet. Open.
+   * - R5-2
+     - ``sspd_hold`` printed its zero as the tank crossing less the ``refclk`` edge at its ideal sources, the ``offset`` bench as the edge less the crossing, so -2.64 ps in one was +2.64 ps in the other.
+     - moderate
+     - One sign for every phase figure (the ``refclk`` 50% rise less the tank's falling crossing), read at the ``refclk`` pin.
+     - ``sspd_hold`` reads its phases at the refclk pin in the ``offset`` bench's sign, and ``tests/test_phase_sign.py`` runs a case deck with known answers. Driven with the edges of an ``offset`` run at tt and 125 C, the hold-node zero read +14.56 ps against that run's own hold-node zero of +14.58 ps, and 0.54 ps from the bench's zero charge, which adds the pump's own offset. Met.
+   * - R5-3
+     - The model's temperature ramp held kd times R1 at the corner temperature's value, so the failing ss case at -20 C came from the 125 C pump.
+     - serious
+     - The model bench measures the detector's charge against phase at the trim codes it uses, and the swing detector's trips, at the temperature ends of each corner, and the ramp interpolates between them.
+     - ``model`` bench: detector curves and R1 at -40, 27 and 125 C at every corner, interpolated along the ramp (``model/detector.py``). Row ``bandwidth``: see the CI run in the datasheet; it missed at ss (2.53 MHz at -40 C) in a run on the first pump of this work. Open.
+   * - R5-4
+     - The constant-gm bias raises the tail 1.57 times from -40 to 125 C at ss while the input pair has only 0.20 to 0.30 V across it, so the pair's gm times R1 falls to 0.80 of tt, and trim bit t2 takes 4 to 11% off codes 0 to 7.
+     - serious
+     - The pump's own charge per ps at code 8, per volt of hold-node swing, times R1 within +-3% of tt (R5-12), and the code ratios within +-3% of the geometric law.
+     - Rows ``sspd_gain_r1`` and ``sspd_code_ratio`` at both temperature ends: the pump of equal units ratioed by count behind an input cascode holds gain times R1 within 0.966 to 1.031 and the code law within 2.7% but for code 15 at ss (-5.7% cold). Missed at ss and ff.
+   * - R5-5
+     - At ss, -40 C and 1.71 V the pump settles to 80.2% on the old figure, gives 0.594 fC/ps at code 8 (0.55 of tt) and only 1.13 times that at code 15. The settling row ran at the corner temperature only.
+     - serious
+     - The pump settles and trims at slow and cold, and the settling and gain figures run at both temperature ends in CI.
+     - ``sspd`` bench at ss, -40 C and 1.71 V: 0.98 fC/ps at code 8 (0.94 of tt at 27 C), 101.9% of the static charge, code 15 at 1.616 times code 8. Settling and gain met there, the code law missed.
+   * - R5-6
+     - ``sspd_mismatch`` referred every device's offset at a fixed 0.42 V hold level, while the hold nodes run at 0.26 to 0.33 V at ss -40 C and 0.45 to 0.51 V at ff 125 C.
+     - moderate
+     - The per-device table is taken at the hold nodes' running level at each corner and temperature end.
+     - ``sspd_mismatch`` reads the hold level from two reference cycles of the whole detector at each corner and temperature end (0.27 to 0.57 V). Row ``sspd_offset``: 46.5 to 58.7 mV against 15. Missed.
+   * - R5-7
+     - ``bench/refbuf_tb.sp`` carried ``.temp 27``, so its ss and ff figures were read at 27 C.
+     - minor
+     - The deck takes the corner's temperature.
+     - ``refbuf`` bench in CI at each corner's temperature ends, loaded with the detector, the PFD and the logic clock buffer. Met.
+   * - R5-8
+     - CI took 29.8 to 39.7 minutes for the same benches, and the ``vco`` bench wrote about 490 MB of raw file a job.
+     - moderate
+     - Benches save only the vectors their figures read, and the drawn block's configuration replaces the schematic detector's runs instead of adding to them.
+     - The ``vco`` bench's ``save`` line was cleared by its ``reset``. It now saves the tank outputs and reduces the stress in ngspice: 1.1 MB of raw file a job against 511 MB, the same figures. The ``sspd`` bench runs only its gain, code and settling transients at the temperature ends. CI time: see the closing figures in the README. Open for the drawn block.
+   * - R5-9
+     - The model took the detector as a line over +-10 ps, while the ss pump compresses a few tens of ps from its zero, so the phase-step overshoot at ss differed by 27.4%.
+     - moderate
+     - The model's detector follows the charge-against-phase curve its own detector runs measure over +-40 ps at the trim code in use.
+     - ``compare`` bench after the tables of this work: phase overshoot agreement 8.7 / 7.6 / 16.9% at tt / ss / ff (signoff sim, schematic; ff from a run on the previous table). Met.
+   * - R5-10
+     - A clock inverter inside the detector, between the ``refclk`` pin and the switch gates, delays 27.8 ps at ff -40 C 1.89 V and 61.9 ps at ss -40 C 1.71 V, a spread that centring cannot remove.
+     - serious
+     - The switch gates take a reference-buffer driver from the same internal node as ``refclkb``'s, with ``refclk``'s driver matched to it, so no stage sits between the pin and the gates. A project row prints the skew of ``refclk``'s 50% rise against the gates' 50% fall.
+     - Row ``refbuf_gate_skew``: 4.29 to 11.17 ps against 7.44 +- 1 ps. Missed, because the skew follows the gate resistor's corner and the driver split that centres the zero.
+   * - R5-11
+     - With ideal edges the hold-node zero still moves 5.45 / 6.12 / 4.64 ps from -40 to 125 C at tt / ss / ff (about +-3.1 ps once centred), which leaves 1.2 ps of the static phase budget for the drawn block.
+     - serious
+     - The budget carries the measured line and moves the margin to the offset, whose target over the population is about 4.5 ps at 3 sigma. The +-1.5 ps row stays and is reported against its own limit.
+     - Row ``sspd_nominal_zero`` kept at +-1.5 ps: +1.40 to +3.27 ps over corners and ends (signoff sim, schematic), a move of 1.0 to 1.7 ps over temperature against 5.5 ps before. Missed. Population run: see ``doc/notes/sspd.md``.
+   * - R5-12
+     - The first fix of R5-4 gave the pump +-5% while the trim table kept +-3%, which puts the low end of the bandwidth at 3.30 MHz before the acquisitions' and ramp's spread.
+     - moderate
+     - The pump's charge per ps times R1 held to +-3%.
+     - As R5-4. Missed at ss 125 C (1.031) and ff -40 C (0.966).
+   * - R5-13
+     - ``sspd_settling`` compared a pulse with the same pulse 1 ns later, which reads high: against the static charge the slow and cold pump reaches 55 to 74%.
+     - serious
+     - Settling measured against the pump's static charge, with up to 3 mW for the pump and the PMOS source mirror's pole removed first.
+     - Row ``sspd_settling`` against the static charge at both ends: 96.0% at ff -40 C, 98.5 to 105.6% elsewhere. Missed at ff -40 C.
+   * - R5-14
+     - Interpolating the pump between -40 and 125 C alone misses its curvature by 5.1% at 27 C, and one run per phase point and code at two more temperatures would add about 13 CPU-minutes a corner.
+     - moderate
+     - Three temperatures, only the trim codes that the ramp visits, and many phase points in each transient.
+     - ``model`` bench: one transient for the lock code's curve over +-40 ps (each lag held two cycles, the second read) and one for the other codes a temperature, about 1.2 to 1.6 CPU minutes a temperature. Met.
