@@ -387,21 +387,32 @@ def _sspd_deck(corner, swing, runs, timing=None, vtune=0.9, enable_at=None, name
             (ENABLE_FIRST - 0.98e-9 + 8e-9 * k, ENABLE_FIRST + 7.02e-9 + 8e-9 * k) for k in range(ENABLE_CYCLES)]
         for index, window in enumerate(windows):
             tag = label if enable_at is None else "%s_%d" % (label, index)
-            lines.append("let q_%s = 1e30" % tag)
-            lines.append("meas tran q_%s integ i(vtune) from=%g to=%g" % ((tag,) + window))
-            lines.append("let fc_%s = q_%s * 1e15" % (tag, tag))
-            lines.append("echo \"charge_%s = $&fc_%s\"" % (tag, tag))
+            lines += _charge_lines(tag, window)
         if enable_at is None:
-            for edge in ("rise", "fall"):
-                lines.append("let p%s_%s = 1e30" % (edge, label))
-                lines.append("meas tran p%s_%s when v(xsspd.pulse)=%g %s=1 from=%g to=%g"
-                             % ((edge, label, vdd / 2, edge) + SSPD_WINDOW))
-                lines.append("echo \"pulse_%s_%s = $&p%s_%s\"" % (edge, label, edge, label))
+            lines += _pulse_lines(label, vdd, SSPD_WINDOW)
         lines.append("destroy all")
     lines += [".endc", ".end"]
     path = Path(corner.run_dir) / ("%s.sp" % name)
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def _charge_lines(tag, window):
+    """Control lines that print the charge into vtune over one window."""
+    return ["let q_%s = 1e30" % tag,
+            "meas tran q_%s integ i(vtune) from=%g to=%g" % ((tag,) + tuple(window)),
+            "let fc_%s = q_%s * 1e15" % (tag, tag),
+            "echo \"charge_%s = $&fc_%s\"" % (tag, tag)]
+
+
+def _pulse_lines(label, vdd, window):
+    """Control lines that print the pump pulse's rise and fall within one window."""
+    lines = []
+    for edge in ("rise", "fall"):
+        lines += ["let p%s_%s = 1e30" % (edge, label),
+                  "meas tran p%s_%s when v(xsspd.pulse)=%g %s=1 from=%g to=%g" % ((edge, label, vdd / 2, edge) + tuple(window)),
+                  "echo \"pulse_%s_%s = $&p%s_%s\"" % (edge, label, edge, label)]
+    return lines
 
 
 def _detector_head(corner, swing, timing, vtune, temp, title, enable=None):
@@ -485,17 +496,8 @@ def _curve_deck(corner, swing, runs, timing, vtune, temp, name):
             lines.append("alter @vt%d[pwl] = [ %s ]" % (bit, _steps_pwl(levels, steps)))
         lines.append("tran 5p %g 0 5p" % (edges[-1] + 7.1e-9))
         for (tag, _, _), edge in zip(tags, edges):
-            lines.append("let q_%s = 1e30" % tag)
-            lines.append("meas tran q_%s integ i(vtune) from=%g to=%g" % (tag, edge - 0.98e-9, edge + 7.02e-9))
-            lines.append("let fc_%s = q_%s * 1e15" % (tag, tag))
-            lines.append("echo \"charge_%s = $&fc_%s\"" % (tag, tag))
-        label = segments[0][0]
-        window = (edges[0] - 0.98e-9, edges[0] + 7.02e-9)
-        for edge in ("rise", "fall"):
-            lines.append("let p%s_%s = 1e30" % (edge, label))
-            lines.append("meas tran p%s_%s when v(xsspd.pulse)=%g %s=1 from=%g to=%g"
-                         % ((edge, label, vdd / 2, edge) + window))
-            lines.append("echo \"pulse_%s_%s = $&p%s_%s\"" % (edge, label, edge, label))
+            lines += _charge_lines(tag, (edge - 0.98e-9, edge + 7.02e-9))
+        lines += _pulse_lines(segments[0][0], vdd, (edges[0] - 0.98e-9, edges[0] + 7.02e-9))
         lines.append("destroy all")
     lines += [".endc", ".end"]
     path = Path(corner.run_dir) / ("%s.sp" % name)

@@ -83,7 +83,9 @@ The first detector read 38.3 mV at tt with its table taken at a fixed 0.42 V. Th
 
 ## Results
 
-All figures are from the schematic, run with `signoff sim signoff/rastank.toml BENCH --corner C` (runs in `build/work/sspd/`). The bench `sspd` runs the tank at 0.36 V peak through 50 Ohm with clk2g 250 ps after refclk, trim code 8 and vtune 0.9 V unless another is given, and reads the fourth reference cycle. The pump's own figures are in Pump over corners and temperature. The bench `sspd_hold` runs the tank at 0.32 V peak, reads the held difference 0.5 ns after the second refclk edge at -5 and +5 ps, and takes the transfer and lag from an AC analysis at 4 GHz with the main sampler tracking. The transfer ratio divides by 0.5314, the typical value at 27 C that the deck holds, so the row can be judged at each corner and temperature on its own.
+All figures are from the schematic, run with `signoff sim signoff/rastank.toml BENCH --corner C` (runs in `build/work/sspd/`). The bench `sspd` runs the tank at 0.36 V peak through 50 Ohm with clk2g 250 ps after refclk, trim code 8 and vtune 0.9 V unless another is given, and reads the fourth reference cycle. The pump's own figures are in Pump over corners and temperature. The bench `sspd` runs its gain, code and settling transients alone at the temperature ends (`ends = 1` on those rows), and its whole list at the corner's own temperature.
+
+The bench `sspd_hold` runs the tank at 0.32 V peak through 50 Ohm and the clocks through 100 Ohm with 40 ps edges. It reads the held difference 0.5 ns after the second refclk edge with the tank sources shifted by -5 and +5 ps. In the same two runs it measures each phase as the refclk pin's 50% rise less the nearest falling zero crossing of v(vcop)-v(vcon), the sign the `offset` bench uses, and reads the zero on the line through the two samples against those phases. The sampler's kick moves the loaded crossing by 9.2 to 9.4 ps for the sources' 10 ps, so the slope row stays per ps of the sources' shift, and the slope against the pin phase is printed beside it. A failed measure ends the run with no figures. The transfer and lag come from an AC analysis at 4 GHz with the main sampler tracking, and the transfer ratio divides by 0.5314, the typical value at 27 C that the deck holds. Driven with the reference buffer's own edges, taken from an `offset` run at tt and 125 C before the buffer was changed, the hold-node zero read +14.56 ps against +4.48 ps with the deck's sources, and the `offset` bench's zero charge in that run was 0.54 ps lower, which is the pump's own offset.
 
 Runs: `p_sspd_tt`, `p_sspd_ss`, `p_sspd_ff` (bench `sspd`), `p_hold_tt27` (`--at temp=27`), `p_hold_tt`, `p_hold_ss`, `p_hold_ff` (bench `sspd_hold`, at -40 and 125 C), `p_leak_*` and `p_mm_*`.
 
