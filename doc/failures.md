@@ -122,6 +122,7 @@ Each attempt is the `loop` bench at tt with every block on transistors, run by `
 - With the stronger refclkb driver, the unit-device pump and the new reference buffer, `ss_en` slows the tank by 10.9 to 11.2 MHz, against the 7.5 to 8.4 MHz that the corner presets held. The held-pump runs of `--from-presets` were aimed with the old step, slid about 6 ps a cycle (28 to 31 ps across the read window) and gave no lock phase, so the closed runs were aimed at the old lock phases. They started 20.7 (tt), 24.9 (ss) and 24.9 ps (ff) from their final phase, with vtune 2.2, 1.5 and 1.2 mV below where it settled, and none locked in 0.40 us: 44, 39 and 41 cycles lay within 2 ps but the hold drifted 1.45, 1.18 and 2.06 ps (`signoff sim` with LOOP_FROM_PRESETS=1, schematic, 19.5, 19.4 and 22.9 CPU minutes). The drift is the slow tail of C1 charging to the lock level, and vtune itself settled 4 to 5 mV below its start in the first reference cycle.
 - With KLU, the ff closed run's operating point from that preset start failed at 0, +0.5, -0.5, +1.0 and -1.0 mV and converged at +1.5 mV.
 - Table lines moved onto the lock vtune and about 10 ps from the settled phase of those runs locked at ss (start 5.7 ps from a final phase of +1.4 ps, 36 cycles, 10.8 CPU minutes). At tt the settled phase of the 0.40 us run (-5.1 ps) was itself pulled by the tail, so the start lay only 4.5 ps from the final phase of +0.4 ps and corrected 0.45 of the step, against 0.5, although the hold spread 0.10 ps and drifted 0.12 ps over 38 cycles. The tt line had also missed its open frequency by 0.105 MHz (vtune moved at the tabled Kvco) and was moved once. At ff the line kept the converged start 1.2 mV below lock, and the hold drifted 1.58 ps over 33 cycles (`signoff sim`, schematic, tt and ff). The ff line then moved onto its lock vtune (0.826365 V) converged with KLU at no offset but read its first sample 1.47 ps off the table, and the bench's own move to 0.826375 V failed its operating point at no offset, so the ff line holds the first run's read.
+- The ff line taken at its lock vtune started 4.6 ps from where that run settled (+1.6 ps) and corrected only 0.46 of it, so it missed the lock rule's half while holding 33 cycles with 0.42 ps of drift. Its reference and first error were moved 5.5 ps later, to start about 10 ps from the settled phase.
 
 ## Oscillator settling (row `vco_settling`)
 
