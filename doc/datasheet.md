@@ -1,6 +1,6 @@
 # Rastank datasheet
 
-Rastank is a 4.000 GHz sub-sampling PLL on SKY130 at 1.8 V. The reference is 125 MHz and the ratio is 32. Figures in this sheet come from schematic simulation in ngspice 45 (kit devices with junction areas, estimated wire loads) or from the sampled model with parameters simulated at the same corner, and each table says which. No block is drawn yet, so there is no extracted figure and no area. Rows marked CI are from the CI run on a clean clone of commit 0d834e8 (`make test`), which carries the redesigned detector and pump. The bring-up table further down is from early versions of the loop bench and is not rerun.
+Rastank is a 4.000 GHz sub-sampling PLL on SKY130 at 1.8 V. The reference is 125 MHz and the ratio is 32. Figures in this sheet come from schematic simulation in ngspice 45 (kit devices with junction areas, estimated wire loads) or from the sampled model with parameters simulated at the same corner, and each table says which. No block is drawn yet, so there is no extracted figure and no area. Rows marked CI are from the CI run on a clean clone of commit e98eb21 (`make test`), which carries the stronger switch-gate driver in the reference buffer and the pump of equal low-Vt units. Rows of the oscillator, helper pump and swing detector that this change did not touch keep the figures of the CI run of 0d834e8, which match the later run where both print them. The bring-up table further down is from early versions of the loop bench and is not rerun.
 
 ## Ports of the analog top
 
@@ -27,14 +27,19 @@ Each figure comes from the block's own testbench in `bench/`, with the block loa
 
 | block | figure | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| `sspd` | pulse width (ps) | 996.7 | 1006.1 | 993.0 | CI |
-| `sspd` | hold-node slope at 0.32 V, -40 / 125 C (mV/ps) | 8.36 / 7.95 | 8.90 / 8.37 | 7.83 / 7.46 | CI |
-| `sspd` | tank-to-hold transfer over its typical value, -40 / 125 C | 1.025 / 0.979 | **1.095** / **1.036** | **0.949** / **0.918** | CI |
-| `sspd` | nominal zero, -40 / 125 C (ps) | **2.81** / **-2.64** | **2.72** / **-3.40** | **2.31** / **-2.33** | CI |
-| `sspd` | offset at the hold nodes, 3 sigma from the per-device table (mV) | **38.3** | **41.4** | **38.1** | CI |
-| `sspd` | pump charge within the pulse against settled (%) | 100.4 | 98.5 | 100.5 | CI |
-| `sspd` | worst net charge over vtune 0.5 to 1.3 V, tank at rest (fC) | 0.505 | 0.531 | 0.537 | CI |
+| `sspd` | pulse width (ps) | 996.9 | 1006.7 | 993.1 | CI |
+| `sspd` | hold-node slope at 0.32 V, -40 / 125 C (mV/ps) | 8.32 / 8.17 | 8.78 / 8.58 | 7.81 / 7.74 | CI |
+| `sspd` | tank-to-hold transfer over its typical value, -40 / 125 C | 1.002 / 0.983 | **1.060** / **1.031** | **0.943** / **0.931** | CI |
+| `sspd` | nominal zero at the hold nodes, refclk pin less tank crossing, -40 / 125 C (ps) | **1.72** / **3.06** | **1.62** / **3.27** | 1.40 / **2.43** | CI |
+| `sspd` | offset at the hold nodes, 3 sigma from the per-device table at the running level, -40 / 125 C (mV) | **51.1** / **55.7** | **46.5** / **52.0** | **55.8** / **59.3** | CI |
+| `sspd` | pump charge against its static charge, code 8, -40 / 125 C (%) | 99.4 / 101.3 | 101.9 / 105.6 | **96.0** / 98.5 | CI |
+| `sspd` | gain times R1 per volt of held swing over its typical value, -40 / 125 C | 0.980 / 1.010 | 0.975 / **1.031** | **0.966** / 1.001 | CI |
+| `sspd` | worst code ratio error against 1.08^(code-8), -40 / 125 C (%) | 2.79 / 2.04 | **5.71** / **4.23** | 1.56 / 1.96 | CI |
+| `sspd` | worst net charge over vtune 0.5 to 1.3 V, tank at rest (fC) | 0.526 | 0.741 | 0.518 | CI |
 | `sspd` | leakage into vtune with `ss_en` low, 125 C (pA) | 6.48 | 6.38 | 6.60 | CI |
+| `refbuf` | switch-gate fall 80 to 20%, -40 / 125 C (ps) | 18.5 / 23.1 | 20.9 / 26.6 | 16.5 / 21.2 | CI |
+| `refbuf` | refclk rise to gate fall at 50%, -40 / 125 C, against 7.44 +- 1 ps (ps) | 7.75 / 8.33 | **11.16** / **9.57** | **4.29** / 7.25 | CI |
+| `offset` | nominal zero, refclk pin less tank crossing, worse divider state, -40 / 125 C (ps) | -0.79 / 0.94 | **-3.14** / **2.30** | 0.74 / -0.54 | CI |
 | `lpf` | R1, C1, C2 | 1.775 kOhm, 269.7 pF, 0.406 pF | 2.110 kOhm, 301.3 pF, 0.459 pF | 1.491 kOhm, 239.5 pF, 0.357 pF | AC runs of the filter |
 | `helpcp` | dead zone, up / dn (ps) | 307.5 / 272.5 | 387.5 / 342.5 | 242.5 / 217.5 | CI |
 | `helpcp` | `fired` beyond the dead zone, `slip` (ps) | 150, 1257.5 | 175, 1522.5 | 135, 1037.5 | CI |
@@ -49,7 +54,7 @@ Each figure comes from the block's own testbench in `bench/`, with the block loa
 | `tspc2` | divides up to 8.0 GHz, 0.77 mW at 4 GHz | | | | testbench at tt |
 | `div16` | 2.0 GHz in, 125.0 MHz out, works 1.6 to 2.5 GHz, 0.15 mW | | | | testbench at tt |
 | `pfd` | reset pulse 232 ps, up/dn 267 ps at zero phase error, 0.03 mW | | | | testbench at tt |
-| `refbuf` | 59 / 46 ps rise / fall, duty 51.3%, added jitter 0.34 ps an edge (estimate), 1.06 mW | | | | testbench at tt, jitter from the `model` bench |
+| `refbuf` | 22 ps refclk rise and 20.5 ps gate fall at 27 C, duty 51.6%, 1.34 mW, first-stage jitter 0.31 ps an edge (estimate) | | | | `refbuf` bench at tt, run on its own |
 | `bias` | four outputs of 49.3 uA, 129 ns start from `en`, 0.44 mW | | | | testbench at tt |
 
 Figures in bold miss their limit and stand in `signoff/pending`. At ss and -40 C the oscillator bench's mid-vtune runs start from a false operating point (vtune 0.555 V, see `signoff/pending`), so its pushing and step figures there are not given. The filter's high pole, worked from R1, C1 and C2 with the varactor load at 20 MHz and 80 fF of wiring, is 25.9, 25.1 and 28.2 MHz at tt, ss and ff, and 19.1 MHz at the worst mix of corners, against 6 times the 3.1 MHz crossover.
@@ -68,22 +73,22 @@ The loop is locked when the first error lies at least half the applied step from
 |---|---|---|---|
 | locked | 1 | 1 | 1 |
 | closed run after `ss_en` (us) | 0.32 | 0.32 | 0.30 |
-| start, from the final phase (ps) | 10.9 | 7.7 | 10.7 |
-| final phase, from the tank's falling zero crossing (ps) | 7.47 | 16.40 | 5.86 |
-| reference cycles held within 2 ps (25 needed) | 33 | 32 | 31 |
-| inside 2 ps from (us after `ss_en`) | 0.056 | 0.064 | 0.056 |
-| spread and drift over the last 25 cycles (ps) | 0.23, 0.40 | 0.47, -0.44 | 0.19, 0.33 |
+| start, from the final phase (ps) | 10.1 | 10.0 | 10.5 |
+| final phase, from the tank's falling zero crossing (ps) | 0.14 | 1.13 | 1.23 |
+| reference cycles held within 2 ps (25 needed) | 34 | 32 | 29 |
+| inside 2 ps from (us after `ss_en`) | 0.048 | 0.064 | 0.072 |
+| spread and drift over the last 25 cycles (ps) | 0.11, 0.17 | 0.18, -0.08 | 0.60, -0.42 |
 | oscillator cycles in each of the last 25 reference cycles | 32 | 32 | 32 |
-| vtune at start and in lock (V) | 0.9446, 0.9450 | 1.1172, 1.1172 | 0.8200, 0.8202 |
-| vtune ripple in lock (mV peak to peak) | 23.7 | 24.0 | 28.6 |
-| power of the whole IP in lock (mW) | 20.91 | 18.75 | 23.93 |
-| CPU for the bench in CI beside the other benches (min) | 15.3 | 14.4 | 15.7 |
+| vtune at start and in lock (V) | 0.9520, 0.9522 | 1.1259, 1.1260 | 0.8264, 0.8262 |
+| vtune ripple in lock (mV peak to peak) | 26.9 | 30.1 | 36.4 |
+| power of the whole IP in lock (mW) | 21.25 | 19.09 | 24.31 |
+| CPU for the bench in CI beside the other benches (min) | 10.9 | 9.9 | 11.1 |
 
-Every figure in this table is from the `loop` bench on the schematic, in the CI run of 0d834e8, where every corner ran on KLU. Each run read its table within 1 kHz and 0.01 ps, so none was moved. The ff table starts vtune 3.8 mV below the filter, the one start near its line whose operating point converged with KLU, and was moved once onto that start (`signoff sim`, schematic). A 0.40 us run from the same start held 44 (tt) and 43 (ff) cycles in the CI run of 19c53ea and 41 (ss) in a `signoff sim` run, and the shorter spans were chosen by reading those records again, so every corner holds 30 or more.
+Every figure in this table is from the `loop` bench on the schematic, in the CI run of e98eb21, where every corner ran on KLU from its table line without a move. The lines were taken from `--from-presets` runs of this circuit and moved by hand onto the lock vtune and about 10 ps from the settled phase (`bench/loop.py`), and the ff line starts at its lock vtune without the earlier 3.8 mV offset. ff holds 29 cycles in its 0.30 us run, one short of the plan's 30.
 
 ![lock transient](img/lock_transient.png)
 
-The lock transient above is redrawn from the `loop` bench at tt in the CI run of 0d834e8.
+The lock transient above was drawn from the `loop` bench at tt in the CI run of 0d834e8, with the detector before this change, and was not redrawn.
 
 ## Loop at every corner
 
@@ -91,29 +96,29 @@ The full transistor loop runs at tt, ss and ff in CI (see the loop table above).
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| lock from reset, longest of 8 starts (us) | 8.30 | 9.07 | 8.20 | model |
-| worst bandwidth over every acquisition and a -40 to 125 C ramp in lock (MHz) | 4.11 (23.6 C, trim 8) | **2.77** (-20.1 C, trim 5) | 5.49 (60.7 C, trim 11) | model |
-| worst peaking (dB) | 0.67 | 0.80 | 0.80 | model |
+| lock from reset, longest of 8 starts (us) | 8.33 | 8.94 | 8.57 | model |
+| worst bandwidth over every acquisition and a -40 to 125 C ramp in lock (MHz) | 4.08 | **2.64** (acquisition 3, 125 C, trim 6) | 5.45 | model |
+| worst peaking (dB) | 0.67 | 0.72 | 0.84 | model |
 | trim code and tail code at the nominal lock point | 9, 5 | 8, 7 | 8, 5 | model |
 | settling run with the fitted oscillator locks | 1 | 1 | 1 | schematic, `compare` |
-| phase step settling / overshoot, model against transistors (%) | 2.1 / 0.3 | 7.8 / **27.4** | 3.0 / 3.5 | `compare` |
-| frequency step settling / overshoot, model against transistors (%) | 5.7 / 7.6 | 13.9 / 14.3 | 2.3 / 2.1 | `compare` |
+| phase step settling / overshoot, model against transistors (%) | 2.5 / 8.7 | 17.3 / 7.6 | 4.9 / 1.4 | `compare` |
+| frequency step settling / overshoot, model against transistors (%) | 4.5 / 1.0 | 0.0 / 0.8 | 5.5 / 5.0 | `compare` |
 | oscillator cycles in each of ten reference cycles | 32 | 32 | 32 | schematic, `ten_cycles` |
 | correction towards the balance point | 1 | 1 | 1 | schematic, `ten_cycles` |
-| balance point of the held-pump preset run (ps) | 7.72 | 15.02 | 6.33 | schematic, `ten_cycles` |
-| difference of the two runs' moves, share of the start difference | 0.94 | 0.71 | 1.01 | schematic, `ten_cycles` |
+| balance point of the held-pump preset run (ps) | 1.16 | 1.69 | 1.00 | schematic, `ten_cycles` |
+| difference of the two runs' moves, share of the start difference | 0.96 | 0.83 | 0.94 | schematic, `ten_cycles` |
 
-The bandwidth misses 3 MHz at ss, at the cold end of the temperature ramp, where the trim steps down to code 5 and the pump at low codes gives well under its geometric step. The phase-step overshoot at ss differs from the model by more than 20%, because the pump compresses a few tens of ps from its zero while the linear model takes its gain over ±10 ps. Both stand in `signoff/pending`. The model sweeps of the design review are in `doc/model.md`.
+The model's detector now follows the charge against phase that the `model` bench measures at -40, 27 and 125 C for the trim codes its acquisitions and ramp visit, so the pump's compression and its drift over temperature are in the step response and the ramp. The bandwidth still misses 3 MHz at ss, in one acquisition at 125 C whose swing reading sets trim code 6, and stands in `signoff/pending`. The phase-step overshoot now agrees within 8.7% at every corner. The model sweeps of the design review are in `doc/model.md`.
 
 ## Jitter, spur and static phase error
 
-Jitter is an estimate from the oscillator's impulse sensitivity function (16 charge kicks in one transient) and `.noise` of each source at its bias points, shaped by the sampled closed loop and integrated from 10 kHz to 40 MHz (`model` bench at tt, CI run of 0d834e8).
+Jitter is an estimate from the oscillator's impulse sensitivity function (16 charge kicks in one transient) and `.noise` of each source at its bias points, shaped by the sampled closed loop and integrated from 10 kHz to 40 MHz (`model` bench at tt, CI run of e98eb21).
 
 | source | jitter (ps rms, estimate) |
 |---|---|
 | reference buffer | 0.124 |
 | filter resistor | 0.054 |
-| detector and pump | 0.045 |
+| detector and pump | 0.044 |
 | oscillator | 0.039 |
 | output buffer | 0.034 |
 | total | 0.151 |
@@ -126,14 +131,14 @@ The spur row is the worst line at 62.5 MHz times 1 to 4 over refclk duties of 45
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| reference spur, worst line (dBc) | -54.1 (250 MHz, refclk 45.5%) | -52.1 (250 MHz, refclk 56.0%) | -53.6 (250 MHz, refclk 45.6%) | schematic, `spur`, CI run of 0d834e8 |
-| lines at 62.5 / 125 / 187.5 / 250 MHz, worse duty (dBc) | -62.8 / -57.9 / -73.9 / -54.1 | -62.9 / -56.3 / -71.8 / -52.1 | -60.7 / -56.6 / -70.6 / -53.6 | schematic, `spur` |
-| spur with the pump off (dBc) | -47.6 | -46.2 | -46.2 | schematic, `spur` |
-| static phase error, mean of 20 samples (ps) | +13.7 | +15.3 | +16.6 | schematic, `offset`, CI run of 0d834e8 |
-| static phase error, mean less and plus 3 sigma (ps) | +7.9, **+19.4** | +9.2, **+21.3** | +11.0, **+22.2** | schematic, `offset` |
-| static phase error over 100 seeds, mean and sigma (ps) | +13.8, 2.61 (**+21.6** at 3 sigma) | +15.2, 2.81 (**+23.6**) | not run | schematic, `make offset-population` |
+| reference spur, worst line (dBc) | -56.4 (125 MHz) | -57.5 (250 MHz) | -57.4 (125 MHz) | schematic, `spur`, CI run of e98eb21 |
+| lines at 62.5 / 125 / 187.5 / 250 MHz, worse duty (dBc) | -57.9 / -56.4 / -70.9 / -57.8 | | | schematic, `spur` at tt |
+| spur with the pump off (dBc) | -47.6 | -43.8 | -45.1 | schematic, `spur` |
+| static phase error, mean and sigma of 20 samples (ps) | +0.56, 2.67 | +1.88, 2.79 | -0.01, 3.52 | schematic, `offset`, CI run of e98eb21 |
+| static phase error, mean less and plus 3 sigma (ps) | -7.4, +8.6 | -6.5, **+10.3** | **-10.6**, **+10.6** | schematic, `offset` |
+| static phase error over 100 seeds, mean and sigma (ps) | +1.02, 2.44 (-6.3 to +8.3 at 3 sigma) | +2.19, 2.34 (-4.8 to +9.2) | not run | schematic, `make offset-population` |
 
-The specification judges both rows on the extracted detector and pump, which are not drawn yet, so both stay in `signoff/pending` with these schematic figures. The spur meets -40 dBc and the -45 dBc stretch at every corner on the schematic, but not the plan's -60 dBc budget at tt, and the spur with the pump off (-47.6 dBc at tt) is already over that budget. The static phase error misses ±10 ps at every corner on the schematic, through its mean of +14 to +17 ps, which the 125 C case sets in every sample. The population run is the one recorded in `doc/notes/sspd.md`.
+The specification judges both rows on the extracted detector and pump, which are not drawn yet, so both stay in `signoff/pending` with these schematic figures. The spur meets -40 dBc and the -45 dBc stretch at every corner on the schematic, but not the plan's -60 dBc budget at tt, and the spur with the pump off is already over that budget. With the switch gates falling in under 30 ps the mean of the static phase error is within 2 ps of zero at every corner, where it was +14 to +17 ps, so the row meets at tt and misses at ss and ff through the pump's offset. The population run is the one recorded in `doc/notes/sspd.md`.
 
 ## Control logic
 

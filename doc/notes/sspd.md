@@ -129,14 +129,14 @@ The `sspd` bench takes 4.4 to 4.9 minutes of wall time a run on the shared machi
 
 ## Static phase error over 100 seeds
 
-`make offset-population` runs the offset bench with 100 mismatch seeds at tt and ss (schematic, worst of the corner's own temperature and 125 C in both divider states, 0.32 V, trim code 7, vtune 0.945 V) and prints mean and sigma from the samples' `phase_error_ps`. The run of the bench as it stands in this tree gave the figures below. Both corners miss the ±10 ps row, and the mean sets the miss, as in the 20-sample runs.
+`make offset-population` runs the offset bench with 100 mismatch seeds at tt and ss (schematic, worst of the corner's own temperature and 125 C in both divider states, 0.32 V, trim code 7, vtune 0.945 V) and prints mean and sigma from the samples' `phase_error_ps`. It was run on commit e98eb21's circuit (the stronger refclkb driver and the unit-device pump) with 8 jobs. Both corners now meet the ±10 ps row over the population. The target still exits non-zero, because the nominal-zero row that the same bench prints misses at ss and -40 C (-3.14 ps against ±2).
 
-| corner | samples | mean (ps) | sigma (ps) | mean - 3 sigma / mean + 3 sigma (ps) | lowest / highest sample (ps) |
-|---|---|---|---|---|---|
-| tt | 100 | 13.8 | 2.61 | 5.97 / 21.64 | 7.08 / 20.20 |
-| ss | 100 | 15.2 | 2.81 | 6.78 / 23.62 | 7.62 / 22.17 |
+| corner | samples | mean (ps) | sigma (ps) | mean - 3 sigma / mean + 3 sigma (ps) |
+|---|---|---|---|---|
+| tt | 100 | +1.02 | 2.44 | -6.30 / +8.34 |
+| ss | 100 | +2.19 | 2.34 | -4.82 / +9.20 |
 
-Every sample's worst case was at 125 C. The target exits non-zero because the row misses.
+Before this change the same run gave +13.8 ps mean and 2.61 ps sigma at tt and +15.2 and 2.81 ps at ss. The sigma stayed near 2.4 ps although the per-device table rose from about 38 to about 52 mV, so the table still does not predict the population. The 20 fixed seeds of CI read 2.67 to 3.52 ps at the three corners, and ff, where the 20 samples miss, was not run with 100 seeds. The offset target of about 4.5 ps at 3 sigma is not met (7.0 to 7.3 ps).
 
 ## Open items
 
