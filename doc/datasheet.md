@@ -65,7 +65,7 @@ The tuning curves are band 0 to 7 at tt, -40 and 125 C, from the `vco` bench in 
 
 ## Loop
 
-The `loop` bench starts every block on transistors from preset codes (band 3, tail 5, trim 8, threshold 7), with `help_en` low. The tank is started by a 1 mV imbalance, the smallest that starts it, and the reference sine starts at about 2 ns. At tt, ss and ff the closed run starts from the corner's line of tables in the bench (vtune, reference delay, and the open frequency and first closed phase that the run should read). It raises `ss_en` at 95.5 ns, pauses 6 ns later to read its open frequency and first closed sample, and goes on only where both lie within 0.1 MHz and 1 ps of the table. A run that misses by up to 1 MHz is moved and started again, and one farther off falls back to the pump-off and held-pump preset runs, which also produce a new table line. Every run uses the same 5 ps step and KLU. At ff the whole IP's operating point with KLU converges only at a few starts, so the ff line starts vtune 3.8 mV below the filter, which shares out onto C1 within tens of ns.
+The `loop` bench starts every block on transistors from preset codes (band 3, tail 5, trim 8, threshold 7), with `help_en` low. The tank is started by a 1 mV imbalance, the smallest that starts it, and the reference sine starts at about 2 ns. At tt, ss and ff the closed run starts from the corner's line of tables in the bench (vtune, reference delay, and the open frequency and first closed phase that the run should read). It raises `ss_en` at 95.5 ns, pauses 6 ns later to read its open frequency and first closed sample, and goes on only where both lie within 0.1 MHz and 1 ps of the table. A run that misses by up to 1 MHz is moved and started again, and one farther off falls back to the pump-off and held-pump preset runs, which also produce a new table line. Every run uses the same 5 ps step and KLU. At ff the whole IP's operating point with KLU converges only at a few starts, and the present ff line starts at its lock vtune, where it converged.
 
 The loop is locked when the first error lies at least half the applied step from the final phase, the last 25 reference cycles stay within 2 ps of their mean, the means of their first and last five differ by less than 1 ps, and each holds 32 oscillator cycles. Power is read over the same 25 cycles and only from a locked run, at tt as the specification asks.
 
