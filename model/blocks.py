@@ -415,17 +415,27 @@ def _pulse_lines(label, vdd, window):
     return lines
 
 
-def _detector_head(corner, swing, timing, vtune, temp, title, enable=None):
-    """Deck lines up to the control block shared by the detector runs, with the tank at 4 GHz."""
+def _detector_head(corner, swing, timing, vtune, temp, title, enable=None, stepped=False):
+    """Deck lines up to the control block shared by the detector runs, with the tank at 4 GHz.
+
+    `stepped` puts the tank's phase on the source vphase and the trim bits on PWL sources, which
+    each run of a curve deck sets.
+    """
     ramp, clk = timing["ramp_s"], timing["clk2g_s"] % 0.5e-9
     vdd = corner.vdd
+    if stepped:
+        start = TANK_PHASE * np.pi / 180
+        tank = ["btank_%s tank_%s 0 v = %g %s %g * sin(%.9g * time + %.9g + v(phase))"
+                % (side, side, vdd, sign, swing, 2 * np.pi * 4e9, start) for sign, side in (("+", "p"), ("-", "n"))]
+    else:
+        tank = ["vtank_p tank_p 0 sin(%g %g 4e9 0 0 %g)" % (vdd, swing, TANK_PHASE),
+                "vtank_n tank_n 0 sin(%g %g 4e9 0 0 %g)" % (vdd, swing, TANK_PHASE + 180)]
     lines = [title, ".include %s" % corner.header, ".include %s" % corner.netlist]
     if temp is not None:
         lines.append(".temp %g" % temp)
     lines += ["vdd vdd 0 %g" % vdd, "vtune vtune 0 %g" % vtune,
               "* tank through 50 Ohm, reference and clk2g through 100 Ohm",
-              "vtank_p tank_p 0 sin(%g %g 4e9 0 0 %g)" % (vdd, swing, TANK_PHASE),
-              "vtank_n tank_n 0 sin(%g %g 4e9 0 0 %g)" % (vdd, swing, TANK_PHASE + 180),
+              *tank,
               "rtank_p tank_p vcop 50", "rtank_n tank_n vcon 50",
               "vref ref 0 pulse(0 %g %g %g %g %g 8n)" % (vdd, REF_MIDDLE - ramp / 2, ramp, ramp, 4e-9 - ramp),
               "vrefb refb 0 pulse(%g 0 %g %g %g %g 8n)" % (vdd, REF_MIDDLE - ramp / 2, ramp, ramp, 4e-9 - ramp),
@@ -434,13 +444,15 @@ def _detector_head(corner, swing, timing, vtune, temp, title, enable=None):
               "rclk2g clk clk2g 100",
               "ven en 0 %s" % (enable or "%g" % vdd), "ren en ss_en 1k"]
     for bit in range(4):
-        lines.append("vt%d trim%d 0 0" % (bit, bit))
+        lines.append("vt%d trim%d 0 %s" % (bit, bit, "pwl(0 0 1 0)" if stepped else "0"))
         lines.append("rt%d trim%d t%d 1k" % (bit, bit, bit))
     lines += ["xsspd vcop vcon refclk refclkb clk2g ss_en t0 t1 t2 t3 vtune vdd 0 sspd",
               "* The dummy sampler's switches are off in the op, so its hold nodes start near their running",
               "* level. The main hold nodes track vcm there and need no start value.",
-              ".ic v(xsspd.holdp_dummy)=%g v(xsspd.holdn_dummy)=%g" % (HOLD_START, HOLD_START),
-              ".options method=trap", ".control", "set num_threads=1", "save i(vtune) v(xsspd.pulse)"]
+              ".ic v(xsspd.holdp_dummy)=%g v(xsspd.holdn_dummy)=%g" % (HOLD_START, HOLD_START)]
+    if stepped:
+        lines.append("vphase phase 0 pwl(0 0 1 0) $ tank phase in radians, set by each run")
+    lines += [".options method=trap", ".control", "set num_threads=1", "save i(vtune) v(xsspd.pulse)"]
     return lines
 
 
@@ -476,16 +488,7 @@ def _curve_deck(corner, swing, runs, timing, vtune, temp, name):
     timing = dict(DETECTOR_TIMING, **(timing or {}))
     vdd = corner.vdd
     lines = _detector_head(corner, swing, timing, vtune, temp,
-                           "Rastank detector curve for the model at %s, %g C" % (corner.name, temp))
-    start = TANK_PHASE * np.pi / 180
-    for sign, side in (("+", "p"), ("-", "n")):
-        line = next(line for line in lines if line.startswith("vtank_%s" % side))
-        lines[lines.index(line)] = "btank_%s tank_%s 0 v = %g %s %g * sin(%.9g * time + %.9g + v(phase))" % (
-            side, side, vdd, sign, swing, 2 * np.pi * 4e9, start)
-    lines.insert(lines.index(".options method=trap"), "vphase phase 0 pwl(0 0 1 0) $ tank phase in radians, set by each run")
-    for bit in range(4):
-        line = next(line for line in lines if line.startswith("vt%d " % bit))
-        lines[lines.index(line)] = "vt%d trim%d 0 pwl(0 0 1 0)" % (bit, bit)
+                           "Rastank detector curve for the model at %s, %g C" % (corner.name, temp), stepped=True)
     for segments in runs:
         tags = [("%s_%d" % (label, index), code, lag) for label, code, lags in segments for index, lag in enumerate(lags)]
         edges = curve_edges(len(tags))
