@@ -344,3 +344,8 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - moderate
      - Three temperatures, only the trim codes that the ramp visits, and many phase points in each transient.
      - ``model`` bench: one transient for the lock code's curve over +-40 ps (each lag held two cycles, the second read) and one for the other codes a temperature, about 1.2 to 1.6 CPU minutes a temperature. Met.
+   * - R6-1
+     - At 1.71 V and -40 C the start-up kick tied ``vp`` to ``vn``, and the bias core stuck at 2 to 5 uA an output.
+     - serious
+     - The kick pulls ``vp`` towards vss.
+     - Row ``bias_start`` at 1.71 V and -40 C. Met.

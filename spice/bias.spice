@@ -13,10 +13,11 @@ xm3 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.9 as=2.9 pd=21.45 p
 xm4 vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
 
 * START-UP
+* The kick pulls the PMOS gate line towards vss, so the mirror feeds the NMOS diode from the supply.
 xpsu st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, well under 1 uA
-xnsu st vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnsu st vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ beats the pull-up before vn reaches its running level at -40 C
 xnsd st enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnkick vp st vn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnkick vp st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so the start barely overshoots the running current
 
 * OUTPUT MIRRORS
 xmvco ivco vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 $ twice xm3 for 50 uA

@@ -55,7 +55,8 @@ Each figure comes from the block's own testbench in `bench/`, with the block loa
 | `div16` | 2.0 GHz in, 125.0 MHz out, works 1.6 to 2.5 GHz, 0.15 mW | | | | testbench at tt |
 | `pfd` | reset pulse 232 ps, up/dn 267 ps at zero phase error, 0.03 mW | | | | testbench at tt |
 | `refbuf` | 22 ps refclk rise and 20.5 ps gate fall at 27 C, duty 51.6%, 1.34 mW, first-stage jitter 0.31 ps an edge (estimate) | | | | `refbuf` bench at tt, run on its own |
-| `bias` | four outputs of 49.3 uA, 129 ns start from `en`, 0.44 mW | | | | testbench at tt |
+| `bias` | each output at the corner's own supply and temperature, -40 C and 1.71 V (uA) | 50.4, 39.2 | 53.3, 33.4 | 50.3, 48.7 | `bias` bench, signoff sim |
+| `bias` | time to 90% of the running current after `en` rises at the corner's own point (ns), power (mW) | 79, 0.45 | 142, 0.46 | 41, 0.48 | `bias` bench, signoff sim |
 
 Figures in bold miss their limit and stand in `signoff/pending`. At ss and -40 C the oscillator bench's mid-vtune runs start from a false operating point (vtune 0.555 V, see `signoff/pending`), so its pushing and step figures there are not given. The filter's high pole, worked from R1, C1 and C2 with the varactor load at 20 MHz and 80 fF of wiring, is 25.9, 25.1 and 28.2 MHz at tt, ss and ff, and 19.1 MHz at the worst mix of corners, against 6 times the 3.1 MHz crossover.
 

@@ -55,6 +55,7 @@ Each entry is a failure met while the blocks and benches were brought up, with i
 
 - The first reference buffer (2 pF coupling, n 24 / p 48 um first stage) gave an estimated 0.39 ps of added jitter. The first stage was doubled and the coupling raised to 4 pF (0.29 ps).
 - The bench's loads first shared the buffer's supply and inflated its current. They now have their own supply.
+- The bias generator did not start at 1.71 V and -40 C (2.3 to 4.9 uA an output at tt, ss and ff, against 33 to 49 uA running), from any supply ramp or with `en` rising after the supply. Its kick tied `vp` to `vn`, so the two diodes shared the supply at about 0.61 V, where the 1/1 sense device could not pull `st` down against the pull-up, and the kick never let go. The bias testbench ran at tt and 27 C only, and every other bench that carries `bias` runs at ss 125 C or ff 1.89 V, where it starts. The kick now pulls `vp` towards vss, and the sense device is 2/1. A 1/1 kick of that kind started every case but overshot the running current 3.4 times, and a 0.42/12 kick took up to 420 ns, so it is 0.42/2 (at most 1.33 times and 153 ns).
 
 ## Detector and pump
 

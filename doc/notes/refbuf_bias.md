@@ -42,37 +42,54 @@ Note that without a reference every inverter settles at its trip point, and the 
 
 ## Bias generator
 
-A beta multiplier sets the current. The NMOS pair runs at a 1:4 width ratio (l 2 um) with a res_high_po of w 0.69 um, l 6.8 um in the source of the wide device, and a PMOS mirror (l 1 um) closes the loop at 25 uA a branch. Four PMOS outputs of twice the core width source 50 uA each.
+A beta multiplier sets the current. The NMOS pair runs at a 1:4 width ratio (l 2 um) with a res_high_po of w 0.69 um, l 6.8 um in the source of the wide device, and a PMOS mirror (l 1 um) closes the loop at 25 uA a branch at tt and 27 C. Four PMOS outputs of twice the core width source about 50 uA each.
 
 | port | direction | function |
 |---|---|---|
 | en | in | high enables the core and every output |
-| ivco, icml1, icml2, ihelp | out | 50 uA into the receiver's NMOS diode |
+| ivco, icml1, icml2, ihelp | out | about 50 uA into the receiver's NMOS diode |
 | vdd, vss | supply | 1.8 V, ground |
 
-When `en` is low, a PMOS holds the mirror gate line at vdd and an NMOS holds the NMOS gate line at vss, so the outputs carry only leakage. The start-up detects a low NMOS gate line with a long, weak PMOS pull-up and an NMOS sense device, and then injects current from the PMOS gate line into the NMOS gate line. Once the core runs the sense node sits at 15 mV and the injection device is off. The pull-up is switched off by `en`, so the start-up draws nothing in the disabled state.
+When `en` is low, a PMOS holds the mirror gate line `vp` at vdd and an NMOS holds the NMOS gate line `vn` at vss, so the outputs carry only leakage. The start-up senses a low `vn` with a long, weak PMOS pull-up on the node `st` and an NMOS sense device (2/1) from `st` to vss, gated by `vn`. While `st` is high, a long kick device (0.42/2) pulls `vp` towards vss, so the PMOS mirror feeds the NMOS diode from the supply and the core leaves its zero-current state. The sense device beats the pull-up before `vn` reaches its running level, even at -40 C and 1.71 V, so the kick lets go as the core comes up, and the running core holds `st` at 5 to 9 mV with the kick off. The kick is sized so that a start overshoots the running current by at most 1.33 times (ss, -40 C, 1.89 V), and no output's start peak exceeds 84.4 uA, 0.3% above the running current at ff, 125 C and 1.89 V. The pull-up is switched off by `en`, so the start-up draws nothing in the disabled state.
 
-The testbench runs three copies of the cell. One has a steady supply with `en` toggled through 1 kOhm, and the other two have the supply ramped from 0 to 1.8 V in 1 us and in 100 us with `en` tied through 1 kOhm to the ramping supply. Each output feeds an nfet_01v8 diode of w 4 um, l 1 um.
+The testbench (`bench/bias_tb.sp`, bench `bias`) runs five copies of the cell, each output into an nfet_01v8 diode of w 4 um, l 1 um:
+- a steady supply with `en` rising at 5 us, falling at 30 us and rising again at 40 us, through 1 kOhm;
+- supplies ramped from 0 in 10 ns, 1 us and 20 us, with `en` tied through 1 kOhm to the ramping supply;
+- a steady supply with `en` high and an initial condition that holds `vn` at 1 V in the operating point, which gives the running current without the start-up circuit.
 
-Results at tt, 1.8 V, 27 °C (schematic, `mkdir -p /tmp/run_bias && cd /tmp/run_bias && ngspice -b /work/main/bench/bias_tb.sp > log.txt`):
+The row `bias_start` divides the least total output of the five starts (first enable, re-enable and the three ramps) by that running current. CI runs it at tt, ss and ff at 1.71 V and -40 C. The deck takes the corner's temperature and supply, and ends with no figures if the running copy did not start.
 
-| figure | value |
-|---|---|
-| ivco, icml1, icml2, ihelp | 49.3 uA each |
-| receiver diode voltage | 0.90 V |
-| supply current, enabled | 247 uA |
-| power | 0.44 mW |
-| output current with en low (sum of four) | 0.11 nA |
-| supply current with en low | 0.12 nA |
-| time to 90% after en rises | 129 ns |
-| time to 90%, 1 us supply ramp | 0.97 us |
-| time to 90%, 100 us supply ramp | 84.6 us |
-| total output after each start (three cases) | 197.1 uA |
+Results from the schematic, `signoff sim signoff/rastank.toml bias` at each corner's own supply and temperature and at `--at temp=-40,125 --at vdd=1.71,1.89` (ss with res high, ff with res low):
 
-The output current follows the receiver voltage only weakly. In an operating-point run with one output held at 0.5 V and another at 0.9 V the two currents were 49.8 uA and 49.3 uA. We also ran the testbench on a copy of the cell without the injection device, and the core then stayed off in all three cases (2 pA an output). The start-up circuit is therefore what brings the core up, not leakage.
+| figure | tt 27 C 1.8 V | ss 125 C 1.71 V | ff -40 C 1.89 V |
+|---|---|---|---|
+| each output (uA) | 50.4 | 53.3 | 50.3 |
+| receiver diode voltage (V) | 0.90 | 0.94 | 0.89 |
+| supply current, enabled (uA) | 253 | 267 | 252 |
+| power (mW) | 0.45 | 0.46 | 0.48 |
+| output current with en low, sum of four (nA) | 0.21 | 0.47 | 0.16 |
+| worst start over the running current | 1.000 | 1.000 | 1.000 |
+| largest start peak over the running current | 1.03 | 1.01 | 1.17 |
+| time to 90% after en rises (ns) | 79 | 142 | 41 |
+| time to 90%, 10 ns supply ramp (ns) | 102 | 153 | 49 |
+
+| corner, temperature | each output at 1.71 / 1.89 V (uA) | worst start over the running current | largest start peak over the running current | time to 90% after en rises, 1.71 / 1.89 V (ns) |
+|---|---|---|---|---|
+| tt, -40 C | 39.2 / 40.5 | 1.000 | 1.32 | 72 / 47 |
+| tt, 125 C | 63.9 / 65.7 | 1.000 | 1.01 | 121 / 101 |
+| ss, -40 C | 33.4 / 34.4 | 1.000 | 1.33 | 80 / 55 |
+| ss, 125 C | 53.3 / 54.8 | 1.000 | 1.01 | 142 / 112 |
+| ff, -40 C | 48.7 / 50.3 | 1.000 | 1.17 | 62 / 41 |
+| ff, 125 C | 81.5 / 84.1 | 1.000 | 1.01 | 111 / 94 |
+
+On a copy of the deck with the slow ramp at 100 us, every one of those twelve points also started, reaching 90% 74 to 84 us into the ramp (schematic). With a 20 us ramp the outputs follow the supply and reach 90% 14.8 to 16.9 us into it. A copy of the cell without the kick device stayed off in every case at tt (27 C, 1.8 V) and at ss and ff (1.71 V, -40 and 125 C), so the start-up circuit is what brings the core up.
+
+The current follows the running `vn` and `vp`, which rise with temperature, so the outputs span 33.4 uA (ss, -40 C, 1.71 V) to 84.1 uA (ff, 125 C, 1.89 V) against the plan's 50 uA within 20%. At the three corners' own points they are within 7% of 50 uA. The output current follows the receiver voltage only weakly. In an operating-point run at tt with one output held at 0.5 V and another at 0.9 V the two currents were 49.8 uA and 49.3 uA (run on the first start-up circuit, whose running point is the same).
+
+The oscillator bench feeds the tail and the CML buffers from ideal 50 uA sources. On a working copy of that bench with the tail and both buffers fed from `bias` as in the analog top, at ss, 1.71 V and -40 C, every band oscillated at vtune 0.5, 0.9 and 1.3 V. That copy's 1.89 V pushing run did not reach an operating point, with this start-up circuit and with the first one alike, so it gave no figures.
 
 ## Open items
 
-- The bias generator was run at the typical corner only, so the ±20% current limit over corners is not verified yet. In this core the current varies roughly with the inverse square of the resistor, so the res_high_po corner is the first thing to check.
+- The output current spans 33.4 to 84.1 uA over the corners, both supply ends and both temperature ends, against the plan's 50 uA within 20% (`budget_bias_current` in `signoff/pending`). The benches of the oscillator, the CML buffers and the helper pump feed 50 uA from ideal sources, so their figures at the temperature ends do not carry that drift.
 - The testbench's jitter figure is a first-stage estimate from one operating point. The `model` bench's estimate covers every stage, in pairs from the split on.
 - The res_high_po sheet resistance measured here is about 370 Ohm per square (18.4 kOhm at w 0.35 um, l 17.5 um, heads included), not the 2 kOhm per square of the high-sheet poly. Every resistor in these two cells is sized from the measured value.
