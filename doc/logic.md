@@ -55,9 +55,9 @@ The result is limited to 0 to 15. The position is the count of the kept band at 
 |---|---|---|
 | swing, by reading 0 to 15 | 0 to 15 | 3, 3, 2, 2, 1, 1, 0, 0, 0, −1, −1, −2, −2, −3, −3, −3 |
 | band, by band 0 to 7 | 16 to 23 | 0 for every band |
-| position, count error −3 to +3 | 24 to 30 | +2, +1, +1, 0, −1, −1, −1 |
+| position, count error −3 to +3 | 24 to 30 | 0 for every entry |
 
-The position term is positive for a count below the target because the measured Kvco falls as vtune rises. Such a band locks high on its tuning curve, where Kvco is low, and needs more detector gain.
+The position terms reset to 0, so the count's window phase cannot move the trim, and they can be written through TERM_DATA.
 
 Entry 31 is not used and reads 0.
 
