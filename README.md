@@ -45,7 +45,7 @@ Every figure below comes from the CI run on a clean clone of commit e98eb21 (`.c
 | frequency step overshoot, model against transistors (%) | at most 20 | 1.0 | 0.8 | 5.0 | `compare` |
 | failed cases of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL, `logic` |
 
-Figures in bold miss their limit. The full transistor loop locked at every corner from the bench's per-corner start tables, in closed runs of 0.32 / 0.32 / 0.30 us at tt / ss / ff. It started 10.1 / 10.0 / 10.5 ps from its final phase (+0.14 / +1.13 / +1.23 ps) and held 34 / 32 / 29 reference cycles within 2 ps, with 32 oscillator cycles in each. With the switch gates falling in 16.5 to 26.6 ps, the static phase error's mean came down from +13.7 / +15.3 / +16.6 ps to +0.56 / +1.88 / -0.01 ps, and the row now meets at tt. Its spread (sigma 2.67 / 2.79 / 3.52 ps over 20 samples) is the pump's offset, which misses at ss and ff. The detector's own rows for gain times R1, the code law, settling against the static charge, transfer, nominal zero and offset, and the buffer's gate skew, miss at some corners or temperature ends, with their figures in `signoff/pending`. The worst bandwidth misses 3 MHz at ss (2.64 MHz, one acquisition at 125 C that takes trim code 6), now with the detector's charge against phase measured at -40, 27 and 125 C. The detector's own rows are in `doc/notes/sspd.md` and `doc/datasheet.md`.
+Figures in bold miss their limit. The full transistor loop locked at every corner from the bench's per-corner start tables, in closed runs of 0.32 / 0.32 / 0.30 us at tt / ss / ff. It started 10.1 / 10.0 / 10.5 ps from its final phase (+0.14 / +1.13 / +1.23 ps) and held 34 / 32 / 29 reference cycles within 2 ps, with 32 oscillator cycles in each. With the mended bias start-up (CI run of 15a29ab) tt and ss read the same, and ff started 11.2 ps from a final phase of +1.20 ps and held 29 cycles, at 21.25 / 19.09 / 24.30 mW. With the switch gates falling in 16.5 to 26.6 ps, the static phase error's mean came down from +13.7 / +15.3 / +16.6 ps to +0.56 / +1.88 / -0.01 ps, and the row now meets at tt. Its spread (sigma 2.67 / 2.79 / 3.52 ps over 20 samples) is the pump's offset, which misses at ss and ff. The detector's own rows for gain times R1, the code law, settling against the static charge, transfer, nominal zero and offset, and the buffer's gate skew, miss at some corners or temperature ends, with their figures in `signoff/pending`. The worst bandwidth misses 3 MHz at ss (2.64 MHz, one acquisition at 125 C that takes trim code 6), now with the detector's charge against phase measured at -40, 27 and 125 C. The detector's own rows are in `doc/notes/sspd.md` and `doc/datasheet.md`.
 
 The bias generator starts from supply ramps of 10 ns, 1 us and 20 us and with `en` rising after the supply, at tt, ss and ff, at 1.71 and 1.89 V and at -40 and 125 C (`bias` bench, `signoff sim`, schematic), and the row `bias_start` holds that in CI at 1.71 V and -40 C. Its outputs span 33.4 to 84.1 uA over those points, against 50 uA within 20% (`signoff/pending`). The oscillator bench feeds its tail and buffers from ideal 50 uA sources. A working copy of it fed from `bias` as in the analog top gave a band union of 3.494 to 4.411 GHz at ss, 1.71 V and -40 C, with at least 60.7% band overlap (schematic, read from that copy's vtune 0.5 and 1.3 V runs with the bench's own reductions).
 

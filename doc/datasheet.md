@@ -15,7 +15,7 @@ Rastank is a 4.000 GHz sub-sampling PLL on SKY130 at 1.8 V. The reference is 125
 | `en`, `ss_en`, `help_en`, `preset` | in | bias enable, sub-sampling pump enable, helper pump enable, vtune preset to 0.9 V |
 | `b0`-`b2` | in | band; a set bit adds capacitance, so a higher code is a lower band |
 | `a0`-`a2` | in | oscillator tail trim |
-| `t0`-`t3` | in | pump gain trim, designed in 8% steps from 0.54 to 1.71 times code 8 (0.45 to 1.67 at tt) |
+| `t0`-`t3` | in | pump gain trim, designed in 8% steps from 0.54 to 1.71 times code 8 (code 0 at 0.545 and code 15 at 1.682 of code 8 at tt, `sspd` bench, CI run of 15a29ab) |
 | `s0`-`s3` | in | swing threshold, 0.28 to 0.46 V peak |
 | `vdd`, `vss` | | 1.8 V supply, ground |
 
