@@ -84,7 +84,7 @@ def nodeset_lines(plot, card=".nodeset"):
     return lines
 
 
-def write_deck(corner, op_temp=None, start_file=None, from_state=False):
+def write_deck(corner, op_temp=None, start_file=None, from_state=False, klu=False):
     """The run deck, or with `op_temp` the same circuit's operating point at that temperature.
     `start_file` names a file of .nodeset lines, or with `from_state` of .ic lines that the
     transient starts from without an operating point of its own."""
@@ -101,7 +101,7 @@ def write_deck(corner, op_temp=None, start_file=None, from_state=False):
     codes.update(bits("s", AMP_SEL, 4))
     fields = {"corner": corner.name, "temp": corner.temp, "vdd": corner.vdd,
               "header": corner.header, "netlist": corner.netlist, "fref": F_REF,
-              "controls": code_sources(codes, corner.vdd), "ports": TOP_PORTS}
+              "controls": code_sources(codes, corner.vdd), "ports": TOP_PORTS, "klu": " klu" if klu else ""}
     deck = """Rastank clocks from the tank, corner %(corner)s, %(temp)g C, %(vdd)g V
 .include %(header)s
 .include %(netlist)s
@@ -128,7 +128,7 @@ cw_clkp clkp 0 40f
 cw_clkn clkn 0 40f
 
 %(start)s
-.options method=trap
+.options method=trap%(klu)s
 .control
 set num_threads=1
 %(run)s
@@ -177,22 +177,32 @@ def clock_figures(plot, vdd):
     return figures
 
 
+def operating_point(corner, temp, start_file):
+    """ngspice's log of the operating point at `temp`, SPARSE first and KLU where that fails, or None."""
+    for klu in (False, True):
+        try:
+            return run_ngspice(write_deck(corner, op_temp=temp, start_file=start_file, klu=klu),
+                               corner.run_dir, timeout_s=600)
+        except SpiceError:
+            continue
+    return None
+
+
 def main():
     corner = corner_from_env()
 
-    # The whole IP's operating point at -40 C often does not converge from scratch (the varactor
-    # model's cosh overflows in the Newton steps), so each operating point starts from .nodeset
-    # hints of the one before, from 27 C in steps of at most TEMP_STEP. Where the corner's own
-    # still fails, the run starts from the last that converged (.ic on every node, uic), and
-    # op_start_c says so.
+    # The whole IP's operating point does not always converge from scratch, at -40 C nor at ff and
+    # 27 C (the varactor model's cosh overflows in the Newton steps). Each operating point
+    # therefore starts from .nodeset hints of the one before, from 27 C in steps of at most
+    # TEMP_STEP, and KLU is tried where SPARSE fails. Where one still fails, or the run's own
+    # operating point does, the run starts from the last that converged (.ic on every node, uic),
+    # and op_start_c and from_state say so.
     start_file, op_start = None, None
     for index, temp in enumerate(op_temperatures(corner.temp)):
-        try:
-            log = run_ngspice(write_deck(corner, op_temp=temp, start_file=start_file), corner.run_dir,
-                              timeout_s=600)
-        except SpiceError:
-            if op_start is None or temp != corner.temp:
-                raise
+        log = operating_point(corner, temp, start_file)
+        if log is None:
+            if op_start is None:
+                raise BenchError("no operating point at %g C" % temp)
             break
         (corner.run_dir / ("clock_op%d.log" % index)).write_text(log)
         plot = read_raw(corner.run_dir / "clock_op.raw")[0]
@@ -201,22 +211,28 @@ def main():
         (corner.run_dir / ("clock_ic%d.inc" % index)).write_text(
             "\n".join(line for line in nodeset_lines(plot, ".ic")
                       if not line.startswith((".ic v(xchip.vcop)=", ".ic v(xchip.vcon)="))) + "\n")
+
     from_state = op_start != corner.temp
+    if not from_state:
+        try:
+            log = run_ngspice(write_deck(corner, start_file=start_file), corner.run_dir, timeout_s=3600)
+        except SpiceError:
+            from_state = True
     if from_state:
-        start_file = start_file.replace("nodeset", "ic")
-    log = run_ngspice(write_deck(corner, start_file=start_file, from_state=from_state), corner.run_dir,
-                      timeout_s=3600)
+        log = run_ngspice(write_deck(corner, start_file=start_file.replace("nodeset", "ic"), from_state=True),
+                          corner.run_dir, timeout_s=3600)
     (corner.run_dir / "clock.log").write_text(log)
     figures = clock_figures(read_raw(corner.run_dir / "clock.raw")[0], corner.vdd)
     figures["op_start_c"] = op_start
+    figures["from_state"] = int(from_state)
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    for name, value in figures.items():
-        print("%s = %.6g" % (name, value))
+    return figures
 
 
 if __name__ == "__main__":
     try:
-        main()
+        printed = main()
     except (BenchError, SpiceError, RawError, ValueError, KeyError) as error:
         print("clock bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)
+    print("\n".join("%s = %.6g" % item for item in printed.items()))

@@ -4,7 +4,7 @@ cml2cmos testbench, ADC and divider loads at tt
 .include ../spice/tspc2.spice
 .temp 27
 .param vdd=1.8
-.param freq=4e9 amp=0.34
+.param freq=4e9 amp=0.34 ibias=50u
 .options method=trap
 
 * SUPPLIES AND BIAS
@@ -13,8 +13,8 @@ cml2cmos testbench, ADC and divider loads at tt
 vsup vsup 0 {vdd}
 vdd_adc vdd_adc 0 {vdd}
 vdd_div vdd_div 0 {vdd}
-ibias_adc vsup ibias_adc 50u
-ibias_div vsup ibias_div 50u
+ibias_adc vsup ibias_adc {ibias}
+ibias_div vsup ibias_div {ibias}
 
 * ADC INSTANCE
 vinp_adc srcp_adc 0 dc {vdd} ac 1 sin({vdd} {amp} {freq})
@@ -64,19 +64,29 @@ else
   echo "delay_adc = $&delay"
 end
 
+* Each 80% crossing is searched from its own 20% crossing, so a window that opens inside an edge
+* does not pair the crossings of two edges.
+let low = 0.2*v(vsup)[0]
+let high = 0.8*v(vsup)[0]
 foreach sig outp_adc outn_adc
-  let edge = 0
-  meas tran edge trig v($sig) val=0.36 rise=1 td=$&start targ v($sig) val=1.44 rise=1 td=$&start
-  if edge <= 0
+  let t_low = 0
+  let t_high = 0
+  meas tran t_low when v($sig)=$&low rise=1 td=$&start
+  meas tran t_high when v($sig)=$&high rise=1 td=$&t_low
+  if t_low = 0 | t_high <= t_low
     set failures
   else
+    let edge = t_high - t_low
     echo "rise_$sig = $&edge"
   end
-  let edge = 0
-  meas tran edge trig v($sig) val=1.44 fall=1 td=$&start targ v($sig) val=0.36 fall=1 td=$&start
-  if edge <= 0
+  let t_low = 0
+  let t_high = 0
+  meas tran t_high when v($sig)=$&high fall=1 td=$&start
+  meas tran t_low when v($sig)=$&low fall=1 td=$&t_high
+  if t_high = 0 | t_low <= t_high
     set failures
   else
+    let edge = t_low - t_high
     echo "fall_$sig = $&edge"
   end
 end
@@ -126,8 +136,9 @@ else
 end
 
 * DUTY AND SUPPLY CURRENT
-* Cases: nominal, both frequency ends, then both swing ends of the tank at 4 GHz.
-foreach case 1 2 3 4 5
+* Cases: nominal, both frequency ends, both swing ends of the tank at 4 GHz, then the smallest
+* swing of the band search at the top of the band union.
+foreach case 1 2 3 4 5 6
   set tag = "4g0"
   if $case = 2
     alterparam freq=3.6e9
@@ -146,6 +157,11 @@ foreach case 1 2 3 4 5
     alterparam amp=0.40
     set tag = "4g0_swing_high"
   end
+  if $case = 6
+    alterparam freq=4.4e9
+    alterparam amp=0.18
+    set tag = "4g4_swing_min"
+  end
   if $case > 1
     reset
     tran 1p 10n 0 4p
@@ -154,7 +170,7 @@ foreach case 1 2 3 4 5
   if $case = 2
     let fnow = 3.6e9
   end
-  if $case = 3
+  if $case = 3 | $case = 6
     let fnow = 4.4e9
   end
 

@@ -62,15 +62,15 @@ LOCK_PHASE_CORNERS = {"tt": 0.1e-12, "ss": 1.4e-12, "ff": 1.6e-12}
 # the lock phase. A start 1.2 mV below lock (ff) drifted 1.6 ps across the hold, and one 4.5 ps
 # from lock (tt) corrected less than half the step, so neither locked and both were moved again.
 # The ff line starts at its lock vtune without offset, where the operating point converged with
-# KLU. A run from it settled at +1.6 ps and started only 4.6 ps from there, so its reference
-# and first error were moved 5.5 ps later without a further run. The other lines hold what a
-# run from them read at PLACE_STOP.
+# KLU. The second CML pair in the output buffers then lowered the tank load, and the tables
+# missed by 0.63 to 0.92 MHz and 18 to 23 ps. Each line now holds the start that the bench
+# placed from its old line and what that closed run read at PLACE_STOP, printed to six digits.
 START_CORNERS = {
-    "tt": {"vtune": 0.952054, "delay": 2.01526988e-09, "frequency_open": 4.01176741e+09, "first_error": 1.0244e-11,
+    "tt": {"vtune": 0.94964, "delay": 2.01544e-09, "frequency_open": 4.01181e+09, "first_error": 1.1284e-11,
            "offset": 0, "klu": True, "loop_time": 0.32e-6},
-    "ss": {"vtune": 1.12606, "delay": 1.84545901e-09, "frequency_open": 4.01136259e+09, "first_error": 1.11374e-11,
+    "ss": {"vtune": 1.12296, "delay": 1.84428e-09, "frequency_open": 4.01147e+09, "first_error": 1.25425e-11,
            "offset": 0, "klu": True, "loop_time": 0.32e-6},
-    "ff": {"vtune": 0.826365, "delay": 1.91525227e-09, "frequency_open": 4.01146365e+09, "first_error": 1.17192e-11,
+    "ff": {"vtune": 0.824815, "delay": 1.91266e-09, "frequency_open": 4.01153e+09, "first_error": 1.10713e-11,
            "offset": 0, "klu": True, "loop_time": 0.30e-6},
 }
 FRESH_FREQUENCY = 0.1e6

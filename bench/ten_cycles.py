@@ -54,14 +54,15 @@ RUN_CPU = {}                # CPU minutes of each run by name
 # HELD-PUMP PRESET AT EACH CORNER
 # Lock vtune and the reference delay that puts the first closed sample on the balance point,
 # with the charge slope, from the last runs of this bench (schematic, with the detector's new
-# sampling clock and pump and the new reference buffer). Kvco is the loop bench's. The preset
-# run starts there without a pump-off guess and holds its phase within about 1.5 ps. A start
-# gone stale slides the preset's phase, and the run is then aimed again once. Other corners
-# start from a guess run.
+# sampling clock and pump, the new reference buffer and the second CML pair in the output
+# buffers). At ss and ff those runs slid and were aimed again, and the lines hold the second
+# preset run's start. Kvco is the loop bench's. The preset run starts there without a pump-off
+# guess and holds its phase within about 1.5 ps. A start gone stale slides the preset's phase,
+# and the run is then aimed again once. Other corners start from a guess run.
 PRESET_CORNERS = {
-    "tt": {"vtune": 0.951806, "delay": 1.94548144e-9, "kvco": 359e6, "slope": -0.953141e-3},
-    "ss": {"vtune": 1.12463, "delay": 2.0284377e-9, "kvco": 298e6, "slope": -1.25073e-3},
-    "ff": {"vtune": 0.825584, "delay": 2.09457812e-9, "kvco": 406e6, "slope": -1.07901e-3},
+    "tt": {"vtune": 0.951806, "delay": 1.94548144e-9, "kvco": 359e6, "slope": -0.890115e-3},
+    "ss": {"vtune": 1.12151, "delay": 2.03113e-9, "kvco": 298e6, "slope": -1.08048e-3},
+    "ff": {"vtune": 0.823635, "delay": 2.09331e-9, "kvco": 406e6, "slope": -1.24143e-3},
 }
 
 

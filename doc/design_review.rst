@@ -349,3 +349,8 @@ Each row names the test or run that covers it. "Open" means that run does not ex
      - serious
      - The kick pulls ``vp`` towards vss.
      - Row ``bias_start`` at 1.71 V and -40 C. Met.
+   * - R6-2
+     - At 1.71 V or -40 C the CML buffers' cross-coupled pairs latched, stopping the ADC and divider clocks.
+     - serious
+     - A second CML pair, low-threshold first inverters, no pairs.
+     - Four ``clock_toggle`` rows. Met.

@@ -50,7 +50,9 @@ Each figure comes from the block's own testbench in `bench/`, with the block loa
 | `vco` | Kvco of the locking band at its lock point, band 3 at tt and ss and band 4 at ff (MHz/V) | 374.8 | 350.0 | 399.7 | CI, `model` bench |
 | `vco` | pushing, band 3 at vtune 0.9 V (MHz/V) | -245 | -235 (125 C) | -264 | CI, `vco` bench, -40 C unless marked |
 | `vco` | band 3 at 5 ps against 2.5 ps (MHz) | -4.06 | -3.91 (125 C) | -4.14 | CI, `vco` bench, -40 C unless marked |
-| `cml2cmos` | 30 ps edges into the ADC load, duty 50.6%, 8.8 fF tank load a side, 5.7 mW (ADC) and 4.4 mW (divider) | | | | testbench at tt |
+| `cml2cmos` | 37.4 ps rise and 34.7 ps fall into the ADC load, duty 51.5%, 7.5 fF tank load a side, 5.73 mW (ADC) and 4.46 mW (divider) | | | | testbench at tt, kit init file |
+| `cml2cmos` | ADC duty at 4.0 GHz, own point (%), over both supply and temperature ends | 51.5, 49.5 to **53.1** | **46.5**, **46.5** to 51.5 | **53.4**, 50.7 to **53.4** | testbench with each point's models and bias current |
+| `clock` | `clkp` and the helper divider against the tank, band 3, tail code 4, worst error at the own point, ss at -40 C and both supplies, tt at 1.71 V and at -40 C (%) | 0.0022, 0.0003, 0.012 | 0.0022, 0.0024 | 0.0020 | `clock` bench, signoff sim |
 | `tspc2` | divides up to 8.0 GHz, 0.77 mW at 4 GHz | | | | testbench at tt |
 | `div16` | 2.0 GHz in, 125.0 MHz out, works 1.6 to 2.5 GHz, 0.15 mW | | | | testbench at tt |
 | `pfd` | reset pulse 232 ps, up/dn 267 ps at zero phase error, 0.03 mW | | | | testbench at tt |

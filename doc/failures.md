@@ -21,6 +21,10 @@ Each entry is a failure met while the blocks and benches were brought up, with i
 - Three inverters after the CML stage swung only 0.69 to 1.83 V at 4 GHz. A fourth stage and a wider first inverter fixed it.
 - The duty was 44.8% with a P/N ratio of 2 and 55.3% with 2.5. Weak cross-coupled inverters were added after stages 2 and 3, and the third stage trimmed. Stronger cross-coupling (half the forward stage) latches, so it must stay weak.
 - A 1/1 um bias diode sat at 1.29 V and left the tail device near triode. Unit fingers of 2/0.5 um bring it to 0.95 V.
+- In the IP at band 3 and tail code 4 both buffers stopped at 1.71 V and when cold: `clkp`, `dclk` and the helper divider were static at tt, 1.71 V, 27 C, at tt, -40 C and at ss, -40 C at both supply ends, with the tank at 0.21 to 0.30 V peak (`clock` bench). The standard-threshold inverters have both devices near threshold at their trip point when slow and cold at 1.71 V, so the first inverter swung only 0.28 V peak to peak at 4 GHz, and the quarter-width cross-coupled pairs held the nodes after stages 2 and 3. In a harness fed from sines (ss, 1.71 V, -40 C, 0.15 V peak, 4.4 GHz) half-width pairs, no pairs, and low-threshold first inverters on the single pair did not divide, and the chain driven straight from a 0.55 V peak sine did not either. A second CML pair (eight units, 1.9 kOhm) now sits between the first pair and the coupling caps, the first two inverters use low-threshold devices, the pairs are gone, the third stage is trimmed to a ratio of 3.4 and the output stage is 6/18. The first pair's tail went from eight units to four and the ADC instance draws 5.73 mW at tt (5.55 mW before).
+- The testbench's figures were taken without the kit's ngspice init file. With the low-threshold devices that reads the duty 1.8 points high (53.2 against 51.5% at tt). The testbench runs now use the init file.
+- The testbench's edge measure paired the 20% crossing of one edge with the 80% crossing of the one before where its window opened inside an edge, and read a negative rise at ss, 1.71 V, -40 C. Each 80% crossing is now searched from its own 20% crossing.
+- The whole IP's operating point failed from scratch at -40 C and at ff and 27 C, where the varactor model's cosh overflowed in the Newton steps. The `clock` bench steps the operating point from 27 C in 25 K steps with `.nodeset` hints, tries KLU where SPARSE fails, and otherwise starts its transient from the last operating point that converged.
 
 ## Reference buffer
 
