@@ -21,10 +21,12 @@ FAILURE = re.compile(
 MEASURE_FAILURE = re.compile(r"^\s*error:\s*measure\b", re.IGNORECASE)
 
 
-# The varactor model's charge equation overflows cosh on a rejected Newton step.
+# The varactor model's charge equation overflows cosh on a rejected Newton step, and the
+# product of that overflow with a constant is reported as "A, B out of range for *".
 # ngspice prints this, cuts the step and goes on; the bench still checks that the
 # transient reached its stop time.
-NEWTON_RANGE = re.compile(r"^\s*error:\s*\S+ out of range for (cosh|exp)\s*$", re.IGNORECASE)
+NEWTON_RANGE = re.compile(r"^\s*error:\s*(\S+ out of range for (cosh|exp)|\S+, \S+ out of range for \*)\s*$",
+                          re.IGNORECASE)
 
 
 def _failure(text):

@@ -54,3 +54,11 @@ def test_newton_range_line_is_not_a_failure():
     text = "Error: 1.12155e+13 out of range for cosh\nx = 1\n"
     assert spice._failure(text) is None
     assert spice._failure(text + "Error: unknown subckt: xbad\n") is not None
+
+
+def test_newton_range_product_line_is_not_a_failure():
+    text = "Error: 1.15448e+308, 8 out of range for *\n    in line b.xvco.xvar_n3.bcg\nx = 1\n"
+    assert spice._failure(text) is None
+    assert spice._failure("Error: 1.15448e+308 out of range for *\n") is not None
+    assert spice._failure("Error: 1.15448e+308, 8 out of range for /\n") is not None
+    assert spice._failure(text + "Error: Transient op failed, timestep too small\n") is not None

@@ -1,6 +1,6 @@
 # Rastank datasheet
 
-Rastank is a 4.000 GHz sub-sampling PLL on SKY130 at 1.8 V. The reference is 125 MHz and the ratio is 32. Figures in this sheet come from schematic simulation in ngspice 45 (kit devices with junction areas, estimated wire loads) or from the sampled model with parameters simulated at the same corner, and each table says which. No block is drawn yet, so there is no extracted figure and no area. Rows marked CI are from the CI run on a clean clone of commit e98eb21 (`make test`), which carries the stronger switch-gate driver in the reference buffer and the pump of equal low-Vt units. Rows of the oscillator, helper pump and swing detector that this change did not touch keep the figures of the CI run of 0d834e8, which match the later run where both print them. The bring-up table further down is from early versions of the loop bench and is not rerun.
+Rastank is a 4.000 GHz sub-sampling PLL on SKY130 at 1.8 V. The reference is 125 MHz and the ratio is 32. Figures in this sheet come from schematic simulation in ngspice 45 (kit devices with junction areas, estimated wire loads) or from the sampled model with parameters simulated at the same corner, and each table says which. No block is drawn yet, so there is no extracted figure and no area. Rows marked CI are from the CI run on a clean clone of commit e98eb21 (`make test`), which carries the stronger switch-gate driver in the reference buffer and the pump of equal low-Vt units. Rows of the oscillator, helper pump and swing detector that this change did not touch keep the figures of the CI run of 0d834e8, which match the later run where both print them. The loop tables, the model and jitter rows and the `clock` row come from the CI run of a530e2a, which carries the output buffers with the second CML pair. The bring-up table further down is from early versions of the loop bench and is not rerun.
 
 ## Ports of the analog top
 
@@ -52,7 +52,7 @@ Each figure comes from the block's own testbench in `bench/`, with the block loa
 | `vco` | band 3 at 5 ps against 2.5 ps (MHz) | -4.06 | -3.91 (125 C) | -4.14 | CI, `vco` bench, -40 C unless marked |
 | `cml2cmos` | 37.4 ps rise and 34.7 ps fall into the ADC load, duty 51.5%, 7.5 fF tank load a side, 5.73 mW (ADC) and 4.46 mW (divider) | | | | testbench at tt, kit init file |
 | `cml2cmos` | ADC duty at 4.0 GHz, own point (%), over both supply and temperature ends | 51.5, 49.5 to **53.1** | **46.5**, **46.5** to 51.5 | **53.4**, 50.7 to **53.4** | testbench with each point's models and bias current |
-| `clock` | `clkp` and the helper divider against the tank, band 3, tail code 4, worst error at the own point, ss at -40 C and both supplies, tt at 1.71 V and at -40 C (%) | 0.0022, 0.0003, 0.012 | 0.0022, 0.0024 | 0.0020 | `clock` bench, signoff sim |
+| `clock` | `clkp` and the helper divider against the tank, band 3, tail code 4, worst error at the own point, ss at -40 C and both supplies, tt at 1.71 V and at -40 C (%) | 0.0022, 0.0003, 0.012 | 0.0022, 0.0024 | 0.0020 | CI run of a530e2a |
 | `tspc2` | divides up to 8.0 GHz, 0.77 mW at 4 GHz | | | | testbench at tt |
 | `div16` | 2.0 GHz in, 125.0 MHz out, works 1.6 to 2.5 GHz, 0.15 mW | | | | testbench at tt |
 | `pfd` | reset pulse 232 ps, up/dn 267 ps at zero phase error, 0.03 mW | | | | testbench at tt |
@@ -76,18 +76,18 @@ The loop is locked when the first error lies at least half the applied step from
 |---|---|---|---|
 | locked | 1 | 1 | 1 |
 | closed run after `ss_en` (us) | 0.32 | 0.32 | 0.30 |
-| start, from the final phase (ps) | 10.1 | 10.0 | 10.5 |
-| final phase, from the tank's falling zero crossing (ps) | 0.14 | 1.13 | 1.23 |
-| reference cycles held within 2 ps (25 needed) | 34 | 32 | 29 |
-| inside 2 ps from (us after `ss_en`) | 0.048 | 0.064 | 0.072 |
-| spread and drift over the last 25 cycles (ps) | 0.11, 0.17 | 0.18, -0.08 | 0.60, -0.42 |
+| start, from the final phase (ps) | 10.9 | 10.4 | 9.3 |
+| final phase, from the tank's falling zero crossing (ps) | 0.40 | 2.12 | 1.79 |
+| reference cycles held within 2 ps (25 needed) | 34 | 31 | 28 |
+| inside 2 ps from (us after `ss_en`) | 0.048 | 0.072 | 0.080 |
+| spread and drift over the last 25 cycles (ps) | 0.06, 0.10 | 0.42, -0.43 | 0.83, -0.81 |
 | oscillator cycles in each of the last 25 reference cycles | 32 | 32 | 32 |
-| vtune at start and in lock (V) | 0.9520, 0.9522 | 1.1259, 1.1260 | 0.8264, 0.8262 |
-| vtune ripple in lock (mV peak to peak) | 26.9 | 30.1 | 36.4 |
-| power of the whole IP in lock (mW) | 21.25 | 19.09 | 24.31 |
-| CPU for the bench in CI beside the other benches (min) | 10.9 | 9.9 | 11.1 |
+| vtune at start and in lock (V) | 0.9496, 0.9496 | 1.1228, 1.1225 | 0.8249, 0.8244 |
+| vtune ripple in lock (mV peak to peak) | 26.9 | 29.7 | 35.9 |
+| power of the whole IP in lock (mW) | 21.62 | 19.33 | 25.38 |
+| CPU for the bench in CI beside the other benches (min) | 13.1 | 10.9 | 12.3 |
 
-Every figure in this table is from the `loop` bench on the schematic, in the CI run of e98eb21, where every corner ran on KLU from its table line without a move. The lines were taken from `--from-presets` runs of this circuit and moved by hand onto the lock vtune and about 10 ps from the settled phase (`bench/loop.py`), and the ff line starts at its lock vtune without the earlier 3.8 mV offset. ff holds 29 cycles in its 0.30 us run, one short of the plan's 30.
+Every figure in this table is from the `loop` bench on the schematic, in the CI run of a530e2a, where every corner ran on KLU from its table line without a move. The lines hold the starts that the bench placed on this circuit from the lines before (`bench/loop.py`). ff holds 28 cycles in its 0.30 us run, two short of the plan's 30.
 
 ![lock transient](img/lock_transient.png)
 
@@ -95,27 +95,27 @@ The lock transient above was drawn from the `loop` bench at tt in the CI run of 
 
 ## Loop at every corner
 
-The full transistor loop runs at tt, ss and ff in CI (see the loop table above). The `compare` bench closes the transistor reference buffer, detector, pump and filter around a behavioural oscillator and dividers fitted at the corner, and the `ten_cycles` bench runs ten reference cycles of the full transistor loop from two starts about 4.6 ps either side of its balance point. The model rows come from the sampled model with parameters that the `model` bench simulated at the same corner. Every figure is from the CI run of 0d834e8.
+The full transistor loop runs at tt, ss and ff in CI (see the loop table above). The `compare` bench closes the transistor reference buffer, detector, pump and filter around a behavioural oscillator and dividers fitted at the corner, and the `ten_cycles` bench runs ten reference cycles of the full transistor loop from two starts about 4.6 ps either side of its balance point. The model rows come from the sampled model with parameters that the `model` bench simulated at the same corner. Every figure is from the CI run of a530e2a.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| lock from reset, longest of 8 starts (us) | 8.33 | 8.94 | 8.57 | model |
-| worst bandwidth over every acquisition and a -40 to 125 C ramp in lock (MHz) | 4.08 | **2.64** (acquisition 3, 125 C, trim 6) | 5.45 | model |
-| worst peaking (dB) | 0.67 | 0.72 | 0.84 | model |
+| lock from reset, longest of 8 starts (us) | 8.27 | 9.03 | 8.02 | model |
+| worst bandwidth over every acquisition and a -40 to 125 C ramp in lock (MHz) | 4.09 (ramp, 23 C, trim 8) | 3.45 (ramp, -18 C, trim 5) | 5.45 (ramp, 60 C, trim 11) | model |
+| worst peaking (dB) | 0.67 | 0.61 | 0.84 | model |
 | trim code and tail code at the nominal lock point | 9, 5 | 8, 7 | 8, 5 | model |
 | settling run with the fitted oscillator locks | 1 | 1 | 1 | schematic, `compare` |
-| phase step settling / overshoot, model against transistors (%) | 2.5 / 8.7 | 17.3 / 7.6 | 4.9 / 1.4 | `compare` |
-| frequency step settling / overshoot, model against transistors (%) | 4.5 / 1.0 | 0.0 / 0.8 | 5.5 / 5.0 | `compare` |
+| phase step settling / overshoot, model against transistors (%) | 2.4 / 8.9 | 17.1 / 7.5 | 4.8 / 1.4 | `compare` |
+| frequency step settling / overshoot, model against transistors (%) | 4.6 / 1.1 | 0.0 / 0.9 | 5.6 / 4.9 | `compare` |
 | oscillator cycles in each of ten reference cycles | 32 | 32 | 32 | schematic, `ten_cycles` |
 | correction towards the balance point | 1 | 1 | 1 | schematic, `ten_cycles` |
-| balance point of the held-pump preset run (ps) | 1.16 | 1.69 | 1.00 | schematic, `ten_cycles` |
+| balance point of the held-pump preset run (ps) | -1.07 | 1.73 | 1.05 | schematic, `ten_cycles` |
 | difference of the two runs' moves, share of the start difference | 0.96 | 0.83 | 0.94 | schematic, `ten_cycles` |
 
-The model's detector now follows the charge against phase that the `model` bench measures at -40, 27 and 125 C for the trim codes its acquisitions and ramp visit, so the pump's compression and its drift over temperature are in the step response and the ramp. The bandwidth still misses 3 MHz at ss, in one acquisition at 125 C whose swing reading sets trim code 6, and stands in `signoff/pending`. The phase-step overshoot now agrees within 8.7% at every corner. The model sweeps of the design review are in `doc/model.md`.
+The model's detector now follows the charge against phase that the `model` bench measures at -40, 27 and 125 C for the trim codes its acquisitions and ramp visit, so the pump's compression and its drift over temperature are in the step response and the ramp. The bandwidth holds 3 to 6 MHz at every corner. With the output buffers before their second CML pair it missed at ss (2.64 MHz, acquisition 3 at 125 C, trim code 6), and the cause of the move was not examined. The phase-step overshoot agrees within 8.9% at every corner. The model sweeps of the design review are in `doc/model.md`.
 
 ## Jitter, spur and static phase error
 
-Jitter is an estimate from the oscillator's impulse sensitivity function (16 charge kicks in one transient) and `.noise` of each source at its bias points, shaped by the sampled closed loop and integrated from 10 kHz to 40 MHz (`model` bench at tt, CI run of e98eb21).
+Jitter is an estimate from the oscillator's impulse sensitivity function (16 charge kicks in one transient) and `.noise` of each source at its bias points, shaped by the sampled closed loop and integrated from 10 kHz to 40 MHz (`model` bench at tt, CI run of a530e2a).
 
 | source | jitter (ps rms, estimate) |
 |---|---|
@@ -123,8 +123,8 @@ Jitter is an estimate from the oscillator's impulse sensitivity function (16 cha
 | filter resistor | 0.054 |
 | detector and pump | 0.044 |
 | oscillator | 0.039 |
-| output buffer | 0.034 |
-| total | 0.151 |
+| output buffer | 0.048 |
+| total | 0.155 |
 
 ![phase noise by source](img/phase_noise.png)
 

@@ -15,6 +15,7 @@ Each entry is a failure met while the blocks and benches were brought up, with i
 - The oscillator bench put 50 mV across the tank as an initial condition, about 75 mA in the coil from the operating point. The tank now starts from its balanced operating point with a 10 fC charge pulse.
 - Several transients in one ngspice process, with only `alter` between them, gave a false operating point (tank near -3.3 V). A `reset` before each transient fixed it.
 - With KLU the 1.3 V transient at ff and 125 C stopped at 10 fs. The oscillator bench uses the default sparse solver.
+- With the output buffers' second CML pair on the tank, the oscillator bench at ff and -40 C stopped in CI on "1.15448e+308, 8 out of range for *". The varactor model's cosh had overflowed on a rejected Newton step of the operating point's source stepping, and the product with a constant was reported in that form. Every run of the deck reached its stop time. The ngspice wrapper now takes that form like the cosh overflow, and the bench still checks each run's stop time.
 
 ## Output buffer
 
