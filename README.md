@@ -15,7 +15,7 @@ Rastank is a 4.000 GHz sub-sampling PLL for SKY130 at 1.8 V that clocks the high
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit a530e2a (`.ci/run`, `make test`), which carries the output buffers with the second CML pair, except the oscillator's figures at ff and -40 C, which that run did not print (see below) and which come from `signoff sim` of the same circuit. Figures are from the schematic (kit devices with junction areas and estimated wire loads) or from the sampled model with parameters that its bench simulated at the same corner. The detector's switch gates are driven by a stronger `refclkb` driver in the reference buffer, and the pump is built of equal low-Vt units. Nothing is drawn or extracted yet. Jitter is an estimate. Rows that miss stand in `signoff/pending` with their cause. The plots were drawn from earlier runs and were not redrawn for this circuit.
+Every figure below comes from the CI run on a clean clone of commit 2a07a8a (`.ci/run`, `make test`), which carries the output buffers with the second CML pair. Every figure that it and the CI run of a530e2a both printed is the same in both. Figures are from the schematic (kit devices with junction areas and estimated wire loads) or from the sampled model with parameters that its bench simulated at the same corner. The detector's switch gates are driven by a stronger `refclkb` driver in the reference buffer, and the pump is built of equal low-Vt units. Nothing is drawn or extracted yet. Jitter is an estimate. Rows that miss stand in `signoff/pending` with their cause. The plots were drawn from earlier runs and were not redrawn for this circuit.
 
 ![lock transient](doc/img/lock_transient.png)
 ![tuning curves](doc/img/tuning.png)
@@ -49,9 +49,9 @@ Figures in bold miss their limit. The full transistor loop locked at every corne
 
 The bias generator starts from supply ramps of 10 ns, 1 us and 20 us and with `en` rising after the supply, at tt, ss and ff, at 1.71 and 1.89 V and at -40 and 125 C (`bias` bench, `signoff sim`, schematic), and the row `bias_start` holds that in CI at 1.71 V and -40 C. Its outputs span 33.4 to 84.1 uA over those points, against 50 uA within 20% (`signoff/pending`). The oscillator bench feeds its tail and buffers from ideal 50 uA sources. A working copy of it fed from `bias` as in the analog top gave a band union of 3.494 to 4.411 GHz at ss, 1.71 V and -40 C, with at least 60.7% band overlap (schematic, read from that copy's vtune 0.5 and 1.3 V runs with the bench's own reductions).
 
-Both CML buffers toggle from the tank in the IP during the band search (band 3, tail code 4, every block on the tank, the bias cell feeding them) at tt, ss and ff, at ss and -40 C at 1.71 and 1.89 V, at tt and 1.71 V and at tt and -40 C (`clock` bench, CI run of a530e2a, schematic), with the tank at 0.211 to 0.348 V peak. The buffer has a second CML pair ahead of its AC-coupled inverters, low-threshold first inverters and no cross-coupled pairs. At tt its testbench gives a 37.4 ps rise, 51.5% duty, 7.5 fF on the tank and 5.73 / 4.46 mW for the ADC and divider instances. Over the corners and both ends of supply and temperature its duty spans 46.5 to 53.4% and its edges reach 47.7 ps, against 50 +- 3% and 40 ps (`signoff/pending`).
+Both CML buffers toggle from the tank in the IP during the band search (band 3, tail code 4, every block on the tank, the bias cell feeding them) at tt, ss and ff, at ss and -40 C at 1.71 and 1.89 V, at tt and 1.71 V and at tt and -40 C (`clock` bench, CI run of 2a07a8a, schematic), with the tank at 0.211 to 0.348 V peak. The buffer has a second CML pair ahead of its AC-coupled inverters, low-threshold first inverters and no cross-coupled pairs. At tt its testbench gives a 37.4 ps rise, 51.5% duty, 7.5 fF on the tank and 5.73 / 4.46 mW for the ADC and divider instances. Over the corners and both ends of supply and temperature its duty spans 46.5 to 53.4% and its edges reach 47.7 ps, against 50 +- 3% and 40 ps (`signoff/pending`).
 
-The CI run of a530e2a took 46.5 minutes on 8 cores (spec rows 39.1, faults 7.2) with 249.9 minutes of bench time, of which the `clock` bench takes 20.1, and every time-out is tripled (`patience = 3`). It ended SIGNOFF FAIL on one run, the oscillator bench at ff and -40 C, whose log held an overflow message of the varactor model ("1.15448e+308, 8 out of range for *") on a rejected Newton step of its operating point, which the bench's ngspice wrapper did not yet take as one. The planted R1 fault is now caught by the bandwidth row. On the host of the CI run of 8d804e4 the large decks ran two to three times slower, and that run took 86 minutes with 485.8 minutes of bench time. The CI run of e98eb21 took 37.6 minutes on 8 cores and ended SIGNOFF OPEN, every failure on the pending list: the spec rows 32.4 minutes and the planted faults 5.0. That is over the 35 minutes aimed at. The detector bench now runs at both temperature ends (its gain, code and settling transients alone there), the reference buffer has a bench of its own, the offset bench adds a nominal run at each end, the model bench measures the detector at three temperatures, and every bench that carries the detector simulates 100 more devices. The oscillator bench's raw files shrank from about 511 MB to 1.1 MB a job, with the same figures (`signoff sim` at tt before and after the change, schematic). `tools/bench_times.py` prints the time of every command bench and corner at the end of `make test` (209 minutes of bench time in this run, wall time beside the other benches, over the budget of about 200 and listed in `signoff/pending`).
+The CI run of 2a07a8a took 44.7 minutes on 8 cores (spec rows 37.8, faults 6.6) with 243.1 minutes of bench time, of which the `clock` bench takes 18.0, and ended SIGNOFF OPEN, every failure on the pending list. The planted R1 fault is now caught by the bandwidth row, and every time-out is tripled (`patience = 3`). The CI run of a530e2a before it ended SIGNOFF FAIL on one run, the oscillator bench at ff and -40 C, whose log held an overflow message of the varactor model ("1.15448e+308, 8 out of range for *") on a rejected Newton step of its operating point, which the bench's ngspice wrapper did not yet pass. On the host of the CI run of 8d804e4 the large decks ran two to three times slower, and that run took 86 minutes with 485.8 minutes of bench time. The CI run of e98eb21 took 37.6 minutes on 8 cores and ended SIGNOFF OPEN, every failure on the pending list: the spec rows 32.4 minutes and the planted faults 5.0. That is over the 35 minutes aimed at. The detector bench now runs at both temperature ends (its gain, code and settling transients alone there), the reference buffer has a bench of its own, the offset bench adds a nominal run at each end, the model bench measures the detector at three temperatures, and every bench that carries the detector simulates 100 more devices. The oscillator bench's raw files shrank from about 511 MB to 1.1 MB a job, with the same figures (`signoff sim` at tt before and after the change, schematic). `tools/bench_times.py` prints the time of every command bench and corner at the end of `make test` (209 minutes of bench time in this run, wall time beside the other benches, over the budget of about 200 and listed in `signoff/pending`).
 
 ## Tools
 

@@ -1,6 +1,6 @@
 # Rastank datasheet
 
-Rastank is a 4.000 GHz sub-sampling PLL on SKY130 at 1.8 V. The reference is 125 MHz and the ratio is 32. Figures in this sheet come from schematic simulation in ngspice 45 (kit devices with junction areas, estimated wire loads) or from the sampled model with parameters simulated at the same corner, and each table says which. No block is drawn yet, so there is no extracted figure and no area. Rows marked CI are from the CI run on a clean clone of commit e98eb21 (`make test`), which carries the stronger switch-gate driver in the reference buffer and the pump of equal low-Vt units. Rows of the oscillator, helper pump and swing detector that this change did not touch keep the figures of the CI run of 0d834e8, which match the later run where both print them. The loop tables, the model and jitter rows and the `clock` row come from the CI run of a530e2a, which carries the output buffers with the second CML pair. The bring-up table further down is from early versions of the loop bench and is not rerun.
+Rastank is a 4.000 GHz sub-sampling PLL on SKY130 at 1.8 V. The reference is 125 MHz and the ratio is 32. Figures in this sheet come from schematic simulation in ngspice 45 (kit devices with junction areas, estimated wire loads) or from the sampled model with parameters simulated at the same corner, and each table says which. No block is drawn yet, so there is no extracted figure and no area. Rows marked CI are from the CI run on a clean clone of commit e98eb21 (`make test`), which carries the stronger switch-gate driver in the reference buffer and the pump of equal low-Vt units. Rows of the oscillator, helper pump and swing detector that this change did not touch keep the figures of the CI run of 0d834e8, which match the later run where both print them. The loop tables, the model and jitter rows and the `clock` row come from the CI run of a530e2a, which carries the output buffers with the second CML pair, and the CI run of 2a07a8a printed the same figures. The bring-up table further down is from early versions of the loop bench and is not rerun.
 
 ## Ports of the analog top
 

@@ -6,7 +6,7 @@ The buffer takes the tank straight onto the gates of an NMOS pair (6/0.15, two f
 
 The first two inverters use low-threshold devices (`nfet_01v8_lvt`, and `pfet_01v8_lvt` at its shortest length of 0.35 um). With standard devices both transistors of a self-biased inverter sit near threshold at the trip point when slow and cold at 1.71 V, and the stage has no gain left at 4 GHz. The gain of the two pairs is set by their tail currents and does not fall with the threshold voltage, so they and not the inverters carry a small tank up to a swing that switches the chain.
 
-Both paths are identical and have no coupling between them. We take `outp` from the path of the `inn` device of the first pair, so it is in phase with `inp`. The duty cycle is trimmed by the ratio of the third stage.
+Both paths are identical and have no coupling between them. The path to `outp` starts at the `inp` device of the first pair and passes an even number of inversions, so `outp` is in phase with `inp`. The duty cycle is trimmed by the ratio of the third stage.
 
 Both pairs sit in their own p-wells on deep n-well with the bulk tied to their tails. The first pair's gates rise to vdd plus the tank swing, and with the bulk on vss the gate to bulk voltage would reach 2.29 V at 1.89 V and 0.40 V peak. With the bulk on the tail it stays near 1.0 V at tt.
 
