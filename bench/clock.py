@@ -88,11 +88,6 @@ def write_deck(corner, op_temp=None, start_file=None, from_state=False, klu=Fals
     """The run deck, or with `op_temp` the same circuit's operating point at that temperature.
     `start_file` names a file of .nodeset lines, or with `from_state` of .ic lines that the
     transient starts from without an operating point of its own."""
-    top = (ROOT / "spice" / "rastank.spice").read_text()
-    if ".subckt rastank " not in top:
-        raise BenchError("the IP netlist has no rastank subcircuit")
-    (corner.run_dir / "clock_top.spice").write_text(top)
-
     # Preset holds vtune on the helper pump's divider, as through the whole band search.
     codes = {"en": 1, "preset": 1, "help_en": 0, "ss_en": 0}
     codes.update(bits("b", BAND, 3))
@@ -101,7 +96,8 @@ def write_deck(corner, op_temp=None, start_file=None, from_state=False, klu=Fals
     codes.update(bits("s", AMP_SEL, 4))
     fields = {"corner": corner.name, "temp": corner.temp, "vdd": corner.vdd,
               "header": corner.header, "netlist": corner.netlist, "fref": F_REF,
-              "controls": code_sources(codes, corner.vdd), "ports": TOP_PORTS, "klu": " klu" if klu else ""}
+              "controls": code_sources(codes, corner.vdd), "ports": TOP_PORTS,
+              "klu": " klu" if klu else ""}
     deck = """Rastank clocks from the tank, corner %(corner)s, %(temp)g C, %(vdd)g V
 .include %(header)s
 .include %(netlist)s
@@ -190,6 +186,10 @@ def operating_point(corner, temp, start_file):
 
 def main():
     corner = corner_from_env()
+    top = (ROOT / "spice" / "rastank.spice").read_text()
+    if ".subckt rastank " not in top:
+        raise BenchError("the IP netlist has no rastank subcircuit")
+    (corner.run_dir / "clock_top.spice").write_text(top)
 
     # The whole IP's operating point does not always converge from scratch, at -40 C nor at ff and
     # 27 C (the varactor model's cosh overflows in the Newton steps). Each operating point
